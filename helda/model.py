@@ -1,0 +1,145 @@
+from dataclasses import dataclass, field
+
+
+class HeldaError(Exception):
+    """An error that stops a command with a message and a non-zero exit."""
+
+
+# circuit
+
+@dataclass(frozen=True)
+class Device:
+    name: str           # as in the kit netlist (M4)
+    kind: str           # "nmos" or "pmos"
+    drain: str          # logical net names after the PM_ networks are merged
+    gate: str
+    source: str
+    bulk: str
+    nfin: int
+    length: float       # metres
+    model: str          # nmos_rvt
+    x: float            # $X and $Y of the kit netlist, micrometres
+    y: float
+
+
+@dataclass
+class Circuit:
+    name: str                         # DFFHQNx1_ASAP7_75t_R
+    ports: list[str]                  # in .subckt order
+    inputs: list[str]                 # ports that reach only gates
+    outputs: list[str]                # ports that reach a drain or source
+    power: str                        # VDD
+    ground: str                       # VSS
+    devices: list[Device]
+    ground_cap: dict[str, float]      # farads per logical net
+    coupling: dict[tuple[str, str], float] = field(default_factory=dict)
+    spice: str = ""                   # ngspice text: PM_ subcircuits and the cell, N prefix, no W
+
+
+# sensitising sequences
+
+@dataclass(frozen=True)
+class Step:
+    pin: str
+    value: int                        # level after the edge, 0 or 1
+
+
+@dataclass
+class Sequence:
+    """Input levels at the start, then single-pin edges in order.
+
+    For a delay arc `timed` is the step whose edge starts the delay and
+    `output` moves in direction `edge` in response.  For a constraint arc
+    `constrained` is the data step and `timed` the reference (clock) step;
+    the search moves the constrained edge in time against the timed one.
+    For a pulse width, `timed` opens the pulse and `timed + 1` closes it.
+    """
+    start: dict[str, int]
+    steps: list[Step]
+    timed: int
+    output: str
+    edge: str                         # "rise" or "fall" of output
+    constrained: int | None = None
+    expect: dict[str, int] = field(default_factory=dict)   # output levels after the last step
+
+
+# arcs
+
+@dataclass
+class Arc:
+    pin: str                          # the pin whose group carries the timing (output, or constrained input)
+    related_pin: str
+    timing_type: str                  # Liberty name: rising_edge, combinational, setup_rising, min_pulse_width, ...
+    timing_sense: str | None          # positive_unate, negative_unate, non_unate; None for constraints
+    when: object = None               # helda.logic.Expr or None
+    # delay arcs: "rise" and "fall" of the output; constraints: "rise" and "fall" of the constrained pin;
+    # min_pulse_width: "rise" for the high pulse, "fall" for the low pulse
+    sequences: dict[str, Sequence] = field(default_factory=dict)
+    mode: str = ""                    # pass-rule mode of a constraint: ff_setup, ff_hold, latch_setup, latch_hold, mpw
+    note: str = ""
+
+    @property
+    def key(self) -> tuple:
+        return (self.pin, self.related_pin, self.timing_type, str(self.when or ""))
+
+
+# tables and cell models
+
+@dataclass
+class Table:
+    template: str                     # delay_template_7x7, constraint_template_7x7, mpw_constraint_template_7x7, scalar
+    index_1: list[float]
+    index_2: list[float] | None
+    values: list[list[float]]         # [index_1][index_2] in library units (ps, fF, fJ)
+
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    when: str | None                  # Liberty expression text
+    tables: dict[str, Table]          # cell_rise, rise_transition, cell_fall, fall_transition, rise_constraint, fall_constraint
+
+
+@dataclass
+class PowerGroup:
+    related_pin: str | None
+    when: str | None
+    tables: dict[str, Table]          # rise_power, fall_power
+
+
+@dataclass
+class PinModel:
+    name: str
+    direction: str                    # input or output
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    clock: bool = False
+    function: str | None = None
+    timings: list[TimingGroup] = field(default_factory=list)
+    power: list[PowerGroup] = field(default_factory=list)
+
+
+@dataclass
+class StateGroup:
+    kind: str                         # ff or latch
+    names: tuple[str, str]            # (IQ, IQN)
+    clocked_on: str | None = None     # ff
+    next_state: str | None = None
+    enable: str | None = None         # latch
+    data_in: str | None = None
+    clear: str | None = None
+    preset: str | None = None
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
+
+
+@dataclass
+class CellModel:
+    name: str
+    area: float
+    pins: list[PinModel]
+    state: StateGroup | None
+    leakage: list[tuple[str | None, float]]   # (when, value in leakage_power_unit)

@@ -143,3 +143,31 @@ class CellModel:
     pins: list[PinModel]
     state: StateGroup | None
     leakage: list[tuple[str | None, float]]   # (when, value in leakage_power_unit)
+
+
+# kit header and corners
+
+@dataclass
+class Template:
+    name: str                         # delay_template_7x7
+    kind: str                         # lu_table_template or power_lut_template
+    variables: list[str]              # variable_1, variable_2
+    indices: list[list[float]]        # index_1, index_2
+
+
+@dataclass
+class Header:
+    library: str                      # name of the kit library it was read from
+    units: dict[str, str]             # time_unit: "1ps", capacitive_load_unit: "1,ff", voltage_unit, current_unit, leakage_power_unit, pulling_resistance_unit
+    thresholds: dict[str, float]      # input_threshold_pct_rise ... slew_upper_threshold_pct_fall, slew_derate_from_library
+    nominal: dict[str, float]         # nom_process, nom_temperature, nom_voltage
+    templates: dict[str, Template]
+
+
+@dataclass
+class Corner:
+    name: str                         # tt
+    process: str                      # TT, FF or SS
+    vdd: float                        # volts
+    temp: float                       # degrees Celsius
+    kit_table: bool = True            # the kit ships Liberty tables at this point

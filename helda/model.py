@@ -53,6 +53,9 @@ class Sequence:
     `constrained` is the data step and `timed` the reference (clock) step;
     the search moves the constrained edge in time against the timed one.
     For a pulse width, `timed` opens the pulse and `timed + 1` closes it.
+    `measure_from` names the step whose edge starts the exercised delay
+    where that is not `timed` (the data edge of a latch setup, the closing
+    edge of a pulse that loads the master); a latch hold has none.
     """
     start: dict[str, int]
     steps: list[Step]
@@ -61,6 +64,7 @@ class Sequence:
     edge: str                         # "rise" or "fall" of output
     constrained: int | None = None
     expect: dict[str, int] = field(default_factory=dict)   # output levels after the last step
+    measure_from: int | None = None   # step whose edge starts the exercised delay when it is not `timed`
 
 
 # arcs

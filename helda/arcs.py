@@ -1,0 +1,245 @@
+from .logic import Expr
+from .model import Arc, HeldaError, Sequence, Step
+from .recognise import Behaviour, Config
+from .switch import X
+
+EDGE = {1: "rise", 0: "fall"}
+
+
+def _path(config: Config) -> list[Step]:
+    return [Step(pin, level) for pin, level in config.path]
+
+
+def _after(behaviour: Behaviour, config: Config, pin: str) -> Config:
+    return behaviour.configs[behaviour.transitions[(config.key, pin)]]
+
+
+def _output_moves(behaviour: Behaviour):
+    """(input pin, input level after, output, output level after, config before, config after)."""
+    moves = []
+    for (key, pin), new in sorted(behaviour.transitions.items(), key=lambda item: (item[0][1], str(item[0][0]))):
+        before, after = behaviour.configs[key], behaviour.configs[new]
+        if not behaviour.known(before):
+            continue
+        for output in behaviour.circuit.outputs:
+            a, b = before.values.get(output, X), after.values.get(output, X)
+            if X in (a, b) or a == b:
+                continue
+            moves.append((pin, after.values[pin], output, b, before, after))
+    return moves
+
+
+def _switching_path(behaviour: Behaviour, before: Config, after: Config) -> frozenset:
+    """Devices that conduct after the edge in every component whose nets moved."""
+    model = behaviour.model
+    moved = {net for net, value in after.values.items() if before.values.get(net) != value}
+    path = set()
+    for comp in model.components:
+        if moved & set(comp.nets):
+            path |= {d.name for d in comp.devices if model.conducts(d, after.values) is True}
+    return frozenset(path)
+
+
+def _side_vector(behaviour: Behaviour, config: Config, pin: str) -> dict:
+    return {p: config.values[p] for p in behaviour.model.inputs if p != pin}
+
+
+def _when(behaviour: Behaviour, pin: str, groups: dict) -> list[tuple]:
+    names = [p for p in behaviour.model.inputs if p != pin]
+    return [(Expr.from_minterms(names, vectors), members) for members, vectors in groups.items()]
+
+
+def _sense(directions: set[tuple[int, int]]) -> str:
+    if directions <= {(1, 1), (0, 0)}:
+        return "positive_unate"
+    if directions <= {(1, 0), (0, 1)}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def delay_arcs(behaviour: Behaviour) -> list[Arc]:
+    arcs: dict[tuple, dict] = {}
+    clock = behaviour.clock
+    for pin, level, output, out_level, before, after in _output_moves(behaviour):
+        if pin == clock:
+            timing_type = "rising_edge" if level == 1 else "falling_edge"
+        else:
+            timing_type = "combinational"
+        entry = arcs.setdefault((output, pin, timing_type), {"directions": set(), "edges": {}})
+        entry["directions"].add((level, out_level))
+        edge = EDGE[out_level]
+        group = entry["edges"].setdefault(edge, {})
+        path = _switching_path(behaviour, before, after)
+        group.setdefault(path, []).append((before, pin, level, after))
+
+    result = []
+    for (output, pin, timing_type), entry in sorted(arcs.items()):
+        arc = Arc(output, pin, timing_type, _sense(entry["directions"]))
+        for edge, groups in sorted(entry["edges"].items()):
+            vectors = {}
+            for path, members in groups.items():
+                vectors[path] = [_side_vector(behaviour, b, pin) for b, _, _, _ in members]
+            distinct = {frozenset(tuple(sorted(v.items())) for v in vs) for vs in vectors.values()}
+            if len(groups) > 1 and len(distinct) > 1:
+                raise HeldaError(f"{behaviour.circuit.name}: {pin} -> {output} {edge} has {len(groups)} "
+                                 "switching-path groups; conditional arcs are not characterised in this release")
+            before, pin_, level, after = sorted(next(iter(groups.values())), key=lambda m: len(m[0].path))[0]
+            arc.sequences[edge] = Sequence(
+                start={p: 0 for p in behaviour.model.inputs},
+                steps=_path(before) + [Step(pin, level)],
+                timed=len(before.path),
+                output=output,
+                edge=edge,
+                expect={o: after.values[o] for o in behaviour.circuit.outputs},
+            )
+        result.append(arc)
+    return result
+
+
+def _find(behaviour: Behaviour, predicate) -> Config:
+    matches = [c for c in behaviour.configs.values() if behaviour.known(c) and predicate(c)]
+    if not matches:
+        raise HeldaError(f"{behaviour.circuit.name}: no reachable state sensitises the arc")
+    return sorted(matches, key=lambda c: (len(c.path), str(c.key)))[0]
+
+
+def _walk(behaviour: Behaviour, config: Config, pins: list[tuple[str, int]]) -> Config:
+    for pin, level in pins:
+        if config.values[pin] != level:
+            config = _after(behaviour, config, pin)
+    return config
+
+
+def constraint_arcs(behaviour: Behaviour) -> list[Arc]:
+    clock, active = behaviour.clock, behaviour.active
+    output = behaviour.circuit.outputs[0]
+    names = [p for p in behaviour.model.inputs if p != clock]
+    arcs = []
+    if behaviour.kind == "ff":
+        reference = active                          # capture edge ends at the active level
+        edge_name = "rising" if active else "falling"
+        setup_mode, hold_mode = "ff_setup", "ff_hold"
+    else:
+        reference = 1 - active                      # the closing edge
+        edge_name = "falling" if active else "rising"
+        setup_mode, hold_mode = "latch_setup", "latch_hold"
+
+    for pin in names:
+        if pin not in behaviour.data.support():
+            continue
+        setup = Arc(pin, clock, f"setup_{edge_name}", None, mode=setup_mode)
+        hold = Arc(pin, clock, f"hold_{edge_name}", None, mode=hold_mode)
+        for level in (1, 0):
+            edge = EDGE[level]
+            setup.sequences[edge] = _constraint_sequence(behaviour, pin, level, reference, "setup", output, names)
+            hold.sequences[edge] = _constraint_sequence(behaviour, pin, level, reference, "hold", output, names)
+        arcs += [setup, hold]
+    return arcs
+
+
+def _sensitising_sides(behaviour: Behaviour, pin: str, names: list[str]) -> dict:
+    others = [p for p in names if p != pin]
+    for bits in range(2 ** len(others)):
+        sides = {p: (bits >> i) & 1 for i, p in enumerate(others)}
+        one = behaviour.data.evaluate({**sides, pin: 1})
+        zero = behaviour.data.evaluate({**sides, pin: 0})
+        if one != zero:
+            return sides
+    raise HeldaError(f"{behaviour.circuit.name}: {pin} never reaches the state")
+
+
+def _constraint_sequence(behaviour, pin, level, reference, kind, output, names) -> Sequence:
+    clock = behaviour.clock
+    sides = _sensitising_sides(behaviour, pin, names)
+    captured = behaviour.data.evaluate({**sides, pin: level if kind == "setup" else 1 - level})
+    other = 1 - captured
+    pre_clock = 1 - reference
+
+    if behaviour.kind == "ff":
+        # the data edge meets the capture edge; the state starts opposite to what is captured
+        def wanted(c):
+            return (c.values[clock] == pre_clock and behaviour.iq(c) == other
+                    and c.values[pin] == (1 - level) and all(c.values[p] == v for p, v in sides.items()))
+    else:
+        # the latch is open, holding the value it must lose, when the data moves before the closing edge
+        def wanted(c):
+            start_data = 1 - level
+            return (c.values[clock] == behaviour.active and c.values[pin] == start_data
+                    and behaviour.iq(c) == behaviour.data.evaluate({**sides, pin: start_data})
+                    and all(c.values[p] == v for p, v in sides.items()))
+
+    config = _find(behaviour, wanted)
+    steps = _path(config)
+    data_step, clock_step = Step(pin, level), Step(clock, reference)
+    if kind == "setup":
+        order = [data_step, clock_step]
+        constrained, timed = len(steps), len(steps) + 1
+    else:
+        order = [clock_step, data_step]
+        timed, constrained = len(steps), len(steps) + 1
+    end = _walk(behaviour, config, [(s.pin, s.value) for s in order])
+    if behaviour.iq(end) != captured:
+        raise HeldaError(f"{behaviour.circuit.name}: {kind} sequence on {pin} does not store {captured}")
+    expect = {o: end.values[o] for o in behaviour.circuit.outputs}
+    out_edge = EDGE[expect[output]]
+    measure_from = None
+    if behaviour.kind == "latch" and kind == "setup":
+        measure_from = constrained
+    return Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps + order, timed=timed,
+                    output=output, edge=out_edge, constrained=constrained, expect=expect,
+                    measure_from=measure_from)
+
+
+def pulse_arcs(behaviour: Behaviour) -> list[Arc]:
+    clock = behaviour.clock
+    output = behaviour.circuit.outputs[0]
+    arc = Arc(clock, clock, "min_pulse_width", None, mode="mpw")
+    for level in (1, 0):
+        sequence = _pulse_sequence(behaviour, clock, level, output)
+        if sequence is not None:
+            arc.sequences[EDGE[level]] = sequence
+    return [arc] if arc.sequences else []
+
+
+def _pulse_sequence(behaviour, clock, level, output):
+    """A pulse of `level` on the clock after which the output has moved; None when no pulse moves it."""
+    candidates = []
+    for config in behaviour.configs.values():
+        if not behaviour.known(config) or config.values[clock] != 1 - level:
+            continue
+        opened = _after(behaviour, config, clock)
+        closed = _after(behaviour, opened, clock)
+        start_out, open_out, end_out = (c.values.get(output, X) for c in (config, opened, closed))
+        if X in (start_out, open_out, end_out) or start_out == end_out:
+            continue
+        candidates.append((len(config.path), str(config.key), config, opened, closed))
+    if not candidates:
+        return None
+    _, _, config, opened, closed = sorted(candidates, key=lambda c: c[:2])[0]
+    steps = _path(config) + [Step(clock, level), Step(clock, 1 - level)]
+    timed = len(config.path)
+    measure_from = timed if opened.values[output] != config.values[output] else timed + 1
+    expect = {o: closed.values[o] for o in behaviour.circuit.outputs}
+    return Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps, timed=timed, output=output,
+                    edge=EDGE[expect[output]], expect=expect, measure_from=measure_from)
+
+
+def discover(behaviour: Behaviour) -> list[Arc]:
+    return delay_arcs(behaviour) + constraint_arcs(behaviour) + pulse_arcs(behaviour)
+
+
+def format_arcs(arcs: list[Arc]) -> str:
+    lines = []
+    for arc in arcs:
+        sense = arc.timing_sense or "-"
+        when = arc.when.to_liberty() if arc.when is not None else "-"
+        lines.append(f"  {arc.pin:<4} related_pin {arc.related_pin:<4} {arc.timing_type:<16} {sense:<15} when {when}")
+        for edge, seq in sorted(arc.sequences.items()):
+            steps = " ".join(f"{s.pin}{'+' if s.value else '-'}" for s in seq.steps)
+            marks = f"timed {seq.timed}"
+            if seq.constrained is not None:
+                marks += f" constrained {seq.constrained}"
+            if seq.measure_from is not None:
+                marks += f" from {seq.measure_from}"
+            lines.append(f"      {edge:<4} {steps}  ({marks}; {seq.output} {seq.edge})")
+    return "\n".join(lines)

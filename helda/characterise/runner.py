@@ -1,0 +1,306 @@
+import json
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import threading
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from helda.model import HeldaError
+
+KINDS = ("delay", "constraint", "pulse", "power", "leakage", "capacitance", "probe")
+MAX_STEPS_PS = (5.0, 4.0, 3.0)
+MIN_GUARD_SECONDS = 120.0
+GUARD_FACTOR = 60.0
+RAIL_FRACTION = 0.1
+LEDGER = "ledger.jsonl"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*({NUMBER})(?:\s|$)")
+FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\S+).*\bfailed\b", re.IGNORECASE)
+FAILED_VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*failed", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^Error:\s*measure\b")
+CPU_LINE = re.compile(rf"Total CPU time \(seconds\)\s*=\s*({NUMBER})")
+ANALYSIS_LINE = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({NUMBER})")
+LEDGER_KEYS = ("name", "kind", "outcome", "cpu_seconds", "wall_seconds", "reruns", "max_step_ps")
+
+
+@dataclass
+class RunRequest:
+    kind: str
+    deck: str
+    name: str
+    needs: list[str] = field(default_factory=list)
+    finals: dict[str, float] = field(default_factory=dict)
+    switch: tuple[str, float, float] | None = None
+
+
+@dataclass
+class RunResult:
+    outcome: str                      # done, no_switch or error
+    values: dict[str, float]
+    cpu_seconds: float                # summed over every attempt
+    wall_seconds: float
+    reruns: int
+    max_step_ps: float                # of the last attempt
+    folder: Path
+    message: str = ""
+
+
+def parse_output(text: str) -> tuple[dict[str, float], list[str]]:
+    """Measured values and error lines of one ngspice run (stdout and stderr together)."""
+    values = {}
+    failed = set()
+    errors = []
+    in_measures = False
+
+    for line in text.splitlines():
+        if "Measurements for" in line:
+            in_measures = True
+            continue
+        if line.startswith("Total "):
+            in_measures = False
+
+        failure = FAILED_LINE.match(line) or FAILED_VALUE.match(line)
+        if failure:
+            failed.add(failure.group(1).lower())
+            continue
+
+        if MEASURE_ERROR.match(line):
+            # a measure that finds no crossing is a missing value, but a measure of a
+            # vector that does not exist is a broken deck
+            if "no such vector" in line:
+                errors.append(line.strip())
+            continue
+
+        if (line.startswith("Error") or "error:" in line
+                or "Timestep too small" in line or "aborted" in line):
+            errors.append(line.strip())
+            continue
+
+        match = MEASURE_LINE.match(line)
+        if in_measures and match:
+            value = float(match.group(2))
+            if math.isfinite(value):
+                values[match.group(1).lower()] = value
+
+    for name in failed:
+        values.pop(name, None)
+    return values, errors
+
+
+def cpu_time(text: str) -> float | None:
+    for pattern in (CPU_LINE, ANALYSIS_LINE):
+        match = pattern.search(text)
+        if match:
+            return float(match.group(1))
+    return None
+
+
+def classify(request: RunRequest, returncode: int, text: str) -> tuple[str, dict[str, float], str]:
+    """Outcome, values and message of one finished ngspice run."""
+    values, errors = parse_output(text)
+
+    if returncode != 0:
+        detail = f": {errors[0]}" if errors else ""
+        return "error", values, f"ngspice exited with status {returncode}{detail}"
+    if errors:
+        return "error", values, f"ngspice reported an error: {errors[0]}"
+
+    for name, vdd in request.finals.items():
+        value = values.get(name.lower())
+        if value is None:
+            return "error", values, f"final value {name} was not measured"
+        if RAIL_FRACTION * vdd < value < (1 - RAIL_FRACTION) * vdd:
+            return "error", values, f"final value {name} = {value:.4g} V lies between the rails of {vdd:g} V"
+
+    if request.switch is not None:
+        name, start, vdd = request.switch
+        value = values.get(name.lower())
+        if value is None:
+            return "error", values, f"switch value {name} was not measured"
+        if abs(value - start) <= RAIL_FRACTION * vdd:
+            return "no_switch", values, f"{name} = {value:.4g} V stayed at its start level {start:g} V"
+
+    missing = [name for name in request.needs if name.lower() not in values]
+    if missing:
+        return "error", values, "missing measurements: " + ", ".join(missing)
+    return "done", values, ""
+
+
+def read_bench(path: Path | None) -> dict[str, float]:
+    if path is None or not Path(path).exists():
+        return {}
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise HeldaError(f"cannot read bench medians {path}: {error}") from error
+    if not isinstance(data, dict):
+        raise HeldaError(f"bench medians {path} must map deck kind to seconds")
+    for kind, seconds in data.items():
+        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds > 0:
+            raise HeldaError(f"bench medians {path}: {kind} has no positive time ({seconds!r})")
+    return {kind: float(seconds) for kind, seconds in data.items()}
+
+
+def read_ledger(root: Path) -> list[dict]:
+    path = Path(root) / LEDGER
+    if not path.exists():
+        raise HeldaError(f"no run ledger at {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            row = json.loads(line)
+        except ValueError as error:
+            raise HeldaError(f"{path} line {number} is not JSON: {error}") from error
+        if not isinstance(row, dict) or any(key not in row for key in LEDGER_KEYS):
+            raise HeldaError(f"{path} line {number} lacks one of {', '.join(LEDGER_KEYS)}")
+        rows.append(row)
+    return rows
+
+
+def count_runs(root: Path) -> int:
+    return len(read_ledger(root))
+
+
+class Runner:
+    _ledger_lock = threading.Lock()
+
+    def __init__(self, root: Path, osdi: Path | None, workers: int | None = None,
+                 ngspice: str = "ngspice", guard_seconds: float | None = None,
+                 bench: Path | None = None):
+        found = shutil.which(ngspice)
+        if found is None:
+            raise HeldaError(f"ngspice executable '{ngspice}' was not found on PATH")
+        if osdi is not None and not Path(osdi).is_file():
+            raise HeldaError(f"OSDI model library {osdi} does not exist")
+        if guard_seconds is not None and not guard_seconds > 0:
+            raise HeldaError(f"run guard must be positive, not {guard_seconds}")
+
+        self.root = Path(root)
+        self.osdi = Path(osdi).resolve() if osdi is not None else None
+        self.workers = workers or os.cpu_count() or 1
+        self.ngspice = os.path.abspath(found)
+        self.guard_seconds = guard_seconds
+        self.medians = read_bench(bench)
+        self.root.mkdir(parents=True, exist_ok=True)
+
+    def guard(self, kind: str) -> float:
+        if self.guard_seconds is not None:
+            return self.guard_seconds
+        if kind in self.medians:
+            return max(MIN_GUARD_SECONDS, GUARD_FACTOR * self.medians[kind])
+        return MIN_GUARD_SECONDS
+
+    def run(self, request: RunRequest) -> RunResult:
+        result = self.execute(request)
+        if result.outcome == "error":
+            raise HeldaError(f"ngspice run {result.folder}: {result.message}")
+        return result
+
+    def run_all(self, requests: list[RunRequest]) -> list[RunResult]:
+        names = [request.name for request in requests]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise HeldaError("run names must be unique: " + ", ".join(repeated))
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            futures = [pool.submit(self.run, request) for request in requests]
+            wait(futures, return_when=FIRST_EXCEPTION)
+            for future in futures:
+                future.cancel()
+        # the pool has drained here, so every run still going has finished
+        for future in futures:
+            if not future.cancelled() and future.exception() is not None:
+                raise future.exception()
+        return [future.result() for future in futures]
+
+    def execute(self, request: RunRequest) -> RunResult:
+        """One request with its reruns, without raising on an error outcome."""
+        self.check(request)
+        folder = self.root / request.name
+        folder.mkdir(parents=True, exist_ok=True)
+        self.write_init(folder)
+        guard = self.guard(request.kind)
+
+        cpu_total = 0.0
+        wall_total = 0.0
+        for reruns, max_step in enumerate(MAX_STEPS_PS):
+            deck = request.deck.replace("{max_step}", f"{max_step:g}p")
+            (folder / "deck.sp").write_text(deck)
+
+            returncode, text, wall = self.launch(folder, guard)
+            if returncode is None:
+                cpu_total += wall
+                wall_total += wall
+                self.record(request, "stall", wall, wall, reruns, max_step)
+                continue
+
+            cpu = cpu_time(text)
+            cpu = wall if cpu is None else cpu
+            cpu_total += cpu
+            wall_total += wall
+            outcome, values, message = classify(request, returncode, text)
+            self.record(request, outcome, cpu, wall, reruns, max_step)
+            return RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message)
+
+        message = (f"ngspice stalled past its guard of {guard:g} s "
+                   f"at every largest step ({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
+        return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,
+                         MAX_STEPS_PS[-1], folder, message)
+
+    def check(self, request: RunRequest) -> None:
+        if request.kind not in KINDS:
+            raise HeldaError(f"run {request.name}: unknown deck kind '{request.kind}'")
+        if not request.name or request.name in (".", "..") or "/" in request.name:
+            raise HeldaError(f"run name '{request.name}' cannot be a folder name")
+        tran = [line for line in request.deck.splitlines() if line.strip().lower().startswith(".tran")]
+        if not any("{max_step}" in line for line in tran):
+            raise HeldaError(f"run {request.name}: the .tran line has no {{max_step}} placeholder")
+
+    def write_init(self, folder: Path) -> None:
+        lines = []
+        if self.osdi is not None:
+            lines.append(f"osdi {self.osdi}")
+        lines.append("set num_threads=1")
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def launch(self, folder: Path, guard: float) -> tuple[int | None, str, float]:
+        """Return code (None after a stall), output text and wall seconds."""
+        env = dict(os.environ, HOME=str(folder.resolve()), OMP_NUM_THREADS="1")
+        out_path = folder / "ngspice.out"
+        err_path = folder / "ngspice.err"
+
+        # stdout and stderr go to separate files because ngspice buffers stdout,
+        # and one shared file can split a line of one stream with the other
+        start = time.monotonic()
+        with open(out_path, "w") as out, open(err_path, "w") as err:
+            process = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=env,
+                                       stdin=subprocess.DEVNULL, stdout=out, stderr=err,
+                                       start_new_session=True)
+            try:
+                returncode = process.wait(timeout=guard)
+            except subprocess.TimeoutExpired:
+                try:
+                    os.killpg(process.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+                process.wait()
+                returncode = None
+        wall = time.monotonic() - start
+
+        text = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
+        return returncode, text, wall
+
+    def record(self, request: RunRequest, outcome: str, cpu: float, wall: float,
+               reruns: int, max_step: float) -> None:
+        row = {"name": request.name, "kind": request.kind, "outcome": outcome,
+               "cpu_seconds": round(cpu, 6), "wall_seconds": round(wall, 6),
+               "reruns": reruns, "max_step_ps": max_step}
+        with self._ledger_lock, open(self.root / LEDGER, "a") as ledger:
+            ledger.write(json.dumps(row) + "\n")

@@ -1,0 +1,91 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .model import HeldaError
+
+
+def _discover(args) -> int:
+    from .arcs import discover, format_arcs
+    from .devices import stored_resistance
+    from .netlist import kit_paths, read_cell
+    from .recognise import describe, recognise
+
+    kit = kit_paths(args.kit)
+    for cell in args.cells:
+        circuit = read_cell(kit.netlist, cell)
+        behaviour = recognise(circuit, stored_resistance(args.process))
+        print(describe(behaviour))
+        print(format_arcs(discover(behaviour)))
+    return 0
+
+
+def _characterise(args) -> int:
+    from .characterise.flow import characterise
+    from .config import load
+
+    config = load(args.config)
+    characterise(config, Path(args.build), workers=args.workers, only=args.corner)
+    return 0
+
+
+def _devices(args) -> int:
+    from .config import load
+    from .devices import write_resistances
+    from .netlist import kit_paths
+
+    config = load(args.config)
+    kit = kit_paths(config.kit)
+    models = {c.process: kit.model(c.process) for c in config.corners}
+    path = write_resistances(config.corners, models, kit.osdi, Path(args.build) / "devices")
+    print(f"wrote {path}")
+    return 0
+
+
+def _compare(args) -> int:
+    from .compare import arcs_report
+    from .config import load
+
+    config = load(args.config)
+    path = arcs_report(config, Path(args.out))
+    print(f"wrote {path}")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="helda", description="Liberty models of sequential cells from their transistors")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    discover = commands.add_parser("discover", help="print the recognised behaviour and arcs of cells; runs no ngspice")
+    discover.add_argument("cells", nargs="+")
+    discover.add_argument("--kit", default="asap7")
+    discover.add_argument("--process", default="TT")
+    discover.set_defaults(run=_discover)
+
+    characterise = commands.add_parser("characterise", help="characterise a configuration in ngspice and write Liberty")
+    characterise.add_argument("config")
+    characterise.add_argument("--build", default="build")
+    characterise.add_argument("--workers", type=int)
+    characterise.add_argument("--corner", help="only this corner")
+    characterise.set_defaults(run=_characterise)
+
+    devices = commands.add_parser("devices", help="measure the switch-level resistances and store them")
+    devices.add_argument("config", nargs="?", default="config/asap7_seq_r.toml")
+    devices.add_argument("--build", default="build")
+    devices.set_defaults(run=_devices)
+
+    compare = commands.add_parser("compare", help="write the arc list against the kit's")
+    compare.add_argument("config", nargs="?", default="config/ci_sample.toml")
+    compare.add_argument("--out", default="reports/arcs_vs_kit.md")
+    compare.set_defaults(run=_compare)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except HeldaError as error:
+        print(f"helda: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,325 @@
+from collections import deque
+from dataclasses import dataclass, field
+
+from .logic import Expr
+from .model import Circuit, HeldaError, StateGroup
+from .switch import X, SwitchModel
+
+CONFIG_LIMIT = 4096
+
+
+@dataclass
+class Loop:
+    nets: list[str]
+    key: str                          # net whose value stands for the loop
+
+
+@dataclass
+class Config:
+    key: tuple                        # (input levels, loop values)
+    values: dict
+    path: list[tuple[str, int]]       # single-pin edges from the power-up start
+
+
+@dataclass
+class Behaviour:
+    circuit: Circuit
+    model: SwitchModel
+    loops: list[Loop]
+    configs: dict[tuple, Config]
+    transitions: dict[tuple, tuple]   # (config key, pin) -> config key
+    start: tuple
+    kind: str = ""                    # ff or latch
+    clock: str = ""
+    active: int = 1                   # ff: level after the capture edge; latch: transparent level
+    state_loop: Loop | None = None
+    polarity: int = 1                 # IQ = loop value when 1, its complement when 0
+    master_loop: Loop | None = None
+    data: Expr | None = None          # next_state or data_in over the inputs
+    functions: dict[str, Expr] = field(default_factory=dict)
+    state: StateGroup | None = None
+
+    def inputs(self, key: tuple) -> dict[str, int]:
+        return dict(zip(self.model.inputs, key[0]))
+
+    def loop_value(self, config: Config, loop: Loop):
+        return config.values.get(loop.key, X)
+
+    def iq(self, config: Config):
+        value = self.loop_value(config, self.state_loop)
+        if value == X:
+            return X
+        return value if self.polarity else 1 - value
+
+    def known(self, config: Config) -> bool:
+        return all(self.loop_value(config, loop) != X for loop in self.loops)
+
+
+def find_loops(circuit: Circuit) -> list[Loop]:
+    """Feedback loops of the gate-to-channel graph, with series stacks folded."""
+    supplies = {circuit.power, circuit.ground}
+    gates = {d.gate for d in circuit.devices}
+    ports = set(circuit.ports)
+    stack = {net for d in circuit.devices for net in (d.drain, d.source)
+             if net not in supplies and net not in gates and net not in ports}
+    channel: dict[str, set[str]] = {}
+    for d in circuit.devices:
+        channel.setdefault(d.drain, set()).add(d.source)
+        channel.setdefault(d.source, set()).add(d.drain)
+
+    def reached(start):
+        seen, todo, ends = set(), [start], set()
+        while todo:
+            net = todo.pop()
+            if net in seen:
+                continue
+            seen.add(net)
+            if net in supplies:
+                continue
+            if net in stack:
+                todo.extend(channel.get(net, ()))
+            else:
+                ends.add(net)
+        return ends
+
+    edges: dict[str, set[str]] = {}
+    for d in circuit.devices:
+        if d.gate in supplies:
+            continue
+        for term in (d.drain, d.source):
+            edges.setdefault(d.gate, set()).update(reached(term))
+
+    index, low, onstack, order, found = {}, {}, set(), [], []
+    counter = [0]
+
+    def connect(node):
+        index[node] = low[node] = counter[0]
+        counter[0] += 1
+        order.append(node)
+        onstack.add(node)
+        for nxt in sorted(edges.get(node, ())):
+            if nxt not in index:
+                connect(nxt)
+                low[node] = min(low[node], low[nxt])
+            elif nxt in onstack:
+                low[node] = min(low[node], index[nxt])
+        if low[node] == index[node]:
+            group = []
+            while True:
+                top = order.pop()
+                onstack.discard(top)
+                group.append(top)
+                if top == node:
+                    break
+            if len(group) > 1:
+                found.append(sorted(group))
+
+    for node in sorted(edges):
+        if node not in index:
+            connect(node)
+    loops = []
+    for group in sorted(found):
+        key = sorted(group, key=lambda n: (not n.isdigit(), int(n) if n.isdigit() else 0, n))[0]
+        loops.append(Loop(group, key))
+    return loops
+
+
+def explore(circuit: Circuit, model: SwitchModel, loops: list[Loop]) -> Behaviour:
+    inputs = model.inputs
+
+    def key_of(values):
+        return (tuple(values[p] for p in inputs), tuple(values.get(l.key, X) for l in loops))
+
+    start_values = model.start({p: 0 for p in inputs})
+    start = key_of(start_values)
+    configs = {start: Config(start, start_values, [])}
+    transitions = {}
+    queue = deque([start])
+    while queue:
+        key = queue.popleft()
+        config = configs[key]
+        for pin in inputs:
+            level = 1 - config.values[pin]
+            after = model.apply(config.values, pin, level)
+            new = key_of(after)
+            transitions[(key, pin)] = new
+            if new not in configs:
+                if len(configs) >= CONFIG_LIMIT:
+                    raise HeldaError(f"{circuit.name}: more than {CONFIG_LIMIT} states; recognition stopped")
+                configs[new] = Config(new, after, config.path + [(pin, level)])
+                queue.append(new)
+    return Behaviour(circuit, model, loops, configs, transitions, start)
+
+
+def _changes(behaviour: Behaviour, loop: Loop):
+    """Every transition that changes a loop between known values: (pin, level after, config before)."""
+    found = []
+    for (key, pin), new in behaviour.transitions.items():
+        before = behaviour.configs[key]
+        after = behaviour.configs[new]
+        a, b = behaviour.loop_value(before, loop), behaviour.loop_value(after, loop)
+        if a != X and b != X and a != b:
+            found.append((pin, after.values[pin], before))
+    return found
+
+
+def _captures(behaviour: Behaviour, loop: Loop):
+    """(clock, level, follows) when the loop changes only in transitions that end with clock at level."""
+    changes = _changes(behaviour, loop)
+    if not changes:
+        return None
+    for clock in behaviour.model.inputs:
+        for level in (0, 1):
+            if all(behaviour.configs[_after_key(behaviour, before, pin)].values[clock] == level
+                   for pin, _, before in changes):
+                follows = any(pin != clock for pin, _, _ in changes)
+                return clock, level, follows
+    return None
+
+
+def _after_key(behaviour, before, pin):
+    return behaviour.transitions[(before.key, pin)]
+
+
+def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
+    model = SwitchModel(circuit, resistance)
+    loops = find_loops(circuit)
+    if not loops:
+        raise HeldaError(f"{circuit.name}: no storage loop found")
+    behaviour = explore(circuit, model, loops)
+
+    roles = {}
+    for loop in loops:
+        role = _captures(behaviour, loop)
+        if role is None:
+            raise HeldaError(f"{circuit.name}: loop {loop.nets} is never written from the inputs")
+        roles[loop.key] = role
+
+    if len(circuit.outputs) != 1:
+        raise HeldaError(f"{circuit.name}: cells with {len(circuit.outputs)} outputs are not recognised in this release")
+    output = circuit.outputs[0]
+    state_loop = _output_loop(behaviour, loops, output)
+    clock, level, follows = roles[state_loop.key]
+    behaviour.clock = clock
+    behaviour.active = level
+    behaviour.state_loop = state_loop
+
+    others = [l for l in loops if l is not state_loop]
+    if not follows and len(others) == 1 and roles[others[0].key][0] == clock \
+            and roles[others[0].key][1] != level and roles[others[0].key][2]:
+        behaviour.kind = "ff"
+        behaviour.master_loop = others[0]
+    elif follows and not others:
+        behaviour.kind = "latch"
+    else:
+        raise HeldaError(f"{circuit.name}: storage of loops {[l.nets for l in loops]} is neither a "
+                         "flip-flop nor a latch of this release")
+
+    _derive_data(behaviour)
+    _derive_outputs(behaviour)
+    _state_group(behaviour)
+    return behaviour
+
+
+def _output_loop(behaviour, loops, output):
+    for loop in loops:
+        table = {}
+        consistent = True
+        for config in behaviour.configs.values():
+            value = behaviour.loop_value(config, loop)
+            out = config.values.get(output, X)
+            if value == X or out == X:
+                continue
+            if table.setdefault(value, out) != out:
+                consistent = False
+                break
+        if consistent and len(table) == 2 and table[0] != table[1]:
+            return loop
+    raise HeldaError(f"{behaviour.circuit.name}: output {output} is not a function of one storage loop")
+
+
+def _data_table(behaviour: Behaviour):
+    """Loop value reached from each vector of the non-clock inputs, as the clock makes it transparent."""
+    clock, level = behaviour.clock, behaviour.active
+    names = [p for p in behaviour.model.inputs if p != clock]
+    rows = {}
+    for (key, pin), new in behaviour.transitions.items():
+        before = behaviour.configs[key]
+        if pin != clock or before.values[clock] == level or not behaviour.known(before):
+            continue
+        after = behaviour.configs[new]
+        value = behaviour.loop_value(after, behaviour.state_loop)
+        if value == X:
+            raise HeldaError(f"{behaviour.circuit.name}: {clock} edge from {behaviour.inputs(key)} leaves the state unknown")
+        vector = tuple(before.values[p] for p in names)
+        if rows.setdefault(vector, value) != value:
+            raise HeldaError(f"{behaviour.circuit.name}: next state at {dict(zip(names, vector))} depends on the stored value")
+    return names, rows
+
+
+def _derive_data(behaviour: Behaviour):
+    names, rows = _data_table(behaviour)
+    full = {}
+    for vector, value in rows.items():
+        full[vector] = value
+    if not full:
+        raise HeldaError(f"{behaviour.circuit.name}: no clock edge writes the state")
+    plain = Expr.from_minterms(names, [dict(zip(names, v)) for v, value in full.items() if value == 1])
+    inverted = Expr.from_minterms(names, [dict(zip(names, v)) for v, value in full.items() if value == 0])
+    if len(full) != 2 ** len(names):
+        missing = [dict(zip(names, v)) for v in _vectors(len(names)) if v not in full]
+        raise HeldaError(f"{behaviour.circuit.name}: next state not reached for {missing}")
+    if inverted.to_liberty().count("!") < plain.to_liberty().count("!"):
+        behaviour.polarity = 0
+        behaviour.data = inverted
+    else:
+        behaviour.polarity = 1
+        behaviour.data = plain
+
+
+def _vectors(count):
+    for number in range(2 ** count):
+        yield tuple((number >> (count - 1 - i)) & 1 for i in range(count))
+
+
+def _derive_outputs(behaviour: Behaviour):
+    for output in behaviour.circuit.outputs:
+        table = {}
+        for config in behaviour.configs.values():
+            iq = behaviour.iq(config)
+            out = config.values.get(output, X)
+            if iq == X or out == X:
+                continue
+            if table.setdefault(iq, out) != out:
+                raise HeldaError(f"{behaviour.circuit.name}: {output} is not a function of the state")
+        if table == {0: 0, 1: 1}:
+            behaviour.functions[output] = Expr.var("IQ")
+        elif table == {0: 1, 1: 0}:
+            behaviour.functions[output] = Expr.var("IQN")
+        else:
+            raise HeldaError(f"{behaviour.circuit.name}: {output} takes {table} over the state")
+
+
+def _state_group(behaviour: Behaviour):
+    clock = Expr.var(behaviour.clock) if behaviour.active else ~Expr.var(behaviour.clock)
+    if behaviour.kind == "ff":
+        behaviour.state = StateGroup("ff", ("IQ", "IQN"), clocked_on=clock.to_liberty(),
+                                     next_state=behaviour.data.to_liberty())
+    else:
+        behaviour.state = StateGroup("latch", ("IQ", "IQN"), enable=clock.to_liberty(),
+                                     data_in=behaviour.data.to_liberty())
+
+
+def describe(behaviour: Behaviour) -> str:
+    state = behaviour.state
+    lines = [f"cell {behaviour.circuit.name}",
+             f"  inputs {' '.join(behaviour.circuit.inputs)}  outputs {' '.join(behaviour.circuit.outputs)}",
+             f"  storage loops " + "; ".join(",".join(l.nets) for l in behaviour.loops),
+             f"  reachable states {len(behaviour.configs)}"]
+    if state.kind == "ff":
+        lines.append(f"  ff (IQ, IQN) clocked_on \"{state.clocked_on}\" next_state \"{state.next_state}\"")
+    else:
+        lines.append(f"  latch (IQ, IQN) enable \"{state.enable}\" data_in \"{state.data_in}\"")
+    for output, function in behaviour.functions.items():
+        lines.append(f"  pin {output} function \"{function.to_liberty()}\"")
+    return "\n".join(lines)

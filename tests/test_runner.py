@@ -1,0 +1,333 @@
+import json
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from helda.characterise.runner import (RunRequest, Runner, classify, count_runs, cpu_time,
+                                       parse_output, read_ledger)
+from helda.model import HeldaError
+
+CASES = Path(__file__).parent / "cases" / "runner"
+TRAN = ".tran 1p 1n 0 {max_step}\n"
+
+
+def osdi_path():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    return path if path.is_file() else None
+
+
+def stub(tmp_path, name):
+    target = tmp_path / name
+    shutil.copy(CASES / name, target)
+    target.chmod(0o755)
+    return str(target)
+
+
+def replay(lines, exit_code=0, sleep=None):
+    text = "replayed deck\n" + TRAN
+    if sleep is not None:
+        text += f"*sleep {sleep}\n"
+    text += "".join(f"*out {line}\n" for line in lines)
+    if exit_code:
+        text += f"*exit {exit_code}\n"
+    return text
+
+
+def measures(**values):
+    lines = ["  Measurements for Transient Analysis"]
+    lines += [f"{name:<20}=  {value:.6e}" for name, value in values.items()]
+    lines.append("Total analysis time (seconds) = 0.25")
+    return lines
+
+
+# real ngspice
+
+def test_rc_step_matches_hand_value(tmp_path):
+    runner = Runner(tmp_path, osdi_path())
+    request = RunRequest("delay", (CASES / "rc_step.sp").read_text(), "rc_step",
+                         needs=["tdel"], finals={"vend": 1.0})
+    result = runner.run(request)
+
+    assert result.outcome == "done"
+    assert result.reruns == 0 and result.max_step_ps == 5.0
+    assert result.values["tdel"] == pytest.approx(math.log(2) * 1e3 * 100e-15, rel=0.01)
+    assert "never" not in result.values
+
+    folder = tmp_path / "rc_step"
+    assert ".tran 1p 1n 0 5p" in (folder / "deck.sp").read_text()
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    assert (folder / "ngspice.out").exists()
+    assert count_runs(tmp_path) == 1
+
+
+def test_quiet_output_did_not_switch(tmp_path):
+    runner = Runner(tmp_path, osdi_path())
+    request = RunRequest("probe", (CASES / "rc_quiet.sp").read_text(), "quiet",
+                         needs=["tdel"], finals={"vend": 1.0}, switch=("vend", 0.0, 1.0))
+    result = runner.run(request)
+    assert result.outcome == "no_switch"
+    assert "tdel" not in result.values
+    assert read_ledger(tmp_path)[0]["outcome"] == "no_switch"
+
+
+def test_rejected_deck_names_folder(tmp_path):
+    runner = Runner(tmp_path, osdi_path())
+    request = RunRequest("delay", (CASES / "rc_syntax.sp").read_text(), "syntax", needs=["tdel"])
+    with pytest.raises(HeldaError, match=str(tmp_path / "syntax")):
+        runner.run(request)
+    assert read_ledger(tmp_path)[0]["outcome"] == "error"
+
+
+def test_missing_need_is_error(tmp_path):
+    runner = Runner(tmp_path, osdi_path())
+    request = RunRequest("delay", (CASES / "rc_step.sp").read_text(), "never", needs=["tdel", "never"])
+    with pytest.raises(HeldaError, match="never"):
+        runner.run(request)
+
+
+def test_final_between_rails_is_error(tmp_path):
+    runner = Runner(tmp_path, osdi_path())
+    request = RunRequest("delay", (CASES / "rc_step.sp").read_text(), "mid",
+                         needs=["tdel"], finals={"vtau": 1.0})
+    with pytest.raises(HeldaError, match="between the rails"):
+        runner.run(request)
+
+
+# outcome rules
+
+@pytest.mark.parametrize("value, outcome", [
+    (0.0699, "done"), (0.0701, "error"), (0.6301, "done"), (0.6299, "error"),
+])
+def test_final_rail_boundary(tmp_path, value, outcome):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    request = RunRequest("delay", replay(measures(tdel=1e-11, vend=value)), "final",
+                         needs=["tdel"], finals={"vend": 0.7})
+    assert runner.execute(request).outcome == outcome
+
+
+@pytest.mark.parametrize("start, value, outcome", [
+    (0.0, 0.0699, "no_switch"), (0.0, 0.0701, "error"),
+    (0.7, 0.6301, "no_switch"), (0.7, 0.6299, "error"),
+    (0.0, 0.7, "error"), (0.7, 0.0, "error"),
+])
+def test_switch_boundary(tmp_path, start, value, outcome):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    request = RunRequest("constraint", replay(measures(vend=value)), "switch",
+                         needs=["tdel"], switch=("vend", start, 0.7))
+    assert runner.execute(request).outcome == outcome
+
+
+def test_switched_with_needs_is_done(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    request = RunRequest("constraint", replay(measures(tdel=2e-11, vend=0.7)), "switched",
+                         needs=["tdel"], finals={"vend": 0.7}, switch=("vend", 0.0, 0.7))
+    result = runner.run(request)
+    assert result.outcome == "done"
+    assert result.values == {"tdel": 2e-11, "vend": 0.7}
+    assert result.cpu_seconds == 0.25
+
+
+def test_missing_switch_value_is_error():
+    request = RunRequest("probe", TRAN, "x", switch=("vend", 0.0, 0.7))
+    assert classify(request, 0, "\n".join(measures(tdel=1e-11)))[0] == "error"
+
+
+def test_missing_final_is_error():
+    request = RunRequest("probe", TRAN, "x", finals={"vend": 0.7})
+    assert classify(request, 0, "\n".join(measures(tdel=1e-11)))[0] == "error"
+
+
+def test_nonzero_exit_is_error(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    request = RunRequest("delay", replay(measures(tdel=1e-11), exit_code=1), "exit", needs=["tdel"])
+    with pytest.raises(HeldaError, match="status 1"):
+        runner.run(request)
+
+
+@pytest.mark.parametrize("line", [
+    "Error on line 5 or its substitute:",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+    "run simulation(s) aborted",
+    "stopped with error: singular matrix",
+    "Error: measure  tdel  trig(TARG) : no such vector as 'v(nonode)'",
+])
+def test_error_lines(line):
+    text = "\n".join(measures(tdel=1e-11) + [line])
+    request = RunRequest("delay", TRAN, "x", needs=["tdel"])
+    assert classify(request, 0, text)[0] == "error"
+
+
+def test_failed_measure_is_missing():
+    text = "\n".join(measures(tdel=1e-11, vend=0.0) + [
+        "Error: measure  tdel  trig(TARG) : out of interval",
+        " .meas tran tdel trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1 failed!",
+    ])
+    values, errors = parse_output(text)
+    assert values == {"vend": 0.0}
+    assert errors == []
+
+
+@pytest.mark.parametrize("line", ["tdel                =  nan", "tdel                =  garbage"])
+def test_garbled_value_is_missing(line):
+    text = "\n".join(["  Measurements for Transient Analysis", line])
+    request = RunRequest("delay", TRAN, "x", needs=["tdel"])
+    assert classify(request, 0, text)[0] == "error"
+
+
+def test_values_only_from_measure_section():
+    text = "\n".join(["vdd = 0.7"] + measures(tdel=1e-11) + ["Stack = 0 bytes."])
+    assert parse_output(text)[0] == {"tdel": 1e-11}
+
+
+def test_cpu_time_lines():
+    assert cpu_time("Total analysis time (seconds) = 1.25\n") == 1.25
+    assert cpu_time("Total CPU time (seconds) = 2.5\n") == 2.5
+    assert cpu_time("no timing here\n") is None
+
+
+def test_cpu_falls_back_to_wall(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    lines = ["  Measurements for Transient Analysis", "tdel = 1e-11"]
+    result = runner.run(RunRequest("delay", replay(lines, sleep=0.2), "wall", needs=["tdel"]))
+    assert result.cpu_seconds == result.wall_seconds >= 0.2
+
+
+# guard and reruns
+
+def test_stall_is_rerun_twice_then_fails(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=1)
+    request = RunRequest("delay", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall")
+    with pytest.raises(HeldaError, match="stalled"):
+        runner.run(request)
+
+    attempts = (tmp_path / "stall" / "attempts.log").read_text().splitlines()
+    assert attempts == [".tran 1p 2n 0 5p uic", ".tran 1p 2n 0 4p uic", ".tran 1p 2n 0 3p uic"]
+    rows = read_ledger(tmp_path)
+    assert [row["outcome"] for row in rows] == ["stall"] * 3
+    assert [row["max_step_ps"] for row in rows] == [5.0, 4.0, 3.0]
+    assert count_runs(tmp_path) == 3
+
+
+def test_one_stall_then_done(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall_once.sh"), guard_seconds=1)
+    request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "once", needs=["tdel"])
+    result = runner.run(request)
+    assert result.outcome == "done"
+    assert result.reruns == 1 and result.max_step_ps == 4.0
+    assert result.values["tdel"] == 1e-11
+    assert [row["outcome"] for row in read_ledger(tmp_path)] == ["stall", "done"]
+
+
+def test_guard_from_bench(tmp_path):
+    bench = tmp_path / "bench.json"
+    bench.write_text(json.dumps({"delay": 1.0, "constraint": 3.0}))
+    runner = Runner(tmp_path, None, bench=bench)
+    assert runner.guard("delay") == 120
+    assert runner.guard("constraint") == 180
+    assert runner.guard("leakage") == 120
+    assert Runner(tmp_path, None, guard_seconds=5, bench=bench).guard("constraint") == 5
+    assert Runner(tmp_path, None, bench=tmp_path / "absent.json").guard("delay") == 120
+
+
+@pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"delay": "fast"}', '{"delay": 0}'])
+def test_garbled_bench_fails(tmp_path, text):
+    bench = tmp_path / "bench.json"
+    bench.write_text(text)
+    with pytest.raises(HeldaError, match="bench"):
+        Runner(tmp_path, None, bench=bench)
+
+
+# parallel runs
+
+def test_run_all_keeps_order(tmp_path):
+    runner = Runner(tmp_path, None, workers=3, ngspice=stub(tmp_path, "replay.sh"))
+    requests = [RunRequest("delay", replay(measures(tdel=index * 1e-12), sleep=sleep), f"run{index}",
+                           needs=["tdel"])
+                for index, sleep in enumerate([0.4, 0.0, 0.2])]
+    results = runner.run_all(requests)
+    assert [result.values["tdel"] for result in results] == [0.0, 1e-12, 2e-12]
+    assert [result.folder.name for result in results] == ["run0", "run1", "run2"]
+
+
+def test_run_all_waits_then_raises(tmp_path):
+    runner = Runner(tmp_path, None, workers=3, ngspice=stub(tmp_path, "replay.sh"))
+    requests = [
+        RunRequest("delay", replay(measures(tdel=1e-11), sleep=0.3), "slow", needs=["tdel"]),
+        RunRequest("delay", replay(measures(vend=0.0)), "broken", needs=["tdel"]),
+        RunRequest("delay", replay(measures(tdel=1e-11), sleep=0.3), "late", needs=["tdel"]),
+    ]
+    with pytest.raises(HeldaError, match=str(tmp_path / "broken")):
+        runner.run_all(requests)
+    assert sorted(row["name"] for row in read_ledger(tmp_path)) == ["broken", "late", "slow"]
+
+
+def test_run_all_cancels_waiting_runs(tmp_path):
+    runner = Runner(tmp_path, None, workers=1, ngspice=stub(tmp_path, "replay.sh"))
+    requests = [RunRequest("delay", replay(measures(vend=0.0)), "broken", needs=["tdel"])]
+    requests += [RunRequest("delay", replay(measures(tdel=1e-11)), f"good{index}", needs=["tdel"])
+                 for index in range(4)]
+    with pytest.raises(HeldaError, match="broken"):
+        runner.run_all(requests)
+    assert count_runs(tmp_path) < len(requests)
+
+
+def test_run_all_rejects_repeated_names(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    request = RunRequest("delay", replay(measures(tdel=1e-11)), "twice", needs=["tdel"])
+    with pytest.raises(HeldaError, match="twice"):
+        runner.run_all([request, request])
+
+
+# setup and inputs
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(HeldaError, match="not found"):
+        Runner(tmp_path, None, ngspice="ngspice-absent")
+
+
+def test_missing_osdi_fails(tmp_path):
+    with pytest.raises(HeldaError, match="OSDI"):
+        Runner(tmp_path, tmp_path / "absent.osdi")
+
+
+def test_spiceinit_names_osdi(tmp_path):
+    library = tmp_path / "model.osdi"
+    library.write_bytes(b"")
+    runner = Runner(tmp_path / "runs", library, ngspice=stub(tmp_path, "replay.sh"))
+    runner.run(RunRequest("leakage", replay(measures(ileak=1e-9)), "init", needs=["ileak"]))
+    lines = (tmp_path / "runs" / "init" / ".spiceinit").read_text().splitlines()
+    assert lines == [f"osdi {library.resolve()}", "set num_threads=1"]
+
+
+def test_braces_survive_substitution(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    deck = "braces\n.param vdd=0.7\nv1 a 0 {vdd}\n" + replay(measures(tdel=1e-11))
+    runner.run(RunRequest("delay", deck, "braces", needs=["tdel"]))
+    written = (tmp_path / "braces" / "deck.sp").read_text()
+    assert "v1 a 0 {vdd}" in written and ".tran 1p 1n 0 5p" in written
+
+
+@pytest.mark.parametrize("kind, deck, name", [
+    ("delay", "no step\n.tran 1p 1n 0 5p\n", "nostep"),
+    ("nokind", TRAN, "kind"),
+    ("delay", TRAN, "a/b"),
+    ("delay", TRAN, ""),
+])
+def test_bad_request_fails(tmp_path, kind, deck, name):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    with pytest.raises(HeldaError):
+        runner.run(RunRequest(kind, deck, name))
+
+
+def test_ledger_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(HeldaError, match="no run ledger"):
+        read_ledger(tmp_path)
+    (tmp_path / "ledger.jsonl").write_text('{"name": "a"}\n')
+    with pytest.raises(HeldaError, match="lacks"):
+        count_runs(tmp_path)
+    (tmp_path / "ledger.jsonl").write_text("not json\n")
+    with pytest.raises(HeldaError, match="not JSON"):
+        count_runs(tmp_path)

@@ -1,0 +1,222 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from helda.model import Header, HeldaError, Template
+from helda.netlist import full_cell_name
+
+UNITS = ("time_unit", "capacitive_load_unit", "voltage_unit", "current_unit",
+         "leakage_power_unit", "pulling_resistance_unit")
+THRESHOLDS = tuple(
+    f"{kind}_threshold_pct_{edge}"
+    for kind in ("input", "output", "slew_lower", "slew_upper")
+    for edge in ("rise", "fall")
+) + ("slew_derate_from_library",)
+NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+
+_FIRST_CELL = re.compile(r"^\s*cell\s*\(", re.MULTILINE)
+_CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class KitArc:
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str | None
+    when: str | None
+
+
+def _text(value) -> str:
+    return str(getattr(value, "value", value))
+
+
+def _parse(text: str, path: Path):
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise HeldaError(f"{path}: Liberty does not parse: {error}") from error
+
+
+def _read(lib_path) -> tuple[Path, str]:
+    path = Path(lib_path)
+    if not path.is_file():
+        raise HeldaError(f"Liberty file not found: {path}")
+    return path, path.read_text()
+
+
+# header
+
+def read_header(lib_path) -> Header:
+    path, text = _read(lib_path)
+    match = _FIRST_CELL.search(text)
+    head = text[:match.start()] + "}\n" if match else text
+    library = _parse(head, path)
+
+    def single(name: str):
+        values = library.get_attributes(name)
+        if len(values) != 1:
+            raise HeldaError(f"{path}: header attribute {name} is missing or repeated")
+        return values[0]
+
+    def number(name: str) -> float:
+        value = single(name)
+        try:
+            return float(_text(value))
+        except (TypeError, ValueError):
+            raise HeldaError(f"{path}: header attribute {name} is not a number: {value}") from None
+
+    units = {}
+    for name in UNITS:
+        value = single(name)
+        if name == "capacitive_load_unit":
+            if not isinstance(value, list) or len(value) != 2:
+                raise HeldaError(f"{path}: capacitive_load_unit is garbled: {value}")
+            units[name] = f"{_text(value[0])},{_text(value[1])}"
+        else:
+            units[name] = _text(value)
+        if not re.fullmatch(r"[\d.]+,?[a-zA-Z]+", units[name]):
+            raise HeldaError(f"{path}: {name} is garbled: {units[name]}")
+
+    thresholds = {name: number(name) for name in THRESHOLDS}
+    nominal = {name: number(name) for name in NOMINAL}
+
+    templates = {}
+    for kind in TEMPLATE_KINDS:
+        for group in library.get_groups(kind):
+            template = _template(group, kind, path)
+            templates[template.name] = template
+
+    return Header(_text(library.args[0]) if library.args else "", units, thresholds, nominal, templates)
+
+
+def _template(group, kind: str, path: Path) -> Template:
+    name = _text(group.args[0]) if group.args else ""
+    if not name:
+        raise HeldaError(f"{path}: {kind} without a name")
+    variables, indices = [], []
+    for number in (1, 2, 3):
+        variable = group.get_attributes(f"variable_{number}")
+        index = group.get_attributes(f"index_{number}")
+        if not variable and not index:
+            break
+        if len(variable) != 1 or len(index) != 1:
+            raise HeldaError(f"{path}: {kind} {name} needs exactly one variable_{number} and index_{number}")
+        try:
+            values = [float(item) for item in ",".join(_text(part) for part in index[0]).split(",")]
+        except (TypeError, ValueError):
+            raise HeldaError(f"{path}: {kind} {name} has a garbled index_{number}") from None
+        if values != sorted(set(values)):
+            raise HeldaError(f"{path}: {kind} {name} index_{number} does not rise")
+        variables.append(_text(variable[0]))
+        indices.append(values)
+    if not variables:
+        raise HeldaError(f"{path}: {kind} {name} has no variables")
+    return Template(name, kind, variables, indices)
+
+
+# cells
+
+def _cell(lib_path, cell: str):
+    path, text = _read(lib_path)
+    starts = {match.group(1): match for match in _CELL.finditer(text)}
+    name = full_cell_name(cell, starts)
+    start = starts[name].start()
+    end = _group_end(text, starts[name].end() - 1, path, name)
+    library = _parse("library (cut) {\n" + text[start:end] + "\n}\n", path)
+    return library.get_groups("cell")[0], path, name
+
+
+def _group_end(text: str, brace: int, path: Path, name: str) -> int:
+    # braces inside quoted strings and comments do not count
+    depth = 0
+    position = brace
+    length = len(text)
+    while position < length:
+        character = text[position]
+        if character == '"':
+            close = text.find('"', position + 1)
+            position = length if close < 0 else close
+        elif text.startswith("/*", position):
+            close = text.find("*/", position + 2)
+            position = length if close < 0 else close + 1
+        elif character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return position + 1
+        position += 1
+    raise HeldaError(f"{path}: cell {name} is not closed")
+
+
+def read_pins(lib_path, cell: str) -> dict[str, str]:
+    group, path, name = _cell(lib_path, cell)
+    pins = {}
+    for pin in group.get_groups("pin"):
+        direction = pin.get_attributes("direction")
+        if len(direction) != 1:
+            raise HeldaError(f"{path}: pin {_text(pin.args[0])} of {name} has no single direction")
+        pins[_text(pin.args[0])] = _text(direction[0])
+    return pins
+
+
+def read_arcs(lib_path, cell: str) -> list[KitArc]:
+    group, path, name = _cell(lib_path, cell)
+    arcs = []
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = timing.get_attributes("related_pin")
+            if len(related) != 1:
+                raise HeldaError(f"{path}: a timing group of {name} pin {_text(pin.args[0])} has no related_pin")
+            timing_type = timing.get_attributes("timing_type")
+            sense = timing.get_attributes("timing_sense")
+            when = timing.get_attributes("when")
+            arcs.append(KitArc(
+                pin=_text(pin.args[0]),
+                related_pin=_text(related[0]),
+                timing_type=_text(timing_type[0]) if timing_type else "combinational",
+                timing_sense=_text(sense[0]) if sense else None,
+                when=_text(when[0]) if when else None,
+            ))
+    return arcs
+
+
+def read_state(lib_path, cell: str) -> dict:
+    group, path, name = _cell(lib_path, cell)
+    for kind in ("ff", "latch"):
+        found = group.get_groups(kind)
+        if found:
+            state = {"kind": kind, "names": tuple(_text(arg) for arg in found[0].args)}
+            for attribute in found[0].attributes:
+                state[attribute.name] = _text(attribute.value)
+            return state
+    return {}
+
+
+# layout
+
+def cell_area(lef_path, cell: str) -> float:
+    path = Path(lef_path)
+    if not path.is_file():
+        raise HeldaError(f"LEF file not found: {path}")
+    text = path.read_text()
+    macros = {match.group(1): match for match in re.finditer(r"^\s*MACRO\s+(\S+)", text, re.MULTILINE)}
+    name = full_cell_name(cell, macros)
+    start = macros[name].end()
+    end = re.compile(rf"^\s*END\s+{re.escape(name)}\s*$", re.MULTILINE).search(text, start)
+    if end is None:
+        raise HeldaError(f"{path}: MACRO {name} is not closed")
+    size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text[start:end.start()], re.MULTILINE)
+    if len(size) != 1:
+        raise HeldaError(f"{path}: MACRO {name} has no single SIZE")
+    try:
+        width, height = float(size[0][0]), float(size[0][1])
+    except ValueError:
+        raise HeldaError(f"{path}: MACRO {name} SIZE does not parse") from None
+    if width <= 0 or height <= 0:
+        raise HeldaError(f"{path}: MACRO {name} SIZE is not positive")
+    return round(width * height, 9)

@@ -1,0 +1,1 @@
+* no devices, the ramp decks use only sources and resistors

@@ -24,6 +24,7 @@ MIN_GAP_PS = 250.0
 MIN_WINDOW_PS = 200.0
 QUIET_PS = 2000.0
 LEAKAGE_AVERAGE_PS = 200.0
+FINAL_MARGIN_PS = 1.0
 SUPPLY = "vvdd"
 
 
@@ -376,7 +377,8 @@ def build(circuit: Circuit, model_file, temp: float, vdd: float, sequence: Seque
     finals: dict[str, float] = {}
     if "final" in measures:
         for name in circuit.outputs:
-            lines += measure.final_statements(name, end)
+            # 1 ps inside the window, because a find at the last time point can fall out of interval
+            lines += measure.final_statements(name, end - FINAL_MARGIN_PS)
             finals[f"final_{name.lower()}"] = vdd
         needs += list(finals)
     if "glitch" in measures:
@@ -390,7 +392,7 @@ def build(circuit: Circuit, model_file, temp: float, vdd: float, sequence: Seque
         lines += measure.capacitance_statements(f"v{pin}", times.start(reference), times.finish(reference))
         needs.append("pin_charge")
     if "leakage" in measures:
-        lines += measure.leakage_statements(SUPPLY, end - LEAKAGE_AVERAGE_PS, end)
+        lines += measure.leakage_statements(SUPPLY, end - LEAKAGE_AVERAGE_PS - FINAL_MARGIN_PS, end - FINAL_MARGIN_PS)
         needs.append("supply_current")
 
     switch = None

@@ -18,6 +18,7 @@ MAX_STEPS_PS = (5.0, 4.0, 3.0)
 MIN_GUARD_SECONDS = 120.0
 GUARD_FACTOR = 60.0
 RAIL_FRACTION = 0.1
+TIMESTEP_TOO_SMALL = "Timestep too small"
 LEDGER = "ledger.jsonl"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -230,6 +231,7 @@ class Runner:
 
         cpu_total = 0.0
         wall_total = 0.0
+        stalled_by = ""
         for reruns, max_step in enumerate(MAX_STEPS_PS):
             deck = request.deck.replace("{max_step}", f"{max_step:g}p")
             (folder / "deck.sp").write_text(deck)
@@ -246,9 +248,20 @@ class Runner:
             cpu_total += cpu
             wall_total += wall
             outcome, values, message = classify(request, returncode, text)
+            # a time step collapse on a sharp edge is retried at the smaller steps like a stall,
+            # because the same deck converges there; the rerun is counted
+            if outcome == "error" and TIMESTEP_TOO_SMALL in text and max_step != MAX_STEPS_PS[-1]:
+                self.record(request, "timestep", cpu, wall, reruns, max_step)
+                stalled_by = "time step"
+                continue
             self.record(request, outcome, cpu, wall, reruns, max_step)
             return RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message)
 
+        if stalled_by:
+            message = (f"ngspice stopped on a time step too small at every largest step "
+                       f"({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
+            return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,
+                             MAX_STEPS_PS[-1], folder, message)
         message = (f"ngspice stalled past its guard of {guard:g} s "
                    f"at every largest step ({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
         return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,

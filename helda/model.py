@@ -34,6 +34,7 @@ class Circuit:
     ground_cap: dict[str, float]      # farads per logical net
     coupling: dict[tuple[str, str], float] = field(default_factory=dict)
     spice: str = ""                   # ngspice text: PM_ subcircuits and the cell, N prefix, no W
+    nodes: dict[str, str] = field(default_factory=dict)    # logical net -> one cell-level node of the ngspice view
 
 
 # sensitising sequences

@@ -306,6 +306,7 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
 
     # devices
     circuit_devices = []
+    nodes: dict[str, str] = {}
     for statement, fields, params in devices:
         model = fields[5]
         if model.lower().startswith("nmos"):
@@ -323,6 +324,8 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
         if nfin < 1:
             fail(statement, "nfin must be at least 1")
         drain, gate, source_net, bulk = (logical(node.lower()) for node in fields[1:5])
+        for node, label in zip(fields[1:5], (drain, gate, source_net, bulk)):
+            nodes.setdefault(label, node)
         circuit_devices.append(Device(fields[0], device_kind, drain, gate, source_net, bulk,
                                       nfin, length, model, x, y))
 
@@ -361,7 +364,7 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
     spice = "\n\n".join(_spice_block(_block(lines, spans, block).raw)
                         for block in parasitic_blocks + [name]) + "\n"
     return Circuit(name, list(cell.ports), inputs, outputs, power, ground,
-                   circuit_devices, ground_cap, coupling, spice)
+                   circuit_devices, ground_cap, coupling, spice, nodes)
 
 
 def _supply(ports: list[str], supply: str, name: str, source: str) -> str:

@@ -163,8 +163,9 @@ def timing(sequence: Sequence, *, slews: dict[int, float], lead: float = LEAD_PS
     def window(index: int) -> float:
         return max(MIN_WINDOW_PS, 3.0 * expected_delay_ps + ramps[index])
 
+    # a preconditioning edge moves the loaded output too, so it waits as long as the delay it expects
     def gap(before: int, after: int) -> float:
-        return max(MIN_GAP_PS, 1.5 * max(ramps[before], ramps[after]) + 150.0)
+        return max(MIN_GAP_PS, 1.5 * max(ramps[before], ramps[after]) + 150.0, 3.0 * expected_delay_ps - 200.0)
 
     # edges after the timed step or the pair wait for the output to settle
     settled = set()

@@ -1,0 +1,33 @@
+PYTHON ?= .venv/bin/python
+HELDA ?= $(PYTHON) -m helda.cli
+SAMPLE_LIB = build/lib/tt/helda_asap7_seq_rvt_tt.lib
+
+.PHONY: venv sample samples test library bench signoff
+
+venv: .venv/bin/python
+
+.venv/bin/python:
+	python3 -m venv .venv
+	.venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+
+sample: venv
+	$(HELDA) characterise config/ci_sample.toml
+
+$(SAMPLE_LIB):
+	$(MAKE) sample
+
+samples: $(SAMPLE_LIB)
+	mkdir -p samples
+	cp $(SAMPLE_LIB) samples/
+
+signoff: $(SAMPLE_LIB)
+	signoff run signoff/helda_ci.toml
+
+test: venv $(SAMPLE_LIB)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+library: venv
+	$(HELDA) characterise config/asap7_seq_r.toml
+
+bench: venv
+	$(HELDA) characterise config/ci_sample.toml --build build/bench

@@ -1,0 +1,23 @@
+HELDA leakage of $cell in one state
+.include "$model"
+* KLU because the sparse solver fails the operating point of held states with the clock at 0 V
+.option num_threads=1 seed=1 gmin=1e-15 klu
+.temp $temp
+.param vdd=$vdd
+
+$subckt
+
+VVDD vdd 0 'vdd'
+$instance
+
+$sources
+
+* the loop nets are held only while the operating point is found, which picks the stored state;
+* they are released for the transient, and the end value of each output is checked against the state
+$hold
+
+.tran 1p 20p 0 {max_step}
+
+.meas tran supply_current avg i(vvdd) from=5p to=15p
+$measures
+.end

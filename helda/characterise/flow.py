@@ -1,0 +1,453 @@
+import math
+from string import Template
+import random
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit as kitlib
+from ..arcs import discover
+from ..devices import switch_resistance
+from ..interp import lookup
+from ..liberty import write_library
+from ..logic import Expr
+from ..model import (Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, Sequence, Step, Table,
+                     TimingGroup)
+from ..netlist import kit_paths, read_cells
+from ..recognise import recognise
+from . import deck as decks
+from .constraint import Prober, fill, search
+from .measure import internal_energy
+from .refine import bound, refine, refine_constraint
+from .runner import Runner, RunRequest, count_runs
+
+DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
+CONSTRAINT_LOAD_FF = 0.72
+RELAXED_PS = 600.0
+CAPACITANCE_SLEW_PS = 20.0
+LOCATE_RESOLUTION_PS = 1.6
+LOCATE_RUNS = 12
+PULSE_LEAST_PS = 1.0
+UNSEEN_TOLERANCE_PCT = 5.0
+UNSEEN_TOLERANCE_PS = 2.0
+
+
+@dataclass
+class TableRecord:
+    cell: str
+    name: str                         # QN CLK rising_edge cell_fall
+    kind: str                         # delay, slew, constraint, pulse
+    index_1: list[float]
+    index_2: list[float] | None
+    values: list[list[float]]
+    added_1: list[float] = field(default_factory=list)
+    added_2: list[float] = field(default_factory=list)
+    refine_worst: float = 0.0
+    refined_ok: bool = True
+    runs: int = 0
+    unseen: list[tuple] = field(default_factory=list)   # (x1, x2, table, direct, error, bound, ok)
+
+
+@dataclass
+class CellResult:
+    name: str
+    model: CellModel | None
+    tables: list[TableRecord]
+    misses: list[str]
+
+
+class Budget:
+    def __init__(self, root: Path, cap: int):
+        self.root = root
+        self.cap = cap
+        self.lock = threading.Lock()
+
+    def check(self):
+        with self.lock:
+            used = count_runs(self.root) if (self.root / "ledger.jsonl").exists() else 0
+        if used > self.cap:
+            raise HeldaError(f"{used} ngspice runs exceed the configuration's cap of {self.cap}")
+
+
+def _expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
+    scale = (0.7 / vdd) ** 2
+    return scale * (60.0 + 6.0 * load_ff + 0.5 * slew_ps)
+
+
+class CellJob:
+    def __init__(self, circuit, behaviour, arcs, corner: Corner, model_file, header, runner: Runner,
+                 budget: Budget, seed: int, unseen: int, refine_tables: bool, workers: int):
+        self.circuit = circuit
+        self.behaviour = behaviour
+        self.arcs = arcs
+        self.corner = corner
+        self.model_file = model_file
+        self.header = header
+        self.runner = runner
+        self.budget = budget
+        self.random = random.Random(f"{seed}:{circuit.name}:{corner.name}")
+        self.unseen = unseen
+        self.refine_tables = refine_tables
+        self.workers = workers
+        self.delay_template = header.templates["delay_template_7x7"]
+        self.constraint_template = header.templates["constraint_template_7x7"]
+        self.pulse_template = header.templates["mpw_constraint_template_7x7"]
+        self.cache: dict[tuple, dict] = {}
+        self.lock = threading.Lock()
+        self.counter = 0
+        self.tables: list[TableRecord] = []
+        self.misses: list[str] = []
+
+    def name(self, stem: str) -> str:
+        with self.lock:
+            self.counter += 1
+            return f"{self.circuit.name}_{stem}_{self.counter:05d}"
+
+    def build(self, sequence, **kw):
+        return decks.build(self.circuit, self.model_file, self.corner.temp, self.corner.vdd, sequence,
+                           header_thresholds=self.header.thresholds, **kw)
+
+    # delay and slew
+
+    def delay_point(self, arc: Arc, edge: str, slew: float, load: float) -> dict:
+        key = (arc.pin, arc.related_pin, arc.timing_type, edge, round(slew, 6), round(load, 6))
+        with self.lock:
+            if key in self.cache:
+                return self.cache[key]
+        self.budget.check()
+        sequence = arc.sequences[edge]
+        built = self.build(sequence, slew_ps=slew, load_ff=load, kind="delay",
+                           measures=("delay", "slew", "final", "energy"),
+                           expected_delay_ps=_expected_delay(slew, load, self.corner.vdd))
+        result = self.runner.run(built.request(self.name("delay")))
+        measured = built.read(result)
+        if result.outcome != "done" or measured.delay_ps is None:
+            raise HeldaError(f"{self.circuit.name} {arc.related_pin}->{arc.pin} {edge} at slew {slew:g} ps, "
+                             f"load {load:g} fF: the output did not switch ({result.folder})")
+        window = built.energy_window[1] - built.energy_window[0]
+        point = {"delay": measured.delay_ps, "slew": measured.slew_ps, "energy": measured.supply_energy_fj,
+                 "window": window}
+        with self.lock:
+            self.cache[key] = point
+        return point
+
+    def delay_tables(self, arc: Arc) -> dict[str, Table]:
+        index_1, index_2 = self.delay_template.indices
+        points = [(edge, s, l) for edge in sorted(arc.sequences) for s in index_1 for l in index_2]
+        self._parallel(lambda p: self.delay_point(arc, *p), points)
+        tables = {}
+        label = f"{arc.pin} {arc.related_pin} {arc.timing_type}"
+        for edge in sorted(arc.sequences):
+            for quantity, table_name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+                values = [[self.delay_point(arc, edge, s, l)[quantity] for l in index_2] for s in index_1]
+                record = TableRecord(self.circuit.name, f"{label} {table_name}", quantity,
+                                     list(index_1), list(index_2), values)
+                if self.refine_tables:
+                    middles = [(edge, math.sqrt(a * b), math.sqrt(c * d))
+                               for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
+                    self._parallel(lambda p: self.delay_point(arc, *p), middles)
+                    refined = refine(index_1, index_2, values,
+                                     lambda x1, x2, e=edge, q=quantity: self.delay_point(arc, e, x1, x2)[q],
+                                     name=f"{self.circuit.name} {record.name}")
+                    record.index_1, record.index_2, record.values = refined.index_1, refined.index_2, refined.values
+                    record.added_1, record.added_2 = refined.added_1, refined.added_2
+                    record.refine_worst, record.refined_ok = refined.worst, refined.passed
+                    if not refined.passed:
+                        self.misses.append(f"{record.name}: middle misses by {refined.worst:.2f} ps after "
+                                           f"{len(refined.added_1)}+{len(refined.added_2)} added points")
+                self._unseen_delay(arc, edge, quantity, record)
+                tables[table_name] = Table(self.delay_template.name, record.index_1, record.index_2, record.values)
+                self.tables.append(record)
+        return tables
+
+    def power_tables(self, arc: Arc, leakage_pw: float) -> dict[str, Table]:
+        index_1, index_2 = self.delay_template.indices
+        tables = {}
+        for edge in sorted(arc.sequences):
+            values = []
+            for s in index_1:
+                row = []
+                for l in index_2:
+                    point = self.delay_point(arc, edge, s, l)
+                    row.append(internal_energy(point["energy"], leakage_pw, point["window"], l,
+                                               self.corner.vdd, edge))
+                values.append(row)
+            tables[f"{edge}_power"] = Table("power_template_7x7", list(index_1), list(index_2), values)
+        return tables
+
+    def _unseen_points(self, index_1, index_2, used_1, used_2):
+        points = []
+        tries = 0
+        while len(points) < self.unseen and tries < 1000:
+            tries += 1
+            i = self.random.randrange(len(index_1) - 1)
+            x1 = math.exp(self.random.uniform(math.log(index_1[i]), math.log(index_1[i + 1])))
+            if index_2 is None:
+                x2 = None
+            else:
+                j = self.random.randrange(len(index_2) - 1)
+                x2 = math.exp(self.random.uniform(math.log(index_2[j]), math.log(index_2[j + 1])))
+            if any(abs(x1 - u) < 1e-6 for u in used_1) or (x2 is not None and any(abs(x2 - u) < 1e-6 for u in used_2)):
+                continue
+            points.append((x1, x2))
+        return points
+
+    def _middles(self, index):
+        return [math.sqrt(a * b) for a, b in zip(index, index[1:])]
+
+    def _unseen_delay(self, arc, edge, quantity, record: TableRecord):
+        used_1 = record.index_1 + self._middles(record.index_1)
+        used_2 = record.index_2 + self._middles(record.index_2)
+        for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2):
+            direct = self.delay_point(arc, edge, x1, x2)[quantity]
+            table = lookup(record.index_1, record.index_2, record.values, x1, x2)
+            error = abs(table - direct)
+            limit = max(UNSEEN_TOLERANCE_PCT / 100 * abs(direct), UNSEEN_TOLERANCE_PS)
+            record.unseen.append((x1, x2, table, direct, error, limit, error <= limit))
+            if error > limit:
+                self.misses.append(f"{record.name}: unseen point ({x1:.3g}, {x2:.3g}) off by {error:.2f} ps "
+                                   f"(table {table:.2f}, ngspice {direct:.2f})")
+
+    # constraints and pulse widths
+
+    def _locate(self, probe, low: float, high: float, entry: str) -> tuple[float, float]:
+        """Coarse bisection for the first entry of a table, which has no neighbour to start from."""
+        if not probe(high).passed:
+            raise HeldaError(f"{entry}: fails even at the relaxed offset {high:g} ps")
+        if probe(low).passed:
+            raise HeldaError(f"{entry}: passes even at {low:g} ps; no failing end")
+        runs = 2
+        while high - low > LOCATE_RESOLUTION_PS:
+            if runs >= LOCATE_RUNS:
+                raise HeldaError(f"{entry}: coarse bracket still {high - low:.1f} ps wide after {runs} runs")
+            middle = 0.5 * (low + high)
+            runs += 1
+            if probe(middle).passed:
+                high = middle
+            else:
+                low = middle
+        return low, high
+
+    def constraint_table(self, arc: Arc, edge: str) -> TableRecord:
+        mode = arc.mode
+        sequence = arc.sequences[edge]
+        pulse = mode == "mpw"
+        template = self.pulse_template if pulse else self.constraint_template
+        index_1 = list(template.indices[0])
+        index_2 = None if pulse else list(template.indices[1])
+        label = f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}_constraint"
+        prober = Prober(self.runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, sequence,
+                        mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(arc.timing_type + "_" + edge),
+                        relaxed_ps=RELAXED_PS, expected_delay_ps=_expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
+
+        def probe_at(x1, x2):
+            self.budget.check()
+            return prober.probe(x1, x2) if not pulse else prober.probe(x1)
+
+        low = PULSE_LEAST_PS if pulse else -RELAXED_PS / 2
+        axis_2 = index_2 if index_2 is not None else [0.0]
+        first = self._locate(probe_at(index_1[0], axis_2[0]), low, RELAXED_PS,
+                             f"{self.circuit.name} {label} at ({index_1[0]:g}, {axis_2[0]:g})")
+        filled = fill(lambda i, j: probe_at(index_1[i], axis_2[j]), index_1, axis_2, first,
+                      name=f"{self.circuit.name} {label}")
+        values = filled.values
+        record = TableRecord(self.circuit.name, label, "pulse" if pulse else "constraint",
+                             index_1, index_2, values)
+
+        def direct(x1, x2):
+            guess = lookup(record.index_1, record.index_2, record.values, x1, x2 if record.index_2 else None)
+            lowest = PULSE_LEAST_PS if pulse else -RELAXED_PS / 2
+            try:
+                return search(probe_at(x1, x2), guess - 3.0, guess + 3.0, entry=f"{label} at ({x1:g}, {x2:g})").offset
+            except HeldaError:
+                return search(probe_at(x1, x2), *self._locate(probe_at(x1, x2), lowest, RELAXED_PS, label),
+                              entry=f"{label} at ({x1:g}, {x2:g})").offset
+
+        if self.refine_tables and not pulse:
+            refined = refine_constraint(index_1, index_2, values, direct,
+                                        lambda x1, x2, v: probe_at(x1, x2)(v).passed,
+                                        name=f"{self.circuit.name} {label}")
+            record.index_1, record.index_2, record.values = refined.index_1, refined.index_2, refined.values
+            record.added_1, record.added_2 = refined.added_1, refined.added_2
+            record.refine_worst, record.refined_ok = refined.worst, refined.passed
+            if not refined.passed:
+                self.misses.append(f"{label}: middle misses by {refined.worst:.2f} ps after refinement")
+
+        # unseen points by direct search
+        used_1 = record.index_1 + self._middles(record.index_1)
+        used_2 = (record.index_2 + self._middles(record.index_2)) if record.index_2 else []
+        for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2):
+            value = direct(x1, x2 if x2 is not None else 0.0)
+            table = lookup(record.index_1, record.index_2, record.values, x1, x2 if record.index_2 else None)
+            error = abs(table - value)
+            limit = max(UNSEEN_TOLERANCE_PCT / 100 * abs(value), UNSEEN_TOLERANCE_PS)
+            record.unseen.append((x1, x2, table, value, error, limit, error <= limit))
+            if error > limit:
+                self.misses.append(f"{label}: unseen point ({x1:.3g}, {x2 if x2 is None else round(x2, 3)}) "
+                                   f"off by {error:.2f} ps (table {table:.2f}, ngspice {value:.2f})")
+        record.runs = prober.runs
+        with self.lock:
+            self.tables.append(record)
+        return record
+
+    # capacitance and leakage
+
+    def capacitance(self, pin: str) -> dict[str, float]:
+        values = {}
+        for level, edge in ((1, "rise"), (0, "fall")):
+            start = {p: 0 for p in self.circuit.inputs}
+            steps = [Step(pin, 1)] if level == 1 else [Step(pin, 1), Step(pin, 0)]
+            sequence = Sequence(start, steps, len(steps) - 1, self.circuit.outputs[0], "rise")
+            built = self.build(sequence, slew_ps=CAPACITANCE_SLEW_PS, load_ff=0.0, kind="capacitance")
+            result = self.runner.run(built.request(self.name(f"cap_{pin}_{edge}")))
+            values[edge] = built.read(result).capacitance_ff
+        return values
+
+    def leakage(self) -> list[tuple[str | None, float]]:
+        behaviour = self.behaviour
+        states = {}
+        for config in behaviour.configs.values():
+            if not behaviour.known(config):
+                continue
+            levels = {p: config.values[p] for p in behaviour.model.inputs}
+            for output in self.circuit.outputs:
+                levels[output] = config.values[output]
+            key = tuple(sorted(levels.items()))
+            if key not in states or len(config.path) < len(states[key].path):
+                states[key] = config
+        results = []
+
+        template = Template((DECK_DIR / "leakage_op.sp").read_text())
+        vdd = self.corner.vdd
+
+        def one(item):
+            key, config = item
+            levels = dict(key)
+            sources = [f"V{p} {p} 0 {levels[p] * vdd:g}" for p in self.circuit.inputs]
+            loop_nets = {net for loop in self.behaviour.loops for net in loop.nets}
+            hold = []
+            for net in sorted(loop_nets):
+                node = self.circuit.nodes.get(net)
+                value = config.values.get(net)
+                if node is None or value not in (0, 1):
+                    raise HeldaError(f"{self.circuit.name}: loop net {net} has no node or no value in state {levels}")
+                hold.append(f".ic v(X1.{node})={value * vdd:g}")
+            ports = ["vdd" if p == self.circuit.power else "0" if p == self.circuit.ground else p
+                     for p in self.circuit.ports]
+            finals = [f".meas tran final_{o.lower()} find v({o}) at=15p" for o in self.circuit.outputs]
+            text = template.substitute(cell=self.circuit.name, model=self.model_file, temp=f"{self.corner.temp:g}",
+                                       vdd=f"{vdd:g}", subckt=self.circuit.spice.strip(),
+                                       instance=f"X1 {' '.join(ports)} {self.circuit.name}",
+                                       sources="\n".join(sources), hold="\n".join(hold),
+                                       measures="\n".join(finals))
+            request = RunRequest("leakage", text, self.name("leakage"),
+                                 needs=["supply_current"] + [f"final_{o.lower()}" for o in self.circuit.outputs],
+                                 finals={f"final_{o.lower()}": vdd for o in self.circuit.outputs})
+            result = self.runner.run(request)
+            for output in self.circuit.outputs:
+                final = result.values[f"final_{output.lower()}"]
+                if abs(final - levels[output] * vdd) > 0.1 * vdd:
+                    raise HeldaError(f"{self.circuit.name}: leakage state {levels} settles with {output} at "
+                                     f"{final:.3f} V ({result.folder})")
+            power = -result.values["supply_current"] * vdd * 1e12
+            if power < 0:
+                raise HeldaError(f"{self.circuit.name}: leakage in state {levels} is negative ({result.folder})")
+            names = [name for name, _ in key]
+            when = Expr.from_minterms(names, [levels]).to_liberty()
+            return when, power
+
+        results = self._parallel(one, sorted(states.items()))
+        average = sum(v for _, v in results) / len(results)
+        return results + [(None, average)]
+
+    def _parallel(self, function, items):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(function, items))
+
+    # the whole cell
+
+    def run(self) -> CellModel:
+        circuit, behaviour = self.circuit, self.behaviour
+        delay_arcs = [a for a in self.arcs if a.timing_sense is not None]
+        constraint_arcs = [a for a in self.arcs if a.timing_sense is None]
+
+        leakage = self.leakage()
+        average_leakage = leakage[-1][1]
+
+        pins = {p: PinModel(p, "input") for p in circuit.inputs}
+        for output in circuit.outputs:
+            pins[output] = PinModel(output, "output", function=behaviour.functions[output].to_liberty())
+        pins[behaviour.clock].clock = True
+        for pin in circuit.inputs:
+            caps = self.capacitance(pin)
+            pins[pin].rise_capacitance = caps["rise"]
+            pins[pin].fall_capacitance = caps["fall"]
+            pins[pin].capacitance = max(caps.values())
+
+        for arc in delay_arcs:
+            tables = self.delay_tables(arc)
+            when = arc.when.to_liberty() if arc.when is not None else None
+            pins[arc.pin].timings.append(TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, when, tables))
+            pins[arc.pin].power.append(PowerGroup(arc.related_pin, when, self.power_tables(arc, average_leakage)))
+
+        jobs = [(arc, edge) for arc in constraint_arcs for edge in sorted(arc.sequences)]
+        records = self._parallel(lambda job: self.constraint_table(*job), jobs)
+        for arc in constraint_arcs:
+            tables = {}
+            for (job_arc, edge), record in zip(jobs, records):
+                if job_arc is not arc:
+                    continue
+                template = self.pulse_template.name if arc.mode == "mpw" else self.constraint_template.name
+                values = [[row[0] for row in record.values]] if arc.mode == "mpw" else record.values
+                tables[f"{edge}_constraint"] = Table(template, record.index_1, record.index_2, values)
+            when = arc.when.to_liberty() if arc.when is not None else None
+            pins[arc.pin].timings.append(TimingGroup(arc.related_pin, arc.timing_type, None, when, tables))
+
+        area = kitlib.cell_area(kit_paths().lef, circuit.name)
+        return CellModel(circuit.name, area, [pins[p] for p in circuit.inputs + circuit.outputs],
+                         behaviour.state, leakage)
+
+
+def characterise(config, build: Path, workers: int | None = None, only: str | None = None) -> list[Path]:
+    import os
+
+    kit = kit_paths(config.kit)
+    workers = workers or config.workers or os.cpu_count() or 1
+    written = []
+    for corner in config.corners:
+        if only and corner.name != only:
+            continue
+        started = time.time()
+        header = kitlib.read_header(kit.liberty(corner.process))
+        model_file = kit.model(corner.process)
+        runs_root = build / "runs" / corner.name
+        runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench.json")
+        budget = Budget(runs_root, config.max_runs)
+        resistance = switch_resistance(corner, model_file, kit.osdi, build / "devices")
+        circuits = read_cells(kit.netlist, config.cells)
+
+        def one(cell):
+            circuit = circuits[cell]
+            behaviour = recognise(circuit, resistance)
+            arcs = discover(behaviour)
+            job = CellJob(circuit, behaviour, arcs, corner, model_file, header, runner, budget,
+                          config.seed, config.unseen_per_table, config.refine, workers)
+            model = job.run()
+            return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses)
+
+        # cells run side by side, because each keeps only a few searches busy at a time
+        with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
+            results: list[CellResult] = list(pool.map(one, config.cells))
+
+        kept = [r.model for r in results if r.model is not None]
+        lib_path = build / "lib" / corner.name / f"{config.library}_{corner.name}.lib"
+        if kept:
+            write_library(lib_path, name=f"{config.library}_{corner.name}", header=header, corner=corner,
+                          cells=kept, comment=f"generated by helda characterise {config.path} "
+                                              f"(corner {corner.name}); values from ngspice runs of the kit netlist")
+            written.append(lib_path)
+        from .report import write_reports
+        write_reports(build / "reports", config, corner, results, runs_root, time.time() - started, workers)
+    return written

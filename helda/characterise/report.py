@@ -1,0 +1,68 @@
+import json
+from pathlib import Path
+
+from .runner import read_ledger
+
+
+def _fmt(value) -> str:
+    return "-" if value is None else f"{value:.3g}"
+
+
+def write_reports(folder: Path, config, corner, results, runs_root: Path, seconds: float, workers: int) -> None:
+    folder.mkdir(parents=True, exist_ok=True)
+    ledger = read_ledger(runs_root) if (runs_root / "ledger.jsonl").exists() else []
+    attempts = len(ledger)
+    reruns = sum(1 for row in ledger if row.get("reruns", 0) > 0)
+    cpu = sum(float(row.get("cpu_seconds", 0.0)) for row in ledger)
+    by_kind: dict[str, list[float]] = {}
+    for row in ledger:
+        by_kind.setdefault(row["kind"], []).append(float(row.get("cpu_seconds", 0.0)))
+
+    summary = {
+        "config": str(config.path),
+        "corner": corner.name,
+        "ngspice_runs": attempts,
+        "reruns": reruns,
+        "cpu_seconds": round(cpu, 1),
+        "wall_seconds": round(seconds, 1),
+        "workers": workers,
+        "cells": {},
+    }
+    for result in results:
+        summary["cells"][result.name] = {
+            "in_library": result.model is not None,
+            "misses": result.misses,
+            "tables": [
+                {"name": t.name, "kind": t.kind, "added_1": t.added_1, "added_2": t.added_2,
+                 "refine_worst_ps": round(t.refine_worst, 3), "runs": t.runs,
+                 "unseen": [{"x1": u[0], "x2": u[1], "table": u[2], "ngspice": u[3], "error": u[4],
+                             "bound": u[5], "ok": u[6]} for u in t.unseen]}
+                for t in result.tables],
+        }
+    (folder / f"characterise_{corner.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    lines = [f"# Characterisation of {config.path} at {corner.name}", "",
+             f"Made by `helda characterise {config.path}` with {workers} workers.", "",
+             "| figure | value |", "|---|---|",
+             f"| ngspice runs, reruns included | {attempts} |",
+             f"| runs that needed a rerun | {reruns} |",
+             f"| ngspice CPU seconds | {cpu:.0f} |",
+             f"| wall seconds | {seconds:.0f} |", ""]
+    lines += ["| deck kind | runs | median CPU s |", "|---|---|---|"]
+    for kind, times in sorted(by_kind.items()):
+        ordered = sorted(times)
+        lines.append(f"| {kind} | {len(times)} | {ordered[len(ordered) // 2]:.2f} |")
+    lines.append("")
+    for result in results:
+        state = "written" if result.model is not None else "left out"
+        lines += [f"## {result.name} ({state})", "",
+                  "| table | added points | worst middle miss (ps) | unseen points within bound | runs |",
+                  "|---|---|---|---|---|"]
+        for table in result.tables:
+            unseen = f"{sum(1 for u in table.unseen if u[6])} of {len(table.unseen)}"
+            added = f"{len(table.added_1)}+{len(table.added_2)}"
+            lines.append(f"| {table.name} | {added} | {table.refine_worst:.2f} | {unseen} | {table.runs or '-'} |")
+        for miss in result.misses:
+            lines.append(f"- miss: {miss}")
+        lines.append("")
+    (folder / f"characterise_{corner.name}.md").write_text("\n".join(lines))

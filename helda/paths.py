@@ -1,0 +1,308 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from helda.characterise import measure
+from helda.characterise.deck import pwl
+from helda.characterise.runner import Runner, RunRequest
+from helda.kit import read_header
+from helda.model import Circuit, Corner, HeldaError
+from helda.netlist import kit_paths, read_cells
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tcl" / "paths.tcl"
+DECK = ROOT / "decks" / "path.sp"
+
+CORNER = Corner("tt", "TT", 0.70, 25.0)
+CLOCK_SLEW_PS = 20.0
+DATA_SLEW_PS = 20.0
+EXTRA_LOAD_FF = 5.76
+LIMIT_PCT = 10.0
+RAIL_FRACTION = 0.1
+STA_TIMEOUT_SECONDS = 300.0
+
+CASES = ("real", "loaded")
+EDGES = ("rise", "fall")
+LAUNCH_CELL = "DFFHQNx1"
+LATCH_CELL = "DHLx1"
+
+# instance name, cell and pin to net, as in tests/cases/paths/path.v
+INSTANCES = (
+    ("launch", LAUNCH_CELL, {"CLK": "clk", "D": "d", "QN": "launch_qn"}),
+    ("latch", LATCH_CELL, {"CLK": "hold", "D": "launch_qn", "Q": "latch_q"}),
+    ("capture", LAUNCH_CELL, {"CLK": "clk", "D": "latch_q", "QN": "out"}),
+)
+MIDDLE_NET = "launch_qn"
+ENDPOINT_NET = "latch_q"
+
+# clock and data edges of the ngspice view, 50% points in ps
+PRECONDITION_RISE_PS = 100.0
+PRECONDITION_FALL_PS = 350.0
+DATA_EDGE_PS = 475.0
+LAUNCH_PS = 600.0
+WINDOW_PS = 400.0
+
+ARRIVAL_LINE = re.compile(r"^arrival\s+(\S+)\s+(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+@dataclass
+class PathFigure:
+    case: str                         # real or loaded
+    edge: str                         # rise or fall at the endpoint D
+    sta_ps: float
+    spice_ps: float
+
+    @property
+    def error_pct(self) -> float:
+        return (self.sta_ps - self.spice_ps) / self.spice_ps * 100.0
+
+    @property
+    def within(self) -> bool:
+        return abs(self.error_pct) <= LIMIT_PCT
+
+
+@dataclass
+class PathReport:
+    figures: list[PathFigure]
+    path: Path
+    command: str
+
+
+# comparison
+
+def compare(sta: dict, spice: dict) -> list[PathFigure]:
+    """Pair the STA and ngspice arrivals of every case and edge."""
+    figures = []
+    for case in CASES:
+        for edge in EDGES:
+            key = (case, edge)
+            if key not in sta:
+                raise HeldaError(f"OpenSTA gave no arrival for the {case} path, {edge} edge")
+            if key not in spice:
+                raise HeldaError(f"ngspice gave no arrival for the {case} path, {edge} edge")
+            sta_ps, spice_ps = float(sta[key]), float(spice[key])
+            if not spice_ps > 0.0 or not sta_ps > 0.0:
+                raise HeldaError(f"{case} {edge}: arrival is not positive (STA {sta_ps} ps, ngspice {spice_ps} ps)")
+            figures.append(PathFigure(case, edge, sta_ps, spice_ps))
+    return figures
+
+
+def worst(figures: list[PathFigure]) -> PathFigure:
+    if not figures:
+        raise HeldaError("no path figures to judge")
+    return max(figures, key=lambda figure: abs(figure.error_pct))
+
+
+def judge(figures: list[PathFigure]) -> PathFigure:
+    """The worst figure, or an error when it misses the limit."""
+    figure = worst(figures)
+    if not figure.within:
+        raise HeldaError(f"path {figure.case} {figure.edge}: OpenSTA {figure.sta_ps:.2f} ps against ngspice "
+                         f"{figure.spice_ps:.2f} ps is {figure.error_pct:+.2f}%, beyond {LIMIT_PCT:g}%")
+    return figure
+
+
+# OpenSTA
+
+def parse_sta(text: str) -> dict:
+    arrivals = {}
+    for line in text.splitlines():
+        if line.startswith("Error"):
+            raise HeldaError(f"OpenSTA reported an error: {line.strip()}")
+        if not line.startswith("arrival"):
+            continue
+        match = ARRIVAL_LINE.match(line)
+        if match is None or match.group(1) not in CASES or match.group(2) not in EDGES:
+            raise HeldaError(f"OpenSTA arrival line does not parse: {line.strip()!r}")
+        key = (match.group(1), match.group(2))
+        if key in arrivals:
+            raise HeldaError(f"OpenSTA printed the {key[0]} {key[1]} arrival twice")
+        arrivals[key] = float(match.group(3))
+
+    missing = [f"{case} {edge}" for case in CASES for edge in EDGES if (case, edge) not in arrivals]
+    if missing:
+        raise HeldaError("OpenSTA printed no arrival for " + ", ".join(missing))
+    return arrivals
+
+
+def run_sta(lib_path, folder, sta: str = "sta") -> dict:
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise HeldaError(f"Liberty file not found: {lib_path}")
+    executable = shutil.which(sta)
+    if executable is None:
+        raise HeldaError(f"OpenSTA executable '{sta}' was not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    env = dict(os.environ,
+               HELDA_LIBERTY=str(lib_path.resolve()),
+               HELDA_CLOCK_SLEW=f"{CLOCK_SLEW_PS:g}",
+               HELDA_EXTRA_LOAD=f"{EXTRA_LOAD_FF:g}")
+    try:
+        done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
+                              cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=STA_TIMEOUT_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise HeldaError(f"OpenSTA ran past {STA_TIMEOUT_SECONDS:g} s on {SCRIPT.name}") from None
+    text = done.stdout + "\n" + done.stderr
+    (folder / "sta.log").write_text(text)
+
+    if done.returncode != 0:
+        raise HeldaError(f"OpenSTA exited with status {done.returncode}, see {folder / 'sta.log'}")
+    return parse_sta(text)
+
+
+# ngspice
+
+def instance_lines(circuits: dict[str, Circuit]) -> list[str]:
+    lines = []
+    for name, cell, nets in INSTANCES:
+        circuit = circuits[cell]
+        nodes = []
+        for port in circuit.ports:
+            if port == circuit.power:
+                nodes.append("vdd")
+            elif port == circuit.ground:
+                nodes.append("0")
+            elif port in nets:
+                nodes.append(nets[port])
+            else:
+                raise HeldaError(f"{circuit.name} port {port} has no net in the path")
+        lines.append(f"X{name} {' '.join(nodes)} {circuit.name}")
+    return lines
+
+
+def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
+              corner: Corner = CORNER) -> str:
+    if case not in CASES:
+        raise HeldaError(f"unknown path case {case!r}")
+    if edge not in EDGES:
+        raise HeldaError(f"edge must be rise or fall, not {edge!r}")
+    model = Path(model_file)
+    if not model.is_file():
+        raise HeldaError(f"model file {model} is missing")
+    if not DECK.is_file():
+        raise HeldaError(f"deck template {DECK} is missing")
+
+    levels = measure.thresholds()
+    vdd = corner.vdd
+    clock_ramp = levels.ramp(CLOCK_SLEW_PS, "rise")
+    data_ramp = levels.ramp(DATA_SLEW_PS, "fall")
+
+    # QN is the inverse of D and the latch passes QN, so the endpoint rises when 0 is launched
+    data_start = 1 if edge == "rise" else 0
+    clock = pwl("clk", 0, [(PRECONDITION_RISE_PS, clock_ramp, 1),
+                           (PRECONDITION_FALL_PS, clock_ramp, 0),
+                           (LAUNCH_PS, clock_ramp, 1)], vdd)
+    data = pwl("d", data_start, [(DATA_EDGE_PS, data_ramp, 1 - data_start)], vdd)
+
+    launch_start = LAUNCH_PS - clock_ramp / 2.0
+    end = LAUNCH_PS + WINDOW_PS
+    trigger = vdd * levels.input_pct["rise"] / 100.0
+    target = vdd * levels.output_pct[edge] / 100.0
+    measures = [
+        f".meas tran arrival trig v(clk) val={trigger:.6g} rise=1 td={launch_start:.4f}p"
+        f" targ v({ENDPOINT_NET}) val={target:.6g} {edge}=1 td={launch_start:.4f}p",
+        f".meas tran before_q find v({ENDPOINT_NET}) at={launch_start:.4f}p",
+        f".meas tran final_q find v({ENDPOINT_NET}) at={end - 1.0:.4f}p",
+    ]
+
+    subckt = "\n\n".join(circuits[cell].spice.strip() for cell in (LAUNCH_CELL, LATCH_CELL))
+    load = f"CEXTRA {MIDDLE_NET} 0 {EXTRA_LOAD_FF:g}f" if case == "loaded" else ""
+    return Template(DECK.read_text()).substitute(
+        name=f"{case} {edge}",
+        model=str(model),
+        temp=f"{corner.temp:g}",
+        vdd=f"{vdd:g}",
+        subckt=subckt,
+        instances="\n".join(instance_lines(circuits)),
+        sources="\n".join([clock, data]),
+        load=load,
+        end=f"{end:g}p",
+        measures="\n".join(measures),
+    )
+
+
+def run_spice(build_dir, workers: int | None = None, corner: Corner = CORNER) -> dict:
+    kit = kit_paths("asap7")
+    circuits = read_cells(kit.netlist, [LAUNCH_CELL, LATCH_CELL])
+    model = kit.model(corner.process)
+    runner = Runner(Path(build_dir) / "runs" / "paths", kit.osdi, workers=workers)
+
+    keys = [(case, edge) for case in CASES for edge in EDGES]
+    requests = [RunRequest(kind="delay", deck=path_deck(circuits, model, case, edge, corner),
+                           name=f"path_{case}_{edge}", needs=["arrival", "before_q", "final_q"],
+                           finals={"final_q": corner.vdd})
+                for case, edge in keys]
+    results = runner.run_all(requests)
+
+    arrivals = {}
+    for (case, edge), result in zip(keys, results):
+        if result.outcome != "done":
+            raise HeldaError(f"ngspice path run {result.folder}: {result.outcome} {result.message}")
+        check_swing(f"{case} {edge}", edge, result.values["before_q"], result.values["final_q"], corner.vdd)
+        arrivals[(case, edge)] = result.values["arrival"] * 1e12
+    return arrivals
+
+
+def check_swing(name: str, edge: str, before: float, final: float, vdd: float) -> None:
+    """The endpoint must go from one rail to the other, or the arrival timed a wrong capture."""
+    low, high = (before, final) if edge == "rise" else (final, before)
+    if not (low <= RAIL_FRACTION * vdd and high >= (1.0 - RAIL_FRACTION) * vdd):
+        raise HeldaError(f"ngspice path {name}: {ENDPOINT_NET} went from {before:.3f} V "
+                         f"to {final:.3f} V, not a full {edge}")
+
+
+# report
+
+def check_corner(lib_path, corner: Corner = CORNER) -> None:
+    nominal = read_header(lib_path).nominal
+    voltage, temperature = nominal.get("nom_voltage"), nominal.get("nom_temperature")
+    if voltage is None or temperature is None or abs(voltage - corner.vdd) > 1e-6 \
+            or abs(temperature - corner.temp) > 1e-6:
+        raise HeldaError(f"{lib_path} is at {voltage} V and {temperature} C, the paths are "
+                         f"simulated at {corner.vdd:g} V and {corner.temp:g} C")
+
+
+def render(figures: list[PathFigure], command: str) -> str:
+    lines = [
+        "# Timed paths against ngspice",
+        "",
+        f"Made by `{command}`.",
+        "",
+        f"The path is DFFHQNx1 (launch, clock slew {CLOCK_SLEW_PS:g} ps) to QN, a transparent DHLx1 "
+        f"and the D pin of a capture DFFHQNx1. The arrival is timed from the launch clock at 50% to the "
+        f"capture D at 50%. The loaded path has an extra {EXTRA_LOAD_FF:g} fF on {MIDDLE_NET}. "
+        f"Every path must be within {LIMIT_PCT:g}%.",
+        "",
+        "| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |",
+        "|---|---|---|---|---|---|",
+    ]
+    for figure in figures:
+        lines.append(f"| {figure.case} | {figure.edge} | {figure.sta_ps:.2f} | {figure.spice_ps:.2f} | "
+                     f"{figure.error_pct:+.2f} | {'yes' if figure.within else 'no'} |")
+    return "\n".join(lines) + "\n"
+
+
+def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
+    lib_path, build_dir = Path(lib_path), Path(build_dir)
+    if not lib_path.is_file():
+        raise HeldaError(f"Liberty file not found: {lib_path}")
+    check_corner(lib_path)
+
+    sta = run_sta(lib_path, build_dir / "runs" / "paths" / "sta")
+    spice = run_spice(build_dir, workers)
+    figures = compare(sta, spice)
+
+    command = f"helda paths {lib_path} --build {build_dir}"
+    path = build_dir / "reports" / "paths.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render(figures, command))
+
+    judge(figures)
+    return PathReport(figures, path, command)

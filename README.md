@@ -1,0 +1,38 @@
+# HELDA
+
+HELDA reads the transistor netlist of a flip-flop, latch or clock gate, finds what the cell stores and which timing arcs its pins have, characterises those arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The first cells are DFFHQNx1 and DHLx1 of the ASAP7 R flavour at the tt corner (TT models, 0.70 V, 25 °C). The design is in `doc/` and the open items are in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+Run the main job, the CI sample (DFFHQNx1 and DHLx1 at tt, written to `build/lib/tt/`):
+
+    make sample
+
+Pass the tests (this builds the sample first when it is missing, because several tests read it):
+
+    make test
+
+Both commands create `.venv` and install the package with its pinned dependencies from PyPI.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 with OSDI | every simulation, with the kit's `bsimcmg.osdi` |
+| OpenSTA (`sta`) | reading the written Liberty, timed paths |
+| Yosys | reading the written Liberty |
+| `signoff` | the project's sign-off: `signoff run signoff/helda_ci.toml` |
+| the ASAP7 kit in `$PDK_ROOT/asap7` and ORFS in `$FLOW_HOME` | netlists, models, the Liberty header and LEF sizes |
+
+`signoff` judges every written library. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` leaves the items of `signoff/pending` open, and no release is cut while that list holds a row.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `helda discover CELL...` | prints the recognised behaviour and arcs of cells; runs no ngspice and reads no Liberty |
+| `helda characterise config/NAME.toml` | characterises every cell at every corner of a configuration, writes `build/lib/CORNER/*.lib` and `build/reports/` |
+| `helda compare [config]` | writes `reports/arcs_vs_kit.md` |
+| `helda devices [config]` | measures the switch-level on-resistances and writes `config/switch_resistance.json` |
+| `make samples` | copies the tt library of the sample to `samples/` |
+| `make library` | the whole first library, six cells at five corners (before a release) |

@@ -1,0 +1,179 @@
+import gzip
+import json
+import os
+import re
+import shutil
+import subprocess
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from helda.model import HeldaError
+from helda.netlist import kit_paths
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "map"
+DESIGN = CASE / "design.v"
+SCRIPT = CASE / "map.ys"
+TOP = "pipe"
+
+FLOP_CELL = "DFFHQNx1_ASAP7_75t_R"
+LATCH_CELL = "DHLx1_ASAP7_75t_R"
+# abc refuses INVBUF alone (two cell classes), so SIMPLE is added
+GATE_LIBRARIES = ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
+                  "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz")
+YOSYS_TIMEOUT_SECONDS = 300.0
+
+# yosys internal cell types, by prefix
+FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_ALDFF", "$_FF_", "$dff", "$adff", "$sdff", "$aldff", "$ff")
+LATCH_PREFIXES = ("$_DLATCH", "$_SR_", "$dlatch", "$adlatch", "$sr")
+
+CELL_LINE = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
+
+
+@dataclass
+class MapReport:
+    library: Path
+    flops: int                        # flip-flops and latches of the design before mapping
+    latches: int
+    cells: dict[str, int]             # cell type -> instances in the mapped netlist
+    gates: dict[str, int] = field(default_factory=dict)    # the kit gate cells among them
+    netlist: Path | None = None
+    log: Path | None = None
+
+
+# netlist
+
+def count_cells(text: str, top: str = TOP) -> dict[str, int]:
+    """Instances per cell type in the top module of a yosys JSON netlist."""
+    try:
+        netlist = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise HeldaError(f"yosys JSON netlist does not parse: {error}") from None
+    module = netlist.get("modules", {}).get(top) if isinstance(netlist, dict) else None
+    if not isinstance(module, dict) or not isinstance(module.get("cells"), dict):
+        raise HeldaError(f"yosys JSON netlist has no module {top} with a cell list")
+
+    counts = Counter()
+    for name, cell in module["cells"].items():
+        if not isinstance(cell, dict) or not isinstance(cell.get("type"), str):
+            raise HeldaError(f"cell {name} of the yosys netlist has no type")
+        counts[cell["type"]] += 1
+    return dict(counts)
+
+
+def liberty_cells(text: str, source: str) -> set[str]:
+    names = set(CELL_LINE.findall(text))
+    if not names:
+        raise HeldaError(f"{source} holds no cell group")
+    return names
+
+
+def sequential_count(cells: dict[str, int]) -> tuple[int, int]:
+    flops = sum(count for kind, count in cells.items() if kind.startswith(FLOP_PREFIXES))
+    latches = sum(count for kind, count in cells.items() if kind.startswith(LATCH_PREFIXES))
+    return flops, latches
+
+
+def judge(design: dict[str, int], mapped: dict[str, int], library: set[str], gates: set[str]) -> tuple[int, int, dict]:
+    """Design flip-flop and latch counts and the gate cells used, or an error for any unmapped cell."""
+    flops, latches = sequential_count(design)
+    if flops + latches == 0:
+        raise HeldaError("the design has no flip-flop or latch to map")
+
+    internal = {kind: count for kind, count in mapped.items() if kind.startswith("$")}
+    if internal:
+        listed = ", ".join(f"{kind} ({count})" for kind, count in sorted(internal.items()))
+        raise HeldaError(f"unmapped cells remain after mapping: {listed}")
+
+    unknown = sorted(kind for kind in mapped if kind not in library and kind not in gates)
+    if unknown:
+        raise HeldaError("cells from neither the written library nor the kit gates: " + ", ".join(unknown))
+
+    stray = sorted(kind for kind in mapped if kind in library and kind not in (FLOP_CELL, LATCH_CELL))
+    if stray:
+        raise HeldaError("written library cells other than the flip-flop and latch were used: " + ", ".join(stray))
+
+    for cell, wanted, what in ((FLOP_CELL, flops, "flip-flops"), (LATCH_CELL, latches, "latches")):
+        found = mapped.get(cell, 0)
+        if found != wanted:
+            raise HeldaError(f"{found} {cell} instances for the design's {wanted} {what}")
+
+    used_gates = {kind: count for kind, count in mapped.items() if kind not in library}
+    return flops, latches, used_gates
+
+
+# yosys
+
+def unpack_gates(folder: Path) -> list[Path]:
+    """Kit gate libraries, unzipped into the run folder."""
+    source = kit_paths().liberty("TT").parent
+    folder.mkdir(parents=True, exist_ok=True)
+    unpacked = []
+    for name in GATE_LIBRARIES:
+        packed = source / name
+        if not packed.is_file():
+            raise HeldaError(f"kit gate library not found: {packed}")
+        target = folder / name.removesuffix(".gz")
+        with gzip.open(packed, "rb") as stream:
+            target.write_bytes(stream.read())
+        unpacked.append(target)
+    return unpacked
+
+
+def yosys_errors(text: str) -> str:
+    lines = [line.strip() for line in text.splitlines() if line.startswith("ERROR")]
+    return "; ".join(lines) if lines else text.strip()[-500:]
+
+
+def map_design(lib_path, out_dir, design=DESIGN, top: str = TOP, yosys: str = "yosys") -> MapReport:
+    """Map the design onto the written library and the kit gates, and raise on any unmapped cell."""
+    library = Path(lib_path)
+    if not library.is_file():
+        raise HeldaError(f"written library not found: {library}")
+    folder = Path(out_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    library_names = liberty_cells(library.read_text(errors="replace"), str(library))
+
+    executable = shutil.which(yosys)
+    if executable is None:
+        raise HeldaError(f"{yosys} not found on PATH, so the design cannot be mapped")
+
+    gate_files = unpack_gates(folder / "kit")
+    gate_names = set()
+    for path in gate_files:
+        gate_names |= liberty_cells(path.read_text(), path.name)
+
+    generic = folder / "generic.json"
+    mapped = folder / "mapped.json"
+    log = folder / "yosys.log"
+    for stale in (generic, mapped, log):
+        stale.unlink(missing_ok=True)
+    script = Template(SCRIPT.read_text()).substitute(
+        design=Path(design).resolve(), top=top, generic=generic.resolve(), mapped=mapped.resolve(),
+        library=library.resolve(), gate_options=" ".join(f'-liberty "{path.resolve()}"' for path in gate_files))
+    script_path = folder / "map.ys"
+    script_path.write_text(script)
+
+    # Each run gets its own TMPDIR because yosys caches the converted gate libraries there,
+    # and concurrent runs sharing one cache were seen to collide on it.
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, TMPDIR=str(scratch.resolve()))
+    try:
+        done = subprocess.run([executable, "-q", "-l", str(log.resolve()), "-s", str(script_path.resolve())],
+                              cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=YOSYS_TIMEOUT_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise HeldaError(f"yosys did not finish mapping within {YOSYS_TIMEOUT_SECONDS:g} s") from None
+    if done.returncode != 0:
+        raise HeldaError(f"yosys failed with exit code {done.returncode} on {library}: "
+                         f"{yosys_errors(done.stderr + done.stdout)}")
+    for path in (generic, mapped):
+        if not path.is_file():
+            raise HeldaError(f"yosys wrote no {path.name}")
+
+    cells = count_cells(mapped.read_text(), top)
+    flops, latches, gates = judge(count_cells(generic.read_text(), top), cells, library_names, gate_names)
+    return MapReport(library, flops, latches, cells, gates, mapped, log)

@@ -1,0 +1,162 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from helda.mapping import FLOP_CELL, LATCH_CELL, count_cells, judge, liberty_cells, map_design, sequential_count
+from helda.model import HeldaError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
+
+DESIGN = {"$_DFF_P_": 7, "$_DLATCH_P_": 1, "$_XOR_": 4, "$_NAND_": 3}
+HELDA = {FLOP_CELL, LATCH_CELL}
+GATES = {"NAND2xp33_ASAP7_75t_R", "XOR2x2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"}
+
+
+def written_library() -> Path:
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing: run `make sample` first")
+    return LIBRARY
+
+
+def without_cell(text: str, cell: str) -> str:
+    start = text.index(f"cell ({cell})")
+    depth = 0
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            return text[:start] + text[end + 1:]
+    raise AssertionError(f"cell {cell} has no closing brace")
+
+
+def netlist(cells: dict[str, int], top: str = "pipe") -> str:
+    instances = {f"{kind}_{index}": {"type": kind} for kind, count in cells.items() for index in range(count)}
+    return json.dumps({"modules": {top: {"cells": instances}}})
+
+
+# real map
+
+def test_design_maps_onto_written_library(tmp_path):
+    report = map_design(written_library(), tmp_path)
+
+    assert (report.flops, report.latches) == (7, 1)
+    assert report.cells[FLOP_CELL] == 7
+    assert report.cells[LATCH_CELL] == 1
+    assert not [kind for kind in report.cells if kind.startswith("$")]
+
+    # sequential cells come only from the written library, gates only from the kit
+    assert set(report.cells) - set(report.gates) == HELDA
+    assert report.gates and not HELDA & set(report.gates)
+    kit = set()
+    for path in (tmp_path / "kit").glob("*.lib"):
+        kit |= liberty_cells(path.read_text(), path.name)
+    assert set(report.gates) <= kit
+
+
+def test_library_without_latch_fails(tmp_path):
+    library = tmp_path / "nolatch.lib"
+    library.write_text(without_cell(written_library().read_text(), LATCH_CELL))
+
+    with pytest.raises(HeldaError, match=r"unmapped cells .*\$_DLATCH_P_ \(1\)"):
+        map_design(library, tmp_path / "run")
+
+
+def test_garbled_library_fails(tmp_path):
+    text = written_library().read_text()
+    library = tmp_path / "garbled.lib"
+    library.write_text(text[:len(text) // 2])
+
+    with pytest.raises(HeldaError, match="yosys failed"):
+        map_design(library, tmp_path / "run")
+
+
+def test_library_without_cells_fails(tmp_path):
+    library = tmp_path / "empty.lib"
+    library.write_text("library (empty) {\n}\n")
+
+    with pytest.raises(HeldaError, match="no cell group"):
+        map_design(library, tmp_path / "run")
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(HeldaError, match="not found"):
+        map_design(tmp_path / "absent.lib", tmp_path / "run")
+
+
+def test_missing_yosys_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    with pytest.raises(HeldaError, match="yosys not found"):
+        map_design(written_library(), tmp_path / "run")
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(HeldaError, match="yosys failed"):
+        map_design(written_library(), tmp_path / "run", design=tmp_path / "absent.v")
+
+
+# judging
+
+def test_full_map_passes():
+    mapped = {FLOP_CELL: 7, LATCH_CELL: 1, "NAND2xp33_ASAP7_75t_R": 3, "XOR2x2_ASAP7_75t_R": 1}
+    flops, latches, gates = judge(DESIGN, mapped, HELDA, GATES)
+    assert (flops, latches) == (7, 1)
+    assert gates == {"NAND2xp33_ASAP7_75t_R": 3, "XOR2x2_ASAP7_75t_R": 1}
+
+
+@pytest.mark.parametrize("flops, latches", [(6, 1), (8, 1), (7, 0), (7, 2)])
+def test_count_one_off_fails(flops, latches):
+    mapped = {FLOP_CELL: flops, LATCH_CELL: latches, "NAND2xp33_ASAP7_75t_R": 3}
+    with pytest.raises(HeldaError, match="instances for the design"):
+        judge(DESIGN, mapped, HELDA, GATES)
+
+
+@pytest.mark.parametrize("kind", ["$_DFF_P_", "$_DLATCH_P_", "$_NOT_", "$_AND_", "$dff"])
+def test_internal_cell_fails(kind):
+    mapped = {FLOP_CELL: 7, LATCH_CELL: 1, kind: 1}
+    with pytest.raises(HeldaError, match="unmapped cells .*" + re.escape(f"{kind} (1)")):
+        judge(DESIGN, mapped, HELDA, GATES)
+
+
+def test_unknown_cell_fails():
+    mapped = {FLOP_CELL: 7, LATCH_CELL: 1, "DFFHQNx2_ASAP7_75t_R": 1}
+    with pytest.raises(HeldaError, match="DFFHQNx2_ASAP7_75t_R"):
+        judge(DESIGN, mapped, HELDA, GATES)
+
+
+def test_other_written_cell_fails():
+    mapped = {FLOP_CELL: 7, LATCH_CELL: 1, "ICGx1_ASAP7_75t_R": 1}
+    with pytest.raises(HeldaError, match="other than the flip-flop and latch"):
+        judge(DESIGN, mapped, HELDA | {"ICGx1_ASAP7_75t_R"}, GATES)
+
+
+def test_design_without_storage_fails():
+    with pytest.raises(HeldaError, match="no flip-flop or latch"):
+        judge({"$_XOR_": 2}, {"XOR2x2_ASAP7_75t_R": 2}, HELDA, GATES)
+
+
+def test_sequential_count_by_kind():
+    cells = {"$_DFF_P_": 2, "$_DFFE_PP_": 1, "$_SDFF_PP0_": 1, "$_DLATCH_P_": 1, "$_DLATCH_N_": 2,
+             "$_SR_PP_": 1, "$_NOT_": 3, "$sub": 1}
+    assert sequential_count(cells) == (4, 4)
+
+
+# netlist reading
+
+def test_count_cells_reads_netlist():
+    assert count_cells(netlist({FLOP_CELL: 2, "$_NOT_": 1})) == {FLOP_CELL: 2, "$_NOT_": 1}
+
+
+@pytest.mark.parametrize("text", ["{\"modules\": {\"pipe\": {\"cells\": ", "[]", "{\"modules\": {}}",
+                                  "{\"modules\": {\"pipe\": {}}}",
+                                  "{\"modules\": {\"pipe\": {\"cells\": {\"u1\": {}}}}}"])
+def test_garbled_netlist_fails(text):
+    with pytest.raises(HeldaError):
+        count_cells(text)
+
+
+def test_other_top_fails():
+    with pytest.raises(HeldaError, match="no module pipe"):
+        count_cells(netlist({FLOP_CELL: 1}, top="other"))

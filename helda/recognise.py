@@ -188,6 +188,14 @@ def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
         raise HeldaError(f"{circuit.name}: no storage loop found")
     behaviour = explore(circuit, model, loops)
 
+    # a loop that a known state leaves at X is held only by charge, which no static cell relies on
+    for (key, pin), new in behaviour.transitions.items():
+        before, after = behaviour.configs[key], behaviour.configs[new]
+        if behaviour.known(before) and not behaviour.known(after):
+            lost = [l.nets for l in loops if behaviour.loop_value(after, l) == X]
+            raise HeldaError(f"{circuit.name}: loop {lost[0]} loses its value when {pin} goes to "
+                             f"{after.values[pin]} from {behaviour.inputs(key)}; it is held only by charge")
+
     roles = {}
     for loop in loops:
         role = _captures(behaviour, loop)

@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 HELDA ?= $(PYTHON) -m helda.cli
 SAMPLE_LIB = build/lib/tt/helda_asap7_seq_rvt_tt.lib
 
-.PHONY: venv sample samples test library bench signoff
+.PHONY: venv sample samples verilog test library bench signoff
 
 venv: .venv/bin/python
 
@@ -17,8 +17,13 @@ $(SAMPLE_LIB):
 	$(MAKE) sample
 
 samples: $(SAMPLE_LIB)
-	mkdir -p samples
+	mkdir -p samples reports
 	cp $(SAMPLE_LIB) samples/
+	cp build/reports/characterise_tt.md reports/budget.md
+	$(HELDA) compare
+
+verilog: $(SAMPLE_LIB)
+	$(HELDA) verilog $(SAMPLE_LIB)
 
 signoff: $(SAMPLE_LIB)
 	signoff run signoff/helda_ci.toml

@@ -12,8 +12,8 @@ $instance
 
 $sources
 
-* the loop nets are held only while the operating point is found, which picks the stored state;
-* they are released for the transient, and the end value of each output is checked against the state
+* .ic on the loop nets picks the stored state, or .nodeset on every net from such a held run;
+* the end value of each output is checked against the state
 $hold
 
 .tran 1p 20p 0 {max_step}

@@ -195,15 +195,21 @@ def pulse_arcs(behaviour: Behaviour) -> list[Arc]:
     output = behaviour.circuit.outputs[0]
     arc = Arc(clock, clock, "min_pulse_width", None, mode="mpw")
     for level in (1, 0):
-        sequence = _pulse_sequence(behaviour, clock, level, output)
-        if sequence is not None:
-            arc.sequences[EDGE[level]] = sequence
+        sequences = _pulse_sequences(behaviour, clock, level, output)
+        if sequences:
+            arc.sequences[EDGE[level]] = sequences[0]
+            arc.alternatives[EDGE[level]] = sequences[1:]
     return [arc] if arc.sequences else []
 
 
-def _pulse_sequence(behaviour, clock, level, output):
-    """A pulse of `level` on the clock after which the output has moved; None when no pulse moves it."""
-    candidates = []
+def _pulse_sequences(behaviour, clock, level, output) -> list[Sequence]:
+    """Pulses of `level` on the clock after which the output has moved, one for each value it ends at.
+
+    A pulse width must hold in every state that a pulse can change, so the
+    table takes the worst of these (a low pulse that loads a 0 into the
+    master needs a different width from one that loads a 1).
+    """
+    chosen: dict[int, tuple] = {}
     for config in behaviour.configs.values():
         if not behaviour.known(config) or config.values[clock] != 1 - level:
             continue
@@ -212,16 +218,20 @@ def _pulse_sequence(behaviour, clock, level, output):
         start_out, open_out, end_out = (c.values.get(output, X) for c in (config, opened, closed))
         if X in (start_out, open_out, end_out) or start_out == end_out:
             continue
-        candidates.append((len(config.path), str(config.key), config, opened, closed))
-    if not candidates:
-        return None
-    _, _, config, opened, closed = sorted(candidates, key=lambda c: c[:2])[0]
-    steps = _path(config) + [Step(clock, level), Step(clock, 1 - level)]
-    timed = len(config.path)
-    measure_from = timed if opened.values[output] != config.values[output] else timed + 1
-    expect = {o: closed.values[o] for o in behaviour.circuit.outputs}
-    return Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps, timed=timed, output=output,
-                    edge=EDGE[expect[output]], expect=expect, measure_from=measure_from)
+        rank = (len(config.path), str(config.key))
+        if end_out not in chosen or rank < chosen[end_out][0]:
+            chosen[end_out] = (rank, config, opened, closed)
+    sequences = []
+    for end_out in sorted(chosen):
+        _, config, opened, closed = chosen[end_out]
+        steps = _path(config) + [Step(clock, level), Step(clock, 1 - level)]
+        timed = len(config.path)
+        measure_from = timed if opened.values[output] != config.values[output] else timed + 1
+        expect = {o: closed.values[o] for o in behaviour.circuit.outputs}
+        sequences.append(Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps, timed=timed,
+                                  output=output, edge=EDGE[expect[output]], expect=expect,
+                                  measure_from=measure_from))
+    return sequences
 
 
 def discover(behaviour: Behaviour) -> list[Arc]:
@@ -234,7 +244,9 @@ def format_arcs(arcs: list[Arc]) -> str:
         sense = arc.timing_sense or "-"
         when = arc.when.to_liberty() if arc.when is not None else "-"
         lines.append(f"  {arc.pin:<4} related_pin {arc.related_pin:<4} {arc.timing_type:<16} {sense:<15} when {when}")
-        for edge, seq in sorted(arc.sequences.items()):
+        listed = [(edge, seq) for edge, seq in sorted(arc.sequences.items())]
+        listed += [(edge, seq) for edge, more in sorted(arc.alternatives.items()) for seq in more]
+        for edge, seq in listed:
             steps = " ".join(f"{s.pin}{'+' if s.value else '-'}" for s in seq.steps)
             marks = f"timed {seq.timed}"
             if seq.constrained is not None:

@@ -52,6 +52,22 @@ def _compare(args) -> int:
     return 0
 
 
+def _paths(args) -> int:
+    from .paths import run_paths
+
+    report = run_paths(Path(args.liberty), Path(args.build), workers=args.workers)
+    print(f"wrote {report.path}")
+    return 0
+
+
+def _verilog(args) -> int:
+    from .verilog import write_models
+
+    for path in write_models(Path(args.liberty), Path(args.out), args.cells):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="helda", description="Liberty models of sequential cells from their transistors")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -78,6 +94,18 @@ def main(argv=None) -> int:
     compare.add_argument("config", nargs="?", default="config/ci_sample.toml")
     compare.add_argument("--out", default="reports/arcs_vs_kit.md")
     compare.set_defaults(run=_compare)
+
+    paths = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and compare them")
+    paths.add_argument("liberty", nargs="?", default="build/lib/tt/helda_asap7_seq_rvt_tt.lib")
+    paths.add_argument("--build", default="build")
+    paths.add_argument("--workers", type=int)
+    paths.set_defaults(run=_paths)
+
+    verilog = commands.add_parser("verilog", help="write a Verilog model with a specify block for each cell of a library")
+    verilog.add_argument("liberty")
+    verilog.add_argument("--out", default="verilog")
+    verilog.add_argument("--cell", dest="cells", action="append", help="only this cell; may be repeated")
+    verilog.set_defaults(run=_verilog)
 
     args = parser.parse_args(argv)
     try:

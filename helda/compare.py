@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from .arcs import discover
+from .config import shown
 from .devices import stored_resistance
 from .kit import read_arcs
 from .logic import Expr
@@ -55,7 +56,7 @@ def arcs_report(config, out: Path) -> Path:
     liberty = kit.liberty("TT")
     circuits = read_cells(kit.netlist, config.cells)
     lines = ["# Arcs found from the netlist against the kit Liberty", "",
-             f"Made by `helda compare {config.path}`. Discovery read only `{kit.netlist.name}`; the kit's "
+             f"Made by `helda compare {shown(config.path)}`. Discovery read only `{kit.netlist.name}`; the kit's "
              f"`{liberty.name}` was read afterwards for this comparison. Arcs are matched on pin, related_pin, "
              "timing_type, timing_sense and `when` (compared as truth tables).", ""]
     for cell in config.cells:

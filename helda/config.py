@@ -22,6 +22,18 @@ class Config:
     extra: dict = field(default_factory=dict)
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def shown(path) -> str:
+    """A configuration path as reports print it, relative to the repository where it lies inside it."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.name
+
+
 def load(path) -> Config:
     path = Path(path)
     try:

@@ -81,6 +81,8 @@ class Arc:
     # min_pulse_width: "rise" for the high pulse, "fall" for the low pulse
     sequences: dict[str, Sequence] = field(default_factory=dict)
     mode: str = ""                    # pass-rule mode of a constraint: ff_setup, ff_hold, latch_setup, latch_hold, mpw
+    # further sensitising sequences of a constraint whose table holds the worst over all of them
+    alternatives: dict[str, list[Sequence]] = field(default_factory=dict)
     note: str = ""
 
     @property

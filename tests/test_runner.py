@@ -221,6 +221,24 @@ def test_one_stall_then_done(tmp_path):
     assert [row["outcome"] for row in read_ledger(tmp_path)] == ["stall", "done"]
 
 
+def test_collapsed_time_step_is_rerun_at_a_smaller_step(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"))
+    request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "step", needs=["tdel"])
+    result = runner.run(request)
+    assert result.outcome == "done" and result.reruns == 1 and result.max_step_ps == 4.0
+    assert [row["outcome"] for row in read_ledger(tmp_path)] == ["timestep", "done"]
+
+
+def test_collapsed_time_step_at_every_step_fails(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"))
+    (tmp_path / "always").mkdir()
+    (tmp_path / "always" / "always").write_text("")
+    request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "always", needs=["tdel"])
+    with pytest.raises(HeldaError, match="[Tt]imestep|time step"):
+        runner.run(request)
+    assert count_runs(tmp_path) == 3
+
+
 def test_guard_from_bench(tmp_path):
     bench = tmp_path / "bench.json"
     bench.write_text(json.dumps({"delay": 1.0, "constraint": 3.0}))

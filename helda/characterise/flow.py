@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .. import kit as kitlib
 from ..arcs import discover
+from ..config import shown
 from ..devices import switch_resistance
 from ..interp import lookup
 from ..liberty import write_library
@@ -47,6 +48,8 @@ class TableRecord:
     refine_worst: float = 0.0
     refined_ok: bool = True
     runs: int = 0
+    fill_runs: int = 0                # runs of the first fill, bracket runs included
+    entries: int = 0
     unseen: list[tuple] = field(default_factory=list)   # (x1, x2, table, direct, error, bound, ok)
 
 
@@ -153,7 +156,7 @@ class CellJob:
                                      name=f"{self.circuit.name} {record.name}")
                     record.index_1, record.index_2, record.values = refined.index_1, refined.index_2, refined.values
                     record.added_1, record.added_2 = refined.added_1, refined.added_2
-                    record.refine_worst, record.refined_ok = refined.worst, refined.passed
+                    record.refine_worst, record.refined_ok = max(refined.worst, refined.largest), refined.passed
                     if not refined.passed:
                         self.misses.append(f"{record.name}: middle misses by {refined.worst:.2f} ps after "
                                            f"{len(refined.added_1)}+{len(refined.added_2)} added points")
@@ -238,13 +241,28 @@ class CellJob:
         index_1 = list(template.indices[0])
         index_2 = None if pulse else list(template.indices[1])
         label = f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}_constraint"
-        prober = Prober(self.runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, sequence,
-                        mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(arc.timing_type + "_" + edge),
-                        relaxed_ps=RELAXED_PS, expected_delay_ps=_expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
+        sequences = [sequence] + list(arc.alternatives.get(edge, []))
+        probers = [Prober(self.runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, each,
+                          mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(f"{arc.timing_type}_{edge}_{number}"),
+                          relaxed_ps=RELAXED_PS,
+                          expected_delay_ps=_expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
+                   for number, each in enumerate(sequences)]
 
         def probe_at(x1, x2):
             self.budget.check()
-            return prober.probe(x1, x2) if not pulse else prober.probe(x1)
+            singles = [p.probe(x1) if pulse else p.probe(x1, x2) for p in probers]
+            if len(singles) == 1:
+                return singles[0]
+
+            # the entry must hold in every sensitising state, so one failing state fails the offset
+            def every(offset):
+                results = [single(offset) for single in singles]
+                failed = [r for r in results if not r.passed]
+                if failed:
+                    return failed[0]
+                return max(results, key=lambda r: r.pushout if r.pushout is not None else -1.0)
+
+            return every
 
         low = PULSE_LEAST_PS if pulse else -RELAXED_PS / 2
         axis_2 = index_2 if index_2 is not None else [0.0]
@@ -255,6 +273,8 @@ class CellJob:
         values = filled.values
         record = TableRecord(self.circuit.name, label, "pulse" if pulse else "constraint",
                              index_1, index_2, values)
+        record.fill_runs = sum(sum(row) for row in filled.runs)
+        record.entries = len(index_1) * len(axis_2)
 
         def direct(x1, x2):
             guess = lookup(record.index_1, record.index_2, record.values, x1, x2 if record.index_2 else None)
@@ -271,7 +291,7 @@ class CellJob:
                                         name=f"{self.circuit.name} {label}")
             record.index_1, record.index_2, record.values = refined.index_1, refined.index_2, refined.values
             record.added_1, record.added_2 = refined.added_1, refined.added_2
-            record.refine_worst, record.refined_ok = refined.worst, refined.passed
+            record.refine_worst, record.refined_ok = max(refined.worst, refined.largest), refined.passed
             if not refined.passed:
                 self.misses.append(f"{label}: middle misses by {refined.worst:.2f} ps after refinement")
 
@@ -287,7 +307,7 @@ class CellJob:
             if error > limit:
                 self.misses.append(f"{label}: unseen point ({x1:.3g}, {x2 if x2 is None else round(x2, 3)}) "
                                    f"off by {error:.2f} ps (table {table:.2f}, ngspice {value:.2f})")
-        record.runs = prober.runs
+        record.runs = sum(p.runs for p in probers)
         with self.lock:
             self.tables.append(record)
         return record
@@ -322,10 +342,33 @@ class CellJob:
         template = Template((DECK_DIR / "leakage_op.sp").read_text())
         vdd = self.corner.vdd
 
+        ports = ["vdd" if p == self.circuit.power else "0" if p == self.circuit.ground else p
+                 for p in self.circuit.ports]
+        nets = sorted(n for n in self.circuit.nodes if n not in (self.circuit.power, self.circuit.ground)
+                      and n not in self.circuit.inputs)
+
+        def deck(levels, hold, extra):
+            sources = [f"V{p} {p} 0 {levels[p] * vdd:g}" for p in self.circuit.inputs]
+            measures = [f".meas tran final_{o.lower()} find v({o}) at=15p" for o in self.circuit.outputs]
+            measures += [f".meas tran input_current_{p.lower()} avg i(V{p}) from=5p to=15p"
+                         for p in self.circuit.inputs]
+            return template.substitute(cell=self.circuit.name, model=self.model_file, temp=f"{self.corner.temp:g}",
+                                       vdd=f"{vdd:g}", subckt=self.circuit.spice.strip(),
+                                       instance=f"X1 {' '.join(ports)} {self.circuit.name}",
+                                       sources="\n".join(sources), hold="\n".join(hold),
+                                       measures="\n".join(measures + extra))
+
+        def request(text, levels, extra_needs=()):
+            return RunRequest("leakage", text, self.name("leakage"),
+                              needs=["supply_current"] + [f"final_{o.lower()}" for o in self.circuit.outputs]
+                              + [f"input_current_{p.lower()}" for p in self.circuit.inputs] + list(extra_needs),
+                              finals={f"final_{o.lower()}": vdd for o in self.circuit.outputs})
+
         def one(item):
             key, config = item
             levels = dict(key)
-            sources = [f"V{p} {p} 0 {levels[p] * vdd:g}" for p in self.circuit.inputs]
+
+            # first the loop nets are held while the operating point is found, which selects the state
             loop_nets = {net for loop in self.behaviour.loops for net in loop.nets}
             hold = []
             for net in sorted(loop_nets):
@@ -334,24 +377,25 @@ class CellJob:
                 if node is None or value not in (0, 1):
                     raise HeldaError(f"{self.circuit.name}: loop net {net} has no node or no value in state {levels}")
                 hold.append(f".ic v(X1.{node})={value * vdd:g}")
-            ports = ["vdd" if p == self.circuit.power else "0" if p == self.circuit.ground else p
-                     for p in self.circuit.ports]
-            finals = [f".meas tran final_{o.lower()} find v({o}) at=15p" for o in self.circuit.outputs]
-            text = template.substitute(cell=self.circuit.name, model=self.model_file, temp=f"{self.corner.temp:g}",
-                                       vdd=f"{vdd:g}", subckt=self.circuit.spice.strip(),
-                                       instance=f"X1 {' '.join(ports)} {self.circuit.name}",
-                                       sources="\n".join(sources), hold="\n".join(hold),
-                                       measures="\n".join(finals))
-            request = RunRequest("leakage", text, self.name("leakage"),
-                                 needs=["supply_current"] + [f"final_{o.lower()}" for o in self.circuit.outputs],
-                                 finals={f"final_{o.lower()}": vdd for o in self.circuit.outputs})
-            result = self.runner.run(request)
+            probes = [f".meas tran net_{i} find v(X1.{self.circuit.nodes[n]}) at=15p" for i, n in enumerate(nets)]
+            held = self.runner.run(request(deck(levels, hold, probes), levels,
+                                           [f"net_{i}" for i in range(len(nets))]))
+
+            # then every net starts from there and the operating point is found free, as the held
+            # one keeps the loop nets exactly at the rails and the stack nodes away from their balance
+            nodesets = [f".nodeset v(X1.{self.circuit.nodes[n]})={held.values[f'net_{i}']:.9g}"
+                        for i, n in enumerate(nets)]
+            result = self.runner.run(request(deck(levels, nodesets, []), levels))
             for output in self.circuit.outputs:
                 final = result.values[f"final_{output.lower()}"]
                 if abs(final - levels[output] * vdd) > 0.1 * vdd:
                     raise HeldaError(f"{self.circuit.name}: leakage state {levels} settles with {output} at "
                                      f"{final:.3f} V ({result.folder})")
+
+            # every source counts, because gate leakage into a high input is drawn from its driver
             power = -result.values["supply_current"] * vdd * 1e12
+            for pin in self.circuit.inputs:
+                power -= result.values[f"input_current_{pin.lower()}"] * levels[pin] * vdd * 1e12
             if power < 0:
                 raise HeldaError(f"{self.circuit.name}: leakage in state {levels} is negative ({result.folder})")
             names = [name for name, _ in key]
@@ -445,8 +489,8 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         lib_path = build / "lib" / corner.name / f"{config.library}_{corner.name}.lib"
         if kept:
             write_library(lib_path, name=f"{config.library}_{corner.name}", header=header, corner=corner,
-                          cells=kept, comment=f"generated by helda characterise {config.path} "
-                                              f"(corner {corner.name}); values from ngspice runs of the kit netlist")
+                          cells=kept, comment=f"generated by helda characterise {shown(config.path)} (corner {corner.name}) from "
+                                              "ngspice runs of the kit netlist; make samples copies it to samples/")
             written.append(lib_path)
         from .report import write_reports
         write_reports(build / "reports", config, corner, results, runs_root, time.time() - started, workers)

@@ -21,6 +21,7 @@ class Refined:
     worst: float = 0.0                              # ps, largest miss left at a middle
     worst_at: tuple[float, float] | None = None
     passed: bool = True
+    largest: float = 0.0                            # ps, largest error seen at any middle, missed or not
 
 
 def bound(value: float) -> float:
@@ -73,6 +74,7 @@ def _grow(table: Refined, grid: Callable[[float, float], float],
                     rows[i] += score
                     columns[j] += score
                     missed.append((i, j))
+        table.largest = max([error for _, error in checked.values() if error is not None], default=0.0)
         if not missed:
             return table
 

@@ -1,3 +1,4 @@
+from ..config import shown
 import json
 from pathlib import Path
 
@@ -19,7 +20,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         by_kind.setdefault(row["kind"], []).append(float(row.get("cpu_seconds", 0.0)))
 
     summary = {
-        "config": str(config.path),
+        "config": shown(config.path),
         "corner": corner.name,
         "ngspice_runs": attempts,
         "reruns": reruns,
@@ -41,8 +42,8 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         }
     (folder / f"characterise_{corner.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
-    lines = [f"# Characterisation of {config.path} at {corner.name}", "",
-             f"Made by `helda characterise {config.path}` with {workers} workers.", "",
+    lines = [f"# Characterisation of {shown(config.path)} at {corner.name}", "",
+             f"Made by `helda characterise {shown(config.path)}` with {workers} workers.", "",
              "| figure | value |", "|---|---|",
              f"| ngspice runs, reruns included | {attempts} |",
              f"| runs that needed a rerun | {reruns} |",
@@ -53,15 +54,28 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         ordered = sorted(times)
         lines.append(f"| {kind} | {len(times)} | {ordered[len(ordered) // 2]:.2f} |")
     lines.append("")
+    constraint = [t for r in results for t in r.tables if t.entries]
+    if constraint:
+        entries = sum(t.entries for t in constraint)
+        fill = sum(t.fill_runs for t in constraint)
+        lines += [f"Constraint and pulse-width entries took {fill / entries:.2f} ngspice runs each on average "
+                  f"in their first fill ({fill} runs for {entries} entries), not counting relaxed runs, "
+                  "the coarse bracket of each table's first entry, middles and unseen points.", ""]
     for result in results:
         state = "written" if result.model is not None else "left out"
         lines += [f"## {result.name} ({state})", "",
-                  "| table | added points | worst middle miss (ps) | unseen points within bound | runs |",
+                  "| table | added points | middles: largest error (ps) or two-run check | unseen points within bound | runs |",
                   "|---|---|---|---|---|"]
         for table in result.tables:
             unseen = f"{sum(1 for u in table.unseen if u[6])} of {len(table.unseen)}"
             added = f"{len(table.added_1)}+{len(table.added_2)}"
-            lines.append(f"| {table.name} | {added} | {table.refine_worst:.2f} | {unseen} | {table.runs or '-'} |")
+            if table.kind == "pulse":
+                middle = "not checked"
+            elif table.kind == "constraint":
+                middle = "passed" if table.refined_ok else f"missed by {table.refine_worst:.2f}"
+            else:
+                middle = f"{table.refine_worst:.2f}"
+            lines.append(f"| {table.name} | {added} | {middle} | {unseen} | {table.runs or '-'} |")
         for miss in result.misses:
             lines.append(f"- miss: {miss}")
         lines.append("")

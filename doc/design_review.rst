@@ -1,0 +1,158 @@
+Design review
+=============
+
+The table lists every finding of the design review of the architecture (shared/design-review.md), the cases of the second review (issue 5) and the faults found while the first cells were built. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Push-out of clock-to-output is undefined for a latch setup, a latch hold and a disabled clock gate, so a relaxed latch setup probe measured -165 ps.
+     - high
+     - The pass rule depends on the mode: flip-flop setup and hold judge the clock-to-output edge, latch setup the data-to-output edge, latch hold only end value and glitch (``helda/characterise/constraint.py``, ``judge``). The clock-gate mode is not built.
+     - ``tests/test_constraint.py::test_ngspice_edge`` (DFFHQNx1 setup and hold, DHLx1 setup in ngspice), ``test_pushout_limit``, ``test_latch_hold_ignores_delay``; clock gate: ``helda:cell:ICGx1``
+   * - 2
+     - A hold probe whose output crosses 50% on time and then returns passed on the first crossing.
+     - high
+     - End value and the absence of a second 50% crossing are part of every flip-flop pass.
+     - ``tests/test_constraint.py::test_hold_capture_on_time_but_wrong_end_fails``, ``test_second_crossing_fails_flip_flops_only``, ``tests/test_measure.py::test_second_crossing_and_glitch``. The case was not reproduced in ngspice at 20 ps slews (offsets 9 to 9.95 ps gave push-out or no switch), so it is covered by the rule test only.
+   * - 3
+     - The 0-over-1 capture of DFFHQNx1 oscillated in a unit-delay switch model because clkn and clkb overlap.
+     - high
+     - Resistive switch-level model, nets that follow one input pin alone switched with that pin (``helda/switch.py``). Confirmation of each transition by the fast solver waits for the solver.
+     - ``tests/test_recognise.py::test_zero_captured_over_stored_one_settles``; solver confirmation: ``helda:solver``
+   * - 4
+     - The load's C V squared was taken off falling-output energies too.
+     - medium
+     - Subtracted only where the output rises (``measure.internal_energy``).
+     - ``tests/test_measure.py::test_internal_energy_by_hand`` (rise and fall swapped)
+   * - 5
+     - ``when`` conditions borrowed from the kit made the arc comparison circular.
+     - medium
+     - Discovery reads only the netlist; ``when`` comes from switching-path groups.
+     - ``tests/test_recognise.py::test_discover_reads_no_liberty``
+   * - 6
+     - A probe that did not capture was an error, so every cell could leave the library with CI green.
+     - high
+     - Three outcomes (done, did not switch, error); an error stops ``helda characterise`` non-zero naming the run folder; a cell leaves a library only by a row in ``signoff/pending``.
+     - ``tests/test_flow.py::test_every_cell_is_in_its_library_or_pending``, ``test_rejected_deck_stops_characterise``, ``tests/test_runner.py::test_quiet_output_did_not_switch``
+   * - 7
+     - A removed slave keeper pull-up left the same function, because an undriven node kept its value.
+     - medium
+     - Undriven nodes go to X after each settle (``SwitchModel.apply``). The planted patch is not written.
+     - ``helda:fault:removed_pullup``
+   * - 8
+     - The threshold-shift sign slowed both device types.
+     - medium
+     - Not built: the layout study is not written.
+     - ``helda:study:lde``, ``helda:fault:inverted_shift``
+   * - 9
+     - The CI sample did not fit its time.
+     - high
+     - 5 ps largest step, searches seeded from neighbouring entries, a cap of 5,000 counted runs enforced during the run.
+     - ``tests/test_flow.py::test_sample_runs_fit_the_cap``, ``test_budget_cap``; figures in ``reports/budget.md``
+   * - 10
+     - The full library was five times over its budget.
+     - high
+     - Not measured: ``make bench`` on the full configuration needs the other four cells.
+     - ``helda:bench:full_library``
+   * - 11
+     - Constraint-table refinement had no bound.
+     - high
+     - Two runs per constraint middle, only the new row or column searched, at most three points per axis, a table that still misses reported with its error.
+     - ``tests/test_refine.py`` (planted bends, the three-point cap, the error of a table that still misses)
+   * - 12
+     - A fixed 0.25 ps solver step cost more than it saved.
+     - medium
+     - Not built.
+     - ``helda:solver``
+   * - 13
+     - The inversion bracket from the solver was never checked.
+     - medium
+     - Not built.
+     - ``helda:study:inversion``
+   * - 14
+     - One exact deck can stall ngspice for minutes.
+     - high
+     - A guard of 60 times the deck kind's median run time (at least 120 s), two counted reruns at 4 ps and 3 ps, then an error.
+     - ``tests/test_runner.py::test_stall_is_rerun_twice_then_fails``, ``test_one_stall_then_done``
+
+Second review (issue 5)
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 5.1
+     - DFFASRHQNx1 would ship without recovery, removal and non-sequential checks, so a RESETN edge just before CLK is not timed.
+     - high
+     - Not built. The rule for the cell: recovery, removal, non_seq_setup and non_seq_hold are characterised with the cell, each with a pass rule and unseen points, and a constraint arc missing from a written library fails the arc comparison.
+     - ``helda:cell:DFFASRHQNx1``
+   * - 5.2
+     - A pulse width judged on the next capture hides a late output from the pulse itself.
+     - high
+     - The pulse is judged on the output edge it causes (``Sequence.measure_from``): the high pulse of DFFHQNx1 and DHLx1 on the clock-to-output edge it opens, only the low pulse that loads the master on the next capture. Each entry also holds in every state that a pulse can change (both captured values).
+     - ``tests/test_recognise.py::test_pulse_is_judged_on_its_own_edge``; sign-off items ``pulse/CLK-CLK`` of both cells
+   * - 5.3
+     - Side-input groups merged at 2% by a solver that may be 5% or 2 ps wrong.
+     - medium
+     - No solver is used. An arc with more than one switching-path group stops discovery with an error; neither DFFHQNx1 nor DHLx1 has one. The rule for SDFHx1: the solver only proposes merges, and every merge and the slowest group are confirmed by ngspice at the table's corner points.
+     - ``helda:cell:SDFHx1``
+
+Found while building the first cells
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - ngspice stops with "Timestep too small" at node ``x1.n_m0_g`` on some 5 ps largest-step runs (a 10 ps falling D edge of DFFHQNx1), while the same deck converges at 4 ps.
+     - high
+     - A collapsed time step is rerun at 4 ps and 3 ps like a stall, counted in the ledger, and an error after the third.
+     - ``tests/test_runner.py::test_collapsed_time_step_is_rerun_at_a_smaller_step``, ``test_collapsed_time_step_at_every_step_fails``
+   * - B2
+     - Supply current 2 ns after the last edge was about four times the settled leakage, and a 20 ns quiet transient crawled at sub-picosecond steps.
+     - high
+     - Leakage is the DC operating point in each held state: the loop nets are held by ``.ic`` only while the operating point is found, KLU solves it, and each output's end value is checked against the state. Power is summed over every source, so gate leakage drawn from a high input counts.
+     - sign-off items ``leakage`` of both cells (a second simulation, within 1.35)
+   * - B3
+     - ``.nodeset`` on the loop nets let the operating point fall into the other stable state.
+     - medium
+     - ``.ic`` on the loop nets instead.
+     - as B2
+   * - B4
+     - A preconditioning edge 250 ps before the timed edge left a 46 fF output still moving, so the slew measure found no crossing.
+     - medium
+     - Preconditioning gaps grow with the expected delay of the load.
+     - the CI sample run (``helda characterise config/ci_sample.toml``, DHLx1 D to Q at 46.08 fF)
+   * - B5
+     - A final-value ``.meas`` at the last time point of the run can be out of interval.
+     - medium
+     - Finals are read 1 ps inside the window.
+     - every constraint run of the CI sample
+   * - B6
+     - The low clock pulse of DFFHQNx1 that loads a 0 needs a longer pulse than the one that loads a 1, and the table held the latter.
+     - high
+     - Pulse-width tables take the worst over every sensitising state.
+     - sign-off item ``DFFHQNx1_ASAP7_75t_R/tt/pulse/CLK-CLK/fall``

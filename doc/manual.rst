@@ -1,0 +1,76 @@
+HELDA reference manual
+======================
+
+HELDA reads the SPICE netlist of a sequential standard cell, recognises what it stores and how its pins act on it, finds the timing arcs and the input sequences that sensitise them, measures every arc in ngspice, and writes a Liberty library per corner. This release covers DFFHQNx1 and DHLx1 of the ASAP7 R flavour at the tt corner. Everything the architecture names and this release lacks is listed in ``signoff/pending``.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - module
+     - result
+   * - read
+     - ``helda/netlist.py``
+     - a ``Circuit``: devices on logical nets (parasitic resistors shorted), ground and coupling capacitance, and the ngspice view of the cell (device names with an ``N`` prefix, no ``W``)
+   * - recognise
+     - ``helda/switch.py``, ``helda/recognise.py``
+     - storage loops, the reachable state machine, the ``ff`` or ``latch`` group and each output's function
+   * - discover
+     - ``helda/arcs.py``
+     - arcs with ``related_pin``, ``timing_type``, ``timing_sense`` and a sensitising sequence per edge
+   * - characterise
+     - ``helda/characterise/``
+     - delay, slew, constraint, pulse-width, capacitance, leakage and internal-power tables from ngspice
+   * - write
+     - ``helda/liberty.py``
+     - ``build/lib/CORNER/helda_asap7_seq_rvt_CORNER.lib``
+   * - compare
+     - ``helda/compare.py``, ``helda/paths.py``
+     - ``reports/arcs_vs_kit.md`` and the timed-path check
+
+Recognition
+-----------
+
+Each channel-connected component is solved as a resistive divider. A conducting device is a resistance of ``r / nfin``, with ``r`` per device type taken from one ngspice point per corner (``config/switch_resistance.json``, written by ``helda devices``). A node reads 0 below 40% of the supply, 1 above 60% and X between. Components whose nets follow one input pin alone (the clock inverters) are updated with that pin before the rest settle. After a vector settles, every node that no conducting path drives is set to X and the cell is settled again, so a node held only by charge is not taken for storage. The settle loop runs at most four times the number of components, and a vector that does not settle is an error.
+
+Storage loops are the cycles of the graph from each gate to the nets its channel reaches, with series stacks folded. The state machine is explored from power-up (all inputs low, every net X) by toggling one input at a time. A loop that changes only in transitions ending with the clock at one level and never while the clock stays there is an edge-triggered slave. Two loops of opposite levels of one clock make a flip-flop, and one loop that follows data while the clock holds one level makes a latch. ``next_state`` and ``data_in`` are the truth tables of the values captured over the other inputs, written as minimal sums of products (``helda/logic.py``).
+
+Arcs
+----
+
+A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc whose side inputs fall into more than one switching-path group is not characterised in this release and stops discovery.
+
+Characterisation
+----------------
+
+Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step. A run that passes its guard or collapses its time step is rerun at 4 ps and then 3 ps, each rerun counted in the ledger, and an error after that. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay, slew
+     - 50% of the timed input to 50% of the output, and the output's 10% to 90% time, on a straight input ramp whose 10% to 90% time is the index slew
+   * - grids
+     - the kit header's ``delay_template_7x7``, ``constraint_template_7x7`` and ``mpw_constraint_template_7x7``; a delay or slew table whose interpolated geometric middle misses ngspice by more than 5% or 2 ps gains that middle, at most three points per axis
+   * - setup, hold
+     - the least offset at which the stored value and output end within 10% of the right rail, no standing output moves by more than 10% of the swing, the exercised edge is pushed out by at most 10% over a relaxed offset of 600 ps, and (flip-flops) the output crosses 50% only once; 0.1 ps resolution, output load 0.72 fF
+   * - pulse width
+     - the least width at which the same end-value and push-out rules hold for the edge the pulse causes
+   * - pin capacitance
+     - charge into the pin over its swing at a 20 ps edge, rise and fall separately
+   * - leakage
+     - power from every source at the DC operating point of each held state, with the loop nets held by ``.ic`` while that point is found, ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
+   * - internal power
+     - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises
+
+Each delay, slew and constraint table is checked at three points drawn with a fixed seed from its interior, never a grid point or a checked middle. A table whose interpolation misses a direct ngspice value there by more than 5% or 2 ps leaves its cell out of the library, and the cell must then stand in ``signoff/pending``.
+
+Verification
+------------
+
+``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%.

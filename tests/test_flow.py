@@ -1,0 +1,121 @@
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from helda import cli
+from helda.characterise import deck as decks
+from helda.characterise.flow import Budget
+from helda.characterise.runner import count_runs
+from helda.config import load
+from helda.model import HeldaError
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE = ROOT / "config" / "ci_sample.toml"
+BUILD = ROOT / "build"
+
+
+def _pending_cells():
+    rows = (ROOT / "signoff" / "pending").read_text().splitlines()
+    cells = set()
+    for row in rows:
+        match = re.match(r"^(\S+)\s", row)
+        if match:
+            key = match.group(1)
+            found = re.search(r"(?:cell:|liberty:)(\w+?)(?:_ASAP7_75t_R)?(?:/|$)", key)
+            if found:
+                cells.add(found.group(1))
+    return cells
+
+
+def _library_cells(path):
+    return set(re.findall(r"^\s*cell \((\w+)\)", path.read_text(), re.MULTILINE))
+
+
+def _built_library(corner="tt"):
+    path = BUILD / "lib" / corner / f"helda_asap7_seq_rvt_{corner}.lib"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run `make sample` first")
+    return path
+
+
+def test_every_cell_is_in_its_library_or_pending():
+    # design review 6: a cell leaves a library only by a listed row
+    config = load(SAMPLE)
+    written = {name.replace("_ASAP7_75t_R", "") for name in _library_cells(_built_library())}
+    pending = _pending_cells()
+    for cell in config.cells:
+        assert cell in written or cell in pending, f"{cell} is neither in the library nor in signoff/pending"
+
+
+def test_full_configuration_cells_are_built_or_pending():
+    config = load(ROOT / "config" / "asap7_seq_r.toml")
+    sample = set(load(SAMPLE).cells)
+    pending = _pending_cells()
+    for cell in config.cells:
+        assert cell in sample or cell in pending
+
+
+def test_rejected_deck_stops_characterise(monkeypatch, tmp_path):
+    # design review 6: an ngspice error is never a value, the command exits non-zero naming the run
+    original = decks.build
+
+    def broken(*args, **kw):
+        built = original(*args, **kw)
+        built.text = built.text.replace(".tran", ".tran garbage", 1)
+        return built
+
+    monkeypatch.setattr(decks, "build", broken)
+    config = tmp_path / "one.toml"
+    config.write_text(SAMPLE.read_text().replace('cells = ["DFFHQNx1", "DHLx1"]', 'cells = ["DFFHQNx1"]'))
+    status = cli.main(["characterise", str(config), "--build", str(tmp_path / "build")])
+    assert status != 0
+
+
+def test_budget_cap(tmp_path):
+    ledger = tmp_path / "ledger.jsonl"
+    rows = [{"name": f"run{i}", "kind": "delay", "outcome": "done", "cpu_seconds": 0.1,
+             "wall_seconds": 0.1, "reruns": 0, "max_step_ps": 5.0} for i in range(11)]
+    ledger.write_text("".join(json.dumps(row) + "\n" for row in rows))
+    Budget(tmp_path, 11).check()
+    with pytest.raises(HeldaError, match="exceed"):
+        Budget(tmp_path, 10).check()
+
+
+def test_sample_runs_fit_the_cap():
+    # design review 9: the sample's counted runs, reruns included, stay under the cap
+    config = load(SAMPLE)
+    runs = count_runs(BUILD / "runs" / "tt")
+    assert 0 < runs <= config.max_runs == 5000
+
+
+def test_no_table_equals_the_kit(tmp_path):
+    from liberty.parser import parse_liberty
+    from helda.netlist import kit_paths
+
+    ours = parse_liberty(_built_library().read_text())
+    theirs = parse_liberty(kit_paths().liberty("TT").read_text())
+
+    def tables(library):
+        found = {}
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    for table in timing.groups:
+                        values = table.get_array("values") if "values" in [a.name for a in table.attributes] else None
+                        if values is not None:
+                            key = (str(cell.args[0]), str(pin.args[0]), str(timing["related_pin"]),
+                                   str(timing["timing_type"]), table.group_name)
+                            found[key] = values.tolist()
+        return found
+
+    kit_tables = tables(theirs)
+    compared = 0
+    for key, values in tables(ours).items():
+        if key in kit_tables:
+            compared += 1
+            assert values != kit_tables[key], f"{key} equals the kit's table"
+    assert compared > 0

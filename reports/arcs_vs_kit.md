@@ -1,0 +1,22 @@
+# Arcs found from the netlist against the kit Liberty
+
+Made by `helda compare config/ci_sample.toml`. Discovery read only `asap7sc7p5t_28_R.sp`; the kit's `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` was read afterwards for this comparison. Arcs are matched on pin, related_pin, timing_type, timing_sense and `when` (compared as truth tables).
+
+## DFFHQNx1_ASAP7_75t_R
+
+| pin | related_pin | timing_type | timing_sense | when (HELDA) | when (kit) | result |
+|---|---|---|---|---|---|---|
+| QN | CLK | rising_edge | non_unate | - | - | same |
+| D | CLK | setup_rising | - | - | - | same |
+| D | CLK | hold_rising | - | - | - | same |
+| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when (!D, D); the kit splits the pulse width by the level of D; HELDA times each pulse level with one sequence, the capture that moves the output, and does not yet group pulse widths by side inputs, so it writes one group without when |
+
+## DHLx1_ASAP7_75t_R
+
+| pin | related_pin | timing_type | timing_sense | when (HELDA) | when (kit) | result |
+|---|---|---|---|---|---|---|
+| Q | CLK | rising_edge | non_unate | - | - | same |
+| Q | D | combinational | positive_unate | - | - | same |
+| D | CLK | setup_falling | - | - | - | same |
+| D | CLK | hold_falling | - | - | - | same |
+| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when (!D, D); the kit splits the pulse width by the level of D; HELDA times each pulse level with one sequence, the capture that moves the output, and does not yet group pulse widths by side inputs, so it writes one group without when |

@@ -19,7 +19,10 @@ $(SAMPLE_LIB):
 samples: $(SAMPLE_LIB)
 	mkdir -p samples reports
 	cp $(SAMPLE_LIB) samples/
-	cp build/reports/characterise_tt.md reports/budget.md
+	cp build/reports/budget_tt.md reports/budget.md
+	cp build/reports/accuracy_tt.md reports/accuracy.md
+	$(HELDA) paths
+	cp build/reports/paths.md reports/paths.md
 	$(HELDA) compare
 
 verilog: $(SAMPLE_LIB)

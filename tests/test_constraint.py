@@ -82,7 +82,7 @@ def test_hold_capture_on_time_but_wrong_end_fails():
 
 
 @pytest.mark.parametrize("change", [
-    {"mode": "nokit_mode"},
+    {"mode": "unknown_mode"},
     {"end": {}},
     {"end": {"QN": math.nan}},
     {"expect": {}},

@@ -119,3 +119,32 @@ def test_no_table_equals_the_kit(tmp_path):
             compared += 1
             assert values != kit_tables[key], f"{key} equals the kit's table"
     assert compared > 0
+
+
+def test_unseen_verdict_limits():
+    from helda.characterise.flow import unseen_verdict
+
+    assert unseen_verdict(104.99, 100.0)[2]
+    assert not unseen_verdict(105.01, 100.0)[2]
+    assert not unseen_verdict(94.99, 100.0)[2]
+    assert unseen_verdict(11.99, 10.0)[2]
+    assert not unseen_verdict(12.01, 10.0)[2]
+    assert unseen_verdict(10.0, 12.0)[1] == 2.0
+    for garbled in (float("nan"), None):
+        with pytest.raises(HeldaError):
+            unseen_verdict(garbled, 1.0)
+
+
+def test_worst_probe_in_both_orders():
+    from helda.characterise.constraint import Probe
+    from helda.characterise.flow import worst_probe
+
+    small = Probe(10.0, True, pushout=0.02)
+    large = Probe(10.0, True, pushout=0.07)
+    failing = Probe(10.0, False, pushout=0.3)
+    assert worst_probe([small, large]) is large
+    assert worst_probe([large, small]) is large
+    assert worst_probe([small, failing]) is failing
+    assert worst_probe([failing, small]) is failing
+    with pytest.raises(HeldaError):
+        worst_probe([])

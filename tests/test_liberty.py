@@ -412,7 +412,7 @@ def test_index_just_increasing_passes():
 
 @pytest.mark.parametrize("change", [
     lambda cell: pin_of(cell, "QN").timings[0].tables["cell_rise"].values[0].__setitem__(0, float("nan")),
-    lambda cell: setattr(pin_of(cell, "QN").timings[0].tables["cell_rise"], "template", "nokit_template"),
+    lambda cell: setattr(pin_of(cell, "QN").timings[0].tables["cell_rise"], "template", "unknown_template"),
     lambda cell: setattr(pin_of(cell, "QN").timings[0].tables["cell_rise"], "index_2", None),
     lambda cell: setattr(pin_of(cell, "QN").timings[0], "timing_type", "rising"),
     lambda cell: setattr(pin_of(cell, "QN").timings[0], "timing_sense", "unate"),

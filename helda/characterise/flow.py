@@ -74,6 +74,27 @@ class Budget:
             raise HeldaError(f"{used} ngspice runs exceed the configuration's cap of {self.cap}")
 
 
+def unseen_verdict(table: float, direct: float) -> tuple[float, float, bool]:
+    """Error of an interpolated value against a direct ngspice one, its bound, and whether it holds."""
+    for name, value in (("table", table), ("ngspice", direct)):
+        if value is None or not math.isfinite(value):
+            raise HeldaError(f"unseen point: the {name} value {value!r} is not a number")
+    error = abs(table - direct)
+    limit = max(UNSEEN_TOLERANCE_PCT / 100 * abs(direct), UNSEEN_TOLERANCE_PS)
+    return error, limit, error <= limit
+
+
+def worst_probe(results: list):
+    """One verdict for an offset that must hold in several sensitising states: a failing state, or the
+    passing state pushed out the most."""
+    if not results:
+        raise HeldaError("no probe results to combine")
+    failed = [r for r in results if not r.passed]
+    if failed:
+        return failed[0]
+    return max(results, key=lambda r: r.pushout if r.pushout is not None else -1.0)
+
+
 def _expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
     scale = (0.7 / vdd) ** 2
     return scale * (60.0 + 6.0 * load_ff + 0.5 * slew_ps)
@@ -206,10 +227,9 @@ class CellJob:
         for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2):
             direct = self.delay_point(arc, edge, x1, x2)[quantity]
             table = lookup(record.index_1, record.index_2, record.values, x1, x2)
-            error = abs(table - direct)
-            limit = max(UNSEEN_TOLERANCE_PCT / 100 * abs(direct), UNSEEN_TOLERANCE_PS)
-            record.unseen.append((x1, x2, table, direct, error, limit, error <= limit))
-            if error > limit:
+            error, limit, ok = unseen_verdict(table, direct)
+            record.unseen.append((x1, x2, table, direct, error, limit, ok))
+            if not ok:
                 self.misses.append(f"{record.name}: unseen point ({x1:.3g}, {x2:.3g}) off by {error:.2f} ps "
                                    f"(table {table:.2f}, ngspice {direct:.2f})")
 
@@ -256,11 +276,7 @@ class CellJob:
 
             # the entry must hold in every sensitising state, so one failing state fails the offset
             def every(offset):
-                results = [single(offset) for single in singles]
-                failed = [r for r in results if not r.passed]
-                if failed:
-                    return failed[0]
-                return max(results, key=lambda r: r.pushout if r.pushout is not None else -1.0)
+                return worst_probe([single(offset) for single in singles])
 
             return every
 
@@ -301,10 +317,9 @@ class CellJob:
         for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2):
             value = direct(x1, x2 if x2 is not None else 0.0)
             table = lookup(record.index_1, record.index_2, record.values, x1, x2 if record.index_2 else None)
-            error = abs(table - value)
-            limit = max(UNSEEN_TOLERANCE_PCT / 100 * abs(value), UNSEEN_TOLERANCE_PS)
-            record.unseen.append((x1, x2, table, value, error, limit, error <= limit))
-            if error > limit:
+            error, limit, ok = unseen_verdict(table, value)
+            record.unseen.append((x1, x2, table, value, error, limit, ok))
+            if not ok:
                 self.misses.append(f"{label}: unseen point ({x1:.3g}, {x2 if x2 is None else round(x2, 3)}) "
                                    f"off by {error:.2f} ps (table {table:.2f}, ngspice {value:.2f})")
         record.runs = sum(p.runs for p in probers)

@@ -42,10 +42,12 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         }
     (folder / f"characterise_{corner.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
-    lines = [f"# Characterisation of {shown(config.path)} at {corner.name}", "",
-             f"Made by `helda characterise {shown(config.path)}` with {workers} workers.", "",
+    command = f"helda characterise {shown(config.path)}"
+    lines = [f"# Budget of {shown(config.path)} at {corner.name}", "",
+             f"Made by `{command}` with {workers} workers.", "",
              "| figure | value |", "|---|---|",
              f"| ngspice runs, reruns included | {attempts} |",
+             f"| cap of the configuration | {config.max_runs} |",
              f"| runs that needed a rerun | {reruns} |",
              f"| ngspice CPU seconds | {cpu:.0f} |",
              f"| wall seconds | {seconds:.0f} |", ""]
@@ -61,13 +63,26 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         lines += [f"Constraint and pulse-width entries took {fill / entries:.2f} ngspice runs each on average "
                   f"in their first fill ({fill} runs for {entries} entries), not counting relaxed runs, "
                   "the coarse bracket of each table's first entry, middles and unseen points.", ""]
+        lines += ["| table | runs |", "|---|---|"]
+        for table in constraint:
+            lines.append(f"| {table.cell} {table.name} | {table.runs} |")
+        lines.append("")
+    (folder / f"budget_{corner.name}.md").write_text("\n".join(lines))
+
+    lines = [f"# Accuracy of {shown(config.path)} at {corner.name}", "",
+             f"Made by `{command}`. Each table was checked at the geometric middle of every interval "
+             f"(delay and slew: interpolated against ngspice; constraints: two runs, pass at the interpolated "
+             f"value plus the bound and fail at it less the bound) and at {config.unseen_per_table} unseen "
+             f"points drawn with seed {config.seed} from its interior, simulated afresh. The bound is 5% or "
+             "2 ps, whichever is larger.", ""]
     for result in results:
         state = "written" if result.model is not None else "left out"
         lines += [f"## {result.name} ({state})", "",
-                  "| table | added points | middles: largest error (ps) or two-run check | unseen points within bound | runs |",
+                  "| table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |",
                   "|---|---|---|---|---|"]
         for table in result.tables:
             unseen = f"{sum(1 for u in table.unseen if u[6])} of {len(table.unseen)}"
+            worst = max((u[4] for u in table.unseen), default=0.0)
             added = f"{len(table.added_1)}+{len(table.added_2)}"
             if table.kind == "pulse":
                 middle = "not checked"
@@ -75,8 +90,8 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
                 middle = "passed" if table.refined_ok else f"missed by {table.refine_worst:.2f}"
             else:
                 middle = f"{table.refine_worst:.2f}"
-            lines.append(f"| {table.name} | {added} | {middle} | {unseen} | {table.runs or '-'} |")
+            lines.append(f"| {table.name} | {added} | {middle} | {unseen} | {worst:.2f} |")
         for miss in result.misses:
             lines.append(f"- miss: {miss}")
         lines.append("")
-    (folder / f"characterise_{corner.name}.md").write_text("\n".join(lines))
+    (folder / f"accuracy_{corner.name}.md").write_text("\n".join(lines))

@@ -15,6 +15,9 @@ from helda.netlist import kit_paths, read_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tcl" / "paths.tcl"
+VERILOG = ROOT / "tests" / "cases" / "paths" / "path.v"
+DESIGN = "path"
+SDF_NAME = "paths.sdf"
 DECK = ROOT / "decks" / "path.sp"
 
 CORNER = Corner("tt", "TT", 0.70, 25.0)
@@ -47,6 +50,8 @@ LAUNCH_PS = 600.0
 WINDOW_PS = 400.0
 
 ARRIVAL_LINE = re.compile(r"^arrival\s+(\S+)\s+(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+COUNT_LINE = re.compile(r"^(.*?)\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
+ALARM_WORD = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
 
 
 @dataclass
@@ -70,6 +75,21 @@ class PathReport:
     figures: list[PathFigure]
     path: Path
     command: str
+    sdf: Path | None = None
+
+
+@dataclass
+class SdfCount:
+    total: int
+    annotated: int
+    unannotated: int
+
+
+@dataclass
+class SdfReport:
+    delays: dict[str, SdfCount]       # row of report_annotated_delay, "total" for the sum
+    checks: dict[str, SdfCount]       # row of report_annotated_check
+    text: str
 
 
 # comparison
@@ -129,32 +149,118 @@ def parse_sta(text: str) -> dict:
     return arrivals
 
 
-def run_sta(lib_path, folder, sta: str = "sta") -> dict:
-    lib_path = Path(lib_path)
-    if not lib_path.is_file():
-        raise HeldaError(f"Liberty file not found: {lib_path}")
+def sta_executable(sta: str) -> str:
     executable = shutil.which(sta)
     if executable is None:
         raise HeldaError(f"OpenSTA executable '{sta}' was not found on PATH")
+    return executable
+
+
+def launch_sta(executable: str, script: Path, folder: Path, env: dict | None = None):
+    """Run one script in its own folder and keep stdout and stderr in sta.log."""
+    try:
+        done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(script)],
+                              cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=STA_TIMEOUT_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise HeldaError(f"OpenSTA ran past {STA_TIMEOUT_SECONDS:g} s on {script.name}") from None
+    text = done.stdout + "\n" + done.stderr
+    (folder / "sta.log").write_text(text)
+    return done.returncode, text
+
+
+def run_sta(lib_path, folder, sta: str = "sta", sdf=None) -> dict:
+    """Arrivals of every case; the design's SDF goes to sdf, or to paths.sdf in folder."""
+    lib_path = Path(lib_path)
+    if not lib_path.is_file():
+        raise HeldaError(f"Liberty file not found: {lib_path}")
+    executable = sta_executable(sta)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    sdf = Path(sdf) if sdf is not None else folder / SDF_NAME
+    sdf.parent.mkdir(parents=True, exist_ok=True)
+    sdf.unlink(missing_ok=True)
 
     env = dict(os.environ,
                HELDA_LIBERTY=str(lib_path.resolve()),
                HELDA_CLOCK_SLEW=f"{CLOCK_SLEW_PS:g}",
-               HELDA_EXTRA_LOAD=f"{EXTRA_LOAD_FF:g}")
-    try:
-        done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-                              cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, timeout=STA_TIMEOUT_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise HeldaError(f"OpenSTA ran past {STA_TIMEOUT_SECONDS:g} s on {SCRIPT.name}") from None
-    text = done.stdout + "\n" + done.stderr
-    (folder / "sta.log").write_text(text)
+               HELDA_EXTRA_LOAD=f"{EXTRA_LOAD_FF:g}",
+               HELDA_SDF=str(sdf.resolve()))
+    status, text = launch_sta(executable, SCRIPT, folder, env)
 
-    if done.returncode != 0:
-        raise HeldaError(f"OpenSTA exited with status {done.returncode}, see {folder / 'sta.log'}")
-    return parse_sta(text)
+    if status != 0:
+        raise HeldaError(f"OpenSTA exited with status {status}, see {folder / 'sta.log'}")
+    arrivals = parse_sta(text)
+    if not sdf.is_file() or sdf.stat().st_size == 0:
+        raise HeldaError(f"OpenSTA wrote no SDF to {sdf}, see {folder / 'sta.log'}")
+    return arrivals
+
+
+# SDF read back
+
+def parse_annotation(text: str) -> SdfReport:
+    """Counts of report_annotated_delay and report_annotated_check, or an error on any
+    warning, error, missing table or arc left without an SDF value."""
+    tables = {}
+    current = None
+    for line in text.splitlines():
+        if ALARM_WORD.search(line):
+            raise HeldaError(f"OpenSTA did not read the SDF cleanly: {line.strip()}")
+        if line.startswith("Delay type"):
+            current = tables.setdefault("delay", {})
+            continue
+        if line.startswith("Check type"):
+            current = tables.setdefault("check", {})
+            continue
+        match = COUNT_LINE.match(line)
+        if current is None or match is None:
+            continue
+        name = match.group(1).strip() or "total"
+        count = SdfCount(*(int(match.group(k)) for k in (2, 3, 4)))
+        if count.annotated + count.unannotated != count.total:
+            raise HeldaError(f"OpenSTA annotation row does not add up: {line.strip()!r}")
+        current[name] = count
+
+    for kind in ("delay", "check"):
+        rows = tables.get(kind)
+        if not rows or "total" not in rows:
+            raise HeldaError(f"OpenSTA printed no annotated {kind} table")
+        if rows["total"].annotated == 0:
+            raise HeldaError(f"the SDF annotated no {kind} arc")
+        for name, count in rows.items():
+            if count.unannotated:
+                raise HeldaError(f"the SDF left {count.unannotated} of {count.total} {name} "
+                                 f"({kind}) without a value")
+    if tables["delay"].get("cell arcs", SdfCount(0, 0, 0)).annotated == 0:
+        raise HeldaError("the SDF annotated no cell delay")
+    return SdfReport(tables["delay"], tables["check"], text)
+
+
+def read_sdf_clean(lib_path, verilog, sdf, folder, design: str = DESIGN, sta: str = "sta") -> SdfReport:
+    """Read the SDF back in a fresh OpenSTA on the linked design and judge the annotation."""
+    for kind, path in (("Liberty", lib_path), ("Verilog", verilog), ("SDF", sdf)):
+        if not Path(path).is_file():
+            raise HeldaError(f"{kind} file not found: {path}")
+    executable = sta_executable(sta)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    script = folder / "read_sdf.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {{{Path(lib_path).resolve()}}}",
+        f"read_verilog {{{Path(verilog).resolve()}}}",
+        f"link_design {design}",
+        f"read_sdf {{{Path(sdf).resolve()}}}",
+        "report_annotated_delay",
+        "report_annotated_check",
+    ]) + "\n")
+    status, text = launch_sta(executable, script, folder)
+
+    if status != 0:
+        alarms = [line.strip() for line in text.splitlines() if ALARM_WORD.search(line)]
+        cause = alarms[0] if alarms else f"see {folder / 'sta.log'}"
+        raise HeldaError(f"OpenSTA exited with status {status} reading {sdf}: {cause}")
+    return parse_annotation(text)
 
 
 # ngspice
@@ -269,7 +375,7 @@ def check_corner(lib_path, corner: Corner = CORNER) -> None:
                          f"simulated at {corner.vdd:g} V and {corner.temp:g} C")
 
 
-def render(figures: list[PathFigure], command: str) -> str:
+def render(figures: list[PathFigure], command: str, annotation: SdfReport | None = None) -> str:
     lines = [
         "# Timed paths against ngspice",
         "",
@@ -286,6 +392,14 @@ def render(figures: list[PathFigure], command: str) -> str:
     for figure in figures:
         lines.append(f"| {figure.case} | {figure.edge} | {figure.sta_ps:.2f} | {figure.spice_ps:.2f} | "
                      f"{figure.error_pct:+.2f} | {'yes' if figure.within else 'no'} |")
+    if annotation is not None:
+        delays, checks = annotation.delays["total"], annotation.checks["total"]
+        lines += [
+            "",
+            f"The SDF of the real path is written next to this report as {SDF_NAME}. A fresh OpenSTA "
+            f"reads it back without a warning and annotates {delays.annotated} of {delays.total} delay arcs "
+            f"and {checks.annotated} of {checks.total} timing checks.",
+        ]
     return "\n".join(lines) + "\n"
 
 
@@ -295,14 +409,16 @@ def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
         raise HeldaError(f"Liberty file not found: {lib_path}")
     check_corner(lib_path)
 
-    sta = run_sta(lib_path, build_dir / "runs" / "paths" / "sta")
+    path = build_dir / "reports" / "paths.md"
+    sdf = path.with_name(SDF_NAME)
+    sta = run_sta(lib_path, build_dir / "runs" / "paths" / "sta", sdf=sdf)
+    annotation = read_sdf_clean(lib_path, VERILOG, sdf, build_dir / "runs" / "paths" / "sdf")
     spice = run_spice(build_dir, workers)
     figures = compare(sta, spice)
 
     command = f"helda paths {lib_path} --build {build_dir}"
-    path = build_dir / "reports" / "paths.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(figures, command))
+    path.write_text(render(figures, command, annotation))
 
     judge(figures)
-    return PathReport(figures, path, command)
+    return PathReport(figures, path, command, sdf)

@@ -1,7 +1,7 @@
 # run as: sta -no_init -no_splash -exit tcl/paths.tcl
-# with HELDA_LIBERTY, HELDA_CLOCK_SLEW (ps) and HELDA_EXTRA_LOAD (fF) set
+# with HELDA_LIBERTY, HELDA_CLOCK_SLEW (ps), HELDA_EXTRA_LOAD (fF) and HELDA_SDF set
 
-foreach name {HELDA_LIBERTY HELDA_CLOCK_SLEW HELDA_EXTRA_LOAD} {
+foreach name {HELDA_LIBERTY HELDA_CLOCK_SLEW HELDA_EXTRA_LOAD HELDA_SDF} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "Error: $name is not set"
     exit 1
@@ -44,6 +44,9 @@ proc report_arrivals {case} {
 
 # real pin loads
 report_arrivals real
+
+# written before set_load to keep the extra load out of the SDF
+write_sdf -no_timestamp -no_version -digits 3 $::env(HELDA_SDF)
 
 # extra load on the middle net
 set_load $::env(HELDA_EXTRA_LOAD) [get_nets launch_qn]

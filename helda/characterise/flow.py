@@ -68,8 +68,10 @@ class Budget:
         self.lock = threading.Lock()
 
     def check(self):
+        # the ledger holds one line a run, so counting lines keeps this cheap at thousands of runs
+        ledger = self.root / "ledger.jsonl"
         with self.lock:
-            used = count_runs(self.root) if (self.root / "ledger.jsonl").exists() else 0
+            used = ledger.read_bytes().count(b"\n") if ledger.exists() else 0
         if used > self.cap:
             raise HeldaError(f"{used} ngspice runs exceed the configuration's cap of {self.cap}")
 

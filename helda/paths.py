@@ -159,7 +159,7 @@ def sta_executable(sta: str) -> str:
 def launch_sta(executable: str, script: Path, folder: Path, env: dict | None = None):
     """Run one script in its own folder and keep stdout and stderr in sta.log."""
     try:
-        done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(script)],
+        done = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(Path(script).resolve())],
                               cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,
                               text=True, timeout=STA_TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired:

@@ -191,3 +191,15 @@ def test_launch_iopath_against_library(written):
 
     # a swap of rise and fall must land outside the tolerance
     assert abs(sdf_ps["rise"] - sdf_ps["fall"]) > 4 * TABLE_TOLERANCE_PS
+
+
+def test_sta_runs_a_script_given_by_a_relative_path(tmp_path, monkeypatch):
+    from helda.paths import launch_sta, sta_executable
+
+    monkeypatch.chdir(tmp_path)
+    folder = Path("run")
+    folder.mkdir()
+    script = folder / "hello.tcl"
+    script.write_text("puts relative_ok\n")
+    status, text = launch_sta(sta_executable("sta"), script, folder)
+    assert status == 0 and "relative_ok" in text

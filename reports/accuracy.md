@@ -1,0 +1,36 @@
+# Accuracy of config/ci_sample.toml at tt
+
+Made by `helda characterise config/ci_sample.toml`. Each table was checked at the geometric middle of every interval (delay and slew: interpolated against ngspice; constraints: two runs, pass at the interpolated value plus the bound and fail at it less the bound) and at 3 unseen points drawn with seed 7 from its interior, simulated afresh. The bound is 5% or 2 ps, whichever is larger.
+
+## DFFHQNx1_ASAP7_75t_R (written)
+
+| table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |
+|---|---|---|---|---|
+| QN CLK rising_edge cell_fall | 0+0 | 1.20 | 3 of 3 | 1.04 |
+| QN CLK rising_edge fall_transition | 0+0 | 0.40 | 3 of 3 | 0.16 |
+| QN CLK rising_edge cell_rise | 0+0 | 1.12 | 3 of 3 | 0.60 |
+| QN CLK rising_edge rise_transition | 0+0 | 0.38 | 3 of 3 | 0.25 |
+| CLK CLK min_pulse_width fall_constraint | 0+0 | not checked | 3 of 3 | 0.84 |
+| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 1.06 |
+| D CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.47 |
+| D CLK hold_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.79 |
+| D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.45 |
+| D CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.66 |
+
+## DHLx1_ASAP7_75t_R (written)
+
+| table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |
+|---|---|---|---|---|
+| Q CLK rising_edge cell_fall | 0+0 | 0.96 | 3 of 3 | 0.45 |
+| Q CLK rising_edge fall_transition | 0+0 | 0.63 | 3 of 3 | 0.12 |
+| Q CLK rising_edge cell_rise | 0+0 | 0.89 | 3 of 3 | 0.63 |
+| Q CLK rising_edge rise_transition | 0+0 | 0.35 | 3 of 3 | 0.42 |
+| Q D combinational cell_fall | 0+0 | 0.92 | 3 of 3 | 0.70 |
+| Q D combinational fall_transition | 0+0 | 0.70 | 3 of 3 | 0.19 |
+| Q D combinational cell_rise | 0+0 | 0.82 | 3 of 3 | 0.07 |
+| Q D combinational rise_transition | 0+0 | 0.50 | 3 of 3 | 0.15 |
+| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 0.15 |
+| D CLK setup_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
+| D CLK hold_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.09 |
+| D CLK setup_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.28 |
+| D CLK hold_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.84 |

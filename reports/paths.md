@@ -1,0 +1,14 @@
+# Timed paths against ngspice
+
+Made by `helda paths build/lib/tt/helda_asap7_seq_rvt_tt.lib --build build`.
+
+The path is DFFHQNx1 (launch, clock slew 20 ps) to QN, a transparent DHLx1 and the D pin of a capture DFFHQNx1. The arrival is timed from the launch clock at 50% to the capture D at 50%. The loaded path has an extra 5.76 fF on launch_qn. Every path must be within 10%.
+
+| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
+|---|---|---|---|---|---|
+| real | rise | 75.53 | 74.43 | +1.47 | yes |
+| real | fall | 77.96 | 77.16 | +1.04 | yes |
+| loaded | rise | 114.97 | 113.85 | +0.98 | yes |
+| loaded | fall | 117.20 | 115.99 | +1.04 | yes |
+
+The SDF of the real path is written next to this report as paths.sdf. A fresh OpenSTA reads it back without a warning and annotates 11 of 11 delay arcs and 9 of 9 timing checks.

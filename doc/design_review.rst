@@ -134,12 +134,12 @@ Found while building the first cells
    * - B2
      - Supply current 2 ns after the last edge was about four times the settled leakage, and a 20 ns quiet transient crawled at sub-picosecond steps.
      - high
-     - Leakage is the DC operating point in each held state: the loop nets are held by ``.ic`` only while the operating point is found, KLU solves it, and each output's end value is checked against the state. Power is summed over every source, so gate leakage drawn from a high input counts.
-     - sign-off items ``leakage`` of both cells (a second simulation, within 1.35)
+     - Leakage is the free DC operating point of each held state, found in two runs with KLU. The first holds the loop nets by ``.ic`` while its operating point is found, which selects the state. The second seeds every net with ``.nodeset`` from the first and solves without a hold, because the held point keeps the loop nets exactly at the rails and the stack nodes away from their balance (DHLx1 in state !CLK&D&Q read 82 pW held against 122 pW free in the sign-off run). Each output's end value is checked against the state, and power is summed over every source, so gate leakage drawn from a high input counts.
+     - sign-off items ``leakage`` of both cells (a second simulation, within a factor of 1.35)
    * - B3
-     - ``.nodeset`` on the loop nets let the operating point fall into the other stable state.
+     - ``.nodeset`` on the loop nets alone let the operating point fall into the other stable state (DFFHQNx1 with CLK high, D low and QN high settled with QN low).
      - medium
-     - ``.ic`` on the loop nets instead.
+     - ``.ic`` on the loop nets selects the state, and only the second run uses ``.nodeset``, on every net.
      - as B2
    * - B4
      - A preconditioning edge 250 ps before the timed edge left a 46 fF output still moving, so the slew measure found no crossing.

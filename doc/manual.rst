@@ -64,7 +64,7 @@ Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/
    * - pin capacitance
      - charge into the pin over its swing at a 20 ps edge, rise and fall separately
    * - leakage
-     - power from every source at the DC operating point of each held state, with the loop nets held by ``.ic`` while that point is found, ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
+     - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
    * - internal power
      - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises
 

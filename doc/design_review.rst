@@ -137,7 +137,7 @@ Found while building the first cells
      - Leakage is the free DC operating point of each held state, found in two runs with KLU. The first holds the loop nets by ``.ic`` while its operating point is found, which selects the state. The second seeds every net with ``.nodeset`` from the first and solves without a hold, because the held point keeps the loop nets exactly at the rails and the stack nodes away from their balance (DHLx1 in state !CLK&D&Q read 82 pW held against 122 pW free in the sign-off run). Each output's end value is checked against the state, and power is summed over every source, so gate leakage drawn from a high input counts.
      - sign-off items ``leakage`` of both cells (a second simulation, within a factor of 1.35)
    * - B3
-     - ``.nodeset`` on the loop nets alone let the operating point fall into the other stable state (DFFHQNx1 with CLK high, D low and QN high settled with QN low).
+     - ``.nodeset`` at the switch-level values let the operating point fall into the other stable state (DFFHQNx1 with CLK high, D low and QN high settled with QN low, with the nodesets on every known net and again with them on the loop nets only).
      - medium
      - ``.ic`` on the loop nets selects the state, and only the second run uses ``.nodeset``, on every net.
      - as B2

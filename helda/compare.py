@@ -10,9 +10,9 @@ from .recognise import recognise
 
 # why the kit lists an arc that discovery does not, or the other way round, by timing_type
 REASONS = {
-    ("kit", "min_pulse_width"): "the kit splits the pulse width by the level of D; HELDA times each pulse level with "
-                                "one sequence, the capture that moves the output, and does not yet group pulse "
-                                "widths by side inputs, so it writes one group without when",
+    ("kit", "min_pulse_width"): "the kit splits the pulse width by the level of D; HELDA times each pulse level in "
+                                "every state that the pulse can change and writes the worst as one group without "
+                                "when, because pulse widths are not yet grouped by side inputs",
     ("kit", "setup_falling"): "the kit conditions the latch constraint on !CLK; discovery writes none because the "
                               "constraint is defined at the closing edge only",
     ("kit", "hold_falling"): "as setup_falling",

@@ -9,7 +9,7 @@ Made by `helda compare config/ci_sample.toml`. Discovery read only `asap7sc7p5t_
 | QN | CLK | rising_edge | non_unate | - | - | same |
 | D | CLK | setup_rising | - | - | - | same |
 | D | CLK | hold_rising | - | - | - | same |
-| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when (!D, D); the kit splits the pulse width by the level of D; HELDA times each pulse level with one sequence, the capture that moves the output, and does not yet group pulse widths by side inputs, so it writes one group without when |
+| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when (!D, D); the kit splits the pulse width by the level of D; HELDA times each pulse level in every state that the pulse can change and writes the worst as one group without when, because pulse widths are not yet grouped by side inputs |
 
 ## DHLx1_ASAP7_75t_R
 
@@ -19,4 +19,4 @@ Made by `helda compare config/ci_sample.toml`. Discovery read only `asap7sc7p5t_
 | Q | D | combinational | positive_unate | - | - | same |
 | D | CLK | setup_falling | - | - | - | same |
 | D | CLK | hold_falling | - | - | - | same |
-| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when (!D, D); the kit splits the pulse width by the level of D; HELDA times each pulse level with one sequence, the capture that moves the output, and does not yet group pulse widths by side inputs, so it writes one group without when |
+| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when (!D, D); the kit splits the pulse width by the level of D; HELDA times each pulse level in every state that the pulse can change and writes the worst as one group without when, because pulse widths are not yet grouped by side inputs |

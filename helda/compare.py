@@ -13,9 +13,6 @@ REASONS = {
     ("kit", "min_pulse_width"): "the kit splits the pulse width by the level of D; HELDA times each pulse level in "
                                 "every state that the pulse can change and writes the worst as one group without "
                                 "when, because pulse widths are not yet grouped by side inputs",
-    ("kit", "setup_falling"): "the kit conditions the latch constraint on !CLK; discovery writes none because the "
-                              "constraint is defined at the closing edge only",
-    ("kit", "hold_falling"): "as setup_falling",
 }
 
 

@@ -1,4 +1,3 @@
-from .logic import Expr
 from .model import Arc, HeldaError, Sequence, Step
 from .recognise import Behaviour, Config
 from .switch import X
@@ -42,11 +41,6 @@ def _switching_path(behaviour: Behaviour, before: Config, after: Config) -> froz
 
 def _side_vector(behaviour: Behaviour, config: Config, pin: str) -> dict:
     return {p: config.values[p] for p in behaviour.model.inputs if p != pin}
-
-
-def _when(behaviour: Behaviour, pin: str, groups: dict) -> list[tuple]:
-    names = [p for p in behaviour.model.inputs if p != pin]
-    return [(Expr.from_minterms(names, vectors), members) for members, vectors in groups.items()]
 
 
 def _sense(directions: set[tuple[int, int]]) -> str:

@@ -16,7 +16,7 @@ REASONS = {
 }
 
 
-def _key(pin, related, timing_type, sense, when):
+def _key(pin, related, timing_type, sense):
     return (pin, related, timing_type, sense or "-")
 
 
@@ -29,8 +29,8 @@ def compare_cell(circuit, behaviour, kit_arcs):
     rows = []
     matched = set()
     for arc in ours:
-        key = _key(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when)
-        candidates = [k for k in kit_arcs if _key(k.pin, k.related_pin, k.timing_type, k.timing_sense, k.when) == key]
+        key = _key(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense)
+        candidates = [k for k in kit_arcs if _key(k.pin, k.related_pin, k.timing_type, k.timing_sense) == key]
         exact = [k for k in candidates if _when(k.when) == arc.when]
         if exact:
             matched.update(exact)

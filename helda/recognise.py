@@ -322,7 +322,7 @@ def describe(behaviour: Behaviour) -> str:
     state = behaviour.state
     lines = [f"cell {behaviour.circuit.name}",
              f"  inputs {' '.join(behaviour.circuit.inputs)}  outputs {' '.join(behaviour.circuit.outputs)}",
-             f"  storage loops " + "; ".join(",".join(l.nets) for l in behaviour.loops),
+             "  storage loops " + "; ".join(",".join(l.nets) for l in behaviour.loops),
              f"  reachable states {len(behaviour.configs)}"]
     if state.kind == "ff":
         lines.append(f"  ff (IQ, IQN) clocked_on \"{state.clocked_on}\" next_state \"{state.next_state}\"")

@@ -243,6 +243,3 @@ class SwitchModel:
         values.update(self.supplies)
         values.update(levels)
         return self.settle(values, keep=True)
-
-    def conducting(self, values: dict) -> frozenset[str]:
-        return frozenset(d.name for d in self.circuit.devices if self.conducts(d, values) is True)

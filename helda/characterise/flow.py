@@ -21,8 +21,8 @@ from ..recognise import recognise
 from . import deck as decks
 from .constraint import Prober, fill, search
 from .measure import internal_energy
-from .refine import bound, refine, refine_constraint
-from .runner import Runner, RunRequest, count_runs
+from .refine import refine, refine_constraint
+from .runner import Runner, RunRequest
 
 DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 CONSTRAINT_LOAD_FF = 0.72
@@ -296,11 +296,10 @@ class CellJob:
 
         def direct(x1, x2):
             guess = lookup(record.index_1, record.index_2, record.values, x1, x2 if record.index_2 else None)
-            lowest = PULSE_LEAST_PS if pulse else -RELAXED_PS / 2
             try:
                 return search(probe_at(x1, x2), guess - 3.0, guess + 3.0, entry=f"{label} at ({x1:g}, {x2:g})").offset
             except HeldaError:
-                return search(probe_at(x1, x2), *self._locate(probe_at(x1, x2), lowest, RELAXED_PS, label),
+                return search(probe_at(x1, x2), *self._locate(probe_at(x1, x2), low, RELAXED_PS, label),
                               entry=f"{label} at ({x1:g}, {x2:g})").offset
 
         if self.refine_tables and not pulse:
@@ -354,8 +353,6 @@ class CellJob:
             key = tuple(sorted(levels.items()))
             if key not in states or len(config.path) < len(states[key].path):
                 states[key] = config
-        results = []
-
         template = Template((DECK_DIR / "leakage_op.sp").read_text())
         vdd = self.corner.vdd
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from helda.model import HeldaError
 
-KINDS = ("delay", "constraint", "pulse", "power", "leakage", "capacitance", "probe")
+KINDS = ("delay", "constraint", "pulse", "power", "leakage", "capacitance", "probe", "table")
 MAX_STEPS_PS = (5.0, 4.0, 3.0)
 MIN_GUARD_SECONDS = 120.0
 GUARD_FACTOR = 60.0
@@ -112,26 +112,31 @@ def classify(request: RunRequest, returncode: int, text: str) -> tuple[str, dict
         return "error", values, f"ngspice exited with status {returncode}{detail}"
     if errors:
         return "error", values, f"ngspice reported an error: {errors[0]}"
+    outcome, message = outcome_of(request, values)
+    return outcome, values, message
 
+
+def outcome_of(request: RunRequest, values: dict[str, float]) -> tuple[str, str]:
+    """Outcome and message of a run that finished without an error, from its measured values."""
     for name, vdd in request.finals.items():
         value = values.get(name.lower())
         if value is None:
-            return "error", values, f"final value {name} was not measured"
+            return "error", f"final value {name} was not measured"
         if RAIL_FRACTION * vdd < value < (1 - RAIL_FRACTION) * vdd:
-            return "error", values, f"final value {name} = {value:.4g} V lies between the rails of {vdd:g} V"
+            return "error", f"final value {name} = {value:.4g} V lies between the rails of {vdd:g} V"
 
     if request.switch is not None:
         name, start, vdd = request.switch
         value = values.get(name.lower())
         if value is None:
-            return "error", values, f"switch value {name} was not measured"
+            return "error", f"switch value {name} was not measured"
         if abs(value - start) <= RAIL_FRACTION * vdd:
-            return "no_switch", values, f"{name} = {value:.4g} V stayed at its start level {start:g} V"
+            return "no_switch", f"{name} = {value:.4g} V stayed at its start level {start:g} V"
 
     missing = [name for name in request.needs if name.lower() not in values]
     if missing:
-        return "error", values, "missing measurements: " + ", ".join(missing)
-    return "done", values, ""
+        return "error", "missing measurements: " + ", ".join(missing)
+    return "done", ""
 
 
 def read_bench(path: Path | None) -> dict[str, float]:
@@ -266,6 +271,33 @@ class Runner:
                    f"at every largest step ({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
         return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,
                          MAX_STEPS_PS[-1], folder, message)
+
+    def sweep(self, request: RunRequest) -> Path:
+        """A deck without a transient, such as a DC sweep that writes its own data file.
+
+        There is no largest step to shrink, so a stall or an error ends it at once.
+        """
+        if request.kind != "table":
+            raise HeldaError(f"run {request.name}: only table decks are swept, not '{request.kind}'")
+        if not request.name or request.name in (".", "..") or "/" in request.name:
+            raise HeldaError(f"run name '{request.name}' cannot be a folder name")
+        folder = self.root / request.name
+        folder.mkdir(parents=True, exist_ok=True)
+        self.write_init(folder)
+        (folder / "deck.sp").write_text(request.deck)
+        guard = self.guard(request.kind)
+        returncode, text, wall = self.launch(folder, guard)
+        if returncode is None:
+            self.record(request, "stall", wall, wall, 0, 0.0)
+            raise HeldaError(f"ngspice run {folder}: stalled past its guard of {guard:g} s")
+        cpu = cpu_time(text)
+        _, errors = parse_output(text)
+        outcome = "error" if returncode != 0 or errors else "done"
+        self.record(request, outcome, wall if cpu is None else cpu, wall, 0, 0.0)
+        if outcome == "error":
+            detail = errors[0] if errors else f"exit status {returncode}"
+            raise HeldaError(f"ngspice run {folder}: {detail}")
+        return folder
 
     def check(self, request: RunRequest) -> None:
         if request.kind not in KINDS:

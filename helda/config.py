@@ -19,6 +19,7 @@ class Config:
     unseen_per_table: int = 3
     max_runs: int = 5000
     refine: bool = True
+    solver: bool = True
     extra: dict = field(default_factory=dict)
 
 
@@ -63,10 +64,11 @@ def load(path) -> Config:
         corners.append(corner)
 
     run = data.get("characterise", {})
-    allowed = {"workers", "seed", "unseen_per_table", "max_runs", "refine"}
+    allowed = {"workers", "seed", "unseen_per_table", "max_runs", "refine", "solver"}
     if set(run) - allowed:
         raise HeldaError(f"{path}: unknown [characterise] keys {sorted(set(run) - allowed)}")
     return Config(path, data["kit"], data["library"], list(data["cells"]), corners,
                   workers=run.get("workers"), seed=int(run.get("seed", 1)),
                   unseen_per_table=int(run.get("unseen_per_table", 3)),
-                  max_runs=int(run.get("max_runs", 5000)), refine=bool(run.get("refine", True)))
+                  max_runs=int(run.get("max_runs", 5000)), refine=bool(run.get("refine", True)),
+                  solver=bool(run.get("solver", True)))

@@ -227,3 +227,29 @@ def test_ngspice_edge(arc, fixture_cells, tmp_path):
     assert 0.0 <= inside.pushout <= LIMIT
     assert not outside.passed
     assert outside.pushout is None or outside.pushout > LIMIT
+
+
+# first bracket from the solver
+
+def test_solver_bracket_is_widened_by_its_bound():
+    from helda.characterise.flow import SOLVER_WIDEN_PS, solver_bracket
+
+    assert solver_bracket(10.0, 11.6, pulse=False) == (10.8 - SOLVER_WIDEN_PS, 10.8 + SOLVER_WIDEN_PS)
+    assert solver_bracket(-20.0, -18.4, pulse=False) == pytest.approx((-22.2, -16.2))
+    assert solver_bracket(1.0, 2.6, pulse=True) == (0.5, 1.8 + SOLVER_WIDEN_PS)
+    for garbled in ((5.0, 5.0), (6.0, 5.0), (float("nan"), 5.0)):
+        with pytest.raises(HeldaError):
+            solver_bracket(*garbled, pulse=False)
+
+
+@pytest.mark.parametrize("miss", [-7.5, 2.9, 3.1, 11.0])
+def test_solver_bracket_off_by_more_than_its_width_still_finds_ngspice(miss):
+    from helda.characterise.flow import solver_bracket
+
+    # the solver's boundary lies miss ps from the one that ngspice gives
+    edge = 14.27
+    estimate = edge + miss
+    probe = EdgeProbe(edge)
+    found = search(probe, *solver_bracket(estimate - 0.8, estimate + 0.8, pulse=False), entry="setup")
+    assert 0.0 <= found.offset - edge <= 0.1
+    assert (found.widenings > 0) == (abs(miss) > 3.0)

@@ -1,9 +1,10 @@
 import math
+import multiprocessing
 from string import Template
 import random
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +19,8 @@ from ..model import (Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, S
                      TimingGroup)
 from ..netlist import kit_paths, read_cells
 from ..recognise import recognise
+from ..screen import screen
+from ..solver import SolverRunner
 from . import deck as decks
 from .constraint import Prober, fill, search
 from .measure import internal_energy
@@ -30,6 +33,7 @@ RELAXED_PS = 600.0
 CAPACITANCE_SLEW_PS = 20.0
 LOCATE_RESOLUTION_PS = 1.6
 LOCATE_RUNS = 12
+SOLVER_WIDEN_PS = 3.0
 PULSE_LEAST_PS = 1.0
 UNSEEN_TOLERANCE_PCT = 5.0
 UNSEEN_TOLERANCE_PS = 2.0
@@ -49,6 +53,8 @@ class TableRecord:
     refined_ok: bool = True
     runs: int = 0
     fill_runs: int = 0                # runs of the first fill, bracket runs included
+    bracket_runs: int = 0             # ngspice runs that bracketed the first entry before its search
+    solver_runs: int = 0
     entries: int = 0
     unseen: list[tuple] = field(default_factory=list)   # (x1, x2, table, direct, error, bound, ok)
 
@@ -59,6 +65,8 @@ class CellResult:
     model: CellModel | None
     tables: list[TableRecord]
     misses: list[str]
+    dropped: list[str] = field(default_factory=list)
+    screen_runs: int = 0
 
 
 class Budget:
@@ -97,6 +105,18 @@ def worst_probe(results: list):
     return max(results, key=lambda r: r.pushout if r.pushout is not None else -1.0)
 
 
+def solver_bracket(below: float, above: float, pulse: bool) -> tuple[float, float]:
+    """The middle of the solver's coarse bracket, widened by the solver's bound on each side; a pulse
+    width stays positive."""
+    if not (math.isfinite(below) and math.isfinite(above) and below < above):
+        raise HeldaError(f"solver bracket ({below}, {above}) is not an interval")
+    estimate = 0.5 * (below + above)
+    low = estimate - SOLVER_WIDEN_PS
+    if pulse:
+        low = max(low, PULSE_LEAST_PS / 2)
+    return low, estimate + SOLVER_WIDEN_PS
+
+
 def _expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
     scale = (0.7 / vdd) ** 2
     return scale * (60.0 + 6.0 * load_ff + 0.5 * slew_ps)
@@ -104,7 +124,7 @@ def _expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
 
 class CellJob:
     def __init__(self, circuit, behaviour, arcs, corner: Corner, model_file, header, runner: Runner,
-                 budget: Budget, seed: int, unseen: int, refine_tables: bool, workers: int):
+                 budget: Budget, seed: int, unseen: int, refine_tables: bool, workers: int, solver=None):
         self.circuit = circuit
         self.behaviour = behaviour
         self.arcs = arcs
@@ -117,6 +137,7 @@ class CellJob:
         self.unseen = unseen
         self.refine_tables = refine_tables
         self.workers = workers
+        self.solver = solver
         self.delay_template = header.templates["delay_template_7x7"]
         self.constraint_template = header.templates["constraint_template_7x7"]
         self.pulse_template = header.templates["mpw_constraint_template_7x7"]
@@ -237,8 +258,8 @@ class CellJob:
 
     # constraints and pulse widths
 
-    def _locate(self, probe, low: float, high: float, entry: str) -> tuple[float, float]:
-        """Coarse bisection for the first entry of a table, which has no neighbour to start from."""
+    def _locate(self, probe, low: float, high: float, entry: str) -> tuple[float, float, int]:
+        """Coarse bisection for an entry that has no neighbour to start from, and the runs it took."""
         if not probe(high).passed:
             raise HeldaError(f"{entry}: fails even at the relaxed offset {high:g} ps")
         if probe(low).passed:
@@ -253,45 +274,71 @@ class CellJob:
                 high = middle
             else:
                 low = middle
-        return low, high
+        return low, high, runs
+
+    def probers(self, arc: Arc, edge: str, runner) -> list[Prober]:
+        sequences = [arc.sequences[edge]] + list(arc.alternatives.get(edge, []))
+        return [Prober(runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, each,
+                       arc.mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(f"{arc.timing_type}_{edge}_{number}"),
+                       relaxed_ps=RELAXED_PS,
+                       expected_delay_ps=_expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
+                for number, each in enumerate(sequences)]
+
+    def entry_probe(self, probers: list[Prober], pulse: bool, x1: float, x2: float, counted: bool = True):
+        if counted:
+            self.budget.check()
+        singles = [p.probe(x1) if pulse else p.probe(x1, x2) for p in probers]
+        if len(singles) == 1:
+            return singles[0]
+
+        # the entry must hold in every sensitising state, so one failing state fails the offset
+        def every(offset):
+            return worst_probe([single(offset) for single in singles])
+
+        return every
+
+    def solver_entry(self, arc: Arc, edge: str, x1: float, x2: float) -> tuple[float, int]:
+        """One constraint entry searched in the solver alone to the flow's resolution, and its runs."""
+        pulse = arc.mode == "mpw"
+        probers = self.probers(arc, edge, self.solver)
+        probe = self.entry_probe(probers, pulse, x1, x2, counted=False)
+        entry = f"{self.circuit.name} {arc.pin} {arc.related_pin} {arc.timing_type} {edge} at ({x1:g}, {x2:g}) in the solver"
+        low, high, _ = self._locate(probe, PULSE_LEAST_PS if pulse else -RELAXED_PS / 2, RELAXED_PS, entry)
+        found = search(probe, low, high, entry=entry)
+        return found.offset, sum(p.runs for p in probers)
 
     def constraint_table(self, arc: Arc, edge: str) -> TableRecord:
-        mode = arc.mode
-        sequence = arc.sequences[edge]
-        pulse = mode == "mpw"
+        pulse = arc.mode == "mpw"
         template = self.pulse_template if pulse else self.constraint_template
         index_1 = list(template.indices[0])
         index_2 = None if pulse else list(template.indices[1])
         label = f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}_constraint"
-        sequences = [sequence] + list(arc.alternatives.get(edge, []))
-        probers = [Prober(self.runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, each,
-                          mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(f"{arc.timing_type}_{edge}_{number}"),
-                          relaxed_ps=RELAXED_PS,
-                          expected_delay_ps=_expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
-                   for number, each in enumerate(sequences)]
+        probers = self.probers(arc, edge, self.runner)
+        solver_probers = self.probers(arc, edge, self.solver) if self.solver is not None else []
 
-        def probe_at(x1, x2):
-            self.budget.check()
-            singles = [p.probe(x1) if pulse else p.probe(x1, x2) for p in probers]
-            if len(singles) == 1:
-                return singles[0]
-
-            # the entry must hold in every sensitising state, so one failing state fails the offset
-            def every(offset):
-                return worst_probe([single(offset) for single in singles])
-
-            return every
+        def probe_at(x1, x2, using=None):
+            return self.entry_probe(using or probers, pulse, x1, x2, counted=using is None)
 
         low = PULSE_LEAST_PS if pulse else -RELAXED_PS / 2
         axis_2 = index_2 if index_2 is not None else [0.0]
-        first = self._locate(probe_at(index_1[0], axis_2[0]), low, RELAXED_PS,
-                             f"{self.circuit.name} {label} at ({index_1[0]:g}, {axis_2[0]:g})")
-        filled = fill(lambda i, j: probe_at(index_1[i], axis_2[j]), index_1, axis_2, first,
+
+        # the solver's estimate widened by its bound, or without it a coarse bisection in ngspice;
+        # the search then runs both ends in ngspice and widens them until they differ
+        def bracket(x1, x2) -> tuple[float, float, int]:
+            entry = f"{self.circuit.name} {label} at ({x1:g}, {x2:g})"
+            if not solver_probers:
+                return self._locate(probe_at(x1, x2), low, RELAXED_PS, entry)
+            below, above, _ = self._locate(probe_at(x1, x2, solver_probers), low, RELAXED_PS, entry + " in the solver")
+            return (*solver_bracket(below, above, pulse), 0)
+
+        *first, bracket_runs = bracket(index_1[0], axis_2[0])
+        filled = fill(lambda i, j: probe_at(index_1[i], axis_2[j]), index_1, axis_2, tuple(first),
                       name=f"{self.circuit.name} {label}")
         values = filled.values
         record = TableRecord(self.circuit.name, label, "pulse" if pulse else "constraint",
                              index_1, index_2, values)
         record.fill_runs = sum(sum(row) for row in filled.runs)
+        record.bracket_runs = bracket_runs
         record.entries = len(index_1) * len(axis_2)
 
         def direct(x1, x2):
@@ -299,8 +346,7 @@ class CellJob:
             try:
                 return search(probe_at(x1, x2), guess - 3.0, guess + 3.0, entry=f"{label} at ({x1:g}, {x2:g})").offset
             except HeldaError:
-                return search(probe_at(x1, x2), *self._locate(probe_at(x1, x2), low, RELAXED_PS, label),
-                              entry=f"{label} at ({x1:g}, {x2:g})").offset
+                return search(probe_at(x1, x2), *bracket(x1, x2)[:2], entry=f"{label} at ({x1:g}, {x2:g})").offset
 
         if self.refine_tables and not pulse:
             refined = refine_constraint(index_1, index_2, values, direct,
@@ -324,6 +370,7 @@ class CellJob:
                 self.misses.append(f"{label}: unseen point ({x1:.3g}, {x2 if x2 is None else round(x2, 3)}) "
                                    f"off by {error:.2f} ps (table {table:.2f}, ngspice {value:.2f})")
         record.runs = sum(p.runs for p in probers)
+        record.solver_runs = sum(p.runs for p in solver_probers)
         with self.lock:
             self.tables.append(record)
         return record
@@ -481,7 +528,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         header = kitlib.read_header(kit.liberty(corner.process))
         model_file = kit.model(corner.process)
         runs_root = build / "runs" / corner.name
-        runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench.json")
+        runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench" / "bench.json")
         budget = Budget(runs_root, config.max_runs)
         resistance = switch_resistance(corner, model_file, kit.osdi, build / "devices")
         circuits = read_cells(kit.netlist, config.cells)
@@ -490,13 +537,24 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             circuit = circuits[cell]
             behaviour = recognise(circuit, resistance)
             arcs = discover(behaviour)
+            solver, dropped, screen_runs = None, [], 0
+            if config.solver:
+                solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=solver_pool)
+                screened = screen(behaviour, arcs, solver, model_file, corner, header.thresholds)
+                arcs = screened.arcs
+                dropped = [f"{arc.pin} {arc.related_pin} {arc.timing_type}: {why}" for arc, why in screened.dropped]
+                screen_runs = screened.runs
             job = CellJob(circuit, behaviour, arcs, corner, model_file, header, runner, budget,
-                          config.seed, config.unseen_per_table, config.refine, workers)
+                          config.seed, config.unseen_per_table, config.refine, workers, solver)
             model = job.run()
-            return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses)
+            return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
+                              dropped, screen_runs)
 
-        # cells run side by side, because each keeps only a few searches busy at a time
-        with ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
+        # cells run side by side, because each keeps only a few searches busy at a time; solver runs
+        # go to worker processes, since the threads here share one interpreter, and the workers are
+        # spawned because a forked one can inherit a lock that another thread holds
+        with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as solver_pool, \
+                ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
             results: list[CellResult] = list(pool.map(one, config.cells))
 
         kept = [r.model for r in results if r.model is not None]

@@ -33,9 +33,14 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         summary["cells"][result.name] = {
             "in_library": result.model is not None,
             "misses": result.misses,
+            "dropped_by_solver": result.dropped,
+            "screen_runs": result.screen_runs,
             "tables": [
-                {"name": t.name, "kind": t.kind, "added_1": t.added_1, "added_2": t.added_2,
+                {"name": t.name, "kind": t.kind, "index_1": t.index_1, "index_2": t.index_2, "values": t.values,
+                 "added_1": t.added_1, "added_2": t.added_2,
                  "refine_worst_ps": round(t.refine_worst, 3), "runs": t.runs,
+                 "fill_runs": t.fill_runs, "bracket_runs": t.bracket_runs, "solver_runs": t.solver_runs,
+                 "entries": t.entries,
                  "unseen": [{"x1": u[0], "x2": u[1], "table": u[2], "ngspice": u[3], "error": u[4],
                              "bound": u[5], "ok": u[6]} for u in t.unseen]}
                 for t in result.tables],
@@ -60,12 +65,23 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
     if constraint:
         entries = sum(t.entries for t in constraint)
         fill = sum(t.fill_runs for t in constraint)
-        lines += [f"Constraint and pulse-width entries took {fill / entries:.2f} ngspice runs each on average "
-                  f"in their first fill ({fill} runs for {entries} entries), not counting relaxed runs, "
-                  "the coarse bracket of each table's first entry, middles and unseen points.", ""]
-        lines += ["| table | runs |", "|---|---|"]
+        bracket = sum(t.bracket_runs for t in constraint)
+        solver = sum(t.solver_runs for t in constraint)
+        source = (f"the solver's estimate ({solver} solver runs)" if config.solver
+                  else f"a coarse bisection in ngspice ({bracket} runs)")
+        lines += [f"Constraint and pulse-width entries took {(fill + bracket) / entries:.2f} ngspice runs each on "
+                  f"average in their first fill ({fill + bracket} runs for {entries} entries). The bracket of "
+                  f"each table's first entry came from {source}. Relaxed runs, middles and unseen points are "
+                  "not counted here.", ""]
+        lines += ["| table | ngspice runs | first fill | first bracket | solver runs |", "|---|---|---|---|---|"]
         for table in constraint:
-            lines.append(f"| {table.cell} {table.name} | {table.runs} |")
+            lines.append(f"| {table.cell} {table.name} | {table.runs} | {table.fill_runs} | {table.bracket_runs} "
+                         f"| {table.solver_runs} |")
+        lines.append("")
+        screened = [(r.name, r.screen_runs, r.dropped) for r in results]
+        lines += ["| cell | solver runs that screened its arcs | arcs dropped by the solver |", "|---|---|---|"]
+        for name, runs, dropped in screened:
+            lines.append(f"| {name} | {runs} | {'; '.join(dropped) if dropped else 'none'} |")
         lines.append("")
     (folder / f"budget_{corner.name}.md").write_text("\n".join(lines))
 

@@ -20,10 +20,14 @@ samples: $(SAMPLE_LIB)
 	mkdir -p samples reports
 	cp $(SAMPLE_LIB) samples/
 	cp build/reports/budget_tt.md reports/budget.md
+	echo >> reports/budget.md
+	if [ -f build/bench/bench.md ]; then cat build/bench/bench.md >> reports/budget.md; \
+	else printf '## Bench\n\n`make bench` was not run for this build.\n' >> reports/budget.md; fi
 	cp build/reports/accuracy_tt.md reports/accuracy.md
 	$(HELDA) paths
 	cp build/reports/paths.md reports/paths.md
 	$(HELDA) compare
+	$(HELDA) compare solver DFFHQNx1 DHLx1
 
 verilog: $(SAMPLE_LIB)
 	$(HELDA) verilog $(SAMPLE_LIB)
@@ -38,4 +42,4 @@ library: venv
 	$(HELDA) characterise config/asap7_seq_r.toml
 
 bench: venv
-	$(HELDA) characterise config/ci_sample.toml --build build/bench
+	$(HELDA) bench config/ci_sample.toml

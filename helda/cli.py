@@ -15,8 +15,24 @@ def _discover(args) -> int:
     for cell in args.cells:
         circuit = read_cell(kit.netlist, cell)
         behaviour = recognise(circuit, stored_resistance(args.process))
+        arcs = discover(behaviour)
+        dropped = []
+        if args.screen:
+            from .model import Corner
+            from .screen import screen
+            from .solver import SolverRunner
+
+            # the solver's device tables are swept in ngspice the first time, which plain discovery never does
+            corner = Corner("screen", args.process.upper(), args.vdd, args.temp)
+            solver = SolverRunner(circuit, corner.process, kit.osdi, Path(args.build) / "devices")
+            screened = screen(behaviour, arcs, solver, kit.model(corner.process), corner)
+            arcs, dropped = screened.arcs, screened.dropped
+            print(f"  solver confirmed {screened.checked} transitions in {screened.runs} runs "
+                  f"at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
         print(describe(behaviour))
-        print(format_arcs(discover(behaviour)))
+        print(format_arcs(arcs))
+        for arc, why in dropped:
+            print(f"  dropped {arc.pin} related_pin {arc.related_pin} {arc.timing_type}: {why}")
     return 0
 
 
@@ -43,11 +59,38 @@ def _devices(args) -> int:
 
 
 def _compare(args) -> int:
-    from .compare import arcs_report
+    from .compare import arcs_report, solver_report
     from .config import load
 
-    config = load(args.config)
-    path = arcs_report(config, Path(args.out))
+    if args.subject and args.subject[0] == "solver":
+        cells = args.subject[1:]
+        if not cells:
+            raise HeldaError("helda compare solver needs at least one cell")
+        config = load(args.config or "config/ci_sample.toml")
+        path, misses = solver_report(config, cells, Path(args.build), Path(args.out or "reports/solver_vs_ngspice.md"),
+                                     workers=args.workers)
+        print(f"wrote {path}")
+        for row in misses:
+            print(f"helda: solver misses {row.cell} {row.table} at ({row.x1:g}, {row.x2:g}) by {row.error:.2f} ps "
+                  f"(bound {row.bound:.2f} ps)", file=sys.stderr)
+        return 1 if misses else 0
+    if len(args.subject) > 1:
+        raise HeldaError(f"helda compare takes one configuration, not {' '.join(args.subject)}")
+    config = load(args.subject[0] if args.subject else args.config or "config/ci_sample.toml")
+    path = arcs_report(config, Path(args.out or "reports/arcs_vs_kit.md"))
+    print(f"wrote {path}")
+    return 0
+
+
+def _bench(args) -> int:
+    from .bench import bench
+    from .config import load
+
+    results, path = bench(load(args.config), Path(args.build), workers=args.workers)
+    for result in results:
+        print(f"{result.cell}: solver {result.solver_seconds:.3f} s, ngspice {result.ngspice_seconds:.3f} s; "
+              f"ngspice runs per constraint entry {result.with_solver.per_entry:.2f} with solver brackets, "
+              f"{result.without_solver.per_entry:.2f} without")
     print(f"wrote {path}")
     return 0
 
@@ -76,6 +119,11 @@ def main(argv=None) -> int:
     discover.add_argument("cells", nargs="+")
     discover.add_argument("--kit", default="asap7")
     discover.add_argument("--process", default="TT")
+    discover.add_argument("--screen", action="store_true",
+                          help="confirm the transitions and arcs in the solver (sweeps device tables in ngspice once)")
+    discover.add_argument("--vdd", type=float, default=0.70)
+    discover.add_argument("--temp", type=float, default=25.0)
+    discover.add_argument("--build", default="build")
     discover.set_defaults(run=_discover)
 
     characterise = commands.add_parser("characterise", help="characterise a configuration in ngspice and write Liberty")
@@ -90,10 +138,21 @@ def main(argv=None) -> int:
     devices.add_argument("--build", default="build")
     devices.set_defaults(run=_devices)
 
-    compare = commands.add_parser("compare", help="write the arc list against the kit's")
-    compare.add_argument("config", nargs="?", default="config/ci_sample.toml")
-    compare.add_argument("--out", default="reports/arcs_vs_kit.md")
+    compare = commands.add_parser("compare", help="write the arc list against the kit's (compare [CONFIG]), or the "
+                                                  "solver against ngspice (compare solver CELL...)")
+    compare.add_argument("subject", nargs="*", help="a configuration, or solver followed by cells")
+    compare.add_argument("--config", help="configuration of the solver comparison (default config/ci_sample.toml)")
+    compare.add_argument("--build", default="build")
+    compare.add_argument("--workers", type=int)
+    compare.add_argument("--out")
     compare.set_defaults(run=_compare)
+
+    bench = commands.add_parser("bench", help="time the solver against ngspice and count runs per constraint "
+                                              "entry with and without solver brackets")
+    bench.add_argument("config", nargs="?", default="config/ci_sample.toml")
+    bench.add_argument("--build", default="build")
+    bench.add_argument("--workers", type=int)
+    bench.set_defaults(run=_bench)
 
     paths = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and compare them")
     paths.add_argument("liberty", nargs="?", default="build/lib/tt/helda_asap7_seq_rvt_tt.lib")

@@ -1,3 +1,6 @@
+import json
+import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from .arcs import discover
@@ -5,6 +8,7 @@ from .config import shown
 from .devices import stored_resistance
 from .kit import read_arcs
 from .logic import Expr
+from .model import HeldaError
 from .netlist import kit_paths, read_cells
 from .recognise import recognise
 
@@ -74,3 +78,197 @@ def arcs_report(config, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+# solver against ngspice
+
+DELAY_SHARE_PCT = 5.0
+DELAY_FLOOR_PS = 2.0
+CONSTRAINT_BOUND_PS = 3.0
+SCREEN_MEASURES = ("delay", "slew", "final")
+
+
+@dataclass
+class SolverRow:
+    cell: str
+    table: str                        # QN CLK rising_edge cell_fall
+    quantity: str                     # delay, slew, setup or hold
+    x1: float
+    x2: float
+    ngspice: float                    # ps
+    solver: float
+    run: str                          # what made the ngspice figure
+    error: float = 0.0
+    bound: float = 0.0
+    ok: bool = True
+
+
+def solver_verdict(quantity: str, solver: float, ngspice: float) -> tuple[float, float, bool]:
+    """Error of a solver figure against ngspice, its bound, and whether it holds."""
+    for name, value in (("solver", solver), ("ngspice", ngspice)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HeldaError(f"solver comparison: the {name} {quantity} {value!r} is not a number")
+    if quantity in ("delay", "slew"):
+        bound = max(DELAY_SHARE_PCT / 100 * abs(ngspice), DELAY_FLOOR_PS)
+    elif quantity in ("setup", "hold"):
+        bound = CONSTRAINT_BOUND_PS
+    else:
+        raise HeldaError(f"solver comparison has no bound for {quantity!r}")
+    error = abs(solver - ngspice)
+    return error, bound, error <= bound
+
+
+def worst_row(rows: list[SolverRow]) -> SolverRow:
+    """The row that uses the largest share of its bound."""
+    if not rows:
+        raise HeldaError("solver comparison has no rows")
+    return max(rows, key=lambda row: row.error / row.bound)
+
+
+def table_points(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
+    """The four corner entries and the middle entry of a table."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise HeldaError("a table with fewer than two points on an axis has no corners to compare")
+    middle_1, middle_2 = index_1[len(index_1) // 2], index_2[len(index_2) // 2]
+    return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]),
+            (index_1[-1], index_2[-1]), (middle_1, middle_2)]
+
+
+def _entry(table: dict, x1: float, x2: float) -> float:
+    try:
+        i, j = table["index_1"].index(x1), table["index_2"].index(x2)
+        value = table["values"][i][j]
+    except (KeyError, ValueError, IndexError, TypeError):
+        raise HeldaError(f"table {table.get('name')} of the characterisation summary has no entry "
+                         f"at ({x1:g}, {x2:g})") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HeldaError(f"table {table.get('name')} holds {value!r} at ({x1:g}, {x2:g})")
+    return float(value)
+
+
+def read_summary(path: Path) -> dict:
+    try:
+        summary = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise HeldaError(f"{path} is missing; run helda characterise first") from None
+    except ValueError as error:
+        raise HeldaError(f"{path} is not JSON: {error}") from None
+    if not isinstance(summary, dict) or not isinstance(summary.get("cells"), dict):
+        raise HeldaError(f"{path} has no cells")
+    return summary
+
+
+def solver_rows(config, cells: list[str], build: Path, workers: int | None = None) -> tuple[list[SolverRow], str]:
+    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+    import multiprocessing
+    import os
+
+    from .characterise.flow import Budget, CellJob
+    from .characterise.runner import Runner
+    from .kit import read_header
+    from .solver import SolverRunner
+
+    kit = kit_paths(config.kit)
+    corner = config.corners[0]
+    summary_path = build / "reports" / f"characterise_{corner.name}.json"
+    summary = read_summary(summary_path)
+    made_by = f"helda characterise {summary.get('config', shown(config.path))}"
+    header = read_header(kit.liberty(corner.process))
+    model_file = kit.model(corner.process)
+    workers = workers or os.cpu_count() or 1
+    runs_root = build / "compare" / corner.name
+    runner = Runner(runs_root, kit.osdi, workers=workers)
+    circuits = read_cells(kit.netlist, cells)
+    template = header.templates["delay_template_7x7"]
+
+    rows: list[SolverRow] = []
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool, \
+            ThreadPoolExecutor(max_workers=workers) as threads:
+        jobs = []
+        for cell in cells:
+            circuit = circuits[cell]
+            if circuit.name not in summary["cells"]:
+                raise HeldaError(f"{circuit.name} is not in {summary_path}")
+            tables = {table["name"]: table for table in summary["cells"][circuit.name]["tables"]}
+            behaviour = recognise(circuit, stored_resistance(corner.process))
+            solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=pool)
+            job = CellJob(circuit, behaviour, [], corner, model_file, header, runner, Budget(runs_root, 10 ** 9),
+                          config.seed, 0, False, workers, solver)
+            for arc in discover(behaviour):
+                label = f"{arc.pin} {arc.related_pin} {arc.timing_type}"
+                for edge in sorted(arc.sequences):
+                    if arc.timing_sense is not None:
+                        for x1, x2 in table_points(template.indices[0], template.indices[1]):
+                            jobs.append(threads.submit(_delay_rows, job, arc, edge, label, x1, x2))
+                    elif arc.mode != "mpw":
+                        name = f"{label} {edge}_constraint"
+                        if name not in tables:
+                            raise HeldaError(f"{summary_path} has no table {circuit.name} {name}")
+                        quantity = "setup" if arc.timing_type.startswith("setup") else "hold"
+                        for x1, x2 in table_points(tables[name]["index_1"], tables[name]["index_2"]):
+                            ngspice = _entry(tables[name], x1, x2)
+                            jobs.append(threads.submit(_constraint_row, job, arc, edge, name, quantity, x1, x2,
+                                                       ngspice, f"table entry, {made_by}"))
+        for future in jobs:
+            rows += future.result()
+    for row in rows:
+        row.error, row.bound, row.ok = solver_verdict(row.quantity, row.solver, row.ngspice)
+    return rows, made_by
+
+
+def _delay_rows(job, arc, edge, label, slew, load) -> list[SolverRow]:
+    from .characterise.flow import _expected_delay
+
+    built = job.build(arc.sequences[edge], slew_ps=slew, load_ff=load, kind="delay", measures=SCREEN_MEASURES,
+                      expected_delay_ps=_expected_delay(slew, load, job.corner.vdd))
+    name = job.name(f"solver_{edge}")
+    by_ngspice = built.read(job.runner.run(built.request(name)))
+    by_solver = built.read(job.solver.run(built.request(name)))
+    rows = []
+    for quantity, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
+        value = {"delay": (by_ngspice.delay_ps, by_solver.delay_ps), "slew": (by_ngspice.slew_ps, by_solver.slew_ps)}
+        ngspice, solver = value[quantity]
+        if ngspice is None or solver is None:
+            raise HeldaError(f"{job.circuit.name} {label} {edge} at ({slew:g}, {load:g}): the output did not "
+                             f"switch in {'ngspice' if ngspice is None else 'the solver'}")
+        rows.append(SolverRow(job.circuit.name, f"{label} {table}", quantity, slew, load, ngspice, solver,
+                              f"run {name}"))
+    return rows
+
+
+def _constraint_row(job, arc, edge, name, quantity, x1, x2, ngspice, run) -> list[SolverRow]:
+    solver, _ = job.solver_entry(arc, edge, x1, x2)
+    return [SolverRow(job.circuit.name, name, quantity, x1, x2, ngspice, solver, run)]
+
+
+def solver_report(config, cells: list[str], build: Path, out: Path, workers: int | None = None) -> tuple[Path, list]:
+    rows, made_by = solver_rows(config, cells, build, workers)
+    corner = config.corners[0]
+    command = f"helda compare solver {' '.join(cells)}"
+    misses = [row for row in rows if not row.ok]
+    lines = ["# Solver against ngspice", "",
+             f"Made by `{command}` on {shown(config.path)} at {corner.name}, after `{made_by}`. Each delay and "
+             "slew row is one deck run in ngspice and in the solver at the four corner entries and the middle "
+             f"entry of the table, and the bound is {DELAY_SHARE_PCT:g}% or {DELAY_FLOOR_PS:g} ps, whichever is "
+             "larger. Each setup and hold row is the solver's own search at the same entry against the entry "
+             f"that ngspice found in the flow, and the bound is {CONSTRAINT_BOUND_PS:g} ps. Pulse widths are "
+             "not compared. The ngspice runs of the delay rows are kept under "
+             f"`build/compare/{corner.name}/`.", ""]
+    lines += ["| cell | quantity | rows | within bound | worst error | at |", "|---|---|---|---|---|---|"]
+    for cell in sorted({row.cell for row in rows}):
+        for quantity in ("delay", "slew", "setup", "hold"):
+            picked = [row for row in rows if row.cell == cell and row.quantity == quantity]
+            if not picked:
+                continue
+            worst = worst_row(picked)
+            lines.append(f"| {cell} | {quantity} | {len(picked)} | {sum(r.ok for r in picked)} | "
+                         f"{worst.error:.2f} ps of {worst.bound:.2f} | {worst.table} ({worst.x1:g}, {worst.x2:g}) |")
+    lines += ["", "| cell | table | index_1 | index_2 | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | "
+              "verdict | ngspice figure |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.cell} | {row.table} | {row.x1:g} | {row.x2:g} | {row.ngspice:.2f} | {row.solver:.2f} | "
+                     f"{row.error:.2f} | {row.bound:.2f} | {'within' if row.ok else 'MISS'} | {row.run} |")
+    lines.append("")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out, misses

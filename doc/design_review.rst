@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the architecture (shared/design-review.md), the cases of the second review (issue 5) and the faults found while the first cells were built. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 20), the three cases of the second review that the architecture took in, and the faults found while the first cells were built. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Review of the architecture
 --------------------------
@@ -28,8 +28,8 @@ Review of the architecture
    * - 3
      - The 0-over-1 capture of DFFHQNx1 oscillated in a unit-delay switch model because clkn and clkb overlap.
      - high
-     - Resistive switch-level model, nets that follow one input pin alone switched with that pin (``helda/switch.py``). Confirmation of each transition by the fast solver waits for the solver.
-     - ``tests/test_recognise.py::test_zero_captured_over_stored_one_settles``; solver confirmation: ``helda:solver``
+     - Resistive switch-level model, nets that follow one input pin alone switched with that pin (``helda/switch.py``). Every transition that a sensitising sequence relies on is confirmed by one solver run, and a disagreement stops recognition with the vector named (``helda/screen.py``).
+     - ``tests/test_recognise.py::test_zero_captured_over_stored_one_settles``, ``tests/test_screen.py`` (every transition of both cells confirmed, an inverted loop net stops recognition)
    * - 4
      - The load's C V squared was taken off falling-output energies too.
      - medium
@@ -48,8 +48,8 @@ Review of the architecture
    * - 7
      - A removed slave keeper pull-up left the same function, because an undriven node kept its value.
      - medium
-     - Undriven nodes go to X after each settle (``SwitchModel.apply``). The planted patch is not written.
-     - ``helda:fault:removed_pullup``
+     - Undriven nodes go to X after each settle (``SwitchModel.apply``), and ``tests/faults/removed_pullup.patch`` deletes the slave keeper pull-up of the fixture netlist.
+     - ``tests/test_recognise_fault.py``, the ``removed_pullup`` fault of ``signoff/helda_ci.toml``
    * - 8
      - The threshold-shift sign slowed both device types.
      - medium
@@ -73,21 +73,64 @@ Review of the architecture
    * - 12
      - A fixed 0.25 ps solver step cost more than it saved.
      - medium
-     - Not built.
-     - ``helda:solver``
+     - Steps from the local truncation error between 0.1 ps and 5 ps, neighbouring ngspice entries before the solver as the bracket source, and the solver's time against ngspice reported by ``make bench``.
+     - ``make bench`` (``reports/budget.md``, section Bench); the step limits in ``tests/test_solver.py``
    * - 13
      - The inversion bracket from the solver was never checked.
      - medium
-     - Not built.
-     - ``helda:study:inversion``
+     - Not built: the inversion study is not written. Constraint brackets from the solver follow the same rule (both ends run in ngspice, widened until they differ).
+     - ``helda:study:inversion``; constraint brackets: ``tests/test_constraint.py`` (bracket widening)
    * - 14
      - One exact deck can stall ngspice for minutes.
      - high
      - A guard of 60 times the deck kind's median run time (at least 120 s), two counted reruns at 4 ps and 3 ps, then an error.
      - ``tests/test_runner.py::test_stall_is_rerun_twice_then_fails``, ``test_one_stall_then_done``
 
-Second review (issue 5)
------------------------
+Review of the change for the remaining four cells
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - Removal was judged on a clock-to-output edge that a correct removal of DFFASRHQNx1 never makes.
+     - high
+     - Not built. The rule for the cell: removal passes on end value and glitch, with the output held at the asynchronous value through the edge.
+     - ``helda:cell:DFFASRHQNx1``
+   * - 16
+     - ``non_seq`` judged on end value and glitch alone settles where QN resolves arbitrarily late.
+     - medium
+     - Not built. The rule for the cell: push-out of at most 10% where the first release moves the output, end value and glitch where it stands.
+     - ``helda:cell:DFFASRHQNx1``
+   * - 17
+     - The kit's GCLK group without ``timing_type`` could never be matched by a rise and fall pair, so ICGx1 always failed the missing-arc rule.
+     - high
+     - Not built. The rule for the cell: GCLK from CLK is written as ``combinational``, ``positive_unate``, and a ``combinational`` arc and a rise and fall pair of the same pins cover each other.
+     - ``helda:cell:ICGx1``
+   * - 18
+     - A runt gated clock passed the pulse-width rule on its on-time 50% crossing.
+     - medium
+     - Not built. The rule for the cell: an output that only passes the pulse on must reach within 10% of the rail, with its width within 10% of the input pulse's.
+     - ``helda:cell:ICGx1``
+   * - 19
+     - The CI sample could hold no more than its first two cells.
+     - medium
+     - First brackets of every constraint table now come from the solver. The cap is not yet set from CI measured on two cores.
+     - ``reports/budget.md`` (runs per entry with and without solver brackets); ``helda:budget:ci_two_cores``
+   * - 20
+     - A relative merge margin never merges constraint groups near zero.
+     - low
+     - Not built. The rule for SDFHx1: the margin for constraints is 2% or 1 ps, whichever is larger, and a merged group takes its largest value.
+     - ``helda:cell:SDFHx1``
+
+Second review
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +154,7 @@ Second review (issue 5)
    * - 5.3
      - Side-input groups merged at 2% by a solver that may be 5% or 2 ps wrong.
      - medium
-     - No solver is used. An arc with more than one switching-path group stops discovery with an error; neither DFFHQNx1 nor DHLx1 has one. The rule for SDFHx1: the solver only proposes merges, and every merge and the slowest group are confirmed by ngspice at the table's corner points.
+     - An arc with more than one switching-path group stops discovery with an error; neither DFFHQNx1 nor DHLx1 has one. The rule for SDFHx1: the solver only proposes merges, and every merge and the slowest group are confirmed by ngspice at the table's corner points.
      - ``helda:cell:SDFHx1``
 
 Found while building the first cells

@@ -21,6 +21,9 @@ Flow
    * - discover
      - ``helda/arcs.py``
      - arcs with ``related_pin``, ``timing_type``, ``timing_sense`` and a sensitising sequence per edge
+   * - screen
+     - ``helda/solver.py``, ``helda/devices.py``, ``helda/screen.py``
+     - every transition that a sequence relies on confirmed by the fast transient solver, arcs whose output does not move dropped, and the first bracket of each constraint search
    * - characterise
      - ``helda/characterise/``
      - delay, slew, constraint, pulse-width, capacitance, leakage and internal-power tables from ngspice
@@ -29,7 +32,7 @@ Flow
      - ``build/lib/CORNER/helda_asap7_seq_rvt_CORNER.lib``
    * - compare
      - ``helda/compare.py``, ``helda/paths.py``
-     - ``reports/arcs_vs_kit.md`` and the timed-path check
+     - ``reports/arcs_vs_kit.md``, ``reports/solver_vs_ngspice.md`` and the timed-path check
 
 Recognition
 -----------
@@ -42,6 +45,19 @@ Arcs
 ----
 
 A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc whose side inputs fall into more than one switching-path group is not characterised in this release and stops discovery.
+
+Fast transient solver
+---------------------
+
+The solver integrates the recognised cell on tables of its own devices. ``helda/devices.py`` sweeps each device that a cell uses (model, fin count and length) in ngspice once per process corner and temperature with ``decks/device_table.sp``. The drain current and the gate, drain and source charges (the BSIM-CMG ``qg``, ``qd`` and ``qs`` of the OSDI model) are taken on a 10 mV grid, with the gate-source voltage from -1.0 V to 1.0 V and the drain-source voltage from 0 to 1.0 V. PMOS tables are stored with both voltages and every value multiplied by -1, so one table form serves both types, and a device whose drain lies below its source is read with the two swapped. The tables are cached in ``build/devices/`` under the checksum of the model file, the process, the temperature, the device, the fin count and the length. The sweeps keep their own ledger in ``build/devices/runs/`` and are not counted against a configuration's run cap (six sweeps serve both sample cells at one corner). The bulk is tied to the source in the sweep, while the cell ties it to the rail, so a stacked device has no body effect in the solver.
+
+The circuit is the recognised netlist with the parasitic resistors shorted, the ground capacitance of each logical net, the coupling capacitors and the output load. Every node starts at 0 V, as ngspice does with ``uic`` and no ``.ic``, and the first step and the step after every corner of a source are backward Euler. Every other step is trapezoidal on the node charges, with the step taken from a local truncation error of at most 1 mV against a quadratic predictor, between 0.1 ps and 5 ps, and landing on every corner of the sources. Newton takes at most 20 iterations a step, moves no node by more than 0.2 V an iteration and stops when the largest move is below 10 uV. A step that does not converge is halved, at most six times, and then the run fails with the time named.
+
+The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the load, ``.temp``, ``.param vdd``, the end of ``.tran`` and the ``.meas`` statements of ``helda/characterise/measure.py`` (``trig``/``targ``, ``when`` with ``cross=last``, ``find at``, ``max`` and ``min``). Any other statement stops it. A run is done, did not switch or is an error by the same rules as an ngspice run.
+
+The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. The third use, the first bracket of the inversion search, waits for the inversion study.
+
+``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup and hold within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make samples`` appends to ``reports/budget.md``, and ``build/bench/bench.json``, whose median run time per deck kind sets the run guard of later ``helda characterise`` runs with the same build folder.
 
 Characterisation
 ----------------
@@ -73,4 +89,4 @@ Each delay, slew and constraint table is checked at three points drawn with a fi
 Verification
 ------------
 
-``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%.
+``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.

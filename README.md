@@ -31,8 +31,11 @@ Both commands create `.venv` and install the package with its pinned dependencie
 | command | what it does |
 |---|---|
 | `helda discover CELL...` | prints the recognised behaviour and arcs of cells; runs no ngspice and reads no Liberty |
+| `helda discover --screen CELL...` | the same, with every transition and arc confirmed by the fast transient solver (sweeps the device tables in ngspice the first time) |
 | `helda characterise config/NAME.toml` | characterises every cell at every corner of a configuration, writes `build/lib/CORNER/*.lib` and `build/reports/` |
 | `helda compare [config]` | writes `reports/arcs_vs_kit.md` |
+| `helda compare solver CELL...` | the solver against ngspice on every arc of the cells, after `helda characterise`; writes `reports/solver_vs_ngspice.md` and fails on a miss |
 | `helda devices [config]` | measures the switch-level on-resistances and writes `config/switch_resistance.json` |
-| `make samples` | copies the tt library of the sample to `samples/` |
+| `make samples` | copies the tt library of the sample to `samples/` and renews the reports |
+| `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets (`build/bench/`) |
 | `make library` | the whole first library, six cells at five corners (before a release) |

@@ -71,7 +71,7 @@ def _compare(args) -> int:
                                      workers=args.workers)
         print(f"wrote {path}")
         for row in misses:
-            print(f"helda: solver misses {row.cell} {row.table} at ({row.x1:g}, {row.x2:g}) by {row.error:.2f} ps "
+            print(f"helda: solver misses {row.cell} {row.table} at ({row.x1:g}, {row.x2}) by {row.error:.2f} ps "
                   f"(bound {row.bound:.2f} ps)", file=sys.stderr)
         return 1 if misses else 0
     if len(args.subject) > 1:

@@ -92,9 +92,9 @@ SCREEN_MEASURES = ("delay", "slew", "final")
 class SolverRow:
     cell: str
     table: str                        # QN CLK rising_edge cell_fall
-    quantity: str                     # delay, slew, setup or hold
+    quantity: str                     # delay, slew, setup, hold or pulse
     x1: float
-    x2: float
+    x2: float | None                  # None on a one-axis table
     ngspice: float                    # ps
     solver: float
     run: str                          # what made the ngspice figure
@@ -110,7 +110,7 @@ def solver_verdict(quantity: str, solver: float, ngspice: float) -> tuple[float,
             raise HeldaError(f"solver comparison: the {name} {quantity} {value!r} is not a number")
     if quantity in ("delay", "slew"):
         bound = max(DELAY_SHARE_PCT / 100 * abs(ngspice), DELAY_FLOOR_PS)
-    elif quantity in ("setup", "hold"):
+    elif quantity in ("setup", "hold", "pulse"):
         bound = CONSTRAINT_BOUND_PS
     else:
         raise HeldaError(f"solver comparison has no bound for {quantity!r}")
@@ -134,15 +134,23 @@ def table_points(index_1: list[float], index_2: list[float]) -> list[tuple[float
             (index_1[-1], index_2[-1]), (middle_1, middle_2)]
 
 
-def _entry(table: dict, x1: float, x2: float) -> float:
+def axis_points(index: list[float]) -> list[float]:
+    """The first, middle and last entry of a one-axis table."""
+    if len(index) < 2:
+        raise HeldaError("a table with fewer than two points has no ends to compare")
+    return [index[0], index[len(index) // 2], index[-1]]
+
+
+def _entry(table: dict, x1: float, x2: float | None) -> float:
     try:
-        i, j = table["index_1"].index(x1), table["index_2"].index(x2)
+        i = table["index_1"].index(x1)
+        j = 0 if x2 is None and table["index_2"] is None else table["index_2"].index(x2)
         value = table["values"][i][j]
-    except (KeyError, ValueError, IndexError, TypeError):
+    except (KeyError, ValueError, IndexError, TypeError, AttributeError):
         raise HeldaError(f"table {table.get('name')} of the characterisation summary has no entry "
-                         f"at ({x1:g}, {x2:g})") from None
+                         f"at ({x1:g}, {x2})") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise HeldaError(f"table {table.get('name')} holds {value!r} at ({x1:g}, {x2:g})")
+        raise HeldaError(f"table {table.get('name')} holds {value!r} at ({x1:g}, {x2})")
     return float(value)
 
 
@@ -200,13 +208,19 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
                     if arc.timing_sense is not None:
                         for x1, x2 in table_points(template.indices[0], template.indices[1]):
                             jobs.append(threads.submit(_delay_rows, job, arc, edge, label, x1, x2))
-                    elif arc.mode != "mpw":
+                    else:
                         name = f"{label} {edge}_constraint"
                         if name not in tables:
                             raise HeldaError(f"{summary_path} has no table {circuit.name} {name}")
-                        quantity = "setup" if arc.timing_type.startswith("setup") else "hold"
-                        for x1, x2 in table_points(tables[name]["index_1"], tables[name]["index_2"]):
-                            ngspice = _entry(tables[name], x1, x2)
+                        table = tables[name]
+                        if arc.mode == "mpw":
+                            quantity = "pulse"
+                            points = [(x1, None) for x1 in axis_points(table["index_1"])]
+                        else:
+                            quantity = "setup" if arc.timing_type.startswith("setup") else "hold"
+                            points = table_points(table["index_1"], table["index_2"])
+                        for x1, x2 in points:
+                            ngspice = _entry(table, x1, x2)
                             jobs.append(threads.submit(_constraint_row, job, arc, edge, name, quantity, x1, x2,
                                                        ngspice, f"table entry, {made_by}"))
         for future in jobs:
@@ -237,7 +251,7 @@ def _delay_rows(job, arc, edge, label, slew, load) -> list[SolverRow]:
 
 
 def _constraint_row(job, arc, edge, name, quantity, x1, x2, ngspice, run) -> list[SolverRow]:
-    solver, _ = job.solver_entry(arc, edge, x1, x2)
+    solver, _ = job.solver_entry(arc, edge, x1, 0.0 if x2 is None else x2)
     return [SolverRow(job.circuit.name, name, quantity, x1, x2, ngspice, solver, run)]
 
 
@@ -250,23 +264,25 @@ def solver_report(config, cells: list[str], build: Path, out: Path, workers: int
              f"Made by `{command}` on {shown(config.path)} at {corner.name}, after `{made_by}`. Each delay and "
              "slew row is one deck run in ngspice and in the solver at the four corner entries and the middle "
              f"entry of the table, and the bound is {DELAY_SHARE_PCT:g}% or {DELAY_FLOOR_PS:g} ps, whichever is "
-             "larger. Each setup and hold row is the solver's own search at the same entry against the entry "
-             f"that ngspice found in the flow, and the bound is {CONSTRAINT_BOUND_PS:g} ps. Pulse widths are "
-             "not compared. The ngspice runs of the delay rows are kept under "
+             "larger. Each setup, hold and pulse-width row is the solver's own search at the same entry against "
+             "the entry that ngspice found in the flow (pulse widths at the first, middle and last entry of "
+             f"their one axis), and the bound is {CONSTRAINT_BOUND_PS:g} ps. The ngspice runs of the delay rows "
+             "are kept under "
              f"`build/compare/{corner.name}/`.", ""]
     lines += ["| cell | quantity | rows | within bound | worst error | at |", "|---|---|---|---|---|---|"]
     for cell in sorted({row.cell for row in rows}):
-        for quantity in ("delay", "slew", "setup", "hold"):
+        for quantity in ("delay", "slew", "setup", "hold", "pulse"):
             picked = [row for row in rows if row.cell == cell and row.quantity == quantity]
             if not picked:
                 continue
             worst = worst_row(picked)
+            at = f"{worst.x1:g}" if worst.x2 is None else f"{worst.x1:g}, {worst.x2:g}"
             lines.append(f"| {cell} | {quantity} | {len(picked)} | {sum(r.ok for r in picked)} | "
-                         f"{worst.error:.2f} ps of {worst.bound:.2f} | {worst.table} ({worst.x1:g}, {worst.x2:g}) |")
+                         f"{worst.error:.2f} ps of {worst.bound:.2f} | {worst.table} ({at}) |")
     lines += ["", "| cell | table | index_1 | index_2 | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | "
               "verdict | ngspice figure |", "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row.cell} | {row.table} | {row.x1:g} | {row.x2:g} | {row.ngspice:.2f} | {row.solver:.2f} | "
+        lines.append(f"| {row.cell} | {row.table} | {row.x1:g} | {'-' if row.x2 is None else f'{row.x2:g}'} | {row.ngspice:.2f} | {row.solver:.2f} | "
                      f"{row.error:.2f} | {row.bound:.2f} | {'within' if row.ok else 'MISS'} | {row.run} |")
     lines.append("")
     out.parent.mkdir(parents=True, exist_ok=True)

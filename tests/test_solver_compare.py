@@ -6,7 +6,7 @@ import pytest
 from helda.arcs import discover
 from helda.characterise.deck import build
 from helda.characterise.runner import Runner
-from helda.compare import SolverRow, _entry, read_summary, solver_verdict, table_points, worst_row
+from helda.compare import SolverRow, _entry, axis_points, read_summary, solver_verdict, table_points, worst_row
 from helda.devices import stored_resistance
 from helda.model import HeldaError
 from helda.netlist import kit_paths
@@ -101,6 +101,19 @@ def test_table_points_need_two_points_per_axis():
         table_points([5.0, 10.0], [2.88])
 
 
+def test_axis_points_of_a_pulse_table():
+    widths = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    assert axis_points(widths) == [5.0, 40.0, 320.0]
+    with pytest.raises(HeldaError):
+        axis_points([20.0])
+
+
+def test_pulse_uses_the_constraint_bound():
+    assert solver_verdict("pulse", 22.99, 20.0)[2]
+    assert not solver_verdict("pulse", 23.01, 20.0)[2]
+    assert not solver_verdict("pulse", 104.0, 100.0)[2]
+
+
 # characterisation summary
 
 TABLE = {"name": "D CLK setup_rising rise_constraint", "index_1": [5.0, 20.0], "index_2": [10.0, 40.0, 160.0],
@@ -134,6 +147,16 @@ def test_summary_entry_reads_back(tmp_path):
     table = read_summary(path)["cells"]["DFFHQNx1"]["tables"][0]
     assert _entry(table, 20.0, 10.0) == 21.5
     assert _entry(table, 5.0, 160.0) == 13.75
+
+
+def test_pulse_entry_reads_its_one_axis():
+    table = {"name": "CLK CLK min_pulse_width rise_constraint", "index_1": [5.0, 20.0, 80.0], "index_2": None,
+             "values": [[17.5], [18.25], [21.0]]}
+    assert _entry(table, 20.0, None) == 18.25
+    with pytest.raises(HeldaError, match="no entry"):
+        _entry(table, 20.0, 10.0)
+    with pytest.raises(HeldaError, match="no entry"):
+        _entry(TABLE, 20.0, None)
 
 
 def test_summary_missing_entry():

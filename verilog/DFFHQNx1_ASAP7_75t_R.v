@@ -20,10 +20,10 @@ module DFFHQNx1_ASAP7_75t_R (CLK, D, QN);
 
   specify
     (posedge CLK => (QN : D)) = (0.0667194, 0.0668136);
-    $setuphold(posedge CLK, posedge D, 0.00999767, -0.00504306);
-    $setuphold(posedge CLK, negedge D, 0.00114614, 0.0123229);
-    $width(posedge CLK, 0.037417);
-    $width(negedge CLK, 0.0284911);
+    $setuphold(posedge CLK, posedge D, 0.00999442, -0.00499791);
+    $setuphold(posedge CLK, negedge D, 0.00118363, 0.0123124);
+    $width(posedge CLK, 0.0374564);
+    $width(negedge CLK, 0.0285045);
   endspecify
 
 endmodule

@@ -11,10 +11,10 @@ Made by `helda characterise config/ci_sample.toml`. Each table was checked at th
 | QN CLK rising_edge cell_rise | 0+0 | 1.12 | 3 of 3 | 0.60 |
 | QN CLK rising_edge rise_transition | 0+0 | 0.38 | 3 of 3 | 0.25 |
 | CLK CLK min_pulse_width fall_constraint | 0+0 | not checked | 3 of 3 | 0.84 |
-| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 1.06 |
+| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 1.05 |
 | D CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.47 |
-| D CLK hold_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.79 |
-| D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.45 |
+| D CLK hold_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.80 |
+| D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.44 |
 | D CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.66 |
 
 ## DHLx1_ASAP7_75t_R (written)
@@ -29,8 +29,8 @@ Made by `helda characterise config/ci_sample.toml`. Each table was checked at th
 | Q D combinational fall_transition | 0+0 | 0.70 | 3 of 3 | 0.19 |
 | Q D combinational cell_rise | 0+0 | 0.82 | 3 of 3 | 0.07 |
 | Q D combinational rise_transition | 0+0 | 0.50 | 3 of 3 | 0.15 |
-| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 0.15 |
-| D CLK setup_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
+| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 0.18 |
+| D CLK setup_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.75 |
 | D CLK hold_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.09 |
 | D CLK setup_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.28 |
 | D CLK hold_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.84 |

@@ -4,32 +4,54 @@ Made by `helda characterise config/ci_sample.toml` with 8 workers.
 
 | figure | value |
 |---|---|
-| ngspice runs, reruns included | 4846 |
+| ngspice runs, reruns included | 4698 |
 | cap of the configuration | 5000 |
-| runs that needed a rerun | 88 |
-| ngspice CPU seconds | 1879 |
-| wall seconds | 271 |
+| runs that needed a rerun | 89 |
+| ngspice CPU seconds | 2091 |
+| wall seconds | 304 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 8 | 0.14 |
-| constraint | 3632 | 0.31 |
-| delay | 553 | 0.52 |
-| leakage | 28 | 0.07 |
-| pulse | 625 | 0.35 |
+| capacitance | 8 | 0.16 |
+| constraint | 3538 | 0.37 |
+| delay | 553 | 0.47 |
+| leakage | 28 | 0.05 |
+| pulse | 571 | 0.46 |
 
-Constraint and pulse-width entries took 6.66 ngspice runs each on average in their first fill (2752 runs for 413 entries), not counting relaxed runs, the coarse bracket of each table's first entry, middles and unseen points.
+Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2759 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 
-| table | runs |
+| table | ngspice runs | first fill | first bracket | solver runs |
+|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint | 182 | 57 | 0 | 24 |
+| DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 188 | 58 | 0 | 24 |
+| DFFHQNx1_ASAP7_75t_R D CLK setup_rising rise_constraint | 429 | 315 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK hold_rising fall_constraint | 416 | 298 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK setup_rising fall_constraint | 446 | 328 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK hold_rising rise_constraint | 433 | 321 | 0 | 13 |
+| DHLx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 198 | 63 | 0 | 24 |
+| DHLx1_ASAP7_75t_R D CLK setup_falling rise_constraint | 460 | 348 | 0 | 13 |
+| DHLx1_ASAP7_75t_R D CLK hold_falling fall_constraint | 409 | 313 | 0 | 12 |
+| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 441 | 329 | 0 | 13 |
+| DHLx1_ASAP7_75t_R D CLK hold_falling rise_constraint | 425 | 329 | 0 | 12 |
+
+| cell | solver runs that screened its arcs | arcs dropped by the solver |
+|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 10 | none |
+| DHLx1_ASAP7_75t_R | 10 | none |
+
+## Bench
+
+Made by `helda bench config/ci_sample.toml` (`make bench`) at tt with 8 workers. The solver and ngspice ran the same delay deck (20 ps slew, 2.88 fF) of each cell 3 times one after the other, and the median wall time of each is given. Every constraint and pulse-width table of each cell was then filled twice without middles or unseen points, once with the first entry bracketed by the solver and once by a coarse bisection in ngspice, and the ngspice runs of each fill, the first bracket included, are divided by the entries.
+
+| cell | ngspice run (s) | solver run (s) | solver over ngspice | ngspice runs per entry, solver bracket | ngspice runs per entry, bisection bracket | solver runs for the brackets |
+|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 0.471 | 0.479 | 1.02 | 6.56 | 6.93 | 100 |
+| DHLx1_ASAP7_75t_R | 0.268 | 0.300 | 1.12 | 6.81 | 7.02 | 74 |
+
+Median CPU seconds of one ngspice run by deck kind, kept in `build/bench/bench.json` for the run guard:
+
+| deck kind | median CPU s |
 |---|---|
-| DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint | 196 |
-| DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 206 |
-| DFFHQNx1_ASAP7_75t_R D CLK setup_rising rise_constraint | 443 |
-| DFFHQNx1_ASAP7_75t_R D CLK hold_rising fall_constraint | 430 |
-| DFFHQNx1_ASAP7_75t_R D CLK setup_rising fall_constraint | 463 |
-| DFFHQNx1_ASAP7_75t_R D CLK hold_rising rise_constraint | 450 |
-| DHLx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 220 |
-| DHLx1_ASAP7_75t_R D CLK setup_falling rise_constraint | 464 |
-| DHLx1_ASAP7_75t_R D CLK hold_falling fall_constraint | 421 |
-| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 448 |
-| DHLx1_ASAP7_75t_R D CLK hold_falling rise_constraint | 435 |
+| constraint | 0.309 |
+| delay | 0.260 |
+| pulse | 0.354 |

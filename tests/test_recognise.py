@@ -85,7 +85,7 @@ def test_arcs_of_the_latch(latch):
 
 
 def test_pulse_is_judged_on_its_own_edge(flop):
-    # issue 5 case 2: the high pulse is judged on the output edge it causes, the low pulse on the next capture
+    # second review, case 2: the high pulse is judged on the output edge it causes, the low pulse on the next capture
     pulse = [a for a in discover(flop) if a.timing_type == "min_pulse_width"][0]
     high, low = pulse.sequences["rise"], pulse.sequences["fall"]
     assert high.measure_from == high.timed

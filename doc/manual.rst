@@ -55,7 +55,7 @@ The circuit is the recognised netlist with the parasitic resistors shorted, the 
 
 The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the load, ``.temp``, ``.param vdd``, the end of ``.tran`` and the ``.meas`` statements of ``helda/characterise/measure.py`` (``trig``/``targ``, ``when`` with ``cross=last``, ``find at``, ``max`` and ``min``). Any other statement stops it. A run is done, did not switch or is an error by the same rules as an ngspice run.
 
-The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. The third use, the first bracket of the inversion search, waits for the inversion study.
+The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. A configuration with ``solver = false`` under ``[characterise]`` skips the screening and brackets each first entry by a coarse bisection in ngspice instead. The third use, the first bracket of the inversion search, waits for the inversion study.
 
 ``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there, and each pulse width at the first, middle and last entry of its one axis, in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup, hold and pulse width within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make samples`` appends to ``reports/budget.md``, and ``build/bench/bench.json``, whose median run time per deck kind sets the run guard of later ``helda characterise`` runs with the same build folder.
 

@@ -148,3 +148,13 @@ def test_worst_probe_in_both_orders():
     assert worst_probe([failing, small]) is failing
     with pytest.raises(HeldaError):
         worst_probe([])
+
+
+def test_solver_key_of_a_configuration(tmp_path):
+    assert load(SAMPLE).solver is True
+    config = tmp_path / "bisection.toml"
+    config.write_text(SAMPLE.read_text().replace("[characterise]\n", "[characterise]\nsolver = false\n"))
+    assert load(config).solver is False
+    config.write_text(SAMPLE.read_text().replace("[characterise]\n", "[characterise]\nsolvers = false\n"))
+    with pytest.raises(HeldaError, match="solvers"):
+        load(config)

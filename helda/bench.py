@@ -1,15 +1,13 @@
 import json
-import multiprocessing
 import os
 import statistics
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit as kitlib
 from .arcs import discover
-from .characterise.flow import Budget, CellJob, _expected_delay
+from .characterise.flow import Budget, CellJob, expected_delay
 from .characterise.runner import Runner, read_ledger
 from .config import shown
 from .devices import switch_resistance
@@ -17,7 +15,7 @@ from .model import HeldaError
 from .netlist import kit_paths, read_cells
 from .recognise import recognise
 from .screen import screen
-from .solver import SolverRunner
+from .solver import SolverRunner, solver_pool
 
 BENCH_SLEW_PS = 20.0
 BENCH_LOAD_FF = 2.88
@@ -75,7 +73,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
     circuits = read_cells(kit.netlist, config.cells)
     results = []
 
-    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
+    with solver_pool(workers) as pool:
         for cell in config.cells:
             circuit = circuits[cell]
             behaviour = recognise(circuit, resistance)
@@ -91,7 +89,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
                           Budget(timing_root, 10 ** 9), config.seed, 0, False, 1, local)
             built = job.build(arc.sequences[edge], slew_ps=BENCH_SLEW_PS, load_ff=BENCH_LOAD_FF, kind="delay",
                               measures=("delay", "slew", "final"),
-                              expected_delay_ps=_expected_delay(BENCH_SLEW_PS, BENCH_LOAD_FF, corner.vdd))
+                              expected_delay_ps=expected_delay(BENCH_SLEW_PS, BENCH_LOAD_FF, corner.vdd))
             local.run(built.request("warm"))
             ngspice = _median_time(lambda: single.run(built.request(job.name("timed"))), TIMED_RUNS)
             solver = _median_time(lambda: local.run(built.request("timed")), TIMED_RUNS)

@@ -167,14 +167,13 @@ def read_summary(path: Path) -> dict:
 
 
 def solver_rows(config, cells: list[str], build: Path, workers: int | None = None) -> tuple[list[SolverRow], str]:
-    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-    import multiprocessing
+    from concurrent.futures import ThreadPoolExecutor
     import os
 
     from .characterise.flow import Budget, CellJob
     from .characterise.runner import Runner
     from .kit import read_header
-    from .solver import SolverRunner
+    from .solver import SolverRunner, solver_pool
 
     kit = kit_paths(config.kit)
     corner = config.corners[0]
@@ -190,7 +189,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
     template = header.templates["delay_template_7x7"]
 
     rows: list[SolverRow] = []
-    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool, \
+    with solver_pool(workers) as pool, \
             ThreadPoolExecutor(max_workers=workers) as threads:
         jobs = []
         for cell in cells:
@@ -231,10 +230,10 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
 
 
 def _delay_rows(job, arc, edge, label, slew, load) -> list[SolverRow]:
-    from .characterise.flow import _expected_delay
+    from .characterise.flow import expected_delay
 
     built = job.build(arc.sequences[edge], slew_ps=slew, load_ff=load, kind="delay", measures=SCREEN_MEASURES,
-                      expected_delay_ps=_expected_delay(slew, load, job.corner.vdd))
+                      expected_delay_ps=expected_delay(slew, load, job.corner.vdd))
     name = job.name(f"solver_{edge}")
     by_ngspice = built.read(job.runner.run(built.request(name)))
     by_solver = built.read(job.solver.run(built.request(name)))

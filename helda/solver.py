@@ -1,6 +1,8 @@
 import math
+import multiprocessing
 import re
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -516,6 +518,13 @@ def measure(waveform: Waveform, statement: str, vdd: float) -> tuple[str, float 
 
 
 # a drop-in for the ngspice runner
+
+def solver_pool(workers: int) -> ProcessPoolExecutor:
+    """Worker processes for solver runs, which are Python, so threads of one interpreter would take
+    them in turn.  The workers are spawned because a forked one can inherit a lock that another
+    thread holds."""
+    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
+
 
 _RUNNERS: dict[tuple, "SolverRunner"] = {}
 

@@ -1,10 +1,9 @@
 import math
-import multiprocessing
 from string import Template
 import random
 import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,7 +19,7 @@ from ..model import (Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, S
 from ..netlist import kit_paths, read_cells
 from ..recognise import recognise
 from ..screen import screen
-from ..solver import SolverRunner
+from ..solver import SolverRunner, solver_pool
 from . import deck as decks
 from .constraint import Prober, fill, search
 from .measure import internal_energy
@@ -117,7 +116,7 @@ def solver_bracket(below: float, above: float, pulse: bool) -> tuple[float, floa
     return low, estimate + SOLVER_WIDEN_PS
 
 
-def _expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
+def expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
     scale = (0.7 / vdd) ** 2
     return scale * (60.0 + 6.0 * load_ff + 0.5 * slew_ps)
 
@@ -167,7 +166,7 @@ class CellJob:
         sequence = arc.sequences[edge]
         built = self.build(sequence, slew_ps=slew, load_ff=load, kind="delay",
                            measures=("delay", "slew", "final", "energy"),
-                           expected_delay_ps=_expected_delay(slew, load, self.corner.vdd))
+                           expected_delay_ps=expected_delay(slew, load, self.corner.vdd))
         result = self.runner.run(built.request(self.name("delay")))
         measured = built.read(result)
         if result.outcome != "done" or measured.delay_ps is None:
@@ -281,7 +280,7 @@ class CellJob:
         return [Prober(runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, each,
                        arc.mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(f"{arc.timing_type}_{edge}_{number}"),
                        relaxed_ps=RELAXED_PS,
-                       expected_delay_ps=_expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
+                       expected_delay_ps=expected_delay(20, CONSTRAINT_LOAD_FF, self.corner.vdd))
                 for number, each in enumerate(sequences)]
 
     def entry_probe(self, probers: list[Prober], pulse: bool, x1: float, x2: float, counted: bool = True):
@@ -539,7 +538,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             arcs = discover(behaviour)
             solver, dropped, screen_runs = None, [], 0
             if config.solver:
-                solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=solver_pool)
+                solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=processes)
                 screened = screen(behaviour, arcs, solver, model_file, corner, header.thresholds)
                 arcs = screened.arcs
                 dropped = [f"{arc.pin} {arc.related_pin} {arc.timing_type}: {why}" for arc, why in screened.dropped]
@@ -550,10 +549,8 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
                               dropped, screen_runs)
 
-        # cells run side by side, because each keeps only a few searches busy at a time; solver runs
-        # go to worker processes, since the threads here share one interpreter, and the workers are
-        # spawned because a forked one can inherit a lock that another thread holds
-        with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as solver_pool, \
+        # cells run side by side, because each keeps only a few searches busy at a time
+        with solver_pool(workers) as processes, \
                 ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
             results: list[CellResult] = list(pool.map(one, config.cells))
 

@@ -1,5 +1,4 @@
 import json
-import os
 import statistics
 import time
 from dataclasses import dataclass, field
@@ -8,7 +7,7 @@ from pathlib import Path
 from . import kit as kitlib
 from .arcs import discover
 from .characterise.flow import Budget, CellJob, expected_delay
-from .characterise.runner import Runner, read_ledger
+from .characterise.runner import Runner, available_cores, read_ledger
 from .config import shown
 from .devices import switch_resistance
 from .model import HeldaError
@@ -66,7 +65,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
     build = build / "bench"
     kit = kit_paths(config.kit)
     corner = config.corners[0]
-    workers = workers or config.workers or os.cpu_count() or 1
+    workers = workers or config.workers or available_cores()
     header = kitlib.read_header(kit.liberty(corner.process))
     model_file = kit.model(corner.process)
     resistance = switch_resistance(corner, model_file, kit.osdi, devices)

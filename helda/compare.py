@@ -168,10 +168,9 @@ def read_summary(path: Path) -> dict:
 
 def solver_rows(config, cells: list[str], build: Path, workers: int | None = None) -> tuple[list[SolverRow], str]:
     from concurrent.futures import ThreadPoolExecutor
-    import os
 
     from .characterise.flow import Budget, CellJob
-    from .characterise.runner import Runner
+    from .characterise.runner import Runner, available_cores
     from .kit import read_header
     from .solver import SolverRunner, solver_pool
 
@@ -182,7 +181,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
     made_by = f"helda characterise {summary.get('config', shown(config.path))}"
     header = read_header(kit.liberty(corner.process))
     model_file = kit.model(corner.process)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or available_cores()
     runs_root = build / "compare" / corner.name
     runner = Runner(runs_root, kit.osdi, workers=workers)
     circuits = read_cells(kit.netlist, cells)

@@ -24,6 +24,8 @@ LATCH_CELL = "DHLx1_ASAP7_75t_R"
 GATE_LIBRARIES = ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
                   "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz")
 YOSYS_TIMEOUT_SECONDS = 300.0
+ABC_COLUMNS = 4096
+ABC_PROMPT = "abc 01> "
 
 # yosys internal cell types, by prefix
 FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_ALDFF", "$_FF_", "$dff", "$adff", "$sdff", "$aldff", "$ff")
@@ -127,6 +129,21 @@ def yosys_errors(text: str) -> str:
     return "; ".join(lines) if lines else text.strip()[-500:]
 
 
+def abc_environment(base, scratch: Path) -> dict[str, str]:
+    """The environment of a yosys run whose ABC can't stall on its own command echo."""
+    # yosys-abc reads its commands through readline and yosys waits for their echo. Without
+    # a terminal readline takes the screen as 80 columns and scrolls a longer line sideways,
+    # so "source <TMPDIR>/yosys-abc-XXXXXX/abc.script" comes back redrawn and yosys never
+    # sees the run end. The screen is made wide and any user inputrc is kept out.
+    longest = len(ABC_PROMPT) + len(f"source {scratch}/yosys-abc-XXXXXX/abc.script")
+    if longest >= ABC_COLUMNS:
+        raise HeldaError(f"yosys scratch folder {scratch} is too long for ABC's command line "
+                         f"({longest} of {ABC_COLUMNS} columns)")
+    env = {key: value for key, value in base.items() if key not in ("LINES", "COLUMNS", "INPUTRC", "TERM")}
+    env.update(TMPDIR=str(scratch), TERM="dumb", COLUMNS=str(ABC_COLUMNS), INPUTRC=os.devnull)
+    return env
+
+
 def map_design(lib_path, out_dir, design=DESIGN, top: str = TOP, yosys: str = "yosys") -> MapReport:
     """Map the design onto the written library and the kit gates, and raise on any unmapped cell."""
     library = Path(lib_path)
@@ -160,7 +177,7 @@ def map_design(lib_path, out_dir, design=DESIGN, top: str = TOP, yosys: str = "y
     # and concurrent runs sharing one cache were seen to collide on it.
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
-    env = dict(os.environ, TMPDIR=str(scratch.resolve()))
+    env = abc_environment(os.environ, scratch.resolve())
     try:
         done = subprocess.run([executable, "-q", "-l", str(log.resolve()), "-s", str(script_path.resolve())],
                               cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,

@@ -1,14 +1,19 @@
 import json
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from helda.mapping import FLOP_CELL, LATCH_CELL, count_cells, judge, liberty_cells, map_design, sequential_count
+from helda.mapping import (ABC_COLUMNS, ABC_PROMPT, FLOP_CELL, LATCH_CELL, abc_environment, count_cells, judge,
+                           liberty_cells, map_design, sequential_count)
 from helda.model import HeldaError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
+LOAD_DECK = ROOT / "tests" / "cases" / "map" / "load.sp"
+REPEATS = 20
 
 DESIGN = {"$_DFF_P_": 7, "$_DLATCH_P_": 1, "$_XOR_": 4, "$_NAND_": 3}
 HELDA = {FLOP_CELL, LATCH_CELL}
@@ -95,6 +100,71 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
 def test_missing_design_fails(tmp_path):
     with pytest.raises(HeldaError, match="yosys failed"):
         map_design(written_library(), tmp_path / "run", design=tmp_path / "absent.v")
+
+
+# terminal and load
+
+def deep_folder(root: Path) -> Path:
+    # longer than the 80 columns that readline assumes without a terminal
+    folder = root / ("d" * 60) / "run"
+    folder.mkdir(parents=True)
+    return folder
+
+
+@pytest.mark.parametrize("term", [None, "dumb", "xterm"])
+def test_map_finishes_whatever_the_terminal(tmp_path, monkeypatch, term):
+    for key in ("TERM", "COLUMNS", "LINES", "INPUTRC"):
+        monkeypatch.delenv(key, raising=False)
+    if term is not None:
+        monkeypatch.setenv("TERM", term)
+
+    report = map_design(written_library(), deep_folder(tmp_path))
+    assert (report.flops, report.latches) == (7, 1)
+
+
+def test_map_finishes_with_a_user_inputrc_that_scrolls(tmp_path, monkeypatch):
+    inputrc = tmp_path / "inputrc"
+    inputrc.write_text("set horizontal-scroll-mode on\n")
+    monkeypatch.setenv("INPUTRC", str(inputrc))
+    monkeypatch.setenv("TERM", "xterm")
+
+    report = map_design(written_library(), deep_folder(tmp_path))
+    assert (report.flops, report.latches) == (7, 1)
+
+
+def test_map_repeats_under_ngspice_load(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERM", raising=False)
+    cores = len(os.sched_getaffinity(0))
+    load = [subprocess.Popen(["ngspice", "-b", str(LOAD_DECK)], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                             stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
+            for _ in range(cores)]
+    try:
+        counts = [map_design(written_library(), tmp_path / f"run{index}").cells for index in range(REPEATS)]
+        running = sum(process.poll() is None for process in load)
+    finally:
+        for process in load:
+            process.kill()
+            process.wait()
+
+    assert running == cores, f"only {running} of {cores} ngspice load runs lasted through the maps"
+    assert len(counts) == REPEATS
+    assert all(cells == counts[0] for cells in counts)
+
+
+def test_abc_environment_overrides_the_terminal(tmp_path):
+    base = {"PATH": "/bin", "TERM": "xterm", "COLUMNS": "80", "LINES": "24", "INPUTRC": "/home/user/.inputrc"}
+    env = abc_environment(base, tmp_path)
+    assert env["TERM"] == "dumb" and env["COLUMNS"] == str(ABC_COLUMNS) and env["INPUTRC"] == os.devnull
+    assert env["TMPDIR"] == str(tmp_path) and env["PATH"] == "/bin" and "LINES" not in env
+
+
+def test_abc_environment_refuses_a_scratch_folder_past_the_screen():
+    fixed = len(ABC_PROMPT) + len("source /") + len("/yosys-abc-XXXXXX/abc.script")
+    fits = Path("/" + "a" * (ABC_COLUMNS - fixed - 1))
+    assert abc_environment({}, fits)["TMPDIR"] == str(fits)
+    with pytest.raises(HeldaError, match="too long for ABC"):
+        abc_environment({}, Path("/" + "a" * (ABC_COLUMNS - fixed)))
 
 
 # judging

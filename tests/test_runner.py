@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from helda.characterise.runner import (RunRequest, Runner, classify, count_runs, cpu_time,
+from helda.characterise.runner import (RunRequest, Runner, available_cores, classify, count_runs, cpu_time,
                                        parse_output, read_ledger)
 from helda.model import HeldaError
 
@@ -349,3 +349,15 @@ def test_ledger_missing_or_garbled_fails(tmp_path):
     (tmp_path / "ledger.jsonl").write_text("not json\n")
     with pytest.raises(HeldaError, match="not JSON"):
         count_runs(tmp_path)
+
+
+def test_workers_follow_the_cores_given(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert available_cores() == 2
+
+
+def test_workers_fall_back_to_the_machine(monkeypatch):
+    monkeypatch.delattr(os, "sched_getaffinity")
+    monkeypatch.setattr(os, "cpu_count", lambda: 3)
+    assert available_cores() == 3

@@ -24,7 +24,7 @@ from . import deck as decks
 from .constraint import Prober, fill, search
 from .measure import internal_energy
 from .refine import refine, refine_constraint
-from .runner import Runner, RunRequest
+from .runner import Runner, RunRequest, available_cores
 
 DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 CONSTRAINT_LOAD_FF = 0.72
@@ -515,10 +515,8 @@ class CellJob:
 
 
 def characterise(config, build: Path, workers: int | None = None, only: str | None = None) -> list[Path]:
-    import os
-
     kit = kit_paths(config.kit)
-    workers = workers or config.workers or os.cpu_count() or 1
+    workers = workers or config.workers or available_cores()
     written = []
     for corner in config.corners:
         if only and corner.name != only:

@@ -139,6 +139,14 @@ def outcome_of(request: RunRequest, values: dict[str, float]) -> tuple[str, str]
     return "done", ""
 
 
+def available_cores() -> int:
+    """Cores this process may run on, which is fewer than the machine's under taskset or a cgroup."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def read_bench(path: Path | None) -> dict[str, float]:
     if path is None or not Path(path).exists():
         return {}
@@ -190,7 +198,7 @@ class Runner:
 
         self.root = Path(root)
         self.osdi = Path(osdi).resolve() if osdi is not None else None
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or available_cores()
         self.ngspice = os.path.abspath(found)
         self.guard_seconds = guard_seconds
         self.medians = read_bench(bench)

@@ -23,6 +23,9 @@ samples: $(SAMPLE_LIB)
 	echo >> reports/budget.md
 	if [ -f build/bench/bench.md ]; then cat build/bench/bench.md >> reports/budget.md; \
 	else printf '## Bench\n\n`make bench` was not run for this build.\n' >> reports/budget.md; fi
+	echo >> reports/budget.md
+	if [ -f reports/ci_two_cores.md ]; then cat reports/ci_two_cores.md >> reports/budget.md; \
+	else printf '## CI on two cores\n\n`helda ci-budget` has not read a two-core CI log yet.\n' >> reports/budget.md; fi
 	cp build/reports/accuracy_tt.md reports/accuracy.md
 	$(HELDA) paths
 	cp build/reports/paths.md reports/paths.md

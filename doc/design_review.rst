@@ -199,3 +199,28 @@ Found while building the first cells
      - high
      - Pulse-width tables take the worst over every sensitising state.
      - sign-off item ``DFFHQNx1_ASAP7_75t_R/tt/pulse/CLK-CLK/fall``
+   * - B7
+     - Every Yosys map of the tests hung until its 300 s time-out in CI with an empty environment: ``yosys-abc`` waited for a command and yosys for its echo, which readline had redrawn from its far end because the line was longer than the 80 columns it assumes without a terminal.
+     - high
+     - Yosys runs with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, and a scratch folder too long for that line is refused.
+     - ``tests/test_map.py::test_map_finishes_whatever_the_terminal``, ``test_map_finishes_with_a_user_inputrc_that_scrolls``, ``test_map_repeats_under_ngspice_load``
+   * - B8
+     - The pin capacitance of DFFHQNx1's D was 0.511 fF rising and 0.502 fF falling against 0.543 and 0.548 fF from a second simulation, because the charge was taken over the input ramp alone while the gates behind the pin were still moving.
+     - medium
+     - The charge is taken from the start of the ramp to the end of its window.
+     - ``tests/test_second_simulation.py::test_pin_capacitance_matches_a_second_simulation`` (within 3%)
+   * - B9
+     - Doubling the input-current term of leakage or the coarse bracket of a first constraint entry passed every test.
+     - medium
+     - Leakage of one state is compared with a second simulation that reports its input currents, and the coarse bracket with its resolution.
+     - ``tests/test_second_simulation.py::test_leakage_with_input_currents_matches_a_second_simulation``, ``tests/test_constraint.py::test_coarse_bracket_is_handed_on_at_its_resolution``
+   * - B10
+     - Under ``taskset -c 0,1`` the flow started as many workers as the machine has cores, and a second ``make sample`` in the same build counted the runs of the first against its cap and stopped at 5003 runs.
+     - medium
+     - Workers follow the cores the process may run on, and each characterisation starts from an empty run folder.
+     - ``tests/test_runner.py::test_workers_follow_the_cores_given``, ``test_fresh_run_folder_drops_the_last_ledger``
+   * - B11
+     - Nothing read the keys of ``signoff/pending``, so an accuracy check could have stood on the open list.
+     - medium
+     - Every row is read, and a garbled row or one keyed by an accuracy check fails the tests.
+     - ``tests/test_pending.py``

@@ -78,7 +78,7 @@ Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/
    * - pulse width
      - the least width at which the same end-value and push-out rules hold for the edge the pulse causes
    * - pin capacitance
-     - charge into the pin over its swing at a 20 ps edge, rise and fall separately
+     - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D)
    * - leakage
      - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
    * - internal power
@@ -90,3 +90,7 @@ Verification
 ------------
 
 ``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.
+
+Every row of ``signoff/pending`` is a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM`` and a reason that opens with ``not built yet:``, ``not measured:``, ``figure not met:``, ``model misses:`` or ``tool:``. The project's own rows have the name ``helda`` and the kinds cell, arc, corner, study, fault, budget, bench and refine, and a row that reports a figure not met or a model miss gives the measured figure with its unit. Accuracy checks never stand on that list: a row keyed by signoff's ``reference`` or ``arcs``, or by the project's unseen points, timed paths, solver comparison or constraint bounds, fails the tests (``helda/pending.py``, ``tests/test_pending.py``), and so does a row that cannot be read.
+
+The tests also map a small design (``tests/cases/map``) onto the written flip-flop and latch and the kit's gates in Yosys and count every mapped cell. Yosys hands the gate mapping to ``yosys-abc``, which reads its commands through readline, and yosys waits for the echo of each command. Without a terminal readline takes the screen as 80 columns and redraws a longer line from its far end, so the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script`` came back cut and yosys waited for ever, with ``TERM`` unset or ``dumb`` and a ``TMPDIR`` of 36 characters or more, and also with an ``inputrc`` that sets ``horizontal-scroll-mode``. Each map therefore runs yosys with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, refuses a scratch folder too long for that line, and keeps its 300 s time-out, after which the map fails.

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -41,8 +42,23 @@ def _characterise(args) -> int:
     from .config import load
 
     config = load(args.config)
-    characterise(config, Path(args.build), workers=args.workers, only=args.corner)
+    build = Path(args.build)
+    characterise(config, build, workers=args.workers, only=args.corner)
+    for corner in config.corners:
+        if args.corner and corner.name != args.corner:
+            continue
+        summary = json.loads((build / "reports" / f"characterise_{corner.name}.json").read_text())
+        print(f"{corner.name}: {summary['ngspice_runs']} ngspice runs of a cap of {config.max_runs} "
+              f"with {summary['workers']} workers")
     return 0
+
+
+def _ci_budget(args) -> int:
+    from .cibudget import write_ci_budget
+
+    path, cap = write_ci_budget(Path(args.log), Path(args.out), args.minutes)
+    print(f"wrote {path}")
+    return 0 if cap.fits else 1
 
 
 def _devices(args) -> int:
@@ -159,6 +175,12 @@ def main(argv=None) -> int:
     paths.add_argument("--build", default="build")
     paths.add_argument("--workers", type=int)
     paths.set_defaults(run=_paths)
+
+    budget = commands.add_parser("ci-budget", help="the run cap that keeps CI within a time limit, from a .ci/run log")
+    budget.add_argument("log")
+    budget.add_argument("--minutes", type=float, default=45.0)
+    budget.add_argument("--out", default="reports/ci_two_cores.md")
+    budget.set_defaults(run=_ci_budget)
 
     verilog = commands.add_parser("verilog", help="write a Verilog model with a specify block for each cell of a library")
     verilog.add_argument("liberty")

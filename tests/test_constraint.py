@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from helda.characterise.constraint import LIMIT, Probe, Prober, fill, judge, search
+from helda.characterise.flow import coarse_bracket
 from helda.characterise.runner import Runner
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -253,3 +254,45 @@ def test_solver_bracket_off_by_more_than_its_width_still_finds_ngspice(miss):
     found = search(probe, *solver_bracket(estimate - 0.8, estimate + 0.8, pulse=False), entry="setup")
     assert 0.0 <= found.offset - edge <= 0.1
     assert (found.widenings > 0) == (abs(miss) > 3.0)
+
+
+# coarse bracket of a first entry
+
+def threshold_probe(threshold: float):
+    offsets = []
+
+    def probe(offset):
+        offsets.append(offset)
+        return Probe(offset=offset, passed=offset >= threshold)
+
+    return probe, offsets
+
+
+@pytest.mark.parametrize("threshold", [-299.0, 123.4, 599.5])
+def test_coarse_bracket_is_handed_on_at_its_resolution(threshold):
+    probe, offsets = threshold_probe(threshold)
+    low, high, runs = coarse_bracket(probe, -300.0, 600.0, "case")
+
+    assert low < threshold <= high
+    # 900 ps halved ten times is 0.88 ps, the first width within the 1.6 ps of the manual
+    assert high - low == pytest.approx(900.0 / 2 ** 10)
+    assert runs == len(offsets) == 12
+
+
+def test_coarse_bracket_without_a_failing_end_fails():
+    probe, _ = threshold_probe(-1000.0)
+    with pytest.raises(HeldaError, match="passes even at"):
+        coarse_bracket(probe, -300.0, 600.0, "case")
+
+
+def test_coarse_bracket_without_a_passing_end_fails():
+    probe, _ = threshold_probe(1000.0)
+    with pytest.raises(HeldaError, match="fails even at the relaxed offset"):
+        coarse_bracket(probe, -300.0, 600.0, "case")
+
+
+def test_coarse_bracket_past_its_run_cap_fails():
+    probe, _ = threshold_probe(10.0)
+    # 1801 ps needs eleven halvings, one more than the cap of twelve runs leaves
+    with pytest.raises(HeldaError, match="still .* wide after 12 runs"):
+        coarse_bracket(probe, -1201.0, 600.0, "case")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from helda.characterise.runner import (RunRequest, Runner, available_cores, classify, count_runs, cpu_time,
+from helda.characterise.runner import (RunRequest, Runner, available_cores, classify, count_runs, cpu_time, fresh_run_folder,
                                        parse_output, read_ledger)
 from helda.model import HeldaError
 
@@ -361,3 +361,24 @@ def test_workers_fall_back_to_the_machine(monkeypatch):
     monkeypatch.delattr(os, "sched_getaffinity")
     monkeypatch.setattr(os, "cpu_count", lambda: 3)
     assert available_cores() == 3
+
+
+def test_fresh_run_folder_drops_the_last_ledger(tmp_path):
+    root = tmp_path / "runs" / "tt"
+    (root / "old_00001").mkdir(parents=True)
+    (root / "ledger.jsonl").write_text('{"name": "old_00001"}\n' * 4999)
+
+    assert fresh_run_folder(root) == root
+    assert list(root.iterdir()) == []
+
+
+def test_fresh_run_folder_is_made_when_missing(tmp_path):
+    root = fresh_run_folder(tmp_path / "runs" / "tt")
+    assert root.is_dir() and list(root.iterdir()) == []
+
+
+def test_fresh_run_folder_keeps_a_folder_that_is_not_a_run_folder(tmp_path):
+    (tmp_path / "notes.txt").write_text("kept")
+    with pytest.raises(HeldaError, match="not a run folder"):
+        fresh_run_folder(tmp_path)
+    assert (tmp_path / "notes.txt").read_text() == "kept"

@@ -390,7 +390,9 @@ def build(circuit: Circuit, model_file, temp: float, vdd: float, sequence: Seque
         lines += measure.energy_statements(SUPPLY, *energy_window)
         needs += ["supply_charge", "supply_energy"]
     if "capacitance" in measures:
-        lines += measure.capacitance_statements(f"v{pin}", times.start(reference), times.finish(reference))
+        # the gates behind the pin move after its ramp and draw charge through it until they settle,
+        # so the charge is taken to the end of the window and not to the end of the ramp
+        lines += measure.capacitance_statements(f"v{pin}", times.start(reference), energy_window[1] - FINAL_MARGIN_PS)
         needs.append("pin_charge")
     if "leakage" in measures:
         lines += measure.leakage_statements(SUPPLY, end - LEAKAGE_AVERAGE_PS - FINAL_MARGIN_PS, end - FINAL_MARGIN_PS)

@@ -24,7 +24,7 @@ from . import deck as decks
 from .constraint import Prober, fill, search
 from .measure import internal_energy
 from .refine import refine, refine_constraint
-from .runner import Runner, RunRequest, available_cores
+from .runner import Runner, RunRequest, available_cores, fresh_run_folder
 
 DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 CONSTRAINT_LOAD_FF = 0.72
@@ -119,6 +119,25 @@ def solver_bracket(below: float, above: float, pulse: bool) -> tuple[float, floa
 def expected_delay(slew_ps: float, load_ff: float, vdd: float) -> float:
     scale = (0.7 / vdd) ** 2
     return scale * (60.0 + 6.0 * load_ff + 0.5 * slew_ps)
+
+
+def coarse_bracket(probe, low: float, high: float, entry: str) -> tuple[float, float, int]:
+    """Coarse bisection for an entry that has no neighbour to start from, and the runs it took."""
+    if not probe(high).passed:
+        raise HeldaError(f"{entry}: fails even at the relaxed offset {high:g} ps")
+    if probe(low).passed:
+        raise HeldaError(f"{entry}: passes even at {low:g} ps; no failing end")
+    runs = 2
+    while high - low > LOCATE_RESOLUTION_PS:
+        if runs >= LOCATE_RUNS:
+            raise HeldaError(f"{entry}: coarse bracket still {high - low:.1f} ps wide after {runs} runs")
+        middle = 0.5 * (low + high)
+        runs += 1
+        if probe(middle).passed:
+            high = middle
+        else:
+            low = middle
+    return low, high, runs
 
 
 class CellJob:
@@ -257,24 +276,6 @@ class CellJob:
 
     # constraints and pulse widths
 
-    def _locate(self, probe, low: float, high: float, entry: str) -> tuple[float, float, int]:
-        """Coarse bisection for an entry that has no neighbour to start from, and the runs it took."""
-        if not probe(high).passed:
-            raise HeldaError(f"{entry}: fails even at the relaxed offset {high:g} ps")
-        if probe(low).passed:
-            raise HeldaError(f"{entry}: passes even at {low:g} ps; no failing end")
-        runs = 2
-        while high - low > LOCATE_RESOLUTION_PS:
-            if runs >= LOCATE_RUNS:
-                raise HeldaError(f"{entry}: coarse bracket still {high - low:.1f} ps wide after {runs} runs")
-            middle = 0.5 * (low + high)
-            runs += 1
-            if probe(middle).passed:
-                high = middle
-            else:
-                low = middle
-        return low, high, runs
-
     def probers(self, arc: Arc, edge: str, runner) -> list[Prober]:
         sequences = [arc.sequences[edge]] + list(arc.alternatives.get(edge, []))
         return [Prober(runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, each,
@@ -302,7 +303,7 @@ class CellJob:
         probers = self.probers(arc, edge, self.solver)
         probe = self.entry_probe(probers, pulse, x1, x2, counted=False)
         entry = f"{self.circuit.name} {arc.pin} {arc.related_pin} {arc.timing_type} {edge} at ({x1:g}, {x2:g}) in the solver"
-        low, high, _ = self._locate(probe, PULSE_LEAST_PS if pulse else -RELAXED_PS / 2, RELAXED_PS, entry)
+        low, high, _ = coarse_bracket(probe, PULSE_LEAST_PS if pulse else -RELAXED_PS / 2, RELAXED_PS, entry)
         found = search(probe, low, high, entry=entry)
         return found.offset, sum(p.runs for p in probers)
 
@@ -326,8 +327,8 @@ class CellJob:
         def bracket(x1, x2) -> tuple[float, float, int]:
             entry = f"{self.circuit.name} {label} at ({x1:g}, {x2:g})"
             if not solver_probers:
-                return self._locate(probe_at(x1, x2), low, RELAXED_PS, entry)
-            below, above, _ = self._locate(probe_at(x1, x2, solver_probers), low, RELAXED_PS, entry + " in the solver")
+                return coarse_bracket(probe_at(x1, x2), low, RELAXED_PS, entry)
+            below, above, _ = coarse_bracket(probe_at(x1, x2, solver_probers), low, RELAXED_PS, entry + " in the solver")
             return (*solver_bracket(below, above, pulse), 0)
 
         *first, bracket_runs = bracket(index_1[0], axis_2[0])
@@ -524,7 +525,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         started = time.time()
         header = kitlib.read_header(kit.liberty(corner.process))
         model_file = kit.model(corner.process)
-        runs_root = build / "runs" / corner.name
+        runs_root = fresh_run_folder(build / "runs" / corner.name)
         runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench" / "bench.json")
         budget = Budget(runs_root, config.max_runs)
         resistance = switch_resistance(corner, model_file, kit.osdi, build / "devices")

@@ -147,6 +147,17 @@ def available_cores() -> int:
         return os.cpu_count() or 1
 
 
+def fresh_run_folder(root: Path) -> Path:
+    """An empty run folder, so that the ledger and the run cap count only the runs of this characterisation."""
+    root = Path(root)
+    if root.exists():
+        if not (root / LEDGER).is_file() and any(root.iterdir()):
+            raise HeldaError(f"{root} holds files but no {LEDGER}, so it is not a run folder to empty")
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
+    return root
+
+
 def read_bench(path: Path | None) -> dict[str, float]:
     if path is None or not Path(path).exists():
         return {}

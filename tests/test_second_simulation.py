@@ -1,0 +1,112 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from helda.netlist import kit_paths
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
+CASES = ROOT / "tests" / "cases" / "second"
+NETLIST = ROOT / "tests" / "fixtures" / "asap7_DFFHQNx1_DHLx1.sp"
+CELL = "DFFHQNx1_ASAP7_75t_R"
+VDD = 0.7
+
+CAPACITANCE_TOLERANCE = 0.03
+# The flow averages 10 ps of a transient after its operating point and this deck takes the
+# operating point alone, which differed by 0.25% in leakage. The input-current term is 1.3%
+# of this state, so a bound of 0.8% fails if that term is lost or doubled.
+LEAKAGE_TOLERANCE = 0.008
+
+
+def ngspice_netlist(text: str) -> str:
+    """The kit netlist as ngspice takes it with the OSDI model: devices named N..., no W, no layout positions."""
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"^M\S+\s", line):
+            line = "N" + line
+            line = re.sub(r"\s+W=\S+", "", line)
+            line = re.sub(r"\s+\$[XY]=\S+", "", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder: Path, case: str) -> str:
+    kit = kit_paths()
+    netlist = folder / "cell.sp"
+    netlist.write_text(ngspice_netlist(NETLIST.read_text()))
+    deck = folder / case
+    deck.write_text((CASES / case).read_text().replace("$model", str(kit.model("TT"))).replace("$netlist", str(netlist)))
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        raise AssertionError(f"second simulation {case} failed: {done.stdout[-800:]}{done.stderr[-800:]}")
+    return done.stdout
+
+
+def values(text: str, names: tuple[str, ...], pattern: str) -> dict[str, float]:
+    found = {name: float(value) for name, value in re.findall(pattern, text, re.M)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise AssertionError(f"second simulation printed no {', '.join(missing)}")
+    return found
+
+
+def written_library() -> str:
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing: run `make sample` first")
+    return LIBRARY.read_text()
+
+
+def cell_text(text: str, cell: str) -> str:
+    start = text.index(f"cell ({cell})")
+    depth = 0
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            return text[start:end + 1]
+    raise AssertionError(f"cell {cell} has no closing brace")
+
+
+def written_capacitance(text: str, pin: str) -> dict[str, float]:
+    found = re.search(r"pin \(" + pin + r"\) \{(.*?)\n    \}", cell_text(text, CELL), re.S)
+    if found is None:
+        raise AssertionError(f"pin {pin} of {CELL} not found")
+    numbers = dict(re.findall(r"(rise_capacitance|fall_capacitance) : ([0-9.eE+-]+);", found.group(1)))
+    return {"rise": float(numbers["rise_capacitance"]), "fall": float(numbers["fall_capacitance"])}
+
+
+def written_leakage(text: str, when: str) -> float:
+    groups = re.findall(r"leakage_power \(\) \{\s*value : ([0-9.eE+-]+);\s*when : \"([^\"]*)\";", cell_text(text, CELL))
+    matching = [float(value) for value, condition in groups if condition == when]
+    if len(matching) != 1:
+        raise AssertionError(f"{len(matching)} leakage groups of {CELL} with when \"{when}\"")
+    return matching[0]
+
+
+def test_pin_capacitance_matches_a_second_simulation(tmp_path):
+    written = written_capacitance(written_library(), "D")
+    charges = values(simulate(tmp_path, "dffhqn_capacitance_d.sp"), ("q_rise", "q_fall"),
+                     r"^(q_rise|q_fall)\s*=\s*([0-9.eE+-]+)")
+    # charge into the pin is the negative of the source current
+    second = {"rise": -charges["q_rise"] / VDD * 1e15, "fall": charges["q_fall"] / VDD * 1e15}
+
+    for edge in ("rise", "fall"):
+        error = abs(written[edge] - second[edge]) / second[edge]
+        assert error <= CAPACITANCE_TOLERANCE, (
+            f"D {edge}: written {written[edge]:.4f} fF, second simulation {second[edge]:.4f} fF")
+
+
+def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):
+    written = written_leakage(written_library(), "CLK & D & !QN")
+    currents = values(simulate(tmp_path, "dffhqn_leakage_clk_d_high.sp"), ("vvdd", "vd", "vclk", "qn"),
+                      r"^[iv]\((vvdd|vd|vclk|qn)\) = ([0-9.eE+-]+)")
+    assert currents["qn"] < 0.1 * VDD, "the second simulation did not hold QN low"
+
+    # every source delivers -i v; the clock and data drivers feed gate leakage into the cell
+    second = -(currents["vvdd"] + currents["vd"] + currents["vclk"]) * VDD * 1e12
+    inputs = -(currents["vd"] + currents["vclk"]) * VDD * 1e12
+    assert inputs > LEAKAGE_TOLERANCE * second, "the input term is too small for this state to test it"
+    error = abs(written - second) / second
+    assert error <= LEAKAGE_TOLERANCE, f"written {written:.3f} pW, second simulation {second:.3f} pW"

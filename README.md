@@ -37,5 +37,6 @@ Both commands create `.venv` and install the package with its pinned dependencie
 | `helda compare solver CELL...` | the solver against ngspice on every arc of the cells, after `helda characterise`; writes `reports/solver_vs_ngspice.md` and fails on a miss |
 | `helda devices [config]` | measures the switch-level on-resistances and writes `config/switch_resistance.json` |
 | `make samples` | copies the tt library of the sample to `samples/` and renews the reports |
+| `helda ci-budget LOG` | reads the part times and run count of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`) |
 | `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets (`build/bench/`) |
 | `make library` | the whole first library, six cells at five corners (before a release) |

@@ -1,22 +1,22 @@
 # Budget of config/ci_sample.toml at tt
 
-Made by `helda characterise config/ci_sample.toml` with 8 workers.
+Made by `helda characterise config/ci_sample.toml` with 6 workers.
 
 | figure | value |
 |---|---|
 | ngspice runs, reruns included | 4698 |
 | cap of the configuration | 5000 |
 | runs that needed a rerun | 89 |
-| ngspice CPU seconds | 2091 |
-| wall seconds | 304 |
+| ngspice CPU seconds | 2744 |
+| wall seconds | 397 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 8 | 0.16 |
-| constraint | 3538 | 0.37 |
-| delay | 553 | 0.47 |
-| leakage | 28 | 0.05 |
-| pulse | 571 | 0.46 |
+| capacitance | 8 | 0.26 |
+| constraint | 3538 | 0.45 |
+| delay | 553 | 0.48 |
+| leakage | 28 | 0.07 |
+| pulse | 571 | 0.68 |
 
 Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2759 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 
@@ -55,3 +55,7 @@ Median CPU seconds of one ngspice run by deck kind, kept in `build/bench/bench.j
 | constraint | 0.309 |
 | delay | 0.260 |
 | pulse | 0.354 |
+
+## CI on two cores
+
+`helda ci-budget` has not read a two-core CI log yet.

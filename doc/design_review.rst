@@ -121,8 +121,8 @@ Review of the change for the remaining four cells
    * - 19
      - The CI sample could hold no more than its first two cells.
      - medium
-     - First brackets of every constraint table now come from the solver. The cap is not yet set from CI measured on two cores.
-     - ``reports/budget.md`` (runs per entry with and without solver brackets); ``helda:budget:ci_two_cores``
+     - First brackets of every constraint table now come from the solver, and the run cap of the CI sample is set from ``.ci/run`` timed on two cores.
+     - ``reports/budget.md`` (runs per entry with and without solver brackets, and the two-core CI run with the cap taken from it); ``tests/test_cibudget.py``
    * - 20
      - A relative merge margin never merges constraint groups near zero.
      - low

@@ -89,7 +89,7 @@ def ci_budget_section(log: CiLog, cap: Cap, source: str) -> str:
                f"The {log.runs} runs of today do not fit: at most {cap.cap} would.")
     return f"""## CI on two cores
 
-`.ci/run` on a clean clone of {log.commit} with an empty HOME, pinned with `taskset -c 0,1` ({log.cores} cores seen, {log.workers} workers), read from `{source}` by `helda ci-budget`.
+`.ci/run` on a clean clone of {log.commit} with an empty HOME, pinned with `taskset -c 0,1` ({log.cores} cores seen, {log.workers} workers). Written by `helda ci-budget` from that run's log ({source}, which is not committed).
 
 | part | wall seconds |
 |---|---|

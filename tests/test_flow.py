@@ -86,10 +86,11 @@ def test_budget_cap(tmp_path):
 
 
 def test_sample_runs_fit_the_cap():
-    # design review 9: the sample's counted runs, reruns included, stay under the cap
+    # design review 9: the sample's counted runs, reruns included, stay under the cap, which the
+    # two-core CI run of reports/budget.md set so that CI ends within 45 minutes
     config = load(SAMPLE)
     runs = count_runs(BUILD / "runs" / "tt")
-    assert 0 < runs <= config.max_runs == 5000
+    assert 0 < runs <= config.max_runs == 9900
 
 
 def test_no_table_equals_the_kit(tmp_path):

@@ -5,18 +5,18 @@ Made by `helda characterise config/ci_sample.toml` with 6 workers.
 | figure | value |
 |---|---|
 | ngspice runs, reruns included | 4698 |
-| cap of the configuration | 5000 |
+| cap of the configuration | 9900 |
 | runs that needed a rerun | 89 |
-| ngspice CPU seconds | 2744 |
-| wall seconds | 397 |
+| ngspice CPU seconds | 2295 |
+| wall seconds | 336 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 8 | 0.26 |
-| constraint | 3538 | 0.45 |
-| delay | 553 | 0.48 |
-| leakage | 28 | 0.07 |
-| pulse | 571 | 0.68 |
+| capacitance | 8 | 0.25 |
+| constraint | 3538 | 0.38 |
+| delay | 553 | 0.44 |
+| leakage | 28 | 0.08 |
+| pulse | 571 | 0.54 |
 
 Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2759 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 
@@ -58,4 +58,15 @@ Median CPU seconds of one ngspice run by deck kind, kept in `build/bench/bench.j
 
 ## CI on two cores
 
-`helda ci-budget` has not read a two-core CI log yet.
+`.ci/run` on a clean clone of d2db46b with an empty HOME, pinned with `taskset -c 0,1` (2 cores seen, 2 workers). Written by `helda ci-budget` from that run's log (ci_two_cores_d2db46b.log, which is not committed).
+
+| part | wall seconds |
+|---|---|
+| install | 38 |
+| characterisation | 1051 |
+| own checks | 289 |
+| signoff | 37 |
+| tests | 114 |
+| whole run | 1529 |
+
+The characterisation of corner tt took 4695 ngspice runs under a cap of 5000, so 0.224 s a run. The other parts took 478 s and do not grow with the runs. Within 2700 s the characterisation may take 2700 - 478 = 2222 s, which is 9926 runs, rounded down to 9900. The run cap of `config/ci_sample.toml` is set to 9900.

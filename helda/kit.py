@@ -153,6 +153,12 @@ def _group_end(text: str, brace: int, path: Path, name: str) -> int:
     raise HeldaError(f"{path}: cell {name} is not closed")
 
 
+def read_cell(lib_path, cell: str):
+    """The parsed cell group of a Liberty file, with its full name."""
+    group, _, name = _cell(lib_path, cell)
+    return group, name
+
+
 def read_pins(lib_path, cell: str) -> dict[str, str]:
     group, path, name = _cell(lib_path, cell)
     pins = {}

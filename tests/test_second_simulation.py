@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from helda.kit import read_cell
 from helda.netlist import kit_paths
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,40 +54,37 @@ def values(text: str, names: tuple[str, ...], pattern: str) -> dict[str, float]:
     return found
 
 
-def written_library() -> str:
+def written_cell():
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing: run `make sample` first")
-    return LIBRARY.read_text()
+    group, _ = read_cell(LIBRARY, CELL)
+    return group
 
 
-def cell_text(text: str, cell: str) -> str:
-    start = text.index(f"cell ({cell})")
-    depth = 0
-    for end in range(text.index("{", start), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[start:end + 1]
-    raise AssertionError(f"cell {cell} has no closing brace")
+def single(group, attribute: str) -> str:
+    values = group.get_attributes(attribute)
+    if len(values) != 1:
+        raise AssertionError(f"{len(values)} {attribute} attributes in one group of {CELL}")
+    return str(getattr(values[0], "value", values[0]))
 
 
-def written_capacitance(text: str, pin: str) -> dict[str, float]:
-    found = re.search(r"pin \(" + pin + r"\) \{(.*?)\n    \}", cell_text(text, CELL), re.S)
-    if found is None:
+def written_capacitance(pin: str) -> dict[str, float]:
+    pins = [group for group in written_cell().get_groups("pin") if str(group.args[0]) == pin]
+    if len(pins) != 1:
         raise AssertionError(f"pin {pin} of {CELL} not found")
-    numbers = dict(re.findall(r"(rise_capacitance|fall_capacitance) : ([0-9.eE+-]+);", found.group(1)))
-    return {"rise": float(numbers["rise_capacitance"]), "fall": float(numbers["fall_capacitance"])}
+    return {edge: float(single(pins[0], f"{edge}_capacitance")) for edge in ("rise", "fall")}
 
 
-def written_leakage(text: str, when: str) -> float:
-    groups = re.findall(r"leakage_power \(\) \{\s*value : ([0-9.eE+-]+);\s*when : \"([^\"]*)\";", cell_text(text, CELL))
-    matching = [float(value) for value, condition in groups if condition == when]
+def written_leakage(when: str) -> float:
+    matching = [float(single(group, "value")) for group in written_cell().get_groups("leakage_power")
+                if group.get_attributes("when") and single(group, "when") == when]
     if len(matching) != 1:
         raise AssertionError(f"{len(matching)} leakage groups of {CELL} with when \"{when}\"")
     return matching[0]
 
 
 def test_pin_capacitance_matches_a_second_simulation(tmp_path):
-    written = written_capacitance(written_library(), "D")
+    written = written_capacitance("D")
     charges = values(simulate(tmp_path, "dffhqn_capacitance_d.sp"), ("q_rise", "q_fall"),
                      r"^(q_rise|q_fall)\s*=\s*([0-9.eE+-]+)")
     # charge into the pin is the negative of the source current
@@ -99,7 +97,7 @@ def test_pin_capacitance_matches_a_second_simulation(tmp_path):
 
 
 def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):
-    written = written_leakage(written_library(), "CLK & D & !QN")
+    written = written_leakage("CLK & D & !QN")
     currents = values(simulate(tmp_path, "dffhqn_leakage_clk_d_high.sp"), ("vvdd", "vd", "vclk", "qn"),
                       r"^[iv]\((vvdd|vd|vclk|qn)\) = ([0-9.eE+-]+)")
     assert currents["qn"] < 0.1 * VDD, "the second simulation did not hold QN low"

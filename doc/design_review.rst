@@ -224,3 +224,23 @@ Found while building the first cells
      - medium
      - Every row is read, and a garbled row or one keyed by an accuracy check fails the tests.
      - ``tests/test_pending.py``
+   * - B12
+     - ``helda discover`` refused ICGx1 as "not a function of one storage loop" and DFFASRHQNx1 as "never written from the inputs", named no net or device for a floating gate, stopped at the first refused cell, and named no netlist for a missing cell or a cut file.
+     - medium
+     - Clock gates, asynchronous pins, conditional arcs and undriven gate nets are refused by name, every cell is tried, a refused cell prints nothing on standard output, and file errors name the file.
+     - ``tests/test_discover.py::test_clock_gate_and_asynchronous_pins_are_named``, ``test_floating_gate_names_net_and_device``, ``test_truncated_netlist_names_its_file``, ``test_unknown_cell_names_the_netlist_and_the_rest_are_tried``, ``test_unknown_process_is_refused_without_advice``
+   * - B13
+     - The netlist was fixed to the kit's ``.sp``, and an unknown key inside ``[[corner]]`` was ignored.
+     - low
+     - ``--netlist`` and the ``netlist`` key read any file in the kit's dialect, and corner keys are checked like the others.
+     - ``tests/test_discover.py::test_kit_cdl_gives_the_same_behaviour_and_arcs``, ``test_configuration_netlist_is_found_beside_it``, ``test_unknown_corner_key_is_refused``
+   * - B14
+     - A killed ngspice run of DFFHQNx1 stopped ``helda characterise`` only after DHLx1 had finished all its runs, and a second command started from nothing while its cap counted the first command's ledger.
+     - medium
+     - The first failure halts the runner, so queued runs are refused and runs in flight are killed. Finished runs are kept in ``build/reuse/CORNER/`` under the hash of their deck, model files, OSDI library and ngspice version and taken up by a later command, and the cap counts only the runs that a command starts.
+     - ``tests/test_resume.py::test_killed_run_stops_the_other_cells``, ``test_second_command_after_a_failure_runs_only_what_did_not_finish``, ``test_a_changed_input_is_never_reused``, ``test_an_earlier_ledger_never_counts``, ``tests/test_flow.py::test_failed_cell_stops_the_other_cell``
+   * - B15
+     - ``helda characterise`` printed nothing for minutes, and stalls and reruns were in the ledger alone.
+     - low
+     - Tables finished and runs started are shown on standard error, on one line on a terminal and a line per table in a log, and every stall and rerun is printed with its run folder.
+     - ``tests/test_resume.py::test_progress_in_a_log_is_a_line_per_table``, ``test_progress_on_a_terminal_is_one_line``, ``test_stall_and_rerun_are_printed_with_the_folder``

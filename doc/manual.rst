@@ -41,10 +41,47 @@ Each channel-connected component is solved as a resistive divider. A conducting 
 
 Storage loops are the cycles of the graph from each gate to the nets its channel reaches, with series stacks folded. The state machine is explored from power-up (all inputs low, every net X) by toggling one input at a time. A loop that changes only in transitions ending with the clock at one level and never while the clock stays there is an edge-triggered slave. Two loops of opposite levels of one clock make a flip-flop, and one loop that follows data while the clock holds one level makes a latch. ``next_state`` and ``data_in`` are the truth tables of the values captured over the other inputs, written as minimal sums of products (``helda/logic.py``).
 
+Netlists
+~~~~~~~~
+
+The kit's R netlist (``asap7sc7p5t_28_R.sp``) is read unless ``helda discover --netlist FILE`` or a ``netlist`` key in a configuration names another file. A relative ``netlist`` path is taken from the folder of the configuration. Any SPICE file in the kit's dialect is read, with or without ``PM_`` parasitic networks, so the kit's CDL (``asap7sc7p5t_28_R.cdl``) gives the same cells without parasitics. Device positions (``$X``, ``$Y``) are kept where the file has them and are left empty otherwise. A cell is found by its full name or by the name without ``_ASAP7_75t_R``.
+
+Refusals
+~~~~~~~~
+
+A cell that this release cannot build is refused with its cause, and nothing of it is printed on standard output. ``helda discover`` tries every cell it is given, prints a line ``helda: refused CELL: REASON`` on standard error for each refused cell and exits with status 1 if any cell was refused. An error in the file itself (a missing netlist, a ``.subckt`` that the file ends before its ``.ends``, an unknown process or kit) stops the command before any cell is read. Every message names the netlist file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - what is found
+     - message
+   * - undriven gate net
+     - a device gate on a net that no pin, supply or device drain or source reaches
+     - the net and every device on it
+   * - clock gate
+     - the only output is a function of one storage loop and one input together
+     - ``unsupported structure: a clock gate``, with the output, the input and the loop
+   * - asynchronous pins
+     - a loop that no single clock level explains, held at one value by a pin at one level while another pin toggles, and taking both values at the other level of that pin
+     - ``unsupported structure: asynchronous pins``, with each pin, its level and the value it sets
+   * - conditional arcs
+     - an arc whose side inputs fall into more than one switching-path group
+     - ``unsupported structure: conditional arcs``, with the arc and the number of groups
+   * - more than one output
+     - two or more output pins
+     - ``unsupported structure: more than one output``
+   * - charge storage
+     - a known state whose loop goes to X after one input edge
+     - the loop, the pin and the input vector
+
+A loop that changes in transitions that no clock level explains and that no pin forces is reported with the number of such transitions. A loop that never changes is reported as never written from the inputs.
+
 Arcs
 ----
 
-A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc whose side inputs fall into more than one switching-path group is not characterised in this release and stops discovery.
+A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc whose side inputs fall into more than one switching-path group is refused (see Refusals).
 
 Fast transient solver
 ---------------------
@@ -58,6 +95,27 @@ The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the 
 The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. A configuration with ``solver = false`` under ``[characterise]`` skips the screening and brackets each first entry by a coarse bisection in ngspice instead. The third use, the first bracket of the inversion search, waits for the inversion study.
 
 ``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there, and each pulse width at the first, middle and last entry of its one axis, in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup, hold and pulse width within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make samples`` appends to ``reports/budget.md``, and ``build/bench/bench.json``, whose median run time per deck kind sets the run guard of later ``helda characterise`` runs with the same build folder.
+
+Configurations
+--------------
+
+A configuration is a TOML file (``config/ci_sample.toml``, ``config/asap7_seq_r.toml``). A key that is not in the table below, at the top, in a ``[[corner]]`` table or under ``[characterise]``, stops the command with the key named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``kit``, ``library``, ``cells``
+     - the kit (``asap7``), the library name and the cells, by full name or without ``_ASAP7_75t_R``
+   * - ``netlist``
+     - the netlist to read instead of the kit's R netlist, relative to the configuration's folder
+   * - ``[[corner]]`` ``name``, ``process``, ``vdd``, ``temp``
+     - one corner: its name, the kit model card (``TT``, ``FF`` or ``SS``), supply in volts and temperature in degrees Celsius
+   * - ``[[corner]]`` ``kit_table``
+     - ``false`` where the kit ships no Liberty at this point (default ``true``)
+   * - ``[characterise]`` ``workers``, ``seed``, ``unseen_per_table``, ``max_runs``, ``refine``, ``solver``
+     - ngspice runs at a time, the seed of the unseen points, unseen points per table, the cap of ngspice runs, middle refinement on or off, solver screening and brackets on or off
 
 Characterisation
 ----------------
@@ -85,6 +143,53 @@ Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/
      - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises
 
 Each delay, slew and constraint table is checked at three points drawn with a fixed seed from its interior, never a grid point or a checked middle. A table whose interpolation misses a direct ngspice value there by more than 5% or 2 ps leaves its cell out of the library, and the cell must then stand in ``signoff/pending``.
+
+Progress
+~~~~~~~~
+
+``helda characterise`` reports its progress on stderr, so stdout keeps only the summary lines. The tables of a cell are counted once its arcs are found and screened: two (delay and slew) for each edge of a delay arc and one for each edge of a constraint or pulse-width arc. Power tables come from the delay runs and are not counted. The total is shown as ``?`` until every cell has been counted. Runs are those that this command started, against the configuration's cap, and results taken from the reuse store are shown apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stderr
+     - output
+   * - terminal
+     - one line, redrawn at every run and table (``tt: 12/23 tables, 1834/9900 runs, 812 reused``)
+   * - anything else (a CI log)
+     - one line when the total is known (``tt: 23 tables in 2 cells``) and one line for each finished table (``tt: DHLx1_ASAP7_75t_R Q CLK rising_edge cell_fall finished, 1/23 tables, 264/9900 runs``)
+
+Every stall and every time step too small prints a line of its own with the run folder and the largest step of the rerun, on a terminal as well (``tt: run build/runs/tt/NAME stalled past its guard of 120 s at 5p, rerun at 4p``).
+
+Failures
+~~~~~~~~
+
+The first run that ends in an error stops the whole command, and so does any other error in the job of a cell. Queued runs of every cell are then refused, the runs in flight are killed and recorded in the ledger as ``stopped``, and the command exits with status 1 naming the folder and message of the first failure, never of a stopped run. No library and no report is written. A cell that is inside a solver bracket when the stop comes finishes that bracket first, so the command can take a few seconds to exit.
+
+Reuse of finished runs
+~~~~~~~~~~~~~~~~~~~~~~
+
+``build/runs/CORNER/`` is emptied at the start of every ``helda characterise`` and run names restart at ``_00001``. Every run that ends done or did not switch is also stored in ``build/reuse/CORNER/``, which is kept, as one JSON file named by the SHA-256 of the inputs below. A later command with the same build folder takes the stored values instead of running ngspice when the hash matches, so a command that failed is resumed by running it again. Errors, stalls and killed runs are never stored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hashed input
+     - taken from
+   * - deck text
+     - the request, before the largest step is substituted
+   * - model files
+     - the contents of every file named by ``.include``, ``.inc`` or ``.lib``, nested files included
+   * - device model
+     - the contents of the OSDI library named in ``.spiceinit``
+   * - simulator
+     - the whole output of ``ngspice --version``
+   * - checks
+     - the deck kind, the values needed, the final and switch checks and the list of largest steps
+
+A change of one character in any of these gives another hash, and the deck is run again. Unseen points are drawn from a generator seeded for each table by the configuration's seed, the cell, the corner and the table name, so a second command builds the same decks as the first in whatever order its tables finish. A reused result is written to the ledger with ``"reused": true``, and its run folder holds ``deck.sp`` and a file ``reused`` that names the store entry. A store entry that cannot be read, lacks a field, holds a value that is not a finite number or whose values do not give its stated outcome stops the command with the entry named. Deleting that entry makes its deck run again, and deleting ``build/reuse/CORNER/`` makes the next command start from nothing. Only ``helda characterise`` uses the store. ``helda bench``, ``helda compare``, ``helda paths`` and ``helda devices`` always run ngspice.
+
+The run cap counts the ngspice runs that this command starts, reruns included. Reused results and the ledger of an earlier command never count. The summary line ``tt: N ngspice runs of a cap of M with W workers`` gives the runs started, and the line after it the results reused. ``build/reports/characterise_CORNER.json`` holds the two as ``ngspice_runs`` and ``reused_runs``, and the budget report has a row for each.
 
 Verification
 ------------

@@ -1,4 +1,4 @@
-from .model import Arc, HeldaError, Sequence, Step
+from .model import Arc, HeldaError, Sequence, Step, Unsupported
 from .recognise import Behaviour, Config
 from .switch import X
 
@@ -75,8 +75,8 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
                 vectors[path] = [_side_vector(behaviour, b, pin) for b, _, _, _ in members]
             distinct = {frozenset(tuple(sorted(v.items())) for v in vs) for vs in vectors.values()}
             if len(groups) > 1 and len(distinct) > 1:
-                raise HeldaError(f"{behaviour.circuit.name}: {pin} -> {output} {edge} has {len(groups)} "
-                                 "switching-path groups; conditional arcs are not characterised in this release")
+                raise Unsupported(behaviour.circuit.name, "conditional arcs",
+                                  f"{pin} -> {output} {edge} has {len(groups)} switching-path groups")
             before, pin_, level, after = sorted(next(iter(groups.values())), key=lambda m: len(m[0].path))[0]
             arc.sequences[edge] = Sequence(
                 start={p: 0 for p in behaviour.model.inputs},

@@ -69,7 +69,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
     header = kitlib.read_header(kit.liberty(corner.process))
     model_file = kit.model(corner.process)
     resistance = switch_resistance(corner, model_file, kit.osdi, devices)
-    circuits = read_cells(kit.netlist, config.cells)
+    circuits = read_cells(config.netlist_file(kit), config.cells)
     results = []
 
     with solver_pool(workers) as pool:
@@ -85,7 +85,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
             single = Runner(timing_root, kit.osdi, workers=1)
             local = SolverRunner(circuit, corner.process, kit.osdi, devices)
             job = CellJob(circuit, behaviour, arcs, corner, model_file, header, single,
-                          Budget(timing_root, 10 ** 9), config.seed, 0, False, 1, local)
+                          Budget(single, 10 ** 9), config.seed, 0, False, 1, local)
             built = job.build(arc.sequences[edge], slew_ps=BENCH_SLEW_PS, load_ff=BENCH_LOAD_FF, kind="delay",
                               measures=("delay", "slew", "final"),
                               expected_delay_ps=expected_delay(BENCH_SLEW_PS, BENCH_LOAD_FF, corner.vdd))
@@ -104,7 +104,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
                     solver_runner = SolverRunner(circuit, corner.process, kit.osdi, devices, pool=pool)
                     kept = screen(behaviour, arcs, solver_runner, model_file, corner, header.thresholds).arcs
                 job = CellJob(circuit, behaviour, kept, corner, model_file, header, runner,
-                              Budget(root, config.max_runs * 4), config.seed, 0, False, workers, solver_runner)
+                              Budget(runner, config.max_runs * 4), config.seed, 0, False, workers, solver_runner)
                 tables = [(a, e) for a in kept if a.timing_sense is None for e in sorted(a.sequences)]
                 for record in job._parallel(lambda item: job.constraint_table(*item), tables):
                     tally.entries += record.entries

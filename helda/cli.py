@@ -8,32 +8,56 @@ from .model import HeldaError
 
 def _discover(args) -> int:
     from .arcs import discover, format_arcs
+    from .config import PROCESSES
     from .devices import stored_resistance
-    from .netlist import kit_paths, read_cell
+    from .netlist import Netlist, kit_paths
     from .recognise import describe, recognise
 
+    process = args.process.upper()
+    if process not in PROCESSES:
+        raise HeldaError(f"unknown process {args.process!r}: the kit has {', '.join(PROCESSES)}")
     kit = kit_paths(args.kit)
-    for cell in args.cells:
-        circuit = read_cell(kit.netlist, cell)
-        behaviour = recognise(circuit, stored_resistance(args.process))
-        arcs = discover(behaviour)
-        dropped = []
-        if args.screen:
-            from .model import Corner
-            from .screen import screen
-            from .solver import SolverRunner
+    netlist = Netlist(args.netlist or kit.netlist)
+    resistance = stored_resistance(process)
 
-            # the solver's device tables are swept in ngspice the first time, which plain discovery never does
-            corner = Corner("screen", args.process.upper(), args.vdd, args.temp)
-            solver = SolverRunner(circuit, corner.process, kit.osdi, Path(args.build) / "devices")
-            screened = screen(behaviour, arcs, solver, kit.model(corner.process), corner)
-            arcs, dropped = screened.arcs, screened.dropped
-            print(f"  solver confirmed {screened.checked} transitions in {screened.runs} runs "
-                  f"at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
+    solver_corner = None
+    if args.screen:
+        from .model import Corner
+
+        solver_corner = Corner("screen", process, args.vdd, args.temp)
+
+    # every cell is tried, and a refused one prints only its reason
+    refused = []
+    for cell in args.cells:
+        try:
+            circuit = netlist.read(cell)
+            behaviour = recognise(circuit, resistance)
+            arcs = discover(behaviour)
+            dropped, note = [], None
+            if solver_corner is not None:
+                from .screen import screen
+                from .solver import SolverRunner
+
+                # the solver's device tables are swept in ngspice the first time, which plain discovery never does
+                solver = SolverRunner(circuit, process, kit.osdi, Path(args.build) / "devices")
+                screened = screen(behaviour, arcs, solver, kit.model(process), solver_corner)
+                arcs, dropped = screened.arcs, screened.dropped
+                note = (f"  solver confirmed {screened.checked} transitions in {screened.runs} runs "
+                        f"at {process}, {solver_corner.vdd:g} V, {solver_corner.temp:g} C")
+        except HeldaError as error:
+            print(f"helda: refused {cell}: {error}", file=sys.stderr)
+            refused.append(cell)
+            continue
+        if note:
+            print(note)
         print(describe(behaviour))
         print(format_arcs(arcs))
         for arc, why in dropped:
             print(f"  dropped {arc.pin} related_pin {arc.related_pin} {arc.timing_type}: {why}")
+
+    if refused:
+        raise HeldaError(f"{len(refused)} of {len(args.cells)} cells refused ({', '.join(refused)}) "
+                         f"from {netlist.path}")
     return 0
 
 
@@ -50,6 +74,8 @@ def _characterise(args) -> int:
         summary = json.loads((build / "reports" / f"characterise_{corner.name}.json").read_text())
         print(f"{corner.name}: {summary['ngspice_runs']} ngspice runs of a cap of {config.max_runs} "
               f"with {summary['workers']} workers")
+        print(f"{corner.name}: {summary['reused_runs']} results reused from earlier commands "
+              f"({build / 'reuse' / corner.name})")
     return 0
 
 
@@ -134,6 +160,8 @@ def main(argv=None) -> int:
     discover = commands.add_parser("discover", help="print the recognised behaviour and arcs of cells; runs no ngspice")
     discover.add_argument("cells", nargs="+")
     discover.add_argument("--kit", default="asap7")
+    discover.add_argument("--netlist", help="a SPICE or CDL file of the cells in the kit's dialect "
+                                            "(default the kit's R netlist)")
     discover.add_argument("--process", default="TT")
     discover.add_argument("--screen", action="store_true",
                           help="confirm the transitions and arcs in the solver (sweeps device tables in ngspice once)")

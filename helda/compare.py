@@ -55,9 +55,9 @@ def compare_cell(circuit, behaviour, kit_arcs):
 def arcs_report(config, out: Path) -> Path:
     kit = kit_paths(config.kit)
     liberty = kit.liberty("TT")
-    circuits = read_cells(kit.netlist, config.cells)
+    circuits = read_cells(config.netlist_file(kit), config.cells)
     lines = ["# Arcs found from the netlist against the kit Liberty", "",
-             f"Made by `helda compare {shown(config.path)}`. Discovery read only `{kit.netlist.name}`; the kit's "
+             f"Made by `helda compare {shown(config.path)}`. Discovery read only `{config.netlist_file(kit).name}`; the kit's "
              f"`{liberty.name}` was read afterwards for this comparison. Arcs are matched on pin, related_pin, "
              "timing_type, timing_sense and `when` (compared as truth tables).", ""]
     for cell in config.cells:
@@ -184,7 +184,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
     workers = workers or available_cores()
     runs_root = build / "compare" / corner.name
     runner = Runner(runs_root, kit.osdi, workers=workers)
-    circuits = read_cells(kit.netlist, cells)
+    circuits = read_cells(config.netlist_file(kit), cells)
     template = header.templates["delay_template_7x7"]
 
     rows: list[SolverRow] = []
@@ -198,7 +198,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
             tables = {table["name"]: table for table in summary["cells"][circuit.name]["tables"]}
             behaviour = recognise(circuit, stored_resistance(corner.process))
             solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=pool)
-            job = CellJob(circuit, behaviour, [], corner, model_file, header, runner, Budget(runs_root, 10 ** 9),
+            job = CellJob(circuit, behaviour, [], corner, model_file, header, runner, Budget(runner, 10 ** 9),
                           config.seed, 0, False, workers, solver)
             for arc in discover(behaviour):
                 label = f"{arc.pin} {arc.related_pin} {arc.timing_type}"

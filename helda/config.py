@@ -20,7 +20,11 @@ class Config:
     max_runs: int = 5000
     refine: bool = True
     solver: bool = True
+    netlist: Path | None = None
     extra: dict = field(default_factory=dict)
+
+    def netlist_file(self, kit) -> Path:
+        return self.netlist if self.netlist is not None else kit.netlist
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +48,7 @@ def load(path) -> Config:
     except tomllib.TOMLDecodeError as error:
         raise HeldaError(f"{path}: {error}")
 
-    known = {"kit", "library", "cells", "corner", "characterise"}
+    known = {"kit", "library", "cells", "corner", "characterise", "netlist"}
     unknown = set(data) - known
     if unknown:
         raise HeldaError(f"{path}: unknown keys {sorted(unknown)}")
@@ -52,8 +56,21 @@ def load(path) -> Config:
         if key not in data:
             raise HeldaError(f"{path}: missing {key}")
 
+    # a netlist is found from the folder of the configuration that names it
+    netlist = None
+    if "netlist" in data:
+        netlist = path.parent / Path(str(data["netlist"])).expanduser()
+        if not netlist.is_file():
+            raise HeldaError(f"{path}: netlist {netlist} not found")
+
+    corner_keys = {"name", "process", "vdd", "temp", "kit_table"}
     corners = []
     for entry in data["corner"]:
+        if not isinstance(entry, dict):
+            raise HeldaError(f"{path}: corner must be a [[corner]] table, not {entry!r}")
+        if set(entry) - corner_keys:
+            raise HeldaError(f"{path}: unknown keys {sorted(set(entry) - corner_keys)} in corner "
+                             f"{entry.get('name', '?')}")
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]).upper(), float(entry["vdd"]),
                             float(entry["temp"]), bool(entry.get("kit_table", True)))
@@ -71,4 +88,4 @@ def load(path) -> Config:
                   workers=run.get("workers"), seed=int(run.get("seed", 1)),
                   unseen_per_table=int(run.get("unseen_per_table", 3)),
                   max_runs=int(run.get("max_runs", 5000)), refine=bool(run.get("refine", True)),
-                  solver=bool(run.get("solver", True)))
+                  solver=bool(run.get("solver", True)), netlist=netlist)

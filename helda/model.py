@@ -5,6 +5,15 @@ class HeldaError(Exception):
     """An error that stops a command with a message and a non-zero exit."""
 
 
+class Unsupported(HeldaError):
+    """A cell whose structure is recognised as one that this release does not build."""
+
+    def __init__(self, cell: str, structure: str, detail: str):
+        self.cell, self.structure, self.detail = cell, structure, detail
+        super().__init__(f"{cell}: unsupported structure: {structure} ({detail}); "
+                         f"cells with {structure} are not built yet")
+
+
 # circuit
 
 @dataclass(frozen=True)
@@ -18,8 +27,8 @@ class Device:
     nfin: int
     length: float       # metres
     model: str          # nmos_rvt
-    x: float            # $X and $Y of the kit netlist, micrometres
-    y: float
+    x: float | None     # $X and $Y of the kit netlist, micrometres; a CDL netlist has none
+    y: float | None
 
 
 @dataclass

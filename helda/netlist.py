@@ -74,13 +74,13 @@ def _existing(path: Path) -> Path:
     return path
 
 
-def full_cell_name(cell: str, names) -> str:
+def full_cell_name(cell: str, names, source=None) -> str:
     names = set(names)
     if cell in names:
         return cell
     if cell + CELL_SUFFIX in names:
         return cell + CELL_SUFFIX
-    raise HeldaError(f"cell {cell} not found")
+    raise HeldaError(f"cell {cell} not found" + (f" in {source}" if source else ""))
 
 
 # values
@@ -115,7 +115,7 @@ class _Block:
     raw: list[str]      # physical lines from .subckt to .ends
 
 
-def _statements(lines: list[str], first: int) -> list[_Statement]:
+def _statements(lines: list[str], first: int, source: str) -> list[_Statement]:
     statements: list[_Statement] = []
     for offset, line in enumerate(lines):
         stripped = line.strip()
@@ -123,14 +123,14 @@ def _statements(lines: list[str], first: int) -> list[_Statement]:
             continue
         if stripped.startswith("+"):
             if not statements:
-                raise HeldaError(f"line {first + offset}: continuation without a statement")
+                raise HeldaError(f"{source} line {first + offset}: continuation without a statement")
             statements[-1].text += " " + stripped[1:]
         else:
             statements.append(_Statement(first + offset, stripped))
     return statements
 
 
-def _index(text: str) -> tuple[list[str], dict[str, tuple[int, int]]]:
+def _index(text: str, source: str) -> tuple[list[str], dict[str, tuple[int, int]]]:
     lines = text.splitlines()
     spans: dict[str, tuple[int, int]] = {}
     open_name = None
@@ -139,25 +139,26 @@ def _index(text: str) -> tuple[list[str], dict[str, tuple[int, int]]]:
         head = line.lstrip()[:7].lower()
         if head.startswith(".subckt"):
             if open_name is not None:
-                raise HeldaError(f"line {start + 1}: .subckt {open_name} is not terminated by .ends")
+                raise HeldaError(f"{source} line {start + 1}: .subckt {open_name} is not terminated by .ends")
             fields = line.split()
             if len(fields) < 2:
-                raise HeldaError(f"line {number + 1}: .subckt without a name")
+                raise HeldaError(f"{source} line {number + 1}: .subckt without a name")
             open_name, start = fields[1], number
         elif head.startswith(".ends"):
             if open_name is None:
-                raise HeldaError(f"line {number + 1}: .ends without .subckt")
+                raise HeldaError(f"{source} line {number + 1}: .ends without .subckt")
             spans[open_name] = (start, number)
             open_name = None
     if open_name is not None:
-        raise HeldaError(f"line {start + 1}: .subckt {open_name} is not terminated by .ends")
+        raise HeldaError(f"{source} line {start + 1}: .subckt {open_name} is not terminated by .ends "
+                         f"before the file ends at line {len(lines)}, so the netlist may be cut short")
     return lines, spans
 
 
-def _block(lines: list[str], spans: dict[str, tuple[int, int]], name: str) -> _Block:
+def _block(lines: list[str], spans: dict[str, tuple[int, int]], name: str, source: str) -> _Block:
     start, end = spans[name]
     raw = lines[start:end + 1]
-    statements = _statements(raw, start + 1)
+    statements = _statements(raw, start + 1, source)
     header = statements[0].text.split()
     return _Block(name, header[2:], start + 1, statements[1:-1], raw)
 
@@ -183,21 +184,31 @@ class _Nets:
 
 # reading
 
+class Netlist:
+    """A SPICE file of cells, indexed once; each cell is read when asked for."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise HeldaError(f"netlist not found: {self.path}")
+        self.lines, self.spans = _index(self.path.read_text(errors="replace"), str(self.path))
+        self.cells = [name for name in self.spans if not name.upper().startswith("PM_")]
+
+    def read(self, cell: str) -> Circuit:
+        return _read(self.lines, self.spans, full_cell_name(cell, self.cells, self.path), str(self.path))
+
+
 def read_cell(sp_path, cell: str) -> Circuit:
     return read_cells(sp_path, [cell])[cell]
 
 
 def read_cells(sp_path, cells) -> dict[str, Circuit]:
-    path = Path(sp_path)
-    if not path.is_file():
-        raise HeldaError(f"netlist not found: {path}")
-    lines, spans = _index(path.read_text())
-    cell_names = [name for name in spans if not name.upper().startswith("PM_")]
-    return {cell: _read(lines, spans, full_cell_name(cell, cell_names), path.name) for cell in cells}
+    netlist = Netlist(sp_path)
+    return {cell: netlist.read(cell) for cell in cells}
 
 
 def _read(lines, spans, name: str, source: str) -> Circuit:
-    cell = _block(lines, spans, name)
+    cell = _block(lines, spans, name, source)
 
     def fail(statement: _Statement, reason: str):
         raise HeldaError(f"{source} line {statement.line}: {reason}: {statement.text[:80]}")
@@ -231,7 +242,7 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
             model = fields[-1]
             if model not in spans or not model.upper().startswith("PM_"):
                 fail(statement, f"instance of undefined PM_ subcircuit {model}")
-            pm = _block(lines, spans, model)
+            pm = _block(lines, spans, model, source)
             actual = fields[1:-1]
             if len(actual) != len(pm.ports):
                 fail(statement, f"{len(actual)} nodes for the {len(pm.ports)} ports of {model}")
@@ -259,7 +270,8 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
                 if not sep:
                     fail(statement, f"parameter {field} has no value")
                 params[key.lower()] = value
-            for key in ("nfin", "l", "$x", "$y"):
+            # $X and $Y place the device in the layout; a CDL netlist has none
+            for key in ("nfin", "l"):
                 if key not in params:
                     fail(statement, f"device has no {key}")
             for node in fields[1:5]:
@@ -318,7 +330,8 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
         try:
             nfin = int(params["nfin"])
             length = spice_value(params["l"])
-            x, y = float(params["$x"]), float(params["$y"])
+            x = float(params["$x"]) if "$x" in params else None
+            y = float(params["$y"]) if "$y" in params else None
         except ValueError:
             fail(statement, "value does not parse")
         if nfin < 1:
@@ -361,7 +374,7 @@ def _read(lines, spans, name: str, source: str) -> Circuit:
         else:
             raise HeldaError(f"{source}: port {port} of {name} reaches no device")
 
-    spice = "\n\n".join(_spice_block(_block(lines, spans, block).raw)
+    spice = "\n\n".join(_spice_block(_block(lines, spans, block, source).raw)
                         for block in parasitic_blocks + [name]) + "\n"
     return Circuit(name, list(cell.ports), inputs, outputs, power, ground,
                    circuit_devices, ground_cap, coupling, spice, nodes)

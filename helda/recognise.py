@@ -2,7 +2,7 @@ from collections import deque
 from dataclasses import dataclass, field
 
 from .logic import Expr
-from .model import Circuit, HeldaError, StateGroup
+from .model import Circuit, HeldaError, StateGroup, Unsupported
 from .switch import X, SwitchModel
 
 CONFIG_LIMIT = 4096
@@ -181,7 +181,80 @@ def _after_key(behaviour, before, pin):
     return behaviour.transitions[(before.key, pin)]
 
 
+def undriven_gates(circuit: Circuit) -> dict[str, list[str]]:
+    """Gate nets that no pin, supply or device channel drives, with the devices on each."""
+    driven = set(circuit.ports) | {circuit.power, circuit.ground}
+    driven |= {net for d in circuit.devices for net in (d.drain, d.source)}
+    found: dict[str, list[str]] = {}
+    for device in circuit.devices:
+        if device.gate not in driven:
+            found.setdefault(device.gate, []).append(device.name)
+    return found
+
+
+def forcing_pins(behaviour: Behaviour, loop: Loop) -> list[tuple[str, int, int]]:
+    """(pin, level, value) where the pin at that level holds the loop at one value while another pin toggles,
+    and the same loop takes both values at the other level of the pin: what an asynchronous set or clear does."""
+    inputs = behaviour.model.inputs
+    found = []
+    for pin in inputs:
+        for level in (0, 1):
+            for toggled in inputs:
+                if toggled == pin:
+                    continue
+                rest = [p for p in inputs if p not in (pin, toggled)]
+                seen: dict[tuple, tuple[set, set]] = {}
+                for config in behaviour.configs.values():
+                    if not behaviour.known(config):
+                        continue
+                    vector = (config.values[pin],) + tuple(config.values[p] for p in rest)
+                    levels, values = seen.setdefault(vector, (set(), set()))
+                    levels.add(config.values[toggled])
+                    values.add(behaviour.loop_value(config, loop))
+                held = None
+                for vector, (levels, values) in sorted(seen.items()):
+                    if vector[0] != level or len(levels) != 2 or len(values) != 1:
+                        continue
+                    other = seen.get((1 - level,) + vector[1:])
+                    if other is not None and len(other[1]) == 2:
+                        held = next(iter(values))
+                        break
+                if held is not None:
+                    found.append((pin, level, held))
+                    break
+    return found
+
+
+def gating_input(behaviour: Behaviour, output: str):
+    """(loop, pin) when the output is a function of one loop and one input together, as a clock gate's is."""
+    for loop in behaviour.loops:
+        for pin in behaviour.model.inputs:
+            table = {}
+            consistent = True
+            for config in behaviour.configs.values():
+                value, level = behaviour.loop_value(config, loop), config.values[pin]
+                out = config.values.get(output, X)
+                if X in (value, out):
+                    continue
+                if table.setdefault((value, level), out) != out:
+                    consistent = False
+                    break
+            if not consistent or len(table) != 4:
+                continue
+            on_loop = any(table[(0, l)] != table[(1, l)] for l in (0, 1))
+            on_pin = any(table[(v, 0)] != table[(v, 1)] for v in (0, 1))
+            if on_loop and on_pin:
+                return loop, pin
+    return None
+
+
 def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
+    floating = undriven_gates(circuit)
+    if floating:
+        net, devices = sorted(floating.items())[0]
+        raise HeldaError(f"{circuit.name}: gate net {net} of {', '.join(devices)} is driven by nothing (no pin, "
+                         "supply or device drain or source reaches it)")
+
     model = SwitchModel(circuit, resistance)
     loops = find_loops(circuit)
     if not loops:
@@ -196,16 +269,32 @@ def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
             raise HeldaError(f"{circuit.name}: loop {lost[0]} loses its value when {pin} goes to "
                              f"{after.values[pin]} from {behaviour.inputs(key)}; it is held only by charge")
 
+    if len(circuit.outputs) != 1:
+        raise Unsupported(circuit.name, "more than one output", f"outputs {', '.join(circuit.outputs)}")
+    output = circuit.outputs[0]
+
+    gated = gating_input(behaviour, output)
+    if gated is not None:
+        loop, pin = gated
+        raise Unsupported(circuit.name, "a clock gate",
+                          f"output {output} is input {pin} gated by loop {','.join(loop.nets)}")
+
     roles = {}
     for loop in loops:
         role = _captures(behaviour, loop)
         if role is None:
+            forced = forcing_pins(behaviour, loop)
+            if forced:
+                pins = ", ".join(f"{pin} {'high' if level else 'low'} sets it to {value}" for pin, level, value in forced)
+                raise Unsupported(circuit.name, "asynchronous pins", f"loop {','.join(loop.nets)} is held while another "
+                                  f"pin toggles: {pins}")
+            changes = len(_changes(behaviour, loop))
+            if changes:
+                raise HeldaError(f"{circuit.name}: loop {loop.nets} changes in {changes} transitions that no "
+                                 "single clock level explains")
             raise HeldaError(f"{circuit.name}: loop {loop.nets} is never written from the inputs")
         roles[loop.key] = role
 
-    if len(circuit.outputs) != 1:
-        raise HeldaError(f"{circuit.name}: cells with {len(circuit.outputs)} outputs are not recognised in this release")
-    output = circuit.outputs[0]
     state_loop = _output_loop(behaviour, loops, output)
     clock, level, follows = roles[state_loop.key]
     behaviour.clock = clock

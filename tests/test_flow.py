@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import subprocess
@@ -9,7 +10,7 @@ import pytest
 from helda import cli
 from helda.characterise import deck as decks
 from helda.characterise.flow import Budget
-from helda.characterise.runner import count_runs
+from helda.characterise.runner import RunRequest, Runner, read_ledger
 from helda.config import load
 from helda.model import HeldaError
 
@@ -76,20 +77,47 @@ def test_rejected_deck_stops_characterise(monkeypatch, tmp_path):
 
 
 def test_budget_cap(tmp_path):
-    ledger = tmp_path / "ledger.jsonl"
-    rows = [{"name": f"run{i}", "kind": "delay", "outcome": "done", "cpu_seconds": 0.1,
-             "wall_seconds": 0.1, "reruns": 0, "max_step_ps": 5.0} for i in range(11)]
-    ledger.write_text("".join(json.dumps(row) + "\n" for row in rows))
-    Budget(tmp_path, 11).check()
+    ngspice = tmp_path / "replay.sh"
+    ngspice.write_text((ROOT / "tests" / "cases" / "runner" / "replay.sh").read_text())
+    ngspice.chmod(0o755)
+    runner = Runner(tmp_path, None, ngspice=str(ngspice))
+    deck = "replayed deck\n.tran 1p 1n 0 {max_step}\n*out   Measurements for Transient Analysis\n*out tdel = 1e-11\n"
+    for index in range(11):
+        runner.run(RunRequest("delay", deck, f"run{index}", needs=["tdel"]))
+    Budget(runner, 11).check()
     with pytest.raises(HeldaError, match="exceed"):
-        Budget(tmp_path, 10).check()
+        Budget(runner, 10).check()
+
+
+def test_failed_cell_stops_the_other_cell(monkeypatch, tmp_path, capsys):
+    # ngspice refuses the first capacitance deck of DFFHQNx1, and every run that ends after it must be
+    # one that the failure killed
+    original = Runner.execute
+
+    def broken(self, request):
+        if request.name.startswith("DFFHQNx1") and request.kind == "capacitance":
+            request = dataclasses.replace(request, deck=request.deck.replace(".tran", ".tran garbage", 1))
+        return original(self, request)
+
+    monkeypatch.setattr(Runner, "execute", broken)
+    build = tmp_path / "build"
+    status = cli.main(["characterise", str(SAMPLE), "--build", str(build), "--workers", "2"])
+    error = capsys.readouterr().err.splitlines()[-1]
+    assert status == 1
+    assert re.match(rf"helda: error: ngspice run {build}/runs/tt/DFFHQNx1_\w+_cap_\w+: ngspice", error), error
+    assert not (build / "lib").exists()
+
+    rows = read_ledger(build / "runs" / "tt")
+    failed = next(number for number, row in enumerate(rows) if row["outcome"] == "error")
+    later = rows[failed + 1:]
+    assert len(later) <= 2 * 2 and all(row["outcome"] == "stopped" for row in later)
 
 
 def test_sample_runs_fit_the_cap():
     # design review 9: the sample's counted runs, reruns included, stay under the cap, which the
     # two-core CI run of reports/budget.md set so that CI ends within 45 minutes
     config = load(SAMPLE)
-    runs = count_runs(BUILD / "runs" / "tt")
+    runs = len(read_ledger(BUILD / "runs" / "tt"))
     assert 0 < runs <= config.max_runs == 9900
 
 

@@ -3,7 +3,7 @@ from string import Template
 import random
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,6 +23,7 @@ from ..solver import SolverRunner, solver_pool
 from . import deck as decks
 from .constraint import Prober, fill, search
 from .measure import internal_energy
+from .progress import Progress
 from .refine import refine, refine_constraint
 from .runner import Runner, RunRequest, available_cores, fresh_run_folder
 
@@ -69,18 +70,38 @@ class CellResult:
 
 
 class Budget:
-    def __init__(self, root: Path, cap: int):
-        self.root = root
+    def __init__(self, runner: Runner, cap: int):
+        self.runner = runner
         self.cap = cap
-        self.lock = threading.Lock()
 
     def check(self):
-        # the ledger holds one line a run, so counting lines keeps this cheap at thousands of runs
-        ledger = self.root / "ledger.jsonl"
-        with self.lock:
-            used = ledger.read_bytes().count(b"\n") if ledger.exists() else 0
+        # runs started by this runner only, so neither reused results nor an earlier command's ledger count
+        used = self.runner.started
         if used > self.cap:
-            raise HeldaError(f"{used} ngspice runs exceed the configuration's cap of {self.cap}")
+            raise HeldaError(f"{used} ngspice runs started by this command exceed the configuration's cap "
+                             f"of {self.cap}")
+
+
+def run_parallel(runner: Runner, workers: int, function, items) -> list:
+    """Results in order; the first failure halts the runner, so queued items refuse to launch."""
+    def guarded(item):
+        try:
+            return function(item)
+        except Exception as error:
+            runner.halt(error)
+            raise
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(guarded, item) for item in items]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            future.cancel()
+    if runner.failure is not None:
+        raise runner.failure
+    for future in futures:
+        if not future.cancelled() and future.exception() is not None:
+            raise future.exception()
+    return [future.result() for future in futures]
 
 
 def unseen_verdict(table: float, direct: float) -> tuple[float, float, bool]:
@@ -142,7 +163,8 @@ def coarse_bracket(probe, low: float, high: float, entry: str) -> tuple[float, f
 
 class CellJob:
     def __init__(self, circuit, behaviour, arcs, corner: Corner, model_file, header, runner: Runner,
-                 budget: Budget, seed: int, unseen: int, refine_tables: bool, workers: int, solver=None):
+                 budget: Budget, seed: int, unseen: int, refine_tables: bool, workers: int, solver=None,
+                 progress: Progress | None = None):
         self.circuit = circuit
         self.behaviour = behaviour
         self.arcs = arcs
@@ -151,11 +173,12 @@ class CellJob:
         self.header = header
         self.runner = runner
         self.budget = budget
-        self.random = random.Random(f"{seed}:{circuit.name}:{corner.name}")
+        self.seed = seed
         self.unseen = unseen
         self.refine_tables = refine_tables
         self.workers = workers
         self.solver = solver
+        self.progress = progress
         self.delay_template = header.templates["delay_template_7x7"]
         self.constraint_template = header.templates["constraint_template_7x7"]
         self.pulse_template = header.templates["mpw_constraint_template_7x7"]
@@ -225,6 +248,7 @@ class CellJob:
                 self._unseen_delay(arc, edge, quantity, record)
                 tables[table_name] = Table(self.delay_template.name, record.index_1, record.index_2, record.values)
                 self.tables.append(record)
+                self.finished(record)
         return tables
 
     def power_tables(self, arc: Arc, leakage_pw: float) -> dict[str, Table]:
@@ -242,18 +266,21 @@ class CellJob:
             tables[f"{edge}_power"] = Table("power_template_7x7", list(index_1), list(index_2), values)
         return tables
 
-    def _unseen_points(self, index_1, index_2, used_1, used_2):
+    def _unseen_points(self, index_1, index_2, used_1, used_2, table: str):
+        # a generator of its own for each table, because tables finish in a different order on every
+        # command and one shared generator would draw other points, which the reuse store cannot serve
+        draw = random.Random(f"{self.seed}:{self.circuit.name}:{self.corner.name}:{table}")
         points = []
         tries = 0
         while len(points) < self.unseen and tries < 1000:
             tries += 1
-            i = self.random.randrange(len(index_1) - 1)
-            x1 = math.exp(self.random.uniform(math.log(index_1[i]), math.log(index_1[i + 1])))
+            i = draw.randrange(len(index_1) - 1)
+            x1 = math.exp(draw.uniform(math.log(index_1[i]), math.log(index_1[i + 1])))
             if index_2 is None:
                 x2 = None
             else:
-                j = self.random.randrange(len(index_2) - 1)
-                x2 = math.exp(self.random.uniform(math.log(index_2[j]), math.log(index_2[j + 1])))
+                j = draw.randrange(len(index_2) - 1)
+                x2 = math.exp(draw.uniform(math.log(index_2[j]), math.log(index_2[j + 1])))
             if any(abs(x1 - u) < 1e-6 for u in used_1) or (x2 is not None and any(abs(x2 - u) < 1e-6 for u in used_2)):
                 continue
             points.append((x1, x2))
@@ -265,7 +292,7 @@ class CellJob:
     def _unseen_delay(self, arc, edge, quantity, record: TableRecord):
         used_1 = record.index_1 + self._middles(record.index_1)
         used_2 = record.index_2 + self._middles(record.index_2)
-        for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2):
+        for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2, record.name):
             direct = self.delay_point(arc, edge, x1, x2)[quantity]
             table = lookup(record.index_1, record.index_2, record.values, x1, x2)
             error, limit, ok = unseen_verdict(table, direct)
@@ -361,7 +388,7 @@ class CellJob:
         # unseen points by direct search
         used_1 = record.index_1 + self._middles(record.index_1)
         used_2 = (record.index_2 + self._middles(record.index_2)) if record.index_2 else []
-        for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2):
+        for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2, label):
             value = direct(x1, x2 if x2 is not None else 0.0)
             table = lookup(record.index_1, record.index_2, record.values, x1, x2 if record.index_2 else None)
             error, limit, ok = unseen_verdict(table, value)
@@ -373,7 +400,16 @@ class CellJob:
         record.solver_runs = sum(p.runs for p in solver_probers)
         with self.lock:
             self.tables.append(record)
+        self.finished(record)
         return record
+
+    def finished(self, record: TableRecord) -> None:
+        if self.progress is not None:
+            self.progress.table(self.circuit.name, record.name)
+
+    def table_count(self) -> int:
+        """Tables of the cell: delay and slew for each edge of a delay arc, one for each edge of a constraint."""
+        return sum(len(arc.sequences) * (2 if arc.timing_sense is not None else 1) for arc in self.arcs)
 
     # capacitance and leakage
 
@@ -468,8 +504,7 @@ class CellJob:
         return results + [(None, average)]
 
     def _parallel(self, function, items):
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(function, items))
+        return run_parallel(self.runner, self.workers, function, items)
 
     # the whole cell
 
@@ -526,10 +561,12 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         header = kitlib.read_header(kit.liberty(corner.process))
         model_file = kit.model(corner.process)
         runs_root = fresh_run_folder(build / "runs" / corner.name)
-        runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench" / "bench.json")
-        budget = Budget(runs_root, config.max_runs)
+        progress = Progress(corner.name, config.max_runs, len(config.cells))
+        runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench" / "bench.json",
+                        store=build / "reuse" / corner.name, progress=progress)
+        budget = Budget(runner, config.max_runs)
         resistance = switch_resistance(corner, model_file, kit.osdi, build / "devices")
-        circuits = read_cells(kit.netlist, config.cells)
+        circuits = read_cells(config.netlist_file(kit), config.cells)
 
         def one(cell):
             circuit = circuits[cell]
@@ -543,22 +580,25 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
                 dropped = [f"{arc.pin} {arc.related_pin} {arc.timing_type}: {why}" for arc, why in screened.dropped]
                 screen_runs = screened.runs
             job = CellJob(circuit, behaviour, arcs, corner, model_file, header, runner, budget,
-                          config.seed, config.unseen_per_table, config.refine, workers, solver)
+                          config.seed, config.unseen_per_table, config.refine, workers, solver, progress)
+            progress.expect(circuit.name, job.table_count())
             model = job.run()
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
                               dropped, screen_runs)
 
         # cells run side by side, because each keeps only a few searches busy at a time
-        with solver_pool(workers) as processes, \
-                ThreadPoolExecutor(max_workers=len(config.cells)) as pool:
-            results: list[CellResult] = list(pool.map(one, config.cells))
+        with solver_pool(workers) as processes:
+            try:
+                results: list[CellResult] = run_parallel(runner, len(config.cells), one, config.cells)
+            finally:
+                progress.finish()
 
         kept = [r.model for r in results if r.model is not None]
         lib_path = build / "lib" / corner.name / f"{config.library}_{corner.name}.lib"
         if kept:
             write_library(lib_path, name=f"{config.library}_{corner.name}", header=header, corner=corner,
                           cells=kept, comment=f"generated by helda characterise {shown(config.path)} (corner {corner.name}) from "
-                                              "ngspice runs of the kit netlist; make samples copies it to samples/")
+                                              f"ngspice runs of {config.netlist_file(kit).name}; make samples copies it to samples/")
             written.append(lib_path)
         from .report import write_reports
         write_reports(build / "reports", config, corner, results, runs_root, time.time() - started, workers)

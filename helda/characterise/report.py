@@ -11,7 +11,9 @@ def _fmt(value) -> str:
 
 def write_reports(folder: Path, config, corner, results, runs_root: Path, seconds: float, workers: int) -> None:
     folder.mkdir(parents=True, exist_ok=True)
-    ledger = read_ledger(runs_root) if (runs_root / "ledger.jsonl").exists() else []
+    rows = read_ledger(runs_root) if (runs_root / "ledger.jsonl").exists() else []
+    ledger = [row for row in rows if not row.get("reused")]
+    reused = len(rows) - len(ledger)
     attempts = len(ledger)
     reruns = sum(1 for row in ledger if row.get("reruns", 0) > 0)
     cpu = sum(float(row.get("cpu_seconds", 0.0)) for row in ledger)
@@ -23,6 +25,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         "config": shown(config.path),
         "corner": corner.name,
         "ngspice_runs": attempts,
+        "reused_runs": reused,
         "reruns": reruns,
         "cpu_seconds": round(cpu, 1),
         "wall_seconds": round(seconds, 1),
@@ -51,7 +54,8 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
     lines = [f"# Budget of {shown(config.path)} at {corner.name}", "",
              f"Made by `{command}` with {workers} workers.", "",
              "| figure | value |", "|---|---|",
-             f"| ngspice runs, reruns included | {attempts} |",
+             f"| ngspice runs started by this command, reruns included | {attempts} |",
+             f"| results reused from earlier commands | {reused} |",
              f"| cap of the configuration | {config.max_runs} |",
              f"| runs that needed a rerun | {reruns} |",
              f"| ngspice CPU seconds | {cpu:.0f} |",

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import os
@@ -20,6 +21,8 @@ GUARD_FACTOR = 60.0
 RAIL_FRACTION = 0.1
 TIMESTEP_TOO_SMALL = "Timestep too small"
 LEDGER = "ledger.jsonl"
+REUSABLE = ("done", "no_switch")
+VERSION_SECONDS = 60.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -29,6 +32,11 @@ MEASURE_ERROR = re.compile(r"^Error:\s*measure\b")
 CPU_LINE = re.compile(rf"Total CPU time \(seconds\)\s*=\s*({NUMBER})")
 ANALYSIS_LINE = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({NUMBER})")
 LEDGER_KEYS = ("name", "kind", "outcome", "cpu_seconds", "wall_seconds", "reruns", "max_step_ps")
+INCLUDE_LINE = re.compile(r'^\s*\.(include|inc|lib)\s+(?:"([^"]+)"|\'([^\']+)\'|(\S+))(\s+\S+)?', re.IGNORECASE)
+
+
+class Stopped(HeldaError):
+    """A run refused or killed because another run or job of the same command failed first."""
 
 
 @dataclass
@@ -190,7 +198,135 @@ def read_ledger(root: Path) -> list[dict]:
 
 
 def count_runs(root: Path) -> int:
-    return len(read_ledger(root))
+    """Runs started, reruns included; results taken from the reuse store are not runs."""
+    return sum(1 for row in read_ledger(root) if not row.get("reused"))
+
+
+def ngspice_version(ngspice: str) -> str:
+    try:
+        done = subprocess.run([ngspice, "--version"], stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, timeout=VERSION_SECONDS)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise HeldaError(f"cannot read the version of {ngspice}: {error}") from error
+    if done.returncode != 0 or not done.stdout.strip():
+        raise HeldaError(f"{ngspice} --version exited with status {done.returncode} and printed no version")
+    return done.stdout
+
+
+def file_hash(path: Path) -> str:
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise HeldaError(f"cannot read {path} to key the reuse store: {error}") from error
+
+
+def included_files(text: str, base: Path) -> list[Path]:
+    paths = []
+    for line in text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        # a .lib line with one word opens a section and names no file
+        if match and not (match[1].lower() == "lib" and match[5] is None):
+            name = match[2] or match[3] or match[4]
+            path = Path(name) if Path(name).is_absolute() else Path(base) / name
+            paths.append(path.resolve())
+    return paths
+
+
+class Store:
+    """Finished results of earlier commands, one JSON file each, named by the hash of what decides them."""
+
+    def __init__(self, folder: Path, ngspice: str, osdi: Path | None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.version = ngspice_version(ngspice)
+        self.osdi = file_hash(osdi) if osdi is not None else ""
+        self.hashes: dict[Path, list[str]] = {}
+        self.lock = threading.Lock()
+
+    def models(self, text: str, base: Path, seen: set[Path]) -> list[str]:
+        # included files are followed to any depth and read once a command
+        hashes = []
+        for path in included_files(text, base):
+            if path in seen:
+                continue
+            seen.add(path)
+            with self.lock:
+                known = self.hashes.get(path)
+            if known is None:
+                if not path.is_file():
+                    raise HeldaError(f"included file {path} is missing, so the deck cannot be keyed for reuse")
+                known = [file_hash(path)] + self.models(path.read_text(errors="replace"), path.parent, seen)
+                with self.lock:
+                    self.hashes[path] = known
+            hashes += known
+        return hashes
+
+    def key(self, request: RunRequest, base: Path) -> str:
+        fields = {"deck": request.deck, "models": self.models(request.deck, base, set()), "osdi": self.osdi,
+                  "ngspice": self.version, "kind": request.kind, "needs": request.needs,
+                  "finals": request.finals, "switch": request.switch, "steps": MAX_STEPS_PS}
+        return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()
+
+    def path(self, key: str) -> Path:
+        return self.folder / key[:2] / f"{key}.json"
+
+    def read(self, key: str, request: RunRequest) -> dict | None:
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise HeldaError(f"reuse store entry {path} cannot be read ({error}); delete it to run its deck again")
+        problem = entry_problem(entry, key, request)
+        if problem:
+            raise HeldaError(f"reuse store entry {path} {problem}; delete it to run its deck again")
+        return entry
+
+    def write(self, key: str, request: RunRequest, result: RunResult) -> None:
+        entry = {"key": key, "name": request.name, "outcome": result.outcome, "values": result.values,
+                 "cpu_seconds": round(result.cpu_seconds, 6), "wall_seconds": round(result.wall_seconds, 6),
+                 "reruns": result.reruns, "max_step_ps": result.max_step_ps, "message": result.message}
+        path = self.path(key)
+        path.parent.mkdir(exist_ok=True)
+
+        # written aside and renamed, so a command killed while writing leaves no half entry
+        partial = path.with_name(f"{key}.{os.getpid()}.{threading.get_ident()}.part")
+        partial.write_text(json.dumps(entry) + "\n")
+        os.replace(partial, path)
+
+
+def entry_problem(entry, key: str, request: RunRequest) -> str:
+    """What is wrong with one store entry for this request, or nothing."""
+    if not isinstance(entry, dict):
+        return "is not a JSON object"
+    missing = [name for name in ("key", "outcome", "values", "cpu_seconds", "wall_seconds", "reruns",
+                                 "max_step_ps", "message") if name not in entry]
+    if missing:
+        return "lacks " + ", ".join(missing)
+    if entry["key"] != key:
+        return f"holds the key {entry['key']!r}, not its own"
+    if entry["outcome"] not in REUSABLE:
+        return f"has the outcome {entry['outcome']!r}, which is never stored"
+    values = entry["values"]
+    if not isinstance(values, dict) or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            for value in values.values()):
+        return "has a measured value that is not a finite number"
+    for name in ("cpu_seconds", "wall_seconds"):
+        value = entry[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+            return f"has {name} {value!r}"
+    reruns = entry["reruns"]
+    if (entry["max_step_ps"] not in MAX_STEPS_PS or isinstance(reruns, bool) or not isinstance(reruns, int)
+            or not 0 <= reruns < len(MAX_STEPS_PS)):
+        return f"has a largest step of {entry['max_step_ps']!r} ps after {entry['reruns']!r} reruns"
+    if not isinstance(entry["message"], str):
+        return "has a message that is not text"
+    outcome, _ = outcome_of(request, {name.lower(): float(value) for name, value in values.items()})
+    if outcome != entry["outcome"]:
+        return f"says {entry['outcome']} but its values give {outcome}"
+    return ""
 
 
 class Runner:
@@ -198,7 +334,7 @@ class Runner:
 
     def __init__(self, root: Path, osdi: Path | None, workers: int | None = None,
                  ngspice: str = "ngspice", guard_seconds: float | None = None,
-                 bench: Path | None = None):
+                 bench: Path | None = None, store: Path | None = None, progress=None):
         found = shutil.which(ngspice)
         if found is None:
             raise HeldaError(f"ngspice executable '{ngspice}' was not found on PATH")
@@ -214,6 +350,16 @@ class Runner:
         self.guard_seconds = guard_seconds
         self.medians = read_bench(bench)
         self.root.mkdir(parents=True, exist_ok=True)
+        self.store = Store(store, self.ngspice, self.osdi) if store is not None else None
+        self.progress = progress
+
+        # counts of this command, and the first failure, which stops every later launch
+        self.lock = threading.Lock()
+        self.started = 0
+        self.reused = 0
+        self.failure: BaseException | None = None
+        self.stopping = threading.Event()
+        self.running: set[subprocess.Popen] = set()
 
     def guard(self, kind: str) -> float:
         if self.guard_seconds is not None:
@@ -223,10 +369,30 @@ class Runner:
         return MIN_GUARD_SECONDS
 
     def run(self, request: RunRequest) -> RunResult:
-        result = self.execute(request)
-        if result.outcome == "error":
-            raise HeldaError(f"ngspice run {result.folder}: {result.message}")
+        try:
+            result = self.execute(request)
+            if result.outcome == "error":
+                raise HeldaError(f"ngspice run {result.folder}: {result.message}")
+        except HeldaError as error:
+            self.halt(error)
+            raise
         return result
+
+    def halt(self, error: BaseException) -> None:
+        """Keep the first failure, refuse every later launch and kill the runs in flight."""
+        with self.lock:
+            if self.failure is None and not isinstance(error, Stopped):
+                self.failure = error
+            self.stopping.set()
+            running = list(self.running)
+        for process in running:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+    def stopped(self, folder: Path) -> Stopped:
+        return Stopped(f"ngspice run {folder} was stopped because another run or job failed first")
 
     def run_all(self, requests: list[RunRequest]) -> list[RunResult]:
         names = [request.name for request in requests]
@@ -239,7 +405,9 @@ class Runner:
             wait(futures, return_when=FIRST_EXCEPTION)
             for future in futures:
                 future.cancel()
-        # the pool has drained here, so every run still going has finished
+        # the pool has drained here, so every run still going has finished or was killed
+        if self.failure is not None:
+            raise self.failure
         for future in futures:
             if not future.cancelled() and future.exception() is not None:
                 raise future.exception()
@@ -249,7 +417,15 @@ class Runner:
         """One request with its reruns, without raising on an error outcome."""
         self.check(request)
         folder = self.root / request.name
+        if self.stopping.is_set():
+            raise self.stopped(folder)
         folder.mkdir(parents=True, exist_ok=True)
+        key = None
+        if self.store is not None:
+            key = self.store.key(request, folder)
+            entry = self.store.read(key, request)
+            if entry is not None:
+                return self.reuse(request, folder, entry, self.store.path(key))
         self.write_init(folder)
         guard = self.guard(request.kind)
 
@@ -261,10 +437,14 @@ class Runner:
             (folder / "deck.sp").write_text(deck)
 
             returncode, text, wall = self.launch(folder, guard)
+            if self.stopping.is_set():
+                self.record(request, "stopped", wall, wall, reruns, max_step)
+                raise self.stopped(folder)
             if returncode is None:
                 cpu_total += wall
                 wall_total += wall
                 self.record(request, "stall", wall, wall, reruns, max_step)
+                self.notice(folder, f"stalled past its guard of {guard:g} s", max_step)
                 continue
 
             cpu = cpu_time(text)
@@ -276,10 +456,14 @@ class Runner:
             # because the same deck converges there; the rerun is counted
             if outcome == "error" and TIMESTEP_TOO_SMALL in text and max_step != MAX_STEPS_PS[-1]:
                 self.record(request, "timestep", cpu, wall, reruns, max_step)
+                self.notice(folder, "hit a time step too small", max_step)
                 stalled_by = "time step"
                 continue
             self.record(request, outcome, cpu, wall, reruns, max_step)
-            return RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message)
+            result = RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message)
+            if key is not None and outcome in REUSABLE:
+                self.store.write(key, request, result)
+            return result
 
         if stalled_by:
             message = (f"ngspice stopped on a time step too small at every largest step "
@@ -290,6 +474,30 @@ class Runner:
                    f"at every largest step ({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
         return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,
                          MAX_STEPS_PS[-1], folder, message)
+
+    def reuse(self, request: RunRequest, folder: Path, entry: dict, source: Path) -> RunResult:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(request.deck.replace("{max_step}", f"{entry['max_step_ps']:g}p"))
+        (folder / "reused").write_text(f"{source}\n")
+        with self.lock:
+            self.reused += 1
+        self.record(request, entry["outcome"], entry["cpu_seconds"], entry["wall_seconds"], entry["reruns"],
+                    entry["max_step_ps"], reused=True)
+        self.show_runs()
+        values = {name.lower(): float(value) for name, value in entry["values"].items()}
+        return RunResult(entry["outcome"], values, entry["cpu_seconds"], entry["wall_seconds"], entry["reruns"],
+                         entry["max_step_ps"], folder, entry["message"])
+
+    def notice(self, folder: Path, what: str, max_step: float) -> None:
+        if self.progress is None:
+            return
+        smaller = [step for step in MAX_STEPS_PS if step < max_step]
+        then = f"rerun at {smaller[0]:g}p" if smaller else "no smaller step is left"
+        self.progress.notice(f"run {folder} {what} at {max_step:g}p, {then}")
+
+    def show_runs(self) -> None:
+        if self.progress is not None:
+            self.progress.runs(self.started, self.reused)
 
     def sweep(self, request: RunRequest) -> Path:
         """A deck without a transient, such as a DC sweep that writes its own data file.
@@ -344,9 +552,16 @@ class Runner:
         # and one shared file can split a line of one stream with the other
         start = time.monotonic()
         with open(out_path, "w") as out, open(err_path, "w") as err:
-            process = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=env,
-                                       stdin=subprocess.DEVNULL, stdout=out, stderr=err,
-                                       start_new_session=True)
+            # started under the lock, so that a halt either refuses the run or finds it to kill
+            with self.lock:
+                if self.stopping.is_set():
+                    raise self.stopped(folder)
+                process = subprocess.Popen([self.ngspice, "-b", "deck.sp"], cwd=folder, env=env,
+                                           stdin=subprocess.DEVNULL, stdout=out, stderr=err,
+                                           start_new_session=True)
+                self.started += 1
+                self.running.add(process)
+            self.show_runs()
             try:
                 returncode = process.wait(timeout=guard)
             except subprocess.TimeoutExpired:
@@ -356,15 +571,20 @@ class Runner:
                     pass
                 process.wait()
                 returncode = None
+            finally:
+                with self.lock:
+                    self.running.discard(process)
         wall = time.monotonic() - start
 
         text = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
         return returncode, text, wall
 
     def record(self, request: RunRequest, outcome: str, cpu: float, wall: float,
-               reruns: int, max_step: float) -> None:
+               reruns: int, max_step: float, reused: bool = False) -> None:
         row = {"name": request.name, "kind": request.kind, "outcome": outcome,
                "cpu_seconds": round(cpu, 6), "wall_seconds": round(wall, 6),
                "reruns": reruns, "max_step_ps": max_step}
+        if reused:
+            row["reused"] = True
         with self._ledger_lock, open(self.root / LEDGER, "a") as ledger:
             ledger.write(json.dumps(row) + "\n")

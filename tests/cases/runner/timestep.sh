@@ -1,4 +1,8 @@
 #!/bin/sh
+if [ "$1" = "--version" ]; then
+    echo "** stub"
+    exit 0
+fi
 grep -i '^\.tran' "$2" >> attempts.log
 if grep -q ' 5p' "$2" || [ -e always ]; then
     echo "doAnalyses: TRAN:  Timestep too small; time = 1e-10, timestep = 1.25e-22: trouble with node \"x1.n_m0_g\""

@@ -30,7 +30,7 @@ Both commands create `.venv` and install the package with its pinned dependencie
 
 | command | what it does |
 |---|---|
-| `helda discover CELL...` | prints the recognised behaviour and arcs of cells; runs no ngspice and reads no Liberty |
+| `helda discover [--netlist FILE] CELL...` | prints the recognised behaviour and arcs of cells from the kit's R netlist or FILE; runs no ngspice and reads no Liberty, and exits 1 if any cell is refused |
 | `helda discover --screen CELL...` | the same, with every transition and arc confirmed by the fast transient solver (sweeps the device tables in ngspice the first time) |
 | `helda characterise config/NAME.toml` | characterises every cell at every corner of a configuration, writes `build/lib/CORNER/*.lib` and `build/reports/` |
 | `helda compare [config]` | writes `reports/arcs_vs_kit.md` |

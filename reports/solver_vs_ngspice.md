@@ -17,20 +17,20 @@ Made by `helda compare solver DFFHQNx1 DHLx1` on config/ci_sample.toml at tt, af
 
 | cell | table | index_1 | index_2 | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | verdict | ngspice figure |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.31 | 47.87 | 0.44 | 2.42 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 20.72 | 19.72 | 1.00 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.99 | 215.09 | 0.90 | 10.80 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.33 | 322.79 | 3.54 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.31 | 47.87 | 0.44 | 2.42 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 20.72 | 19.72 | 1.00 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.99 | 215.09 | 0.90 | 10.80 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.33 | 322.79 | 3.54 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 97.98 | 97.66 | 0.32 | 4.90 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 21.06 | 19.95 | 1.11 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 265.73 | 264.95 | 0.78 | 13.29 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.38 | 322.81 | 3.58 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 85.66 | 85.21 | 0.45 | 4.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.58 | 54.87 | 0.70 | 2.78 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 49.06 | 48.54 | 0.52 | 2.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 19.07 | 18.46 | 0.61 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 240.49 | 239.73 | 0.76 | 12.02 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 412.95 | 411.41 | 1.54 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 265.73 | 264.95 | 0.78 | 13.29 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.38 | 322.81 | 3.58 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 85.66 | 85.21 | 0.45 | 4.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00006 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.58 | 54.87 | 0.70 | 2.78 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00006 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 49.06 | 48.54 | 0.52 | 2.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 19.07 | 18.46 | 0.61 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 240.49 | 239.73 | 0.76 | 12.02 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00005 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 412.95 | 411.41 | 1.54 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00005 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 97.50 | 97.10 | 0.40 | 4.88 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 19.11 | 18.47 | 0.64 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 288.98 | 288.29 | 0.69 | 14.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |

@@ -8,14 +8,11 @@ from .model import HeldaError
 
 def _discover(args) -> int:
     from .arcs import discover, format_arcs
-    from .config import PROCESSES
     from .devices import stored_resistance
-    from .netlist import Netlist, kit_paths
+    from .netlist import Netlist, kit_paths, process_name
     from .recognise import describe, recognise
 
-    process = args.process.upper()
-    if process not in PROCESSES:
-        raise HeldaError(f"unknown process {args.process!r}: the kit has {', '.join(PROCESSES)}")
+    process = process_name(args.process)
     kit = kit_paths(args.kit)
     netlist = Netlist(args.netlist or kit.netlist)
     resistance = stored_resistance(process)

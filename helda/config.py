@@ -3,8 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .model import Corner, HeldaError
-
-PROCESSES = ("TT", "FF", "SS")
+from .netlist import PROCESSES
 
 
 @dataclass

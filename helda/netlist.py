@@ -21,10 +21,10 @@ class KitPaths:
     flow_home: Path | None
 
     def model(self, process: str = "TT") -> Path:
-        return _existing(self.model_dir / f"7nm_{_process(process)}.pm")
+        return _existing(self.model_dir / f"7nm_{process_name(process)}.pm")
 
     def liberty(self, process: str = "TT") -> Path:
-        name = f"asap7sc7p5t_SEQ_RVT_{_process(process)}_nldm_220123.lib"
+        name = f"asap7sc7p5t_SEQ_RVT_{process_name(process)}_nldm_220123.lib"
         return _existing(self._platform() / "lib" / "NLDM" / name)
 
     @property
@@ -62,7 +62,7 @@ def kit_paths(kit: str = "asap7") -> KitPaths:
     return paths
 
 
-def _process(process: str) -> str:
+def process_name(process: str) -> str:
     if process.upper() not in PROCESSES:
         raise HeldaError(f"unknown process {process!r}: expected one of {', '.join(PROCESSES)}")
     return process.upper()

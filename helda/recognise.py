@@ -225,21 +225,24 @@ def forcing_pins(behaviour: Behaviour, loop: Loop) -> list[tuple[str, int, int]]
     return found
 
 
+def output_table(behaviour: Behaviour, output: str, key) -> dict | None:
+    """The output's value for each key of the known configurations, or None where one key gives two values."""
+    table = {}
+    for config in behaviour.configs.values():
+        index, out = key(config), config.values.get(output, X)
+        if out == X or X in (index if isinstance(index, tuple) else (index,)):
+            continue
+        if table.setdefault(index, out) != out:
+            return None
+    return table
+
+
 def gating_input(behaviour: Behaviour, output: str):
     """(loop, pin) when the output is a function of one loop and one input together, as a clock gate's is."""
     for loop in behaviour.loops:
         for pin in behaviour.model.inputs:
-            table = {}
-            consistent = True
-            for config in behaviour.configs.values():
-                value, level = behaviour.loop_value(config, loop), config.values[pin]
-                out = config.values.get(output, X)
-                if X in (value, out):
-                    continue
-                if table.setdefault((value, level), out) != out:
-                    consistent = False
-                    break
-            if not consistent or len(table) != 4:
+            table = output_table(behaviour, output, lambda c: (behaviour.loop_value(c, loop), c.values[pin]))
+            if table is None or len(table) != 4:
                 continue
             on_loop = any(table[(0, l)] != table[(1, l)] for l in (0, 1))
             on_pin = any(table[(v, 0)] != table[(v, 1)] for v in (0, 1))
@@ -320,17 +323,8 @@ def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
 
 def _output_loop(behaviour, loops, output):
     for loop in loops:
-        table = {}
-        consistent = True
-        for config in behaviour.configs.values():
-            value = behaviour.loop_value(config, loop)
-            out = config.values.get(output, X)
-            if value == X or out == X:
-                continue
-            if table.setdefault(value, out) != out:
-                consistent = False
-                break
-        if consistent and len(table) == 2 and table[0] != table[1]:
+        table = output_table(behaviour, output, lambda c: behaviour.loop_value(c, loop))
+        if table is not None and len(table) == 2 and table[0] != table[1]:
             return loop
     raise HeldaError(f"{behaviour.circuit.name}: output {output} is not a function of one storage loop")
 
@@ -381,14 +375,9 @@ def _vectors(count):
 
 def _derive_outputs(behaviour: Behaviour):
     for output in behaviour.circuit.outputs:
-        table = {}
-        for config in behaviour.configs.values():
-            iq = behaviour.iq(config)
-            out = config.values.get(output, X)
-            if iq == X or out == X:
-                continue
-            if table.setdefault(iq, out) != out:
-                raise HeldaError(f"{behaviour.circuit.name}: {output} is not a function of the state")
+        table = output_table(behaviour, output, behaviour.iq)
+        if table is None:
+            raise HeldaError(f"{behaviour.circuit.name}: {output} is not a function of the state")
         if table == {0: 0, 1: 1}:
             behaviour.functions[output] = Expr.var("IQ")
         elif table == {0: 1, 1: 0}:

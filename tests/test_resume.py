@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from helda.characterise.flow import Budget, run_parallel
+from helda.characterise.flow import Budget
 from helda.characterise.progress import Progress
 from helda.characterise.runner import (RunRequest, Runner, Stopped, count_runs, fresh_run_folder,
                                        included_files, read_ledger)
@@ -54,7 +54,7 @@ def test_killed_run_stops_the_other_cells(tmp_path):
     queued = 30
 
     def slow_cell():
-        return run_parallel(runner, 2, runner.run, [request(f"slow_{i:05d}", sleep=1) for i in range(queued)])
+        return runner.map(runner.run, [request(f"slow_{i:05d}", sleep=1) for i in range(queued)], 2)
 
     def failing_cell():
         # the kill comes once the other cell has started four runs
@@ -66,7 +66,7 @@ def test_killed_run_stops_the_other_cells(tmp_path):
 
     cells = {"slow": slow_cell, "failing": failing_cell}
     with pytest.raises(HeldaError, match="failing_00001: ngspice exited with status -9") as raised:
-        run_parallel(runner, 2, lambda cell: cells[cell](), ["slow", "failing"])
+        runner.map(lambda cell: cells[cell](), ["slow", "failing"], 2)
 
     assert not isinstance(raised.value, Stopped)
     slow = [row for row in read_ledger(runner.root) if row["name"].startswith("slow")]
@@ -84,7 +84,7 @@ def test_job_error_stops_queued_runs(tmp_path):
         return runner.run(request(f"late_{index:05d}", sleep=0.1))
 
     with pytest.raises(HeldaError, match="relaxed offset"):
-        run_parallel(runner, 2, job, range(20))
+        runner.map(job, range(20), 2)
     assert runner.started <= 1
     with pytest.raises(Stopped):
         runner.run(request("after"))
@@ -94,7 +94,7 @@ def test_first_failure_is_raised_not_a_stopped_run(tmp_path):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
     requests = [request("slow", sleep=0.5), request("broken", kill=True)]
     with pytest.raises(HeldaError, match="broken") as raised:
-        run_parallel(runner, 2, runner.run, requests)
+        runner.map(runner.run, requests, 2)
     assert not isinstance(raised.value, Stopped)
     assert {row["name"]: row["outcome"] for row in read_ledger(tmp_path)} == {"slow": "stopped", "broken": "error"}
 

@@ -3,7 +3,6 @@ from string import Template
 import random
 import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -80,28 +79,6 @@ class Budget:
         if used > self.cap:
             raise HeldaError(f"{used} ngspice runs started by this command exceed the configuration's cap "
                              f"of {self.cap}")
-
-
-def run_parallel(runner: Runner, workers: int, function, items) -> list:
-    """Results in order; the first failure halts the runner, so queued items refuse to launch."""
-    def guarded(item):
-        try:
-            return function(item)
-        except Exception as error:
-            runner.halt(error)
-            raise
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(guarded, item) for item in items]
-        wait(futures, return_when=FIRST_EXCEPTION)
-        for future in futures:
-            future.cancel()
-    if runner.failure is not None:
-        raise runner.failure
-    for future in futures:
-        if not future.cancelled() and future.exception() is not None:
-            raise future.exception()
-    return [future.result() for future in futures]
 
 
 def unseen_verdict(table: float, direct: float) -> tuple[float, float, bool]:
@@ -504,7 +481,7 @@ class CellJob:
         return results + [(None, average)]
 
     def _parallel(self, function, items):
-        return run_parallel(self.runner, self.workers, function, items)
+        return self.runner.map(function, items, self.workers)
 
     # the whole cell
 
@@ -589,7 +566,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         # cells run side by side, because each keeps only a few searches busy at a time
         with solver_pool(workers) as processes:
             try:
-                results: list[CellResult] = run_parallel(runner, len(config.cells), one, config.cells)
+                results: list[CellResult] = runner.map(one, config.cells, len(config.cells))
             finally:
                 progress.finish()
 

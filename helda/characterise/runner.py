@@ -399,9 +399,19 @@ class Runner:
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             raise HeldaError("run names must be unique: " + ", ".join(repeated))
+        return self.map(self.run, requests, self.workers)
 
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = [pool.submit(self.run, request) for request in requests]
+    def map(self, function, items, workers: int) -> list:
+        """Results in order. The first failure halts the runner, so items still queued refuse to launch."""
+        def guarded(item):
+            try:
+                return function(item)
+            except Exception as error:
+                self.halt(error)
+                raise
+
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(guarded, item) for item in items]
             wait(futures, return_when=FIRST_EXCEPTION)
             for future in futures:
                 future.cancel()

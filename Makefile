@@ -21,8 +21,8 @@ samples: $(SAMPLE_LIB)
 	cp $(SAMPLE_LIB) samples/
 	cp build/reports/budget_tt.md reports/budget.md
 	echo >> reports/budget.md
-	if [ -f build/bench/bench.md ]; then cat build/bench/bench.md >> reports/budget.md; \
-	else printf '## Bench\n\n`make bench` was not run for this build.\n' >> reports/budget.md; fi
+	if [ -f reports/bench.md ]; then cat reports/bench.md >> reports/budget.md; \
+	else printf '## Bench\n\nNo bench has been recorded in reports/bench.md.\n' >> reports/budget.md; fi
 	echo >> reports/budget.md
 	if [ -f reports/ci_two_cores.md ]; then cat reports/ci_two_cores.md >> reports/budget.md; \
 	else printf '## CI on two cores\n\n`helda ci-budget` has not read a two-core CI log yet.\n' >> reports/budget.md; fi
@@ -46,3 +46,5 @@ library: venv
 
 bench: venv
 	$(HELDA) bench config/ci_sample.toml
+	mkdir -p reports
+	cp build/bench/bench.md reports/bench.md

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 20), the three cases of the second review that the architecture took in, and the faults found while the first cells were built. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 26), the three cases of the second review that the architecture took in, and the faults found while the first cells were built. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Review of the architecture
 --------------------------
@@ -244,3 +244,79 @@ Found while building the first cells
      - low
      - Tables finished and runs started are shown on standard error, on one line on a terminal and a line per table in a log, and every stall and rerun is printed with its run folder.
      - ``tests/test_resume.py::test_progress_in_a_log_is_a_line_per_table``, ``test_progress_on_a_terminal_is_one_line``, ``test_stall_and_rerun_are_printed_with_the_folder``
+   * - B16
+     - A mutation drawing the load axis of unseen points from ``index_2[j - 1]`` instead of ``index_2[j + 1]`` passed every test, although it almost never draws the top interval of the load axis.
+     - medium
+     - The draw is a function of its own (``helda.characterise.flow.unseen_points``), which fails when it cannot draw its count.
+     - ``tests/test_flow.py::test_unseen_points_fill_every_interval_of_both_axes`` (1,200 points, every interval of both axes within 25% of its share), ``test_unseen_points_of_one_axis_fill_every_interval``, ``test_unseen_points_that_cannot_be_drawn_fail``
+   * - B17
+     - A mutation adding the start time in the bench timer instead of subtracting it passed every test.
+     - low
+     - None needed in the code.
+     - ``tests/test_bench.py::test_median_time_from_fixed_clock_readings``
+   * - B18
+     - ``reports/solver_vs_ngspice.md`` changed on every CI run because its rows and run names followed thread order, and ``reports/budget.md`` had lost the bench figures.
+     - low
+     - Every report sorts its rows by cell, table and point and names its runs in that order. ``make bench`` keeps its report in ``reports/bench.md`` with the commit and date of the run, and ``make samples`` appends it to ``reports/budget.md``.
+     - ``tests/test_report.py``, ``tests/test_compare.py::test_solver_rows_are_sorted``, ``test_arc_rows_are_sorted``, ``tests/test_paths.py::test_report_rows_follow_path_and_edge``, ``tests/test_bench.py::test_report_rows_do_not_follow_the_order_of_the_cells``, ``test_commit_state``
+   * - B19
+     - ``helda discover`` named a refused cell twice on its line.
+     - low
+     - The line names the cell once, by its full name, whichever name was given.
+     - ``tests/test_discover.py::test_refusal_names_the_cell_once_by_its_full_name``
+
+Review of the change for the solver's speed, pin capacitance and the layout study
+----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - A solver bracket corrected from far entries fails where it is chosen, and one entry of DFFHQNx1 ``hold_rising`` then costs 14 runs.
+     - high
+     - Not built. The solver brackets only the first entry of each constraint and pulse-width table, and every later entry takes its bracket from neighbouring entries found in ngspice.
+     - ``helda:budget:solver_brackets``
+   * - 22
+     - Keeping the ``PM_`` networks in the solver would make its linear solve about 25 times larger.
+     - medium
+     - The solver shorts the networks and has never needed the series-resistance fallback on the sample cells (``reports/solver_vs_ngspice.md``). Its time against ngspice is above a twentieth.
+     - ``make bench`` (``reports/budget.md``, section Bench); ``helda:bench:solver_speed``
+   * - 23
+     - The layout shift had the planar sign in a FinFET kit.
+     - high
+     - Not built: the layout study is not written.
+     - ``helda:study:lde``, ``helda:fault:inverted_shift``
+
+Found while measuring the landed solver and repairs
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - The data capacitance of DHLx1 was taken with the latch closed, 13 to 21% below the transparent value of a second simulation.
+     - medium
+     - Every edge of every input pin is measured in every reachable state of the other pins and the stored values, each after an opposite edge of the pin in the same state (``helda.arcs.capacitance_sequences``). The largest is written, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``.
+     - ``tests/test_second_simulation.py::test_latch_data_capacitance_is_the_transparent_one`` (within 3%), ``tests/test_capacitance.py`` (the states of both cells, largest and least in every order, a state without a measure), ``tests/test_liberty.py::test_opensta_reads_the_written_ranges_without_warning``, ``test_garbled_range_fails``, ``tests/test_sdf.py::test_launch_iopath_against_library`` (OpenSTA takes the min delay at the least capacitance, by hand)
+   * - 25
+     - A disabling hold of the clock gate was judged at its metastable point.
+     - high
+     - Not built. The rule for ICGx1: the enable latch's stored node stays within 10% of its rail through the high phase of the clock, in both the enabling and the disabling case.
+     - ``helda:cell:ICGx1``
+   * - 26
+     - Flip-flop internal power of a design was a quarter of the kit's, because the library has internal power only on the output arc.
+     - high
+     - Not built. Internal power on every input pin, per state in which the edge moves no output.
+     - ``helda:arc:input_pin_power``

@@ -94,7 +94,7 @@ The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the 
 
 The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. A configuration with ``solver = false`` under ``[characterise]`` skips the screening and brackets each first entry by a coarse bisection in ngspice instead. The third use, the first bracket of the inversion search, waits for the inversion study.
 
-``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there, and each pulse width at the first, middle and last entry of its one axis, in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup, hold and pulse width within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make samples`` appends to ``reports/budget.md``, and ``build/bench/bench.json``, whose median run time per deck kind sets the run guard of later ``helda characterise`` runs with the same build folder.
+``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there, and each pulse width at the first, middle and last entry of its one axis, in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup, hold and pulse width within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make bench`` copies to the committed ``reports/bench.md`` with the commit and date of the run and ``make samples`` appends to ``reports/budget.md``, and ``build/bench/bench.json``, whose median run time per deck kind sets the run guard of later ``helda characterise`` runs with the same build folder.
 
 Configurations
 --------------
@@ -136,13 +136,13 @@ Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/
    * - pulse width
      - the least width at which the same end-value and push-out rules hold for the edge the pulse causes
    * - pin capacitance
-     - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D)
+     - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values, and the pin makes the opposite edge in the same state just before it, because a node that a closed path cuts off from the pin keeps the charge of its last connection. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
    * - leakage
      - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
    * - internal power
      - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises
 
-Each delay, slew and constraint table is checked at three points drawn with a fixed seed from its interior, never a grid point or a checked middle. A table whose interpolation misses a direct ngspice value there by more than 5% or 2 ps leaves its cell out of the library, and the cell must then stand in ``signoff/pending``.
+Each delay, slew and constraint table is checked at three points drawn with a fixed seed from its interior, never a grid point or a checked middle. Each point takes an interval of each axis with equal chance, the last one included, and lies log-uniformly inside it. A table whose interpolation misses a direct ngspice value there by more than 5% or 2 ps leaves its cell out of the library, and the cell must then stand in ``signoff/pending``.
 
 Progress
 ~~~~~~~~
@@ -194,7 +194,7 @@ The run cap counts the ngspice runs that this command starts, reruns included. R
 Verification
 ------------
 
-``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.
+``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order. Every report lists its rows by cell, table and point, and names its runs in that order, so a second run of the same commit writes the same report apart from times, CPU seconds and reruns.
 
 Every row of ``signoff/pending`` is a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM`` and a reason that opens with ``not built yet:``, ``not measured:``, ``figure not met:``, ``model misses:`` or ``tool:``. The project's own rows have the name ``helda`` and the kinds cell, arc, corner, study, fault, budget, bench and refine, and a row that reports a figure not met or a model miss gives the measured figure with its unit. Accuracy checks never stand on that list: a row keyed by signoff's ``reference`` or ``arcs``, or by the project's unseen points, timed paths, solver comparison or constraint bounds, fails the tests (``helda/pending.py``, ``tests/test_pending.py``), and so does a row that cannot be read.
 

@@ -228,6 +228,55 @@ def _pulse_sequences(behaviour, clock, level, output) -> list[Sequence]:
     return sequences
 
 
+def state_label(behaviour: Behaviour, config: Config, pin: str) -> str:
+    """The other pins and the stored values of a state, as CLK=1 IQ=0 (loops other than the output's by net)."""
+    parts = [f"{p}={config.values[p]}" for p in behaviour.model.inputs if p != pin]
+    for loop in behaviour.loops:
+        if loop is behaviour.state_loop:
+            parts.append(f"IQ={behaviour.iq(config)}")
+        else:
+            parts.append(f"loop {loop.key}={behaviour.loop_value(config, loop)}")
+    return " ".join(parts)
+
+
+def capacitance_sequences(behaviour: Behaviour, pin: str) -> dict[str, list[tuple[str, Sequence]]]:
+    """For each edge of the pin, one sequence for every reachable state that the edge starts from.
+
+    The edge is preceded by an edge of the same pin in the same state of the
+    other pins, because a node that a closed path cuts off from the pin keeps
+    the charge of its last connection and so changes the charge drawn.
+    """
+    if pin not in behaviour.model.inputs:
+        raise HeldaError(f"{behaviour.circuit.name}: {pin} is not an input")
+    output = behaviour.circuit.outputs[0]
+    found: dict[str, dict[tuple, tuple]] = {"rise": {}, "fall": {}}
+    for config in behaviour.configs.values():
+        if not behaviour.known(config):
+            continue
+        level = config.values[pin]
+        before = _after(behaviour, config, pin)
+        if not behaviour.known(before):
+            continue
+        chosen = found[EDGE[level]]
+        rank = (len(config.path), str(config.key))
+        if before.key not in chosen or rank < chosen[before.key][0]:
+            chosen[before.key] = (rank, config, before)
+
+    sequences = {}
+    for edge, chosen in found.items():
+        listed = []
+        for _, config, before in sorted(chosen.values(), key=lambda item: item[0]):
+            level = config.values[pin]
+            steps = _path(config) + [Step(pin, 1 - level), Step(pin, level)]
+            listed.append((state_label(behaviour, before, pin),
+                           Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps,
+                                    timed=len(steps) - 1, output=output, edge="rise")))
+        if not listed:
+            raise HeldaError(f"{behaviour.circuit.name}: no reachable state gives {pin} a {edge} edge")
+        sequences[edge] = listed
+    return sequences
+
+
 def discover(behaviour: Behaviour) -> list[Arc]:
     return delay_arcs(behaviour) + constraint_arcs(behaviour) + pulse_arcs(behaviour)
 

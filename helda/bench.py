@@ -1,5 +1,7 @@
+import datetime
 import json
 import statistics
+import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,9 +18,11 @@ from .recognise import recognise
 from .screen import screen
 from .solver import SolverRunner, solver_pool
 
+ROOT = Path(__file__).resolve().parents[1]
 BENCH_SLEW_PS = 20.0
 BENCH_LOAD_FF = 2.88
 TIMED_RUNS = 3
+GIT_TIMEOUT_SECONDS = 30.0
 
 
 @dataclass
@@ -56,6 +60,28 @@ def _median_time(function, runs: int) -> float:
         function()
         times.append(time.perf_counter() - started)
     return statistics.median(times)
+
+
+def _git(*args: str) -> str | None:
+    try:
+        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+                              timeout=GIT_TIMEOUT_SECONDS)
+    except (OSError, subprocess.SubprocessError):
+        return None
+    return done.stdout if done.returncode == 0 else None
+
+
+def commit_state() -> str:
+    """The commit the bench ran at, for its report. The bench never fails for want of git."""
+    commit = _git("rev-parse", "--short", "HEAD")
+    if commit is None or not commit.strip():
+        return "an unknown commit (git could not name it)"
+    status = _git("status", "--porcelain", "--untracked-files=no")
+    if status is None:
+        return f"commit {commit.strip()} (git could not tell whether it had uncommitted changes)"
+    if status.strip():
+        return f"commit {commit.strip()} with uncommitted changes"
+    return f"commit {commit.strip()}"
 
 
 def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBench], Path]:
@@ -117,7 +143,8 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
     medians = _medians(build)
     (build / "bench.json").write_text(json.dumps(medians, indent=1, sort_keys=True) + "\n")
     path = build / "bench.md"
-    path.write_text(_report(config, corner, results, medians, workers))
+    made = f"{commit_state()} on {datetime.date.today().isoformat()}"
+    path.write_text(_report(config, corner, results, medians, workers, made))
     return results, path
 
 
@@ -133,10 +160,11 @@ def _medians(build: Path) -> dict[str, float]:
     return {kind: round(statistics.median(values), 4) for kind, values in times.items()}
 
 
-def _report(config, corner, results: list[CellBench], medians: dict[str, float], workers: int) -> str:
+def _report(config, corner, results: list[CellBench], medians: dict[str, float], workers: int, made: str) -> str:
     command = f"helda bench {shown(config.path)}"
     lines = ["## Bench", "",
-             f"Made by `{command}` (`make bench`) at {corner.name} with {workers} workers. The solver and ngspice "
+             f"Made by `{command}` (`make bench`) at {made}, at corner {corner.name} with {workers} workers. "
+             "The solver and ngspice "
              f"ran the same delay deck ({BENCH_SLEW_PS:g} ps slew, {BENCH_LOAD_FF:g} fF) of each cell "
              f"{TIMED_RUNS} times one after the other, and the median wall time of each is given. Every constraint "
              "and pulse-width table of each cell was then filled twice without middles or unseen points, once "
@@ -145,7 +173,7 @@ def _report(config, corner, results: list[CellBench], medians: dict[str, float],
              "| cell | ngspice run (s) | solver run (s) | solver over ngspice | ngspice runs per entry, solver "
              "bracket | ngspice runs per entry, bisection bracket | solver runs for the brackets |",
              "|---|---|---|---|---|---|---|"]
-    for result in results:
+    for result in sorted(results, key=lambda result: result.cell):
         lines.append(f"| {result.cell} | {result.ngspice_seconds:.3f} | {result.solver_seconds:.3f} | "
                      f"{result.ratio:.2f} | {result.with_solver.per_entry:.2f} | "
                      f"{result.without_solver.per_entry:.2f} | {result.with_solver.solver_runs} |")

@@ -26,8 +26,10 @@ def _discover(args) -> int:
     # every cell is tried, and a refused one prints only its reason
     refused = []
     for cell in args.cells:
+        name = cell
         try:
             circuit = netlist.read(cell)
+            name = circuit.name
             behaviour = recognise(circuit, resistance)
             arcs = discover(behaviour)
             dropped, note = [], None
@@ -42,8 +44,9 @@ def _discover(args) -> int:
                 note = (f"  solver confirmed {screened.checked} transitions in {screened.runs} runs "
                         f"at {process}, {solver_corner.vdd:g} V, {solver_corner.temp:g} C")
         except HeldaError as error:
-            print(f"helda: refused {cell}: {error}", file=sys.stderr)
-            refused.append(cell)
+            # recognition errors open with the cell's own name, which the line already gives
+            print(f"helda: refused {name}: {str(error).removeprefix(f'{name}: ')}", file=sys.stderr)
+            refused.append(name)
             continue
         if note:
             print(note)

@@ -52,31 +52,43 @@ def compare_cell(circuit, behaviour, kit_arcs):
     return rows
 
 
+def arc_fields(ours, theirs, result) -> tuple[str, ...]:
+    """One row of the arc report: pin, related_pin, timing_type, timing_sense, both whens and the result."""
+    source = ours or theirs
+    sense = (ours.timing_sense if ours else theirs.timing_sense) or "-"
+    ours_when = (ours.when.to_liberty() if ours.when is not None else "-") if ours else "(absent)"
+    kit_when = (theirs.when or "-") if theirs else ("(absent)" if result == "not in the kit" else "see result")
+    return source.pin, source.related_pin, source.timing_type, sense, ours_when, kit_when, result
+
+
+def arcs_text(command: str, netlist: str, liberty: str, cells: dict[str, list[tuple[str, ...]]]) -> str:
+    lines = ["# Arcs found from the netlist against the kit Liberty", "",
+             f"Made by `{command}`. Discovery read only `{netlist}`; the kit's `{liberty}` was read afterwards "
+             "for this comparison. Arcs are matched on pin, related_pin, timing_type, timing_sense and `when` "
+             "(compared as truth tables).", ""]
+    for cell, rows in sorted(cells.items()):
+        lines += [f"## {cell}", "",
+                  "| pin | related_pin | timing_type | timing_sense | when (HELDA) | when (kit) | result |",
+                  "|---|---|---|---|---|---|---|"]
+        for fields in sorted(rows):
+            lines.append("| " + " | ".join(fields) + " |")
+        lines.append("")
+    return "\n".join(lines)
+
+
 def arcs_report(config, out: Path) -> Path:
     kit = kit_paths(config.kit)
     liberty = kit.liberty("TT")
     circuits = read_cells(config.netlist_file(kit), config.cells)
-    lines = ["# Arcs found from the netlist against the kit Liberty", "",
-             f"Made by `helda compare {shown(config.path)}`. Discovery read only `{config.netlist_file(kit).name}`; the kit's "
-             f"`{liberty.name}` was read afterwards for this comparison. Arcs are matched on pin, related_pin, "
-             "timing_type, timing_sense and `when` (compared as truth tables).", ""]
+    cells = {}
     for cell in config.cells:
         circuit = circuits[cell]
         behaviour = recognise(circuit, stored_resistance("TT"))
         rows = compare_cell(circuit, behaviour, read_arcs(liberty, circuit.name))
-        lines += [f"## {circuit.name}", "",
-                  "| pin | related_pin | timing_type | timing_sense | when (HELDA) | when (kit) | result |",
-                  "|---|---|---|---|---|---|---|"]
-        for ours, theirs, result in rows:
-            source = ours or theirs
-            sense = (ours.timing_sense if ours else theirs.timing_sense) or "-"
-            ours_when = (ours.when.to_liberty() if ours and ours.when is not None else "-") if ours else "(absent)"
-            kit_when = (theirs.when or "-") if theirs else ("(absent)" if result == "not in the kit" else "see result")
-            lines.append(f"| {source.pin} | {source.related_pin} | {source.timing_type} | {sense} | "
-                         f"{ours_when} | {kit_when} | {result} |")
-        lines.append("")
+        cells[circuit.name] = [arc_fields(*row) for row in rows]
+    text = arcs_text(f"helda compare {shown(config.path)}", config.netlist_file(kit).name, liberty.name, cells)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines))
+    out.write_text(text)
     return out
 
 
@@ -200,12 +212,17 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
             solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=pool)
             job = CellJob(circuit, behaviour, [], corner, model_file, header, runner, Budget(runner, 10 ** 9),
                           config.seed, 0, False, workers, solver)
+
+            # delay runs are named here in a fixed order, as job.name counts in whichever thread comes first
+            number = 0
             for arc in discover(behaviour):
                 label = f"{arc.pin} {arc.related_pin} {arc.timing_type}"
                 for edge in sorted(arc.sequences):
                     if arc.timing_sense is not None:
                         for x1, x2 in table_points(template.indices[0], template.indices[1]):
-                            jobs.append(threads.submit(_delay_rows, job, arc, edge, label, x1, x2))
+                            number += 1
+                            run_name = f"{circuit.name}_solver_{edge}_{number:05d}"
+                            jobs.append(threads.submit(_delay_rows, job, arc, edge, label, x1, x2, run_name))
                     else:
                         name = f"{label} {edge}_constraint"
                         if name not in tables:
@@ -225,15 +242,18 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
             rows += future.result()
     for row in rows:
         row.error, row.bound, row.ok = solver_verdict(row.quantity, row.solver, row.ngspice)
-    return rows, made_by
+    return sorted(rows, key=row_order), made_by
 
 
-def _delay_rows(job, arc, edge, label, slew, load) -> list[SolverRow]:
+def row_order(row: SolverRow) -> tuple:
+    return row.cell, row.table, row.quantity, row.x1, -math.inf if row.x2 is None else row.x2
+
+
+def _delay_rows(job, arc, edge, label, slew, load, name) -> list[SolverRow]:
     from .characterise.flow import expected_delay
 
     built = job.build(arc.sequences[edge], slew_ps=slew, load_ff=load, kind="delay", measures=SCREEN_MEASURES,
                       expected_delay_ps=expected_delay(slew, load, job.corner.vdd))
-    name = job.name(f"solver_{edge}")
     by_ngspice = built.read(job.runner.run(built.request(name)))
     by_solver = built.read(job.solver.run(built.request(name)))
     rows = []
@@ -255,9 +275,15 @@ def _constraint_row(job, arc, edge, name, quantity, x1, x2, ngspice, run) -> lis
 
 def solver_report(config, cells: list[str], build: Path, out: Path, workers: int | None = None) -> tuple[Path, list]:
     rows, made_by = solver_rows(config, cells, build, workers)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(solver_text(config, cells, rows, made_by))
+    return out, [row for row in rows if not row.ok]
+
+
+def solver_text(config, cells: list[str], rows: list[SolverRow], made_by: str) -> str:
+    rows = sorted(rows, key=row_order)
     corner = config.corners[0]
     command = f"helda compare solver {' '.join(cells)}"
-    misses = [row for row in rows if not row.ok]
     lines = ["# Solver against ngspice", "",
              f"Made by `{command}` on {shown(config.path)} at {corner.name}, after `{made_by}`. Each delay and "
              "slew row is one deck run in ngspice and in the solver at the four corner entries and the middle "
@@ -283,6 +309,4 @@ def solver_report(config, cells: list[str], build: Path, out: Path, workers: int
         lines.append(f"| {row.cell} | {row.table} | {row.x1:g} | {'-' if row.x2 is None else f'{row.x2:g}'} | {row.ngspice:.2f} | {row.solver:.2f} | "
                      f"{row.error:.2f} | {row.bound:.2f} | {'within' if row.ok else 'MISS'} | {row.run} |")
     lines.append("")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines))
-    return out, misses
+    return "\n".join(lines)

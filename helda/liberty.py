@@ -285,10 +285,12 @@ def _write_pin(out, pin: PinModel, header, pins, known, slews, loads, cell_where
                 raise HeldaError(f"{where} is an input without capacitance")
             capacitance = max(pin.rise_capacitance, pin.fall_capacitance)
         out.attr("capacitance", _number(capacitance, f"{where} capacitance"))
-        if pin.rise_capacitance is not None:
-            out.attr("rise_capacitance", _number(pin.rise_capacitance, f"{where} rise_capacitance"))
-        if pin.fall_capacitance is not None:
-            out.attr("fall_capacitance", _number(pin.fall_capacitance, f"{where} fall_capacitance"))
+        for edge, value, span in (("rise", pin.rise_capacitance, pin.rise_capacitance_range),
+                                  ("fall", pin.fall_capacitance, pin.fall_capacitance_range)):
+            if value is not None:
+                out.attr(f"{edge}_capacitance", _number(value, f"{where} {edge}_capacitance"))
+            if span is not None:
+                out.line(f"{edge}_capacitance_range ({_capacitance_range(value, span, f'{where} {edge}')});")
     if drives:
         out.attr("output_voltage", OUTPUT_LEVELS)
         if not loads:
@@ -700,6 +702,19 @@ def _number(value, where: str) -> str:
         raise HeldaError(f"{where}: {value!r} is not finite")
     text = f"{float(value):.6g}"
     return "0" if text == "-0" else text
+
+
+def _capacitance_range(value, span, where: str) -> str:
+    try:
+        least, largest = span
+    except (TypeError, ValueError):
+        raise HeldaError(f"{where}_capacitance_range is not a pair: {span!r}") from None
+    least, largest = _number(least, f"{where} least capacitance"), _number(largest, f"{where} largest capacitance")
+    if float(least) > float(largest):
+        raise HeldaError(f"{where}_capacitance_range runs from {least} down to {largest}")
+    if value is not None and not float(least) <= float(_number(value, where)) <= float(largest):
+        raise HeldaError(f"{where}_capacitance {value} lies outside its range ({least}, {largest})")
+    return f"{least}, {largest}"
 
 
 def _row(values, where: str) -> str:

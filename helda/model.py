@@ -136,6 +136,8 @@ class PinModel:
     function: str | None = None
     timings: list[TimingGroup] = field(default_factory=list)
     power: list[PowerGroup] = field(default_factory=list)
+    rise_capacitance_range: tuple[float, float] | None = None    # least and largest over the states
+    fall_capacitance_range: tuple[float, float] | None = None
 
 
 @dataclass

@@ -389,7 +389,7 @@ def render(figures: list[PathFigure], command: str, annotation: SdfReport | None
         "| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |",
         "|---|---|---|---|---|---|",
     ]
-    for figure in figures:
+    for figure in sorted(figures, key=lambda figure: (CASES.index(figure.case), EDGES.index(figure.edge))):
         lines.append(f"| {figure.case} | {figure.edge} | {figure.sta_ps:.2f} | {figure.spice_ps:.2f} | "
                      f"{figure.error_pct:+.2f} | {'yes' if figure.within else 'no'} |")
     if annotation is not None:

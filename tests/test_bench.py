@@ -1,9 +1,11 @@
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from helda.bench import Brackets, CellBench, _medians, _report
+import helda.bench
+from helda.bench import Brackets, CellBench, _median_time, _medians, _report, commit_state
 from helda.config import load
 from helda.model import HeldaError
 
@@ -18,6 +20,18 @@ def test_runs_per_entry():
 
 def test_solver_over_ngspice():
     assert CellBench("DFFHQNx1", ngspice_seconds=0.8, solver_seconds=0.2).ratio == pytest.approx(0.25)
+
+
+# timer
+
+def test_median_time_from_fixed_clock_readings(monkeypatch):
+    # durations 9, 2, 3, 1 and 8 s, so the median differs from the mean, the first and the last
+    readings = iter([100.0, 109.0, 200.0, 202.0, 300.0, 303.0, 400.0, 401.0, 500.0, 508.0])
+    monkeypatch.setattr(helda.bench.time, "perf_counter", lambda: next(readings))
+    calls = []
+    assert _median_time(lambda: calls.append(1), 5) == 3.0
+    assert len(calls) == 5
+    assert next(readings, None) is None
 
 
 # report
@@ -35,9 +49,10 @@ def test_report_rows():
     config = load(ROOT / "config" / "ci_sample.toml")
     results = [CellBench("DFFHQNx1", 0.8, 0.2, Brackets(10, 60, 5, 3), Brackets(10, 60, 25, 0)),
                CellBench("DHLx1", 0.5, 0.4, Brackets(8, 30, 2, 2), Brackets(8, 30, 14, 0))]
-    text = _report(config, config.corners[0], results, {"constraint": 0.25, "delay": 0.125}, 4)
+    text = _report(config, config.corners[0], results, {"constraint": 0.25, "delay": 0.125}, 4,
+                   "commit abc1234 on 2025-01-02")
 
-    assert "`helda bench config/ci_sample.toml`" in text
+    assert "`helda bench config/ci_sample.toml` (`make bench`) at commit abc1234 on 2025-01-02" in text
     flop, latch = columns(text, "DFFHQNx1"), columns(text, "DHLx1")
     assert flop["solver over ngspice"] == "0.25"
     assert flop["ngspice runs per entry, solver bracket"] == "6.50"
@@ -46,6 +61,44 @@ def test_report_rows():
     assert latch["solver over ngspice"] == "0.80"
     assert latch["ngspice runs per entry, solver bracket"] == "4.00"
     assert latch["ngspice runs per entry, bisection bracket"] == "5.50"
+
+
+def test_report_rows_do_not_follow_the_order_of_the_cells():
+    config = load(ROOT / "config" / "ci_sample.toml")
+    results = [CellBench("DFFHQNx1", 0.8, 0.2, Brackets(10, 60, 5, 3), Brackets(10, 60, 25, 0)),
+               CellBench("DHLx1", 0.5, 0.4, Brackets(8, 30, 2, 2), Brackets(8, 30, 14, 0))]
+    medians = {"constraint": 0.25, "delay": 0.125}
+    texts = [_report(config, config.corners[0], ordered, dict(sorted(medians.items(), reverse=reverse)), 4, "commit x")
+             for ordered, reverse in ((results, False), (results[::-1], True))]
+    assert texts[0] == texts[1]
+    assert texts[0].index("| DFFHQNx1 |") < texts[0].index("| DHLx1 |")
+
+
+# commit of the run
+
+def fake_git(monkeypatch, commit, status):
+    def run(args, **kw):
+        reply = commit if args[1] == "rev-parse" else status
+        if isinstance(reply, BaseException):
+            raise reply
+        code, text = reply
+        return subprocess.CompletedProcess(args, code, text, "")
+
+    monkeypatch.setattr(helda.bench.subprocess, "run", run)
+
+
+@pytest.mark.parametrize("commit, status, state", [
+    ((0, "abc1234\n"), (0, ""), "commit abc1234"),
+    ((0, "abc1234\n"), (0, " M helda/bench.py\n"), "commit abc1234 with uncommitted changes"),
+    ((0, "abc1234\n"), (128, ""), "commit abc1234 (git could not tell whether it had uncommitted changes)"),
+    ((128, ""), (128, ""), "an unknown commit (git could not name it)"),
+    ((0, ""), (0, ""), "an unknown commit (git could not name it)"),
+    (FileNotFoundError("git"), FileNotFoundError("git"), "an unknown commit (git could not name it)"),
+    (subprocess.TimeoutExpired("git", 30), (0, ""), "an unknown commit (git could not name it)"),
+])
+def test_commit_state(monkeypatch, commit, status, state):
+    fake_git(monkeypatch, commit, status)
+    assert commit_state() == state
 
 
 # ledger medians

@@ -96,6 +96,16 @@ def test_clock_gate_and_asynchronous_pins_are_named():
         recognise(netlist.read("DFFASRHQNx1"), RESISTANCE)
 
 
+@pytest.mark.parametrize("typed", ["ICGx1", "ICGx1_ASAP7_75t_R"])
+def test_refusal_names_the_cell_once_by_its_full_name(typed):
+    result = run_discover(typed)
+    assert result.returncode == 1
+    assert result.stderr.splitlines()[0] == (
+        "helda: refused ICGx1_ASAP7_75t_R: unsupported structure: a clock gate (output GCLK is input CLK "
+        "gated by loop 8,9); cells with a clock gate are not built yet")
+    assert result.stdout == ""
+
+
 def test_scan_cell_prints_nothing_before_its_refusal():
     result = run_discover("SDFHx1")
     assert result.returncode == 1

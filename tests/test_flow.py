@@ -9,7 +9,7 @@ import pytest
 
 from helda import cli
 from helda.characterise import deck as decks
-from helda.characterise.flow import Budget
+from helda.characterise.flow import Budget, unseen_points
 from helda.characterise.runner import RunRequest, Runner, read_ledger
 from helda.config import load
 from helda.model import HeldaError
@@ -187,3 +187,48 @@ def test_solver_key_of_a_configuration(tmp_path):
     config.write_text(SAMPLE.read_text().replace("[characterise]\n", "[characterise]\nsolvers = false\n"))
     with pytest.raises(HeldaError, match="solvers"):
         load(config)
+
+
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+
+
+def shares(values, index):
+    counts = [0] * (len(index) - 1)
+    for value in values:
+        assert index[0] < value < index[-1]
+        counts[next(i for i in range(len(index) - 1) if index[i] <= value < index[i + 1])] += 1
+    return counts
+
+
+def test_unseen_points_fill_every_interval_of_both_axes():
+    count = 1200
+    points = unseen_points("7:cell:tt:table", count, SLEWS, LOADS, SLEWS, LOADS)
+    assert len(points) == count
+    expected = count / (len(SLEWS) - 1)
+    for axis, index in ((0, SLEWS), (1, LOADS)):
+        counts = shares([point[axis] for point in points], index)
+        # the last interval included
+        assert all(0.75 * expected <= share <= 1.25 * expected for share in counts), (axis, counts)
+
+
+def test_unseen_points_of_one_axis_fill_every_interval():
+    points = unseen_points("7:cell:tt:pulse", 600, SLEWS, None, SLEWS, [])
+    assert all(x2 is None for _, x2 in points)
+    counts = shares([x1 for x1, _ in points], SLEWS)
+    assert all(75 <= share <= 125 for share in counts), counts
+
+
+def test_unseen_points_avoid_used_values_and_repeat_with_their_seed():
+    first = unseen_points("7:cell:tt:table", 3, SLEWS, LOADS, SLEWS, LOADS)
+    assert first == unseen_points("7:cell:tt:table", 3, SLEWS, LOADS, SLEWS, LOADS)
+    assert first != unseen_points("8:cell:tt:table", 3, SLEWS, LOADS, SLEWS, LOADS)
+    for x1, x2 in first:
+        assert x1 not in SLEWS and x2 not in LOADS
+
+
+def test_unseen_points_that_cannot_be_drawn_fail():
+    # an axis of one interval whose only values are used
+    with pytest.raises(HeldaError, match="unseen points"):
+        unseen_points("7", 3, [1.0, 1.0 + 1e-9], None, [1.0, 1.0 + 1e-9, 1.0 + 5e-10], [])
+

@@ -1,3 +1,4 @@
+import math
 import copy
 import json
 import re
@@ -14,6 +15,7 @@ from helda.model import (CellModel, Corner, HeldaError, Header, PinModel, PowerG
                          Table, Template, TimingGroup)
 
 CASES = Path(__file__).parent / "cases" / "liberty"
+LIBRARY = Path(__file__).resolve().parent.parent / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
 TT = Corner("tt", "TT", 0.7, 25.0)
 
 
@@ -516,3 +518,74 @@ def test_cell_without_pins_fails():
     cell.pins = []
     with pytest.raises(HeldaError):
         render([cell])
+
+
+# capacitance ranges
+
+def ranged_cell(rise_range, fall_range, rise=0.5, fall=0.45):
+    cell = load_cell("dff")
+    pin = pin_of(cell, "D")
+    pin.capacitance, pin.rise_capacitance, pin.fall_capacitance = None, rise, fall
+    pin.rise_capacitance_range, pin.fall_capacitance_range = rise_range, fall_range
+    return cell
+
+
+def test_ranges_are_written_and_parsed_back():
+    text = render([ranged_cell((0.43, 0.5), (0.4, 0.45))])
+    assert "rise_capacitance_range (0.43, 0.5);" in text
+    assert "fall_capacitance_range (0.4, 0.45);" in text
+    data = parsed_pin(parse_liberty(text), "TESTDFFRx1", "D")
+    assert data["capacitance"] == 0.5
+    assert data["rise_capacitance"] == 0.5 and data["fall_capacitance"] == 0.45
+
+
+@pytest.mark.parametrize("rise_range, message", [
+    ((0.5, 0.43), "down to"),
+    ((0.43, 0.49), "outside its range"),
+    ((0.51, 0.6), "outside its range"),
+    ((0.43,), "not a pair"),
+    ((0.43, math.inf), "not finite"),
+    ((0.43, "0.5"), "not a number"),
+])
+def test_garbled_range_fails(rise_range, message):
+    with pytest.raises(HeldaError, match=message):
+        render([ranged_cell(rise_range, (0.4, 0.45))])
+
+
+def test_opensta_reads_the_written_ranges_without_warning(tmp_path):
+    assert shutil.which("sta"), "sta is not on PATH"
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY.name} is missing: run `make sample` first")
+    text = LIBRARY.read_text()
+    library = parse_liberty(text)
+    cells = [str(group.args[0]) for group in library.get_groups("cell")]
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {LIBRARY}\n"
+                      + "".join(f"report_lib_cell {library.args[0]}/{cell}\n" for cell in cells))
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+
+    # report_lib_cell gives an input's least and largest capacitance over both ranges
+    reported = {}
+    for block in re.split(r"^Cell ", output, flags=re.MULTILINE)[1:]:
+        cell = block.split()[0]
+        for pin, least, largest in re.findall(r"^ (\w+) input ([0-9.]+)-([0-9.]+)$", block, re.MULTILINE):
+            reported[(cell, pin)] = (float(least), float(largest))
+    checked = 0
+    for cell in cells:
+        for group in library.get_group("cell", cell).get_groups("pin"):
+            if str(group["direction"]) != "input":
+                continue
+            ranges = []
+            for edge in ("rise", "fall"):
+                attributes = group.get_attributes(f"{edge}_capacitance_range")
+                assert len(attributes) == 1, f"{cell} {group.args[0]} has no {edge}_capacitance_range"
+                ranges.append([float(value) for value in attributes[0]])
+            least = min(span[0] for span in ranges)
+            largest = max(span[1] for span in ranges)
+            assert reported[(cell, str(group.args[0]))] == pytest.approx((least, largest), abs=0.006)
+            checked += 1
+    assert checked == 2 * len(cells)

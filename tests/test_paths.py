@@ -8,7 +8,7 @@ from helda.interp import lookup
 from helda.model import HeldaError
 from helda.netlist import kit_paths, read_cells
 from helda.paths import (CLOCK_SLEW_PS, EXTRA_LOAD_FF, PathFigure, check_corner, check_swing, compare, judge,
-                         parse_sta, path_deck, run_paths, run_sta, worst)
+                         parse_sta, path_deck, render, run_paths, run_sta, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -84,6 +84,14 @@ def test_missing_figures_fail():
         compare(arrivals([100.0] * 4), arrivals([100.0, 0.0, 100.0, 100.0]))
     with pytest.raises(HeldaError):
         judge([])
+
+
+def test_report_rows_follow_path_and_edge():
+    figures = compare(arrivals([74.0, 76.5, 111.7, 113.7]), arrivals([75.0, 77.0, 110.0, 112.0]))
+    texts = [render(ordered, "helda paths x.lib") for ordered in (figures, figures[::-1])]
+    assert texts[0] == texts[1]
+    rows = [line.split(" | ")[:2] for line in texts[0].splitlines() if line.startswith(("| real", "| loaded"))]
+    assert rows == [["| real", "rise"], ["| real", "fall"], ["| loaded", "rise"], ["| loaded", "fall"]]
 
 
 # OpenSTA output

@@ -140,16 +140,18 @@ def test_unknown_instance_fails(tmp_path, written):
 # one IOPATH by hand
 
 def iopath_ps(text, instance, source, sink):
-    """Rise and fall of one IOPATH in ps, scaled by the file TIMESCALE."""
+    """Rise and fall of one IOPATH in ps as (min, max), scaled by the file TIMESCALE."""
     scale = re.search(rf"\(TIMESCALE\s+({NUMBER})\s*(ps|ns|us)\)", text)
     assert scale, "SDF has no TIMESCALE"
     unit = float(scale.group(1)) * TIMESCALE_PS[scale.group(2)]
 
     blocks = [block for block in text.split("(CELL")[1:] if f"(INSTANCE {instance})" in block]
     assert len(blocks) == 1, f"SDF has {len(blocks)} cells for {instance}"
-    match = re.search(rf"\(IOPATH {source} {sink} \(({NUMBER})::{NUMBER}\) \(({NUMBER})::{NUMBER}\)\)", blocks[0])
+    match = re.search(rf"\(IOPATH {source} {sink} \(({NUMBER})::({NUMBER})\) \(({NUMBER})::({NUMBER})\)\)",
+                      blocks[0])
     assert match, f"no IOPATH {source} {sink} in {instance}"
-    return {"rise": float(match.group(1)) * unit, "fall": float(match.group(2)) * unit}
+    values = [float(value) * unit for value in match.groups()]
+    return {"rise": (values[0], values[1]), "fall": (values[2], values[3])}
 
 
 def reported_arc(log, edge):
@@ -178,6 +180,14 @@ def table_value(parsed, edge, slew, load):
     return lookup(index_1, index_2, values, load, slew)
 
 
+def least_capacitance(parsed, cell, pin, edge):
+    group = next(each for each in parsed.get_groups("cell") if str(each.args[0]).strip('"') == cell)
+    pin_group = next(each for each in group.get_groups("pin") if str(each.args[0]).strip('"') == pin)
+    ranges = pin_group.get_attributes(f"{edge}_capacitance_range")
+    assert len(ranges) == 1, f"{cell} {pin} has no {edge}_capacitance_range"
+    return float(list(ranges[0])[0])
+
+
 def test_launch_iopath_against_library(written):
     sdf, log = written
     sdf_ps = iopath_ps(sdf.read_text(), "launch", "CLK", "QN")
@@ -185,12 +195,18 @@ def test_launch_iopath_against_library(written):
 
     for edge in ("rise", "fall"):
         slew, load, delay = reported_arc(log, edge)
+        least, largest = sdf_ps[edge]
         assert slew == pytest.approx(CLOCK_SLEW_PS)
-        assert sdf_ps[edge] == pytest.approx(delay, abs=REPORT_TOLERANCE_PS), edge
-        assert sdf_ps[edge] == pytest.approx(table_value(parsed, edge, slew, load), abs=TABLE_TOLERANCE_PS), edge
+        assert largest == pytest.approx(delay, abs=REPORT_TOLERANCE_PS), edge
+        assert largest == pytest.approx(table_value(parsed, edge, slew, load), abs=TABLE_TOLERANCE_PS), edge
+
+        # the min delay drives the least capacitance of the latch's D, the only load of launch/QN
+        load = least_capacitance(parsed, "DHLx1_ASAP7_75t_R", "D", edge)
+        assert least == pytest.approx(table_value(parsed, edge, slew, load), abs=TABLE_TOLERANCE_PS), edge
+        assert least < largest - 4 * TABLE_TOLERANCE_PS
 
     # a swap of rise and fall must land outside the tolerance
-    assert abs(sdf_ps["rise"] - sdf_ps["fall"]) > 4 * TABLE_TOLERANCE_PS
+    assert abs(sdf_ps["rise"][1] - sdf_ps["fall"][1]) > 4 * TABLE_TOLERANCE_PS
 
 
 def test_sta_runs_a_script_given_by_a_relative_path(tmp_path, monkeypatch):

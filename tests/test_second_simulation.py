@@ -12,6 +12,7 @@ LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
 CASES = ROOT / "tests" / "cases" / "second"
 NETLIST = ROOT / "tests" / "fixtures" / "asap7_DFFHQNx1_DHLx1.sp"
 CELL = "DFFHQNx1_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
 VDD = 0.7
 
 CAPACITANCE_TOLERANCE = 0.03
@@ -54,10 +55,10 @@ def values(text: str, names: tuple[str, ...], pattern: str) -> dict[str, float]:
     return found
 
 
-def written_cell():
+def written_cell(cell=CELL):
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing: run `make sample` first")
-    group, _ = read_cell(LIBRARY, CELL)
+    group, _ = read_cell(LIBRARY, cell)
     return group
 
 
@@ -68,10 +69,10 @@ def single(group, attribute: str) -> str:
     return str(getattr(values[0], "value", values[0]))
 
 
-def written_capacitance(pin: str) -> dict[str, float]:
-    pins = [group for group in written_cell().get_groups("pin") if str(group.args[0]) == pin]
+def written_capacitance(pin: str, cell=CELL) -> dict[str, float]:
+    pins = [group for group in written_cell(cell).get_groups("pin") if str(group.args[0]) == pin]
     if len(pins) != 1:
-        raise AssertionError(f"pin {pin} of {CELL} not found")
+        raise AssertionError(f"pin {pin} of {cell} not found")
     return {edge: float(single(pins[0], f"{edge}_capacitance")) for edge in ("rise", "fall")}
 
 
@@ -94,6 +95,19 @@ def test_pin_capacitance_matches_a_second_simulation(tmp_path):
         error = abs(written[edge] - second[edge]) / second[edge]
         assert error <= CAPACITANCE_TOLERANCE, (
             f"D {edge}: written {written[edge]:.4f} fF, second simulation {second[edge]:.4f} fF")
+
+
+def test_latch_data_capacitance_is_the_transparent_one(tmp_path):
+    written = written_capacitance("D", LATCH)
+    found = values(simulate(tmp_path, "dhl_capacitance_d.sp"), ("q_rise", "q_fall", "q_end"),
+                   r"^(q_rise|q_fall|q_end)\s*=\s*([0-9.eE+-]+)")
+    assert found["q_end"] > 0.9 * VDD, "Q did not follow D, so the latch was not transparent"
+    second = {"rise": -found["q_rise"] / VDD * 1e15, "fall": found["q_fall"] / VDD * 1e15}
+
+    for edge in ("rise", "fall"):
+        error = abs(written[edge] - second[edge]) / second[edge]
+        assert error <= CAPACITANCE_TOLERANCE, (
+            f"DHLx1 D {edge}: written {written[edge]:.4f} fF, second simulation {second[edge]:.4f} fF")
 
 
 def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):

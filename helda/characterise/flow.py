@@ -7,13 +7,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit as kitlib
-from ..arcs import discover
+from ..arcs import capacitance_sequences, discover
 from ..config import shown
 from ..devices import switch_resistance
 from ..interp import lookup
 from ..liberty import write_library
 from ..logic import Expr
-from ..model import (Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, Sequence, Step, Table,
+from ..model import (Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, Table,
                      TimingGroup)
 from ..netlist import kit_paths, read_cells
 from ..recognise import recognise
@@ -66,6 +66,7 @@ class CellResult:
     misses: list[str]
     dropped: list[str] = field(default_factory=list)
     screen_runs: int = 0
+    capacitance: dict[str, dict[str, list]] = field(default_factory=dict)   # pin -> edge -> (state, fF)
 
 
 class Budget:
@@ -91,6 +92,29 @@ def unseen_verdict(table: float, direct: float) -> tuple[float, float, bool]:
     return error, limit, error <= limit
 
 
+def unseen_points(seed: str, count: int, index_1, index_2, used_1, used_2) -> list[tuple]:
+    """Points drawn evenly over the intervals of each axis, and log-uniform inside an interval, that
+    lie on no grid point or middle already used."""
+    draw = random.Random(seed)
+    points = []
+    tries = 0
+    while len(points) < count and tries < 1000 * max(count, 1):
+        tries += 1
+        i = draw.randrange(len(index_1) - 1)
+        x1 = math.exp(draw.uniform(math.log(index_1[i]), math.log(index_1[i + 1])))
+        if index_2 is None:
+            x2 = None
+        else:
+            j = draw.randrange(len(index_2) - 1)
+            x2 = math.exp(draw.uniform(math.log(index_2[j]), math.log(index_2[j + 1])))
+        if any(abs(x1 - u) < 1e-6 for u in used_1) or (x2 is not None and any(abs(x2 - u) < 1e-6 for u in used_2)):
+            continue
+        points.append((x1, x2))
+    if len(points) < count:
+        raise HeldaError(f"only {len(points)} of {count} unseen points were drawn in {tries} tries")
+    return points
+
+
 def worst_probe(results: list):
     """One verdict for an offset that must hold in several sensitising states: a failing state, or the
     passing state pushed out the most."""
@@ -100,6 +124,22 @@ def worst_probe(results: list):
     if failed:
         return failed[0]
     return max(results, key=lambda r: r.pushout if r.pushout is not None else -1.0)
+
+
+def capacitance_figures(states: dict[str, list[tuple[str, float]]], where: str) -> dict[str, tuple]:
+    """The largest capacitance of each edge over its states, with the least and largest as its range."""
+    figures = {}
+    for edge in ("rise", "fall"):
+        listed = states.get(edge)
+        if not listed:
+            raise HeldaError(f"{where}: no {edge} capacitance was measured")
+        for label, value in listed:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0.0:
+                raise HeldaError(f"{where}: {edge} capacitance in state {label} is {value!r}, not a positive number")
+        values = [value for _, value in listed]
+        figures[edge] = (max(values), (min(values), max(values)))
+    return figures
 
 
 def solver_bracket(below: float, above: float, pulse: bool) -> tuple[float, float]:
@@ -164,6 +204,7 @@ class CellJob:
         self.counter = 0
         self.tables: list[TableRecord] = []
         self.misses: list[str] = []
+        self.capacitance_states: dict[str, dict[str, list]] = {}
 
     def name(self, stem: str) -> str:
         with self.lock:
@@ -246,22 +287,8 @@ class CellJob:
     def _unseen_points(self, index_1, index_2, used_1, used_2, table: str):
         # a generator of its own for each table, because tables finish in a different order on every
         # command and one shared generator would draw other points, which the reuse store cannot serve
-        draw = random.Random(f"{self.seed}:{self.circuit.name}:{self.corner.name}:{table}")
-        points = []
-        tries = 0
-        while len(points) < self.unseen and tries < 1000:
-            tries += 1
-            i = draw.randrange(len(index_1) - 1)
-            x1 = math.exp(draw.uniform(math.log(index_1[i]), math.log(index_1[i + 1])))
-            if index_2 is None:
-                x2 = None
-            else:
-                j = draw.randrange(len(index_2) - 1)
-                x2 = math.exp(draw.uniform(math.log(index_2[j]), math.log(index_2[j + 1])))
-            if any(abs(x1 - u) < 1e-6 for u in used_1) or (x2 is not None and any(abs(x2 - u) < 1e-6 for u in used_2)):
-                continue
-            points.append((x1, x2))
-        return points
+        return unseen_points(f"{self.seed}:{self.circuit.name}:{self.corner.name}:{table}", self.unseen,
+                             index_1, index_2, used_1, used_2)
 
     def _middles(self, index):
         return [math.sqrt(a * b) for a, b in zip(index, index[1:])]
@@ -390,16 +417,28 @@ class CellJob:
 
     # capacitance and leakage
 
-    def capacitance(self, pin: str) -> dict[str, float]:
-        values = {}
-        for level, edge in ((1, "rise"), (0, "fall")):
-            start = {p: 0 for p in self.circuit.inputs}
-            steps = [Step(pin, 1)] if level == 1 else [Step(pin, 1), Step(pin, 0)]
-            sequence = Sequence(start, steps, len(steps) - 1, self.circuit.outputs[0], "rise")
+    def capacitances(self) -> dict[str, dict]:
+        """Rise and fall capacitance of every input pin in every reachable state, after one earlier edge
+        of the pin."""
+        jobs = [(pin, edge, label, sequence) for pin in self.circuit.inputs
+                for edge, states in capacitance_sequences(self.behaviour, pin).items()
+                for label, sequence in states]
+        for number, job in enumerate(jobs):
+            jobs[number] = (*job, self.name(f"cap_{job[0]}_{job[1]}"))
+
+        def one(job):
+            pin, edge, label, sequence, name = job
+            self.budget.check()
             built = self.build(sequence, slew_ps=CAPACITANCE_SLEW_PS, load_ff=0.0, kind="capacitance")
-            result = self.runner.run(built.request(self.name(f"cap_{pin}_{edge}")))
-            values[edge] = built.read(result).capacitance_ff
-        return values
+            return built.read(self.runner.run(built.request(name))).capacitance_ff
+
+        values = self._parallel(one, jobs)
+        measured: dict[str, dict[str, list]] = {pin: {} for pin in self.circuit.inputs}
+        for (pin, edge, label, _, _), value in zip(jobs, values):
+            measured[pin].setdefault(edge, []).append((label, value))
+        self.capacitance_states = measured
+        return {pin: capacitance_figures(states, f"{self.circuit.name} pin {pin}")
+                for pin, states in measured.items()}
 
     def leakage(self) -> list[tuple[str | None, float]]:
         behaviour = self.behaviour
@@ -497,11 +536,10 @@ class CellJob:
         for output in circuit.outputs:
             pins[output] = PinModel(output, "output", function=behaviour.functions[output].to_liberty())
         pins[behaviour.clock].clock = True
-        for pin in circuit.inputs:
-            caps = self.capacitance(pin)
-            pins[pin].rise_capacitance = caps["rise"]
-            pins[pin].fall_capacitance = caps["fall"]
-            pins[pin].capacitance = max(caps.values())
+        for pin, figures in self.capacitances().items():
+            pins[pin].rise_capacitance, pins[pin].rise_capacitance_range = figures["rise"]
+            pins[pin].fall_capacitance, pins[pin].fall_capacitance_range = figures["fall"]
+            pins[pin].capacitance = max(figures["rise"][0], figures["fall"][0])
 
         for arc in delay_arcs:
             tables = self.delay_tables(arc)
@@ -561,7 +599,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             progress.expect(circuit.name, job.table_count())
             model = job.run()
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
-                              dropped, screen_runs)
+                              dropped, screen_runs, job.capacitance_states)
 
         # cells run side by side, because each keeps only a few searches busy at a time
         with solver_pool(workers) as processes:

@@ -1,7 +1,8 @@
-from ..config import shown
 import json
+from dataclasses import replace
 from pathlib import Path
 
+from ..config import shown
 from .runner import read_ledger
 
 
@@ -9,8 +10,16 @@ def _fmt(value) -> str:
     return "-" if value is None else f"{value:.3g}"
 
 
+def in_order(results) -> list:
+    """Results by cell and their tables by name, since cells and tables finish in any order."""
+    return [replace(result, tables=sorted(result.tables, key=lambda table: (table.name, table.kind)),
+                    misses=sorted(result.misses))
+            for result in sorted(results, key=lambda result: result.name)]
+
+
 def write_reports(folder: Path, config, corner, results, runs_root: Path, seconds: float, workers: int) -> None:
     folder.mkdir(parents=True, exist_ok=True)
+    results = in_order(results)
     rows = read_ledger(runs_root) if (runs_root / "ledger.jsonl").exists() else []
     ledger = [row for row in rows if not row.get("reused")]
     reused = len(rows) - len(ledger)
@@ -38,6 +47,9 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
             "misses": result.misses,
             "dropped_by_solver": result.dropped,
             "screen_runs": result.screen_runs,
+            "capacitance_ff": {pin: {edge: [{"state": state, "value": value} for state, value in listed]
+                                     for edge, listed in sorted(edges.items())}
+                               for pin, edges in sorted(result.capacitance.items())},
             "tables": [
                 {"name": t.name, "kind": t.kind, "index_1": t.index_1, "index_2": t.index_2, "values": t.values,
                  "added_1": t.added_1, "added_2": t.added_2,

@@ -1,0 +1,112 @@
+import math
+
+import pytest
+
+from helda.arcs import capacitance_sequences
+from helda.characterise import deck as decks
+from helda.characterise.flow import capacitance_figures
+from helda.devices import stored_resistance
+from helda.model import HeldaError
+from helda.netlist import kit_paths
+from helda.recognise import recognise
+
+RESISTANCE = stored_resistance("TT")
+
+
+@pytest.fixture(scope="module")
+def flop(fixture_cells):
+    return recognise(fixture_cells["DFFHQNx1"], RESISTANCE)
+
+
+@pytest.fixture(scope="module")
+def latch(fixture_cells):
+    return recognise(fixture_cells["DHLx1"], RESISTANCE)
+
+
+def steps_of(sequence):
+    return [(step.pin, step.value) for step in sequence.steps]
+
+
+# states
+
+def test_latch_data_is_measured_open_and_closed(latch):
+    sequences = capacitance_sequences(latch, "D")
+    labels = {edge: [label for label, _ in listed] for edge, listed in sequences.items()}
+    assert labels["rise"] == ["CLK=1 IQ=0", "CLK=0 IQ=0", "CLK=0 IQ=1"]
+    assert labels["fall"] == ["CLK=1 IQ=1", "CLK=0 IQ=0", "CLK=0 IQ=1"]
+
+    # the transparent rise: open, D up and back down, then the measured rise
+    _, sequence = sequences["rise"][0]
+    assert steps_of(sequence) == [("CLK", 1), ("D", 1), ("D", 0), ("D", 1)]
+    assert sequence.timed == 3
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_each_edge_follows_an_edge_of_its_own_pin(flop, pin):
+    for edge, listed in capacitance_sequences(flop, pin).items():
+        level = 1 if edge == "rise" else 0
+        assert listed
+        for label, sequence in listed:
+            assert sequence.timed == len(sequence.steps) - 1
+            assert steps_of(sequence)[-2:] == [(pin, 1 - level), (pin, level)], label
+            assert all(value in (0, 1) for value in sequence.start.values())
+
+
+def test_every_state_an_earlier_edge_reaches_is_measured(flop):
+    # every known state whose pin edge can be preceded by the opposite edge of the pin
+    expected = {"rise": set(), "fall": set()}
+    for config in flop.configs.values():
+        if not flop.known(config):
+            continue
+        before = flop.configs[flop.transitions[(config.key, "D")]]
+        if flop.known(before):
+            expected["rise" if config.values["D"] == 1 else "fall"].add(before.key)
+    sequences = capacitance_sequences(flop, "D")
+    for edge in ("rise", "fall"):
+        assert len(sequences[edge]) == len(expected[edge])
+        labels = [label for label, _ in sequences[edge]]
+        assert len(set(labels)) == len(labels)
+
+
+def test_unknown_pin_fails(flop):
+    with pytest.raises(HeldaError, match="not an input"):
+        capacitance_sequences(flop, "QN")
+
+
+# largest and least
+
+@pytest.mark.parametrize("values", [(0.43, 0.54, 0.49), (0.54, 0.49, 0.43), (0.49, 0.43, 0.54)])
+def test_largest_is_written_and_least_and_largest_are_the_range(values):
+    rise = [(f"state {number}", value) for number, value in enumerate(values)]
+    fall = [(f"state {number}", value / 2) for number, value in enumerate(reversed(values))]
+    figures = capacitance_figures({"rise": rise, "fall": fall}, "cell pin D")
+    assert figures["rise"] == (0.54, (0.43, 0.54))
+    assert figures["fall"] == (0.27, (0.215, 0.27))
+
+
+def test_one_state_gives_a_range_of_one_value():
+    figures = capacitance_figures({"rise": [("a", 0.5)], "fall": [("a", 0.4)]}, "cell pin D")
+    assert figures == {"rise": (0.5, (0.5, 0.5)), "fall": (0.4, (0.4, 0.4))}
+
+
+@pytest.mark.parametrize("states", [
+    {"rise": [("open", 0.54), ("closed", None)], "fall": [("open", 0.54)]},
+    {"rise": [("open", 0.54), ("closed", math.nan)], "fall": [("open", 0.54)]},
+    {"rise": [("open", 0.54), ("closed", -0.43)], "fall": [("open", 0.54)]},
+    {"rise": [("open", 0.54), ("closed", 0.0)], "fall": [("open", 0.54)]},
+    {"rise": [("open", 0.54), ("closed", "0.43")], "fall": [("open", 0.54)]},
+    {"rise": [("open", 0.54)], "fall": []},
+    {"rise": [("open", 0.54)]},
+])
+def test_a_state_without_a_measure_fails(states):
+    with pytest.raises(HeldaError, match="cell pin D"):
+        capacitance_figures(states, "cell pin D")
+
+
+def test_a_run_without_its_charge_fails(latch):
+    _, sequence = capacitance_sequences(latch, "D")["rise"][0]
+    built = decks.build(latch.circuit, kit_paths().model("TT"), 25, 0.7, sequence, slew_ps=20, load_ff=0.0,
+                        kind="capacitance")
+    assert "pin_charge" in built.needs
+    with pytest.raises(HeldaError, match="pin_charge is missing"):
+        decks.measure.read(built, "done", {})

@@ -38,5 +38,5 @@ Both commands create `.venv` and install the package with its pinned dependencie
 | `helda devices [config]` | measures the switch-level on-resistances and writes `config/switch_resistance.json` |
 | `make samples` | copies the tt library of the sample to `samples/` and renews the reports |
 | `helda ci-budget LOG` | reads the part times and run count of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`) |
-| `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets (`build/bench/`) |
+| `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets in `build/bench/`. Its report names the commit and date of the run and is copied to `reports/bench.md`, which `make samples` appends to `reports/budget.md` |
 | `make library` | the whole first library, six cells at five corners (before a release) |

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
+from helda.devices import stored_resistance
 from helda.netlist import read_cells
+from helda.recognise import recognise
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -13,3 +15,14 @@ LIBERTY = FIXTURES / "seq_rvt_tt_arcs.lib"
 @pytest.fixture(scope="session")
 def fixture_cells():
     return read_cells(NETLIST, ["DFFHQNx1", "DHLx1"])
+
+
+@pytest.fixture(scope="session")
+def flop(fixture_cells):
+    return recognise(fixture_cells["DFFHQNx1"], stored_resistance("TT"))
+
+
+@pytest.fixture(scope="session")
+def latch(fixture_cells):
+    return recognise(fixture_cells["DHLx1"], stored_resistance("TT"))
+

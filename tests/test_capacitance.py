@@ -5,22 +5,8 @@ import pytest
 from helda.arcs import capacitance_sequences
 from helda.characterise import deck as decks
 from helda.characterise.flow import capacitance_figures
-from helda.devices import stored_resistance
 from helda.model import HeldaError
 from helda.netlist import kit_paths
-from helda.recognise import recognise
-
-RESISTANCE = stored_resistance("TT")
-
-
-@pytest.fixture(scope="module")
-def flop(fixture_cells):
-    return recognise(fixture_cells["DFFHQNx1"], RESISTANCE)
-
-
-@pytest.fixture(scope="module")
-def latch(fixture_cells):
-    return recognise(fixture_cells["DHLx1"], RESISTANCE)
 
 
 def steps_of(sequence):

@@ -13,16 +13,6 @@ from helda.switch import X, SwitchModel
 RESISTANCE = stored_resistance("TT")
 
 
-@pytest.fixture(scope="module")
-def flop(fixture_cells):
-    return recognise(fixture_cells["DFFHQNx1"], RESISTANCE)
-
-
-@pytest.fixture(scope="module")
-def latch(fixture_cells):
-    return recognise(fixture_cells["DHLx1"], RESISTANCE)
-
-
 def test_flop_is_a_rising_edge_ff(flop):
     assert flop.kind == "ff"
     assert flop.state.clocked_on == "CLK"

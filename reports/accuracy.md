@@ -6,31 +6,31 @@ Made by `helda characterise config/ci_sample.toml`. Each table was checked at th
 
 | table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |
 |---|---|---|---|---|
-| QN CLK rising_edge cell_fall | 0+0 | 1.20 | 3 of 3 | 0.83 |
-| QN CLK rising_edge fall_transition | 0+0 | 0.40 | 3 of 3 | 0.10 |
-| QN CLK rising_edge cell_rise | 0+0 | 1.12 | 3 of 3 | 0.32 |
-| QN CLK rising_edge rise_transition | 0+0 | 0.38 | 3 of 3 | 0.16 |
 | CLK CLK min_pulse_width fall_constraint | 0+0 | not checked | 3 of 3 | 0.38 |
 | CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 0.09 |
-| D CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
 | D CLK hold_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.09 |
-| D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.32 |
 | D CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.47 |
+| D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.32 |
+| D CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
+| QN CLK rising_edge cell_fall | 0+0 | 1.20 | 3 of 3 | 0.83 |
+| QN CLK rising_edge cell_rise | 0+0 | 1.12 | 3 of 3 | 0.32 |
+| QN CLK rising_edge fall_transition | 0+0 | 0.40 | 3 of 3 | 0.10 |
+| QN CLK rising_edge rise_transition | 0+0 | 0.38 | 3 of 3 | 0.16 |
 
 ## DHLx1_ASAP7_75t_R (written)
 
 | table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |
 |---|---|---|---|---|
+| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 0.99 |
+| D CLK hold_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.38 |
+| D CLK hold_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.19 |
+| D CLK setup_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.56 |
+| D CLK setup_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.38 |
 | Q CLK rising_edge cell_fall | 0+0 | 0.96 | 3 of 3 | 0.68 |
-| Q CLK rising_edge fall_transition | 0+0 | 0.63 | 3 of 3 | 0.17 |
 | Q CLK rising_edge cell_rise | 0+0 | 0.89 | 3 of 3 | 0.14 |
+| Q CLK rising_edge fall_transition | 0+0 | 0.63 | 3 of 3 | 0.17 |
 | Q CLK rising_edge rise_transition | 0+0 | 0.35 | 3 of 3 | 0.04 |
 | Q D combinational cell_fall | 0+0 | 0.92 | 3 of 3 | 0.57 |
-| Q D combinational fall_transition | 0+0 | 0.70 | 3 of 3 | 0.10 |
 | Q D combinational cell_rise | 0+0 | 0.82 | 3 of 3 | 0.16 |
+| Q D combinational fall_transition | 0+0 | 0.70 | 3 of 3 | 0.10 |
 | Q D combinational rise_transition | 0+0 | 0.50 | 3 of 3 | 0.25 |
-| CLK CLK min_pulse_width rise_constraint | 0+0 | not checked | 3 of 3 | 0.99 |
-| D CLK setup_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.38 |
-| D CLK hold_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.38 |
-| D CLK setup_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.56 |
-| D CLK hold_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.19 |

@@ -4,20 +4,20 @@ Made by `helda characterise config/ci_sample.toml` with 8 workers.
 
 | figure | value |
 |---|---|
-| ngspice runs started by this command, reruns included | 4696 |
+| ngspice runs started by this command, reruns included | 4712 |
 | results reused from earlier commands | 0 |
 | cap of the configuration | 9900 |
 | runs that needed a rerun | 91 |
-| ngspice CPU seconds | 698 |
-| wall seconds | 110 |
+| ngspice CPU seconds | 1940 |
+| wall seconds | 296 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 8 | 0.13 |
-| constraint | 3534 | 0.12 |
-| delay | 553 | 0.19 |
-| leakage | 28 | 0.04 |
-| pulse | 573 | 0.14 |
+| capacitance | 24 | 0.71 |
+| constraint | 3534 | 0.33 |
+| delay | 553 | 0.45 |
+| leakage | 28 | 0.10 |
+| pulse | 573 | 0.41 |
 
 Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2759 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 
@@ -25,15 +25,15 @@ Constraint and pulse-width entries took 6.68 ngspice runs each on average in the
 |---|---|---|---|---|
 | DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint | 182 | 57 | 0 | 24 |
 | DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 184 | 58 | 0 | 24 |
-| DFFHQNx1_ASAP7_75t_R D CLK setup_rising rise_constraint | 427 | 315 | 0 | 13 |
 | DFFHQNx1_ASAP7_75t_R D CLK hold_rising fall_constraint | 414 | 298 | 0 | 13 |
-| DFFHQNx1_ASAP7_75t_R D CLK setup_rising fall_constraint | 446 | 328 | 0 | 13 |
 | DFFHQNx1_ASAP7_75t_R D CLK hold_rising rise_constraint | 433 | 321 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK setup_rising fall_constraint | 446 | 328 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK setup_rising rise_constraint | 427 | 315 | 0 | 13 |
 | DHLx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 202 | 63 | 0 | 24 |
-| DHLx1_ASAP7_75t_R D CLK setup_falling rise_constraint | 460 | 348 | 0 | 13 |
 | DHLx1_ASAP7_75t_R D CLK hold_falling fall_constraint | 409 | 313 | 0 | 12 |
-| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 441 | 329 | 0 | 13 |
 | DHLx1_ASAP7_75t_R D CLK hold_falling rise_constraint | 425 | 329 | 0 | 12 |
+| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 441 | 329 | 0 | 13 |
+| DHLx1_ASAP7_75t_R D CLK setup_falling rise_constraint | 460 | 348 | 0 | 13 |
 
 | cell | solver runs that screened its arcs | arcs dropped by the solver |
 |---|---|---|
@@ -42,7 +42,20 @@ Constraint and pulse-width entries took 6.68 ngspice runs each on average in the
 
 ## Bench
 
-`make bench` was not run for this build.
+Made by `helda bench config/ci_sample.toml` (`make bench`) at commit 2a81be0 on 2026-12-20, at corner tt with 8 workers. The solver and ngspice ran the same delay deck (20 ps slew, 2.88 fF) of each cell 3 times one after the other, and the median wall time of each is given. Every constraint and pulse-width table of each cell was then filled twice without middles or unseen points, once with the first entry bracketed by the solver and once by a coarse bisection in ngspice, and the ngspice runs of each fill, the first bracket included, are divided by the entries.
+
+| cell | ngspice run (s) | solver run (s) | solver over ngspice | ngspice runs per entry, solver bracket | ngspice runs per entry, bisection bracket | solver runs for the brackets |
+|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 0.271 | 0.409 | 1.51 | 6.56 | 6.93 | 100 |
+| DHLx1_ASAP7_75t_R | 0.219 | 0.558 | 2.54 | 6.81 | 7.02 | 74 |
+
+Median CPU seconds of one ngspice run by deck kind, kept in `build/bench/bench.json` for the run guard:
+
+| deck kind | median CPU s |
+|---|---|
+| constraint | 0.332 |
+| delay | 0.266 |
+| pulse | 0.366 |
 
 ## CI on two cores
 

@@ -6,9 +6,9 @@ The path is DFFHQNx1 (launch, clock slew 20 ps) to QN, a transparent DHLx1 and t
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
-| real | rise | 75.81 | 74.43 | +1.85 | yes |
-| real | fall | 78.28 | 77.16 | +1.45 | yes |
-| loaded | rise | 115.23 | 113.85 | +1.21 | yes |
-| loaded | fall | 117.49 | 115.99 | +1.30 | yes |
+| real | rise | 76.46 | 74.43 | +2.73 | yes |
+| real | fall | 79.39 | 77.16 | +2.89 | yes |
+| loaded | rise | 115.64 | 113.85 | +1.57 | yes |
+| loaded | fall | 118.06 | 115.99 | +1.79 | yes |
 
 The SDF of the real path is written next to this report as paths.sdf. A fresh OpenSTA reads it back without a warning and annotates 11 of 11 delay arcs and 9 of 9 timing checks.

@@ -17,112 +17,112 @@ Made by `helda compare solver DFFHQNx1 DHLx1` on config/ci_sample.toml at tt, af
 
 | cell | table | index_1 | index_2 | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | verdict | ngspice figure |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.31 | 47.87 | 0.44 | 2.42 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 20.72 | 19.72 | 1.00 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.99 | 215.09 | 0.90 | 10.80 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.33 | 322.79 | 3.54 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 97.98 | 97.66 | 0.32 | 4.90 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 21.06 | 19.95 | 1.11 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 265.73 | 264.95 | 0.78 | 13.29 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.38 | 322.81 | 3.58 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 85.66 | 85.21 | 0.45 | 4.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00006 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.58 | 54.87 | 0.70 | 2.78 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00006 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 49.06 | 48.54 | 0.52 | 2.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 19.07 | 18.46 | 0.61 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 240.49 | 239.73 | 0.76 | 12.02 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00005 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 412.95 | 411.41 | 1.54 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00005 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 97.50 | 97.10 | 0.40 | 4.88 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 19.11 | 18.47 | 0.64 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 288.98 | 288.29 | 0.69 | 14.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.03 | 411.41 | 1.62 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 40 | 5.76 | 86.12 | 85.55 | 0.57 | 4.31 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.42 | 61.97 | 0.45 | 3.12 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 2.68 | 2.72 | 0.04 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -47.50 | -47.25 | 0.26 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 42.59 | 42.72 | 0.13 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | -14.14 | -14.20 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | -0.64 | -0.48 | 0.16 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 9.80 | 10.21 | 0.41 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | -13.35 | -13.19 | 0.16 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 41.60 | 42.06 | 0.46 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 9.71 | 9.74 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 10.01 | 9.76 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 5 | 11.67 | 11.48 | 0.18 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 320 | 55.93 | 55.50 | 0.43 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 5 | -9.64 | -8.60 | 1.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 320 | 42.91 | 43.14 | 0.22 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 40 | 40 | 15.99 | 15.68 | 0.31 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -3.97 | -3.97 | 0.01 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 15.59 | 15.47 | 0.12 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -28.09 | -27.84 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -5.22 | -5.21 | 0.01 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -5.16 | -4.69 | 0.47 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 25.87 | 25.89 | 0.02 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 36.55 | 36.32 | 0.23 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 87.78 | 87.72 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 36.36 | 36.02 | 0.33 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 41.69 | 41.51 | 0.19 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 102.82 | 102.73 | 0.08 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.65 | 34.14 | 0.51 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 0.72 | 13.65 | 11.93 | 1.72 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.80 | 192.23 | 0.56 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 46.08 | 321.24 | 319.45 | 1.79 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 0.72 | 83.62 | 83.35 | 0.27 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 0.72 | 14.86 | 13.19 | 1.67 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 46.08 | 242.34 | 241.86 | 0.48 | 12.12 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 46.08 | 321.32 | 319.47 | 1.84 | 16.07 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.52 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.78 | 45.33 | 0.45 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 0.72 | 37.24 | 36.59 | 0.64 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 0.72 | 13.79 | 12.51 | 1.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 46.08 | 223.27 | 222.14 | 1.13 | 11.16 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 46.08 | 412.88 | 409.17 | 3.71 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 0.72 | 83.59 | 82.74 | 0.85 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 0.72 | 13.62 | 12.49 | 1.13 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 46.08 | 269.60 | 268.34 | 1.26 | 13.48 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 46.08 | 412.88 | 409.17 | 3.72 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 40 | 5.76 | 69.95 | 69.19 | 0.76 | 3.50 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 40 | 5.76 | 56.24 | 55.68 | 0.55 | 2.81 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.77 | 25.53 | 0.24 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.20 | 11.93 | 1.28 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 182.09 | 181.90 | 0.19 | 9.10 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.24 | 319.46 | 1.77 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.59 | 67.42 | 0.17 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.62 | 17.92 | 0.70 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.47 | 229.08 | 0.39 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.86 | 320.06 | 1.80 | 16.09 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.92 | 53.69 | 0.23 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.79 | 45.36 | 0.43 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.04 | 21.74 | 0.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.59 | 12.58 | 1.01 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.16 | 207.38 | 0.78 | 10.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.84 | 409.16 | 3.68 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.24 | 59.04 | 0.19 | 2.96 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.69 | 18.91 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.15 | 247.26 | 0.89 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.27 | 409.56 | 3.71 | 20.66 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.92 | 51.60 | 0.32 | 2.60 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.33 | 55.67 | 0.66 | 2.82 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 12.64 | 12.67 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.61 | 24.53 | 1.93 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 51.94 | 52.06 | 0.12 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.16 | 26.06 | 0.10 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 15.97 | 15.93 | 0.05 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | -0.07 | 0.78 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.45 | -47.11 | 0.34 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 40.95 | 40.70 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.42 | -16.73 | 0.31 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.44 | -2.96 | 0.52 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 5 | -8.27 | -8.20 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 320 | 10.76 | 10.69 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 5 | -41.67 | -40.94 | 0.73 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 320 | -15.60 | -15.56 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 40 | 40 | -10.64 | -10.40 | 0.24 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 5 | 2.97 | 3.00 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 320 | 51.87 | 51.67 | 0.20 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 5 | -33.63 | -33.09 | 0.54 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.14 | 23.27 | 0.13 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.31 | 6.46 | 0.15 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 5 | 11.67 | 11.48 | 0.18 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 320 | 55.93 | 55.50 | 0.43 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 40 | 40 | 15.99 | 15.68 | 0.31 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 5 | -9.64 | -8.60 | 1.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 320 | 42.91 | 43.14 | 0.22 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -3.97 | -3.97 | 0.01 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 15.59 | 15.47 | 0.12 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -5.16 | -4.69 | 0.47 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -28.09 | -27.84 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -5.22 | -5.21 | 0.01 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 2.68 | 2.72 | 0.04 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -47.50 | -47.25 | 0.26 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | -0.64 | -0.48 | 0.16 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 42.59 | 42.72 | 0.13 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | -14.14 | -14.20 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 9.80 | 10.21 | 0.41 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | -13.35 | -13.19 | 0.16 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 10.01 | 9.76 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 41.60 | 42.06 | 0.46 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 9.71 | 9.74 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.31 | 47.87 | 0.44 | 2.42 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.99 | 215.09 | 0.90 | 10.80 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 85.66 | 85.21 | 0.45 | 4.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 97.98 | 97.66 | 0.32 | 4.90 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 265.73 | 264.95 | 0.78 | 13.29 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 49.06 | 48.54 | 0.52 | 2.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 240.49 | 239.73 | 0.76 | 12.02 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 40 | 5.76 | 86.12 | 85.55 | 0.57 | 4.31 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 97.50 | 97.10 | 0.40 | 4.88 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 288.98 | 288.29 | 0.69 | 14.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 20.72 | 19.72 | 1.00 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.33 | 322.79 | 3.54 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.58 | 54.87 | 0.70 | 2.78 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 21.06 | 19.95 | 1.11 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.38 | 322.81 | 3.58 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 19.07 | 18.46 | 0.61 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 412.95 | 411.41 | 1.54 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.42 | 61.97 | 0.45 | 3.12 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 19.11 | 18.47 | 0.64 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.03 | 411.41 | 1.62 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
 | DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 22.83 | 22.57 | 0.26 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 36.08 | 36.10 | 0.02 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
 | DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 98.12 | 98.18 | 0.05 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 5 | -8.27 | -8.20 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 320 | 10.76 | 10.69 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 40 | 40 | -10.64 | -10.40 | 0.24 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 5 | -41.67 | -40.94 | 0.73 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 320 | -15.60 | -15.56 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 5 | 2.97 | 3.00 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 320 | 51.87 | 51.67 | 0.20 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.31 | 6.46 | 0.15 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 5 | -33.63 | -33.09 | 0.54 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.14 | 23.27 | 0.13 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 12.64 | 12.67 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.61 | 24.53 | 1.93 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 15.97 | 15.93 | 0.05 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 51.94 | 52.06 | 0.12 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.16 | 26.06 | 0.10 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | -0.07 | 0.78 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.45 | -47.11 | 0.34 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.44 | -2.96 | 0.52 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 40.95 | 40.70 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.42 | -16.73 | 0.31 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.65 | 34.14 | 0.51 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.80 | 192.23 | 0.56 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.52 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 0.72 | 83.62 | 83.35 | 0.27 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 46.08 | 242.34 | 241.86 | 0.48 | 12.12 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 0.72 | 37.24 | 36.59 | 0.64 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 46.08 | 223.27 | 222.14 | 1.13 | 11.16 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 40 | 5.76 | 69.95 | 69.19 | 0.76 | 3.50 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 0.72 | 83.59 | 82.74 | 0.85 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 46.08 | 269.60 | 268.34 | 1.26 | 13.48 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 0.72 | 13.65 | 11.93 | 1.72 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 46.08 | 321.24 | 319.45 | 1.79 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.78 | 45.33 | 0.45 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 0.72 | 14.86 | 13.19 | 1.67 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 46.08 | 321.32 | 319.47 | 1.84 | 16.07 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 0.72 | 13.79 | 12.51 | 1.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 46.08 | 412.88 | 409.17 | 3.71 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 40 | 5.76 | 56.24 | 55.68 | 0.55 | 2.81 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 0.72 | 13.62 | 12.49 | 1.13 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 46.08 | 412.88 | 409.17 | 3.72 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.77 | 25.53 | 0.24 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 182.09 | 181.90 | 0.19 | 9.10 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.92 | 53.69 | 0.23 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.59 | 67.42 | 0.17 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.47 | 229.08 | 0.39 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.04 | 21.74 | 0.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.16 | 207.38 | 0.78 | 10.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.92 | 51.60 | 0.32 | 2.60 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.24 | 59.04 | 0.19 | 2.96 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.15 | 247.26 | 0.89 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.20 | 11.93 | 1.28 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.24 | 319.46 | 1.77 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.79 | 45.36 | 0.43 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.62 | 17.92 | 0.70 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.86 | 320.06 | 1.80 | 16.09 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.59 | 12.58 | 1.01 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.84 | 409.16 | 3.68 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.33 | 55.67 | 0.66 | 2.82 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.69 | 18.91 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.27 | 409.56 | 3.71 | 20.66 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |

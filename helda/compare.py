@@ -242,7 +242,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
             rows += future.result()
     for row in rows:
         row.error, row.bound, row.ok = solver_verdict(row.quantity, row.solver, row.ngspice)
-    return sorted(rows, key=row_order), made_by
+    return rows, made_by
 
 
 def row_order(row: SolverRow) -> tuple:

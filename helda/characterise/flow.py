@@ -420,11 +420,9 @@ class CellJob:
     def capacitances(self) -> dict[str, dict]:
         """Rise and fall capacitance of every input pin in every reachable state, after one earlier edge
         of the pin."""
-        jobs = [(pin, edge, label, sequence) for pin in self.circuit.inputs
+        jobs = [(pin, edge, label, sequence, self.name(f"cap_{pin}_{edge}")) for pin in self.circuit.inputs
                 for edge, states in capacitance_sequences(self.behaviour, pin).items()
                 for label, sequence in states]
-        for number, job in enumerate(jobs):
-            jobs[number] = (*job, self.name(f"cap_{job[0]}_{job[1]}"))
 
         def one(job):
             pin, edge, label, sequence, name = job

@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 HELDA ?= $(PYTHON) -m helda.cli
 SAMPLE_LIB = build/lib/tt/helda_asap7_seq_rvt_tt.lib
 
-.PHONY: venv sample samples verilog test library bench signoff
+.PHONY: venv sample samples verilog test library bench signoff power
 
 venv: .venv/bin/python
 
@@ -48,3 +48,8 @@ bench: venv
 	$(HELDA) bench config/ci_sample.toml
 	mkdir -p reports
 	cp build/bench/bench.md reports/bench.md
+
+power: venv
+	$(HELDA) power
+	mkdir -p reports
+	cp build/power/power.md reports/power.md

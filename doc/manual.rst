@@ -120,7 +120,7 @@ A configuration is a TOML file (``config/ci_sample.toml``, ``config/asap7_seq_r.
 Characterisation
 ----------------
 
-Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step. A run that passes its guard or collapses its time step is rerun at 4 ps and then 3 ps, each rerun counted in the ledger, and an error after that. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
+Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step (2 ps for an input pin's energy, whose supply charge moved by up to 3% between a 5 ps and a 2 ps step). A run that passes its guard or collapses its time step is rerun at 4 ps and then 3 ps (1.5 ps and 1 ps), each rerun counted in the ledger, and an error after that. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
 
 .. list-table::
    :header-rows: 1
@@ -136,18 +136,22 @@ Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/
    * - pulse width
      - the least width at which the same end-value and push-out rules hold for the edge the pulse causes
    * - pin capacitance
-     - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values, and the pin makes the opposite edge in the same state just before it, because a node that a closed path cuts off from the pin keeps the charge of its last connection. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
+     - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values. Where an edge of the same pin reaches the state, the pin makes that opposite edge just before, because a node that a closed path cuts off from the pin keeps the charge of its last connection. A state that only another pin reaches (D moved while the clock is high, or while a latch is closed) is measured after its own shortest path. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
    * - leakage
      - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
-   * - internal power
-     - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises
+   * - internal power of an arc
+     - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises; on the output pin with ``related_pin``, over the input transition and the load
+   * - internal power of an input pin
+     - supply energy over an edge of the pin that moves no output, from the start of its ramp to the end of its window, less leakage over the window, with the output unloaded and watched to stay within 10% of its rail. Each edge is measured at every slew of ``passive_power_template_7x1`` in every reachable state, placed as for pin capacitance. The ``when`` of a group names the other inputs and the outputs before the edge. An edge that moves an output in a group's states is written as a scalar 0 there, and levels where neither edge counts get no group. Levels whose rise and fall tables both lie within 2% of each other share one ``when`` and the mean of their tables; levels that a ``when`` cannot tell apart must agree within 2% or the cell fails
+
+The two kinds of group divide the events between them. An input edge that moves an output is counted once, on the output pin's group of that arc, and every other input edge on the input pin's own groups. For DFFHQNx1 the CLK rise that captures a new value is counted on QN, while the CLK rise that captures the stored value, every CLK fall and every D edge are counted on CLK and D. For DHLx1 a D edge while CLK is high and a CLK rise that opens onto a new value are counted on Q.
 
 Each delay, slew and constraint table is checked at three points drawn with a fixed seed from its interior, never a grid point or a checked middle. Each point takes an interval of each axis with equal chance, the last one included, and lies log-uniformly inside it. A table whose interpolation misses a direct ngspice value there by more than 5% or 2 ps leaves its cell out of the library, and the cell must then stand in ``signoff/pending``.
 
 Progress
 ~~~~~~~~
 
-``helda characterise`` reports its progress on stderr, so stdout keeps only the summary lines. The tables of a cell are counted once its arcs are found and screened: two (delay and slew) for each edge of a delay arc and one for each edge of a constraint or pulse-width arc. Power tables come from the delay runs and are not counted. The total is shown as ``?`` until every cell has been counted. Runs are those that this command started, against the configuration's cap, and results taken from the reuse store are shown apart.
+``helda characterise`` reports its progress on stderr, so stdout keeps only the summary lines. The tables of a cell are counted once its arcs are found and screened: two (delay and slew) for each edge of a delay arc and one for each edge of a constraint or pulse-width arc. Power tables of arcs come from the delay runs and the pin-energy runs are not tables of their own, so neither is counted. The total is shown as ``?`` until every cell has been counted. Runs are those that this command started, against the configuration's cap, and results taken from the reuse store are shown apart.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +203,8 @@ Verification
 Every row of ``signoff/pending`` is a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM`` and a reason that opens with ``not built yet:``, ``not measured:``, ``figure not met:``, ``model misses:`` or ``tool:``. The project's own rows have the name ``helda`` and the kinds cell, arc, corner, study, fault, budget, bench and refine, and a row that reports a figure not met or a model miss gives the measured figure with its unit. Accuracy checks never stand on that list: a row keyed by signoff's ``reference`` or ``arcs``, or by the project's unseen points, timed paths, solver comparison or constraint bounds, fails the tests (``helda/pending.py``, ``tests/test_pending.py``), and so does a row that cannot be read.
 
 The tests also map a small design (``tests/cases/map``) onto the written flip-flop and latch and the kit's gates in Yosys and count every mapped cell. Yosys hands the gate mapping to ``yosys-abc``, which reads its commands through readline, and yosys waits for the echo of each command. Without a terminal readline takes the screen as 80 columns and redraws a longer line from its far end, so the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script`` came back cut and yosys waited for ever, with ``TERM`` unset or ``dumb`` and a ``TMPDIR`` of 36 characters or more, and also with an ``inputrc`` that sets ``horizontal-scroll-mode``. Each map therefore runs yosys with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, refuses a scratch folder too long for that line, and keeps its 300 s time-out, after which the map fails.
+
+Design power
+------------
+
+``make power`` runs ``helda power`` and copies its report ``build/power/power.md`` to ``reports/power.md``. The ORFS design gcd is synthesised by ``yosys -c tcl/gcd_synth.tcl`` onto the kit's RVT TT gate libraries with every flip-flop on DFFHQNx1, and ``tcl/power.tcl`` runs ``report_power`` in OpenSTA on that netlist twice, once with the kit's sequential library and once with a HELDA library (``samples/helda_asap7_seq_rvt_tt.lib`` unless ``helda power LIBERTY`` names another). Both runs use the design's ``constraint.sdc``, 20 ps clock and input transitions and OpenSTA's default activities. The report gives the Sequential row of each run and the ratio of HELDA's Sequential internal power to the kit's, with the commit, the commands and every warning OpenSTA printed. It also lists the rise and fall energy of every input pin of the HELDA library at 20 ps, in each state of the other pins and the outputs, beside the kit's. The kit splits each state between a VDD and a VSS group, which OpenSTA adds, so the cycle sums (rise plus fall, both groups) are compared. A failed tool, a missing library, a flip-flop left off DFFHQNx1 or a ``report_power`` table that does not parse stops the command with an error, and no report is written.

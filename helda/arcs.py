@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from .model import Arc, HeldaError, Sequence, Step, Unsupported
 from .recognise import Behaviour, Config
 from .switch import X
@@ -239,16 +241,18 @@ def state_label(behaviour: Behaviour, config: Config, pin: str) -> str:
     return " ".join(parts)
 
 
-def capacitance_sequences(behaviour: Behaviour, pin: str) -> dict[str, list[tuple[str, Sequence]]]:
-    """For each edge of the pin, one sequence for every reachable state that the edge starts from.
+def _pin_edges(behaviour: Behaviour, pin: str) -> dict[str, list[tuple[Config, list[Step]]]]:
+    """For each edge of the pin, every reachable state that the edge starts from, with the steps that
+    lead to it.
 
-    The edge is preceded by an edge of the same pin in the same state of the
-    other pins, because a node that a closed path cuts off from the pin keeps
-    the charge of its last connection and so changes the charge drawn.
+    Where the state can be reached by an edge of the same pin in the same
+    state of the other pins, that edge comes first, because a node that a
+    closed path cuts off from the pin keeps the charge of its last
+    connection. A state that only an edge of another pin reaches (the data
+    moving while a latch is closed) is measured after its own shortest path.
     """
     if pin not in behaviour.model.inputs:
         raise HeldaError(f"{behaviour.circuit.name}: {pin} is not an input")
-    output = behaviour.circuit.outputs[0]
     found: dict[str, dict[tuple, tuple]] = {"rise": {}, "fall": {}}
     for config in behaviour.configs.values():
         if not behaviour.known(config):
@@ -258,23 +262,64 @@ def capacitance_sequences(behaviour: Behaviour, pin: str) -> dict[str, list[tupl
         if not behaviour.known(before):
             continue
         chosen = found[EDGE[level]]
-        rank = (len(config.path), str(config.key))
+        rank = (0, len(config.path), str(config.key))
         if before.key not in chosen or rank < chosen[before.key][0]:
-            chosen[before.key] = (rank, config, before)
+            chosen[before.key] = (rank, before, _path(config) + [Step(pin, 1 - level)])
+    for config in behaviour.configs.values():
+        if not behaviour.known(config):
+            continue
+        chosen = found[EDGE[1 - config.values[pin]]]
+        rank = (1, len(config.path), str(config.key))
+        if config.key not in chosen:
+            chosen[config.key] = (rank, config, _path(config))
 
-    sequences = {}
+    edges = {}
     for edge, chosen in found.items():
-        listed = []
-        for _, config, before in sorted(chosen.values(), key=lambda item: item[0]):
-            level = config.values[pin]
-            steps = _path(config) + [Step(pin, 1 - level), Step(pin, level)]
-            listed.append((state_label(behaviour, before, pin),
-                           Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps,
-                                    timed=len(steps) - 1, output=output, edge="rise")))
-        if not listed:
+        if not chosen:
             raise HeldaError(f"{behaviour.circuit.name}: no reachable state gives {pin} a {edge} edge")
-        sequences[edge] = listed
-    return sequences
+        edges[edge] = [(before, steps) for _, before, steps in sorted(chosen.values(), key=lambda item: item[0])]
+    return edges
+
+
+def _edge_sequence(behaviour: Behaviour, before: Config, steps: list[Step], pin: str) -> Sequence:
+    steps = steps + [Step(pin, 1 - before.values[pin])]
+    return Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps, timed=len(steps) - 1,
+                    output=behaviour.circuit.outputs[0], edge="rise")
+
+
+def capacitance_sequences(behaviour: Behaviour, pin: str) -> dict[str, list[tuple[str, Sequence]]]:
+    """For each edge of the pin, one sequence for every reachable state that the edge starts from."""
+    return {edge: [(state_label(behaviour, before, pin), _edge_sequence(behaviour, before, steps, pin))
+                   for before, steps in listed]
+            for edge, listed in _pin_edges(behaviour, pin).items()}
+
+
+@dataclass
+class PinState:
+    edge: str                         # rise or fall of the pin
+    label: str                        # CLK=1 IQ=0, as state_label
+    levels: dict                      # other input pins and outputs before the edge, the when's variables
+    moves: bool                       # the edge moves an output
+    sequence: Sequence                # the same pin's opposite edge, then the measured one
+
+
+def pin_states(behaviour: Behaviour, pin: str) -> list[PinState]:
+    """Every reachable state that an edge of the pin starts from, with the levels that a when names
+    (the other inputs and the outputs) and whether the edge moves an output."""
+    outputs = behaviour.circuit.outputs
+    states = []
+    for edge, listed in _pin_edges(behaviour, pin).items():
+        for before, steps in listed:
+            after = _after(behaviour, before, pin)
+            ends = [(before.values.get(o, X), after.values.get(o, X)) for o in outputs]
+            if any(X in pair for pair in ends):
+                raise HeldaError(f"{behaviour.circuit.name}: {pin} {edge} from {state_label(behaviour, before, pin)} "
+                                 f"leaves an output unknown")
+            levels = {p: before.values[p] for p in behaviour.model.inputs if p != pin}
+            levels.update({o: before.values[o] for o in outputs})
+            states.append(PinState(edge, state_label(behaviour, before, pin), levels,
+                                   any(a != b for a, b in ends), _edge_sequence(behaviour, before, steps, pin)))
+    return states
 
 
 def discover(behaviour: Behaviour) -> list[Arc]:

@@ -145,6 +145,17 @@ def _paths(args) -> int:
     return 0
 
 
+def _power(args) -> int:
+    from .design_power import design_power
+
+    result = design_power(Path(args.liberty), Path(args.build))
+    kit, helda = result.runs
+    print(f"Sequential internal power: {helda.rows['Sequential'].internal:.4e} W with {args.liberty}, "
+          f"{kit.rows['Sequential'].internal:.4e} W with the kit's library ({result.ratio:.3f} of it)")
+    print(f"wrote {result.path}")
+    return 0
+
+
 def _verilog(args) -> int:
     from .verilog import write_models
 
@@ -203,6 +214,12 @@ def main(argv=None) -> int:
     paths.add_argument("--build", default="build")
     paths.add_argument("--workers", type=int)
     paths.set_defaults(run=_paths)
+
+    power = commands.add_parser("power", help="gcd power in OpenSTA with the kit's sequential library and with a "
+                                              "HELDA library")
+    power.add_argument("liberty", nargs="?", default="samples/helda_asap7_seq_rvt_tt.lib")
+    power.add_argument("--build", default="build")
+    power.set_defaults(run=_power)
 
     budget = commands.add_parser("ci-budget", help="the run cap that keeps CI within a time limit, from a .ci/run log")
     budget.add_argument("log")

@@ -226,3 +226,45 @@ def cell_area(lef_path, cell: str) -> float:
     if width <= 0 or height <= 0:
         raise HeldaError(f"{path}: MACRO {name} SIZE is not positive")
     return round(width * height, 9)
+
+
+@dataclass(frozen=True)
+class PinPower:
+    pin: str
+    when: str | None
+    pg_pin: str | None
+    tables: dict                      # rise_power, fall_power -> (index_1, values); a scalar has no index
+
+
+def read_pin_power(lib_path, cell: str) -> list[PinPower]:
+    """The internal_power groups of the input pins (those without related_pin) of a cell."""
+    group, path, name = _cell(lib_path, cell)
+    found = []
+    for pin in group.get_groups("pin"):
+        pin_name = _text(pin.args[0])
+        for power in pin.get_groups("internal_power"):
+            if power.get_attributes("related_pin"):
+                continue
+            when = power.get_attributes("when")
+            pg_pin = power.get_attributes("related_pg_pin")
+            tables = {}
+            for edge in ("rise_power", "fall_power"):
+                listed = power.get_groups(edge)
+                if len(listed) > 1:
+                    raise HeldaError(f"{path}: {name} pin {pin_name} has two {edge} tables in one group")
+                for table in listed:
+                    try:
+                        values = [float(v) for v in table.get_array("values").flatten()]
+                        index = ([float(v) for v in table.get_array("index_1").flatten()]
+                                 if table.get_attributes("index_1") else [])
+                    except (ValueError, TypeError) as error:
+                        raise HeldaError(f"{path}: {name} pin {pin_name} {edge} does not parse ({error})") from None
+                    if len(values) != max(len(index), 1):
+                        raise HeldaError(f"{path}: {name} pin {pin_name} {edge} has {len(values)} values for "
+                                         f"{len(index)} index points")
+                    tables[edge] = (index, values)
+            if not tables:
+                raise HeldaError(f"{path}: {name} pin {pin_name} has an internal_power group without tables")
+            found.append(PinPower(pin_name, _text(when[0]) if when else None,
+                                  _text(pg_pin[0]) if pg_pin else None, tables))
+    return found

@@ -28,30 +28,35 @@ def test_latch_data_is_measured_open_and_closed(latch):
 
 
 @pytest.mark.parametrize("pin", ["CLK", "D"])
-def test_each_edge_follows_an_edge_of_its_own_pin(flop, pin):
+def test_each_edge_ends_its_sequence_after_its_own_pin_where_it_can(flop, pin):
     for edge, listed in capacitance_sequences(flop, pin).items():
         level = 1 if edge == "rise" else 0
         assert listed
         for label, sequence in listed:
             assert sequence.timed == len(sequence.steps) - 1
-            assert steps_of(sequence)[-2:] == [(pin, 1 - level), (pin, level)], label
+            assert steps_of(sequence)[-1] == (pin, level), label
             assert all(value in (0, 1) for value in sequence.start.values())
+        assert any(steps_of(sequence)[-2:] == [(pin, 1 - level), (pin, level)] for _, sequence in listed)
 
 
-def test_every_state_an_earlier_edge_reaches_is_measured(flop):
-    # every known state whose pin edge can be preceded by the opposite edge of the pin
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_every_reachable_state_is_measured(flop, pin):
     expected = {"rise": set(), "fall": set()}
     for config in flop.configs.values():
-        if not flop.known(config):
-            continue
-        before = flop.configs[flop.transitions[(config.key, "D")]]
-        if flop.known(before):
-            expected["rise" if config.values["D"] == 1 else "fall"].add(before.key)
-    sequences = capacitance_sequences(flop, "D")
+        if flop.known(config):
+            expected["fall" if config.values[pin] == 1 else "rise"].add(config.key)
+    sequences = capacitance_sequences(flop, pin)
     for edge in ("rise", "fall"):
         assert len(sequences[edge]) == len(expected[edge])
         labels = [label for label, _ in sequences[edge]]
         assert len(set(labels)) == len(labels)
+
+
+def test_clock_fall_is_measured_with_the_data_moved_in_the_high_phase(flop):
+    # D moves after the capture edge in a real design, and only a D edge reaches that state
+    labels = [label for label, _ in capacitance_sequences(flop, "CLK")["fall"]]
+    assert any(label.startswith("D=1 IQ=0") for label in labels)
+    assert any(label.startswith("D=0 IQ=1") for label in labels)
 
 
 def test_unknown_pin_fails(flop):

@@ -163,7 +163,7 @@ def test_unknown_kind_and_measure_fail(fixture_cells):
     circuit = fixture_cells["DFFHQNx1"]
     sequence = Sequence(start={"CLK": 0, "D": 0}, steps=CAPTURE_ONE, timed=3, output="QN", edge="fall")
     with pytest.raises(HeldaError):
-        build(circuit, MODEL, 25, 0.7, sequence, slew_ps=10.0, load_ff=1.0, kind="power")
+        build(circuit, MODEL, 25, 0.7, sequence, slew_ps=10.0, load_ff=1.0, kind="switching")
     with pytest.raises(HeldaError):
         build(circuit, MODEL, 25, 0.7, sequence, slew_ps=10.0, load_ff=1.0, measures=("delay", "noise"))
 

@@ -233,6 +233,7 @@ def test_no_switch_is_stored_and_reused(tmp_path):
     (lambda entry: json.dumps({**entry, "outcome": "error"}), "never stored"),
     (lambda entry: json.dumps({**entry, "key": "0" * 64}), "not its own"),
     (lambda entry: json.dumps({**entry, "max_step_ps": 2.0}), "largest step"),
+    (lambda entry: json.dumps({**entry, "max_step_ps": 1.0}), "largest step"),
     (lambda entry: json.dumps({k: v for k, v in entry.items() if k != "cpu_seconds"}), "lacks cpu_seconds"),
 ])
 def test_corrupt_store_entry_is_refused_by_name(tmp_path, garble, problem):

@@ -211,6 +211,16 @@ def test_stall_is_rerun_twice_then_fails(tmp_path):
     assert count_runs(tmp_path) == 3
 
 
+def test_pin_energy_runs_take_the_finer_steps(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=1)
+    request = RunRequest("power", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall")
+    with pytest.raises(HeldaError, match=r"stalled .*\(2p, 1\.5p, 1p\)"):
+        runner.run(request)
+    attempts = (tmp_path / "stall" / "attempts.log").read_text().splitlines()
+    assert attempts == [".tran 1p 2n 0 2p uic", ".tran 1p 2n 0 1.5p uic", ".tran 1p 2n 0 1p uic"]
+    assert [row["max_step_ps"] for row in read_ledger(tmp_path)] == [2.0, 1.5, 1.0]
+
+
 def test_one_stall_then_done(tmp_path):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall_once.sh"), guard_seconds=1)
     request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "once", needs=["tdel"])

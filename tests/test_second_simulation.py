@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from helda.kit import read_cell
+from helda.logic import Expr
 from helda.netlist import kit_paths
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,9 @@ CAPACITANCE_TOLERANCE = 0.03
 # operating point alone, which differed by 0.25% in leakage. The input-current term is 1.3%
 # of this state, so a bound of 0.8% fails if that term is lost or doubled.
 LEAKAGE_TOLERANCE = 0.008
+# a when shared by several states may sit 2% from this state's own table, and leakage is under 1% of each edge
+ENERGY_TOLERANCE = 0.03
+ENERGY_SLEW = 20.0
 
 
 def ngspice_netlist(text: str) -> str:
@@ -122,3 +126,71 @@ def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):
     assert inputs > LEAKAGE_TOLERANCE * second, "the input term is too small for this state to test it"
     error = abs(written - second) / second
     assert error <= LEAKAGE_TOLERANCE, f"written {written:.3f} pW, second simulation {second:.3f} pW"
+
+
+def written_energy(cell: str, pin: str, levels: dict[str, int], edge: str) -> float:
+    """Energy per edge in fJ at ENERGY_SLEW from the pin's internal_power groups without related_pin."""
+    pins = [group for group in written_cell(cell).get_groups("pin") if str(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise AssertionError(f"pin {pin} of {cell} not found")
+    state = ", ".join(f"{name}={level}" for name, level in levels.items())
+
+    tables = []
+    for group in pins[0].get_groups("internal_power"):
+        if group.get_attributes("related_pin"):
+            continue
+        when = group.get_attributes("when")
+        if when and not Expr.parse(str(getattr(when[0], "value", when[0]))).evaluate(levels):
+            continue
+        tables += group.get_groups(f"{edge}_power")
+    if len(tables) != 1:
+        raise AssertionError(f"{len(tables)} {edge}_power tables of {cell} pin {pin} cover {state}")
+    table = tables[0]
+
+    if str(table.args[0]) == "scalar":
+        pytest.fail(f"{cell} pin {pin} {edge} in {state} is written as a scalar, "
+                    f"but that edge moves no output and was expected to be measured")
+    index_text = table.get_attributes("index_1")[0][0]
+    index = [float(item) for item in str(getattr(index_text, "value", index_text)).split(",")]
+    row = table.get_array("values").flatten()
+    if len(row) != len(index) or ENERGY_SLEW not in index:
+        raise AssertionError(f"{cell} pin {pin} {edge}: no value at {ENERGY_SLEW:g} ps in index {index}")
+    return float(row[index.index(ENERGY_SLEW)])
+
+
+def second_energy(text: str) -> dict[str, float]:
+    """Energy per edge in fJ: supply charge over each window less the quiet current of the state after it."""
+    found = values(text, ("q_rise", "q_fall", "i_rise", "i_fall"),
+                   r"^(q_rise|q_fall|i_rise|i_fall)\s*=\s*([0-9.eE+-]+)")
+    windows = {name: float(stop) - float(start) for name, start, stop in
+               re.findall(r"^(q_rise|q_fall)\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)", text, re.M)}
+    if set(windows) != {"q_rise", "q_fall"}:
+        raise AssertionError("second simulation printed no window for q_rise or q_fall")
+    return {edge: -VDD * (found[f"q_{edge}"] - found[f"i_{edge}"] * windows[f"q_{edge}"]) * 1e15
+            for edge in ("rise", "fall")}
+
+
+def test_clock_energy_with_qn_steady_matches_a_second_simulation(tmp_path):
+    text = simulate(tmp_path, "dffhqn_energy_clk.sp")
+    level = values(text, ("qn_min",), r"^(qn_min)\s*=\s*([0-9.eE+-]+)")
+    assert level["qn_min"] > 0.9 * VDD, "QN left its high rail, so the second simulation was not in D=0, QN=1"
+    second = second_energy(text)
+
+    for edge in ("rise", "fall"):
+        written = written_energy(CELL, "CLK", {"D": 0, "QN": 1}, edge)
+        error = abs(written - second[edge]) / abs(second[edge])
+        assert error <= ENERGY_TOLERANCE, (
+            f"CLK {edge} at D=0, QN=1: written {written:.5f} fJ, second simulation {second[edge]:.5f} fJ")
+
+
+def test_closed_latch_data_energy_matches_a_second_simulation(tmp_path):
+    text = simulate(tmp_path, "dhl_energy_d.sp")
+    level = values(text, ("q_min",), r"^(q_min)\s*=\s*([0-9.eE+-]+)")
+    assert level["q_min"] > 0.9 * VDD, "Q left its high rail, so the second simulation was not in CLK=0, Q=1"
+    second = second_energy(text)
+
+    for edge in ("rise", "fall"):
+        written = written_energy(LATCH, "D", {"CLK": 0, "Q": 1}, edge)
+        error = abs(written - second[edge]) / abs(second[edge])
+        assert error <= ENERGY_TOLERANCE, (
+            f"DHLx1 D {edge} at CLK=0, Q=1: written {written:.5f} fJ, second simulation {second[edge]:.5f} fJ")

@@ -8,13 +8,14 @@ from helda.model import Circuit, HeldaError, Sequence
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
-KINDS = ("delay", "constraint", "pulse", "leakage", "capacitance")
+KINDS = ("delay", "constraint", "pulse", "leakage", "capacitance", "power")
 DEFAULT_MEASURES = {
     "delay": ("delay", "slew", "final"),
     "constraint": ("delay", "final", "second", "glitch"),
     "pulse": ("delay", "final"),
     "leakage": ("leakage", "final"),
     "capacitance": ("capacitance",),
+    "power": ("energy", "final", "glitch"),
 }
 MEASURES = ("delay", "slew", "final", "second", "glitch", "energy", "capacitance", "leakage")
 
@@ -98,7 +99,7 @@ def _levels(sequence: Sequence) -> list[tuple[str, int, str]]:
 def _pair(sequence: Sequence, kind: str, offset_ps: float | None) -> tuple[int, int, dict[int, float]] | None:
     """The two steps placed against each other and their times relative to the timed step."""
     count = len(sequence.steps)
-    if kind in ("delay", "capacitance"):
+    if kind in ("delay", "capacitance", "power"):
         if not 0 <= sequence.timed < count:
             raise HeldaError(f"timed step {sequence.timed} is not one of the {count} steps")
         return None
@@ -169,7 +170,7 @@ def timing(sequence: Sequence, *, slews: dict[int, float], lead: float = LEAD_PS
 
     # edges after the timed step or the pair wait for the output to settle
     settled = set()
-    if kind in ("delay", "capacitance"):
+    if kind in ("delay", "capacitance", "power"):
         settled.add(sequence.timed)
     elif pair is not None:
         settled.update(pair[:2])

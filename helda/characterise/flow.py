@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit as kitlib
-from ..arcs import capacitance_sequences, discover
+from ..arcs import capacitance_sequences, discover, pin_states
 from ..config import shown
 from ..devices import switch_resistance
 from ..interp import lookup
@@ -36,6 +36,9 @@ SOLVER_WIDEN_PS = 3.0
 PULSE_LEAST_PS = 1.0
 UNSEEN_TOLERANCE_PCT = 5.0
 UNSEEN_TOLERANCE_PS = 2.0
+PIN_POWER_TEMPLATE = "passive_power_template_7x1"
+POWER_MERGE_PCT = 2.0
+STEADY_FRACTION = 0.1
 
 
 @dataclass
@@ -67,6 +70,7 @@ class CellResult:
     dropped: list[str] = field(default_factory=list)
     screen_runs: int = 0
     capacitance: dict[str, dict[str, list]] = field(default_factory=dict)   # pin -> edge -> (state, fF)
+    pin_energy: dict[str, list[dict]] = field(default_factory=dict)         # pin -> measured states
 
 
 class Budget:
@@ -142,6 +146,97 @@ def capacitance_figures(states: dict[str, list[tuple[str, float]]], where: str) 
     return figures
 
 
+def within(first: list[float], second: list[float], percent: float) -> bool:
+    """Every entry of two tables within percent of the larger magnitude of the pair."""
+    return len(first) == len(second) and all(
+        abs(a - b) <= percent / 100 * max(abs(a), abs(b)) for a, b in zip(first, second))
+
+
+def _energy_values(values, count: int, where: str) -> list[float]:
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise HeldaError(f"{where}: {values!r} is not a table of {count} energies")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HeldaError(f"{where}: energy {value!r} is not a number")
+    return [float(value) for value in values]
+
+
+def power_groups(states: list[dict], names: list[str], count: int, where: str,
+                 percent: float = POWER_MERGE_PCT) -> list[tuple[str | None, dict]]:
+    """Input-pin power groups as (when, {"rise": energies or None, "fall": ...}).
+
+    Each state gives the levels of the when's names before the edge, the
+    edge, whether it moves an output, and the energies over the slew index.
+    An edge that moves an output, or never starts from the levels, is None
+    in that group, and levels where neither edge counts get no group. Levels
+    whose tables lie within percent of each other, both edges alike, share
+    one when and the mean of their tables.
+    """
+    levels: dict[tuple, dict] = {}
+    for state in states:
+        label = f"{where} {state.get('edge')} in state {state.get('label')}"
+        if state.get("edge") not in ("rise", "fall"):
+            raise HeldaError(f"{label}: the edge is not rise or fall")
+        given = state.get("levels") or {}
+        if sorted(given) != sorted(names):
+            raise HeldaError(f"{label}: levels {given} do not name exactly {sorted(names)}")
+        key = tuple(sorted(given.items()))
+        entry = levels.setdefault(key, {"rise": [], "fall": []})
+        entry[state["edge"]].append(None if state.get("moves") else
+                                    _energy_values(state.get("energies"), count, label))
+
+    # states that a when cannot tell apart must agree
+    rows = []
+    for key, entry in sorted(levels.items()):
+        row = {}
+        for edge in ("rise", "fall"):
+            listed = entry[edge]
+            counted = [values for values in listed if values is not None]
+            if counted and len(counted) != len(listed):
+                raise HeldaError(f"{where} {edge} at {dict(key)}: the edge moves an output in one state and not "
+                                 "in another, and a when cannot tell them apart")
+            for values in counted[1:]:
+                if not within(counted[0], values, percent):
+                    raise HeldaError(f"{where} {edge} at {dict(key)}: states that a when cannot tell apart differ "
+                                     f"by more than {percent:g}%")
+            row[edge] = [sum(column) / len(counted) for column in zip(*counted)] if counted else None
+        if row["rise"] is not None or row["fall"] is not None:
+            rows.append((key, row))
+
+    def size(item):
+        key, row = item
+        return (sum(sum(values) for values in row.values() if values is not None), key)
+
+    groups: list[list] = []
+    for key, row in sorted(rows, key=size):
+        for group in groups:
+            if all(_alike(row, other, percent) for _, other in group):
+                group.append((key, row))
+                break
+        else:
+            groups.append([(key, row)])
+
+    result = []
+    for group in groups:
+        when = Expr.from_minterms(names, [dict(key) for key, _ in group]).to_liberty()
+        merged = {}
+        for edge in ("rise", "fall"):
+            tables = [row[edge] for _, row in group]
+            merged[edge] = None if tables[0] is None else [sum(column) / len(tables) for column in zip(*tables)]
+        result.append((None if when == "1" else when, merged))
+    return sorted(result, key=lambda item: item[0] or "")
+
+
+def _alike(first: dict, second: dict, percent: float) -> bool:
+    for edge in ("rise", "fall"):
+        a, b = first[edge], second[edge]
+        if (a is None) != (b is None):
+            return False
+        if a is not None and not within(a, b, percent):
+            return False
+    return True
+
+
 def solver_bracket(below: float, above: float, pulse: bool) -> tuple[float, float]:
     """The middle of the solver's coarse bracket, widened by the solver's bound on each side; a pulse
     width stays positive."""
@@ -205,6 +300,7 @@ class CellJob:
         self.tables: list[TableRecord] = []
         self.misses: list[str] = []
         self.capacitance_states: dict[str, dict[str, list]] = {}
+        self.pin_energy_states: dict[str, list[dict]] = {}
 
     def name(self, stem: str) -> str:
         with self.lock:
@@ -438,6 +534,59 @@ class CellJob:
         return {pin: capacitance_figures(states, f"{self.circuit.name} pin {pin}")
                 for pin, states in measured.items()}
 
+    def pin_power(self, leakage_pw: float) -> dict[str, list[PowerGroup]]:
+        """Internal power of every input pin over its transition, in each state where its edge moves
+        no output; the edges that move an output are counted on their arcs."""
+        template = self.header.templates.get(PIN_POWER_TEMPLATE)
+        if template is None:
+            raise HeldaError(f"the header has no {PIN_POWER_TEMPLATE}")
+        slews = list(template.indices[0])
+        states = {pin: pin_states(self.behaviour, pin) for pin in self.circuit.inputs}
+        jobs = [(pin, number, slew, self.name(f"power_{pin}_{state.edge}"))
+                for pin in self.circuit.inputs for number, state in enumerate(states[pin]) if not state.moves
+                for slew in slews]
+        vdd = self.corner.vdd
+
+        def one(job):
+            pin, number, slew, name = job
+            state = states[pin][number]
+            self.budget.check()
+            built = self.build(state.sequence, slew_ps=slew, load_ff=0.0, kind="power")
+            result = self.runner.run(built.request(name))
+            where = f"{self.circuit.name} {pin} {state.edge} in state {state.label} at {slew:g} ps ({result.folder})"
+            if result.outcome != "done":
+                raise HeldaError(f"{where}: the run ended {result.outcome}")
+            measured = built.read(result)
+
+            # the switch model says no output moves; the run must agree
+            for output in self.circuit.outputs:
+                low, high = measured.glitch[output]
+                rail = state.levels[output] * vdd
+                if max(abs(low - rail), abs(high - rail)) > STEADY_FRACTION * vdd:
+                    raise HeldaError(f"{where}: {output} leaves {rail:g} V (between {low:.3f} and {high:.3f} V), "
+                                     "so the edge is not one that moves no output")
+            return internal_energy(measured.supply_energy_fj, leakage_pw, built.energy_window_ps, 0.0, vdd, None)
+
+        energies = self._parallel(one, jobs)
+        by_state: dict[tuple, list[float]] = {}
+        for (pin, number, _, _), energy in zip(jobs, energies):
+            by_state.setdefault((pin, number), []).append(energy)
+
+        groups = {}
+        for pin in self.circuit.inputs:
+            listed = [{"edge": s.edge, "label": s.label, "levels": s.levels, "moves": s.moves,
+                       "energies": by_state.get((pin, number))} for number, s in enumerate(states[pin])]
+            self.pin_energy_states[pin] = listed
+            names = sorted(listed[0]["levels"]) if listed else []
+            groups[pin] = []
+            for when, tables in power_groups(listed, names, len(slews), f"{self.circuit.name} pin {pin}"):
+                written = {}
+                for edge, values in tables.items():
+                    written[f"{edge}_power"] = (Table("scalar", [], None, [[0.0]]) if values is None
+                                                else Table(PIN_POWER_TEMPLATE, slews, None, [values]))
+                groups[pin].append(PowerGroup(None, when, written))
+        return groups
+
     def leakage(self) -> list[tuple[str | None, float]]:
         behaviour = self.behaviour
         states = {}
@@ -538,6 +687,8 @@ class CellJob:
             pins[pin].rise_capacitance, pins[pin].rise_capacitance_range = figures["rise"]
             pins[pin].fall_capacitance, pins[pin].fall_capacitance_range = figures["fall"]
             pins[pin].capacitance = max(figures["rise"][0], figures["fall"][0])
+        for pin, groups in self.pin_power(average_leakage).items():
+            pins[pin].power.extend(groups)
 
         for arc in delay_arcs:
             tables = self.delay_tables(arc)
@@ -597,7 +748,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             progress.expect(circuit.name, job.table_count())
             model = job.run()
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
-                              dropped, screen_runs, job.capacitance_states)
+                              dropped, screen_runs, job.capacitance_states, job.pin_energy_states)
 
         # cells run side by side, because each keeps only a few searches busy at a time
         with solver_pool(workers) as processes:

@@ -238,14 +238,15 @@ def read(deck, outcome: str, values: dict[str, float]) -> Measurement:
 
 
 def internal_energy(supply_energy_fj: float, leakage_pw: float, window_ps: float, load_ff: float,
-                    vdd: float, output_edge: str) -> float:
-    """Internal energy of one edge in fJ.
+                    vdd: float, output_edge: str | None) -> float:
+    """Internal energy of one edge in fJ, with output_edge None for an input edge that moves no output.
 
     The load's C V^2 is taken off only where the output rises, because a
     falling output returns to ground the charge that the supply gave on the
     rise and draws nothing from VDD for the load.
     """
-    _check_edge(output_edge)
+    if output_edge is not None:
+        _check_edge(output_edge)
     for name, value in (("supply energy", supply_energy_fj), ("leakage", leakage_pw), ("window", window_ps),
                         ("load", load_ff), ("vdd", vdd)):
         if value is None or not math.isfinite(value):

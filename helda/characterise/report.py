@@ -50,6 +50,9 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
             "capacitance_ff": {pin: {edge: [{"state": state, "value": value} for state, value in listed]
                                      for edge, listed in sorted(edges.items())}
                                for pin, edges in sorted(result.capacitance.items())},
+            "pin_energy_fj": {pin: [{"edge": s["edge"], "state": s["label"], "moves_output": s["moves"],
+                                     "values": s["energies"]} for s in sorted(listed, key=lambda s: (s["edge"], s["label"]))]
+                              for pin, listed in sorted(result.pin_energy.items())},
             "tables": [
                 {"name": t.name, "kind": t.kind, "index_1": t.index_1, "index_2": t.index_2, "values": t.values,
                  "added_1": t.added_1, "added_2": t.added_2,

@@ -16,6 +16,14 @@ from helda.model import HeldaError
 
 KINDS = ("delay", "constraint", "pulse", "power", "leakage", "capacitance", "probe", "table")
 MAX_STEPS_PS = (5.0, 4.0, 3.0)
+# the supply charge of an input edge is a small integral of a spiky current, and it moved by 1 to 3%
+# between a 5 ps and a 2 ps largest step while a 2 ps and a 1 ps step agreed within 0.6%
+KIND_STEPS_PS = {"power": (2.0, 1.5, 1.0)}
+
+
+def max_steps(kind: str) -> tuple[float, ...]:
+    """The largest steps of a run and of its reruns."""
+    return KIND_STEPS_PS.get(kind, MAX_STEPS_PS)
 MIN_GUARD_SECONDS = 120.0
 GUARD_FACTOR = 60.0
 RAIL_FRACTION = 0.1
@@ -264,7 +272,7 @@ class Store:
     def key(self, request: RunRequest, base: Path) -> str:
         fields = {"deck": request.deck, "models": self.models(request.deck, base, set()), "osdi": self.osdi,
                   "ngspice": self.version, "kind": request.kind, "needs": request.needs,
-                  "finals": request.finals, "switch": request.switch, "steps": MAX_STEPS_PS}
+                  "finals": request.finals, "switch": request.switch, "steps": max_steps(request.kind)}
         return hashlib.sha256(json.dumps(fields, sort_keys=True).encode()).hexdigest()
 
     def path(self, key: str) -> Path:
@@ -318,8 +326,9 @@ def entry_problem(entry, key: str, request: RunRequest) -> str:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
             return f"has {name} {value!r}"
     reruns = entry["reruns"]
-    if (entry["max_step_ps"] not in MAX_STEPS_PS or isinstance(reruns, bool) or not isinstance(reruns, int)
-            or not 0 <= reruns < len(MAX_STEPS_PS)):
+    steps = max_steps(request.kind)
+    if (entry["max_step_ps"] not in steps or isinstance(reruns, bool) or not isinstance(reruns, int)
+            or not 0 <= reruns < len(steps)):
         return f"has a largest step of {entry['max_step_ps']!r} ps after {entry['reruns']!r} reruns"
     if not isinstance(entry["message"], str):
         return "has a message that is not text"
@@ -442,7 +451,8 @@ class Runner:
         cpu_total = 0.0
         wall_total = 0.0
         stalled_by = ""
-        for reruns, max_step in enumerate(MAX_STEPS_PS):
+        steps = max_steps(request.kind)
+        for reruns, max_step in enumerate(steps):
             deck = request.deck.replace("{max_step}", f"{max_step:g}p")
             (folder / "deck.sp").write_text(deck)
 
@@ -454,7 +464,7 @@ class Runner:
                 cpu_total += wall
                 wall_total += wall
                 self.record(request, "stall", wall, wall, reruns, max_step)
-                self.notice(folder, f"stalled past its guard of {guard:g} s", max_step)
+                self.notice(folder, f"stalled past its guard of {guard:g} s", max_step, steps)
                 continue
 
             cpu = cpu_time(text)
@@ -464,9 +474,9 @@ class Runner:
             outcome, values, message = classify(request, returncode, text)
             # a time step collapse on a sharp edge is retried at the smaller steps like a stall,
             # because the same deck converges there; the rerun is counted
-            if outcome == "error" and TIMESTEP_TOO_SMALL in text and max_step != MAX_STEPS_PS[-1]:
+            if outcome == "error" and TIMESTEP_TOO_SMALL in text and max_step != steps[-1]:
                 self.record(request, "timestep", cpu, wall, reruns, max_step)
-                self.notice(folder, "hit a time step too small", max_step)
+                self.notice(folder, "hit a time step too small", max_step, steps)
                 stalled_by = "time step"
                 continue
             self.record(request, outcome, cpu, wall, reruns, max_step)
@@ -477,13 +487,11 @@ class Runner:
 
         if stalled_by:
             message = (f"ngspice stopped on a time step too small at every largest step "
-                       f"({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
-            return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,
-                             MAX_STEPS_PS[-1], folder, message)
+                       f"({', '.join(f'{step:g}p' for step in steps)})")
+            return RunResult("error", {}, cpu_total, wall_total, len(steps) - 1, steps[-1], folder, message)
         message = (f"ngspice stalled past its guard of {guard:g} s "
-                   f"at every largest step ({', '.join(f'{step:g}p' for step in MAX_STEPS_PS)})")
-        return RunResult("error", {}, cpu_total, wall_total, len(MAX_STEPS_PS) - 1,
-                         MAX_STEPS_PS[-1], folder, message)
+                   f"at every largest step ({', '.join(f'{step:g}p' for step in steps)})")
+        return RunResult("error", {}, cpu_total, wall_total, len(steps) - 1, steps[-1], folder, message)
 
     def reuse(self, request: RunRequest, folder: Path, entry: dict, source: Path) -> RunResult:
         folder.mkdir(parents=True, exist_ok=True)
@@ -498,10 +506,10 @@ class Runner:
         return RunResult(entry["outcome"], values, entry["cpu_seconds"], entry["wall_seconds"], entry["reruns"],
                          entry["max_step_ps"], folder, entry["message"])
 
-    def notice(self, folder: Path, what: str, max_step: float) -> None:
+    def notice(self, folder: Path, what: str, max_step: float, steps: tuple[float, ...]) -> None:
         if self.progress is None:
             return
-        smaller = [step for step in MAX_STEPS_PS if step < max_step]
+        smaller = [step for step in steps if step < max_step]
         then = f"rerun at {smaller[0]:g}p" if smaller else "no smaller step is left"
         self.progress.notice(f"run {folder} {what} at {max_step:g}p, {then}")
 

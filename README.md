@@ -40,3 +40,4 @@ Both commands create `.venv` and install the package with its pinned dependencie
 | `helda ci-budget LOG` | reads the part times and run count of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`) |
 | `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets in `build/bench/`. Its report names the commit and date of the run and is copied to `reports/bench.md`, which `make samples` appends to `reports/budget.md` |
 | `make library` | the whole first library, six cells at five corners (before a release) |
+| `helda power [LIBERTY]`, `make power` | synthesises the ORFS design gcd with every flip-flop on DFFHQNx1 and compares its `report_power` in OpenSTA with the kit's sequential library and with a HELDA library (default `samples/`); `make power` copies the report to `reports/power.md` |

@@ -4,20 +4,21 @@ Made by `helda characterise config/ci_sample.toml` with 8 workers.
 
 | figure | value |
 |---|---|
-| ngspice runs started by this command, reruns included | 4712 |
+| ngspice runs started by this command, reruns included | 4870 |
 | results reused from earlier commands | 0 |
 | cap of the configuration | 9900 |
 | runs that needed a rerun | 91 |
-| ngspice CPU seconds | 1940 |
-| wall seconds | 296 |
+| ngspice CPU seconds | 3244 |
+| wall seconds | 472 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 24 | 0.71 |
-| constraint | 3534 | 0.33 |
-| delay | 553 | 0.45 |
-| leakage | 28 | 0.10 |
-| pulse | 573 | 0.41 |
+| capacitance | 28 | 0.77 |
+| constraint | 3534 | 0.40 |
+| delay | 553 | 0.64 |
+| leakage | 28 | 0.08 |
+| power | 154 | 2.81 |
+| pulse | 573 | 0.42 |
 
 Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2759 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 

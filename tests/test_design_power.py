@@ -15,7 +15,7 @@ INSTANCES = (CASES / "kit_flops.rpt").read_text()
 
 LOG = """\
 Warning 1212: /kit/asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz line 13178, timing group from output port.
-begin sequential library /work/helda_asap7_seq_rvt_tt.lib
+begin sequential library samples/helda_asap7_seq_rvt_tt.lib
 end sequential library
 flops DFFHQNx1_ASAP7_75t_R 35 helda_asap7_seq_rvt_tt
 instances 295
@@ -106,7 +106,7 @@ def test_log():
 
 
 def test_warning_while_reading_the_library_is_kept():
-    warning = "Warning 1110: /work/helda.lib line 12, unknown attribute.\n"
+    warning = "Warning 1110: samples/helda.lib line 12, unknown attribute.\n"
     *_, inside, outside = read_log(replaced(LOG, "end sequential", warning + "end sequential"))
     assert inside == [warning.strip()] and len(outside) == 1
 

@@ -319,4 +319,4 @@ Found while measuring the landed solver and repairs
      - Flip-flop internal power of a design was a quarter of the kit's, because the library has internal power only on the output arc.
      - high
      - Every input pin carries ``internal_power`` without ``related_pin``: the supply energy of each edge that moves no output, over ``passive_power_template_7x1``, in every reachable state, with a ``when`` over the other inputs and the outputs and states within 2% merged (``helda.arcs.pin_states``, ``helda.characterise.flow.power_groups``). An edge that moves an output stays on its arc and is a scalar 0 on the pin.
-     - ``tests/test_second_simulation.py::test_clock_energy_with_qn_steady_matches_a_second_simulation`` and ``test_closed_latch_data_energy_matches_a_second_simulation`` (within 3%), ``tests/test_pin_power.py`` (states, the 2% merge in both orders and just past it, a missing or garbled measure), ``tests/test_power_design.py`` (one DFFHQNx1 in OpenSTA against a hand sum of its events, within 5%), ``reports/power.md`` (gcd with the kit's and the sample library)
+     - ``tests/test_second_simulation.py::test_pin_energy_matches_a_second_simulation`` (DFFHQNx1 CLK with QN steady and DHLx1 D with the latch closed, within 3%), ``tests/test_pin_power.py`` (states, the 2% merge in both orders and just past it, a missing or garbled measure), ``tests/test_power_design.py`` (one DFFHQNx1 in OpenSTA against a hand sum of its events, within 5%), ``reports/power.md`` (gcd with the kit's and the sample library)

@@ -300,7 +300,7 @@ class PinState:
     label: str                        # CLK=1 IQ=0, as state_label
     levels: dict                      # other input pins and outputs before the edge, the when's variables
     moves: bool                       # the edge moves an output
-    sequence: Sequence                # the same pin's opposite edge, then the measured one
+    sequence: Sequence                # the path to the state, then the measured edge
 
 
 def pin_states(behaviour: Behaviour, pin: str) -> list[PinState]:

@@ -180,22 +180,24 @@ def check_sum(row: PowerRow, name: str) -> None:
                          f"{row.switching:.4e} and leakage {row.leakage:.4e} W against a total of {row.total:.4e} W")
 
 
+def _table_body(text: str, header: re.Pattern, what: str) -> list[str]:
+    """The lines of a report_power table below its two heading lines and rule, blank lines left out."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise HeldaError(f"{what} printed no power table")
+    for position, pattern in enumerate((header, UNIT_LINE, RULE_LINE)):
+        if position >= len(lines):
+            raise HeldaError(f"{what} table is cut short in its heading")
+        if not pattern.match(lines[position]):
+            raise HeldaError(f"{what} line does not parse: {lines[position].strip()!r}")
+    return lines[3:]
+
+
 def parse_power(text: str) -> dict[str, PowerRow]:
     """The group rows and the Total row of report_power, or an error on any line outside its table."""
     rows: dict[str, PowerRow] = {}
-    stage = "start"
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        if stage == "start" and HEADER_LINE.match(line):
-            stage = "units"
-            continue
-        if stage == "units" and UNIT_LINE.match(line):
-            stage = "rule"
-            continue
-        if stage == "rule" and RULE_LINE.match(line):
-            stage = "groups"
-            continue
+    stage = "groups"
+    for line in _table_body(text, HEADER_LINE, "report_power"):
         if stage == "groups" and RULE_LINE.match(line):
             stage = "total"
             continue
@@ -216,8 +218,6 @@ def parse_power(text: str) -> dict[str, PowerRow]:
             continue
         raise HeldaError(f"report_power line does not parse: {line.strip()!r}")
 
-    if stage == "start":
-        raise HeldaError("report_power printed no power table")
     if stage != "end":
         raise HeldaError("report_power table is cut short (no Total row and shares)")
     missing = [name for name in GROUPS if name not in rows]
@@ -238,20 +238,8 @@ def parse_power(text: str) -> dict[str, PowerRow]:
 def parse_instances(text: str) -> dict[str, PowerRow]:
     """Rows of report_power -instances by instance name."""
     rows: dict[str, PowerRow] = {}
-    stage = "start"
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        if stage == "start" and INSTANCE_HEADER.match(line):
-            stage = "units"
-            continue
-        if stage == "units" and UNIT_LINE.match(line):
-            stage = "rule"
-            continue
-        if stage == "rule" and RULE_LINE.match(line):
-            stage = "rows"
-            continue
-        match = INSTANCE_LINE.match(line) if stage == "rows" else None
+    for line in _table_body(text, INSTANCE_HEADER, "report_power -instances"):
+        match = INSTANCE_LINE.match(line)
         if match is None:
             raise HeldaError(f"report_power -instances line does not parse: {line.strip()!r}")
         name = match.group(5)
@@ -259,10 +247,9 @@ def parse_instances(text: str) -> dict[str, PowerRow]:
             raise HeldaError(f"report_power -instances printed {name} twice")
         rows[name] = PowerRow(*(number(match.group(k), line) for k in range(1, 5)))
         check_sum(rows[name], name)
-    if stage != "rows" or not rows:
+    if not rows:
         raise HeldaError("report_power -instances printed no instance")
     return rows
-
 
 # OpenSTA log
 

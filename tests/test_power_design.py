@@ -451,7 +451,7 @@ def test_report_parses():
     ("\n".join(REPORT.splitlines()[:-1]), "no instance"),
     (REPORT.replace("-" * 52 + "\n", ""), "does not parse"),
     (REPORT[:len(REPORT) // 2], "does not parse"),
-    ("", "no instance"),
+    ("", "no power table"),
 ])
 def test_garbled_report_fails(text, message):
     with pytest.raises(HeldaError, match=message):

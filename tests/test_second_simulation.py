@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from helda.kit import read_cell
+from helda.kit import read_cell, read_pin_power
 from helda.logic import Expr
 from helda.netlist import kit_paths
 
@@ -129,33 +129,21 @@ def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):
 
 
 def written_energy(cell: str, pin: str, levels: dict[str, int], edge: str) -> float:
-    """Energy per edge in fJ at ENERGY_SLEW from the pin's internal_power groups without related_pin."""
-    pins = [group for group in written_cell(cell).get_groups("pin") if str(group.args[0]) == pin]
-    if len(pins) != 1:
-        raise AssertionError(f"pin {pin} of {cell} not found")
+    """Energy per edge in fJ at ENERGY_SLEW from the one group of the pin whose when holds at the levels."""
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing: run `make sample` first")
     state = ", ".join(f"{name}={level}" for name, level in levels.items())
-
-    tables = []
-    for group in pins[0].get_groups("internal_power"):
-        if group.get_attributes("related_pin"):
-            continue
-        when = group.get_attributes("when")
-        if when and not Expr.parse(str(getattr(when[0], "value", when[0]))).evaluate(levels):
-            continue
-        tables += group.get_groups(f"{edge}_power")
-    if len(tables) != 1:
-        raise AssertionError(f"{len(tables)} {edge}_power tables of {cell} pin {pin} cover {state}")
-    table = tables[0]
-
-    if str(table.args[0]) == "scalar":
+    groups = [group for group in read_pin_power(LIBRARY, cell) if group.pin == pin
+              and (group.when is None or Expr.parse(group.when).evaluate(levels))]
+    if len(groups) != 1 or f"{edge}_power" not in groups[0].tables:
+        raise AssertionError(f"{len(groups)} groups of {cell} pin {pin} cover {state}, or the one has no {edge}_power")
+    index, row = groups[0].tables[f"{edge}_power"]
+    if not index:
         pytest.fail(f"{cell} pin {pin} {edge} in {state} is written as a scalar, "
                     f"but that edge moves no output and was expected to be measured")
-    index_text = table.get_attributes("index_1")[0][0]
-    index = [float(item) for item in str(getattr(index_text, "value", index_text)).split(",")]
-    row = table.get_array("values").flatten()
-    if len(row) != len(index) or ENERGY_SLEW not in index:
+    if ENERGY_SLEW not in index:
         raise AssertionError(f"{cell} pin {pin} {edge}: no value at {ENERGY_SLEW:g} ps in index {index}")
-    return float(row[index.index(ENERGY_SLEW)])
+    return row[index.index(ENERGY_SLEW)]
 
 
 def second_energy(text: str) -> dict[str, float]:
@@ -170,27 +158,19 @@ def second_energy(text: str) -> dict[str, float]:
             for edge in ("rise", "fall")}
 
 
-def test_clock_energy_with_qn_steady_matches_a_second_simulation(tmp_path):
-    text = simulate(tmp_path, "dffhqn_energy_clk.sp")
-    level = values(text, ("qn_min",), r"^(qn_min)\s*=\s*([0-9.eE+-]+)")
-    assert level["qn_min"] > 0.9 * VDD, "QN left its high rail, so the second simulation was not in D=0, QN=1"
+@pytest.mark.parametrize("case, cell, pin, levels, output", [
+    ("dffhqn_energy_clk.sp", CELL, "CLK", {"D": 0, "QN": 1}, "QN"),
+    ("dhl_energy_d.sp", LATCH, "D", {"CLK": 0, "Q": 1}, "Q"),
+], ids=["clock_with_qn_steady", "closed_latch_data"])
+def test_pin_energy_matches_a_second_simulation(tmp_path, case, cell, pin, levels, output):
+    text = simulate(tmp_path, case)
+    name = f"{output.lower()}_min"
+    level = values(text, (name,), rf"^({name})\s*=\s*([0-9.eE+-]+)")
+    assert level[name] > 0.9 * VDD, f"{output} left its high rail, so the second simulation was not in {levels}"
     second = second_energy(text)
 
     for edge in ("rise", "fall"):
-        written = written_energy(CELL, "CLK", {"D": 0, "QN": 1}, edge)
+        written = written_energy(cell, pin, levels, edge)
         error = abs(written - second[edge]) / abs(second[edge])
         assert error <= ENERGY_TOLERANCE, (
-            f"CLK {edge} at D=0, QN=1: written {written:.5f} fJ, second simulation {second[edge]:.5f} fJ")
-
-
-def test_closed_latch_data_energy_matches_a_second_simulation(tmp_path):
-    text = simulate(tmp_path, "dhl_energy_d.sp")
-    level = values(text, ("q_min",), r"^(q_min)\s*=\s*([0-9.eE+-]+)")
-    assert level["q_min"] > 0.9 * VDD, "Q left its high rail, so the second simulation was not in CLK=0, Q=1"
-    second = second_energy(text)
-
-    for edge in ("rise", "fall"):
-        written = written_energy(LATCH, "D", {"CLK": 0, "Q": 1}, edge)
-        error = abs(written - second[edge]) / abs(second[edge])
-        assert error <= ENERGY_TOLERANCE, (
-            f"DHLx1 D {edge} at CLK=0, Q=1: written {written:.5f} fJ, second simulation {second[edge]:.5f} fJ")
+            f"{cell} {pin} {edge} at {levels}: written {written:.5f} fJ, second simulation {second[edge]:.5f} fJ")

@@ -19,11 +19,6 @@ MAX_STEPS_PS = (5.0, 4.0, 3.0)
 # the supply charge of an input edge is a small integral of a spiky current, and it moved by 1 to 3%
 # between a 5 ps and a 2 ps largest step while a 2 ps and a 1 ps step agreed within 0.6%
 KIND_STEPS_PS = {"power": (2.0, 1.5, 1.0)}
-
-
-def max_steps(kind: str) -> tuple[float, ...]:
-    """The largest steps of a run and of its reruns."""
-    return KIND_STEPS_PS.get(kind, MAX_STEPS_PS)
 MIN_GUARD_SECONDS = 120.0
 GUARD_FACTOR = 60.0
 RAIL_FRACTION = 0.1
@@ -117,6 +112,11 @@ def cpu_time(text: str) -> float | None:
         if match:
             return float(match.group(1))
     return None
+
+
+def max_steps(kind: str) -> tuple[float, ...]:
+    """The largest steps of a run and of its reruns."""
+    return KIND_STEPS_PS.get(kind, MAX_STEPS_PS)
 
 
 def classify(request: RunRequest, returncode: int, text: str) -> tuple[str, dict[str, float], str]:

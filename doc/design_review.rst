@@ -320,3 +320,36 @@ Found while measuring the landed solver and repairs
      - high
      - Every input pin carries ``internal_power`` without ``related_pin``: the supply energy of each edge that moves no output, over ``passive_power_template_7x1``, in every reachable state, with a ``when`` over the other inputs and the outputs and states within 2% merged (``helda.arcs.pin_states``, ``helda.characterise.flow.power_groups``). An edge that moves an output stays on its arc and is a scalar 0 on the pin.
      - ``tests/test_second_simulation.py::test_pin_energy_matches_a_second_simulation`` (DFFHQNx1 CLK with QN steady and DHLx1 D with the latch closed, within 3%), ``tests/test_pin_power.py`` (states, the 2% merge in both orders and just past it, a missing or garbled measure), ``tests/test_power_design.py`` (one DFFHQNx1 in OpenSTA against a hand sum of its events, within 5%), ``reports/power.md`` (gcd with the kit's and the sample library)
+
+Found by running the tool as a new user
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - Ctrl-C was ignored by ``helda characterise``, which went on for minutes until SIGTERM ended it.
+     - medium
+     - SIGINT and SIGTERM are caught for the length of a command (``helda/interrupt.py``). The runners refuse queued runs and kill the runs in flight, which are recorded as ``stopped``, finished runs stay in the reuse store, nothing is written, and the command exits 130 or 143 with one line. The solver's workers ignore Ctrl-C.
+     - ``tests/test_interrupt.py::test_sigint_stops_a_characterisation_and_its_finished_runs_are_reused`` (DHLx1 with a stub ngspice: status 130, at most two runs started after the signal, no process left, every finished run reused by the next command, which SIGTERM ends with 143), ``test_interrupt_kills_runs_in_flight_and_keeps_finished_ones``, ``test_deferred_work_stops_at_its_end_and_plain_work_at_once``
+   * - 28
+     - A second command on the same build folder emptied the first one's run folder, and the first died with a traceback.
+     - high
+     - A build folder is held by one command at a time through an ``flock`` on ``BUILD/helda.lock`` that names the holder (``helda/buildlock.py``). A second command is refused at once, and a lock left by a dead process is taken over with a note.
+     - ``tests/test_interrupt.py::test_a_second_command_on_a_held_folder_is_refused_and_touches_nothing``, ``test_a_lock_of_a_process_that_no_longer_runs_is_taken_over``, ``test_a_garbled_lock_record_is_taken_over_and_named``
+   * - 29
+     - Conditions that a user causes ended in Python tracebacks.
+     - medium
+     - Every such exit is one ``helda: error:`` line with the cause and status 1.
+     - ``tests/test_user_errors.py``
+   * - 30
+     - Whether a result depends on the worker count was not tested.
+     - medium
+     - No change was needed, and the test now guards the property. Unseen points come from a generator seeded for each table, a constraint table is filled row by row in one thread, and parallel delay points are keyed by their slew and load, not by the order in which they finish.
+     - ``tests/test_workers.py::test_one_table_is_the_same_with_one_worker_and_with_three`` (DHLx1 D to Q rise, delay and slew with middles and unseen points, 91 runs with each worker count)

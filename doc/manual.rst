@@ -170,6 +170,23 @@ Failures
 
 The first run that ends in an error stops the whole command, and so does any other error in the job of a cell. Queued runs of every cell are then refused, the runs in flight are killed and recorded in the ledger as ``stopped``, and the command exits with status 1 naming the folder and message of the first failure, never of a stopped run. No library and no report is written. A cell that is inside a solver bracket when the stop comes finishes that bracket first, so the command can take a few seconds to exit.
 
+A mistake that a user can make, such as a missing or garbled file, an unknown corner or a build folder that cannot be made, ends the command with one line ``helda: error:`` and its cause, and status 1. A usage error of the command line ends with argparse's usage line and status 2.
+
+SIGINT (Ctrl-C) and SIGTERM stop ``helda characterise``, ``helda bench``, ``helda paths`` and ``helda compare solver`` in the same way as a failure: queued runs are refused, the runs in flight are killed and recorded as ``stopped``, and runs that finished stay in the reuse store for the next command. No library or report is written, and the command exits with status 130 for SIGINT and 143 for SIGTERM after one line that names what was stopped::
+
+    helda: stopped by SIGINT: helda characterise config/ci_sample.toml --workers 4; 5 ngspice runs in flight killed and recorded as stopped, no queued run started, 166 runs finished by this command kept in build/reuse/tt; no library or report written
+
+A signal that arrives while a library or report is being written lets that file finish, so nothing is left half written, and the line names the files written before the command stopped. Ctrl-C reaches the solver's worker processes as well, which ignore it, and the command shuts them down. Other commands stop at once with the same line and status.
+
+The build folder
+~~~~~~~~~~~~~~~~
+
+Every command that writes into the build folder (``characterise``, ``devices``, ``bench``, ``paths``, ``power``, ``compare solver`` and ``discover --screen``) holds it for its whole length, through an ``flock`` on ``BUILD/helda.lock``. The file names the holding process, its command line, host and start time. A second command on a held folder is refused at once and touches nothing in it::
+
+    helda: error: build folder build is held by process 25089 (helda characterise config/ci_sample.toml, since 2026-12-20 14:35:07 UTC on vm); nothing in it was touched
+
+The holder removes the file when it ends. A process that is killed outright leaves it behind, but the kernel drops its ``flock``, so the next command takes the folder over and prints ``helda: note: took over the lock of build left by process N (...), which no longer runs``. Two commands that need to run at once take two build folders. The result never depends on the worker count. One DHLx1 delay table characterised with 1 and with 3 workers (91 ngspice runs each) gives the same values and unseen points to the last bit (``tests/test_workers.py``).
+
 Reuse of finished runs
 ~~~~~~~~~~~~~~~~~~~~~~
 

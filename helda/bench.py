@@ -6,6 +6,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import interrupt
 from . import kit as kitlib
 from .arcs import discover
 from .characterise.flow import Budget, CellJob, expected_delay
@@ -140,11 +141,14 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
                     tally.tables += 1
             results.append(result)
 
+    interrupt.check()
     medians = _medians(build)
     (build / "bench.json").write_text(json.dumps(medians, indent=1, sort_keys=True) + "\n")
+    interrupt.wrote(build / "bench.json")
     path = build / "bench.md"
     made = f"{commit_state()} on {datetime.date.today().isoformat()}"
     path.write_text(_report(config, corner, results, medians, workers, made))
+    interrupt.wrote(path)
     return results, path
 
 

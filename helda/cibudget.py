@@ -1,7 +1,9 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from helda.files import existing_file, read_text, write_text
 from helda.model import HeldaError
 
 PARTS = ("install", "characterisation", "own_checks", "signoff", "tests")
@@ -74,6 +76,8 @@ def read_ci_log(text: str, source: str = "CI log") -> CiLog:
 
 def run_cap(log: CiLog, limit_minutes: float) -> Cap:
     """Runs that fit in the limit when the characterisation grows in proportion to its runs and the rest stays."""
+    if not math.isfinite(limit_minutes) or limit_minutes <= 0:
+        raise HeldaError(f"the CI time limit must be a positive number of minutes, not {limit_minutes:g}")
     limit_s = int(round(limit_minutes * 60))
     fixed = log.total - log.parts["characterisation"]
     per_run = log.parts["characterisation"] / log.runs
@@ -101,12 +105,7 @@ The characterisation of corner {log.corner} took {log.runs} ngspice runs under a
 
 
 def write_ci_budget(log_path: Path, out: Path, limit_minutes: float = 45.0) -> tuple[Path, Cap]:
-    log_path = Path(log_path)
-    if not log_path.is_file():
-        raise HeldaError(f"CI log {log_path} not found")
-    log = read_ci_log(log_path.read_text(errors="replace"), str(log_path))
+    log_path = existing_file(log_path, "CI log")
+    log = read_ci_log(read_text(log_path, "CI log", errors="replace"), str(log_path))
     cap = run_cap(log, limit_minutes)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(ci_budget_section(log, cap, log_path.name))
-    return out, cap
+    return write_text(out, ci_budget_section(log, cap, log_path.name), "CI budget section"), cap

@@ -1,8 +1,12 @@
 import argparse
 import json
+import shlex
 import sys
+from contextlib import ExitStack
 from pathlib import Path
 
+from . import interrupt
+from .buildlock import held
 from .model import HeldaError
 
 
@@ -67,7 +71,11 @@ def _characterise(args) -> int:
 
     config = load(args.config)
     build = Path(args.build)
-    characterise(config, build, workers=args.workers, only=args.corner)
+    names = [corner.name for corner in config.corners]
+    if args.corner and args.corner not in names:
+        raise HeldaError(f"{args.config} has no corner {args.corner} (its corners: {', '.join(names)})")
+    with interrupt.deferred():
+        characterise(config, build, workers=args.workers, only=args.corner)
     for corner in config.corners:
         if args.corner and corner.name != args.corner:
             continue
@@ -84,7 +92,10 @@ def _ci_budget(args) -> int:
 
     path, cap = write_ci_budget(Path(args.log), Path(args.out), args.minutes)
     print(f"wrote {path}")
-    return 0 if cap.fits else 1
+    if not cap.fits:
+        raise HeldaError(f"the {cap.cap} runs that fit within {args.minutes:g} minutes are fewer than the runs "
+                         f"of {args.log} (see {path})")
+    return 0
 
 
 def _devices(args) -> int:
@@ -109,8 +120,9 @@ def _compare(args) -> int:
         if not cells:
             raise HeldaError("helda compare solver needs at least one cell")
         config = load(args.config or "config/ci_sample.toml")
-        path, misses = solver_report(config, cells, Path(args.build), Path(args.out or "reports/solver_vs_ngspice.md"),
-                                     workers=args.workers)
+        with interrupt.deferred():
+            path, misses = solver_report(config, cells, Path(args.build),
+                                         Path(args.out or "reports/solver_vs_ngspice.md"), workers=args.workers)
         print(f"wrote {path}")
         for row in misses:
             print(f"helda: solver misses {row.cell} {row.table} at ({row.x1:g}, {row.x2}) by {row.error:.2f} ps "
@@ -128,7 +140,8 @@ def _bench(args) -> int:
     from .bench import bench
     from .config import load
 
-    results, path = bench(load(args.config), Path(args.build), workers=args.workers)
+    with interrupt.deferred():
+        results, path = bench(load(args.config), Path(args.build), workers=args.workers)
     for result in results:
         print(f"{result.cell}: solver {result.solver_seconds:.3f} s, ngspice {result.ngspice_seconds:.3f} s; "
               f"ngspice runs per constraint entry {result.with_solver.per_entry:.2f} with solver brackets, "
@@ -140,7 +153,8 @@ def _bench(args) -> int:
 def _paths(args) -> int:
     from .paths import run_paths
 
-    report = run_paths(Path(args.liberty), Path(args.build), workers=args.workers)
+    with interrupt.deferred():
+        report = run_paths(Path(args.liberty), Path(args.build), workers=args.workers)
     print(f"wrote {report.path}")
     return 0
 
@@ -234,11 +248,54 @@ def main(argv=None) -> int:
     verilog.set_defaults(run=_verilog)
 
     args = parser.parse_args(argv)
-    try:
-        return args.run(args)
-    except HeldaError as error:
-        print(f"helda: error: {error}", file=sys.stderr)
-        return 1
+    if getattr(args, "workers", None) is not None and args.workers < 1:
+        parser.error(f"--workers must be a positive count, not {args.workers}")
+    command = shlex.join(["helda", *(sys.argv[1:] if argv is None else argv)])
+
+    with interrupt.installed():
+        try:
+            with ExitStack() as stack:
+                if holds_build(args):
+                    note = stack.enter_context(held(Path(args.build), command))
+                    if note:
+                        print(f"helda: note: {note}", file=sys.stderr)
+                return args.run(args)
+        except interrupt.Interrupted as stop:
+            print(f"helda: stopped by {stop}: {stopped(command)}", file=sys.stderr)
+            return stop.status
+        except (HeldaError, OSError) as error:
+            if interrupt.caught() is not None:
+                print(f"helda: stopped by {interrupt.name()}: {stopped(command)}", file=sys.stderr)
+                return 128 + interrupt.caught()
+            print(f"helda: error: {error}", file=sys.stderr)
+            return 1
+
+
+def holds_build(args) -> bool:
+    """Commands that write into the build folder, which one command at a time may hold."""
+    if args.command in ("characterise", "devices", "bench", "paths", "power"):
+        return True
+    if args.command == "compare":
+        return bool(args.subject) and args.subject[0] == "solver"
+    return args.command == "discover" and args.screen
+
+
+def plural(count: int, noun: str) -> str:
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def stopped(command: str) -> str:
+    runners = interrupt.runners()
+    killed = sum(len(runner.killed) for runner in runners)
+    kept = sum(runner.stored for runner in runners)
+    stores = sorted({str(runner.store.folder) for runner in runners if runner.store is not None})
+    text = f"{command}; {plural(killed, 'ngspice run')} in flight killed and recorded as stopped, no queued run started"
+    if stores:
+        text += f", {plural(kept, 'run')} finished by this command kept in {', '.join(stores)}"
+    written = interrupt.written()
+    if written:
+        return text + f"; written before the signal: {', '.join(written)}"
+    return text + "; no library or report written"
 
 
 if __name__ == "__main__":

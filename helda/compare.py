@@ -6,8 +6,10 @@ from pathlib import Path
 from .arcs import discover
 from .config import shown
 from .devices import stored_resistance
+from .files import read_text, writable, write_text
 from .kit import read_arcs
 from .logic import Expr
+from . import interrupt
 from .model import HeldaError
 from .netlist import kit_paths, read_cells
 from .recognise import recognise
@@ -87,9 +89,7 @@ def arcs_report(config, out: Path) -> Path:
         rows = compare_cell(circuit, behaviour, read_arcs(liberty, circuit.name))
         cells[circuit.name] = [arc_fields(*row) for row in rows]
     text = arcs_text(f"helda compare {shown(config.path)}", config.netlist_file(kit).name, liberty.name, cells)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return write_text(out, text, "arc report")
 
 
 # solver against ngspice
@@ -167,15 +167,39 @@ def _entry(table: dict, x1: float, x2: float | None) -> float:
 
 
 def read_summary(path: Path) -> dict:
+    if not Path(path).exists():
+        raise HeldaError(f"{path} is missing; run helda characterise first")
     try:
-        summary = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise HeldaError(f"{path} is missing; run helda characterise first") from None
+        summary = json.loads(read_text(path, "characterisation summary", errors="replace"))
     except ValueError as error:
         raise HeldaError(f"{path} is not JSON: {error}") from None
     if not isinstance(summary, dict) or not isinstance(summary.get("cells"), dict):
         raise HeldaError(f"{path} has no cells")
     return summary
+
+
+def summary_tables(summary: dict, cell: str, path: Path) -> dict[str, dict]:
+    """The tables of one cell in the characterisation summary, by name."""
+    entry = summary["cells"].get(cell)
+    if entry is None:
+        raise HeldaError(f"{cell} is not in {path}")
+    tables = entry.get("tables") if isinstance(entry, dict) else None
+    if not isinstance(tables, list):
+        raise HeldaError(f"{path}: {cell} has no list of tables")
+    found = {}
+    for number, table in enumerate(tables, 1):
+        axes = (table.get("index_1"), table.get("index_2")) if isinstance(table, dict) else (None, None)
+        if not (isinstance(table, dict) and isinstance(table.get("name"), str)
+                and all(axis is None or _numbers(axis) for axis in axes) and axes[0] is not None
+                and isinstance(table.get("values"), list)):
+            raise HeldaError(f"{path}: table {number} of {cell} lacks a name, a numeric index_1 or its values")
+        found[table["name"]] = table
+    return found
+
+
+def _numbers(values) -> bool:
+    return isinstance(values, list) and all(
+        isinstance(value, (int, float)) and not isinstance(value, bool) for value in values)
 
 
 def solver_rows(config, cells: list[str], build: Path, workers: int | None = None) -> tuple[list[SolverRow], str]:
@@ -205,9 +229,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
         jobs = []
         for cell in cells:
             circuit = circuits[cell]
-            if circuit.name not in summary["cells"]:
-                raise HeldaError(f"{circuit.name} is not in {summary_path}")
-            tables = {table["name"]: table for table in summary["cells"][circuit.name]["tables"]}
+            tables = summary_tables(summary, circuit.name, summary_path)
             behaviour = recognise(circuit, stored_resistance(corner.process))
             solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=pool)
             job = CellJob(circuit, behaviour, [], corner, model_file, header, runner, Budget(runner, 10 ** 9),
@@ -274,9 +296,11 @@ def _constraint_row(job, arc, edge, name, quantity, x1, x2, ngspice, run) -> lis
 
 
 def solver_report(config, cells: list[str], build: Path, out: Path, workers: int | None = None) -> tuple[Path, list]:
+    writable(out, "solver report")
     rows, made_by = solver_rows(config, cells, build, workers)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(solver_text(config, cells, rows, made_by))
+    interrupt.check()
+    write_text(out, solver_text(config, cells, rows, made_by), "solver report")
+    interrupt.wrote(out)
     return out, [row for row in rows if not row.ok]
 
 

@@ -1,7 +1,10 @@
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .files import read_text
+from .liberty import NAME
 from .model import Corner, HeldaError
 from .netlist import PROCESSES
 
@@ -41,9 +44,7 @@ def shown(path) -> str:
 def load(path) -> Config:
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise HeldaError(f"{path}: no such configuration")
+        data = tomllib.loads(read_text(path, "configuration"))
     except tomllib.TOMLDecodeError as error:
         raise HeldaError(f"{path}: {error}")
 
@@ -55,13 +56,39 @@ def load(path) -> Config:
         if key not in data:
             raise HeldaError(f"{path}: missing {key}")
 
+    # names and cells
+    for key in ("kit", "library"):
+        if not isinstance(data[key], str):
+            raise HeldaError(f"{path}: {key} must be a string, not {data[key]!r}")
+    if not NAME.fullmatch(data["library"]):
+        raise HeldaError(f"{path}: library {data['library']!r} is not a Liberty identifier")
+    cells = data["cells"]
+    if not isinstance(cells, list) or not all(isinstance(cell, str) and cell for cell in cells):
+        raise HeldaError(f"{path}: cells must be a list of cell names, not {cells!r}")
+    if not cells:
+        raise HeldaError(f"{path}: cells is empty")
+    repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if repeated:
+        raise HeldaError(f"{path}: cells {', '.join(repeated)} listed more than once")
+
     # a netlist is found from the folder of the configuration that names it
     netlist = None
     if "netlist" in data:
-        netlist = path.parent / Path(str(data["netlist"])).expanduser()
+        if not isinstance(data["netlist"], str):
+            raise HeldaError(f"{path}: netlist must be a path in a string, not {data['netlist']!r}")
+        netlist = path.parent / Path(data["netlist"]).expanduser()
+        if netlist.is_dir():
+            raise HeldaError(f"{path}: netlist {netlist} is a folder, not a file")
         if not netlist.is_file():
             raise HeldaError(f"{path}: netlist {netlist} not found")
 
+    # corners
+    if isinstance(data["corner"], dict):
+        raise HeldaError(f"{path}: corner is a single [corner] table; each corner is written as [[corner]]")
+    if not isinstance(data["corner"], list):
+        raise HeldaError(f"{path}: corner must be a list of [[corner]] tables, not {data['corner']!r}")
+    if not data["corner"]:
+        raise HeldaError(f"{path}: no [[corner]] table")
     corner_keys = {"name", "process", "vdd", "temp", "kit_table"}
     corners = []
     for entry in data["corner"]:
@@ -70,21 +97,56 @@ def load(path) -> Config:
         if set(entry) - corner_keys:
             raise HeldaError(f"{path}: unknown keys {sorted(set(entry) - corner_keys)} in corner "
                              f"{entry.get('name', '?')}")
-        try:
-            corner = Corner(str(entry["name"]), str(entry["process"]).upper(), float(entry["vdd"]),
-                            float(entry["temp"]), bool(entry.get("kit_table", True)))
-        except KeyError as error:
-            raise HeldaError(f"{path}: corner {entry.get('name', '?')} lacks {error}")
+        missing = sorted({"name", "process", "vdd", "temp"} - set(entry))
+        if missing:
+            raise HeldaError(f"{path}: corner {entry.get('name', '?')} lacks {', '.join(missing)}")
+        name = entry["name"]
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise HeldaError(f"{path}: corner name {name!r} is not a Liberty identifier")
+        if name in (corner.name for corner in corners):
+            raise HeldaError(f"{path}: corner {name} appears twice")
+        vdd = _number(entry["vdd"], f"{path}: corner {name} vdd")
+        temp = _number(entry["temp"], f"{path}: corner {name} temp")
+        if vdd <= 0:
+            raise HeldaError(f"{path}: corner {name} vdd is {vdd:g} V, it must be positive")
+        kit_table = _flag(entry.get("kit_table", True), f"{path}: corner {name} kit_table")
+        corner = Corner(name, str(entry["process"]).upper(), vdd, temp, kit_table)
         if corner.process not in PROCESSES:
             raise HeldaError(f"{path}: corner {corner.name} has process {corner.process}, not one of {PROCESSES}")
         corners.append(corner)
 
+    # run settings
     run = data.get("characterise", {})
+    if not isinstance(run, dict):
+        raise HeldaError(f"{path}: characterise must be a [characterise] table, not {run!r}")
     allowed = {"workers", "seed", "unseen_per_table", "max_runs", "refine", "solver"}
     if set(run) - allowed:
         raise HeldaError(f"{path}: unknown [characterise] keys {sorted(set(run) - allowed)}")
-    return Config(path, data["kit"], data["library"], list(data["cells"]), corners,
-                  workers=run.get("workers"), seed=int(run.get("seed", 1)),
-                  unseen_per_table=int(run.get("unseen_per_table", 3)),
-                  max_runs=int(run.get("max_runs", 5000)), refine=bool(run.get("refine", True)),
-                  solver=bool(run.get("solver", True)), netlist=netlist)
+    where = f"{path}: [characterise]"
+    workers = run.get("workers")
+    if workers is not None:
+        workers = _count(workers, f"{where} workers", least=1)
+    return Config(path, data["kit"], data["library"], list(cells), corners,
+                  workers=workers, seed=_count(run.get("seed", 1), f"{where} seed", least=0),
+                  unseen_per_table=_count(run.get("unseen_per_table", 3), f"{where} unseen_per_table", least=0),
+                  max_runs=_count(run.get("max_runs", 5000), f"{where} max_runs", least=1),
+                  refine=_flag(run.get("refine", True), f"{where} refine"),
+                  solver=_flag(run.get("solver", True), f"{where} solver"), netlist=netlist)
+
+
+def _number(value, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HeldaError(f"{what} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def _count(value, what: str, least: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise HeldaError(f"{what} must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def _flag(value, what: str) -> bool:
+    if not isinstance(value, bool):
+        raise HeldaError(f"{what} must be true or false, not {value!r}")
+    return value

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from helda.bench import commit_state
 from helda.config import shown
+from helda.files import existing_file, read_text
 from helda.mapping import FLOP_CELL, abc_environment, count_cells, liberty_cells, sequential_count, yosys_errors
 from helda.kit import read_pin_power, read_pins
 from helda.logic import Expr
@@ -550,9 +551,8 @@ def render(result: DesignPower, flow_home: Path) -> str:
 
 
 def design_power(library, build, yosys: str = "yosys", sta: str = "sta") -> DesignPower:
-    library, build = Path(library), Path(build)
-    if not library.is_file():
-        raise HeldaError(f"Liberty file not found: {library}")
+    library, build = existing_file(library, "Liberty file"), Path(build)
+    cells = liberty_cells(read_text(library, "Liberty file"), str(library))
     kit = kit_paths()
     kit_library = kit.liberty("TT")
     folder = build / "power"
@@ -568,7 +568,7 @@ def design_power(library, build, yosys: str = "yosys", sta: str = "sta") -> Desi
         runs.append(run)
 
     pins = []
-    for cell in sorted(liberty_cells(library.read_text(), shown(library))):
+    for cell in sorted(cells):
         pins += pin_energies(kit_library, library, cell)
 
     command = f"helda power {shown(library)} --build {shown(build)}"

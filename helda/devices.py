@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import threading
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -9,6 +10,7 @@ from string import Template
 import numpy as np
 
 from .characterise.runner import Runner, RunRequest
+from .files import read_text, write_text
 from .model import Corner, HeldaError
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -22,7 +24,7 @@ def switch_resistance(corner: Corner, model_file: Path, osdi: Path, root: Path) 
     """
     cache = root / f"switch_{corner.process}_{corner.vdd:.3f}_{corner.temp:g}.json"
     if cache.exists():
-        return json.loads(cache.read_text())
+        return _cached_resistance(cache)
     text = Template((DECKS / "device_on.sp").read_text()).substitute(
         model=model_file, temp=corner.temp, vdd=corner.vdd)
     runner = Runner(root / "runs", osdi, workers=1)
@@ -34,6 +36,22 @@ def switch_resistance(corner: Corner, model_file: Path, osdi: Path, root: Path) 
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(resistance))
     return resistance
+
+
+def _cached_resistance(cache: Path) -> dict[str, float]:
+    problem = None
+    try:
+        data = json.loads(read_text(cache, "switch resistance cache"))
+    except ValueError as error:
+        problem = f"is not JSON ({error})"
+    else:
+        if not isinstance(data, dict) or not all(
+                isinstance(data.get(kind), (int, float)) and not isinstance(data.get(kind), bool)
+                and math.isfinite(data[kind]) and data[kind] > 0 for kind in ("nmos", "pmos")):
+            problem = "does not hold a positive nmos and pmos resistance"
+    if problem:
+        raise HeldaError(f"switch resistance cache {cache} {problem}; delete it to measure again")
+    return {"nmos": float(data["nmos"]), "pmos": float(data["pmos"])}
 
 
 RESISTANCE_FILE = Path(__file__).resolve().parent.parent / "config" / "switch_resistance.json"
@@ -58,8 +76,7 @@ def write_resistances(corners: list[Corner], model_files: dict[str, Path], osdi:
         table[corner.process]["temp"] = corner.temp
     data = {"generator": "helda devices config/asap7_seq_r.toml (ngspice, one fin, gate and drain at the supply)",
             "process": table}
-    RESISTANCE_FILE.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
-    return RESISTANCE_FILE
+    return write_text(RESISTANCE_FILE, json.dumps(data, indent=2, sort_keys=True) + "\n", "switch resistance table")
 
 
 # device tables for the transient solver
@@ -197,8 +214,9 @@ def _device_table(device: str, kind: str, nfin: int, length: float, process: str
         try:
             stored = np.load(cache)
             values = stored["values"]
-        except (OSError, ValueError, KeyError) as error:
-            raise HeldaError(f"device table cache {cache} cannot be read: {error}") from error
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            raise HeldaError(f"device table cache {cache} cannot be read ({error}); "
+                             f"delete it to sweep the table again") from error
         if values.shape != (len(QUANTITIES), _points(*GATE_RANGE), _points(*DRAIN_RANGE)):
             raise HeldaError(f"device table cache {cache} has shape {values.shape}")
         return DeviceTable(device, kind, nfin, gate_start, drain_start, GRID_STEP, values)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from helda.files import existing_file, read_text
 from helda.model import Header, HeldaError, Template
 from helda.netlist import full_cell_name
 
@@ -34,6 +35,12 @@ def _text(value) -> str:
     return str(getattr(value, "value", value))
 
 
+def _name(group, path: Path, owner: str) -> str:
+    if not group.args:
+        raise HeldaError(f"{path}: a {group.group_name} group of {owner} has no name")
+    return _text(group.args[0])
+
+
 def _parse(text: str, path: Path):
     try:
         return parse_liberty(text)
@@ -42,10 +49,8 @@ def _parse(text: str, path: Path):
 
 
 def _read(lib_path) -> tuple[Path, str]:
-    path = Path(lib_path)
-    if not path.is_file():
-        raise HeldaError(f"Liberty file not found: {path}")
-    return path, path.read_text()
+    path = existing_file(lib_path, "Liberty file")
+    return path, read_text(path, "Liberty file")
 
 
 # header
@@ -165,8 +170,8 @@ def read_pins(lib_path, cell: str) -> dict[str, str]:
     for pin in group.get_groups("pin"):
         direction = pin.get_attributes("direction")
         if len(direction) != 1:
-            raise HeldaError(f"{path}: pin {_text(pin.args[0])} of {name} has no single direction")
-        pins[_text(pin.args[0])] = _text(direction[0])
+            raise HeldaError(f"{path}: pin {_name(pin, path, name)} of {name} has no single direction")
+        pins[_name(pin, path, name)] = _text(direction[0])
     return pins
 
 
@@ -177,12 +182,12 @@ def read_arcs(lib_path, cell: str) -> list[KitArc]:
         for timing in pin.get_groups("timing"):
             related = timing.get_attributes("related_pin")
             if len(related) != 1:
-                raise HeldaError(f"{path}: a timing group of {name} pin {_text(pin.args[0])} has no related_pin")
+                raise HeldaError(f"{path}: a timing group of {name} pin {_name(pin, path, name)} has no related_pin")
             timing_type = timing.get_attributes("timing_type")
             sense = timing.get_attributes("timing_sense")
             when = timing.get_attributes("when")
             arcs.append(KitArc(
-                pin=_text(pin.args[0]),
+                pin=_name(pin, path, name),
                 related_pin=_text(related[0]),
                 timing_type=_text(timing_type[0]) if timing_type else "combinational",
                 timing_sense=_text(sense[0]) if sense else None,
@@ -241,7 +246,7 @@ def read_pin_power(lib_path, cell: str) -> list[PinPower]:
     group, path, name = _cell(lib_path, cell)
     found = []
     for pin in group.get_groups("pin"):
-        pin_name = _text(pin.args[0])
+        pin_name = _name(pin, path, name)
         for power in pin.get_groups("internal_power"):
             if power.get_attributes("related_pin"):
                 continue

@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from helda.files import existing_file, read_text
 from helda.model import Circuit, Device, HeldaError
 
 PROCESSES = ("TT", "FF", "SS")
@@ -188,11 +189,12 @@ class Netlist:
     """A SPICE file of cells, indexed once; each cell is read when asked for."""
 
     def __init__(self, path):
-        self.path = Path(path)
-        if not self.path.is_file():
-            raise HeldaError(f"netlist not found: {self.path}")
-        self.lines, self.spans = _index(self.path.read_text(errors="replace"), str(self.path))
+        self.path = existing_file(path, "netlist")
+        self.lines, self.spans = _index(read_text(self.path, "netlist", errors="replace"), str(self.path))
         self.cells = [name for name in self.spans if not name.upper().startswith("PM_")]
+        if not self.cells:
+            raise HeldaError(f"netlist {self.path} holds no .subckt of a cell, so it is not a SPICE or CDL "
+                             f"netlist of cells")
 
     def read(self, cell: str) -> Circuit:
         return _read(self.lines, self.spans, full_cell_name(cell, self.cells, self.path), str(self.path))

@@ -8,7 +8,9 @@ from string import Template
 
 from helda.characterise import measure
 from helda.characterise.deck import pwl
+from helda import interrupt
 from helda.characterise.runner import Runner, RunRequest
+from helda.files import existing_file
 from helda.kit import read_header
 from helda.model import Circuit, Corner, HeldaError
 from helda.netlist import kit_paths, read_cells
@@ -404,9 +406,7 @@ def render(figures: list[PathFigure], command: str, annotation: SdfReport | None
 
 
 def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
-    lib_path, build_dir = Path(lib_path), Path(build_dir)
-    if not lib_path.is_file():
-        raise HeldaError(f"Liberty file not found: {lib_path}")
+    lib_path, build_dir = existing_file(lib_path, "Liberty file"), Path(build_dir)
     check_corner(lib_path)
 
     path = build_dir / "reports" / "paths.md"
@@ -417,8 +417,10 @@ def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
     figures = compare(sta, spice)
 
     command = f"helda paths {lib_path} --build {build_dir}"
+    interrupt.check()
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(figures, command, annotation))
+    interrupt.wrote(path)
 
     judge(figures)
     return PathReport(figures, path, command, sdf)

@@ -1,6 +1,7 @@
 import math
 import multiprocessing
 import re
+import signal
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise.runner import RunRequest, RunResult, outcome_of
+from . import interrupt
+from .characterise.runner import RunRequest, RunResult, Stopped, outcome_of
 from .devices import DeviceTable, bilinear, circuit_tables
 from .model import Circuit, HeldaError
 from .netlist import spice_value
@@ -523,7 +525,13 @@ def solver_pool(workers: int) -> ProcessPoolExecutor:
     """Worker processes for solver runs, which are Python, so threads of one interpreter would take
     them in turn.  The workers are spawned because a forked one can inherit a lock that another
     thread holds."""
-    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
+    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"),
+                               initializer=_ignore_interrupt)
+
+
+def _ignore_interrupt() -> None:
+    # Ctrl-C reaches the whole foreground process group, and the command, not its workers, answers it
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
 _RUNNERS: dict[tuple, "SolverRunner"] = {}
@@ -578,6 +586,8 @@ class SolverRunner:
         return values, waveform, inputs
 
     def run(self, request: RunRequest) -> RunResult:
+        if interrupt.caught() is not None:
+            raise Stopped(f"solver run {request.name} was stopped by {interrupt.name()}")
         wall = time.monotonic()
         values, _, _ = self.simulate(request.deck)
         outcome, message = outcome_of(request, values)

@@ -1,9 +1,11 @@
+import math
 import os
 import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from helda.files import existing_file, make_folder, read_text, write_text
 from helda.logic import Expr
 from helda.model import HeldaError
 
@@ -32,6 +34,12 @@ _FARADS = {"ff": 1e-15, "pf": 1e-12}
 
 def _text(value) -> str:
     return str(getattr(value, "value", value)).strip()
+
+
+def _name(group, where) -> str:
+    if not group.args:
+        raise HeldaError(f"{where}: a {group.group_name} group has no name")
+    return _text(group.args[0])
 
 
 def _single(group, name, where, default=None):
@@ -89,16 +97,21 @@ def _load_unit(library, where) -> float:
     unit = _text(unit).lower()
     if unit not in _FARADS:
         raise HeldaError(f"{where}: capacitive_load_unit {unit!r} is not understood")
-    return float(size) * _FARADS[unit]
+    try:
+        size = float(_text(size))
+    except ValueError:
+        raise HeldaError(f"{where}: capacitive_load_unit size {_text(size)!r} is not a number") from None
+    if not math.isfinite(size) or size <= 0:
+        raise HeldaError(f"{where}: capacitive_load_unit size {size:g} is not positive")
+    return size * _FARADS[unit]
 
 
 class _Library:
     def __init__(self, lib_path):
-        self.path = Path(lib_path)
-        if not self.path.is_file():
-            raise HeldaError(f"Liberty file not found: {self.path}")
+        self.path = existing_file(lib_path, "Liberty file")
+        text = read_text(self.path, "Liberty file")
         try:
-            self.group = parse_liberty(self.path.read_text())
+            self.group = parse_liberty(text)
         except Exception as error:
             raise HeldaError(f"{self.path}: Liberty does not parse: {error}") from error
         if self.group.group_name != "library":
@@ -114,11 +127,11 @@ class _Library:
         self.templates = {}
         for kind in ("lu_table_template", "power_lut_template"):
             for template in self.group.get_groups(kind):
-                self.templates[_text(template.args[0])] = template
+                self.templates[_name(template, where)] = template
 
         self.cells = {}
         for cell in self.group.get_groups("cell"):
-            self.cells[_text(cell.args[0])] = cell
+            self.cells[_name(cell, where)] = cell
 
     # one stated table entry
 
@@ -289,7 +302,7 @@ def _specify_block(library, cell, data, where) -> list[str]:
     pending_checks = {}
 
     for pin in cell.get_groups("pin"):
-        pin_name = _text(pin.args[0])
+        pin_name = _name(pin, where)
         timings = pin.get_groups("timing")
         keys = [(_single(t, "related_pin", f"{where} pin {pin_name}"),
                  _single(t, "timing_type", f"{where} pin {pin_name}", default="combinational")) for t in timings]
@@ -381,7 +394,7 @@ def _model_text(library: _Library, cell_name: str) -> str:
 
     pins = []
     for pin in cell.get_groups("pin"):
-        name = _text(pin.args[0])
+        name = _name(pin, where)
         direction = _single(pin, "direction", f"{where} pin {name}")
         if direction not in ("input", "output"):
             raise HeldaError(f"{where} pin {name}: direction {direction} is not written")
@@ -439,11 +452,5 @@ def write_models(lib_path, out_dir, cells=None) -> list[Path]:
         raise HeldaError(f"{library.path}: no cells to write")
 
     texts = {name: _model_text(library, name) for name in names}
-    out = Path(out_dir)
-    out.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, text in texts.items():
-        path = out / f"{name}.v"
-        path.write_text(text)
-        written.append(path)
-    return written
+    out = make_folder(out_dir, "Verilog")
+    return [write_text(out / f"{name}.v", text, "Verilog model") for name, text in texts.items()]

@@ -12,6 +12,8 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from helda import interrupt
+from helda.files import make_folder
 from helda.model import HeldaError
 
 KINDS = ("delay", "constraint", "pulse", "power", "leakage", "capacitance", "probe", "table")
@@ -39,7 +41,8 @@ INCLUDE_LINE = re.compile(r'^\s*\.(include|inc|lib)\s+(?:"([^"]+)"|\'([^\']+)\'|
 
 
 class Stopped(HeldaError):
-    """A run refused or killed because another run or job of the same command failed first."""
+    """A run refused or killed because another run or job of the same command failed first, or because
+    the command was interrupted."""
 
 
 @dataclass
@@ -166,12 +169,13 @@ def available_cores() -> int:
 def fresh_run_folder(root: Path) -> Path:
     """An empty run folder, so that the ledger and the run cap count only the runs of this characterisation."""
     root = Path(root)
+    if root.exists() and not root.is_dir():
+        raise HeldaError(f"{root} is a file, not a run folder")
     if root.exists():
         if not (root / LEDGER).is_file() and any(root.iterdir()):
             raise HeldaError(f"{root} holds files but no {LEDGER}, so it is not a run folder to empty")
         shutil.rmtree(root)
-    root.mkdir(parents=True)
-    return root
+    return make_folder(root, "run")
 
 
 def read_bench(path: Path | None) -> dict[str, float]:
@@ -244,8 +248,7 @@ class Store:
     """Finished results of earlier commands, one JSON file each, named by the hash of what decides them."""
 
     def __init__(self, folder: Path, ngspice: str, osdi: Path | None):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        self.folder = make_folder(folder, "reuse store")
         self.version = ngspice_version(ngspice)
         self.osdi = file_hash(osdi) if osdi is not None else ""
         self.hashes: dict[Path, list[str]] = {}
@@ -358,7 +361,7 @@ class Runner:
         self.ngspice = os.path.abspath(found)
         self.guard_seconds = guard_seconds
         self.medians = read_bench(bench)
-        self.root.mkdir(parents=True, exist_ok=True)
+        make_folder(self.root, "run")
         self.store = Store(store, self.ngspice, self.osdi) if store is not None else None
         self.progress = progress
 
@@ -369,6 +372,12 @@ class Runner:
         self.failure: BaseException | None = None
         self.stopping = threading.Event()
         self.running: set[subprocess.Popen] = set()
+        self.killed: set[int] = set()
+        self.signal = ""
+        self.stored = 0
+        interrupt.watch(self)
+        if interrupt.caught() is not None:
+            self.interrupt(interrupt.name())
 
     def guard(self, kind: str) -> float:
         if self.guard_seconds is not None:
@@ -390,17 +399,33 @@ class Runner:
     def halt(self, error: BaseException) -> None:
         """Keep the first failure, refuse every later launch and kill the runs in flight."""
         with self.lock:
-            if self.failure is None and not isinstance(error, Stopped):
+            if self.failure is None and not isinstance(error, Stopped) and not self.signal:
                 self.failure = error
             self.stopping.set()
             running = list(self.running)
-        for process in running:
+            self.killed.update(process.pid for process in running)
+        self.kill(running)
+
+    def interrupt(self, name: str) -> None:
+        """A signal to the command: refuse every later launch and kill the runs in flight."""
+        with self.lock:
+            self.signal = self.signal or name
+            self.stopping.set()
+            running = list(self.running)
+            self.killed.update(process.pid for process in running)
+        self.kill(running)
+
+    @staticmethod
+    def kill(processes) -> None:
+        for process in processes:
             try:
                 os.killpg(process.pid, signal.SIGKILL)
             except ProcessLookupError:
                 pass
 
     def stopped(self, folder: Path) -> Stopped:
+        if self.signal:
+            return Stopped(f"ngspice run {folder} was stopped by {self.signal}")
         return Stopped(f"ngspice run {folder} was stopped because another run or job failed first")
 
     def run_all(self, requests: list[RunRequest]) -> list[RunResult]:
@@ -456,8 +481,8 @@ class Runner:
             deck = request.deck.replace("{max_step}", f"{max_step:g}p")
             (folder / "deck.sp").write_text(deck)
 
-            returncode, text, wall = self.launch(folder, guard)
-            if self.stopping.is_set():
+            returncode, text, wall, killed = self.launch(folder, guard)
+            if killed:
                 self.record(request, "stopped", wall, wall, reruns, max_step)
                 raise self.stopped(folder)
             if returncode is None:
@@ -483,6 +508,8 @@ class Runner:
             result = RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message)
             if key is not None and outcome in REUSABLE:
                 self.store.write(key, request, result)
+                with self.lock:
+                    self.stored += 1
             return result
 
         if stalled_by:
@@ -531,7 +558,10 @@ class Runner:
         self.write_init(folder)
         (folder / "deck.sp").write_text(request.deck)
         guard = self.guard(request.kind)
-        returncode, text, wall = self.launch(folder, guard)
+        returncode, text, wall, killed = self.launch(folder, guard)
+        if killed:
+            self.record(request, "stopped", wall, wall, 0, 0.0)
+            raise self.stopped(folder)
         if returncode is None:
             self.record(request, "stall", wall, wall, 0, 0.0)
             raise HeldaError(f"ngspice run {folder}: stalled past its guard of {guard:g} s")
@@ -560,8 +590,9 @@ class Runner:
         lines.append("set num_threads=1")
         (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def launch(self, folder: Path, guard: float) -> tuple[int | None, str, float]:
-        """Return code (None after a stall), output text and wall seconds."""
+    def launch(self, folder: Path, guard: float) -> tuple[int | None, str, float, bool]:
+        """Return code (None after a stall), output text, wall seconds and whether a halt or an
+        interrupt killed the run."""
         env = dict(os.environ, HOME=str(folder.resolve()), OMP_NUM_THREADS="1")
         out_path = folder / "ngspice.out"
         err_path = folder / "ngspice.err"
@@ -592,10 +623,11 @@ class Runner:
             finally:
                 with self.lock:
                     self.running.discard(process)
+                    killed = process.pid in self.killed
         wall = time.monotonic() - start
 
         text = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
-        return returncode, text, wall
+        return returncode, text, wall, killed
 
     def record(self, request: RunRequest, outcome: str, cpu: float, wall: float,
                reruns: int, max_step: float, reused: bool = False) -> None:

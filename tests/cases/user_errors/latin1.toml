@@ -1,0 +1,10 @@
+# corner at 25 °C
+kit = "asap7"
+library = "helda_user"
+cells = ["DFFHQNx1"]
+
+[[corner]]
+name = "tt"
+process = "TT"
+vdd = 0.70
+temp = 25

@@ -1,0 +1,9 @@
+kit = "asap7"
+library = "helda_user"
+cells = ["DFFHQNx1"]
+
+[[corner]]
+name = "tt"
+process = "TT"
+vdd = "high"
+temp = 25

@@ -1,0 +1,12 @@
+kit = "asap7"
+library = "helda_user"
+cells = ["DFFHQNx1"]
+
+[[corner]]
+name = "tt"
+process = "TT"
+vdd = 0.70
+temp = 25
+
+[characterise]
+workers = "all"

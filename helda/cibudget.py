@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from helda.files import existing_file, read_text, write_text
+from helda.files import read_text, write_text
 from helda.model import HeldaError
 
 PARTS = ("install", "characterisation", "own_checks", "signoff", "tests")
@@ -105,7 +105,7 @@ The characterisation of corner {log.corner} took {log.runs} ngspice runs under a
 
 
 def write_ci_budget(log_path: Path, out: Path, limit_minutes: float = 45.0) -> tuple[Path, Cap]:
-    log_path = existing_file(log_path, "CI log")
+    log_path = Path(log_path)
     log = read_ci_log(read_text(log_path, "CI log", errors="replace"), str(log_path))
     cap = run_cap(log, limit_minutes)
     return write_text(out, ci_budget_section(log, cap, log_path.name), "CI budget section"), cap

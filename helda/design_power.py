@@ -10,7 +10,7 @@ from pathlib import Path
 
 from helda.bench import commit_state
 from helda.config import shown
-from helda.files import existing_file, read_text
+from helda.files import read_text
 from helda.mapping import FLOP_CELL, abc_environment, count_cells, liberty_cells, sequential_count, yosys_errors
 from helda.kit import read_pin_power, read_pins
 from helda.logic import Expr
@@ -551,7 +551,7 @@ def render(result: DesignPower, flow_home: Path) -> str:
 
 
 def design_power(library, build, yosys: str = "yosys", sta: str = "sta") -> DesignPower:
-    library, build = existing_file(library, "Liberty file"), Path(build)
+    library, build = Path(library), Path(build)
     cells = liberty_cells(read_text(library, "Liberty file"), str(library))
     kit = kit_paths()
     kit_library = kit.liberty("TT")

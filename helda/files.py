@@ -12,8 +12,6 @@ def _blocking_file(path: Path) -> Path | None:
 
 
 def _reason(error: OSError, path: Path) -> str:
-    if isinstance(error, FileNotFoundError):
-        return "does not exist"
     if isinstance(error, IsADirectoryError):
         return "is a folder, not a file"
     if isinstance(error, (FileExistsError, NotADirectoryError)):
@@ -37,7 +35,7 @@ def existing_file(path, what: str) -> Path:
 
 def read_text(path, what: str, errors: str = "strict") -> str:
     """The text of a file named by the user, or a HeldaError that names the file and the cause."""
-    path = Path(path)
+    path = existing_file(path, what)
     try:
         return path.read_text(errors=errors)
     except UnicodeDecodeError as error:

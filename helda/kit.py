@@ -4,7 +4,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from helda.files import existing_file, read_text
+from helda.files import read_text
 from helda.model import Header, HeldaError, Template
 from helda.netlist import full_cell_name
 
@@ -49,7 +49,7 @@ def _parse(text: str, path: Path):
 
 
 def _read(lib_path) -> tuple[Path, str]:
-    path = existing_file(lib_path, "Liberty file")
+    path = Path(lib_path)
     return path, read_text(path, "Liberty file")
 
 

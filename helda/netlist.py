@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from helda.files import existing_file, read_text
+from helda.files import read_text
 from helda.model import Circuit, Device, HeldaError
 
 PROCESSES = ("TT", "FF", "SS")
@@ -189,7 +189,7 @@ class Netlist:
     """A SPICE file of cells, indexed once; each cell is read when asked for."""
 
     def __init__(self, path):
-        self.path = existing_file(path, "netlist")
+        self.path = Path(path)
         self.lines, self.spans = _index(read_text(self.path, "netlist", errors="replace"), str(self.path))
         self.cells = [name for name in self.spans if not name.upper().startswith("PM_")]
         if not self.cells:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from helda.files import existing_file, make_folder, read_text, write_text
+from helda.files import make_folder, read_text, write_text
 from helda.logic import Expr
 from helda.model import HeldaError
 
@@ -108,7 +108,7 @@ def _load_unit(library, where) -> float:
 
 class _Library:
     def __init__(self, lib_path):
-        self.path = existing_file(lib_path, "Liberty file")
+        self.path = Path(lib_path)
         text = read_text(self.path, "Liberty file")
         try:
             self.group = parse_liberty(text)

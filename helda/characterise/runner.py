@@ -401,23 +401,20 @@ class Runner:
         with self.lock:
             if self.failure is None and not isinstance(error, Stopped) and not self.signal:
                 self.failure = error
-            self.stopping.set()
-            running = list(self.running)
-            self.killed.update(process.pid for process in running)
-        self.kill(running)
+        self.stop()
 
     def interrupt(self, name: str) -> None:
         """A signal to the command: refuse every later launch and kill the runs in flight."""
         with self.lock:
             self.signal = self.signal or name
+        self.stop()
+
+    def stop(self) -> None:
+        with self.lock:
             self.stopping.set()
             running = list(self.running)
             self.killed.update(process.pid for process in running)
-        self.kill(running)
-
-    @staticmethod
-    def kill(processes) -> None:
-        for process in processes:
+        for process in running:
             try:
                 os.killpg(process.pid, signal.SIGKILL)
             except ProcessLookupError:

@@ -286,10 +286,11 @@ def plural(count: int, noun: str) -> str:
 
 def stopped(command: str) -> str:
     runners = interrupt.runners()
-    killed = sum(len(runner.killed) for runner in runners)
+    stopped_runs = sum(runner.stopped_runs for runner in runners)
     kept = sum(runner.stored for runner in runners)
     stores = sorted({str(runner.store.folder) for runner in runners if runner.store is not None})
-    text = f"{command}; {plural(killed, 'ngspice run')} in flight killed and recorded as stopped, no queued run started"
+    text = (f"{command}; {plural(stopped_runs, 'ngspice run')} in flight killed and recorded as stopped, "
+            "no queued run started")
     if stores:
         text += f", {plural(kept, 'run')} finished by this command kept in {', '.join(stores)}"
     written = interrupt.written()

@@ -168,7 +168,7 @@ def test_interrupt_kills_runs_in_flight_and_keeps_finished_ones(tmp_path):
     rows = read_ledger(root)
     assert sorted(row["name"] for row in rows if row["outcome"] == "done") == ["quick_00000", "quick_00001", "quick_00002"]
     assert sorted(row["name"] for row in rows if row["outcome"] == "stopped") == ["slow_00000", "slow_00001"]
-    assert runner.started == 5 and len(runner.killed) == 2 and runner.stored == 3
+    assert runner.started == 5 and runner.stopped_runs == 2 and runner.stored == 3
     assert len(list((tmp_path / "reuse" / "tt").glob("*/*.json"))) == 3
 
 

@@ -372,7 +372,7 @@ class Runner:
         self.failure: BaseException | None = None
         self.stopping = threading.Event()
         self.running: set[subprocess.Popen] = set()
-        self.killed: set[int] = set()
+        self.stopped_runs = 0
         self.signal = ""
         self.stored = 0
         interrupt.watch(self)
@@ -413,7 +413,6 @@ class Runner:
         with self.lock:
             self.stopping.set()
             running = list(self.running)
-            self.killed.update(process.pid for process in running)
         for process in running:
             try:
                 os.killpg(process.pid, signal.SIGKILL)
@@ -478,9 +477,9 @@ class Runner:
             deck = request.deck.replace("{max_step}", f"{max_step:g}p")
             (folder / "deck.sp").write_text(deck)
 
-            returncode, text, wall, killed = self.launch(folder, guard)
-            if killed:
-                self.record(request, "stopped", wall, wall, reruns, max_step)
+            returncode, text, wall = self.launch(folder, guard)
+            if self.stopping.is_set():
+                self.record_stopped(request, wall, reruns, max_step)
                 raise self.stopped(folder)
             if returncode is None:
                 cpu_total += wall
@@ -555,9 +554,9 @@ class Runner:
         self.write_init(folder)
         (folder / "deck.sp").write_text(request.deck)
         guard = self.guard(request.kind)
-        returncode, text, wall, killed = self.launch(folder, guard)
-        if killed:
-            self.record(request, "stopped", wall, wall, 0, 0.0)
+        returncode, text, wall = self.launch(folder, guard)
+        if self.stopping.is_set():
+            self.record_stopped(request, wall, 0, 0.0)
             raise self.stopped(folder)
         if returncode is None:
             self.record(request, "stall", wall, wall, 0, 0.0)
@@ -587,9 +586,8 @@ class Runner:
         lines.append("set num_threads=1")
         (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def launch(self, folder: Path, guard: float) -> tuple[int | None, str, float, bool]:
-        """Return code (None after a stall), output text, wall seconds and whether a halt or an
-        interrupt killed the run."""
+    def launch(self, folder: Path, guard: float) -> tuple[int | None, str, float]:
+        """Return code (None after a stall), output text and wall seconds."""
         env = dict(os.environ, HOME=str(folder.resolve()), OMP_NUM_THREADS="1")
         out_path = folder / "ngspice.out"
         err_path = folder / "ngspice.err"
@@ -620,11 +618,16 @@ class Runner:
             finally:
                 with self.lock:
                     self.running.discard(process)
-                    killed = process.pid in self.killed
         wall = time.monotonic() - start
 
         text = out_path.read_text(errors="replace") + "\n" + err_path.read_text(errors="replace")
-        return returncode, text, wall, killed
+        return returncode, text, wall
+
+    def record_stopped(self, request: RunRequest, wall: float, reruns: int, max_step: float) -> None:
+        """A run that ended after a halt or an interrupt, killed or not; its result is not kept."""
+        with self.lock:
+            self.stopped_runs += 1
+        self.record(request, "stopped", wall, wall, reruns, max_step)
 
     def record(self, request: RunRequest, outcome: str, cpu: float, wall: float,
                reruns: int, max_step: float, reused: bool = False) -> None:

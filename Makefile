@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 HELDA ?= $(PYTHON) -m helda.cli
 SAMPLE_LIB = build/lib/tt/helda_asap7_seq_rvt_tt.lib
 
-.PHONY: venv sample samples verilog test library bench signoff power
+.PHONY: venv sample samples verilog test library bench signoff power devices
 
 venv: .venv/bin/python
 
@@ -53,3 +53,7 @@ power: venv
 	$(HELDA) power
 	mkdir -p reports
 	cp build/power/power.md reports/power.md
+
+devices: venv
+	$(HELDA) devices config/asap7_seq_r.toml
+	cp build/devices/switch_resistance.json helda/solver/switch_resistance.json

@@ -308,7 +308,7 @@ Found while measuring the landed solver and repairs
    * - 24
      - The data capacitance of DHLx1 was taken with the latch closed, 13 to 21% below the transparent value of a second simulation.
      - medium
-     - Every edge of every input pin is measured in every reachable state of the other pins and the stored values, after an opposite edge of the pin in the same state where one reaches it and after the state's own shortest path otherwise (``helda.arcs.capacitance_sequences``). The largest is written, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``.
+     - Every edge of every input pin is measured in every reachable state of the other pins and the stored values, after an opposite edge of the pin in the same state where one reaches it and after the state's own shortest path otherwise (``helda.recognition.arcs.capacitance_sequences``). The largest is written, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``.
      - ``tests/test_second_simulation.py::test_latch_data_capacitance_is_the_transparent_one`` (within 3%), ``tests/test_capacitance.py`` (the states of both cells, including the CLK fall of DFFHQNx1 after D moved in the high phase, largest and least in every order, a state without a measure), ``tests/test_liberty.py::test_opensta_reads_the_written_ranges_without_warning``, ``test_garbled_range_fails``, ``tests/test_sdf.py::test_launch_iopath_against_library`` (OpenSTA takes the min delay at the least capacitance, by hand)
    * - 25
      - A disabling hold of the clock gate was judged at its metastable point.
@@ -318,7 +318,7 @@ Found while measuring the landed solver and repairs
    * - 26
      - Flip-flop internal power of a design was a quarter of the kit's, because the library has internal power only on the output arc.
      - high
-     - Every input pin carries ``internal_power`` without ``related_pin``: the supply energy of each edge that moves no output, over ``passive_power_template_7x1``, in every reachable state, with a ``when`` over the other inputs and the outputs and states within 2% merged (``helda.arcs.pin_states``, ``helda.characterise.flow.power_groups``). An edge that moves an output stays on its arc and is a scalar 0 on the pin.
+     - Every input pin carries ``internal_power`` without ``related_pin``: the supply energy of each edge that moves no output, over ``passive_power_template_7x1``, in every reachable state, with a ``when`` over the other inputs and the outputs and states within 2% merged (``helda.recognition.arcs.pin_states``, ``helda.characterise.flow.power_groups``). An edge that moves an output stays on its arc and is a scalar 0 on the pin.
      - ``tests/test_second_simulation.py::test_pin_energy_matches_a_second_simulation`` (DFFHQNx1 CLK with QN steady and DHLx1 D with the latch closed, within 3%), ``tests/test_pin_power.py`` (states, the 2% merge in both orders and just past it, a missing or garbled measure), ``tests/test_power_design.py`` (one DFFHQNx1 in OpenSTA against a hand sum of its events, within 5%), ``reports/power.md`` (gcd with the kit's and the sample library)
 
 Found by running the tool as a new user

@@ -6,7 +6,7 @@ import socket
 from contextlib import contextmanager
 from pathlib import Path
 
-from .model import HeldaError
+from helda.model import HeldaError
 
 LOCK_NAME = "helda.lock"
 ATTEMPTS = 3

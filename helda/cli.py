@@ -5,25 +5,25 @@ import sys
 from contextlib import ExitStack
 from pathlib import Path
 
-from . import interrupt
-from .buildlock import held
-from .model import HeldaError
+from helda import interrupt
+from helda.buildlock import held
+from helda.model import HeldaError
 
 
 def _discover(args) -> int:
-    from .arcs import discover, format_arcs
-    from .devices import stored_resistance
-    from .netlist import Netlist, kit_paths, process_name
-    from .recognise import describe, recognise
+    from helda.recognition.arcs import discover, format_arcs
+    from helda.solver.devices import stored_resistance
+    from helda.netlist import Netlist, kit_paths, process_name
+    from helda.recognition.recognise import describe, recognise
 
     process = process_name(args.process)
     kit = kit_paths(args.kit)
     netlist = Netlist(args.netlist or kit.netlist)
-    resistance = stored_resistance(process)
+    resistance = stored_resistance(process, Path(args.build))
 
     solver_corner = None
     if args.screen:
-        from .model import Corner
+        from helda.model import Corner
 
         solver_corner = Corner("screen", process, args.vdd, args.temp)
 
@@ -38,8 +38,8 @@ def _discover(args) -> int:
             arcs = discover(behaviour)
             dropped, note = [], None
             if solver_corner is not None:
-                from .screen import screen
-                from .solver import SolverRunner
+                from helda.solver.screen import screen
+                from helda.solver.transient import SolverRunner
 
                 # the solver's device tables are swept in ngspice the first time, which plain discovery never does
                 solver = SolverRunner(circuit, process, kit.osdi, Path(args.build) / "devices")
@@ -66,8 +66,8 @@ def _discover(args) -> int:
 
 
 def _characterise(args) -> int:
-    from .characterise.flow import characterise
-    from .config import load
+    from helda.characterise.flow import characterise
+    from helda.config import load
 
     config = load(args.config)
     build = Path(args.build)
@@ -88,7 +88,7 @@ def _characterise(args) -> int:
 
 
 def _ci_budget(args) -> int:
-    from .cibudget import write_ci_budget
+    from helda.checks.cibudget import write_ci_budget
 
     path, cap = write_ci_budget(Path(args.log), Path(args.out), args.minutes)
     print(f"wrote {path}")
@@ -99,21 +99,22 @@ def _ci_budget(args) -> int:
 
 
 def _devices(args) -> int:
-    from .config import load
-    from .devices import write_resistances
-    from .netlist import kit_paths
+    from helda.config import load
+    from helda.solver.devices import write_resistances
+    from helda.netlist import kit_paths
 
     config = load(args.config)
     kit = kit_paths(config.kit)
     models = {c.process: kit.model(c.process) for c in config.corners}
-    path = write_resistances(config.corners, models, kit.osdi, Path(args.build) / "devices")
+    path = write_resistances(config.corners, models, kit.osdi, Path(args.build) / "devices",
+                             shlex.join(["helda", "devices", args.config]))
     print(f"wrote {path}")
     return 0
 
 
 def _compare(args) -> int:
-    from .compare import arcs_report, solver_report
-    from .config import load
+    from helda.checks.compare import arcs_report, solver_report
+    from helda.config import load
 
     if args.subject and args.subject[0] == "solver":
         cells = args.subject[1:]
@@ -131,14 +132,14 @@ def _compare(args) -> int:
     if len(args.subject) > 1:
         raise HeldaError(f"helda compare takes one configuration, not {' '.join(args.subject)}")
     config = load(args.subject[0] if args.subject else args.config or "config/ci_sample.toml")
-    path = arcs_report(config, Path(args.out or "reports/arcs_vs_kit.md"))
+    path = arcs_report(config, Path(args.out or "reports/arcs_vs_kit.md"), Path(args.build))
     print(f"wrote {path}")
     return 0
 
 
 def _bench(args) -> int:
-    from .bench import bench
-    from .config import load
+    from helda.checks.bench import bench
+    from helda.config import load
 
     with interrupt.deferred():
         results, path = bench(load(args.config), Path(args.build), workers=args.workers)
@@ -151,7 +152,7 @@ def _bench(args) -> int:
 
 
 def _paths(args) -> int:
-    from .paths import run_paths
+    from helda.checks.paths import run_paths
 
     with interrupt.deferred():
         report = run_paths(Path(args.liberty), Path(args.build), workers=args.workers)
@@ -160,7 +161,7 @@ def _paths(args) -> int:
 
 
 def _power(args) -> int:
-    from .design_power import design_power
+    from helda.checks.design_power import design_power
 
     result = design_power(Path(args.liberty), Path(args.build))
     kit, helda = result.runs
@@ -171,7 +172,7 @@ def _power(args) -> int:
 
 
 def _verilog(args) -> int:
-    from .verilog import write_models
+    from helda.writers.verilog import write_models
 
     for path in write_models(Path(args.liberty), Path(args.out), args.cells):
         print(f"wrote {path}")

@@ -3,10 +3,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .files import read_text
-from .liberty import NAME
-from .model import Corner, HeldaError
-from .netlist import PROCESSES
+from helda.files import read_text
+from helda.model import Corner, HeldaError
+from helda.netlist import PROCESSES
+from helda.writers.liberty import NAME
 
 
 @dataclass
@@ -29,14 +29,11 @@ class Config:
         return self.netlist if self.netlist is not None else kit.netlist
 
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
 def shown(path) -> str:
-    """A configuration path as reports print it, relative to the repository where it lies inside it."""
+    """A path as reports print it, relative to the working folder where it lies inside it."""
     path = Path(path).resolve()
     try:
-        return path.relative_to(ROOT).as_posix()
+        return path.relative_to(Path.cwd().resolve()).as_posix()
     except ValueError:
         return path.name
 

@@ -1,4 +1,5 @@
 import os
+from importlib import resources
 from pathlib import Path
 
 from helda.model import HeldaError
@@ -81,3 +82,17 @@ def writable(path, what: str) -> Path:
     if not os.access(path.parent, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
         raise HeldaError(f"cannot write the {what} {path}: permission denied")
     return path
+
+
+def package_file(package: str, *parts: str) -> Path:
+    """A data file installed with a HELDA package, as a path that ngspice, OpenSTA and Yosys can open."""
+    name = "/".join(parts)
+    try:
+        found = resources.files(package).joinpath(*parts)
+    except ModuleNotFoundError as error:
+        raise HeldaError(f"package {package} is not installed, so {name} cannot be read") from error
+    if not isinstance(found, Path):
+        raise HeldaError(f"package file {name} of {package} is not on the file system ({found})")
+    if not found.is_file():
+        raise HeldaError(f"package file {name} of {package} is missing from the install ({found})")
+    return found

@@ -85,7 +85,7 @@ class Arc:
     related_pin: str
     timing_type: str                  # Liberty name: rising_edge, combinational, setup_rising, min_pulse_width, ...
     timing_sense: str | None          # positive_unate, negative_unate, non_unate; None for constraints
-    when: object = None               # helda.logic.Expr or None
+    when: object = None               # helda.recognition.logic.Expr or None
     # delay arcs: "rise" and "fall" of the output; constraints: "rise" and "fall" of the constrained pin;
     # min_pulse_width: "rise" for the high pulse, "fall" for the low pulse
     sequences: dict[str, Sequence] = field(default_factory=dict)

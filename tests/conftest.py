@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from helda.devices import stored_resistance
 from helda.netlist import read_cells
-from helda.recognise import recognise
+from helda.recognition.recognise import recognise
+from helda.solver.devices import stored_resistance
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-import helda.bench
-from helda.bench import Brackets, CellBench, _median_time, _medians, _report, commit_state
+from helda.checks.bench import Brackets, CellBench, _median_time, _medians, _report, commit_state
 from helda.config import load
 from helda.model import HeldaError
+import helda.checks.bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,7 +27,7 @@ def test_solver_over_ngspice():
 def test_median_time_from_fixed_clock_readings(monkeypatch):
     # durations 9, 2, 3, 1 and 8 s, so the median differs from the mean, the first and the last
     readings = iter([100.0, 109.0, 200.0, 202.0, 300.0, 303.0, 400.0, 401.0, 500.0, 508.0])
-    monkeypatch.setattr(helda.bench.time, "perf_counter", lambda: next(readings))
+    monkeypatch.setattr(helda.checks.bench.time, "perf_counter", lambda: next(readings))
     calls = []
     assert _median_time(lambda: calls.append(1), 5) == 3.0
     assert len(calls) == 5
@@ -84,7 +84,7 @@ def fake_git(monkeypatch, commit, status):
         code, text = reply
         return subprocess.CompletedProcess(args, code, text, "")
 
-    monkeypatch.setattr(helda.bench.subprocess, "run", run)
+    monkeypatch.setattr(helda.checks.bench.subprocess, "run", run)
 
 
 @pytest.mark.parametrize("commit, status, state", [

@@ -2,11 +2,11 @@ import math
 
 import pytest
 
-from helda.arcs import capacitance_sequences
-from helda.characterise import deck as decks
 from helda.characterise.flow import capacitance_figures
 from helda.model import HeldaError
 from helda.netlist import kit_paths
+from helda.recognition.arcs import capacitance_sequences
+from helda.spice import deck as decks
 
 
 def steps_of(sequence):

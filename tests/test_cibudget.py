@@ -1,6 +1,6 @@
 import pytest
 
-from helda.cibudget import ci_budget_section, read_ci_log, run_cap, write_ci_budget
+from helda.checks.cibudget import ci_budget_section, read_ci_log, run_cap, write_ci_budget
 from helda.model import HeldaError
 
 LOG = """ci: commit abc1234 on 2 cores

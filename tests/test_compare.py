@@ -1,11 +1,11 @@
 from pathlib import Path
 
-from helda.compare import SolverRow, arcs_report, arcs_text, compare_cell, solver_text, solver_verdict
+from helda.checks.compare import SolverRow, arcs_report, arcs_text, compare_cell, solver_text, solver_verdict
 from helda.config import load
-from helda.devices import stored_resistance
 from helda.kit import KitArc
-from helda.logic import Expr
-from helda.recognise import recognise
+from helda.recognition.logic import Expr
+from helda.recognition.recognise import recognise
+from helda.solver.devices import stored_resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 

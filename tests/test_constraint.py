@@ -6,9 +6,9 @@ import pytest
 
 from helda.characterise.constraint import LIMIT, Probe, Prober, fill, judge, search
 from helda.characterise.flow import coarse_bracket
-from helda.characterise.runner import Runner
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
+from helda.spice.runner import Runner
 
 VDD = 0.7
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from helda.characterise.deck import build, pwl, timing
 from helda.model import Circuit, HeldaError, Sequence, Step
+from helda.spice.deck import build, pwl, timing
 
 MODEL = Path(__file__).parent / "cases" / "decks" / "no_devices.pm"
 

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from helda.design_power import (judge_synthesis, parse_instances, parse_power, pin_energies, pin_section, read_log,
-                                 warning_summary)
-from helda.mapping import FLOP_CELL
+from helda.checks.design_power import (
+    judge_synthesis, parse_instances, parse_power, pin_energies, pin_section, read_log, warning_summary)
+from helda.checks.mapping import FLOP_CELL
 from helda.model import HeldaError
 
 # kit_power.rpt and kit_flops.rpt were written by `helda power` on this project's machine

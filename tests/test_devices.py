@@ -3,10 +3,10 @@ import re
 import numpy as np
 import pytest
 
-from helda.characterise.runner import RunRequest, Runner, count_runs, read_ledger
-from helda.devices import DeviceTable, device_table, read_sweep, table_key
 from helda.model import HeldaError
 from helda.netlist import kit_paths
+from helda.solver.devices import DeviceTable, device_table, read_sweep, table_key
+from helda.spice.runner import RunRequest, Runner, count_runs, read_ledger
 
 LENGTH = 2e-8
 CURRENT = np.array([[1.0, 2.0, 4.0],

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from helda.arcs import discover, format_arcs
 from helda.config import load
-from helda.devices import stored_resistance
 from helda.model import HeldaError, Unsupported
 from helda.netlist import Netlist, kit_paths, read_cell
-from helda.recognise import forcing_pins, gating_input, recognise, undriven_gates
+from helda.recognition.arcs import discover, format_arcs
+from helda.recognition.recognise import forcing_pins, gating_input, recognise, undriven_gates
+from helda.solver.devices import stored_resistance
 
 from conftest import NETLIST
 

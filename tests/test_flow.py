@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 
 from helda import cli
-from helda.characterise import deck as decks
 from helda.characterise.flow import Budget, unseen_points
-from helda.characterise.runner import RunRequest, Runner, read_ledger
 from helda.config import load
 from helda.model import HeldaError
+from helda.spice import deck as decks
+from helda.spice.runner import RunRequest, Runner, read_ledger
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "config" / "ci_sample.toml"

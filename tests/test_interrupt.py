@@ -13,9 +13,9 @@ import pytest
 
 from helda import interrupt
 from helda.buildlock import LOCK_NAME, held
-from helda.characterise.runner import RunRequest, Runner, Stopped, fresh_run_folder, read_ledger
 from helda.cli import main
 from helda.model import HeldaError
+from helda.spice.runner import RunRequest, Runner, Stopped, fresh_run_folder, read_ledger
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"

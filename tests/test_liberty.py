@@ -10,9 +10,9 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from helda import liberty
 from helda.model import (CellModel, Corner, HeldaError, Header, PinModel, PowerGroup, StateGroup,
                          Table, Template, TimingGroup)
+from helda.writers import liberty
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 LIBRARY = Path(__file__).resolve().parent.parent / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
@@ -58,7 +58,7 @@ def render(cells=None, header=None, corner=TT, name="helda_test"):
     if cells is None:
         cells = [load_cell("dff"), load_cell("latch")]
     return liberty.render_library(name=name, header=header or load_header(), corner=corner,
-                                  cells=cells, comment="written by helda.liberty for its tests")
+                                  cells=cells, comment="written by helda.writers.liberty for its tests")
 
 
 def pin_of(cell, name):
@@ -80,7 +80,7 @@ def test_opensta_and_yosys_read_without_warning(tmp_path):
         assert shutil.which(tool), f"{tool} is not on PATH"
     path = tmp_path / "helda_test.lib"
     liberty.write_library(path, name="helda_test", header=load_header(), corner=TT,
-                          cells=[load_cell("dff"), load_cell("latch")], comment="helda.liberty test")
+                          cells=[load_cell("dff"), load_cell("latch")], comment="helda.writers.liberty test")
 
     script = tmp_path / "read.tcl"
     script.write_text(
@@ -174,7 +174,7 @@ def test_library_header():
     names = sorted(group.args[0] for kind in ("lu_table_template", "power_lut_template")
                    for group in library.get_groups(kind))
     assert names == sorted(load_header().templates)
-    assert render().startswith("/* written by helda.liberty for its tests */\nlibrary (helda_test) {\n")
+    assert render().startswith("/* written by helda.writers.liberty for its tests */\nlibrary (helda_test) {\n")
 
 
 def test_corner_sets_nominal_conditions():
@@ -254,7 +254,7 @@ def test_output_is_deterministic(tmp_path):
     path = tmp_path / "deep" / "out.lib"
     liberty.write_library(path, name="helda_test", header=load_header(), corner=TT,
                           cells=[load_cell("dff"), load_cell("latch")],
-                          comment="written by helda.liberty for its tests")
+                          comment="written by helda.writers.liberty for its tests")
     assert path.read_text() == first
 
 
@@ -500,7 +500,7 @@ def test_unwritable_path_fails(tmp_path):
     blocker.write_text("")
     with pytest.raises(HeldaError):
         liberty.write_library(blocker / "out.lib", name="helda_test", header=load_header(), corner=TT,
-                              cells=[load_cell("dff")], comment="helda.liberty test")
+                              cells=[load_cell("dff")], comment="helda.writers.liberty test")
 
 
 def test_scalar_table():

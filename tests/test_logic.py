@@ -2,8 +2,8 @@ from itertools import combinations, product
 
 import pytest
 
-from helda.logic import MAX_NAMES, Expr
 from helda.model import HeldaError
+from helda.recognition.logic import MAX_NAMES, Expr
 
 A, B, C = Expr.var("A"), Expr.var("B"), Expr.var("C")
 

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from helda.mapping import (ABC_COLUMNS, ABC_PROMPT, FLOP_CELL, LATCH_CELL, abc_environment, count_cells, judge,
-                           liberty_cells, map_design, sequential_count)
+from helda.checks.mapping import (
+    ABC_COLUMNS, ABC_PROMPT, FLOP_CELL, LATCH_CELL, abc_environment, count_cells, judge, liberty_cells,
+    map_design, sequential_count)
 from helda.model import HeldaError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -3,11 +3,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from helda.characterise.deck import build, timing
-from helda.characterise.measure import internal_energy, read, thresholds
-from helda.characterise.runner import Runner
 from helda.model import Circuit, HeldaError, Sequence, Step
 from helda.netlist import kit_paths
+from helda.spice.deck import build, timing
+from helda.spice.measure import internal_energy, read, thresholds
+from helda.spice.runner import Runner
 
 MODEL = Path(__file__).parent / "cases" / "decks" / "no_devices.pm"
 RAMP_MEASURES = ("delay", "slew", "final", "second", "glitch", "energy")

@@ -3,12 +3,13 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from helda import paths
+from helda.checks import paths
+from helda.checks.paths import (
+    CLOCK_SLEW_PS, EXTRA_LOAD_FF, PathFigure, check_corner, check_swing, compare, judge, parse_sta, path_deck,
+    render, run_paths, run_sta, worst)
 from helda.interp import lookup
 from helda.model import HeldaError
 from helda.netlist import kit_paths, read_cells
-from helda.paths import (CLOCK_SLEW_PS, EXTRA_LOAD_FF, PathFigure, check_corner, check_swing, compare, judge,
-                         parse_sta, path_deck, render, run_paths, run_sta, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"

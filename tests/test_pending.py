@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from helda.checks.pending import check_pending, configuration_names, read_pending
 from helda.model import HeldaError
-from helda.pending import check_pending, configuration_names, read_pending
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"

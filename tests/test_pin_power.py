@@ -2,12 +2,12 @@ import math
 
 import pytest
 
-from helda.arcs import pin_states
-from helda.characterise import deck as decks
 from helda.characterise.flow import power_groups, within
-from helda.logic import Expr
 from helda.model import HeldaError
 from helda.netlist import kit_paths
+from helda.recognition.arcs import pin_states
+from helda.recognition.logic import Expr
+from helda.spice import deck as decks
 
 SLEWS = 7
 

@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from helda.design_power import parse_instances
-from helda.logic import Expr
+from helda.checks.design_power import parse_instances
+from helda.checks.paths import sta_executable
 from helda.model import HeldaError
-from helda.paths import sta_executable
+from helda.recognition.logic import Expr
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = Path(__file__).parent / "cases" / "power" / "flop.tcl"

@@ -4,11 +4,11 @@ import sys
 
 import pytest
 
-from helda.arcs import discover, format_arcs
-from helda.devices import stored_resistance
 from helda.model import HeldaError
-from helda.recognise import find_loops, recognise
-from helda.switch import X, SwitchModel
+from helda.recognition.arcs import discover, format_arcs
+from helda.recognition.recognise import find_loops, recognise
+from helda.recognition.switch import X, SwitchModel
+from helda.solver.devices import stored_resistance
 
 RESISTANCE = stored_resistance("TT")
 

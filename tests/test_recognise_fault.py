@@ -1,9 +1,9 @@
 import pytest
 
-from helda.devices import stored_resistance
 from helda.model import HeldaError
-from helda.recognise import recognise
-from helda.switch import X
+from helda.recognition.recognise import recognise
+from helda.recognition.switch import X
+from helda.solver.devices import stored_resistance
 
 PHRASE = "a different function was found"
 

@@ -8,9 +8,8 @@ import pytest
 
 from helda.characterise.flow import Budget
 from helda.characterise.progress import Progress
-from helda.characterise.runner import (RunRequest, Runner, Stopped, count_runs, fresh_run_folder,
-                                       included_files, read_ledger)
 from helda.model import HeldaError
+from helda.spice.runner import RunRequest, Runner, Stopped, count_runs, fresh_run_folder, included_files, read_ledger
 
 CASES = Path(__file__).parent / "cases" / "runner"
 

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from helda.characterise.runner import (RunRequest, Runner, available_cores, classify, count_runs, cpu_time, fresh_run_folder,
-                                       parse_output, read_ledger)
 from helda.model import HeldaError
+from helda.spice.runner import (
+    RunRequest, Runner, available_cores, classify, count_runs, cpu_time, fresh_run_folder, parse_output,
+    read_ledger)
 
 CASES = Path(__file__).parent / "cases" / "runner"
 TRAN = ".tran 1p 1n 0 {max_step}\n"

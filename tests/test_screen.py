@@ -1,12 +1,12 @@
 import pytest
 
-from helda.arcs import discover
-from helda.devices import stored_resistance
 from helda.model import Corner, HeldaError
 from helda.netlist import kit_paths
-from helda.recognise import recognise
-from helda.screen import _deck, screen
-from helda.solver import SolverRunner
+from helda.recognition.arcs import discover
+from helda.recognition.recognise import recognise
+from helda.solver.devices import stored_resistance
+from helda.solver.screen import _deck, screen
+from helda.solver.transient import SolverRunner
 
 CORNER = Corner("tt", "TT", 0.70, 25)
 PS = 1e-12

@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from helda.checks.paths import (
+    CLOCK_SLEW_PS, PathFigure, SdfCount, parse_annotation, path_netlist, read_sdf_clean, render, run_sta)
 from helda.interp import lookup
 from helda.model import HeldaError
-from helda.paths import (CLOCK_SLEW_PS, VERILOG, PathFigure, SdfCount, parse_annotation, read_sdf_clean, render,
-                         run_sta)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
@@ -96,22 +96,22 @@ def test_missing_library_fails(tmp_path, written):
     with pytest.raises(pytest.fail.Exception, match="run `make sample` first"):
         library(tmp_path / "none.lib")
     with pytest.raises(HeldaError, match="Liberty file not found"):
-        read_sdf_clean(tmp_path / "none.lib", VERILOG, sdf, tmp_path)
+        read_sdf_clean(tmp_path / "none.lib", path_netlist(), sdf, tmp_path)
 
 
 def test_missing_sdf_or_sta_fails(tmp_path, written):
     sdf, _ = written
     with pytest.raises(HeldaError, match="SDF file not found"):
-        read_sdf_clean(library(), VERILOG, tmp_path / "none.sdf", tmp_path)
+        read_sdf_clean(library(), path_netlist(), tmp_path / "none.sdf", tmp_path)
     with pytest.raises(HeldaError, match="was not found on PATH"):
-        read_sdf_clean(library(), VERILOG, sdf, tmp_path, sta="helda-no-such-sta")
+        read_sdf_clean(library(), path_netlist(), sdf, tmp_path, sta="helda-no-such-sta")
 
 
 # the written SDF
 
 def test_written_sdf_reads_back_clean(tmp_path, written):
     sdf, _ = written
-    report = read_sdf_clean(library(), VERILOG, sdf, tmp_path)
+    report = read_sdf_clean(library(), path_netlist(), sdf, tmp_path)
 
     assert not re.search(r"warning|error", report.text, re.IGNORECASE)
     assert report.delays["cell arcs"] == SdfCount(4, 4, 0)
@@ -126,7 +126,7 @@ def test_truncated_sdf_fails(tmp_path, written):
     truncated = tmp_path / "truncated.sdf"
     truncated.write_text(text[:len(text) // 2])
     with pytest.raises(HeldaError, match="syntax error"):
-        read_sdf_clean(library(), VERILOG, truncated, tmp_path / "sta")
+        read_sdf_clean(library(), path_netlist(), truncated, tmp_path / "sta")
 
 
 def test_unknown_instance_fails(tmp_path, written):
@@ -134,7 +134,7 @@ def test_unknown_instance_fails(tmp_path, written):
     renamed = tmp_path / "renamed.sdf"
     renamed.write_text(sdf.read_text().replace("(INSTANCE launch)", "(INSTANCE nowhere)"))
     with pytest.raises(HeldaError, match="nowhere"):
-        read_sdf_clean(library(), VERILOG, renamed, tmp_path / "sta")
+        read_sdf_clean(library(), path_netlist(), renamed, tmp_path / "sta")
 
 
 # one IOPATH by hand
@@ -210,7 +210,7 @@ def test_launch_iopath_against_library(written):
 
 
 def test_sta_runs_a_script_given_by_a_relative_path(tmp_path, monkeypatch):
-    from helda.paths import launch_sta, sta_executable
+    from helda.checks.paths import launch_sta, sta_executable
 
     monkeypatch.chdir(tmp_path)
     folder = Path("run")

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from helda.kit import read_cell, read_pin_power
-from helda.logic import Expr
 from helda.netlist import kit_paths
+from helda.recognition.logic import Expr
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"

@@ -5,12 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helda.characterise.deck import build
-from helda.characterise.runner import RunRequest, Runner
-from helda.devices import DeviceTable, device_table
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
-from helda.solver import Source, Transient, Waveform, build_network, constant, crossings, measure, read_deck
+from helda.solver.devices import DeviceTable, device_table
+from helda.solver.transient import (
+    Source, Transient, Waveform, build_network, constant, crossings, measure, read_deck)
+from helda.spice.deck import build
+from helda.spice.runner import RunRequest, Runner
 
 CASES = Path(__file__).parent / "cases"
 MODEL = CASES / "decks" / "no_devices.pm"

@@ -3,15 +3,16 @@ import math
 
 import pytest
 
-from helda.arcs import discover
-from helda.characterise.deck import build
-from helda.characterise.runner import Runner
-from helda.compare import SolverRow, _entry, axis_points, read_summary, solver_verdict, table_points, worst_row
-from helda.devices import stored_resistance
+from helda.checks.compare import (
+    SolverRow, _entry, axis_points, read_summary, solver_verdict, table_points, worst_row)
 from helda.model import HeldaError
 from helda.netlist import kit_paths
-from helda.recognise import recognise
-from helda.solver import SolverRunner
+from helda.recognition.arcs import discover
+from helda.recognition.recognise import recognise
+from helda.solver.devices import stored_resistance
+from helda.solver.transient import SolverRunner
+from helda.spice.deck import build
+from helda.spice.runner import Runner
 
 VDD = 0.70
 

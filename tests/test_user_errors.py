@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 from helda import cli
-from helda.characterise.runner import fresh_run_folder
-from helda.devices import device_table, switch_resistance, table_key
 from helda.kit import read_pins
 from helda.model import Corner, HeldaError
+from helda.solver.devices import device_table, switch_resistance, table_key
+from helda.spice.runner import fresh_run_folder
 
 CASES = Path(__file__).parent / "cases" / "user_errors"
 SAMPLE_LIBRARY = Path(__file__).resolve().parents[1] / "samples" / "helda_asap7_seq_rvt_tt.lib"

@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from helda.model import HeldaError
-from helda.verilog import model_text, write_models
+from helda.writers.verilog import model_text, write_models
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "verilog"

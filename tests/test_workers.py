@@ -3,13 +3,13 @@ import json
 from pathlib import Path
 
 from helda import kit as kitlib
-from helda.arcs import discover
 from helda.characterise.flow import Budget, CellJob
-from helda.characterise.runner import Runner
 from helda.config import load
-from helda.devices import switch_resistance
 from helda.netlist import kit_paths, read_cells
-from helda.recognise import recognise
+from helda.recognition.arcs import discover
+from helda.recognition.recognise import recognise
+from helda.solver.devices import switch_resistance
+from helda.spice.runner import Runner
 
 CONFIG = Path(__file__).parent / "cases" / "workers" / "dhl.toml"
 

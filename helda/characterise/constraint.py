@@ -273,7 +273,7 @@ _MEASURES = {
 class Prober:
     def __init__(self, runner, circuit, model_file, temp: float, vdd: float, sequence, mode: str, *,
                  load_ff: float, name: str, relaxed_ps: float = 200.0, expected_delay_ps: float = 150.0):
-        from helda.characterise import deck
+        from helda.spice import deck
 
         if mode not in _RULES:
             raise HeldaError(f"unknown constraint mode {mode!r}")

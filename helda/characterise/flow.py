@@ -6,28 +6,26 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import interrupt
-from .. import kit as kitlib
-from ..arcs import capacitance_sequences, discover, pin_states
-from ..config import shown
-from ..devices import switch_resistance
-from ..interp import lookup
-from ..liberty import write_library
-from ..logic import Expr
-from ..model import (Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, Table,
-                     TimingGroup)
-from ..netlist import kit_paths, read_cells
-from ..recognise import recognise
-from ..screen import screen
-from ..solver import SolverRunner, solver_pool
-from . import deck as decks
-from .constraint import Prober, fill, search
-from .measure import internal_energy
-from .progress import Progress
-from .refine import refine, refine_constraint
-from .runner import Runner, RunRequest, available_cores, fresh_run_folder
+from helda import interrupt
+from helda import kit as kitlib
+from helda.characterise.constraint import Prober, fill, search
+from helda.characterise.progress import Progress
+from helda.characterise.refine import refine, refine_constraint
+from helda.config import shown
+from helda.interp import lookup
+from helda.model import Arc, CellModel, Corner, HeldaError, PinModel, PowerGroup, Table, TimingGroup
+from helda.netlist import kit_paths, read_cells
+from helda.recognition.arcs import capacitance_sequences, discover, pin_states
+from helda.recognition.logic import Expr
+from helda.recognition.recognise import recognise
+from helda.solver.devices import switch_resistance
+from helda.solver.screen import screen
+from helda.solver.transient import SolverRunner, solver_pool
+from helda.spice import deck as decks
+from helda.spice.measure import internal_energy
+from helda.spice.runner import Runner, RunRequest, available_cores, fresh_run_folder
+from helda.writers.liberty import write_library
 
-DECK_DIR = Path(__file__).resolve().parents[2] / "decks"
 CONSTRAINT_LOAD_FF = 0.72
 RELAXED_PS = 600.0
 CAPACITANCE_SLEW_PS = 20.0
@@ -600,7 +598,7 @@ class CellJob:
             key = tuple(sorted(levels.items()))
             if key not in states or len(config.path) < len(states[key].path):
                 states[key] = config
-        template = Template((DECK_DIR / "leakage_op.sp").read_text())
+        template = Template(decks.template_path("leakage_op").read_text())
         vdd = self.corner.vdd
 
         ports = ["vdd" if p == self.circuit.power else "0" if p == self.circuit.ground else p
@@ -768,7 +766,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
                                               f"ngspice runs of {config.netlist_file(kit).name}; make samples copies it to samples/")
             written.append(lib_path)
             interrupt.wrote(lib_path)
-        from .report import write_reports
+        from helda.characterise.report import write_reports
         write_reports(build / "reports", config, corner, results, runs_root, time.time() - started, workers)
         interrupt.wrote(f"the {corner.name} reports in {build / 'reports'}")
     return written

@@ -2,8 +2,8 @@ import json
 from dataclasses import replace
 from pathlib import Path
 
-from ..config import shown
-from .runner import read_ledger
+from helda.config import shown
+from helda.spice.runner import read_ledger
 
 
 def _fmt(value) -> str:

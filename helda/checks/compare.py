@@ -3,16 +3,16 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .arcs import discover
-from .config import shown
-from .devices import stored_resistance
-from .files import read_text, writable, write_text
-from .kit import read_arcs
-from .logic import Expr
-from . import interrupt
-from .model import HeldaError
-from .netlist import kit_paths, read_cells
-from .recognise import recognise
+from helda import interrupt
+from helda.config import shown
+from helda.files import read_text, writable, write_text
+from helda.kit import read_arcs
+from helda.model import HeldaError
+from helda.netlist import kit_paths, read_cells
+from helda.recognition.arcs import discover
+from helda.recognition.logic import Expr
+from helda.recognition.recognise import recognise
+from helda.solver.devices import stored_resistance
 
 # why the kit lists an arc that discovery does not, or the other way round, by timing_type
 REASONS = {
@@ -78,14 +78,14 @@ def arcs_text(command: str, netlist: str, liberty: str, cells: dict[str, list[tu
     return "\n".join(lines)
 
 
-def arcs_report(config, out: Path) -> Path:
+def arcs_report(config, out: Path, build: Path | None = None) -> Path:
     kit = kit_paths(config.kit)
     liberty = kit.liberty("TT")
     circuits = read_cells(config.netlist_file(kit), config.cells)
     cells = {}
     for cell in config.cells:
         circuit = circuits[cell]
-        behaviour = recognise(circuit, stored_resistance("TT"))
+        behaviour = recognise(circuit, stored_resistance("TT", build))
         rows = compare_cell(circuit, behaviour, read_arcs(liberty, circuit.name))
         cells[circuit.name] = [arc_fields(*row) for row in rows]
     text = arcs_text(f"helda compare {shown(config.path)}", config.netlist_file(kit).name, liberty.name, cells)
@@ -205,10 +205,10 @@ def _numbers(values) -> bool:
 def solver_rows(config, cells: list[str], build: Path, workers: int | None = None) -> tuple[list[SolverRow], str]:
     from concurrent.futures import ThreadPoolExecutor
 
-    from .characterise.flow import Budget, CellJob
-    from .characterise.runner import Runner, available_cores
-    from .kit import read_header
-    from .solver import SolverRunner, solver_pool
+    from helda.characterise.flow import Budget, CellJob
+    from helda.spice.runner import Runner, available_cores
+    from helda.kit import read_header
+    from helda.solver.transient import SolverRunner, solver_pool
 
     kit = kit_paths(config.kit)
     corner = config.corners[0]
@@ -230,7 +230,7 @@ def solver_rows(config, cells: list[str], build: Path, workers: int | None = Non
         for cell in cells:
             circuit = circuits[cell]
             tables = summary_tables(summary, circuit.name, summary_path)
-            behaviour = recognise(circuit, stored_resistance(corner.process))
+            behaviour = recognise(circuit, stored_resistance(corner.process, build))
             solver = SolverRunner(circuit, corner.process, kit.osdi, build / "devices", pool=pool)
             job = CellJob(circuit, behaviour, [], corner, model_file, header, runner, Budget(runner, 10 ** 9),
                           config.seed, 0, False, workers, solver)
@@ -272,7 +272,7 @@ def row_order(row: SolverRow) -> tuple:
 
 
 def _delay_rows(job, arc, edge, label, slew, load, name) -> list[SolverRow]:
-    from .characterise.flow import expected_delay
+    from helda.characterise.flow import expected_delay
 
     built = job.build(arc.sequences[edge], slew_ps=slew, load_ff=load, kind="delay", measures=SCREEN_MEASURES,
                       expected_delay_ps=expected_delay(slew, load, job.corner.vdd))

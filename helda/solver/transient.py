@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import interrupt
-from .characterise.runner import RunRequest, RunResult, Stopped, outcome_of
-from .devices import DeviceTable, bilinear, circuit_tables
-from .model import Circuit, HeldaError
-from .netlist import spice_value
+from helda import interrupt
+from helda.model import Circuit, HeldaError
+from helda.netlist import spice_value
+from helda.solver.devices import DeviceTable, bilinear, circuit_tables
+from helda.spice.runner import RunRequest, RunResult, Stopped, outcome_of
 
 MIN_STEP = 0.1e-12
 MAX_STEP = 5e-12

@@ -6,21 +6,21 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from helda.characterise import measure
-from helda.characterise.deck import pwl
 from helda import interrupt
-from helda.characterise.runner import Runner, RunRequest
-from helda.files import existing_file
+from helda.files import existing_file, package_file
 from helda.kit import read_header
 from helda.model import Circuit, Corner, HeldaError
 from helda.netlist import kit_paths, read_cells
+from helda.spice import measure
+from helda.spice.deck import pwl, template_path
+from helda.spice.runner import Runner, RunRequest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "tcl" / "paths.tcl"
-VERILOG = ROOT / "tests" / "cases" / "paths" / "path.v"
 DESIGN = "path"
 SDF_NAME = "paths.sdf"
-DECK = ROOT / "decks" / "path.sp"
+
+def path_netlist() -> Path:
+    return package_file("helda.checks", "designs", "paths", "path.v")
+
 
 CORNER = Corner("tt", "TT", 0.70, 25.0)
 CLOCK_SLEW_PS = 20.0
@@ -35,7 +35,7 @@ EDGES = ("rise", "fall")
 LAUNCH_CELL = "DFFHQNx1"
 LATCH_CELL = "DHLx1"
 
-# instance name, cell and pin to net, as in tests/cases/paths/path.v
+# instance name, cell and pin to net, as in designs/paths/path.v
 INSTANCES = (
     ("launch", LAUNCH_CELL, {"CLK": "clk", "D": "d", "QN": "launch_qn"}),
     ("latch", LATCH_CELL, {"CLK": "hold", "D": "launch_qn", "Q": "latch_q"}),
@@ -187,8 +187,9 @@ def run_sta(lib_path, folder, sta: str = "sta", sdf=None) -> dict:
                HELDA_LIBERTY=str(lib_path.resolve()),
                HELDA_CLOCK_SLEW=f"{CLOCK_SLEW_PS:g}",
                HELDA_EXTRA_LOAD=f"{EXTRA_LOAD_FF:g}",
-               HELDA_SDF=str(sdf.resolve()))
-    status, text = launch_sta(executable, SCRIPT, folder, env)
+               HELDA_SDF=str(sdf.resolve()),
+               HELDA_NETLIST=str(path_netlist()))
+    status, text = launch_sta(executable, package_file("helda.checks", "tcl", "paths.tcl"), folder, env)
 
     if status != 0:
         raise HeldaError(f"OpenSTA exited with status {status}, see {folder / 'sta.log'}")
@@ -294,8 +295,6 @@ def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
     model = Path(model_file)
     if not model.is_file():
         raise HeldaError(f"model file {model} is missing")
-    if not DECK.is_file():
-        raise HeldaError(f"deck template {DECK} is missing")
 
     levels = measure.thresholds()
     vdd = corner.vdd
@@ -322,7 +321,7 @@ def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
 
     subckt = "\n\n".join(circuits[cell].spice.strip() for cell in (LAUNCH_CELL, LATCH_CELL))
     load = f"CEXTRA {MIDDLE_NET} 0 {EXTRA_LOAD_FF:g}f" if case == "loaded" else ""
-    return Template(DECK.read_text()).substitute(
+    return Template(template_path("path").read_text()).substitute(
         name=f"{case} {edge}",
         model=str(model),
         temp=f"{corner.temp:g}",
@@ -412,7 +411,7 @@ def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
     path = build_dir / "reports" / "paths.md"
     sdf = path.with_name(SDF_NAME)
     sta = run_sta(lib_path, build_dir / "runs" / "paths" / "sta", sdf=sdf)
-    annotation = read_sdf_clean(lib_path, VERILOG, sdf, build_dir / "runs" / "paths" / "sdf")
+    annotation = read_sdf_clean(lib_path, path_netlist(), sdf, build_dir / "runs" / "paths" / "sdf")
     spice = run_spice(build_dir, workers)
     figures = compare(sta, spice)
 

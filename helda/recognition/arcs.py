@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
-from .model import Arc, HeldaError, Sequence, Step, Unsupported
-from .recognise import Behaviour, Config
-from .switch import X
+from helda.model import Arc, HeldaError, Sequence, Step, Unsupported
+from helda.recognition.recognise import Behaviour, Config
+from helda.recognition.switch import X
 
 EDGE = {1: "rise", 0: "fall"}
 

@@ -3,7 +3,7 @@ from itertools import product
 
 import numpy as np
 
-from .model import Circuit, Device, HeldaError
+from helda.model import Circuit, Device, HeldaError
 
 X = "X"
 LOW_READ = 0.4

@@ -1,16 +1,15 @@
-# run as: sta -no_init -no_splash -exit tcl/paths.tcl
-# with HELDA_LIBERTY, HELDA_CLOCK_SLEW (ps), HELDA_EXTRA_LOAD (fF) and HELDA_SDF set
+# run as: sta -no_init -no_splash -exit paths.tcl
+# with HELDA_LIBERTY, HELDA_NETLIST (designs/paths/path.v), HELDA_CLOCK_SLEW (ps), HELDA_EXTRA_LOAD (fF)
+# and HELDA_SDF set
 
-foreach name {HELDA_LIBERTY HELDA_CLOCK_SLEW HELDA_EXTRA_LOAD HELDA_SDF} {
+foreach name {HELDA_LIBERTY HELDA_NETLIST HELDA_CLOCK_SLEW HELDA_EXTRA_LOAD HELDA_SDF} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "Error: $name is not set"
     exit 1
   }
 }
-set cases_dir [file join [file dirname [file normalize [info script]]] .. tests cases paths]
-
 read_liberty $::env(HELDA_LIBERTY)
-read_verilog [file join $cases_dir path.v]
+read_verilog $::env(HELDA_NETLIST)
 link_design path
 set_cmd_units -time ps -capacitance fF
 

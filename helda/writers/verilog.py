@@ -6,8 +6,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from helda.files import make_folder, read_text, write_text
-from helda.logic import Expr
 from helda.model import HeldaError
+from helda.recognition.logic import Expr
 
 DELAY_SLEW_PS = 20.0
 DELAY_LOAD_FF = 2.88

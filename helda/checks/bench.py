@@ -6,20 +6,19 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import interrupt
-from . import kit as kitlib
-from .arcs import discover
-from .characterise.flow import Budget, CellJob, expected_delay
-from .characterise.runner import Runner, available_cores, read_ledger
-from .config import shown
-from .devices import switch_resistance
-from .model import HeldaError
-from .netlist import kit_paths, read_cells
-from .recognise import recognise
-from .screen import screen
-from .solver import SolverRunner, solver_pool
+from helda import interrupt
+from helda import kit as kitlib
+from helda.characterise.flow import Budget, CellJob, expected_delay
+from helda.config import shown
+from helda.model import HeldaError
+from helda.netlist import kit_paths, read_cells
+from helda.recognition.arcs import discover
+from helda.recognition.recognise import recognise
+from helda.solver.devices import switch_resistance
+from helda.solver.screen import screen
+from helda.solver.transient import SolverRunner, solver_pool
+from helda.spice.runner import Runner, available_cores, read_ledger
 
-ROOT = Path(__file__).resolve().parents[1]
 BENCH_SLEW_PS = 20.0
 BENCH_LOAD_FF = 2.88
 TIMED_RUNS = 3
@@ -65,7 +64,7 @@ def _median_time(function, runs: int) -> float:
 
 def _git(*args: str) -> str | None:
     try:
-        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+        done = subprocess.run(["git", *args], capture_output=True, text=True,
                               timeout=GIT_TIMEOUT_SECONDS)
     except (OSError, subprocess.SubprocessError):
         return None

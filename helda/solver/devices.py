@@ -9,11 +9,11 @@ from string import Template
 
 import numpy as np
 
-from .characterise.runner import Runner, RunRequest
-from .files import read_text, write_text
-from .model import Corner, HeldaError
+from helda.files import package_file, read_text, write_text
+from helda.model import Corner, HeldaError
+from helda.spice.deck import template_path
+from helda.spice.runner import Runner, RunRequest
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 
 def switch_resistance(corner: Corner, model_file: Path, osdi: Path, root: Path) -> dict[str, float]:
@@ -25,7 +25,7 @@ def switch_resistance(corner: Corner, model_file: Path, osdi: Path, root: Path) 
     cache = root / f"switch_{corner.process}_{corner.vdd:.3f}_{corner.temp:g}.json"
     if cache.exists():
         return _cached_resistance(cache)
-    text = Template((DECKS / "device_on.sp").read_text()).substitute(
+    text = Template(template_path("device_on").read_text()).substitute(
         model=model_file, temp=corner.temp, vdd=corner.vdd)
     runner = Runner(root / "runs", osdi, workers=1)
     result = runner.run(RunRequest("probe", text, f"switch_{corner.name}", needs=["ion_n", "ion_p"]))
@@ -54,19 +54,31 @@ def _cached_resistance(cache: Path) -> dict[str, float]:
     return {"nmos": float(data["nmos"]), "pmos": float(data["pmos"])}
 
 
-RESISTANCE_FILE = Path(__file__).resolve().parent.parent / "config" / "switch_resistance.json"
+RESISTANCE_NAME = "switch_resistance.json"
 
 
-def stored_resistance(process: str) -> dict[str, float]:
+def resistance_file(build: Path | None = None) -> Path:
+    """The table that `helda devices` wrote into BUILD/devices, else the one packaged with HELDA."""
+    if build is not None:
+        measured = Path(build) / "devices" / RESISTANCE_NAME
+        if measured.exists():
+            return measured
+    return package_file("helda.solver", RESISTANCE_NAME)
+
+
+def stored_resistance(process: str, build: Path | None = None) -> dict[str, float]:
     """Per-fin on resistances written by `helda devices`, read by discovery so that it runs no ngspice."""
+    path = resistance_file(build)
     try:
-        data = json.loads(RESISTANCE_FILE.read_text())
+        data = json.loads(read_text(path, "switch resistance table"))
         return {kind: float(data["process"][process][kind]) for kind in ("nmos", "pmos")}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise HeldaError(f"{RESISTANCE_FILE.name}: no switch resistances for {process} ({error}); run `helda devices`")
+    except (ValueError, KeyError, TypeError) as error:
+        raise HeldaError(f"{path}: no switch resistances for {process} ({error}); run `helda devices`")
 
 
-def write_resistances(corners: list[Corner], model_files: dict[str, Path], osdi: Path, root: Path) -> Path:
+def write_resistances(corners: list[Corner], model_files: dict[str, Path], osdi: Path, root: Path,
+                      command: str) -> Path:
+    """Writes ROOT/switch_resistance.json, which `make devices` copies into the package for a commit."""
     table = {}
     for corner in corners:
         if corner.process in table:
@@ -74,9 +86,10 @@ def write_resistances(corners: list[Corner], model_files: dict[str, Path], osdi:
         table[corner.process] = switch_resistance(corner, model_files[corner.process], osdi, root)
         table[corner.process]["vdd"] = corner.vdd
         table[corner.process]["temp"] = corner.temp
-    data = {"generator": "helda devices config/asap7_seq_r.toml (ngspice, one fin, gate and drain at the supply)",
+    data = {"generator": f"{command} (ngspice, one fin, gate and drain at the supply), copied by make devices",
             "process": table}
-    return write_text(RESISTANCE_FILE, json.dumps(data, indent=2, sort_keys=True) + "\n", "switch resistance table")
+    return write_text(Path(root) / RESISTANCE_NAME, json.dumps(data, indent=2, sort_keys=True) + "\n",
+                      "switch resistance table")
 
 
 # device tables for the transient solver
@@ -224,7 +237,7 @@ def _device_table(device: str, kind: str, nfin: int, length: float, process: str
     polarity = POLARITY[kind]
     gate = [polarity * v for v in GATE_RANGE]
     drain = [polarity * v for v in DRAIN_RANGE]
-    text = Template((DECKS / "device_table.sp").read_text()).substitute(
+    text = Template(template_path("device_table").read_text()).substitute(
         device=device, nfin=nfin, model=model_file, temp=f"{temp:g}", length=f"{length:.6g}",
         drain_start=f"{drain[0]:g}", drain_stop=f"{drain[1]:g}", drain_step=f"{polarity * GRID_STEP:g}",
         gate_start=f"{gate[0]:g}", gate_stop=f"{gate[1]:g}", gate_step=f"{polarity * GRID_STEP:g}")

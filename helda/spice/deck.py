@@ -3,10 +3,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from helda.characterise import measure
+from helda.files import package_file
 from helda.model import Circuit, HeldaError, Sequence
+from helda.spice import measure
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
 
 KINDS = ("delay", "constraint", "pulse", "leakage", "capacitance", "power")
 DEFAULT_MEASURES = {
@@ -70,7 +70,7 @@ class Deck:
         return self.energy_window[1] - self.energy_window[0]
 
     def request(self, name: str):
-        from helda.characterise.runner import RunRequest
+        from helda.spice.runner import RunRequest
         return RunRequest(kind=self.kind, deck=self.text, name=name, needs=list(self.needs),
                           finals=dict(self.finals), switch=self.switch)
 
@@ -250,10 +250,11 @@ def pwl(pin: str, level: int, edges: list[tuple[float, float, int]], vdd: float)
 # decks
 
 def _template(kind: str) -> Template:
-    path = DECKS / f"{kind}.sp"
-    if not path.is_file():
-        raise HeldaError(f"deck template {path} is missing")
-    return Template(path.read_text())
+    return Template(template_path(kind).read_text())
+
+
+def template_path(kind: str) -> Path:
+    return package_file("helda.spice", "decks", f"{kind}.sp")
 
 
 def _check_circuit(circuit: Circuit, sequence: Sequence) -> None:

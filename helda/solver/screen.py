@@ -1,9 +1,9 @@
 from dataclasses import dataclass, field
 
-from .characterise import deck as decks
-from .model import Arc, HeldaError, Sequence
-from .recognise import Behaviour
-from .switch import HIGH_READ, LOW_READ, X
+from helda.model import Arc, HeldaError, Sequence
+from helda.recognition.recognise import Behaviour
+from helda.recognition.switch import HIGH_READ, LOW_READ, X
+from helda.spice import deck as decks
 
 SCREEN_SLEW_PS = 20.0
 SCREEN_LOAD_FF = 2.88

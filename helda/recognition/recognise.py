@@ -1,9 +1,9 @@
 from collections import deque
 from dataclasses import dataclass, field
 
-from .logic import Expr
-from .model import Circuit, HeldaError, StateGroup, Unsupported
-from .switch import X, SwitchModel
+from helda.model import Circuit, HeldaError, StateGroup, Unsupported
+from helda.recognition.logic import Expr
+from helda.recognition.switch import X, SwitchModel
 
 CONFIG_LIMIT = 4096
 

@@ -8,18 +8,16 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from helda.bench import commit_state
+from helda.checks.bench import commit_state
+from helda.checks.mapping import (
+    FLOP_CELL, abc_environment, count_cells, liberty_cells, sequential_count, yosys_errors)
 from helda.config import shown
-from helda.files import read_text
-from helda.mapping import FLOP_CELL, abc_environment, count_cells, liberty_cells, sequential_count, yosys_errors
+from helda.files import package_file, read_text
 from helda.kit import read_pin_power, read_pins
-from helda.logic import Expr
 from helda.model import HeldaError
 from helda.netlist import kit_paths
+from helda.recognition.logic import Expr
 
-ROOT = Path(__file__).resolve().parents[1]
-SYNTH_SCRIPT = ROOT / "tcl" / "gcd_synth.tcl"
-POWER_SCRIPT = ROOT / "tcl" / "power.tcl"
 TOP = "gcd"
 TRANSITION_PS = 20.0
 YOSYS_TIMEOUT_SECONDS = 300.0
@@ -324,6 +322,10 @@ def tool_version(command: list[str]) -> str:
     return lines[0].strip()
 
 
+def tcl_script(name: str) -> Path:
+    return package_file("helda.checks", "tcl", name)
+
+
 def flow_environment(flow_home: Path, **names) -> dict[str, str]:
     env = dict(os.environ, FLOW_HOME=str(flow_home))
     env.update({key: str(value) for key, value in names.items()})
@@ -337,18 +339,19 @@ def synthesise(folder: Path, flow_home: Path, seq_library: Path, yosys: str = "y
     for stale in (netlist, generic, mapped, log):
         stale.unlink(missing_ok=True)
 
-    # own TMPDIR and a wide screen for the abc command echo, as helda/mapping.py does
+    # own TMPDIR and a wide screen for the abc command echo, as helda/checks/mapping.py does
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
     env = abc_environment(flow_environment(flow_home, HELDA_POWER_DIR=folder.resolve()), scratch.resolve())
+    script = tcl_script("gcd_synth.tcl")
     try:
-        done = subprocess.run([executable(yosys), "-q", "-l", str(log.resolve()), "-c", str(SYNTH_SCRIPT)],
+        done = subprocess.run([executable(yosys), "-q", "-l", str(log.resolve()), "-c", str(script)],
                               cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                               timeout=YOSYS_TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired:
-        raise HeldaError(f"yosys did not finish {SYNTH_SCRIPT.name} within {YOSYS_TIMEOUT_SECONDS:g} s") from None
+        raise HeldaError(f"yosys did not finish {script.name} within {YOSYS_TIMEOUT_SECONDS:g} s") from None
     if done.returncode != 0:
-        raise HeldaError(f"yosys failed with exit code {done.returncode} on {shown(SYNTH_SCRIPT)}: "
+        raise HeldaError(f"yosys failed with exit code {done.returncode} on {script.name}: "
                          f"{yosys_errors(done.stderr + done.stdout)}")
     for path in (netlist, generic, mapped):
         if not path.is_file() or path.stat().st_size == 0:
@@ -389,8 +392,9 @@ def run_sta(label: str, library: Path, netlist: Path, folder: Path, flow_home: P
     env = flow_environment(flow_home, HELDA_SEQ_LIBERTY=library.resolve(), HELDA_NETLIST=netlist.resolve(),
                            HELDA_POWER_DIR=folder.resolve())
     # stderr joins stdout, so a warning stays between the markers of the library that raised it
+    script = tcl_script("power.tcl")
     try:
-        done = subprocess.run([executable(sta), "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)],
+        done = subprocess.run([executable(sta), "-no_init", "-no_splash", "-exit", str(script)],
                               cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired:
@@ -537,11 +541,11 @@ def render(result: DesignPower, flow_home: Path) -> str:
         "",
         "| step | command | output |",
         "|---|---|---|",
-        f"| synthesis | `yosys -c tcl/gcd_synth.tcl` with HELDA_POWER_DIR={shown(synthesis.netlist.parent)} | "
+        f"| synthesis | `yosys -c helda/checks/tcl/gcd_synth.tcl` with HELDA_POWER_DIR={shown(synthesis.netlist.parent)} | "
         f"{shown(synthesis.netlist)}, {shown(synthesis.log)} |",
     ]
     for run in result.runs:
-        lines.append(f"| power, {run.label} | `sta -no_init -no_splash -exit tcl/power.tcl` with "
+        lines.append(f"| power, {run.label} | `sta -no_init -no_splash -exit helda/checks/tcl/power.tcl` with "
                      f"HELDA_SEQ_LIBERTY={shown_library(run.library, flow_home)}, "
                      f"HELDA_NETLIST={shown(synthesis.netlist)}, HELDA_POWER_DIR={shown(run.folder)} | "
                      f"{shown(run.folder / 'power.rpt')}, {shown(run.folder / 'flops.rpt')}, "

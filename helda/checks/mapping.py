@@ -9,13 +9,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from helda.files import package_file
 from helda.model import HeldaError
 from helda.netlist import kit_paths
 
-ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests" / "cases" / "map"
-DESIGN = CASE / "design.v"
-SCRIPT = CASE / "map.ys"
 TOP = "pipe"
 
 FLOP_CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -144,7 +141,7 @@ def abc_environment(base, scratch: Path) -> dict[str, str]:
     return env
 
 
-def map_design(lib_path, out_dir, design=DESIGN, top: str = TOP, yosys: str = "yosys") -> MapReport:
+def map_design(lib_path, out_dir, design=None, top: str = TOP, yosys: str = "yosys") -> MapReport:
     """Map the design onto the written library and the kit gates, and raise on any unmapped cell."""
     library = Path(lib_path)
     if not library.is_file():
@@ -167,7 +164,9 @@ def map_design(lib_path, out_dir, design=DESIGN, top: str = TOP, yosys: str = "y
     log = folder / "yosys.log"
     for stale in (generic, mapped, log):
         stale.unlink(missing_ok=True)
-    script = Template(SCRIPT.read_text()).substitute(
+    if design is None:
+        design = package_file("helda.checks", "designs", "map", "design.v")
+    script = Template(package_file("helda.checks", "designs", "map", "map.ys").read_text()).substitute(
         design=Path(design).resolve(), top=top, generic=generic.resolve(), mapped=mapped.resolve(),
         library=library.resolve(), gate_options=" ".join(f'-liberty "{path.resolve()}"' for path in gate_files))
     script_path = folder / "map.ys"

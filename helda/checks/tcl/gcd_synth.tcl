@@ -1,5 +1,5 @@
-# run as: yosys -c tcl/gcd_synth.tcl, with FLOW_HOME set and HELDA_POWER_DIR naming the output folder
-# (helda power also sets TMPDIR, TERM, COLUMNS and INPUTRC for abc, as helda/mapping.py does)
+# run as: yosys -c gcd_synth.tcl, with FLOW_HOME set and HELDA_POWER_DIR naming the output folder
+# (helda power also sets TMPDIR, TERM, COLUMNS and INPUTRC for abc, as helda/checks/mapping.py does)
 
 foreach name {FLOW_HOME HELDA_POWER_DIR} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {

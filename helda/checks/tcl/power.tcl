@@ -1,6 +1,6 @@
-# run as: sta -no_init -no_splash -exit tcl/power.tcl, with FLOW_HOME set,
+# run as: sta -no_init -no_splash -exit power.tcl, with FLOW_HOME set,
 # HELDA_SEQ_LIBERTY naming the one sequential library, HELDA_NETLIST the gcd netlist of
-# tcl/gcd_synth.tcl and HELDA_POWER_DIR the folder of the reports
+# gcd_synth.tcl and HELDA_POWER_DIR the folder of the reports
 
 foreach name {FLOW_HOME HELDA_SEQ_LIBERTY HELDA_NETLIST HELDA_POWER_DIR} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {

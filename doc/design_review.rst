@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 26), the three cases of the second review that the architecture took in, and the faults found while the first cells were built. Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 34), the three cases of the second review that the architecture took in, the faults found while the first cells were built (B rows) and those found by running the tool as a new user (U rows). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Review of the architecture
 --------------------------
@@ -321,6 +321,72 @@ Found while measuring the landed solver and repairs
      - Every input pin carries ``internal_power`` without ``related_pin``: the supply energy of each edge that moves no output, over ``passive_power_template_7x1``, in every reachable state, with a ``when`` over the other inputs and the outputs and states within 2% merged (``helda.recognition.arcs.pin_states``, ``helda.characterise.flow.power_groups``). An edge that moves an output stays on its arc and is a scalar 0 on the pin.
      - ``tests/test_second_simulation.py::test_pin_energy_matches_a_second_simulation`` (DFFHQNx1 CLK with QN steady and DHLx1 D with the latch closed, within 3%), ``tests/test_pin_power.py`` (states, the 2% merge in both orders and just past it, a missing or garbled measure), ``tests/test_power_design.py`` (one DFFHQNx1 in OpenSTA against a hand sum of its events, within 5%), ``reports/power.md`` (gcd with the kit's and the sample library)
 
+Review of the change for layering, installation and scale-out
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - An interrupted cluster characterisation left running tasks that wrote run folders and ledger rows into the next command's build folder.
+     - high
+     - Cluster tasks run ngspice in a temporary folder of the worker and return their files, only the client writes ``build/``, and an error or interrupt sets a Dask ``Event`` that every running task polls. The Dask scale-out is not built.
+     - ``helda:cluster:interrupt``, ``helda:cluster:scheduler``
+   * - 28
+     - Dask's own retries of a lost task hid reruns from the run count.
+     - high
+     - A scheduler whose ``allowed-failures`` is not 0 is refused, and a lost task is resubmitted once by the client and counted. Not built.
+     - ``helda:cluster:retries``
+   * - 29
+     - The reuse key named the client's ngspice, so cluster results from another ngspice could enter the store.
+     - medium
+     - Each task returns its worker's ngspice version and the model and OSDI checksums, and a mismatch stops the command. Not built.
+     - ``helda:cluster:worker_key``
+   * - 30
+     - ``config`` imported the Liberty name pattern from the writer, characterise imported writers placed above it, and ``cli`` sat in the bottom layer.
+     - medium
+     - The package is split into nine layers numbered from the bottom, writers sit below characterise, the name pattern lives in ``helda/model.py``, and ``cli`` is the top layer.
+     - ``tests/test_layers.py`` (the real package, and copies with a planted upward import, absolute and relative, a syntax error and a module outside every layer, which must fail)
+   * - 31
+     - After the regrouping, the ``counted_twice`` patch named a moved file, ``helda paths`` and the mapping check read designs under ``tests/cases/``, ``helda devices`` would write into the installed package, and an install outside the checkout could not find its deck templates.
+     - medium
+     - Both fault patches change with the files they touch. Deck templates, Tcl scripts, check designs and the switch-resistance table are package data read through ``importlib.resources``. ``helda devices`` writes to ``build/devices/``, and ``make devices`` copies the table into the package. CI installs ``.[test]`` only, because the ``cluster`` extra waits for the scale-out (``helda:cluster:scheduler``).
+     - ``signoff run signoff/helda_ci.toml`` in ``.ci/run`` (faults ``removed_pullup`` and ``counted_twice`` caught), ``tests/test_wheel.py`` (wheel installed outside the checkout, every command that reads package data started from an empty folder, one template removed from a copy of the install, which must fail naming it)
+
+Found while measuring the landed repairs
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - Conditional arcs would reach SDF without their conditions, and the library lacked ``power_down_function`` and ``default_max_transition``.
+     - medium
+     - The Liberty writer adds ``sdf_cond`` beside every ``when``. The Verilog ``specify`` condition, ``power_down_function`` and ``default_max_transition`` are not written yet, and no sample arc has a ``when``.
+     - ``helda:format:sdf_cond``, ``helda:format:power_down``
+   * - 33
+     - The leakage operating point fails below about -25 °C, so ss_cold stops at its first leakage run.
+     - high
+     - Left to the corners work. A run that gives no value stays an error.
+     - ``helda:corner:ss_cold``
+   * - 34
+     - One Verilog model timed at tt fails sign-off at ss, whose delays lie above its ``specify`` values.
+     - medium
+     - Left to the corners work.
+     - ``helda:corner:ss``
+
 Found by running the tool as a new user
 ---------------------------------------
 
@@ -333,22 +399,22 @@ Found by running the tool as a new user
      - severity
      - fix
      - covered by
-   * - 27
+   * - U1
      - Ctrl-C was ignored by ``helda characterise``, which went on for minutes until SIGTERM ended it.
      - medium
      - SIGINT and SIGTERM are caught for the length of a command (``helda/interrupt.py``). The runners refuse queued runs and kill the runs in flight, which are recorded as ``stopped``, finished runs stay in the reuse store, nothing is written, and the command exits 130 or 143 with one line. The solver's workers ignore Ctrl-C.
      - ``tests/test_interrupt.py::test_sigint_stops_a_characterisation_and_its_finished_runs_are_reused`` (DHLx1 with a stub ngspice: status 130, at most two runs started after the signal, no process left, every finished run reused by the next command, which SIGTERM ends with 143), ``test_interrupt_kills_runs_in_flight_and_keeps_finished_ones``, ``test_deferred_work_stops_at_its_end_and_plain_work_at_once``
-   * - 28
+   * - U2
      - A second command on the same build folder emptied the first one's run folder, and the first died with a traceback.
      - high
      - A build folder is held by one command at a time through an ``flock`` on ``BUILD/helda.lock`` that names the holder (``helda/buildlock.py``). A second command is refused at once, and a lock left by a dead process is taken over with a note.
      - ``tests/test_interrupt.py::test_a_second_command_on_a_held_folder_is_refused_and_touches_nothing``, ``test_a_lock_of_a_process_that_no_longer_runs_is_taken_over``, ``test_a_garbled_lock_record_is_taken_over_and_named``
-   * - 29
+   * - U3
      - Conditions that a user causes ended in Python tracebacks.
      - medium
      - Every such exit is one ``helda: error:`` line with the cause and status 1.
      - ``tests/test_user_errors.py``
-   * - 30
+   * - U4
      - Whether a result depends on the worker count was not tested.
      - medium
      - No change was needed, and the test now guards the property. Unseen points come from a generator seeded for each table, a constraint table is filled row by row in one thread, and parallel delay points are keyed by their slew and load, not by the order in which they finish.

@@ -16,30 +16,76 @@ Flow
      - ``helda/netlist.py``
      - a ``Circuit``: devices on logical nets (parasitic resistors shorted), ground and coupling capacitance, and the ngspice view of the cell (device names with an ``N`` prefix, no ``W``)
    * - recognise
-     - ``helda/switch.py``, ``helda/recognise.py``
+     - ``helda/recognition/switch.py``, ``helda/recognition/recognise.py``
      - storage loops, the reachable state machine, the ``ff`` or ``latch`` group and each output's function
    * - discover
-     - ``helda/arcs.py``
+     - ``helda/recognition/arcs.py``
      - arcs with ``related_pin``, ``timing_type``, ``timing_sense`` and a sensitising sequence per edge
    * - screen
-     - ``helda/solver.py``, ``helda/devices.py``, ``helda/screen.py``
+     - ``helda/solver/transient.py``, ``helda/solver/devices.py``, ``helda/solver/screen.py``
      - every transition that a sequence relies on confirmed by the fast transient solver, arcs whose output does not move dropped, and the first bracket of each constraint search
    * - characterise
      - ``helda/characterise/``
      - delay, slew, constraint, pulse-width, capacitance, leakage and internal-power tables from ngspice
    * - write
-     - ``helda/liberty.py``
+     - ``helda/writers/liberty.py``
      - ``build/lib/CORNER/helda_asap7_seq_rvt_CORNER.lib``
    * - compare
-     - ``helda/compare.py``, ``helda/paths.py``
+     - ``helda/checks/compare.py``, ``helda/checks/paths.py``
      - ``reports/arcs_vs_kit.md``, ``reports/solver_vs_ngspice.md`` and the timed-path check
+
+Package layers
+--------------
+
+The package is layered in the order of the flow, with layer 1 at the bottom. A module imports only from its own layer and the lower-numbered ones, and ``helda/cli.py`` alone imports from every layer. ``tests/test_layers.py`` walks the imports of every module with ``ast`` and fails on an import from a higher layer, on a module that does not parse and on a module that no layer holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - package
+     - modules
+   * - 1
+     - ``helda/``
+     - ``model`` (with the Liberty name pattern), ``files``, ``interp``, ``netlist``, ``kit``, ``config``, ``buildlock``, ``interrupt``
+   * - 2
+     - ``helda/recognition/``
+     - ``switch``, ``logic``, ``recognise``, ``arcs``
+   * - 3
+     - ``helda/spice/``
+     - ``deck`` and the deck templates in ``decks/``, ``runner`` (the run pool, its reuse store and ledger), ``measure``
+   * - 4
+     - ``helda/solver/``
+     - ``devices`` (device tables and switch resistances), ``transient``, ``screen``, and the packaged ``switch_resistance.json``
+   * - 5
+     - ``helda/writers/``
+     - ``liberty``, ``verilog``
+   * - 6
+     - ``helda/characterise/``
+     - ``flow``, ``constraint``, ``refine``, ``report``, ``progress``
+   * - 7
+     - ``helda/checks/``
+     - ``compare``, ``paths``, ``mapping``, ``bench``, ``cibudget``, ``pending``, ``design_power``, with the Tcl scripts in ``tcl/`` and the designs in ``designs/``
+   * - 8
+     - ``helda/studies/``
+     - none yet (the studies are listed in ``signoff/pending``)
+   * - 9
+     - ``helda/cli.py``
+     - the command line
+
+Installation
+------------
+
+HELDA installs with pip from the checkout (``pip install .``) or from a wheel built there (``pip wheel --no-deps .``). The deck templates, the Tcl scripts, the designs that ``helda paths``, the mapping check and ``helda power`` read, and the switch-resistance table are package data, read through ``importlib.resources``, so an installed HELDA runs from any folder and needs no checkout. A package file missing from an install stops the command with ``package file NAME of PACKAGE is missing from the install``. ``helda devices`` writes its table to ``BUILD/devices/switch_resistance.json``, which commands with that build folder prefer over the packaged one, and ``make devices`` copies it into ``helda/solver/`` for a commit. Paths in reports are shown relative to the working folder.
+
+``tests/test_wheel.py`` builds the wheel from a copy of the sources, installs it with its dependencies into a fresh virtual environment outside the checkout, and starts from an empty folder each command that reads package data: ``helda discover DFFHQNx1`` (whose output must equal the checkout's), the one-table configuration ``tests/cases/wheel/one_table.toml``, and ``helda paths`` and ``helda power`` on the committed sample library. A copy of the install with one deck template removed must fail with that file named.
 
 Recognition
 -----------
 
-Each channel-connected component is solved as a resistive divider. A conducting device is a resistance of ``r / nfin``, with ``r`` per device type taken from one ngspice point per corner (``config/switch_resistance.json``, written by ``helda devices``). A node reads 0 below 40% of the supply, 1 above 60% and X between. Components whose nets follow one input pin alone (the clock inverters) are updated with that pin before the rest settle. After a vector settles, every node that no conducting path drives is set to X and the cell is settled again, so a node held only by charge is not taken for storage. The settle loop runs at most four times the number of components, and a vector that does not settle is an error.
+Each channel-connected component is solved as a resistive divider. A conducting device is a resistance of ``r / nfin``, with ``r`` per device type taken from one ngspice point per corner (``build/devices/switch_resistance.json`` where ``helda devices`` has written one, else the packaged ``helda/solver/switch_resistance.json``, which ``make devices`` renews). A node reads 0 below 40% of the supply, 1 above 60% and X between. Components whose nets follow one input pin alone (the clock inverters) are updated with that pin before the rest settle. After a vector settles, every node that no conducting path drives is set to X and the cell is settled again, so a node held only by charge is not taken for storage. The settle loop runs at most four times the number of components, and a vector that does not settle is an error.
 
-Storage loops are the cycles of the graph from each gate to the nets its channel reaches, with series stacks folded. The state machine is explored from power-up (all inputs low, every net X) by toggling one input at a time. A loop that changes only in transitions ending with the clock at one level and never while the clock stays there is an edge-triggered slave. Two loops of opposite levels of one clock make a flip-flop, and one loop that follows data while the clock holds one level makes a latch. ``next_state`` and ``data_in`` are the truth tables of the values captured over the other inputs, written as minimal sums of products (``helda/logic.py``).
+Storage loops are the cycles of the graph from each gate to the nets its channel reaches, with series stacks folded. The state machine is explored from power-up (all inputs low, every net X) by toggling one input at a time. A loop that changes only in transitions ending with the clock at one level and never while the clock stays there is an edge-triggered slave. Two loops of opposite levels of one clock make a flip-flop, and one loop that follows data while the clock holds one level makes a latch. ``next_state`` and ``data_in`` are the truth tables of the values captured over the other inputs, written as minimal sums of products (``helda/recognition/logic.py``).
 
 Netlists
 ~~~~~~~~
@@ -86,11 +132,11 @@ A delay arc exists where one input edge from a known state moves an output. The 
 Fast transient solver
 ---------------------
 
-The solver integrates the recognised cell on tables of its own devices. ``helda/devices.py`` sweeps each device that a cell uses (model, fin count and length) in ngspice once per process corner and temperature with ``decks/device_table.sp``. The drain current and the gate, drain and source charges (the BSIM-CMG ``qg``, ``qd`` and ``qs`` of the OSDI model) are taken on a 10 mV grid, with the gate-source voltage from -1.0 V to 1.0 V and the drain-source voltage from 0 to 1.0 V. PMOS tables are stored with both voltages and every value multiplied by -1, so one table form serves both types, and a device whose drain lies below its source is read with the two swapped. The tables are cached in ``build/devices/`` under the checksum of the model file, the process, the temperature, the device, the fin count and the length. The sweeps keep their own ledger in ``build/devices/runs/`` and are not counted against a configuration's run cap (six sweeps serve both sample cells at one corner). The bulk is tied to the source in the sweep, while the cell ties it to the rail, so a stacked device has no body effect in the solver.
+The solver integrates the recognised cell on tables of its own devices. ``helda/solver/devices.py`` sweeps each device that a cell uses (model, fin count and length) in ngspice once per process corner and temperature with ``helda/spice/decks/device_table.sp``. The drain current and the gate, drain and source charges (the BSIM-CMG ``qg``, ``qd`` and ``qs`` of the OSDI model) are taken on a 10 mV grid, with the gate-source voltage from -1.0 V to 1.0 V and the drain-source voltage from 0 to 1.0 V. PMOS tables are stored with both voltages and every value multiplied by -1, so one table form serves both types, and a device whose drain lies below its source is read with the two swapped. The tables are cached in ``build/devices/`` under the checksum of the model file, the process, the temperature, the device, the fin count and the length. The sweeps keep their own ledger in ``build/devices/runs/`` and are not counted against a configuration's run cap (six sweeps serve both sample cells at one corner). The bulk is tied to the source in the sweep, while the cell ties it to the rail, so a stacked device has no body effect in the solver.
 
 The circuit is the recognised netlist with the parasitic resistors shorted, the ground capacitance of each logical net, the coupling capacitors and the output load. Every node starts at 0 V, as ngspice does with ``uic`` and no ``.ic``, and the first step and the step after every corner of a source are backward Euler. Every other step is trapezoidal on the node charges, with the step taken from a local truncation error of at most 1 mV against a quadratic predictor, between 0.1 ps and 5 ps, and landing on every corner of the sources. Newton takes at most 20 iterations a step, moves no node by more than 0.2 V an iteration and stops when the largest move is below 10 uV. A step that does not converge is halved, at most six times, and then the run fails with the time named.
 
-The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the load, ``.temp``, ``.param vdd``, the end of ``.tran`` and the ``.meas`` statements of ``helda/characterise/measure.py`` (``trig``/``targ``, ``when`` with ``cross=last``, ``find at``, ``max`` and ``min``). Any other statement stops it. A run is done, did not switch or is an error by the same rules as an ngspice run.
+The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the load, ``.temp``, ``.param vdd``, the end of ``.tran`` and the ``.meas`` statements of ``helda/spice/measure.py`` (``trig``/``targ``, ``when`` with ``cross=last``, ``find at``, ``max`` and ``min``). Any other statement stops it. A run is done, did not switch or is an error by the same rules as an ngspice run.
 
 The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. A configuration with ``solver = false`` under ``[characterise]`` skips the screening and brackets each first entry by a coarse bisection in ngspice instead. The third use, the first bracket of the inversion search, waits for the inversion study.
 
@@ -120,7 +166,7 @@ A configuration is a TOML file (``config/ci_sample.toml``, ``config/asap7_seq_r.
 Characterisation
 ----------------
 
-Every run is a deck from ``decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step (2 ps for an input pin's energy, whose supply charge moved by up to 3% between a 5 ps and a 2 ps step). A run that passes its guard or collapses its time step is rerun at 4 ps and then 3 ps (1.5 ps and 1 ps), each rerun counted in the ledger, and an error after that. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
+Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step (2 ps for an input pin's energy, whose supply charge moved by up to 3% between a 5 ps and a 2 ps step). A run that passes its guard or collapses its time step is rerun at 4 ps and then 3 ps (1.5 ps and 1 ps), each rerun counted in the ledger, and an error after that. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
 
 .. list-table::
    :header-rows: 1
@@ -215,13 +261,13 @@ The run cap counts the ngspice runs that this command starts, reruns included. R
 Verification
 ------------
 
-``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order. Every report lists its rows by cell, table and point, and names its runs in that order, so a second run of the same commit writes the same report apart from times, CPU seconds and reruns.
+``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``helda/checks/tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order. Every report lists its rows by cell, table and point, and names its runs in that order, so a second run of the same commit writes the same report apart from times, CPU seconds and reruns.
 
-Every row of ``signoff/pending`` is a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM`` and a reason that opens with ``not built yet:``, ``not measured:``, ``figure not met:``, ``model misses:`` or ``tool:``. The project's own rows have the name ``helda`` and the kinds cell, arc, corner, study, fault, budget, bench and refine, and a row that reports a figure not met or a model miss gives the measured figure with its unit. Accuracy checks never stand on that list: a row keyed by signoff's ``reference`` or ``arcs``, or by the project's unseen points, timed paths, solver comparison or constraint bounds, fails the tests (``helda/pending.py``, ``tests/test_pending.py``), and so does a row that cannot be read.
+Every row of ``signoff/pending`` is a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM`` and a reason that opens with ``not built yet:``, ``not measured:``, ``figure not met:``, ``model misses:`` or ``tool:``. The project's own rows have the name ``helda`` and the kinds cell, arc, corner, study, fault, budget, bench, refine, flavour, cluster and format, and a row that reports a figure not met or a model miss gives the measured figure with its unit. Accuracy checks never stand on that list: a row keyed by signoff's ``reference`` or ``arcs``, or by the project's unseen points, timed paths, solver comparison or constraint bounds, fails the tests (``helda/checks/pending.py``, ``tests/test_pending.py``), and so does a row that cannot be read.
 
-The tests also map a small design (``tests/cases/map``) onto the written flip-flop and latch and the kit's gates in Yosys and count every mapped cell. Yosys hands the gate mapping to ``yosys-abc``, which reads its commands through readline, and yosys waits for the echo of each command. Without a terminal readline takes the screen as 80 columns and redraws a longer line from its far end, so the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script`` came back cut and yosys waited for ever, with ``TERM`` unset or ``dumb`` and a ``TMPDIR`` of 36 characters or more, and also with an ``inputrc`` that sets ``horizontal-scroll-mode``. Each map therefore runs yosys with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, refuses a scratch folder too long for that line, and keeps its 300 s time-out, after which the map fails.
+The tests also map a small design (``helda/checks/designs/map/``) onto the written flip-flop and latch and the kit's gates in Yosys and count every mapped cell. Yosys hands the gate mapping to ``yosys-abc``, which reads its commands through readline, and yosys waits for the echo of each command. Without a terminal readline takes the screen as 80 columns and redraws a longer line from its far end, so the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script`` came back cut and yosys waited for ever, with ``TERM`` unset or ``dumb`` and a ``TMPDIR`` of 36 characters or more, and also with an ``inputrc`` that sets ``horizontal-scroll-mode``. Each map therefore runs yosys with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, refuses a scratch folder too long for that line, and keeps its 300 s time-out, after which the map fails.
 
 Design power
 ------------
 
-``make power`` runs ``helda power`` and copies its report ``build/power/power.md`` to ``reports/power.md``. The ORFS design gcd is synthesised by ``yosys -c tcl/gcd_synth.tcl`` onto the kit's RVT TT gate libraries with every flip-flop on DFFHQNx1, and ``tcl/power.tcl`` runs ``report_power`` in OpenSTA on that netlist twice, once with the kit's sequential library and once with a HELDA library (``samples/helda_asap7_seq_rvt_tt.lib`` unless ``helda power LIBERTY`` names another). Both runs use the design's ``constraint.sdc``, 20 ps clock and input transitions and OpenSTA's default activities. The report gives the Sequential row of each run and the ratio of HELDA's Sequential internal power to the kit's, with the commit, the commands and every warning OpenSTA printed. It also lists the rise and fall energy of every input pin of the HELDA library at 20 ps, in each state of the other pins and the outputs, beside the kit's. The kit splits each state between a VDD and a VSS group, which OpenSTA adds, so the cycle sums (rise plus fall, both groups) are compared. A failed tool, a missing library, a flip-flop left off DFFHQNx1 or a ``report_power`` table that does not parse stops the command with an error, and no report is written.
+``make power`` runs ``helda power`` and copies its report ``build/power/power.md`` to ``reports/power.md``. The ORFS design gcd is synthesised by ``yosys -c helda/checks/tcl/gcd_synth.tcl`` onto the kit's RVT TT gate libraries with every flip-flop on DFFHQNx1, and ``helda/checks/tcl/power.tcl`` runs ``report_power`` in OpenSTA on that netlist twice, once with the kit's sequential library and once with a HELDA library (``samples/helda_asap7_seq_rvt_tt.lib`` unless ``helda power LIBERTY`` names another). Both runs use the design's ``constraint.sdc``, 20 ps clock and input transitions and OpenSTA's default activities. The report gives the Sequential row of each run and the ratio of HELDA's Sequential internal power to the kit's, with the commit, the commands and every warning OpenSTA printed. It also lists the rise and fall energy of every input pin of the HELDA library at 20 ps, in each state of the other pins and the outputs, beside the kit's. The kit splits each state between a VDD and a VSS group, which OpenSTA adds, so the cycle sums (rise plus fall, both groups) are compared. A failed tool, a missing library, a flip-flop left off DFFHQNx1 or a ``report_power`` table that does not parse stops the command with an error, and no report is written.

@@ -4,9 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from helda.files import read_text
-from helda.model import Corner, HeldaError
+from helda.model import NAME, Corner, HeldaError
 from helda.netlist import PROCESSES
-from helda.writers.liberty import NAME
 
 
 @dataclass
@@ -22,6 +21,7 @@ class Config:
     max_runs: int = 5000
     refine: bool = True
     solver: bool = True
+    arcs: list[tuple[str, ...]] | None = None     # (pin, related_pin, timing_type[, edge]); None keeps every arc
     netlist: Path | None = None
     extra: dict = field(default_factory=dict)
 
@@ -116,19 +116,42 @@ def load(path) -> Config:
     run = data.get("characterise", {})
     if not isinstance(run, dict):
         raise HeldaError(f"{path}: characterise must be a [characterise] table, not {run!r}")
-    allowed = {"workers", "seed", "unseen_per_table", "max_runs", "refine", "solver"}
+    allowed = {"workers", "seed", "unseen_per_table", "max_runs", "refine", "solver", "arcs"}
     if set(run) - allowed:
         raise HeldaError(f"{path}: unknown [characterise] keys {sorted(set(run) - allowed)}")
     where = f"{path}: [characterise]"
     workers = run.get("workers")
     if workers is not None:
         workers = _count(workers, f"{where} workers", least=1)
+    arcs = _arc_entries(run["arcs"], f"{where} arcs") if "arcs" in run else None
     return Config(path, data["kit"], data["library"], list(cells), corners,
                   workers=workers, seed=_count(run.get("seed", 1), f"{where} seed", least=0),
                   unseen_per_table=_count(run.get("unseen_per_table", 3), f"{where} unseen_per_table", least=0),
                   max_runs=_count(run.get("max_runs", 5000), f"{where} max_runs", least=1),
                   refine=_flag(run.get("refine", True), f"{where} refine"),
-                  solver=_flag(run.get("solver", True), f"{where} solver"), netlist=netlist)
+                  solver=_flag(run.get("solver", True), f"{where} solver"), arcs=arcs, netlist=netlist)
+
+
+def _arc_entries(value, what: str) -> list[tuple[str, ...]]:
+    if not isinstance(value, list) or not all(isinstance(entry, str) for entry in value):
+        raise HeldaError(f"{what} must be a list of strings such as \"Q D combinational rise\", not {value!r}")
+    if not value:
+        raise HeldaError(f"{what} is empty, so no arc would be characterised")
+    entries = []
+    for text in value:
+        words = tuple(text.split())
+        if len(words) not in (3, 4):
+            raise HeldaError(f"{what} entry {text!r} has {len(words)} words, not PIN RELATED_PIN TIMING_TYPE "
+                             "and an optional rise or fall")
+        if len(words) == 4 and words[3] not in ("rise", "fall"):
+            raise HeldaError(f"{what} entry {text!r} ends in {words[3]!r}, not rise or fall")
+
+        # an entry without an edge names both, so it overlaps any entry of the same arc
+        for earlier in entries:
+            if earlier[:3] == words[:3] and (len(earlier) == 3 or len(words) == 3 or earlier[3] == words[3]):
+                raise HeldaError(f"{what} entry {text!r} repeats {' '.join(earlier)!r}")
+        entries.append(words)
+    return entries
 
 
 def _number(value, what: str) -> float:

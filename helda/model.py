@@ -1,4 +1,8 @@
+import re
 from dataclasses import dataclass, field
+
+# a Liberty identifier, with an optional bus index
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?")
 
 
 class HeldaError(Exception):

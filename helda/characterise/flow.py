@@ -3,7 +3,7 @@ from string import Template
 import random
 import threading
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from helda import interrupt
@@ -70,6 +70,7 @@ class CellResult:
     screen_runs: int = 0
     capacitance: dict[str, dict[str, list]] = field(default_factory=dict)   # pin -> edge -> (state, fF)
     pin_energy: dict[str, list[dict]] = field(default_factory=dict)         # pin -> measured states
+    selected: list[str] | None = None                                       # arcs kept by the arcs key
 
 
 class Budget:
@@ -234,6 +235,39 @@ def _alike(first: dict, second: dict, percent: float) -> bool:
         if a is not None and not within(a, b, percent):
             return False
     return True
+
+
+def arc_edges(arc: Arc) -> list[str]:
+    return [f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}" for edge in sorted(arc.sequences)]
+
+
+def select_arcs(arcs: dict[str, list[Arc]], entries: list[tuple[str, ...]], where: str,
+                kind: str = "discovered") -> dict[str, list[Arc]]:
+    """The arcs of each cell that the entries of the arcs key name, cut to the edges they name."""
+    used = set()
+    selected = {}
+    for cell, listed in arcs.items():
+        selected[cell] = []
+        for arc in listed:
+            edges = set()
+            for entry in entries:
+                if entry[:3] == (arc.pin, arc.related_pin, arc.timing_type):
+                    named = set(entry[3:] or arc.sequences) & set(arc.sequences)
+                    if named:
+                        used.add(entry)
+                        edges |= named
+            if edges:
+                selected[cell].append(replace(
+                    arc, sequences={edge: arc.sequences[edge] for edge in sorted(edges)},
+                    alternatives={edge: arc.alternatives[edge] for edge in sorted(edges) if edge in arc.alternatives}))
+
+    # an entry that names nothing would leave its arc out without a word
+    unused = [repr(" ".join(entry)) for entry in entries if entry not in used]
+    if len(unused) == 1:
+        raise HeldaError(f"{where}: arcs entry {unused[0]} matches no {kind} arc of {', '.join(arcs)}")
+    if unused:
+        raise HeldaError(f"{where}: arcs entries {', '.join(unused)} match no {kind} arc of {', '.join(arcs)}")
+    return selected
 
 
 def solver_bracket(below: float, above: float, pulse: bool) -> tuple[float, float]:
@@ -732,7 +766,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         resistance = switch_resistance(corner, model_file, kit.osdi, build / "devices")
         circuits = read_cells(config.netlist_file(kit), config.cells)
 
-        def one(cell):
+        def prepare(cell):
             circuit = circuits[cell]
             behaviour = recognise(circuit, resistance)
             arcs = discover(behaviour)
@@ -743,16 +777,28 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
                 arcs = screened.arcs
                 dropped = [f"{arc.pin} {arc.related_pin} {arc.timing_type}: {why}" for arc, why in screened.dropped]
                 screen_runs = screened.runs
+            return circuit, behaviour, arcs, solver, dropped, screen_runs
+
+        def one(cell):
+            circuit, behaviour, arcs, solver, dropped, screen_runs = prepared[cell]
             job = CellJob(circuit, behaviour, arcs, corner, model_file, header, runner, budget,
                           config.seed, config.unseen_per_table, config.refine, workers, solver, progress)
             progress.expect(circuit.name, job.table_count())
             model = job.run()
+            selected = None if config.arcs is None else [label for arc in arcs for label in arc_edges(arc)]
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
-                              dropped, screen_runs, job.capacitance_states, job.pin_energy_states)
+                              dropped, screen_runs, job.capacitance_states, job.pin_energy_states, selected)
 
         # cells run side by side, because each keeps only a few searches busy at a time
         with solver_pool(workers) as processes:
             try:
+                # every cell is recognised and screened before any runs, because an arcs entry may name any cell
+                prepared = dict(zip(config.cells, runner.map(prepare, config.cells, len(config.cells))))
+                if config.arcs is not None:
+                    chosen = select_arcs({cell: prepared[cell][2] for cell in config.cells}, config.arcs,
+                                         f"{config.path} at {corner.name}",
+                                         "discovered and screened" if config.solver else "discovered")
+                    prepared = {cell: (*prepared[cell][:2], chosen[cell], *prepared[cell][3:]) for cell in config.cells}
                 results: list[CellResult] = runner.map(one, config.cells, len(config.cells))
             finally:
                 progress.finish()
@@ -761,9 +807,12 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         kept = [r.model for r in results if r.model is not None]
         lib_path = build / "lib" / corner.name / f"{config.library}_{corner.name}.lib"
         if kept:
+            comment = (f"generated by helda characterise {shown(config.path)} (corner {corner.name}) from "
+                       f"ngspice runs of {config.netlist_file(kit).name}; make samples copies it to samples/")
+            if config.arcs is not None:
+                comment += "; partial, with only the arcs that its arcs key names"
             write_library(lib_path, name=f"{config.library}_{corner.name}", header=header, corner=corner,
-                          cells=kept, comment=f"generated by helda characterise {shown(config.path)} (corner {corner.name}) from "
-                                              f"ngspice runs of {config.netlist_file(kit).name}; make samples copies it to samples/")
+                          cells=kept, comment=comment)
             written.append(lib_path)
             interrupt.wrote(lib_path)
         from helda.characterise.report import write_reports

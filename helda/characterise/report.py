@@ -39,6 +39,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         "cpu_seconds": round(cpu, 1),
         "wall_seconds": round(seconds, 1),
         "workers": workers,
+        "arcs_key": None if config.arcs is None else [" ".join(entry) for entry in config.arcs],
         "cells": {},
     }
     for result in results:
@@ -47,6 +48,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
             "misses": result.misses,
             "dropped_by_solver": result.dropped,
             "screen_runs": result.screen_runs,
+            "arcs_kept": result.selected,
             "capacitance_ff": {pin: {edge: [{"state": state, "value": value} for state, value in listed]
                                      for edge, listed in sorted(edges.items())}
                                for pin, edges in sorted(result.capacitance.items())},
@@ -66,8 +68,12 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
     (folder / f"characterise_{corner.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     command = f"helda characterise {shown(config.path)}"
+    partial = []
+    if config.arcs is not None:
+        kept = "; ".join(f"{result.name} ({', '.join(result.selected)})" for result in results if result.selected)
+        partial = [f"The library is partial. The arcs key of [characterise] kept only these arcs: {kept}.", ""]
     lines = [f"# Budget of {shown(config.path)} at {corner.name}", "",
-             f"Made by `{command}` with {workers} workers.", "",
+             f"Made by `{command}` with {workers} workers.", "", *partial,
              "| figure | value |", "|---|---|",
              f"| ngspice runs started by this command, reruns included | {attempts} |",
              f"| results reused from earlier commands | {reused} |",
@@ -109,7 +115,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
              f"(delay and slew: interpolated against ngspice; constraints: two runs, pass at the interpolated "
              f"value plus the bound and fail at it less the bound) and at {config.unseen_per_table} unseen "
              f"points drawn with seed {config.seed} from its interior, simulated afresh. The bound is 5% or "
-             "2 ps, whichever is larger.", ""]
+             "2 ps, whichever is larger.", "", *partial]
     for result in results:
         state = "written" if result.model is not None else "left out"
         lines += [f"## {result.name} ({state})", "",

@@ -6,7 +6,8 @@ from pathlib import Path
 from helda.model import HeldaError
 
 PROJECT = "helda"
-PROJECT_KINDS = ("cell", "arc", "corner", "study", "fault", "budget", "bench", "refine")
+PROJECT_KINDS = ("cell", "arc", "corner", "study", "fault", "budget", "bench", "refine", "flavour", "cluster",
+                 "format")
 OPENINGS = ("not built yet:", "not measured:", "figure not met:", "model misses:", "tool:")
 MEASURED_OPENINGS = ("figure not met:", "model misses:")
 

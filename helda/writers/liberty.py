@@ -3,7 +3,7 @@ import numbers
 import re
 from pathlib import Path
 
-from helda.model import CellModel, Corner, HeldaError, Header, PinModel, StateGroup, Table, Template
+from helda.model import NAME, CellModel, Corner, HeldaError, Header, PinModel, StateGroup, Table, Template
 
 UNITS = (
     "time_unit",
@@ -56,8 +56,6 @@ POWER_PIN = "VDD"
 GROUND_PIN = "VSS"
 INPUT_LEVELS = "default_VDD_VSS_input"
 OUTPUT_LEVELS = "default_VDD_VSS_output"
-
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?")
 
 
 def write_library(path, *, name: str, header: Header, corner: Corner,

@@ -14,6 +14,8 @@ Pass the tests (this builds the sample first when it is missing, because several
 
 Both commands create `.venv` and install the package with its pinned dependencies from PyPI.
 
+HELDA also installs on its own with `pip install .` from the checkout, or from a wheel, and then runs from any folder, because its deck templates, Tcl scripts, check designs and switch-resistance table are package data.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -35,7 +37,7 @@ Both commands create `.venv` and install the package with its pinned dependencie
 | `helda characterise config/NAME.toml` | characterises every cell at every corner of a configuration, writes `build/lib/CORNER/*.lib` and `build/reports/` |
 | `helda compare [config]` | writes `reports/arcs_vs_kit.md` |
 | `helda compare solver CELL...` | the solver against ngspice on every arc of the cells, after `helda characterise`; writes `reports/solver_vs_ngspice.md` and fails on a miss |
-| `helda devices [config]` | measures the switch-level on-resistances and writes `config/switch_resistance.json` |
+| `helda devices [config]` | measures the switch-level on-resistances and writes `build/devices/switch_resistance.json`, which commands with that build folder prefer over the packaged table; `make devices` copies it into `helda/solver/` |
 | `make samples` | copies the tt library of the sample to `samples/` and renews the reports |
 | `helda ci-budget LOG` | reads the part times and run count of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`) |
 | `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets in `build/bench/`. Its report names the commit and date of the run and is copied to `reports/bench.md`, which `make samples` appends to `reports/budget.md` |

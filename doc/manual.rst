@@ -162,6 +162,10 @@ A configuration is a TOML file (``config/ci_sample.toml``, ``config/asap7_seq_r.
      - ``false`` where the kit ships no Liberty at this point (default ``true``)
    * - ``[characterise]`` ``workers``, ``seed``, ``unseen_per_table``, ``max_runs``, ``refine``, ``solver``
      - ngspice runs at a time, the seed of the unseen points, unseen points per table, the cap of ngspice runs, middle refinement on or off, solver screening and brackets on or off
+   * - ``[characterise]`` ``arcs``
+     - only these arcs are characterised, each given as ``PIN RELATED_PIN TIMING_TYPE`` with an optional ``rise`` or ``fall`` for one output or constrained edge (for example ``"Q D combinational rise"``)
+
+The ``arcs`` key serves debugging and the install test. Capacitance, leakage and input-pin power are still measured, so each cell stays a complete Liberty cell, but the library lacks every arc that the key leaves out. Its header comment and both characterisation reports say so and list the kept arcs. An entry that matches no discovered (and, with the solver on, screened) arc of any cell stops the command before its first run, and so does a repeated or garbled entry.
 
 Characterisation
 ----------------

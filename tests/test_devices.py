@@ -1,11 +1,15 @@
+import json
 import re
+from importlib import resources
 
 import numpy as np
 import pytest
 
+from helda.files import package_file
 from helda.model import HeldaError
 from helda.netlist import kit_paths
-from helda.solver.devices import DeviceTable, device_table, read_sweep, table_key
+from helda.solver.devices import (DeviceTable, device_table, read_sweep, resistance_file, stored_resistance,
+                                  table_key)
 from helda.spice.runner import RunRequest, Runner, count_runs, read_ledger
 
 LENGTH = 2e-8
@@ -219,3 +223,52 @@ def test_read_sweep_failures(tmp_path, change):
         write(path, sweep_data("pmos"))
     with pytest.raises(HeldaError, match="device table"):
         read_sweep(path, "nmos")
+
+
+# switch-resistance table: measured in the build folder, else packaged
+
+def write_table(build, nmos, pmos):
+    folder = build / "devices"
+    folder.mkdir(parents=True)
+    table = {"generator": "test", "process": {"TT": {"nmos": nmos, "pmos": pmos, "vdd": 0.7, "temp": 25.0}}}
+    (folder / "switch_resistance.json").write_text(json.dumps(table))
+
+
+def test_packaged_table_without_a_build_table(tmp_path):
+    packaged = json.loads(resources.files("helda.solver").joinpath("switch_resistance.json").read_text())
+    expected = {kind: packaged["process"]["TT"][kind] for kind in ("nmos", "pmos")}
+    assert resistance_file(tmp_path / "build") == resistance_file(None)
+    assert stored_resistance("TT", tmp_path / "build") == expected
+    assert stored_resistance("TT") == expected
+
+
+def test_build_table_is_preferred(tmp_path):
+    write_table(tmp_path / "build", 1234.0, 5678.0)
+    assert resistance_file(tmp_path / "build") == tmp_path / "build" / "devices" / "switch_resistance.json"
+    assert stored_resistance("TT", tmp_path / "build") == {"nmos": 1234.0, "pmos": 5678.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{", "switch_resistance.json: no switch resistances for TT"),
+    ('{"process": {"FF": {"nmos": 1, "pmos": 2}}}', "no switch resistances for TT"),
+    ('{"process": {"TT": {"nmos": 1}}}', "no switch resistances for TT"),
+])
+def test_garbled_build_table_fails(tmp_path, text, message):
+    (tmp_path / "build" / "devices").mkdir(parents=True)
+    (tmp_path / "build" / "devices" / "switch_resistance.json").write_text(text)
+    with pytest.raises(HeldaError, match=message):
+        stored_resistance("TT", tmp_path / "build")
+
+
+def test_build_table_for_another_process_fails(tmp_path):
+    write_table(tmp_path / "build", 1234.0, 5678.0)
+    with pytest.raises(HeldaError, match="no switch resistances for SS"):
+        stored_resistance("SS", tmp_path / "build")
+
+
+def test_missing_package_file_is_named():
+    with pytest.raises(HeldaError, match="package file decks/none.sp of helda.spice is missing from the install"):
+        package_file("helda.spice", "decks", "none.sp")
+    with pytest.raises(HeldaError, match="package helda.absent is not installed"):
+        package_file("helda.absent", "decks", "delay.sp")
+    assert package_file("helda.spice", "decks", "delay.sp").read_text().startswith("HELDA delay and slew")

@@ -352,12 +352,12 @@ Review of the change for layering, installation and scale-out
      - ``config`` imported the Liberty name pattern from the writer, characterise imported writers placed above it, and ``cli`` sat in the bottom layer.
      - medium
      - The package is split into nine layers numbered from the bottom, writers sit below characterise, the name pattern lives in ``helda/model.py``, and ``cli`` is the top layer.
-     - ``tests/test_layers.py`` (the real package, and copies with a planted upward import, absolute and relative, a syntax error and a module outside every layer, which must fail)
+     - ``tests/test_layers.py::test_package_follows_layers`` (the real package), ``test_upward_import_fails`` (absolute, relative and nested imports planted in a copy), ``test_syntax_error_fails``, ``test_module_outside_layers_fails``, ``test_same_layer_and_downward_imports_pass``, ``test_studies_module_is_layer_8``
    * - 31
      - After the regrouping, the ``counted_twice`` patch named a moved file, ``helda paths`` and the mapping check read designs under ``tests/cases/``, ``helda devices`` would write into the installed package, and an install outside the checkout could not find its deck templates.
      - medium
      - Both fault patches change with the files they touch. Deck templates, Tcl scripts, check designs and the switch-resistance table are package data read through ``importlib.resources``. ``helda devices`` writes to ``build/devices/``, and ``make devices`` copies the table into the package. CI installs ``.[test]`` only, because the ``cluster`` extra waits for the scale-out (``helda:cluster:scheduler``).
-     - ``signoff run signoff/helda_ci.toml`` in ``.ci/run`` (faults ``removed_pullup`` and ``counted_twice`` caught), ``tests/test_wheel.py`` (wheel installed outside the checkout, every command that reads package data started from an empty folder, one template removed from a copy of the install, which must fail naming it)
+     - ``signoff run signoff/helda_ci.toml`` in ``.ci/run`` (faults ``removed_pullup`` and ``counted_twice`` caught), ``tests/test_wheel.py::test_discover_matches_the_checkout``, ``test_one_table_library_from_an_empty_folder``, ``test_paths_and_power_from_an_empty_folder`` (the wheel installed in a fresh virtual environment, each command started from an empty folder), ``test_missing_deck_template_is_named`` (one template removed from a copy of the install), and the first ``make sample`` after the move, which reused every run of the last build
 
 Found while measuring the landed repairs
 ----------------------------------------

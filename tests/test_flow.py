@@ -118,7 +118,7 @@ def test_sample_runs_fit_the_cap():
     # two-core CI run of reports/budget.md set so that CI ends within 45 minutes
     config = load(SAMPLE)
     runs = len(read_ledger(BUILD / "runs" / "tt"))
-    assert 0 < runs <= config.max_runs == 9900
+    assert 0 < runs <= config.max_runs == 6000
 
 
 def test_no_table_equals_the_kit(tmp_path):

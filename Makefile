@@ -53,6 +53,7 @@ power: venv
 	$(HELDA) power
 	mkdir -p reports
 	cp build/power/power.md reports/power.md
+	$(PYTHON) tests/cases/power/gcd/refresh.py build/power
 
 devices: venv
 	$(HELDA) devices config/asap7_seq_r.toml

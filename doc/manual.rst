@@ -275,3 +275,5 @@ Design power
 ------------
 
 ``make power`` runs ``helda power`` and copies its report ``build/power/power.md`` to ``reports/power.md``. The ORFS design gcd is synthesised by ``yosys -c helda/checks/tcl/gcd_synth.tcl`` onto the kit's RVT TT gate libraries with every flip-flop on DFFHQNx1, and ``helda/checks/tcl/power.tcl`` runs ``report_power`` in OpenSTA on that netlist twice, once with the kit's sequential library and once with a HELDA library (``samples/helda_asap7_seq_rvt_tt.lib`` unless ``helda power LIBERTY`` names another). Both runs use the design's ``constraint.sdc``, 20 ps clock and input transitions and OpenSTA's default activities. The report gives the Sequential row of each run and the ratio of HELDA's Sequential internal power to the kit's, with the commit, the commands and every warning OpenSTA printed. It also lists the rise and fall energy of every input pin of the HELDA library at 20 ps, in each state of the other pins and the outputs, beside the kit's. The kit splits each state between a VDD and a VSS group, which OpenSTA adds, so the cycle sums (rise plus fall, both groups) are compared. A failed tool, a missing library, a flip-flop left off DFFHQNx1 or a ``report_power`` table that does not parse stops the command with an error, and no report is written.
+
+``make power`` also copies the run's OpenSTA logs and reports, the cell types of the mapped netlist and the tool versions into ``tests/cases/power/gcd/`` (``tests/cases/power/gcd/refresh.py``). ``tests/test_design_power.py`` renders the report again from these outputs and the committed sample library and compares it with ``reports/power.md``, so a sample library changed without a new ``make power`` fails the tests.

@@ -175,6 +175,13 @@ def test_bad_bracket_fails(low, high):
         search(EdgeProbe(0.0), low, high, entry="setup")
 
 
+@pytest.mark.parametrize("low, high", [(3.0, 1.0), (1.0, -3.0)])
+def test_inverted_bracket_is_named_low_end_first(low, high):
+    with pytest.raises(HeldaError) as caught:
+        search(EdgeProbe(0.0), low, high, entry="setup")
+    assert str(caught.value) == f"setup: bracket ({low}, {high}) is not an interval"
+
+
 # table fill
 
 INDEX = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]

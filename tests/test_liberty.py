@@ -177,6 +177,24 @@ def test_library_header():
     assert render().startswith("/* written by helda.writers.liberty for its tests */\nlibrary (helda_test) {\n")
 
 
+def test_templates_read_back_as_the_header_gives_them():
+    header = load_header()
+    assert {(template.kind, len(template.variables)) for template in header.templates.values()} == {
+        (kind, count) for kind in liberty.TEMPLATE_KINDS for count in (1, 2)}
+    library = parse_liberty(render())
+    groups = {group.args[0]: group for kind in liberty.TEMPLATE_KINDS for group in library.get_groups(kind)}
+    assert sorted(groups) == sorted(header.templates)
+    for name, template in header.templates.items():
+        group = groups[name]
+        count = len(template.variables)
+        assert group.group_name == template.kind
+        assert [attribute.name for attribute in group.attributes] == (
+            [f"variable_{n}" for n in range(1, count + 1)] + [f"index_{n}" for n in range(1, count + 1)]), name
+        assert [group[f"variable_{n}"] for n in range(1, count + 1)] == template.variables, name
+        for n, index in enumerate(template.indices, start=1):
+            assert group.get_array(f"index_{n}").tolist() == [index], f"{name} index_{n}"
+
+
 def test_corner_sets_nominal_conditions():
     header = load_header()
     text = render(corner=Corner("low", "TT", 0.55, -40.0), header=header)

@@ -228,7 +228,7 @@ def test_tool_version_is_the_first_line_of_the_tool_output():
 @pytest.mark.parametrize("command, message", [
     ([sys.executable, "-c", "import sys; print('3.1.0'); sys.exit(1)"], "exited with status 1"),
     ([sys.executable, "-c", "pass"], "exited with status 0"),
-    (["nokit-version-tool"], "failed"),
+    (["helda-no-such-tool"], "failed"),
 ])
 def test_tool_version_fails_on_an_error_or_no_output(command, message):
     with pytest.raises(HeldaError, match=message):

@@ -2,15 +2,17 @@
 """Copies the tool outputs of one `helda power` run into this folder.
 
 `make power` calls it after the report is copied to reports/power.md, so the outputs here are
-the ones that report was rendered from.
+the ones that report was rendered from. The logs name the flow's files from $FLOW_HOME on and the
+project's files from the project folder on.
 """
 import json
-import shutil
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+PROJECT = HERE.parents[3]
 RUNS = ("kit", "helda")
 STA_FILES = ("sta.log", "power.rpt", "flops.rpt")
 TOP = "gcd"
@@ -21,6 +23,16 @@ def version(command: list[str], target: Path) -> None:
     if done.returncode != 0:
         sys.exit(f"{' '.join(command)} exited with status {done.returncode}")
     target.write_text(done.stdout + done.stderr)
+
+
+def sta_output(source: Path, target: Path) -> None:
+    text = source.read_text()
+    home = os.environ.get("FLOW_HOME")
+    if home:
+        for prefix in {str(Path(home).resolve()), home.rstrip("/")}:
+            text = text.replace(prefix + "/", "$FLOW_HOME/")
+    text = text.replace(str(PROJECT) + "/", "")
+    target.write_text(text)
 
 
 def cell_types(source: Path, target: Path) -> None:
@@ -47,7 +59,7 @@ def main() -> None:
     for run in RUNS:
         (HERE / run).mkdir(exist_ok=True)
         for name in STA_FILES:
-            shutil.copyfile(build / run / name, HERE / run / name)
+            sta_output(build / run / name, HERE / run / name)
     cell_types(mapped, HERE / "gcd_cells.json")
     version(["yosys", "-V"], HERE / "yosys_version.txt")
     version(["sta", "-version"], HERE / "sta_version.txt")

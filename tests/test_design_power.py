@@ -263,7 +263,7 @@ def test_render_on_the_committed_outputs_gives_the_committed_report(monkeypatch)
              "OpenSTA": tool_version(printed(GCD / "sta_version.txt"))}
     result = DesignPower(synthesis, runs, tools, ROOT / "build" / "power" / "power.md", command, made.group(2), pins)
 
-    # the ratio by hand from the two Sequential rows of power.rpt
+    # the ratio recomputed from the Sequential rows of the two power.rpt files
     rows = [parse_power((GCD / label / "power.rpt").read_text())["Sequential"].internal for label in ("kit", "helda")]
     assert f"internal power is {rows[1] / rows[0]:.3f} of the kit's" in committed
     assert render(result, kit.flow_home) == committed, (

@@ -1,8 +1,12 @@
 PYTHON ?= .venv/bin/python
 HELDA ?= $(PYTHON) -m helda.cli
 SAMPLE_LIB = build/lib/tt/helda_asap7_seq_rvt_tt.lib
+LIBRARY_BUILD = build/library
+LIBRARY_LIB = $(LIBRARY_BUILD)/lib/tt/helda_asap7_seq_rvt_tt.lib
+# corners of make library; the others stand in signoff/pending until they are characterised
+LIBRARY_CORNER ?= tt
 
-.PHONY: venv sample samples verilog test library bench signoff power devices
+.PHONY: venv sample samples verilog test library library-signoff library-reports bench signoff power devices
 
 venv: .venv/bin/python
 
@@ -26,10 +30,6 @@ samples: $(SAMPLE_LIB)
 	echo >> reports/budget.md
 	if [ -f reports/ci_two_cores.md ]; then cat reports/ci_two_cores.md >> reports/budget.md; \
 	else printf '## CI on two cores\n\n`helda ci-budget` has not read a two-core CI log yet.\n' >> reports/budget.md; fi
-	cp build/reports/accuracy_tt.md reports/accuracy.md
-	$(HELDA) paths
-	cp build/reports/paths.md reports/paths.md
-	$(HELDA) compare
 	$(HELDA) compare solver DFFHQNx1 DHLx1
 
 verilog: $(SAMPLE_LIB)
@@ -42,7 +42,21 @@ test: venv $(SAMPLE_LIB)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 library: venv
-	$(HELDA) characterise config/asap7_seq_r.toml
+	$(HELDA) characterise config/asap7_seq_r.toml --build $(LIBRARY_BUILD) --corner $(LIBRARY_CORNER)
+
+library-signoff: $(LIBRARY_LIB)
+	signoff run signoff/helda_library.toml
+	$(HELDA) library-report
+
+# the library holds every built cell, so its reports cover the CI sample's cells too
+library-reports: $(LIBRARY_LIB)
+	mkdir -p samples/library reports
+	cp $(LIBRARY_LIB) samples/library/
+	cp $(LIBRARY_BUILD)/reports/accuracy_tt.md reports/accuracy.md
+	$(HELDA) paths $(LIBRARY_LIB) --build $(LIBRARY_BUILD)
+	cp $(LIBRARY_BUILD)/reports/paths.md reports/paths.md
+	$(HELDA) compare config/asap7_seq_r.toml --build $(LIBRARY_BUILD)
+	$(HELDA) verilog $(LIBRARY_LIB) --cell DLLx1_ASAP7_75t_R --cell ICGx1_ASAP7_75t_R
 
 bench: venv
 	$(HELDA) bench config/ci_sample.toml

@@ -18,8 +18,8 @@ Review of the architecture
    * - 1
      - Push-out of clock-to-output is undefined for a latch setup, a latch hold and a disabled clock gate, so a relaxed latch setup probe measured -165 ps.
      - high
-     - The pass rule depends on the mode: flip-flop setup and hold judge the clock-to-output edge, latch setup the data-to-output edge, latch hold only end value and glitch (``helda/characterise/constraint.py``, ``judge``). The clock-gate mode is not built.
-     - ``tests/test_constraint.py::test_ngspice_edge`` (DFFHQNx1 setup and hold, DHLx1 setup in ngspice), ``test_pushout_limit``, ``test_latch_hold_ignores_delay``; clock gate: ``helda:cell:ICGx1``
+     - The pass rule depends on the mode: flip-flop setup and hold judge the clock-to-output edge, latch setup the data-to-output edge, latch hold only end value and glitch, and the clock-gate enable the clock-to-gated-clock edge where the gate ends enabled and the gated clock's glitch where it ends disabled (``helda/characterise/constraint.py``, ``judge`` and ``rules``).
+     - ``tests/test_constraint.py::test_ngspice_edge`` (DFFHQNx1 setup and hold, DHLx1 setup in ngspice), ``test_pushout_limit``, ``test_latch_hold_ignores_delay``; ``tests/test_clock_gate_rules.py::test_ngspice_edge`` (ICGx1 ENA setup and hold, enabling and disabling, and the CLK high pulse, each with the limit it breaks read back from the waveform figures), ``test_each_gate_state_is_judged_on_its_own_figure``
    * - 2
      - A hold probe whose output crosses 50% on time and then returns passed on the first crossing.
      - high
@@ -111,18 +111,18 @@ Review of the change for the remaining four cells
    * - 17
      - The kit's GCLK group without ``timing_type`` could never be matched by a rise and fall pair, so ICGx1 always failed the missing-arc rule.
      - high
-     - Not built. The rule for the cell: GCLK from CLK is written as ``combinational``, ``positive_unate``, and a ``combinational`` arc and a rise and fall pair of the same pins cover each other.
-     - ``helda:cell:ICGx1``
+     - GCLK from CLK is written as ``combinational``, ``positive_unate``, and the comparison matches the edges that STA times, so a ``combinational`` arc and a rise and fall pair of the same pins cover each other. A kit edge that the written library lacks fails ``helda compare`` (``helda/checks/compare.py``, ``missing_edges``).
+     - ``tests/test_compare.py::test_kit_fall_groups_covered_by_one_combinational_arc``, ``test_rise_fall_pair_covers_a_combinational_group``, ``test_half_a_pair_misses_an_edge``, ``test_written_library_without_a_kit_edge_fails``, ``test_clock_gate_rows``; ``reports/arcs_vs_kit.md`` (every kit edge of ICGx1 present in the written library)
    * - 18
      - A runt gated clock passed the pulse-width rule on its on-time 50% crossing.
      - medium
-     - Not built. The rule for the cell: an output that only passes the pulse on must reach within 10% of the rail, with its width within 10% of the input pulse's.
-     - ``helda:cell:ICGx1``
+     - An output that only passes the pulse on must reach within 10% of the rail, with its width between 50% crossings within 10% of the input pulse's. An input pulse too narrow to reach the far slew threshold of its ramps is a runt whose width says nothing about the output's, so such a width fails without a run (``pulse_floor``).
+     - ``tests/test_clock_gate_rules.py::test_runt_pulse_fails``, ``test_runt_with_crossings_on_time_fails``, ``test_pulse_width_limit``, ``test_absent_output_pulse_fails_without_an_error``, ``test_ngspice_edge`` (CLK high pulse of ICGx1 at 5 ps, which fails on the GCLK width 0.1 ps short of the entry), ``test_pulse_floor_is_where_the_cut_ramps_reach_the_far_threshold``, ``test_pulse_below_its_floor_fails_without_a_run``
    * - 19
      - The CI sample could hold no more than its first two cells.
      - medium
-     - First brackets of every constraint table now come from the solver, and the run cap of the CI sample is set from ``.ci/run`` timed on two cores.
-     - ``reports/budget.md`` (runs per entry with and without solver brackets, and the two-core CI run with the cap taken from it); ``tests/test_cibudget.py``
+     - First brackets of every constraint table now come from the solver, and the run cap of the CI sample is set from ``.ci/run`` timed on two cores. ICGx1 took 4,001 runs in the library, beyond the 1,130 that the cap of 6,000 leaves beside the sample's 4,870, so the library configuration judges it with every other built cell.
+     - ``reports/budget.md`` (runs per entry with and without solver brackets, and the two-core CI run with the cap taken from it); ``tests/test_cibudget.py``; ``reports/library.md`` (``signoff run signoff/helda_library.toml`` on DFFHQNx1, DHLx1, DLLx1 and ICGx1)
    * - 20
      - A relative merge margin never merges constraint groups near zero.
      - low
@@ -313,8 +313,8 @@ Found while measuring the landed solver and repairs
    * - 25
      - A disabling hold of the clock gate was judged at its metastable point.
      - high
-     - Not built. The rule for ICGx1: the enable latch's stored node stays within 10% of its rail through the high phase of the clock, in both the enabling and the disabling case.
-     - ``helda:cell:ICGx1``
+     - The enable latch's stored node must not move toward the other rail by more than 10% of the swing from the 50% point of the closing clock edge to the end of the window, in both the enabling and the disabling case. Coupling lifts the held node of ICGx1 past its own rail at the clock edge (0.77 V on a 0.70 V rail), which is no loss of state and made the disabling ENA hold jump by 5 ps between neighbouring CLK slews when it was counted, so only the move toward the other rail is judged. ngspice's ``max`` and ``min`` read only the time points inside their window, so a ``find`` at the window's start is folded in, without which the outcome was not monotonic in the offset.
+     - ``tests/test_clock_gate_rules.py::test_stored_node_mid_rail_fails_while_gclk_stays_low``, ``test_stored_node_limit``, ``test_enable_entry_agrees_with_independent_bisection`` (one ENA setup and one ENA hold entry at 20 ps slews, within 3 ps), ``test_stored_node_past_its_own_rail_is_no_loss``
    * - 26
      - Flip-flop internal power of a design was a quarter of the kit's, because the library has internal power only on the output arc.
      - high

@@ -1,7 +1,7 @@
 HELDA reference manual
 ======================
 
-HELDA reads the SPICE netlist of a sequential standard cell, recognises what it stores and how its pins act on it, finds the timing arcs and the input sequences that sensitise them, measures every arc in ngspice, and writes a Liberty library per corner. This release covers DFFHQNx1 and DHLx1 of the ASAP7 R flavour at the tt corner. Everything the architecture names and this release lacks is listed in ``signoff/pending``.
+HELDA reads the SPICE netlist of a sequential standard cell, recognises what it stores and how its pins act on it, finds the timing arcs and the input sequences that sensitise them, measures every arc in ngspice, and writes a Liberty library per corner. This release covers DFFHQNx1, DHLx1, DLLx1 and ICGx1 of the ASAP7 R flavour at the tt corner, of which the CI sample holds the first two. Everything the architecture names and this release lacks is listed in ``signoff/pending``.
 
 Flow
 ----
@@ -87,6 +87,19 @@ Each channel-connected component is solved as a resistive divider. A conducting 
 
 Storage loops are the cycles of the graph from each gate to the nets its channel reaches, with series stacks folded. The state machine is explored from power-up (all inputs low, every net X) by toggling one input at a time. A loop that changes only in transitions ending with the clock at one level and never while the clock stays there is an edge-triggered slave. Two loops of opposite levels of one clock make a flip-flop, and one loop that follows data while the clock holds one level makes a latch. ``next_state`` and ``data_in`` are the truth tables of the values captured over the other inputs, written as minimal sums of products (``helda/recognition/logic.py``).
 
+Clock gates
+~~~~~~~~~~~
+
+A cell whose only output is a function of one storage loop and one input together is a clock gate. The loop must be a latch opened by that input (the clock) and closed at its other level, the output must be the clock ANDed with the stored value, and no other loop may exist, or the cell is refused with the form found. A latch transparent while the clock is low under an AND is ``latch_posedge``. The enable pins are the support of the latch's ``data_in``. One of two enable pins must be named as a test pin (``SE``, ``TE``, ``SCE`` or ``TEST``), which makes the cell ``latch_posedge_precontrol``. Two enables that no name tells apart are an error.
+
+The cell is written with ``clock_gating_integrated_cell``, a ``statetable`` over the clock and the enables with the internal node ``IQ``, the internal pin ``IQ`` (``internal_node``), ``clock_gate_enable_pin``, ``clock_gate_test_pin``, ``clock_gate_clock_pin`` with ``clock : true``, and ``clock_gate_out_pin`` with ``state_function : "CLK & IQ"``. The statetable rows come from the state machine. A vector at which every known state has the same ``IQ`` sets it (``L`` or ``H``), and a vector at which ``IQ`` takes both values and some edge keeps it is ``N``. Rows that differ in one input and agree on the next state are merged into ``-``. ICGx1 gives::
+
+    statetable ("CLK ENA SE", "IQ")
+      L L L : - : L
+      L L H : - : H
+      L H - : - : H
+      H - - : - : N
+
 Netlists
 ~~~~~~~~
 
@@ -106,14 +119,14 @@ A cell that this release cannot build is refused with its cause, and nothing of 
    * - undriven gate net
      - a device gate on a net that no pin, supply or device drain or source reaches
      - the net and every device on it
-   * - clock gate
-     - the only output is a function of one storage loop and one input together
-     - ``unsupported structure: a clock gate``, with the output, the input and the loop
+   * - clock gate of another form
+     - a gated output whose latch is not opened by the gating input, that is not the clock ANDed with a latch closed while the clock is high, or beside a second loop
+     - ``unsupported structure: a clock gate ...``, with the output, the input and the loop
    * - asynchronous pins
      - a loop that no single clock level explains, held at one value by a pin at one level while another pin toggles, and taking both values at the other level of that pin
      - ``unsupported structure: asynchronous pins``, with each pin, its level and the value it sets
    * - conditional arcs
-     - an arc whose side inputs fall into more than one switching-path group
+     - an arc of a flip-flop or latch whose side inputs fall into more than one switching-path group
      - ``unsupported structure: conditional arcs``, with the arc and the number of groups
    * - more than one output
      - two or more output pins
@@ -127,7 +140,11 @@ A loop that changes in transitions that no clock level explains and that no pin 
 Arcs
 ----
 
-A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc whose side inputs fall into more than one switching-path group is refused (see Refusals).
+A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc of a flip-flop or latch whose side inputs fall into more than one switching-path group is refused (see Refusals).
+
+A clock gate's output is ``combinational`` and ``positive_unate`` from the clock, with both edges. Its fall has two switching-path groups, the enabled fall and the fall with every enable low, where the opening latch loads 0 as the clock falls. Both groups are run in ngspice at the four corner entries of the delay table. They merge when each lies within 2% of the slowest at every corner, and the table is then filled with the sequence of the slowest group and written without ``when``. Groups that do not merge leave the cell out of the library with the spread as a miss, since tables split by ``when`` are not written in this release. The accuracy report lists the delays of each group at the corners.
+
+The enables get ``setup_rising`` and ``hold_rising`` against the clock, the edge that closes the latch, with the other enable held low, the only state in which each reaches the latch. The clock gets ``min_pulse_width`` for a high pulse, which the enabled gate passes on to its output, and for a low pulse, which either loads a new value into the latch or is passed on while the gate stays enabled. The table of each level holds the worst over those sequences.
 
 Fast transient solver
 ---------------------
@@ -183,8 +200,10 @@ Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/
      - the kit header's ``delay_template_7x7``, ``constraint_template_7x7`` and ``mpw_constraint_template_7x7``; a delay or slew table whose interpolated geometric middle misses ngspice by more than 5% or 2 ps gains that middle, at most three points per axis
    * - setup, hold
      - the least offset at which the stored value and output end within 10% of the right rail, no standing output moves by more than 10% of the swing, the exercised edge is pushed out by at most 10% over a relaxed offset of 600 ps, and (flip-flops) the output crosses 50% only once; 0.1 ps resolution, output load 0.72 fF
+   * - clock-gate enable
+     - setup and hold of an enable against the clock edge that closes the latch: the gated clock ends within 10% of its rail, the clock-to-gated-clock edge is pushed out by at most 10% where the gate ends enabled, the gated clock stays within 10% of the swing from ground where it ends disabled, and in both the latch's stored node moves by at most 10% of the swing toward the other rail from the 50% point of the clock edge to the end of the window (coupling past its own rail at the clock edge is no loss of state and is not counted)
    * - pulse width
-     - the least width at which the same end-value and push-out rules hold for the edge the pulse causes
+     - the least width at which the same end-value and push-out rules hold for the edge the pulse causes. A pulse that the output only passes on (the gated clock) must also take the output within 10% of the rail it moves to, with the output's width between its 50% crossings within 10% of the input pulse's
    * - pin capacitance
      - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values. Where an edge of the same pin reaches the state, the pin makes that opposite edge just before, because a node that a closed path cuts off from the pin keeps the charge of its last connection. A state that only another pin reaches (D moved while the clock is high, or while a latch is closed) is measured after its own shortest path. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
    * - leakage
@@ -265,11 +284,17 @@ The run cap counts the ngspice runs that this command starts, reruns included. R
 Verification
 ------------
 
-``signoff run signoff/helda_ci.toml`` judges the written library, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``, ``helda/checks/tcl/paths.tcl``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order. Every report lists its rows by cell, table and point, and names its runs in that order, so a second run of the same commit writes the same report apart from times, CPU seconds and reruns.
+``signoff run signoff/helda_ci.toml`` judges the written library of the CI sample, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.
+
+The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 4,001 ngspice runs in the library of ``make library`` and does not fit beside the sample's 4,870 under its cap of 6,000, so DLLx1 and ICGx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. That configuration declares the setup definition as differing (``[models] differs``), because the enable setups of ICGx1 also judge the enable latch's stored node, which the gated clock alone does not show. signoff then checks that every setup is long enough for the cell to work, but not that the cell fails 30% short of it. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md`` and ``reports/arcs_vs_kit.md`` from it.
+
+``helda compare CONFIG`` also reads the written tt library of the configuration (``BUILD/lib/tt/``) and fails, naming each, on every edge that the kit times and the library does not, whatever the ``when`` of either group. An edge is the pin, the ``related_pin``, the ``timing_type`` and the edge of the output or constrained pin, taken from the tables that a group holds, and a ``combinational`` group and a ``combinational_rise`` and ``combinational_fall`` pair of the same pins time the same edges.
+
+Two path designs are timed. The latch path runs a DFFHQNx1 through a transparent DHLx1 into a capture DFFHQNx1. The gated clock path clocks a launch DFFHQNx1 from the GCLK of an ICGx1 (ENA high, SE low) into a capture DFFHQNx1 on the ungated clock, with the clock propagated, and OpenSTA's clock-gating check on ENA must be found with its setup and hold (``helda/checks/tcl/gated_path.tcl``). ``helda paths`` times every design whose cells the library holds. Every report lists its rows by cell, table and point, and names its runs in that order, so a second run of the same commit writes the same report apart from times, CPU seconds and reruns.
 
 Every row of ``signoff/pending`` is a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM`` and a reason that opens with ``not built yet:``, ``not measured:``, ``figure not met:``, ``model misses:`` or ``tool:``. The project's own rows have the name ``helda`` and the kinds cell, arc, corner, study, fault, budget, bench, refine, flavour, cluster and format, and a row that reports a figure not met or a model miss gives the measured figure with its unit. Accuracy checks never stand on that list: a row keyed by signoff's ``reference`` or ``arcs``, or by the project's unseen points, timed paths, solver comparison or constraint bounds, fails the tests (``helda/checks/pending.py``, ``tests/test_pending.py``), and so does a row that cannot be read.
 
-The tests also map a small design (``helda/checks/designs/map/``) onto the written flip-flop and latch and the kit's gates in Yosys and count every mapped cell. Yosys hands the gate mapping to ``yosys-abc``, which reads its commands through readline, and yosys waits for the echo of each command. Without a terminal readline takes the screen as 80 columns and redraws a longer line from its far end, so the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script`` came back cut and yosys waited for ever, with ``TERM`` unset or ``dumb`` and a ``TMPDIR`` of 36 characters or more, and also with an ``inputrc`` that sets ``horizontal-scroll-mode``. Each map therefore runs yosys with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, refuses a scratch folder too long for that line, and keeps its 300 s time-out, after which the map fails.
+The tests also map a small design (``helda/checks/designs/map/``) onto the written flip-flop and latches and the kit's gates in Yosys and count every mapped cell. A latch transparent while its enable is low must land on DLLx1 where the library holds it, and on DHLx1 behind an inverter otherwise, and the enable level of every mapped latch is checked. The kit's SIMPLE gate library is read before INVBUF, because abc reads only the SIMPLE cells from the other order, finds no inverter and turns every inversion into a wire with no more than a log line ("cannot detect the invertor gate"), which now fails the map. Yosys hands the gate mapping to ``yosys-abc``, which reads its commands through readline, and yosys waits for the echo of each command. Without a terminal readline takes the screen as 80 columns and redraws a longer line from its far end, so the echo of ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script`` came back cut and yosys waited for ever, with ``TERM`` unset or ``dumb`` and a ``TMPDIR`` of 36 characters or more, and also with an ``inputrc`` that sets ``horizontal-scroll-mode``. Each map therefore runs yosys with ``TERM=dumb``, ``COLUMNS=4096`` and ``INPUTRC=/dev/null``, refuses a scratch folder too long for that line, and keeps its 300 s time-out, after which the map fails.
 
 Design power
 ------------

@@ -113,7 +113,7 @@ def _devices(args) -> int:
 
 
 def _compare(args) -> int:
-    from helda.checks.compare import arcs_report, solver_report
+    from helda.checks.compare import arcs_report, edge_text, solver_report
     from helda.config import load
 
     if args.subject and args.subject[0] == "solver":
@@ -132,9 +132,13 @@ def _compare(args) -> int:
     if len(args.subject) > 1:
         raise HeldaError(f"helda compare takes one configuration, not {' '.join(args.subject)}")
     config = load(args.subject[0] if args.subject else args.config or "config/ci_sample.toml")
-    path = arcs_report(config, Path(args.out or "reports/arcs_vs_kit.md"), Path(args.build))
+    path, missing = arcs_report(config, Path(args.out or "reports/arcs_vs_kit.md"), Path(args.build))
     print(f"wrote {path}")
-    return 0
+    for cell, edges in sorted(missing.items()):
+        for edge in edges:
+            print(f"helda: {cell}: the written library does not time the kit's edge {edge_text(edge)}",
+                  file=sys.stderr)
+    return 1 if missing else 0
 
 
 def _bench(args) -> int:
@@ -157,6 +161,22 @@ def _paths(args) -> int:
     with interrupt.deferred():
         report = run_paths(Path(args.liberty), Path(args.build), workers=args.workers)
     print(f"wrote {report.path}")
+    return 0
+
+
+def _library_report(args) -> int:
+    import datetime
+    import subprocess
+
+    from helda.checks.library_report import write_library_report
+
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise HeldaError(f"the commit of the checkout is unknown: {done.stderr.strip() or 'git gave nothing'}")
+    date = datetime.date.today().isoformat()
+    path = write_library_report(Path(args.signoff), Path(args.summary), Path(args.out),
+                                commit=done.stdout.strip(), date=date)
+    print(f"wrote {path}")
     return 0
 
 
@@ -208,11 +228,12 @@ def main(argv=None) -> int:
     devices.add_argument("--build", default="build")
     devices.set_defaults(run=_devices)
 
-    compare = commands.add_parser("compare", help="write the arc list against the kit's (compare [CONFIG]), or the "
+    compare = commands.add_parser("compare", help="write the arc list against the kit's and check that the written "
+                                                  "tt library times every kit edge (compare [CONFIG]), or the "
                                                   "solver against ngspice (compare solver CELL...)")
     compare.add_argument("subject", nargs="*", help="a configuration, or solver followed by cells")
     compare.add_argument("--config", help="configuration of the solver comparison (default config/ci_sample.toml)")
-    compare.add_argument("--build", default="build")
+    compare.add_argument("--build", default="build", help="build folder (the arc list reads its lib/tt/LIBRARY_tt.lib)")
     compare.add_argument("--workers", type=int)
     compare.add_argument("--out")
     compare.set_defaults(run=_compare)
@@ -235,6 +256,12 @@ def main(argv=None) -> int:
     power.add_argument("liberty", nargs="?", default="samples/helda_asap7_seq_rvt_tt.lib")
     power.add_argument("--build", default="build")
     power.set_defaults(run=_power)
+
+    library = commands.add_parser("library-report", help="record the last signoff run of the library in a report")
+    library.add_argument("--signoff", default="build/signoff/helda_library/report.json")
+    library.add_argument("--summary", default="build/library/reports/characterise_tt.json")
+    library.add_argument("--out", default="reports/library.md")
+    library.set_defaults(run=_library_report)
 
     budget = commands.add_parser("ci-budget", help="the run cap that keeps CI within a time limit, from a .ci/run log")
     budget.add_argument("log")

@@ -22,6 +22,12 @@ _FIRST_CELL = re.compile(r"^\s*cell\s*\(", re.MULTILINE)
 _CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
 
 
+# edge of the output or constrained pin that each table times
+TABLE_EDGES = {"cell_rise": "rise", "rise_transition": "rise", "rise_constraint": "rise",
+               "cell_fall": "fall", "fall_transition": "fall", "fall_constraint": "fall"}
+SPLIT_TYPES = {"combinational_rise": "rise", "combinational_fall": "fall"}
+
+
 @dataclass(frozen=True)
 class KitArc:
     pin: str
@@ -29,6 +35,16 @@ class KitArc:
     timing_type: str
     timing_sense: str | None
     when: str | None
+    edges: frozenset[str] = frozenset()
+
+    @property
+    def base_type(self) -> str:
+        return "combinational" if self.timing_type in SPLIT_TYPES else self.timing_type
+
+    @property
+    def timed(self) -> frozenset[tuple[str, str, str, str]]:
+        """The edges that STA times through this group, as (pin, related_pin, timing_type, edge)."""
+        return frozenset((self.pin, self.related_pin, self.base_type, edge) for edge in self.edges)
 
 
 def _text(value) -> str:
@@ -128,7 +144,7 @@ def _template(group, kind: str, path: Path) -> Template:
 def _cell(lib_path, cell: str):
     path, text = _read(lib_path)
     starts = {match.group(1): match for match in _CELL.finditer(text)}
-    name = full_cell_name(cell, starts)
+    name = full_cell_name(cell, starts, path)
     start = starts[name].start()
     end = _group_end(text, starts[name].end() - 1, path, name)
     library = _parse("library (cut) {\n" + text[start:end] + "\n}\n", path)
@@ -176,6 +192,7 @@ def read_pins(lib_path, cell: str) -> dict[str, str]:
 
 
 def read_arcs(lib_path, cell: str) -> list[KitArc]:
+    """The timing groups of a cell, in the kit's Liberty or a written one."""
     group, path, name = _cell(lib_path, cell)
     arcs = []
     for pin in group.get_groups("pin"):
@@ -186,13 +203,21 @@ def read_arcs(lib_path, cell: str) -> list[KitArc]:
             timing_type = timing.get_attributes("timing_type")
             sense = timing.get_attributes("timing_sense")
             when = timing.get_attributes("when")
-            arcs.append(KitArc(
+            arc = KitArc(
                 pin=_name(pin, path, name),
                 related_pin=_text(related[0]),
                 timing_type=_text(timing_type[0]) if timing_type else "combinational",
                 timing_sense=_text(sense[0]) if sense else None,
                 when=_text(when[0]) if when else None,
-            ))
+                edges=frozenset(TABLE_EDGES[table.group_name] for table in timing.groups
+                                if table.group_name in TABLE_EDGES),
+            )
+            where = f"{path}: {name} pin {arc.pin} timing group of {arc.related_pin} {arc.timing_type}"
+            if not arc.edges:
+                raise HeldaError(f"{where} has no delay, transition or constraint table")
+            if arc.timing_type in SPLIT_TYPES and arc.edges != {SPLIT_TYPES[arc.timing_type]}:
+                raise HeldaError(f"{where} holds a table of the {'/'.join(sorted(arc.edges))} edge")
+            arcs.append(arc)
     return arcs
 
 

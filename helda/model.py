@@ -79,6 +79,8 @@ class Sequence:
     constrained: int | None = None
     expect: dict[str, int] = field(default_factory=dict)   # output levels after the last step
     measure_from: int | None = None   # step whose edge starts the exercised delay when it is not `timed`
+    watch: dict[str, int] = field(default_factory=dict)    # internal nets that must stay at a level after the pair
+    pass_on: bool = False             # a pulse that the output only passes on (a gated clock)
 
 
 # arcs
@@ -93,7 +95,7 @@ class Arc:
     # delay arcs: "rise" and "fall" of the output; constraints: "rise" and "fall" of the constrained pin;
     # min_pulse_width: "rise" for the high pulse, "fall" for the low pulse
     sequences: dict[str, Sequence] = field(default_factory=dict)
-    mode: str = ""                    # pass-rule mode of a constraint: ff_setup, ff_hold, latch_setup, latch_hold, mpw
+    mode: str = ""                    # pass-rule mode: ff_setup, ff_hold, latch_setup, latch_hold, cg_setup, cg_hold, mpw
     # further sensitising sequences of a constraint whose table holds the worst over all of them
     alternatives: dict[str, list[Sequence]] = field(default_factory=dict)
     note: str = ""
@@ -132,7 +134,7 @@ class PowerGroup:
 @dataclass
 class PinModel:
     name: str
-    direction: str                    # input or output
+    direction: str                    # input, output or internal
     capacitance: float | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
@@ -142,12 +144,15 @@ class PinModel:
     power: list[PowerGroup] = field(default_factory=list)
     rise_capacitance_range: tuple[float, float] | None = None    # least and largest over the states
     fall_capacitance_range: tuple[float, float] | None = None
+    state_function: str | None = None                            # an output of a statetable cell
+    internal_node: str | None = None                             # an internal pin
+    clock_gate: str | None = None                                # enable, test, clock or out (clock_gate_*_pin)
 
 
 @dataclass
 class StateGroup:
-    kind: str                         # ff or latch
-    names: tuple[str, str]            # (IQ, IQN)
+    kind: str                         # ff, latch or statetable
+    names: tuple[str, ...]            # (IQ, IQN); a statetable's internal nodes (IQ,)
     clocked_on: str | None = None     # ff
     next_state: str | None = None
     enable: str | None = None         # latch
@@ -156,6 +161,8 @@ class StateGroup:
     preset: str | None = None
     clear_preset_var1: str | None = None
     clear_preset_var2: str | None = None
+    table_inputs: tuple[str, ...] = ()                          # statetable
+    rows: list[tuple[str, str, str]] = field(default_factory=list)   # ("L L H", "-", "H")
 
 
 @dataclass
@@ -165,6 +172,7 @@ class CellModel:
     pins: list[PinModel]
     state: StateGroup | None
     leakage: list[tuple[str | None, float]]   # (when, value in leakage_power_unit)
+    clock_gating: str | None = None           # clock_gating_integrated_cell, as latch_posedge_precontrol
 
 
 # kit header and corners

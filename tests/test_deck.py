@@ -174,3 +174,90 @@ def test_circuit_without_spice_fails():
     sequence = Sequence(start={"A": 0}, steps=[Step("A", 1)], timed=0, output="Y", edge="fall")
     with pytest.raises(HeldaError):
         build(circuit, MODEL, 25, 0.7, sequence, slew_ps=10.0, load_ff=1.0)
+
+
+# clock gate: stored node and passed-on pulse
+
+def gate_sequence(clock_gate, pin, timing_type, edge):
+    from helda.recognition.arcs import discover
+
+    arc = next(a for a in discover(clock_gate) if (a.pin, a.timing_type) == (pin, timing_type))
+    return arc.sequences[edge]
+
+
+def test_watch_measure_names_the_cell_node(clock_gate):
+    circuit = clock_gate.circuit
+    sequence = gate_sequence(clock_gate, "ENA", "hold_rising", "rise")
+    deck = build(circuit, MODEL, 25, 0.7, sequence, slew_ps=20.0, related_slew_ps=20.0, load_ff=0.72,
+                 offset_ps=-30.0, kind="constraint", measures=("final", "glitch", "watch"))
+
+    # the window opens at the 50% point of the CLK edge and runs to the end
+    clock = f"{deck.times.centres[sequence.timed]:.4f}p"
+    assert clock == "130.0000p" and deck.end_ps > 130.0
+    lines = deck.text.splitlines()
+    end = f"{deck.end_ps:.4f}p"
+    assert f".meas tran watch_max_8 max v(x1.N_M5_g) from={clock} to={end}" in lines
+    assert f".meas tran watch_min_8 min v(x1.N_M5_g) from={clock} to={end}" in lines
+    assert f".meas tran watch_from_8 find v(x1.N_M5_g) at={clock}" in lines
+    assert {"watch_max_8", "watch_min_8", "watch_from_8"} <= set(deck.needs)
+    assert deck.watched == ("8",)
+    assert deck.switch == ("final_gclk", 0.7, 0.7)
+
+
+def test_watch_measure_needs_a_watched_net_with_a_node(clock_gate):
+    from dataclasses import replace
+
+    circuit = clock_gate.circuit
+    sequence = gate_sequence(clock_gate, "ENA", "hold_rising", "rise")
+    arguments = dict(slew_ps=20.0, related_slew_ps=20.0, load_ff=0.72, offset_ps=-30.0, kind="constraint",
+                     measures=("final", "glitch", "watch"))
+    with pytest.raises(HeldaError, match="no node"):
+        build(replace(circuit, nodes={}), MODEL, 25, 0.7, sequence, **arguments)
+    with pytest.raises(HeldaError, match="names internal nets"):
+        build(circuit, MODEL, 25, 0.7, replace(sequence, watch={}), **arguments)
+
+
+def test_passed_on_pulse_deck_owes_only_its_peak(clock_gate):
+    circuit = clock_gate.circuit
+    sequence = gate_sequence(clock_gate, "CLK", "min_pulse_width", "rise")
+    assert sequence.pass_on
+    deck = build(circuit, MODEL, 25, 0.7, sequence, slew_ps=20.0, load_ff=0.72, offset_ps=30.0, kind="pulse",
+                 measures=("delay", "final", "pulse"))
+
+    opening = f"{deck.times.start(sequence.timed):.4f}p"
+    lines = deck.text.splitlines()
+    assert f".meas tran pulse_peak max v(GCLK) from={opening} to={deck.end_ps:.4f}p" in lines
+    assert f".meas tran pulse_open when v(GCLK)=0.35 rise=1 td={opening}" in lines
+    assert f".meas tran pulse_close when v(GCLK)=0.35 fall=1 td={opening}" in lines
+    assert deck.switch is None
+    assert "delay" not in deck.needs and deck.optional == ("delay",)
+    assert {"pulse_peak", "final_gclk"} <= set(deck.needs)
+    assert not {"pulse_open", "pulse_close"} & set(deck.needs)
+
+
+def test_pulse_peak_stops_at_the_next_edge(clock_gate):
+    # a low pulse passed on, then an edge of SE whose own effect is left out of the window
+    sequence = Sequence(start={"ENA": 0, "SE": 0, "CLK": 0},
+                        steps=[Step("SE", 1), Step("CLK", 1), Step("CLK", 0), Step("CLK", 1), Step("SE", 0)],
+                        timed=2, output="GCLK", edge="fall", expect={"GCLK": 1}, measure_from=2, pass_on=True)
+    deck = build(clock_gate.circuit, MODEL, 25, 0.7, sequence, slew_ps=20.0, load_ff=0.72, offset_ps=30.0,
+                 kind="pulse", measures=("final", "pulse"))
+    window = f"from={deck.times.start(2):.4f}p to={deck.times.start(4):.4f}p"
+    assert f".meas tran pulse_peak min v(GCLK) {window}" in deck.text.splitlines()
+    assert deck.times.start(4) < deck.end_ps
+
+
+def test_pulse_measure_only_for_a_pulse_passed_on(clock_gate):
+    from dataclasses import replace
+
+    sequence = gate_sequence(clock_gate, "CLK", "min_pulse_width", "rise")
+    plain = replace(sequence, pass_on=False)
+    with pytest.raises(HeldaError, match="passes on"):
+        build(clock_gate.circuit, MODEL, 25, 0.7, plain, slew_ps=20.0, load_ff=0.72, offset_ps=30.0, kind="pulse",
+              measures=("delay", "final", "pulse"))
+
+    # without pass-on the pulse deck keeps its switch reading and owes its delay
+    deck = build(clock_gate.circuit, MODEL, 25, 0.7, plain, slew_ps=20.0, load_ff=0.72, offset_ps=30.0,
+                 kind="pulse", measures=("delay", "final"))
+    assert deck.switch == ("final_gclk", 0.0, 0.7)
+    assert "delay" in deck.needs and deck.optional == ()

@@ -86,23 +86,21 @@ def test_missing_netlist_file_fails(tmp_path):
     assert "absent.sp" in result.stderr and result.stdout == ""
 
 
-def test_clock_gate_and_asynchronous_pins_are_named():
+def test_asynchronous_pins_are_named():
     netlist = Netlist(kit_paths().netlist)
-    with pytest.raises(Unsupported, match="clock gate.*output GCLK is input CLK gated by loop") as gate:
-        recognise(netlist.read("ICGx1"), RESISTANCE)
-    assert gate.value.structure == "a clock gate"
-
-    with pytest.raises(Unsupported, match="asynchronous pins.*RESETN low sets it to 0, SETN low sets it to 1"):
+    with pytest.raises(Unsupported, match="asynchronous pins.*RESETN low sets it to 0, SETN low sets it to 1") as cell:
         recognise(netlist.read("DFFASRHQNx1"), RESISTANCE)
+    assert cell.value.structure == "asynchronous pins"
 
 
-@pytest.mark.parametrize("typed", ["ICGx1", "ICGx1_ASAP7_75t_R"])
+@pytest.mark.parametrize("typed", ["DFFASRHQNx1", "DFFASRHQNx1_ASAP7_75t_R"])
 def test_refusal_names_the_cell_once_by_its_full_name(typed):
     result = run_discover(typed)
     assert result.returncode == 1
     assert result.stderr.splitlines()[0] == (
-        "helda: refused ICGx1_ASAP7_75t_R: unsupported structure: a clock gate (output GCLK is input CLK "
-        "gated by loop 8,9); cells with a clock gate are not built yet")
+        "helda: refused DFFASRHQNx1_ASAP7_75t_R: unsupported structure: asynchronous pins (loop 11,12 is held "
+        "while another pin toggles: RESETN low sets it to 0, SETN low sets it to 1); cells with asynchronous "
+        "pins are not built yet")
     assert result.stdout == ""
 
 

@@ -53,11 +53,17 @@ def test_every_cell_is_in_its_library_or_pending():
 
 
 def test_full_configuration_cells_are_built_or_pending():
+    # the committed library of make library holds every cell of the full configuration or lists it
     config = load(ROOT / "config" / "asap7_seq_r.toml")
-    sample = set(load(SAMPLE).cells)
+    library = ROOT / "samples" / "library" / "helda_asap7_seq_rvt_tt.lib"
+    written = {name.replace("_ASAP7_75t_R", "") for name in _library_cells(library)}
     pending = _pending_cells()
     for cell in config.cells:
-        assert cell in sample or cell in pending
+        assert cell in written or cell in pending, f"{cell} is neither in {library.name} nor in signoff/pending"
+
+    # the six cells of the first library are configured or stand in the list
+    for cell in ("DFFHQNx1", "DHLx1", "DLLx1", "ICGx1", "SDFHx1", "DFFASRHQNx1"):
+        assert cell in config.cells or cell in pending, f"{cell} is neither configured nor in signoff/pending"
 
 
 def test_rejected_deck_stops_characterise(monkeypatch, tmp_path):

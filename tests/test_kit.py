@@ -19,9 +19,12 @@ def test_header():
     assert header.templates["power_template_7x7"].kind == "power_lut_template"
 
 
+BOTH = frozenset({"rise", "fall"})
+
+
 def test_dff_arcs():
     arcs = read_arcs(LIBERTY, "DFFHQNx1")
-    assert KitArc("QN", "CLK", "rising_edge", "non_unate", None) in arcs
+    assert KitArc("QN", "CLK", "rising_edge", "non_unate", None, BOTH) in arcs
     pulses = {arc.when for arc in arcs if arc.timing_type == "min_pulse_width"}
     assert pulses == {"D", "!D"}
     assert read_pins(LIBERTY, "DFFHQNx1") == {"QN": "output", "CLK": "input", "D": "input"}
@@ -30,9 +33,24 @@ def test_dff_arcs():
 
 def test_latch_arcs():
     arcs = read_arcs(LIBERTY, "DHLx1_ASAP7_75t_R")
-    assert KitArc("Q", "D", "combinational", "positive_unate", None) in arcs
+    assert KitArc("Q", "D", "combinational", "positive_unate", None, BOTH) in arcs
+    assert [arc.edges for arc in arcs if arc.timing_type == "min_pulse_width"] == [{"rise"}, {"rise"}]
     state = read_state(LIBERTY, "DHLx1")
     assert (state["kind"], state["enable"], state["data_in"]) == ("latch", "CLK", "D")
+
+
+def test_clock_gate_edges():
+    arcs = read_arcs(LIBERTY, "ICGx1")
+    gated = [(arc.timing_type, arc.when, arc.edges) for arc in arcs if arc.pin == "GCLK"]
+    assert gated == [("combinational_fall", "(ENA) + (!ENA * SE)", {"fall"}),
+                     ("combinational_fall", "(!ENA * !SE)", {"fall"}),
+                     ("combinational", None, BOTH)]
+    assert {edge for arc in arcs if arc.pin == "GCLK" for edge in arc.timed} == {
+        ("GCLK", "CLK", "combinational", "rise"), ("GCLK", "CLK", "combinational", "fall")}
+    pulses = {arc.when: arc.edges for arc in arcs if arc.timing_type == "min_pulse_width"}
+    assert pulses == {"(ENA) + (!ENA * SE)": BOTH, "(!ENA * !SE)": {"fall"}}
+    assert KitArc("SE", "CLK", "setup_rising", None, "!ENA", BOTH) in arcs
+    assert KitArc("SE", "CLK", "setup_rising", None, None, BOTH) in arcs
 
 
 def test_cell_area():
@@ -73,12 +91,31 @@ def test_garbled_header_fails(tmp_path, old, new, message):
         read_header(garbled(tmp_path, old, new))
 
 
+DISABLED_FALL = '''        timing_type : combinational_fall;
+        when : "(!ENA * !SE)";
+        cell_fall (delay_template_7x7) {
+        }
+        fall_transition (delay_template_7x7) {
+        }
+'''
+
+
+@pytest.mark.parametrize("new, message", [
+    (DISABLED_FALL.replace("combinational_fall", "combinational_rise"), "combinational_rise holds a table of the fall"),
+    (DISABLED_FALL.replace("cell_fall", "cell_rise"), "combinational_fall holds a table of the fall/rise"),
+    (DISABLED_FALL.split("        cell_fall")[0], "combinational_fall has no delay, transition or constraint table"),
+])
+def test_garbled_timing_group_fails(tmp_path, new, message):
+    with pytest.raises(HeldaError, match=f"ICGx1_ASAP7_75t_R pin GCLK timing group of CLK {message}"):
+        read_arcs(garbled(tmp_path, DISABLED_FALL, new), "ICGx1")
+
+
 def test_missing_cell_or_file_fails(tmp_path):
-    with pytest.raises(HeldaError, match="NOCELLx1"):
+    with pytest.raises(HeldaError, match=f"NOCELLx1 not found in {LIBERTY}"):
         read_arcs(LIBERTY, "NOCELLx1")
     with pytest.raises(HeldaError, match="not found"):
         read_header(tmp_path / "absent.lib")
     truncated = tmp_path / "truncated.lib"
     truncated.write_text(LIBERTY.read_text()[:-300])
     with pytest.raises(HeldaError, match="not closed"):
-        read_pins(truncated, "DHLx1")
+        read_pins(truncated, "ICGx1")

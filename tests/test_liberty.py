@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 from helda.model import (CellModel, Corner, HeldaError, Header, PinModel, PowerGroup, StateGroup,
                          Table, Template, TimingGroup)
 from helda.writers import liberty
+from helda.writers.verilog import model_text
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 LIBRARY = Path(__file__).resolve().parent.parent / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
@@ -40,11 +41,17 @@ def load_cell(name):
                  for group in pin["power"]]
         pins.append(PinModel(pin["name"], pin["direction"], pin.get("capacitance"),
                              pin.get("rise_capacitance"), pin.get("fall_capacitance"),
-                             pin.get("clock", False), pin.get("function"), timings, power))
+                             pin.get("clock", False), pin.get("function"), timings, power,
+                             state_function=pin.get("state_function"), internal_node=pin.get("internal_node"),
+                             clock_gate=pin.get("clock_gate")))
     state = dict(data["state"])
     kind, names = state.pop("kind"), tuple(state.pop("names"))
+    if "table_inputs" in state:
+        state["table_inputs"] = tuple(state["table_inputs"])
+        state["rows"] = [tuple(row) for row in state["rows"]]
     leakage = [tuple(entry) for entry in data["leakage"]]
-    return CellModel(data["name"], data["area"], pins, StateGroup(kind, names, **state), leakage)
+    return CellModel(data["name"], data["area"], pins, StateGroup(kind, names, **state), leakage,
+                     clock_gating=data.get("clock_gating"))
 
 
 def load_header():
@@ -607,3 +614,195 @@ def test_opensta_reads_the_written_ranges_without_warning(tmp_path):
             assert reported[(cell, str(group.args[0]))] == pytest.approx((least, largest), abs=0.006)
             checked += 1
     assert checked == 2 * len(cells)
+
+
+# integrated clock gate
+
+CLOCK_GATE_ROWS = [("L L L", "-", "L"), ("L L H", "-", "H"), ("L H -", "-", "H"), ("H - -", "-", "N")]
+
+
+def table_rows(group):
+    text = text_of(group["table"]).replace("\\\n", " ")
+    return [tuple(" ".join(part.split()) for part in row.split(":")) for row in text.split(",")]
+
+
+def test_clock_gate_parses_back():
+    text = render([load_cell("clock_gate")])
+    assert ('    statetable ("CLK ENA SE", "IQ") {\n'
+            '      table : "L L L : - : L, \\\n'
+            '               L L H : - : H, \\\n'
+            '               L H - : - : H, \\\n'
+            '               H - - : - : N";\n'
+            '    }\n') in text
+    cell = parse_liberty(text).get_group("cell", "TESTICGx1")
+    assert cell["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    statetable = cell.get_group("statetable")
+    assert [text_of(arg) for arg in statetable.args] == ["CLK ENA SE", "IQ"]
+    assert table_rows(statetable) == CLOCK_GATE_ROWS
+
+    roles = {}
+    for pin in cell.get_groups("pin"):
+        for attribute in pin.attributes:
+            if attribute.name.startswith("clock_gate_"):
+                assert attribute.value == "true"
+                roles.setdefault(attribute.name, []).append(text_of(pin.args[0]))
+    assert roles == {"clock_gate_out_pin": ["GCLK"], "clock_gate_clock_pin": ["CLK"],
+                     "clock_gate_enable_pin": ["ENA"], "clock_gate_test_pin": ["SE"]}
+    assert cell.get_group("pin", "CLK")["clock"] == "true"
+    gated = cell.get_group("pin", "GCLK")
+    assert text_of(gated["state_function"]) == "CLK & IQ"
+    assert "function" not in gated
+    groups = gated.get_groups("timing")
+    assert [(group["timing_type"], group["timing_sense"]) for group in groups] == [("combinational", "positive_unate")]
+
+    node = cell.get_group("pin", "IQ")
+    assert [attribute.name for attribute in node.attributes] == ["direction", "internal_node"]
+    assert node["direction"] == "internal" and text_of(node["internal_node"]) == "IQ"
+    assert not node.groups
+
+
+def test_clock_gate_is_read_by_opensta_and_yosys(tmp_path):
+    for tool in ("sta", "yosys"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    path = tmp_path / "clock_gate.lib"
+    liberty.write_library(path, name="helda_test", header=load_header(), corner=TT,
+                          cells=[load_cell("clock_gate")], comment="helda.writers.liberty test")
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell helda_test/TESTICGx1\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+    assert re.search(r"^ IQ internal$", output, re.MULTILINE), output
+    assert re.search(r"CLK -> GCLK\n\s+combinational", output), output
+
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not re.search(r"error", output, re.IGNORECASE), output
+
+
+def test_clock_gate_model_gives_the_verilog_latch(tmp_path):
+    path = tmp_path / "clock_gate.lib"
+    liberty.write_library(path, name="helda_test", header=load_header(), corner=TT,
+                          cells=[load_cell("clock_gate")], comment="helda.writers.liberty test")
+    verilog = model_text(path, "TESTICGx1")
+    assert "    if (!CLK) begin\n      IQ <= ENA | SE;\n" in verilog
+    assert "  assign GCLK = CLK & IQ;\n" in verilog
+
+
+def test_cells_without_statetable_have_no_clock_gate_text():
+    text = render()
+    for word in ("statetable", "clock_gat", "state_function", "internal_node", "direction : internal"):
+        assert word not in text
+
+
+def test_expressions_may_name_the_internal_pin():
+    cell = load_cell("clock_gate")
+    pin_of(cell, "GCLK").timings[0].when = "IQ"
+    pin_of(cell, "ENA").power[0].when = "!CLK * !IQ"
+    library = parse_liberty(render([cell]))
+    assert text_of(parsed_pin(library, "TESTICGx1", "GCLK").get_groups("timing")[0]["sdf_cond"]) == "IQ"
+
+
+def test_row_whitespace_is_written_plainly():
+    cell = load_cell("clock_gate")
+    cell.state.rows[0] = (" L  L\tL ", " - ", "L ")
+    assert table_rows(parse_liberty(render([cell])).get_group("cell", "TESTICGx1").get_group("statetable")) == \
+        CLOCK_GATE_ROWS
+
+
+def test_clock_gate_without_test_pin_is_a_plain_latch_gate():
+    cell = load_cell("clock_gate")
+    cell.clock_gating = "latch_posedge"
+    pin_of(cell, "SE").clock_gate = None
+    assert "clock_gate_test_pin" not in render([cell])
+    cell.clock_gating = "latch_posedge_precontrol"
+    with pytest.raises(HeldaError, match="no clock_gate_test_pin"):
+        render([cell])
+
+
+def garble_clock_gate(change):
+    cell = load_cell("clock_gate")
+    change(cell)
+    with pytest.raises(HeldaError) as error:
+        render([cell])
+    return str(error.value)
+
+
+def set_row(number, row):
+    return lambda cell: cell.state.rows.__setitem__(number, row)
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_row(1, ("L L", "-", "H")), "2 input values for 3"),
+    (set_row(1, ("L L H L", "-", "H")), "4 input values for 3"),
+    (set_row(1, ("L L H", "- -", "H")), "2 current state values for 1"),
+    (set_row(1, ("L L H", "-", "")), "0 next state values for 1"),
+    (set_row(1, ("L L R", "-", "H")), "'R' in its input"),
+    (set_row(1, ("L L H", "N", "H")), "'N' in its current state"),
+    (set_row(1, ("L L H", "-", "-")), "'-' in its next state"),
+    (set_row(1, ("L L H", "-", "X")), "'X' in its next state"),
+    (set_row(1, ("L L H", "-")), "not (inputs, current, next)"),
+    (set_row(1, "L L H : - : H"), "not (inputs, current, next)"),
+    (set_row(1, ("L L H", "-", 1)), "not (inputs, current, next)"),
+    (lambda cell: cell.state.rows.append(("L L H", "-", "L")), "disagree"),
+    (set_row(1, ("L L -", "-", "H")), "disagree"),
+    (lambda cell: cell.state.rows.pop(), "no row covers"),
+    (lambda cell: setattr(cell.state, "rows", []), "no rows"),
+    (lambda cell: setattr(cell.state, "table_inputs", ("CLK", "ENA", "ENA")), "repeat"),
+    (lambda cell: setattr(cell.state, "table_inputs", ("CLK", "ENA", "GCLK")), "table input GCLK"),
+    (lambda cell: setattr(cell.state, "table_inputs", ("CLK", "ENA", "TE")), "table input TE"),
+    (lambda cell: setattr(cell.state, "names", ()), "not a list of names"),
+    (lambda cell: setattr(cell.state, "names", ("GCLK",)), "clashes with a pin"),
+    (lambda cell: setattr(cell.state, "next_state", "ENA"), "next_state does not belong"),
+    (lambda cell: setattr(cell.state, "kind", "latch"), "rows belong to a statetable"),
+    (lambda cell: setattr(cell, "clock_gating", "latch_sideways"), "is not written"),
+    (lambda cell: setattr(cell, "clock_gating", None), "without clock_gating_integrated_cell"),
+    (lambda cell: setattr(pin_of(cell, "CLK"), "clock_gate", "out"), "both clock_gate_out_pin"),
+    (lambda cell: setattr(pin_of(cell, "SE"), "clock_gate", "enable"), "both clock_gate_enable_pin"),
+    (lambda cell: setattr(pin_of(cell, "SE"), "clock_gate", "observe"), "role 'observe'"),
+    (lambda cell: setattr(pin_of(cell, "ENA"), "clock_gate", None), "no clock_gate_enable_pin"),
+    (lambda cell: setattr(pin_of(cell, "SE"), "clock_gate", None) or cell.pins.append(
+        PinModel("TE", "input", 0.4, clock_gate="test")), "TE is not an input of the statetable"),
+    (lambda cell: setattr(pin_of(cell, "CLK"), "clock", False), "clock : true"),
+    (lambda cell: setattr(pin_of(cell, "ENA"), "clock", True), "clock : true"),
+    (lambda cell: setattr(pin_of(cell, "GCLK"), "state_function", "CLK & IQX"), "IQX"),
+    (lambda cell: setattr(pin_of(cell, "GCLK"), "state_function", "CLK &"), "ends early"),
+    (lambda cell: setattr(pin_of(cell, "GCLK"), "state_function", None), "output with a state_function"),
+    (lambda cell: setattr(pin_of(cell, "GCLK"), "function", "CLK"), "both a function and a state_function"),
+    (lambda cell: setattr(pin_of(cell, "ENA"), "state_function", "CLK"), "not an output"),
+    (lambda cell: setattr(pin_of(cell, "IQ"), "internal_node", "IQN"), "not a node"),
+    (lambda cell: setattr(pin_of(cell, "IQ"), "internal_node", None), "not a node"),
+    (lambda cell: setattr(pin_of(cell, "GCLK"), "internal_node", "IQ"), "not internal"),
+    (lambda cell: setattr(pin_of(cell, "IQ"), "capacitance", 0.1), "no capacitance"),
+    (lambda cell: setattr(pin_of(cell, "IQ"), "timings", pin_of(cell, "GCLK").timings), "no clock, timing"),
+    (lambda cell: cell.pins.remove(pin_of(cell, "IQ")), "node IQ has no internal pin"),
+    (lambda cell: setattr(pin_of(cell, "GCLK").timings[0], "related_pin", "IQ"), "related_pin is an internal"),
+    (lambda cell: setattr(pin_of(cell, "GCLK").power[0], "related_pin", "IQ"), "related_pin is an internal"),
+], ids=[
+    "row_with_two_inputs", "row_with_four_inputs", "two_current_values", "no_next_value", "edge_letter",
+    "hold_as_current", "dash_as_next", "unknown_next", "row_pair", "row_text", "row_number",
+    "rows_clash_one_point", "rows_overlap", "row_missing", "no_rows", "repeated_input", "output_as_input",
+    "unknown_input", "no_node", "node_is_pin", "ff_field", "latch_kind", "gating_kind", "no_gating_kind",
+    "two_out_pins", "two_enable_pins", "unknown_role", "no_enable_pin", "test_pin_off_table", "clock_pin_not_clock",
+    "enable_pin_is_clock", "state_function_unknown_pin", "state_function_garbled", "out_pin_without_state_function",
+    "function_and_state_function", "state_function_on_input", "internal_node_unknown", "internal_node_missing",
+    "internal_node_on_output", "internal_pin_capacitance", "internal_pin_timing", "no_internal_pin",
+    "related_pin_internal", "power_related_pin_internal",
+])
+def test_garbled_clock_gate_fails(change, message):
+    assert message in garble_clock_gate(change)
+
+
+@pytest.mark.parametrize("change", [
+    lambda cell: setattr(cell.state, "rows", [("L", "-", "H")]),
+    lambda cell: setattr(cell.state, "table_inputs", ("CLK",)),
+    lambda cell: cell.pins.append(PinModel("IQ2", "internal", internal_node="IQ")),
+    lambda cell: setattr(pin_of(cell, "QN"), "state_function", "IQ"),
+    lambda cell: setattr(pin_of(cell, "D"), "clock_gate", "enable"),
+], ids=["rows_on_ff", "table_inputs_on_ff", "internal_pin_on_ff", "state_function_on_ff", "clock_gate_role_on_ff"])
+def test_statetable_fields_on_a_flip_flop_fail(change):
+    garble_dff(change)

@@ -169,3 +169,103 @@ def test_thresholds_from_header():
         thresholds({"slew_derate_from_library": 0.5})
     with pytest.raises(HeldaError):
         thresholds({"input_threshold_pct_rise": "half"})
+
+
+# stored nodes and passed-on pulses
+
+def pulse_circuit(output_points, inner_points):
+    """A cell whose output Y and internal net M are fixed sources, M being node inner of the instance."""
+    def text(points):
+        return " ".join(f"{time:.4f}p {volts:g}" for time, volts in points)
+    spice = (f".subckt PULSE VSS VDD A Y\nRLEAK VDD VSS 1meg\nVY Y VSS pwl({text(output_points)})\n"
+             f"VM inner VSS pwl({text(inner_points)})\n.ends PULSE")
+    return Circuit(name="PULSE", ports=["VSS", "VDD", "A", "Y"], inputs=["A"], outputs=["Y"], power="VDD",
+                   ground="VSS", devices=[], ground_cap={}, spice=spice, nodes={"M": "inner"})
+
+
+def pulse_run(tmp_path, name, output_points, inner_points):
+    """A 40 ps high pulse on A passed on to Y; points are (ps after the opening 50% point, volts)."""
+    sequence = Sequence(start={"A": 0}, steps=[Step("A", 1), Step("A", 0)], timed=0, output="Y", edge="rise",
+                        expect={"Y": 0}, measure_from=0, watch={"M": 1}, pass_on=True)
+    times = timing(sequence, slews={0: 10.0, 1: 10.0}, kind="pulse", offset_ps=40.0)
+    centre = times.centres[0]
+    circuit = pulse_circuit([(0.0, 0.0)] + [(centre + at, volts) for at, volts in output_points],
+                            [(0.0, 0.7)] + [(centre + at, volts) for at, volts in inner_points])
+    deck = build(circuit, MODEL, 25, 0.7, sequence, slew_ps=10.0, load_ff=1.0, kind="pulse", offset_ps=40.0,
+                 measures=("delay", "final", "watch", "pulse"))
+    result = Runner(tmp_path, None).run(deck.request(name))
+    return result, deck.read(result)
+
+
+def test_passed_on_pulse_by_hand(tmp_path):
+    # Y is up at 15 ps and down at 57 ps; M dips to 0.55 V after the pulse and comes back
+    result, measured = pulse_run(tmp_path, "whole", [(10.0, 0.0), (20.0, 0.7), (52.0, 0.7), (62.0, 0.0)],
+                                 [(100.0, 0.7), (110.0, 0.55), (120.0, 0.7)])
+    assert result.outcome == "done"
+    assert measured.delay_ps == pytest.approx(15.0, abs=0.01)
+    assert measured.pulse_width_ps == pytest.approx(42.0, abs=0.01)
+    assert measured.pulse_peak == pytest.approx(0.7, abs=1e-6)
+    assert measured.watched["M"] == pytest.approx((0.55, 0.7), abs=1e-6)
+    assert measured.finals["Y"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_runt_pulse_is_done_without_a_width(tmp_path):
+    # Y ends where it started, which is no "did not switch" for a pulse that is only passed on
+    result, measured = pulse_run(tmp_path, "runt", [(10.0, 0.0), (30.0, 0.3), (50.0, 0.0)], [])
+    assert result.outcome == "done"
+    assert measured.pulse_peak == pytest.approx(0.3, abs=1e-6)
+    assert measured.pulse_width_ps is None and measured.delay_ps is None
+
+
+def test_stored_node_read_where_the_window_opens(tmp_path):
+    # M falls through the opening of its window between two time points
+    sequence = Sequence(start={"A": 0}, steps=[Step("A", 1), Step("A", 0)], timed=0, output="Y", edge="rise",
+                        expect={"Y": 0}, measure_from=0, watch={"M": 0}, pass_on=True)
+    times = timing(sequence, slews={0: 10.0, 1: 10.0}, kind="pulse", offset_ps=40.0)
+    centre = times.centres[0]
+    circuit = pulse_circuit([(0.0, 0.0)], [(0.0, 0.7), (centre - 2.0, 0.7), (centre + 2.0, 0.0)])
+    deck = build(circuit, MODEL, 25, 0.7, sequence, slew_ps=10.0, load_ff=1.0, kind="pulse", offset_ps=40.0,
+                 measures=("final", "watch"))
+    measured = deck.read(Runner(tmp_path, None).run(deck.request("opening")))
+    assert measured.watched["M"][1] == pytest.approx(0.35, abs=0.01)
+
+
+def test_read_stored_node_and_pulse():
+    deck = fake_deck(("watch", "pulse"), watched=("8",), output="GCLK")
+    measured = read(deck, "done", {"watch_min_8": 0.01, "watch_max_8": 0.05, "watch_from_8": 0.09,
+                                   "pulse_peak": 0.69, "pulse_open": 1.0e-10, "pulse_close": 1.2e-10})
+    assert measured.watched == {"8": pytest.approx((0.01, 0.09))}
+    assert measured.pulse_peak == pytest.approx(0.69)
+    assert measured.pulse_width_ps == pytest.approx(20.0)
+    below = read(deck, "done", {"watch_min_8": 0.01, "watch_max_8": 0.05, "watch_from_8": -0.02,
+                                "pulse_peak": 0.69})
+    assert below.watched == {"8": pytest.approx((-0.02, 0.05))}
+    assert below.pulse_width_ps is None
+
+
+@pytest.mark.parametrize("values", [
+    {"watch_max_8": 0.05, "watch_from_8": 0.0, "pulse_peak": 0.69},
+    {"watch_min_8": 0.0, "watch_from_8": 0.0, "pulse_peak": 0.69},
+    {"watch_min_8": 0.0, "watch_max_8": 0.05, "pulse_peak": 0.69},
+    {"watch_min_8": 0.0, "watch_max_8": 0.05, "watch_from_8": 0.0},
+    {"watch_min_8": float("nan"), "watch_max_8": 0.05, "watch_from_8": 0.0, "pulse_peak": 0.69},
+    {"watch_min_8": 0.0, "watch_max_8": 0.05, "watch_from_8": 0.0, "pulse_peak": "high"},
+    {"watch_min_8": 0.06, "watch_max_8": 0.05, "watch_from_8": 0.0, "pulse_peak": 0.69},
+    {"watch_min_8": 0.0, "watch_max_8": 0.05, "watch_from_8": 0.0, "pulse_peak": 0.69,
+     "pulse_open": 1.2e-10, "pulse_close": 1.0e-10},
+])
+def test_read_stored_node_and_pulse_garbled(values):
+    with pytest.raises(HeldaError):
+        read(fake_deck(("watch", "pulse"), watched=("8",), output="GCLK"), "done", values)
+
+
+def test_read_watch_without_nets_fails():
+    with pytest.raises(HeldaError):
+        read(fake_deck(("watch",), watched=()), "done", {})
+
+
+def test_delay_optional_only_where_the_deck_says_so():
+    values = {"final_qn": 0.0}
+    assert read(fake_deck(("delay", "final"), optional=("delay",)), "done", values).delay_ps is None
+    with pytest.raises(HeldaError):
+        read(fake_deck(("delay", "final")), "done", values)

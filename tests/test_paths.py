@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,8 +6,9 @@ from liberty.parser import parse_liberty
 
 from helda.checks import paths
 from helda.checks.paths import (
-    CLOCK_SLEW_PS, EXTRA_LOAD_FF, PathFigure, check_corner, check_swing, compare, judge, parse_sta, path_deck,
-    render, run_paths, run_sta, worst)
+    CLOCK_SLEW_PS, DATA_SLEW_PS, EXTRA_LOAD_FF, GATED_PATH, LATCH_PATH, PathFigure, check_corner,
+    check_swing, compare, held_designs, judge, parse_gating, parse_sta, path_deck, render, run_gated_sta,
+    run_paths, run_sta, worst)
 from helda.interp import lookup
 from helda.model import HeldaError
 from helda.netlist import kit_paths, read_cells
@@ -14,13 +16,24 @@ from helda.netlist import kit_paths, read_cells
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
 LIBRARY = ROOT / "build" / "lib" / "tt" / "helda_asap7_seq_rvt_tt.lib"
+GATED_LIBRARY = ROOT / "samples" / "library" / "helda_asap7_seq_rvt_tt.lib"
 HAND_TOLERANCE_PS = 0.05
+WORKERS = 3
+GATE = "ICGx1_ASAP7_75t_R"
 
 STA_TEXT = """\
 arrival real rise 74.02
 arrival real fall 76.45
 arrival loaded rise 111.74
 arrival loaded fall 113.71
+"""
+
+
+GATING_TEXT = """\
+gating setup rise clock_gate 44.947
+gating setup fall clock_gate 35.645
+gating hold rise clock_gate -21.589
+gating hold fall clock_gate -23.267
 """
 
 
@@ -33,6 +46,46 @@ def library():
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing: run `make sample` first")
     return LIBRARY
+
+
+def gated_library():
+    if not GATED_LIBRARY.is_file():
+        pytest.fail(f"{GATED_LIBRARY.relative_to(ROOT)} is missing: the library with ICGx1 is not committed")
+    return GATED_LIBRARY
+
+
+def group_end(text, start):
+    depth = 0
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            return end + 1
+    raise AssertionError("group has no closing brace")
+
+
+def without_cell(text, cell):
+    start = text.index(f"cell ({cell})")
+    return text[:start] + text[group_end(text, start):]
+
+
+def cell_span(text, cell):
+    start = text.index(f"cell ({cell})")
+    return start, group_end(text, start)
+
+
+def without_pin_timing(text, cell, pin):
+    """The library with every timing group of one pin removed."""
+    first, last = cell_span(text, cell)
+    start = text.index(f"pin ({pin})", first)
+    assert start < last
+    end = group_end(text, start)
+    body, kept, position = text[start:end], [], 0
+    for match in re.finditer(r"timing\s*\(\s*\)\s*\{", body):
+        kept.append(body[position:match.start()])
+        position = group_end(body, match.start())
+    kept.append(body[position:])
+    assert position > 0, f"{cell} {pin} has no timing group"
+    return text[:start] + "".join(kept) + text[end:]
 
 
 # comparison on hand values
@@ -65,6 +118,16 @@ def test_worse_pass_is_picked(order):
     assert judge(figures).error_pct == pytest.approx(-5.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worse_design_is_reported(order):
+    latch = compare(arrivals([100.0, 108.0, 100.0, 100.0]), arrivals([100.0] * 4))
+    gated = compare(arrivals([100.0, 100.0, 100.0, 88.0]), arrivals([100.0] * 4), GATED_PATH.name)
+    figures = (latch + gated)[::order]
+    assert worst(figures).design == GATED_PATH.name
+    with pytest.raises(HeldaError, match=r"gated_path loaded fall: .*-12\.00%"):
+        judge(figures)
+
+
 def test_error_sign_and_row():
     figure = PathFigure("real", "rise", 95.0, 100.0)
     assert figure.error_pct == pytest.approx(-5.0)
@@ -85,6 +148,25 @@ def test_missing_figures_fail():
         compare(arrivals([100.0] * 4), arrivals([100.0, 0.0, 100.0, 100.0]))
     with pytest.raises(HeldaError):
         judge([])
+
+
+def test_report_sections_follow_the_designs():
+    latch = compare(arrivals([74.0, 76.5, 111.7, 113.7]), arrivals([75.0, 77.0, 110.0, 112.0]))
+    gated = compare(arrivals([64.3, 63.4, 100.9, 100.1]), arrivals([63.8, 62.8, 100.8, 99.9]), GATED_PATH.name)
+    gating = parse_gating(GATING_TEXT)
+    texts = [render(figures, "helda paths x.lib", gating=checks)
+             for figures, checks in ((latch + gated, gating), (gated[::-1] + latch, gating[::-1]))]
+    assert texts[0] == texts[1]
+
+    text = texts[0]
+    assert text.index("## Latch path") < text.index("| real | rise | 74.00") < text.index("## Gated clock path") \
+        < text.index("| real | rise | 64.30") < text.index("| setup | rise | 44.95 |")
+    rows = [line for line in text.splitlines() if line.startswith(("| setup", "| hold"))]
+    assert rows == ["| setup | rise | 44.95 |", "| setup | fall | 35.65 |",
+                    "| hold | rise | -21.59 |", "| hold | fall | -23.27 |"]
+
+    alone = render(latch, "helda paths x.lib")
+    assert "## Latch path" in alone and "Gated" not in alone and "| setup" not in alone
 
 
 def test_report_rows_follow_path_and_edge():
@@ -116,7 +198,33 @@ def test_bad_sta_output_fails(text, message):
         parse_sta(text)
 
 
+def test_gating_lines_parse():
+    checks = parse_gating("Endpoint: gate (rising clock gating-check end-point clocked by clk)\n" + GATING_TEXT)
+    assert [(check.role, check.edge) for check in checks] == [
+        ("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+    assert checks[0].requirement_ps == 44.947
+    assert checks[3].requirement_ps == -23.267
+
+
+@pytest.mark.parametrize("text, message", [
+    (GATING_TEXT.replace("gating hold fall clock_gate -23.267\n", ""), "no clock-gating check for hold fall"),
+    (GATING_TEXT.replace("setup rise clock_gate 44.947", "setup rise none"), "found no setup check"),
+    (GATING_TEXT.replace("hold fall clock_gate", "hold fall other"), "ordinary check"),
+    (GATING_TEXT.replace("44.947", "NaN"), "does not parse"),
+    (GATING_TEXT.replace("setup fall clock_gate 35.645", "setup fall clock_gate"), "no requirement"),
+    (GATING_TEXT.replace("hold rise", "hold sideways"), "does not parse"),
+    (GATING_TEXT + "gating setup rise clock_gate 44.947\n", "twice"),
+    ("Error: ICGx1 not found\n" + GATING_TEXT, "reported an error"),
+    ("", "no clock-gating check"),
+])
+def test_bad_gating_output_fails(text, message):
+    with pytest.raises(HeldaError, match=message):
+        parse_gating(text)
+
+
 def test_missing_library_fails(tmp_path):
+    with pytest.raises(HeldaError, match="not found"):
+        run_gated_sta(tmp_path / "none.lib", tmp_path / "sta")
     with pytest.raises(HeldaError, match="not found"):
         run_sta(tmp_path / "none.lib", tmp_path / "sta")
     with pytest.raises(HeldaError, match="not found"):
@@ -126,6 +234,8 @@ def test_missing_library_fails(tmp_path):
 def test_garbled_library_fails(tmp_path):
     with pytest.raises(HeldaError, match="OpenSTA"):
         run_sta(CASES / "garbled.lib", tmp_path / "sta")
+    with pytest.raises(HeldaError, match="OpenSTA"):
+        run_gated_sta(CASES / "garbled.lib", tmp_path / "gated")
 
 
 def test_missing_sta_fails(tmp_path):
@@ -167,6 +277,24 @@ def test_deck():
         path_deck(circuits, CASES / "none.pm", "real", "rise")
 
 
+def test_gated_deck():
+    kit = kit_paths()
+    circuits = read_cells(kit.netlist, ["ICGx1", "DFFHQNx1"])
+    rise = path_deck(circuits, kit.model("TT"), "real", "rise", design=GATED_PATH)
+    loaded = path_deck(circuits, kit.model("TT"), "loaded", "fall", design=GATED_PATH)
+
+    assert rise.splitlines()[0] == "HELDA timed path gated real rise"
+    assert "Xgate 0 vdd ena 0 clk gclk ICGx1_ASAP7_75t_R" in rise
+    assert "Xlaunch 0 vdd gclk d launch_qn DFFHQNx1_ASAP7_75t_R" in rise
+    assert "Xcapture 0 vdd clk launch_qn out DFFHQNx1_ASAP7_75t_R" in rise
+    assert "VENA ena 0 'vdd'" in rise and "VHOLD" not in rise
+    assert ".subckt ICGx1_ASAP7_75t_R" in rise and ".subckt DHLx1_ASAP7_75t_R" not in rise
+    assert "CEXTRA" not in rise
+    assert f"CEXTRA gclk 0 {EXTRA_LOAD_FF:g}f" in loaded
+    assert "targ v(launch_qn) val=0.35 rise=1" in rise
+    assert "targ v(launch_qn) val=0.35 fall=1" in loaded
+
+
 @pytest.mark.parametrize("edge, before, final, passes", [
     ("rise", 0.069, 0.631, True),
     ("rise", 0.071, 0.631, False),
@@ -188,7 +316,7 @@ def test_endpoint_swing(edge, before, final, passes):
 # real library
 
 def test_paths_within_limit(tmp_path):
-    report = run_paths(library(), tmp_path)
+    report = run_paths(library(), tmp_path, workers=WORKERS)
     text = (tmp_path / "reports" / "paths.md").read_text()
     assert report.path == tmp_path / "reports" / "paths.md"
     assert "helda paths" in text
@@ -263,3 +391,126 @@ def test_arrival_against_hand_calculation(tmp_path):
     # the tolerance must be finer than the gap between the edges and the cases
     assert abs(hand[("real", "rise")] - hand[("real", "fall")]) > 4 * HAND_TOLERANCE_PS
     assert abs(hand[("loaded", "rise")] - hand[("real", "rise")]) > 4 * HAND_TOLERANCE_PS
+
+
+# which paths run
+
+def test_sample_runs_the_latch_path_only():
+    assert held_designs(library()) == [LATCH_PATH]
+
+
+def test_gated_library_runs_both_paths():
+    assert held_designs(gated_library()) == [LATCH_PATH, GATED_PATH]
+
+
+def test_library_without_latch_runs_the_gated_path_only(tmp_path):
+    partial = tmp_path / "nolatch.lib"
+    partial.write_text(without_cell(gated_library().read_text(), "DHLx1_ASAP7_75t_R"))
+    assert held_designs(partial) == [GATED_PATH]
+
+
+def test_library_with_neither_set_fails(tmp_path):
+    partial = tmp_path / "flop.lib"
+    partial.write_text(without_cell(library().read_text(), "DHLx1_ASAP7_75t_R"))
+    with pytest.raises(HeldaError, match="holds neither DFFHQNx1 with DHLx1 nor ICGx1 with DFFHQNx1"):
+        held_designs(partial)
+    with pytest.raises(HeldaError, match="holds neither"):
+        run_paths(partial, tmp_path / "build")
+
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (empty) {\n}\n")
+    with pytest.raises(HeldaError, match="no cell group"):
+        held_designs(empty)
+
+
+# gated clock path on the library with ICGx1
+
+def test_gated_paths_within_limit(tmp_path):
+    report = run_paths(gated_library(), tmp_path, workers=WORKERS)
+    text = report.path.read_text()
+
+    assert len(report.figures) == 8
+    assert all(figure.within for figure in report.figures)
+    assert {figure.design for figure in report.figures} == {LATCH_PATH.name, GATED_PATH.name}
+    assert text.count("| yes |") == 8
+    assert "## Gated clock path" in text
+    assert [(check.role, check.edge) for check in report.gating] == [
+        ("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+    for check in report.gating:
+        assert f"| {check.role} | {check.edge} | {check.requirement_ps:.2f} |" in text
+
+
+def _constraint(parsed, pin, timing_type, table_name, data_slew, clock_slew):
+    templates = {str(group.args[0]).strip('"'): group for group in parsed.get_groups("lu_table_template")}
+    found = []
+    for timing in pin.get_groups("timing"):
+        if str(timing.get("related_pin")).strip('"') != "CLK" or str(timing.get("timing_type")) != timing_type:
+            continue
+        table = timing.get_group(table_name)
+        template = templates[str(table.args[0]).strip('"')]
+        slews = {"constrained_pin_transition": data_slew, "related_pin_transition": clock_slew}
+        first, second = (slews[str(template.get(f"variable_{k}"))] for k in (1, 2))
+        index_1 = [float(value) for value in table.get_array("index_1")[0]]
+        index_2 = [float(value) for value in table.get_array("index_2")[0]]
+        found.append(lookup(index_1, index_2, table.get_array("values").tolist(), first, second))
+    assert found, f"no {timing_type} {table_name} on {pin.args[0]}"
+    return max(found)
+
+
+def _gate_arc(parsed, gclk, table, slew, load):
+    found = [_lookup(parsed, timing, table, slew, load) for timing in gclk.get_groups("timing")
+             if str(timing.get("related_pin")).strip('"') == "CLK" and timing.get_groups(table)]
+    assert found, f"no {table} from CLK to GCLK"
+    return max(found)
+
+
+def gated_hand_arrival(parsed, edge, extra_ff):
+    gate, flop = _cell(parsed, GATE), _cell(parsed, "DFFHQNx1_ASAP7_75t_R")
+    gclk, clock, qn, capture_d = _pin(gate, "GCLK"), _pin(flop, "CLK"), _pin(flop, "QN"), _pin(flop, "D")
+
+    clock_load = _load(clock, "rise") + extra_ff
+    gated = _gate_arc(parsed, gclk, "cell_rise", CLOCK_SLEW_PS, clock_load)
+    gated_slew = _gate_arc(parsed, gclk, "rise_transition", CLOCK_SLEW_PS, clock_load)
+    launch = _arc(parsed, qn, "CLK", "rising_edge", f"cell_{edge}", gated_slew, _load(capture_d, edge))
+    return gated + launch
+
+
+def test_gated_arrival_against_hand_calculation(tmp_path):
+    lib = gated_library()
+    sta, gating = run_gated_sta(lib, tmp_path / "sta")
+    parsed = parse_liberty(lib.read_text())
+
+    hand = {(case, edge): gated_hand_arrival(parsed, edge, EXTRA_LOAD_FF if case == "loaded" else 0.0)
+            for case in paths.CASES for edge in paths.EDGES}
+    for key, value in hand.items():
+        assert sta[key] == pytest.approx(value, abs=HAND_TOLERANCE_PS), key
+    assert abs(hand[("real", "rise")] - hand[("real", "fall")]) > 4 * HAND_TOLERANCE_PS
+    assert abs(hand[("loaded", "rise")] - hand[("real", "rise")]) > 4 * HAND_TOLERANCE_PS
+
+    # the clock-gating check applies the ENA tables at the port and clock slews
+    enable = _pin(_cell(parsed, GATE), "ENA")
+    for check in gating:
+        table = f"{check.edge}_constraint"
+        value = _constraint(parsed, enable, f"{check.role}_rising", table, DATA_SLEW_PS, CLOCK_SLEW_PS)
+        assert check.requirement_ps == pytest.approx(value, abs=HAND_TOLERANCE_PS), (check.role, check.edge)
+    setup = {check.edge: check.requirement_ps for check in gating if check.role == "setup"}
+    hold = {check.edge: check.requirement_ps for check in gating if check.role == "hold"}
+    assert all(setup[edge] > hold[edge] + 4 * HAND_TOLERANCE_PS for edge in paths.EDGES)
+
+
+def test_missing_gating_check_fails(tmp_path):
+    library_path = tmp_path / "noena.lib"
+    library_path.write_text(without_pin_timing(gated_library().read_text(), GATE, "ENA"))
+    with pytest.raises(HeldaError, match="found no setup check on gate/ENA"):
+        run_gated_sta(library_path, tmp_path / "sta")
+
+
+def test_gating_check_needs_the_clock_gate_attribute(tmp_path):
+    text = gated_library().read_text()
+    first, last = cell_span(text, GATE)
+    cell = re.sub(r"\n\s*clock_gating_integrated_cell\s*:[^;]*;", "", text[first:last])
+    assert cell != text[first:last]
+    library_path = tmp_path / "nogate.lib"
+    library_path.write_text(text[:first] + cell + text[last:])
+    with pytest.raises(HeldaError, match="ordinary check"):
+        run_gated_sta(library_path, tmp_path / "sta")

@@ -31,7 +31,7 @@ def test_project_open_list_holds_no_accuracy_check():
 
 
 def test_configuration_names_leave_out_limits(copy):
-    assert configuration_names(copy.parent) == {"helda_ci"}
+    assert configuration_names(copy.parent) == {"helda_ci", "helda_library"}
 
 
 @pytest.mark.parametrize("row", [

@@ -336,3 +336,72 @@ def test_read_deck_refuses(fixture_cells, change, message):
         lines.insert(tran, ".ic v(QN)=0.7" if change == ".ic" else ".op")
     with pytest.raises(HeldaError, match=re.escape(message)):
         read_deck("\n".join(lines), circuit)
+
+
+# cell-level nodes of the deck's instance
+
+@pytest.mark.parametrize("statement, expected", [
+    (".meas tran held max v(x1.N_M5_g) from=0.5p to=1.5p", 1.0),
+    (".meas tran held min v(X1.n_m5_g) from=0.5p to=1.5p", 0.6),
+    (".meas tran opening find v(x1.N_M5_g) at=1.5p", 0.6),
+    (".meas tran falls when v(x1.N_M5_g)=0.5 fall=1 td=0p", 1.625 * PS),
+])
+def test_measure_maps_cell_nodes_to_nets(statement, expected):
+    name, value = measure(hand_waveform(), statement, 1.0, {"x1.n_m5_g": "b"})
+    assert value == pytest.approx(expected, rel=1e-9, abs=1e-21)
+
+
+@pytest.mark.parametrize("nodes", [None, {}, {"x1.n_m4_g": "b"}])
+def test_measure_of_unmapped_cell_node_fails(nodes):
+    with pytest.raises(HeldaError, match="N_M5_g"):
+        measure(hand_waveform(), ".meas tran held max v(x1.N_M5_g) from=0.5p to=1.5p", 1.0, nodes)
+
+
+def test_cell_nodes_of_the_clock_gate(clock_gate):
+    from helda.solver.transient import cell_nodes
+
+    circuit = clock_gate.circuit
+    pins = {"VSS": "0", "VDD": "vdd", "ENA": "ENA", "SE": "SE", "CLK": "CLK", "GCLK": "GCLK"}
+    nodes = cell_nodes(circuit, pins)
+    assert nodes["x1.n_m5_g"] == "8"
+    assert nodes[f"x1.{circuit.nodes['GCLK']}".lower()] == "GCLK"
+    assert nodes[f"x1.{circuit.nodes['VDD']}".lower()] == "vdd"
+
+
+@pytest.fixture(scope="module")
+def gate_runs(clock_gate, kit, tmp_path_factory):
+    """A disabling ENA hold deck and a passed-on CLK pulse deck of ICGx1, in ngspice and in the solver."""
+    from helda.recognition.arcs import discover
+    from helda.solver.transient import SolverRunner
+
+    root = tmp_path_factory.mktemp("gate_solver")
+    circuit = clock_gate.circuit
+    arcs = {(a.pin, a.timing_type): a for a in discover(clock_gate)}
+    hold = arcs["ENA", "hold_rising"].sequences["rise"]
+    pulse = arcs["CLK", "min_pulse_width"].sequences["rise"]
+    decks = {
+        "hold": build(circuit, kit.model("TT"), 25, VDD, hold, slew_ps=20.0, related_slew_ps=20.0, load_ff=0.72,
+                      offset_ps=-20.0, kind="constraint", measures=("final", "glitch", "watch")),
+        "pulse": build(circuit, kit.model("TT"), 25, VDD, pulse, slew_ps=20.0, load_ff=0.72, offset_ps=40.0,
+                       kind="pulse", measures=("delay", "final", "pulse")),
+    }
+    ngspice = Runner(root / "runs", kit.osdi, workers=1)
+    solver = SolverRunner(circuit, "TT", kit.osdi, root / "devices")
+    return {name: (deck.read(ngspice.run(deck.request(name))), deck.read(solver.run(deck.request(name))))
+            for name, deck in decks.items()}
+
+
+def test_solver_reads_the_stored_node(gate_runs):
+    theirs, ours = gate_runs["hold"]
+    for measured in (theirs, ours):
+        low, high = measured.watched["8"]
+        assert low > 0.63 and high < 0.77
+    assert ours.watched["8"] == pytest.approx(theirs.watched["8"], abs=0.02)
+
+
+def test_solver_reads_the_passed_on_pulse(gate_runs):
+    theirs, ours = gate_runs["pulse"]
+    for measured in (theirs, ours):
+        assert measured.pulse_peak > 0.63 and measured.finals["GCLK"] < 0.07
+    assert ours.pulse_width_ps == pytest.approx(theirs.pulse_width_ps, abs=2.0)
+    assert ours.delay_ps == pytest.approx(theirs.delay_ps, abs=2.0)

@@ -69,7 +69,8 @@ def expected_specify(lib_path, cell_name, scale=1e-3):
         name = text(pin.args[0])
         for timing in pin.get_groups("timing"):
             related = text(timing.get_attributes("related_pin")[0])
-            kind = text(timing.get_attributes("timing_type")[0])
+            kinds = timing.get_attributes("timing_type")
+            kind = text(kinds[0]) if kinds else "combinational"
 
             def entry(table_name):
                 tables = timing.get_groups(table_name)
@@ -274,3 +275,139 @@ def test_when_conditions_compile(tmp_path):
     compiled = subprocess.run([tool("iverilog"), "-g2005", "-gspecify", "-o", str(tmp_path / "model.vvp"), str(model)],
                               capture_output=True, text=True, timeout=60)
     assert compiled.returncode == 0, compiled.stderr
+
+
+# clock gate and low-enable latch
+
+def simulate(model, bench, tmp_path):
+    simulation = tmp_path / "bench.vvp"
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(simulation), str(bench), str(model)],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(simulation)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert "FAIL" not in run.stdout and "PASS" in run.stdout, run.stdout
+
+
+def test_clock_gate_model(tmp_path):
+    model = write_models(CASES / "clock_gate.lib", tmp_path)[0]
+    verilog = model.read_text()
+    assert "module clock_gate (GCLK, CLK, ENA, SE);" in verilog
+    assert "input IQ" not in verilog and "output IQ" not in verilog
+    assert ("  reg IQ;\n\n  always @* begin\n    if (!CLK) begin\n      IQ <= ENA | SE;\n"
+            "    end\n  end\n") in verilog
+    assert "  assign GCLK = CLK & IQ;" in verilog
+
+    paths, checks, widths = written_specify(verilog)
+    assert paths == {(None, "CLK", "GCLK"): (0.022, 0.024)}
+    assert checks == {("setuphold", "posedge", "CLK", "posedge", "ENA"): (0.042, -0.002),
+                      ("setuphold", "posedge", "CLK", "negedge", "ENA"): (0.046, -0.006),
+                      ("setuphold", "posedge", "CLK", "posedge", "SE"): (0.052, 0.002),
+                      ("setuphold", "posedge", "CLK", "negedge", "SE"): (0.056, 0.006)}
+    assert widths == {("posedge", "CLK"): 0.031, ("negedge", "CLK"): 0.033}
+    expected_paths, expected_checks, expected_widths = expected_specify(CASES / "clock_gate.lib", "clock_gate")
+    assert_same(paths, expected_paths)
+    assert_same(checks, expected_checks)
+    assert_same(widths, expected_widths)
+
+
+def test_clock_gate_simulates(tmp_path):
+    simulate(write_models(CASES / "clock_gate.lib", tmp_path)[0], CASES / "clock_gate_bench.v", tmp_path)
+
+
+def clock_gate_text():
+    return (CASES / "clock_gate.lib").read_text()
+
+
+KIT_TABLE = """table : "L L L : - : L , \\
+                L L H : - : H ,\\
+                L H L : - : H ,\\
+                L H H : - : H ,\\
+                H - - : - : N "; }"""
+
+
+def clock_gate_table(rows):
+    text = clock_gate_text()
+    assert KIT_TABLE in text
+    return text.replace(KIT_TABLE, f'table : "{rows}"; }}')
+
+
+@pytest.mark.parametrize("rows", [
+    "L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N",
+    "L L L : - : L, L - H : - : H, L H - : - : H, H - - : L : L, H - - : H : H",
+])
+def test_clock_gate_rows_in_other_forms(tmp_path, rows):
+    verilog = write_models(write_case(tmp_path, clock_gate_table(rows)), tmp_path / "out")[0].read_text()
+    assert "    if (!CLK) begin\n      IQ <= ENA | SE;\n" in verilog
+
+
+def test_statetable_open_while_high(tmp_path):
+    rows = "H L L : - : L, H L H : - : H, H H - : - : H, L - - : - : N"
+    verilog = write_models(write_case(tmp_path, clock_gate_table(rows)), tmp_path / "out")[0].read_text()
+    assert "    if (CLK) begin\n      IQ <= ENA | SE;\n" in verilog
+
+
+def test_internal_pin_named_apart_from_its_node(tmp_path):
+    text = clock_gate_text().replace("pin (IQ) {", "pin (GATE) {").replace('"CLK & IQ"', '"CLK & GATE"')
+    model = write_models(write_case(tmp_path, text), tmp_path / "out")[0]
+    verilog = model.read_text()
+    assert "  reg IQ;\n  wire GATE = IQ;\n" in verilog
+    assert "  assign GCLK = CLK & GATE;" in verilog
+    simulate(model, CASES / "clock_gate_bench.v", tmp_path)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N", "is not written"),
+    ("L L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N", "is not written"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H, R - - : - : N", "is not written"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : X", "is not written"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H, H - - : N : N", "is not written"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N, H - - - : N", "not 'inputs : current : next'"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H", "no statetable row covers CLK=1 ENA=0 SE=0 IQ=0"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H, H - - : - : N, L - H : - : L", "disagree"),
+    ("L L L : - : L, L L H : - : H, L H - : - : H, H - - : L : H, H - - : H : L", "toggles IQ"),
+    ("- - - : - : N", "never loads IQ"),
+])
+def test_garbled_statetable_fails(tmp_path, rows, message):
+    with pytest.raises(HeldaError, match=message):
+        write_models(write_case(tmp_path, clock_gate_table(rows)), tmp_path / "out")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('statetable ("CLK ENA SE", "IQ")', 'statetable ("CLK ENA SE", "IQ IQN")', "only one internal node"),
+    ('statetable ("CLK ENA SE", "IQ")', 'statetable ("CLK ENA TE", "IQ")', "TE is not an input pin"),
+    ('statetable ("CLK ENA SE", "IQ")', 'statetable ("CLK ENA GCLK", "IQ")', "GCLK is not an input pin"),
+    ('statetable ("CLK ENA SE", "IQ")', 'statetable ("CLK ENA SE", "GCLK")', "GCLK is also a port"),
+    ('internal_node : "IQ";', 'internal_node : "IQN";', "IQN is not the statetable node IQ"),
+    ('internal_node : "IQ";', "", "no internal_node"),
+    ('state_function : "CLK & IQ";', "", "needs one function or state_function"),
+    ('state_function : "CLK & IQ";', 'state_function : "CLK & IQ";\n      function : "CLK";',
+     "needs one function or state_function"),
+    ("  cell (clock_gate) {\n", '  cell (clock_gate) {\n    latch (IQ,IQN) {\n      data_in : "D";\n'
+                                '      enable : "CLK";\n    }\n', "only one ff, latch or statetable"),
+])
+def test_garbled_clock_gate_cell_fails(tmp_path, old, new, message):
+    text = clock_gate_text()
+    assert old in text
+    with pytest.raises(HeldaError, match=message):
+        write_models(write_case(tmp_path, text.replace(old, new)), tmp_path / "out")
+
+
+def test_internal_pin_without_statetable_fails(tmp_path):
+    start = clock_gate_text().index("    statetable (")
+    end = clock_gate_text().index("    pin (IQ)")
+    text = clock_gate_text()[:start] + clock_gate_text()[end:]
+    with pytest.raises(HeldaError, match="internal pin IQ without a statetable"):
+        write_models(write_case(tmp_path, text), tmp_path / "out")
+
+
+def test_low_latch_model(tmp_path):
+    model = write_models(CASES / "low_latch.lib", tmp_path)[0]
+    verilog = model.read_text()
+    assert "    if (!CLK) begin\n      IQ <= D;\n      IQN <= !D;\n" in verilog
+    paths, checks, widths = written_specify(verilog)
+    assert paths == {("negedge", "CLK", "Q"): (0.022, 0.024), (None, "D", "Q"): (0.026, 0.028)}
+    assert checks == {("setuphold", "posedge", "CLK", "posedge", "D"): (0.042, -0.002),
+                      ("setuphold", "posedge", "CLK", "negedge", "D"): (0.046, -0.006)}
+    assert widths == {("negedge", "CLK"): 0.033}
+    simulate(model, CASES / "low_latch_bench.v", tmp_path)

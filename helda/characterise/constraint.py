@@ -5,7 +5,8 @@ from typing import Callable
 from helda.model import HeldaError
 
 LIMIT = 0.10
-MODES = ("ff_setup", "ff_hold", "latch_setup", "latch_hold", "mpw")
+MODES = ("ff_setup", "ff_hold", "latch_setup", "latch_hold", "cg_setup", "cg_hold", "mpw")
+GATE_MODES = ("cg_setup", "cg_hold")
 
 # which figures each mode is judged by
 _RULES = {
@@ -13,8 +14,31 @@ _RULES = {
     "ff_hold": {"glitch", "pushout", "second"},
     "latch_setup": {"pushout"},
     "latch_hold": {"glitch"},
+    "cg_setup": {"watch"},
+    "cg_hold": {"watch"},
     "mpw": {"pushout"},
 }
+
+
+def rules(mode: str, expect: dict[str, int] | None = None, output: str | None = None,
+          pass_on: bool = False) -> set[str]:
+    """The figures a probe of this mode and sequence is judged by."""
+    if mode not in _RULES:
+        raise HeldaError(f"unknown constraint mode {mode!r}")
+    chosen = set(_RULES[mode])
+
+    # a gate left enabled passes the clock edge on, a disabled one must keep its output still
+    if mode in GATE_MODES:
+        if not expect or output not in expect:
+            raise HeldaError(f"{mode} needs the expected end level of the gated output {output!r}")
+        chosen.add("pushout" if expect[output] == 1 else "glitch")
+    if pass_on:
+        if mode != "mpw":
+            raise HeldaError(f"only a pulse width can be passed on, not a {mode} probe")
+        if not expect or output not in expect:
+            raise HeldaError(f"a passed-on pulse needs the expected end level of {output!r}")
+        chosen.add("pass_on")
+    return chosen
 
 
 @dataclass
@@ -27,6 +51,9 @@ class Probe:
     second_crossing: bool | None = None
     pushout: float | None = None                    # delay over the relaxed delay, less one
     reason: str = ""
+    held: dict[str, tuple[float, float]] = field(default_factory=dict)   # (min, max) volts of watched nets
+    peak: float | None = None                       # volts, extreme of a passed-on output pulse
+    width: float | None = None                      # ps, 50% width of that pulse
 
 
 def _finite(name: str, value: float) -> None:
@@ -37,17 +64,18 @@ def _finite(name: str, value: float) -> None:
 def judge(mode: str, offset: float, *, vdd: float, expect: dict[str, int],
           end: dict[str, float], glitch: float | None = None,
           delay: float | None = None, relaxed: float | None = None,
-          second_crossing: bool | None = None) -> Probe:
-    if mode not in _RULES:
-        raise HeldaError(f"unknown constraint mode {mode!r}")
-    rules = _RULES[mode]
+          second_crossing: bool | None = None, output: str | None = None,
+          watch: dict[str, int] | None = None, held: dict[str, tuple[float, float]] | None = None,
+          pass_on: bool = False, peak: float | None = None, width: float | None = None) -> Probe:
+    chosen = rules(mode, expect, output, pass_on)
     _finite("supply", vdd)
     if vdd <= 0:
         raise HeldaError(f"supply {vdd} V is not positive")
     if not expect:
         raise HeldaError(f"{mode} probe at {offset} ps has no expected end levels")
 
-    probe = Probe(offset, True, dict(end), glitch, delay, second_crossing)
+    probe = Probe(offset, True, dict(end), glitch, delay, second_crossing,
+                  held=dict(held or {}), peak=peak, width=width)
     reasons = []
 
     # end values
@@ -61,7 +89,7 @@ def judge(mode: str, offset: float, *, vdd: float, expect: dict[str, int],
             reasons.append(f"{name} ends at {end[name]:.3f} V")
 
     # standing outputs
-    if "glitch" in rules:
+    if "glitch" in chosen:
         if glitch is None:
             raise HeldaError(f"{mode} probe at {offset} ps has no glitch measure")
         _finite("glitch", glitch)
@@ -69,7 +97,7 @@ def judge(mode: str, offset: float, *, vdd: float, expect: dict[str, int],
             reasons.append(f"glitch of {glitch:.3f} V")
 
     # push-out of the exercised edge
-    if "pushout" in rules:
+    if "pushout" in chosen:
         if relaxed is None:
             raise HeldaError(f"{mode} probe at {offset} ps has no relaxed delay")
         _finite("relaxed delay", relaxed)
@@ -84,11 +112,49 @@ def judge(mode: str, offset: float, *, vdd: float, expect: dict[str, int],
                 reasons.append(f"push-out of {100 * probe.pushout:.1f}%")
 
     # a capture that crosses and then returns
-    if "second" in rules:
+    if "second" in chosen:
         if second_crossing is None:
             raise HeldaError(f"{mode} probe at {offset} ps has no second-crossing measure")
         if second_crossing:
             reasons.append("second 50% crossing")
+
+    # stored nodes, which the AND of a clock gate can hide from its output
+    if "watch" in chosen:
+        if not watch:
+            raise HeldaError(f"{mode} probe at {offset} ps watches no stored node")
+        for net, level in sorted(watch.items()):
+            if level not in (0, 1):
+                raise HeldaError(f"watched level of {net} is {level}, not 0 or 1")
+            if not held or net not in held:
+                raise HeldaError(f"{mode} probe at {offset} ps has no measure of stored node {net}")
+            low, high = held[net]
+            _finite(f"minimum of {net}", low)
+            _finite(f"maximum of {net}", high)
+            if low > high:
+                raise HeldaError(f"minimum of {net} lies above its maximum")
+            # coupling lifts a held node past its own rail at the clock edge, which is no loss of state,
+            # so only the move toward the other rail counts
+            departure = vdd - low if level else high
+            if departure > LIMIT * vdd:
+                reasons.append(f"node {net} leaves its rail by {departure:.3f} V")
+
+    # an output that only passes the pulse on must make the whole pulse
+    if "pass_on" in chosen:
+        _finite("pulse width", offset)
+        if offset <= 0:
+            raise HeldaError(f"pulse width {offset} ps is not positive")
+        if peak is None:
+            raise HeldaError(f"{mode} probe at {offset} ps has no peak of the {output} pulse")
+        _finite(f"peak of {output}", peak)
+        rail = (1 - expect[output]) * vdd
+        if abs(peak - rail) > LIMIT * vdd:
+            reasons.append(f"{output} pulse peaks at {peak:.3f} V")
+        if width is None:
+            reasons.append(f"no whole {output} pulse")
+        else:
+            _finite(f"width of the {output} pulse", width)
+            if abs(width - offset) > LIMIT * offset:
+                reasons.append(f"{output} pulse is {width:.2f} ps wide")
 
     probe.passed = not reasons
     probe.reason = ", ".join(reasons)
@@ -259,6 +325,26 @@ def fill(entry_probe: Callable[[int, int], Callable[[float], Probe]],
     return Filled(list(index_1), list(index_2), values, runs)
 
 
+def pulse_floor(slew_ps: float, edge: str, header_thresholds: dict[str, float] | None = None) -> float:
+    """The least 50% width at which a pulse of two straight ramps of this slew, cut where they cross, still
+    reaches the far slew threshold of its opening edge.
+
+    The width of a gated clock is judged against the width of the clock
+    pulse, and a narrower clock pulse is a runt whose width says nothing
+    about the pulse that the output makes of it.
+    """
+    from helda.spice import measure
+
+    _finite("pulse slew", slew_ps)
+    if slew_ps <= 0:
+        raise HeldaError(f"pulse slew {slew_ps} ps is not positive")
+    levels = measure.thresholds(header_thresholds)
+    if edge not in ("rise", "fall"):
+        raise HeldaError(f"pulse edge must be rise or fall, not {edge!r}")
+    far = levels.upper_pct[edge] if edge == "rise" else 100.0 - levels.lower_pct[edge]
+    return 2.0 * levels.ramp(slew_ps, edge) * (far / 100.0 - 0.5)
+
+
 # probes from ngspice runs
 
 _MEASURES = {
@@ -266,8 +352,13 @@ _MEASURES = {
     "ff_hold": ("delay", "final", "second", "glitch"),
     "latch_setup": ("delay", "final"),
     "latch_hold": ("final", "glitch"),
+    "cg_setup": ("final", "watch"),
+    "cg_hold": ("final", "watch"),
     "mpw": ("delay", "final"),
 }
+
+# measures of the rules that the sequence adds to its mode
+_ADDED = {"pushout": "delay", "glitch": "glitch", "pass_on": "pulse"}
 
 
 class Prober:
@@ -281,6 +372,13 @@ class Prober:
             raise HeldaError(f"{name}: a {mode} sequence needs a constrained step")
         if not sequence.expect:
             raise HeldaError(f"{name}: the sequence has no expected end levels")
+        self.rules = rules(mode, sequence.expect, sequence.output, sequence.pass_on)
+        if "watch" in self.rules and not sequence.watch:
+            raise HeldaError(f"{name}: a {mode} sequence needs the stored node it must hold")
+        if sequence.pass_on and sequence.edge != ("fall" if sequence.expect[sequence.output] else "rise"):
+            raise HeldaError(f"{name}: a passed-on pulse of {sequence.output} must leave the level it ends at")
+        added = sorted(self.rules - _RULES[mode])
+        self.measures = _MEASURES[mode] + tuple(_ADDED[rule] for rule in added if _ADDED[rule] not in _MEASURES[mode])
         self.deck = deck
         self.runner = runner
         self.circuit = circuit
@@ -301,7 +399,7 @@ class Prober:
         built = self.deck.build(self.circuit, self.model_file, self.temp, self.vdd, self.sequence,
                                 slew_ps=slew_ps, load_ff=self.load_ff,
                                 related_slew_ps=None if self.mode == "mpw" else related_ps,
-                                offset_ps=offset, kind=self.kind, measures=_MEASURES[self.mode],
+                                offset_ps=offset, kind=self.kind, measures=self.measures,
                                 delay_from=self.sequence.measure_from,
                                 expected_delay_ps=self.expected_delay_ps)
         self.runs += 1
@@ -310,8 +408,8 @@ class Prober:
 
     def _glitch(self, measured) -> float:
         # the output that the mode switches is judged by its end value and crossings instead
-        standing = [pin for pin in self.sequence.expect
-                    if self.mode == "latch_hold" or pin != self.sequence.output]
+        still = self.mode == "latch_hold" or self.mode in GATE_MODES
+        standing = [pin for pin in self.sequence.expect if still or pin != self.sequence.output]
         worst = 0.0
         for pin in standing:
             if pin not in measured.glitch:
@@ -322,7 +420,7 @@ class Prober:
         return worst
 
     def _relaxed_delay(self, slew_ps: float, related_ps: float | None) -> float | None:
-        if "pushout" not in _RULES[self.mode]:
+        if "pushout" not in self.rules:
             return None
 
         # the exercised edge depends on one slew only at a relaxed offset
@@ -338,17 +436,26 @@ class Prober:
 
     def probe(self, slew_ps: float, related_ps: float | None = None) -> Callable[[float], Probe]:
         relaxed = self._relaxed_delay(slew_ps, related_ps)
+        floor = None
+        if self.sequence.pass_on:
+            opening = self.sequence.steps[self.sequence.timed]
+            floor = pulse_floor(slew_ps, "rise" if opening.value else "fall")
 
         def run(offset: float) -> Probe:
+            if floor is not None and offset < floor:
+                return Probe(offset, False, reason=f"input pulse narrower than {floor:.2f} ps does not reach "
+                                                   "the slew threshold")
             built, result = self._run(slew_ps, related_ps, offset)
             measured = built.read(result)
             end = {pin: measured.finals[pin] for pin in self.sequence.expect if pin in measured.finals}
             if result.outcome == "no_switch":
                 return Probe(offset, False, end, reason=f"no switch ({result.message})")
-            glitch = self._glitch(measured) if "glitch" in _RULES[self.mode] else None
-            second = measured.second_crossing_ps is not None if "second" in _RULES[self.mode] else None
+            glitch = self._glitch(measured) if "glitch" in self.rules else None
+            second = measured.second_crossing_ps is not None if "second" in self.rules else None
             return judge(self.mode, offset, vdd=self.vdd, expect=self.sequence.expect, end=end,
                          glitch=glitch, delay=measured.delay_ps, relaxed=relaxed,
-                         second_crossing=second)
+                         second_crossing=second, output=self.sequence.output, watch=self.sequence.watch,
+                         held=measured.watched, pass_on=self.sequence.pass_on, peak=measured.pulse_peak,
+                         width=measured.pulse_width_ps)
 
         return run

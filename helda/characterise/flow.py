@@ -37,6 +37,8 @@ UNSEEN_TOLERANCE_PCT = 5.0
 UNSEEN_TOLERANCE_PS = 2.0
 PIN_POWER_TEMPLATE = "passive_power_template_7x1"
 POWER_MERGE_PCT = 2.0
+MERGE_PCT = 2.0
+INTERNAL_STATE = "IQ"
 STEADY_FRACTION = 0.1
 
 
@@ -71,6 +73,7 @@ class CellResult:
     capacitance: dict[str, dict[str, list]] = field(default_factory=dict)   # pin -> edge -> (state, fF)
     pin_energy: dict[str, list[dict]] = field(default_factory=dict)         # pin -> measured states
     selected: list[str] | None = None                                       # arcs kept by the arcs key
+    merges: list[dict] = field(default_factory=list)                        # side-input groups run at the corners
 
 
 class Budget:
@@ -237,6 +240,25 @@ def _alike(first: dict, second: dict, percent: float) -> bool:
     return True
 
 
+def merge_verdict(delays: list[list[float]], percent: float | None = None) -> dict:
+    """The slowest of several side-input groups, each a list of delays at the same points, and whether every
+    group lies within percent of the slowest at every point."""
+    percent = MERGE_PCT if percent is None else percent
+    if len(delays) < 2 or len({len(row) for row in delays}) != 1 or not delays[0]:
+        raise HeldaError(f"a merge needs two or more groups with delays at the same points, not {delays!r}")
+    for row in delays:
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0.0:
+                raise HeldaError(f"merge: delay {value!r} ps is not a positive number")
+    slowest = max(range(len(delays)), key=lambda group: (sum(delays[group]), -group))
+    spread = max((delays[slowest][point] - row[point]) / delays[slowest][point] * 100.0
+                 if delays[slowest][point] >= row[point] else
+                 (row[point] - delays[slowest][point]) / row[point] * 100.0
+                 for row in delays for point in range(len(row)))
+    return {"slowest": slowest, "spread_pct": spread, "merged": spread < percent}
+
+
 def arc_edges(arc: Arc) -> list[str]:
     return [f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}" for edge in sorted(arc.sequences)]
 
@@ -334,6 +356,8 @@ class CellJob:
         self.misses: list[str] = []
         self.capacitance_states: dict[str, dict[str, list]] = {}
         self.pin_energy_states: dict[str, list[dict]] = {}
+        self.chosen: dict[tuple, object] = {}         # (arc key, edge) -> the sequence of the slowest group
+        self.merges: list[dict] = []
 
     def name(self, stem: str) -> str:
         with self.lock:
@@ -346,13 +370,18 @@ class CellJob:
 
     # delay and slew
 
-    def delay_point(self, arc: Arc, edge: str, slew: float, load: float) -> dict:
-        key = (arc.pin, arc.related_pin, arc.timing_type, edge, round(slew, 6), round(load, 6))
+    def delay_point(self, arc: Arc, edge: str, slew: float, load: float, group: int | None = None) -> dict:
+        """One delay run; group numbers the side-input groups of the edge (0 the first, None the chosen)."""
+        sequences = [arc.sequences[edge]] + list(arc.alternatives.get(edge, []))
+        if group is None:
+            sequence = self.chosen.get((arc.key, edge), sequences[0])
+            group = sequences.index(sequence)
+        sequence = sequences[group]
+        key = (arc.pin, arc.related_pin, arc.timing_type, edge, group, round(slew, 6), round(load, 6))
         with self.lock:
             if key in self.cache:
                 return self.cache[key]
         self.budget.check()
-        sequence = arc.sequences[edge]
         built = self.build(sequence, slew_ps=slew, load_ff=load, kind="delay",
                            measures=("delay", "slew", "final", "energy"),
                            expected_delay_ps=expected_delay(slew, load, self.corner.vdd))
@@ -368,8 +397,36 @@ class CellJob:
             self.cache[key] = point
         return point
 
+    def merge_groups(self, arc: Arc, edge: str) -> None:
+        """Run every side-input group of an edge at the table's four corner entries; the groups merge
+        when each lies within 2% of the slowest at every corner, and the slowest is characterised."""
+        count = 1 + len(arc.alternatives.get(edge, []))
+        if count == 1:
+            return
+        index_1, index_2 = self.delay_template.indices
+        corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
+        jobs = [(group, s, l) for group in range(count) for s, l in corners]
+        delays = self._parallel(lambda job: self.delay_point(arc, edge, job[1], job[2], job[0])["delay"], jobs)
+        table = {(group, s, l): delay for (group, s, l), delay in zip(jobs, delays)}
+        verdict = merge_verdict([[table[(group, s, l)] for s, l in corners] for group in range(count)])
+        sequences = [arc.sequences[edge]] + list(arc.alternatives[edge])
+        self.chosen[(arc.key, edge)] = sequences[verdict["slowest"]]
+        label = f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}"
+        steps = [" ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+                 for sequence in sequences]
+        self.merges.append({"arc": label, "groups": steps, "corners": corners,
+                            "delays": [[table[(group, s, l)] for s, l in corners] for group in range(count)],
+                            "slowest": verdict["slowest"], "spread_pct": verdict["spread_pct"],
+                            "merged": verdict["merged"]})
+        if not verdict["merged"]:
+            self.misses.append(f"{label}: side-input groups differ by {verdict['spread_pct']:.2f}% at a corner "
+                               f"entry, above the {MERGE_PCT:g}% merge margin, and tables split by when are not "
+                               "written in this release")
+
     def delay_tables(self, arc: Arc) -> dict[str, Table]:
         index_1, index_2 = self.delay_template.indices
+        for edge in sorted(arc.sequences):
+            self.merge_groups(arc, edge)
         points = [(edge, s, l) for edge in sorted(arc.sequences) for s in index_1 for l in index_2]
         self._parallel(lambda p: self.delay_point(arc, *p), points)
         tables = {}
@@ -713,9 +770,14 @@ class CellJob:
         average_leakage = leakage[-1][1]
 
         pins = {p: PinModel(p, "input") for p in circuit.inputs}
+        gate = behaviour.kind == "clock_gate"
         for output in circuit.outputs:
-            pins[output] = PinModel(output, "output", function=behaviour.functions[output].to_liberty())
+            text = behaviour.functions[output].to_liberty()
+            pins[output] = (PinModel(output, "output", state_function=text) if gate
+                            else PinModel(output, "output", function=text))
         pins[behaviour.clock].clock = True
+        for pin, role in behaviour.gate_pins.items():
+            pins[pin].clock_gate = role
         for pin, figures in self.capacitances().items():
             pins[pin].rise_capacitance, pins[pin].rise_capacitance_range = figures["rise"]
             pins[pin].fall_capacitance, pins[pin].fall_capacitance_range = figures["fall"]
@@ -743,8 +805,10 @@ class CellJob:
             pins[arc.pin].timings.append(TimingGroup(arc.related_pin, arc.timing_type, None, when, tables))
 
         area = kitlib.cell_area(kit_paths().lef, circuit.name)
-        return CellModel(circuit.name, area, [pins[p] for p in circuit.inputs + circuit.outputs],
-                         behaviour.state, leakage)
+        written = [pins[p] for p in circuit.inputs + circuit.outputs]
+        if gate:
+            written.append(PinModel(INTERNAL_STATE, "internal", internal_node=INTERNAL_STATE))
+        return CellModel(circuit.name, area, written, behaviour.state, leakage, clock_gating=behaviour.gating or None)
 
 
 def characterise(config, build: Path, workers: int | None = None, only: str | None = None) -> list[Path]:
@@ -787,7 +851,8 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             model = job.run()
             selected = None if config.arcs is None else [label for arc in arcs for label in arc_edges(arc)]
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
-                              dropped, screen_runs, job.capacitance_states, job.pin_energy_states, selected)
+                              dropped, screen_runs, job.capacitance_states, job.pin_energy_states, selected,
+                              job.merges)
 
         # cells run side by side, because each keeps only a few searches busy at a time
         with solver_pool(workers) as processes:
@@ -808,7 +873,8 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         lib_path = build / "lib" / corner.name / f"{config.library}_{corner.name}.lib"
         if kept:
             comment = (f"generated by helda characterise {shown(config.path)} (corner {corner.name}) from "
-                       f"ngspice runs of {config.netlist_file(kit).name}; make samples copies it to samples/")
+                       f"ngspice runs of {config.netlist_file(kit).name}; make samples copies the CI sample to "
+                       "samples/ and make library-reports the library to samples/library/")
             if config.arcs is not None:
                 comment += "; partial, with only the arcs that its arcs key names"
             write_library(lib_path, name=f"{config.library}_{corner.name}", header=header, corner=corner,

@@ -49,6 +49,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
             "dropped_by_solver": result.dropped,
             "screen_runs": result.screen_runs,
             "arcs_kept": result.selected,
+            "merges": result.merges,
             "capacitance_ff": {pin: {edge: [{"state": state, "value": value} for state, value in listed]
                                      for edge, listed in sorted(edges.items())}
                                for pin, edges in sorted(result.capacitance.items())},
@@ -132,7 +133,19 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
             else:
                 middle = f"{table.refine_worst:.2f}"
             lines.append(f"| {table.name} | {added} | {middle} | {unseen} | {worst:.2f} |")
+        lines.append("")
+        for merge in result.merges:
+            corners = ", ".join(f"({s:g}, {l:g})" for s, l in merge["corners"])
+            verdict = (f"merged, slowest group {merge['slowest'] + 1} characterised" if merge["merged"]
+                       else "not merged")
+            lines += [f"Side-input groups of {merge['arc']}, delay (ps) at the corner entries {corners}: "
+                      f"largest difference from the slowest {merge['spread_pct']:.2f}%, {verdict}.", "",
+                      "| group | sequence | delays (ps) |", "|---|---|---|"]
+            for number, (steps, delays) in enumerate(zip(merge["groups"], merge["delays"]), 1):
+                lines.append(f"| {number} | {steps} | {', '.join(f'{d:.2f}' for d in delays)} |")
+            lines.append("")
         for miss in result.misses:
             lines.append(f"- miss: {miss}")
-        lines.append("")
+        if result.misses:
+            lines.append("")
     (folder / f"accuracy_{corner.name}.md").write_text("\n".join(lines))

@@ -14,11 +14,29 @@ from helda.recognition.logic import Expr
 from helda.recognition.recognise import recognise
 from helda.solver.devices import stored_resistance
 
-# why the kit lists an arc that discovery does not, or the other way round, by timing_type
+WRITTEN_CORNER = "tt"
+
+PULSE_BY_DATA = ("the kit splits the pulse width by the level of D; HELDA times each pulse level in every state "
+                 "that the pulse can change and writes the worst as one group without when, because pulse widths "
+                 "are not yet grouped by side inputs")
+ENABLE_ALONE = ("HELDA times ENA and SE each with the other enable low, the only state in which it reaches the "
+                "latch, and writes no when, as on a latch's data arc")
+
+# why the kit's groups differ from the discovered ones, by kind of cell and the kit's timing_type
 REASONS = {
-    ("kit", "min_pulse_width"): "the kit splits the pulse width by the level of D; HELDA times each pulse level in "
-                                "every state that the pulse can change and writes the worst as one group without "
-                                "when, because pulse widths are not yet grouped by side inputs",
+    ("ff", "min_pulse_width"): PULSE_BY_DATA,
+    ("latch", "min_pulse_width"): PULSE_BY_DATA,
+    ("clock_gate", "min_pulse_width"): "the kit splits the pulse width by the enables; HELDA times each pulse "
+                                       "level in every state where the pulse changes the enable latch or is "
+                                       "passed on to GCLK and writes the worst as one group without when, "
+                                       "because pulse widths are not yet grouped by side inputs",
+    ("clock_gate", "combinational_fall"): "the kit splits the fall of GCLK by !ENA * !SE, a second "
+                                          "switching-path group, which the flow runs in ngspice at the four "
+                                          "corner entries of the table beside the enabled fall. The two are "
+                                          "merged when they agree within 2% and the slower is characterised, "
+                                          "so the fall is written without when",
+    ("clock_gate", "setup_rising"): ENABLE_ALONE,
+    ("clock_gate", "hold_rising"): ENABLE_ALONE,
 }
 
 
@@ -36,7 +54,7 @@ def compare_cell(circuit, behaviour, kit_arcs):
     matched = set()
     for arc in ours:
         key = _key(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense)
-        candidates = [k for k in kit_arcs if _key(k.pin, k.related_pin, k.timing_type, k.timing_sense) == key]
+        candidates = [k for k in kit_arcs if _key(k.pin, k.related_pin, k.base_type, k.timing_sense) == key]
         exact = [k for k in candidates if _when(k.when) == arc.when]
         if exact:
             matched.update(exact)
@@ -45,13 +63,30 @@ def compare_cell(circuit, behaviour, kit_arcs):
             matched.update(candidates)
             whens = ", ".join(sorted(k.when or "-" for k in candidates))
             rows.append((arc, None, f"kit splits by when ({whens}); " +
-                         REASONS.get(("kit", arc.timing_type), "discovery finds one switching-path group")))
+                         REASONS.get((behaviour.kind, arc.timing_type), "discovery finds one switching-path group")))
         else:
             rows.append((arc, None, "not in the kit"))
+
+    # a kit group left over beside a discovered arc of the same pins is a split by when
+    found = {_key(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense) for arc in ours}
     for kit_arc in kit_arcs:
-        if kit_arc not in matched:
-            rows.append((None, kit_arc, REASONS.get(("kit", kit_arc.timing_type), "not discovered")))
+        if kit_arc in matched:
+            continue
+        if _key(kit_arc.pin, kit_arc.related_pin, kit_arc.base_type, kit_arc.timing_sense) in found:
+            reason = REASONS.get((behaviour.kind, kit_arc.timing_type), "discovery finds one switching-path group")
+        else:
+            reason = "not discovered"
+        rows.append((None, kit_arc, reason))
     return rows
+
+
+def timed_edges(arcs) -> set[tuple[str, str, str, str]]:
+    return set().union(*(arc.timed for arc in arcs))
+
+
+def missing_edges(kit_arcs, written_arcs) -> list[tuple[str, str, str, str]]:
+    """Edges that the kit times and the written library does not, whatever the when of either."""
+    return sorted(timed_edges(kit_arcs) - timed_edges(written_arcs))
 
 
 def arc_fields(ours, theirs, result) -> tuple[str, ...]:
@@ -63,11 +98,25 @@ def arc_fields(ours, theirs, result) -> tuple[str, ...]:
     return source.pin, source.related_pin, source.timing_type, sense, ours_when, kit_when, result
 
 
-def arcs_text(command: str, netlist: str, liberty: str, cells: dict[str, list[tuple[str, ...]]]) -> str:
+def edge_text(edge: tuple[str, str, str, str]) -> str:
+    return " ".join(edge)
+
+
+def arcs_text(command: str, netlist: str, liberty: str, written: str, cells: dict[str, list[tuple[str, ...]]],
+              edges: dict[str, tuple[int, list[tuple]]]) -> str:
     lines = ["# Arcs found from the netlist against the kit Liberty", "",
-             f"Made by `{command}`. Discovery read only `{netlist}`; the kit's `{liberty}` was read afterwards "
+             f"Made by `{command}`. Discovery read only `{netlist}`, and the kit's `{liberty}` was read afterwards "
              "for this comparison. Arcs are matched on pin, related_pin, timing_type, timing_sense and `when` "
-             "(compared as truth tables).", ""]
+             "(compared as truth tables), and each difference is listed with its reason.", "",
+             "Every edge that the kit times (pin, related_pin, timing_type and the edge of the output or "
+             f"constrained pin) must be timed by the written library `{written}`, whatever the `when` of either "
+             "group. A `combinational` group and a `combinational_rise` and `combinational_fall` pair of the "
+             "same pins time the same edges.", "",
+             "| cell | edges timed by the kit | timed by the written library | missing |", "|---|---|---|---|"]
+    for cell, (count, missing) in sorted(edges.items()):
+        absent = ", ".join(f"`{edge_text(edge)}`" for edge in sorted(missing)) or "none"
+        lines.append(f"| {cell} | {count} | {count - len(missing)} | {absent} |")
+    lines.append("")
     for cell, rows in sorted(cells.items()):
         lines += [f"## {cell}", "",
                   "| pin | related_pin | timing_type | timing_sense | when (HELDA) | when (kit) | result |",
@@ -78,18 +127,34 @@ def arcs_text(command: str, netlist: str, liberty: str, cells: dict[str, list[tu
     return "\n".join(lines)
 
 
-def arcs_report(config, out: Path, build: Path | None = None) -> Path:
+def written_library(config, build: Path) -> Path:
+    path = Path(build) / "lib" / WRITTEN_CORNER / f"{config.library}_{WRITTEN_CORNER}.lib"
+    if not path.is_file():
+        raise HeldaError(f"written library not found: {path} (helda characterise {shown(config.path)} writes it "
+                         f"for the {WRITTEN_CORNER} corner)")
+    return path
+
+
+def arcs_report(config, out: Path, build: Path) -> tuple[Path, dict[str, list[tuple]]]:
+    """Writes the arc report and returns, by cell, the kit's edges that the written library lacks."""
     kit = kit_paths(config.kit)
     liberty = kit.liberty("TT")
+    written = written_library(config, build)
     circuits = read_cells(config.netlist_file(kit), config.cells)
-    cells = {}
+    cells, edges = {}, {}
     for cell in config.cells:
         circuit = circuits[cell]
         behaviour = recognise(circuit, stored_resistance("TT", build))
-        rows = compare_cell(circuit, behaviour, read_arcs(liberty, circuit.name))
+        kit_arcs = read_arcs(liberty, circuit.name)
+        if not timed_edges(kit_arcs):
+            raise HeldaError(f"{liberty}: the kit times no edge of {circuit.name}, so there is nothing to compare")
+        rows = compare_cell(circuit, behaviour, kit_arcs)
         cells[circuit.name] = [arc_fields(*row) for row in rows]
-    text = arcs_text(f"helda compare {shown(config.path)}", config.netlist_file(kit).name, liberty.name, cells)
-    return write_text(out, text, "arc report")
+        edges[circuit.name] = (len(timed_edges(kit_arcs)), missing_edges(kit_arcs, read_arcs(written, circuit.name)))
+    text = arcs_text(f"helda compare {shown(config.path)}", config.netlist_file(kit).name, liberty.name,
+                     written.name, cells, edges)
+    path = write_text(out, text, "arc report")
+    return path, {cell: missing for cell, (_, missing) in edges.items() if missing}
 
 
 # solver against ngspice

@@ -17,9 +17,13 @@ TOP = "pipe"
 
 FLOP_CELL = "DFFHQNx1_ASAP7_75t_R"
 LATCH_CELL = "DHLx1_ASAP7_75t_R"
-# abc refuses INVBUF alone (two cell classes), so SIMPLE is added
-GATE_LIBRARIES = ("asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
-                  "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz")
+LOW_LATCH_CELL = "DLLx1_ASAP7_75t_R"
+# abc refuses INVBUF alone (two cell classes), so SIMPLE is added. SIMPLE must come first, because
+# with INVBUF first the library that abc reads holds only the SIMPLE cells, and abc then maps every
+# inversion to a plain wire.
+GATE_LIBRARIES = ("asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
+                  "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz")
+NO_INVERTER = "cannot detect the invertor gate"
 YOSYS_TIMEOUT_SECONDS = 300.0
 ABC_COLUMNS = 4096
 ABC_PROMPT = "abc 01> "
@@ -27,6 +31,13 @@ ABC_PROMPT = "abc 01> "
 # yosys internal cell types, by prefix
 FLOP_PREFIXES = ("$_DFF", "$_SDFF", "$_ALDFF", "$_FF_", "$dff", "$adff", "$sdff", "$aldff", "$ff")
 LATCH_PREFIXES = ("$_DLATCH", "$_SR_", "$dlatch", "$adlatch", "$sr")
+LOW_LATCH_PREFIXES = ("$_DLATCH_N",)
+
+# enable level of each latch of designs/map/design.v, by the output it drives
+LATCH_LEVELS = {"held": "high", "held_low": "low"}
+CELL_LEVELS = {LATCH_CELL: "high", LOW_LATCH_CELL: "low"}
+INVERTER_PREFIX = "INVx"
+FLIPPED = {"high": "low", "low": "high"}
 
 CELL_LINE = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
 
@@ -40,6 +51,7 @@ class MapReport:
     gates: dict[str, int] = field(default_factory=dict)    # the kit gate cells among them
     netlist: Path | None = None
     log: Path | None = None
+    low_latches: int = 0              # of the latches, those transparent while the enable is low
 
 
 # netlist
@@ -62,6 +74,56 @@ def count_cells(text: str, top: str = TOP) -> dict[str, int]:
     return dict(counts)
 
 
+def latch_levels(text: str, top: str = TOP) -> dict[str, str]:
+    """Enable level of the latch behind every output port that a latch drives, following
+    its enable back through kit inverters to an input port."""
+    try:
+        module = json.loads(text)["modules"][top]
+        ports, cells = module["ports"], module["cells"]
+        inputs = {port["bits"][0]: name for name, port in ports.items()
+                  if port["direction"] == "input" and len(port["bits"]) == 1}
+        drivers = {}
+        for name, cell in cells.items():
+            for pin, bits in cell["connections"].items():
+                if pin in ("Q", "QN", "Y"):
+                    for bit in bits:
+                        drivers[bit] = name
+    except (json.JSONDecodeError, KeyError, TypeError, IndexError, AttributeError) as error:
+        raise HeldaError(f"yosys JSON netlist of {top} lacks ports, cells or connections ({error!r})") from None
+
+    levels = {}
+    for port, entry in ports.items():
+        if entry.get("direction") != "output" or len(entry.get("bits", [])) != 1:
+            continue
+        latch = cells.get(drivers.get(entry["bits"][0]), {})
+        if latch.get("type") not in CELL_LEVELS:
+            continue
+        level = CELL_LEVELS[latch["type"]]
+        bit = latch["connections"]["CLK"][0]
+        for _ in range(len(cells) + 1):
+            if bit in inputs:
+                break
+            gate = cells.get(drivers.get(bit), {})
+            if not str(gate.get("type", "")).startswith(INVERTER_PREFIX):
+                raise HeldaError(f"the enable of the latch behind {port} comes from "
+                                 f"{gate.get('type', 'no cell')}, not from an input port through inverters")
+            level = FLIPPED[level]
+            bit = gate["connections"]["A"][0]
+        else:
+            raise HeldaError(f"the enable of the latch behind {port} runs through a loop of inverters")
+        levels[port] = level
+    return levels
+
+
+def judge_levels(levels: dict[str, str], wanted: dict[str, str] = LATCH_LEVELS) -> None:
+    for port, level in wanted.items():
+        if port not in levels:
+            raise HeldaError(f"no latch cell drives {port} in the mapped netlist")
+        if levels[port] != level:
+            raise HeldaError(f"the latch behind {port} is transparent while its enable is {levels[port]}, "
+                             f"not {level}")
+
+
 def liberty_cells(text: str, source: str) -> set[str]:
     names = set(CELL_LINE.findall(text))
     if not names:
@@ -73,6 +135,25 @@ def sequential_count(cells: dict[str, int]) -> tuple[int, int]:
     flops = sum(count for kind, count in cells.items() if kind.startswith(FLOP_PREFIXES))
     latches = sum(count for kind, count in cells.items() if kind.startswith(LATCH_PREFIXES))
     return flops, latches
+
+
+def low_latch_count(cells: dict[str, int]) -> int:
+    return sum(count for kind, count in cells.items() if kind.startswith(LOW_LATCH_PREFIXES))
+
+
+def expected_cells(flops: int, latches: int, low_latches: int, library: set[str]) -> list[tuple[str, int, str]]:
+    """Written library cell, instance count and what they hold. A latch goes onto the cell of its
+    own enable level when the library holds it, and onto the other one behind an inverter when not."""
+    high_latches = latches - low_latches
+    wanted = [(FLOP_CELL, flops, "flip-flops")]
+    if LOW_LATCH_CELL not in library:
+        wanted.append((LATCH_CELL, latches, "latches"))
+    elif LATCH_CELL not in library:
+        wanted.append((LOW_LATCH_CELL, latches, "latches"))
+    else:
+        wanted += [(LOW_LATCH_CELL, low_latches, "latches transparent while low"),
+                   (LATCH_CELL, high_latches, "latches transparent while high")]
+    return wanted
 
 
 def judge(design: dict[str, int], mapped: dict[str, int], library: set[str], gates: set[str]) -> tuple[int, int, dict]:
@@ -90,11 +171,12 @@ def judge(design: dict[str, int], mapped: dict[str, int], library: set[str], gat
     if unknown:
         raise HeldaError("cells from neither the written library nor the kit gates: " + ", ".join(unknown))
 
-    stray = sorted(kind for kind in mapped if kind in library and kind not in (FLOP_CELL, LATCH_CELL))
+    own_cells = (FLOP_CELL, LATCH_CELL, LOW_LATCH_CELL)
+    stray = sorted(kind for kind in mapped if kind in library and kind not in own_cells)
     if stray:
-        raise HeldaError("written library cells other than the flip-flop and latch were used: " + ", ".join(stray))
+        raise HeldaError("written library cells other than the flip-flop and latches were used: " + ", ".join(stray))
 
-    for cell, wanted, what in ((FLOP_CELL, flops, "flip-flops"), (LATCH_CELL, latches, "latches")):
+    for cell, wanted, what in expected_cells(flops, latches, low_latch_count(design), library):
         found = mapped.get(cell, 0)
         if found != wanted:
             raise HeldaError(f"{found} {cell} instances for the design's {wanted} {what}")
@@ -164,7 +246,8 @@ def map_design(lib_path, out_dir, design=None, top: str = TOP, yosys: str = "yos
     log = folder / "yosys.log"
     for stale in (generic, mapped, log):
         stale.unlink(missing_ok=True)
-    if design is None:
+    own_design = design is None
+    if own_design:
         design = package_file("helda.checks", "designs", "map", "design.v")
     script = Template(package_file("helda.checks", "designs", "map", "map.ys").read_text()).substitute(
         design=Path(design).resolve(), top=top, generic=generic.resolve(), mapped=mapped.resolve(),
@@ -190,6 +273,14 @@ def map_design(lib_path, out_dir, design=None, top: str = TOP, yosys: str = "yos
         if not path.is_file():
             raise HeldaError(f"yosys wrote no {path.name}")
 
-    cells = count_cells(mapped.read_text(), top)
-    flops, latches, gates = judge(count_cells(generic.read_text(), top), cells, library_names, gate_names)
-    return MapReport(library, flops, latches, cells, gates, mapped, log)
+    if NO_INVERTER in log.read_text(errors="replace"):
+        raise HeldaError(f"abc found no inverter among the kit gates, so the mapped netlist has lost its "
+                         f"inversions, see {log}")
+
+    text = mapped.read_text()
+    cells = count_cells(text, top)
+    design_cells = count_cells(generic.read_text(), top)
+    flops, latches, gates = judge(design_cells, cells, library_names, gate_names)
+    if own_design:
+        judge_levels(latch_levels(text, top))
+    return MapReport(library, flops, latches, cells, gates, mapped, log, low_latch_count(design_cells))

@@ -2,25 +2,22 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 from helda import interrupt
-from helda.files import existing_file, package_file
+from helda.checks.mapping import liberty_cells
+from helda.files import existing_file, package_file, read_text
 from helda.kit import read_header
 from helda.model import Circuit, Corner, HeldaError
-from helda.netlist import kit_paths, read_cells
+from helda.netlist import CELL_SUFFIX, kit_paths, read_cells
 from helda.spice import measure
 from helda.spice.deck import pwl, template_path
 from helda.spice.runner import Runner, RunRequest
 
 DESIGN = "path"
 SDF_NAME = "paths.sdf"
-
-def path_netlist() -> Path:
-    return package_file("helda.checks", "designs", "paths", "path.v")
-
 
 CORNER = Corner("tt", "TT", 0.70, 25.0)
 CLOCK_SLEW_PS = 20.0
@@ -32,17 +29,55 @@ STA_TIMEOUT_SECONDS = 300.0
 
 CASES = ("real", "loaded")
 EDGES = ("rise", "fall")
+ROLES = ("setup", "hold")
 LAUNCH_CELL = "DFFHQNx1"
 LATCH_CELL = "DHLx1"
+GATE_CELL = "ICGx1"
 
-# instance name, cell and pin to net, as in designs/paths/path.v
-INSTANCES = (
-    ("launch", LAUNCH_CELL, {"CLK": "clk", "D": "d", "QN": "launch_qn"}),
-    ("latch", LATCH_CELL, {"CLK": "hold", "D": "launch_qn", "Q": "latch_q"}),
-    ("capture", LAUNCH_CELL, {"CLK": "clk", "D": "latch_q", "QN": "out"}),
-)
-MIDDLE_NET = "launch_qn"
-ENDPOINT_NET = "latch_q"
+
+@dataclass(frozen=True)
+class PathDesign:
+    name: str                         # verilog module and stem of its netlist
+    label: str                        # deck title prefix
+    title: str                        # report heading
+    cells: tuple[str, ...]
+    instances: tuple                  # instance name, cell and pin to net, as in the netlist
+    ties: tuple[str, ...]             # nets held at vdd
+    middle_net: str                   # takes the extra load of the loaded case
+    endpoint_net: str
+    script: str
+    description: str
+
+    @property
+    def netlist(self) -> Path:
+        return package_file("helda.checks", "designs", "paths", f"{self.name}.v")
+
+
+LATCH_PATH = PathDesign(
+    name=DESIGN, label="", title="Latch path", cells=(LAUNCH_CELL, LATCH_CELL),
+    instances=(
+        ("launch", LAUNCH_CELL, {"CLK": "clk", "D": "d", "QN": "launch_qn"}),
+        ("latch", LATCH_CELL, {"CLK": "hold", "D": "launch_qn", "Q": "latch_q"}),
+        ("capture", LAUNCH_CELL, {"CLK": "clk", "D": "latch_q", "QN": "out"}),
+    ),
+    ties=("hold",), middle_net="launch_qn", endpoint_net="latch_q", script="paths.tcl",
+    description="The path is DFFHQNx1 (launch) to QN, a transparent DHLx1 and the D pin of a capture "
+                "DFFHQNx1. The arrival is timed from the launch clock at 50% to the capture D at 50%.")
+
+GATED_PATH = PathDesign(
+    name="gated_path", label="gated ", title="Gated clock path", cells=(GATE_CELL, LAUNCH_CELL),
+    instances=(
+        ("gate", GATE_CELL, {"CLK": "clk", "ENA": "ena", "SE": "0", "GCLK": "gclk"}),
+        ("launch", LAUNCH_CELL, {"CLK": "gclk", "D": "d", "QN": "launch_qn"}),
+        ("capture", LAUNCH_CELL, {"CLK": "clk", "D": "launch_qn", "QN": "out"}),
+    ),
+    ties=("ena",), middle_net="gclk", endpoint_net="launch_qn", script="gated_path.tcl",
+    description="The clock drives CLK of an ICGx1 with ENA high and SE tied low. Its GCLK clocks a launch "
+                "DFFHQNx1, whose QN drives the D pin of a capture DFFHQNx1 on the ungated clock. The clock "
+                "is propagated in OpenSTA, so the arrival, timed from the clock at 50% to the capture D at "
+                "50%, includes the CLK to GCLK delay of the gate.")
+
+DESIGNS = (LATCH_PATH, GATED_PATH)
 
 # clock and data edges of the ngspice view, 50% points in ps
 PRECONDITION_RISE_PS = 100.0
@@ -51,9 +86,15 @@ DATA_EDGE_PS = 475.0
 LAUNCH_PS = 600.0
 WINDOW_PS = 400.0
 
-ARRIVAL_LINE = re.compile(r"^arrival\s+(\S+)\s+(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ARRIVAL_LINE = re.compile(rf"^arrival\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$")
+GATING_LINE = re.compile(rf"^gating\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+({NUMBER}))?\s*$")
 COUNT_LINE = re.compile(r"^(.*?)\s+(\d+)\s+(\d+)\s+(\d+)\s*$")
 ALARM_WORD = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+
+
+def path_netlist() -> Path:
+    return LATCH_PATH.netlist
 
 
 @dataclass
@@ -62,6 +103,7 @@ class PathFigure:
     edge: str                         # rise or fall at the endpoint D
     sta_ps: float
     spice_ps: float
+    design: str = DESIGN
 
     @property
     def error_pct(self) -> float:
@@ -73,11 +115,19 @@ class PathFigure:
 
 
 @dataclass
+class GatingCheck:
+    role: str                         # setup or hold
+    edge: str                         # rise or fall at ENA
+    requirement_ps: float             # library setup or hold time that OpenSTA applied
+
+
+@dataclass
 class PathReport:
     figures: list[PathFigure]
     path: Path
     command: str
     sdf: Path | None = None
+    gating: list[GatingCheck] = field(default_factory=list)
 
 
 @dataclass
@@ -96,20 +146,21 @@ class SdfReport:
 
 # comparison
 
-def compare(sta: dict, spice: dict) -> list[PathFigure]:
-    """Pair the STA and ngspice arrivals of every case and edge."""
+def compare(sta: dict, spice: dict, design: str = DESIGN) -> list[PathFigure]:
+    """Pair the STA and ngspice arrivals of every case and edge of one design."""
     figures = []
     for case in CASES:
         for edge in EDGES:
             key = (case, edge)
             if key not in sta:
-                raise HeldaError(f"OpenSTA gave no arrival for the {case} path, {edge} edge")
+                raise HeldaError(f"OpenSTA gave no arrival for the {case} {design}, {edge} edge")
             if key not in spice:
-                raise HeldaError(f"ngspice gave no arrival for the {case} path, {edge} edge")
+                raise HeldaError(f"ngspice gave no arrival for the {case} {design}, {edge} edge")
             sta_ps, spice_ps = float(sta[key]), float(spice[key])
             if not spice_ps > 0.0 or not sta_ps > 0.0:
-                raise HeldaError(f"{case} {edge}: arrival is not positive (STA {sta_ps} ps, ngspice {spice_ps} ps)")
-            figures.append(PathFigure(case, edge, sta_ps, spice_ps))
+                raise HeldaError(f"{design} {case} {edge}: arrival is not positive "
+                                 f"(STA {sta_ps} ps, ngspice {spice_ps} ps)")
+            figures.append(PathFigure(case, edge, sta_ps, spice_ps, design))
     return figures
 
 
@@ -123,7 +174,7 @@ def judge(figures: list[PathFigure]) -> PathFigure:
     """The worst figure, or an error when it misses the limit."""
     figure = worst(figures)
     if not figure.within:
-        raise HeldaError(f"path {figure.case} {figure.edge}: OpenSTA {figure.sta_ps:.2f} ps against ngspice "
+        raise HeldaError(f"{figure.design} {figure.case} {figure.edge}: OpenSTA {figure.sta_ps:.2f} ps against ngspice "
                          f"{figure.spice_ps:.2f} ps is {figure.error_pct:+.2f}%, beyond {LIMIT_PCT:g}%")
     return figure
 
@@ -151,6 +202,36 @@ def parse_sta(text: str) -> dict:
     return arrivals
 
 
+def parse_gating(text: str) -> list[GatingCheck]:
+    """Setup and hold of the clock-gating check on gate/ENA for both ENA edges, or an error when
+    OpenSTA found no such check or did not take it as a clock-gating check."""
+    checks = {}
+    for line in text.splitlines():
+        if line.startswith("Error"):
+            raise HeldaError(f"OpenSTA reported an error: {line.strip()}")
+        if not line.startswith("gating"):
+            continue
+        match = GATING_LINE.match(line)
+        if match is None or match.group(1) not in ROLES or match.group(2) not in EDGES:
+            raise HeldaError(f"OpenSTA clock-gating line does not parse: {line.strip()!r}")
+        role, edge, kind, value = match.groups()
+        if (role, edge) in checks:
+            raise HeldaError(f"OpenSTA printed the {role} {edge} clock-gating check twice")
+        if kind == "none":
+            raise HeldaError(f"OpenSTA found no {role} check on gate/ENA for a {edge} edge")
+        if kind != "clock_gate":
+            raise HeldaError(f"OpenSTA timed the {role} check on gate/ENA ({edge}) as an ordinary check, "
+                             f"not as a clock-gating check")
+        if value is None:
+            raise HeldaError(f"OpenSTA clock-gating line has no requirement: {line.strip()!r}")
+        checks[(role, edge)] = GatingCheck(role, edge, float(value))
+
+    missing = [f"{role} {edge}" for role in ROLES for edge in EDGES if (role, edge) not in checks]
+    if missing:
+        raise HeldaError("OpenSTA printed no clock-gating check for " + ", ".join(missing))
+    return [checks[(role, edge)] for role in ROLES for edge in EDGES]
+
+
 def sta_executable(sta: str) -> str:
     executable = shutil.which(sta)
     if executable is None:
@@ -171,32 +252,45 @@ def launch_sta(executable: str, script: Path, folder: Path, env: dict | None = N
     return done.returncode, text
 
 
-def run_sta(lib_path, folder, sta: str = "sta", sdf=None) -> dict:
-    """Arrivals of every case; the design's SDF goes to sdf, or to paths.sdf in folder."""
+def launch_design(design: PathDesign, lib_path, folder, sta: str, **variables) -> str:
+    """Run the design's script on the library and return its output, or raise on a failed run."""
     lib_path = Path(lib_path)
     if not lib_path.is_file():
         raise HeldaError(f"Liberty file not found: {lib_path}")
     executable = sta_executable(sta)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sdf = Path(sdf) if sdf is not None else folder / SDF_NAME
-    sdf.parent.mkdir(parents=True, exist_ok=True)
-    sdf.unlink(missing_ok=True)
 
     env = dict(os.environ,
                HELDA_LIBERTY=str(lib_path.resolve()),
                HELDA_CLOCK_SLEW=f"{CLOCK_SLEW_PS:g}",
                HELDA_EXTRA_LOAD=f"{EXTRA_LOAD_FF:g}",
-               HELDA_SDF=str(sdf.resolve()),
-               HELDA_NETLIST=str(path_netlist()))
-    status, text = launch_sta(executable, package_file("helda.checks", "tcl", "paths.tcl"), folder, env)
-
+               HELDA_NETLIST=str(design.netlist),
+               **variables)
+    status, text = launch_sta(executable, package_file("helda.checks", "tcl", design.script), folder, env)
     if status != 0:
         raise HeldaError(f"OpenSTA exited with status {status}, see {folder / 'sta.log'}")
+    return text
+
+
+def run_sta(lib_path, folder, sta: str = "sta", sdf=None) -> dict:
+    """Arrivals of every case of the latch path; its SDF goes to sdf, or to paths.sdf in folder."""
+    folder = Path(folder)
+    sdf = Path(sdf) if sdf is not None else folder / SDF_NAME
+    sdf.parent.mkdir(parents=True, exist_ok=True)
+    sdf.unlink(missing_ok=True)
+
+    text = launch_design(LATCH_PATH, lib_path, folder, sta, HELDA_SDF=str(sdf.resolve()))
     arrivals = parse_sta(text)
     if not sdf.is_file() or sdf.stat().st_size == 0:
         raise HeldaError(f"OpenSTA wrote no SDF to {sdf}, see {folder / 'sta.log'}")
     return arrivals
+
+
+def run_gated_sta(lib_path, folder, sta: str = "sta") -> tuple[dict, list[GatingCheck]]:
+    """Arrivals of every case of the gated clock path and the clock-gating check on ENA."""
+    text = launch_design(GATED_PATH, lib_path, folder, sta, HELDA_DATA_SLEW=f"{DATA_SLEW_PS:g}")
+    return parse_sta(text), parse_gating(text)
 
 
 # SDF read back
@@ -268,9 +362,9 @@ def read_sdf_clean(lib_path, verilog, sdf, folder, design: str = DESIGN, sta: st
 
 # ngspice
 
-def instance_lines(circuits: dict[str, Circuit]) -> list[str]:
+def instance_lines(circuits: dict[str, Circuit], design: PathDesign = LATCH_PATH) -> list[str]:
     lines = []
-    for name, cell, nets in INSTANCES:
+    for name, cell, nets in design.instances:
         circuit = circuits[cell]
         nodes = []
         for port in circuit.ports:
@@ -287,7 +381,7 @@ def instance_lines(circuits: dict[str, Circuit]) -> list[str]:
 
 
 def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
-              corner: Corner = CORNER) -> str:
+              corner: Corner = CORNER, design: PathDesign = LATCH_PATH) -> str:
     if case not in CASES:
         raise HeldaError(f"unknown path case {case!r}")
     if edge not in EDGES:
@@ -314,20 +408,21 @@ def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
     target = vdd * levels.output_pct[edge] / 100.0
     measures = [
         f".meas tran arrival trig v(clk) val={trigger:.6g} rise=1 td={launch_start:.4f}p"
-        f" targ v({ENDPOINT_NET}) val={target:.6g} {edge}=1 td={launch_start:.4f}p",
-        f".meas tran before_q find v({ENDPOINT_NET}) at={launch_start:.4f}p",
-        f".meas tran final_q find v({ENDPOINT_NET}) at={end - 1.0:.4f}p",
+        f" targ v({design.endpoint_net}) val={target:.6g} {edge}=1 td={launch_start:.4f}p",
+        f".meas tran before_q find v({design.endpoint_net}) at={launch_start:.4f}p",
+        f".meas tran final_q find v({design.endpoint_net}) at={end - 1.0:.4f}p",
     ]
 
-    subckt = "\n\n".join(circuits[cell].spice.strip() for cell in (LAUNCH_CELL, LATCH_CELL))
-    load = f"CEXTRA {MIDDLE_NET} 0 {EXTRA_LOAD_FF:g}f" if case == "loaded" else ""
+    subckt = "\n\n".join(circuits[cell].spice.strip() for cell in design.cells)
+    load = f"CEXTRA {design.middle_net} 0 {EXTRA_LOAD_FF:g}f" if case == "loaded" else ""
     return Template(template_path("path").read_text()).substitute(
-        name=f"{case} {edge}",
+        name=f"{design.label}{case} {edge}",
         model=str(model),
         temp=f"{corner.temp:g}",
         vdd=f"{vdd:g}",
         subckt=subckt,
-        instances="\n".join(instance_lines(circuits)),
+        ties="\n".join(f"V{net.upper()} {net} 0 'vdd'" for net in design.ties),
+        instances="\n".join(instance_lines(circuits, design)),
         sources="\n".join([clock, data]),
         load=load,
         end=f"{end:g}p",
@@ -335,33 +430,38 @@ def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
     )
 
 
-def run_spice(build_dir, workers: int | None = None, corner: Corner = CORNER) -> dict:
+def run_spice(build_dir, designs=(LATCH_PATH,), workers: int | None = None,
+              corner: Corner = CORNER) -> dict[str, dict]:
+    """Arrivals of every case and edge, by design name, from one batch of ngspice runs."""
     kit = kit_paths("asap7")
-    circuits = read_cells(kit.netlist, [LAUNCH_CELL, LATCH_CELL])
+    cells = sorted({cell for design in designs for cell in design.cells})
+    circuits = read_cells(kit.netlist, cells)
     model = kit.model(corner.process)
     runner = Runner(Path(build_dir) / "runs" / "paths", kit.osdi, workers=workers)
 
-    keys = [(case, edge) for case in CASES for edge in EDGES]
-    requests = [RunRequest(kind="delay", deck=path_deck(circuits, model, case, edge, corner),
-                           name=f"path_{case}_{edge}", needs=["arrival", "before_q", "final_q"],
+    keys = [(design, case, edge) for design in designs for case in CASES for edge in EDGES]
+    requests = [RunRequest(kind="delay", deck=path_deck(circuits, model, case, edge, corner, design),
+                           name=f"{design.name}_{case}_{edge}", needs=["arrival", "before_q", "final_q"],
                            finals={"final_q": corner.vdd})
-                for case, edge in keys]
+                for design, case, edge in keys]
     results = runner.run_all(requests)
 
-    arrivals = {}
-    for (case, edge), result in zip(keys, results):
+    arrivals = {design.name: {} for design in designs}
+    for (design, case, edge), result in zip(keys, results):
         if result.outcome != "done":
             raise HeldaError(f"ngspice path run {result.folder}: {result.outcome} {result.message}")
-        check_swing(f"{case} {edge}", edge, result.values["before_q"], result.values["final_q"], corner.vdd)
-        arrivals[(case, edge)] = result.values["arrival"] * 1e12
+        check_swing(f"{design.label}{case} {edge}", edge, result.values["before_q"], result.values["final_q"],
+                    corner.vdd, design.endpoint_net)
+        arrivals[design.name][(case, edge)] = result.values["arrival"] * 1e12
     return arrivals
 
 
-def check_swing(name: str, edge: str, before: float, final: float, vdd: float) -> None:
+def check_swing(name: str, edge: str, before: float, final: float, vdd: float,
+                net: str = LATCH_PATH.endpoint_net) -> None:
     """The endpoint must go from one rail to the other, or the arrival timed a wrong capture."""
     low, high = (before, final) if edge == "rise" else (final, before)
     if not (low <= RAIL_FRACTION * vdd and high >= (1.0 - RAIL_FRACTION) * vdd):
-        raise HeldaError(f"ngspice path {name}: {ENDPOINT_NET} went from {before:.3f} V "
+        raise HeldaError(f"ngspice path {name}: {net} went from {before:.3f} V "
                          f"to {final:.3f} V, not a full {edge}")
 
 
@@ -376,50 +476,93 @@ def check_corner(lib_path, corner: Corner = CORNER) -> None:
                          f"simulated at {corner.vdd:g} V and {corner.temp:g} C")
 
 
-def render(figures: list[PathFigure], command: str, annotation: SdfReport | None = None) -> str:
+def held_designs(lib_path) -> list[PathDesign]:
+    """The path designs whose cells are all in the library."""
+    names = liberty_cells(read_text(lib_path, "Liberty file", errors="replace"), str(lib_path))
+    held = [design for design in DESIGNS if all(cell + CELL_SUFFIX in names for cell in design.cells)]
+    if not held:
+        sets = " nor ".join(" with ".join(design.cells) for design in DESIGNS)
+        raise HeldaError(f"{lib_path} holds neither {sets}, so no path can be timed")
+    return held
+
+
+def render(figures: list[PathFigure], command: str, annotation: SdfReport | None = None,
+           gating: list[GatingCheck] | None = None) -> str:
     lines = [
         "# Timed paths against ngspice",
         "",
         f"Made by `{command}`.",
         "",
-        f"The path is DFFHQNx1 (launch, clock slew {CLOCK_SLEW_PS:g} ps) to QN, a transparent DHLx1 "
-        f"and the D pin of a capture DFFHQNx1. The arrival is timed from the launch clock at 50% to the "
-        f"capture D at 50%. The loaded path has an extra {EXTRA_LOAD_FF:g} fF on {MIDDLE_NET}. "
-        f"Every path must be within {LIMIT_PCT:g}%.",
-        "",
-        "| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |",
-        "|---|---|---|---|---|---|",
+        f"Every path is timed in OpenSTA on the written library and simulated in ngspice on the transistors "
+        f"of the kit netlist, with a clock slew of {CLOCK_SLEW_PS:g} ps. The loaded case of a path has an "
+        f"extra {EXTRA_LOAD_FF:g} fF on one net. Every arrival must be within {LIMIT_PCT:g}% of ngspice.",
     ]
-    for figure in sorted(figures, key=lambda figure: (CASES.index(figure.case), EDGES.index(figure.edge))):
-        lines.append(f"| {figure.case} | {figure.edge} | {figure.sta_ps:.2f} | {figure.spice_ps:.2f} | "
-                     f"{figure.error_pct:+.2f} | {'yes' if figure.within else 'no'} |")
-    if annotation is not None:
-        delays, checks = annotation.delays["total"], annotation.checks["total"]
+    names = [design.name for design in DESIGNS]
+    for name in sorted({figure.design for figure in figures}, key=names.index):
+        design = DESIGNS[names.index(name)]
         lines += [
             "",
-            f"The SDF of the real path is written next to this report as {SDF_NAME}. A fresh OpenSTA "
-            f"reads it back without a warning and annotates {delays.annotated} of {delays.total} delay arcs "
-            f"and {checks.annotated} of {checks.total} timing checks.",
+            f"## {design.title}",
+            "",
+            f"{design.description} The extra load of the loaded case is on {design.middle_net}.",
+            "",
+            "| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |",
+            "|---|---|---|---|---|---|",
         ]
+        rows = sorted((figure for figure in figures if figure.design == name),
+                      key=lambda figure: (CASES.index(figure.case), EDGES.index(figure.edge)))
+        for figure in rows:
+            lines.append(f"| {figure.case} | {figure.edge} | {figure.sta_ps:.2f} | {figure.spice_ps:.2f} | "
+                         f"{figure.error_pct:+.2f} | {'yes' if figure.within else 'no'} |")
+        if name == DESIGN and annotation is not None:
+            delays, checks = annotation.delays["total"], annotation.checks["total"]
+            lines += [
+                "",
+                f"The SDF of the real path is written next to this report as {SDF_NAME}. A fresh OpenSTA "
+                f"reads it back without a warning and annotates {delays.annotated} of {delays.total} delay "
+                f"arcs and {checks.annotated} of {checks.total} timing checks.",
+            ]
+        if name == GATED_PATH.name and gating:
+            lines += [
+                "",
+                f"OpenSTA infers a clock-gating check on ENA of the ICGx1 from its "
+                f"`clock_gating_integrated_cell` attribute and the setup and hold tables of ENA, and times it "
+                f"against the rising CLK. ENA is driven from a port with a slew of {DATA_SLEW_PS:g} ps. The "
+                f"requirements are the library times that OpenSTA applies (a negative hold lets ENA change "
+                f"before CLK rises).",
+                "",
+                "| check | ENA edge | requirement (ps) |",
+                "|---|---|---|",
+            ]
+            for check in sorted(gating, key=lambda check: (ROLES.index(check.role), EDGES.index(check.edge))):
+                lines.append(f"| {check.role} | {check.edge} | {check.requirement_ps:.2f} |")
     return "\n".join(lines) + "\n"
 
 
 def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
     lib_path, build_dir = existing_file(lib_path, "Liberty file"), Path(build_dir)
     check_corner(lib_path)
+    designs = held_designs(lib_path)
 
     path = build_dir / "reports" / "paths.md"
     sdf = path.with_name(SDF_NAME)
-    sta = run_sta(lib_path, build_dir / "runs" / "paths" / "sta", sdf=sdf)
-    annotation = read_sdf_clean(lib_path, path_netlist(), sdf, build_dir / "runs" / "paths" / "sdf")
-    spice = run_spice(build_dir, workers)
-    figures = compare(sta, spice)
+    runs = build_dir / "runs" / "paths"
+    sta, gating, annotation = {}, [], None
+    if LATCH_PATH in designs:
+        sta[LATCH_PATH.name] = run_sta(lib_path, runs / "sta", sdf=sdf)
+        annotation = read_sdf_clean(lib_path, path_netlist(), sdf, runs / "sdf")
+    else:
+        sdf.unlink(missing_ok=True)
+    if GATED_PATH in designs:
+        sta[GATED_PATH.name], gating = run_gated_sta(lib_path, runs / "gated_sta")
+    spice = run_spice(build_dir, designs, workers)
+    figures = [figure for design in designs for figure in compare(sta[design.name], spice[design.name], design.name)]
 
     command = f"helda paths {lib_path} --build {build_dir}"
     interrupt.check()
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(figures, command, annotation))
+    path.write_text(render(figures, command, annotation, gating))
     interrupt.wrote(path)
 
     judge(figures)
-    return PathReport(figures, path, command, sdf)
+    return PathReport(figures, path, command, sdf if annotation is not None else None, gating)

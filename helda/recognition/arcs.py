@@ -57,7 +57,7 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
     arcs: dict[tuple, dict] = {}
     clock = behaviour.clock
     for pin, level, output, out_level, before, after in _output_moves(behaviour):
-        if pin == clock:
+        if pin == clock and behaviour.kind != "clock_gate":
             timing_type = "rising_edge" if level == 1 else "falling_edge"
         else:
             timing_type = "combinational"
@@ -76,18 +76,24 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
             for path, members in groups.items():
                 vectors[path] = [_side_vector(behaviour, b, pin) for b, _, _, _ in members]
             distinct = {frozenset(tuple(sorted(v.items())) for v in vs) for vs in vectors.values()}
-            if len(groups) > 1 and len(distinct) > 1:
+            if len(groups) > 1 and len(distinct) > 1 and behaviour.kind != "clock_gate":
                 raise Unsupported(behaviour.circuit.name, "conditional arcs",
                                   f"{pin} -> {output} {edge} has {len(groups)} switching-path groups")
-            before, pin_, level, after = sorted(next(iter(groups.values())), key=lambda m: len(m[0].path))[0]
-            arc.sequences[edge] = Sequence(
+
+            # one sequence per group, shortest first; a clock gate's further groups go to ngspice for the merge
+            firsts = sorted((sorted(members, key=lambda m: (len(m[0].path), str(m[0].key)))[0]
+                             for members in groups.values()), key=lambda m: (len(m[0].path), str(m[0].key)))
+            sequences = [Sequence(
                 start={p: 0 for p in behaviour.model.inputs},
                 steps=_path(before) + [Step(pin, level)],
                 timed=len(before.path),
                 output=output,
                 edge=edge,
                 expect={o: after.values[o] for o in behaviour.circuit.outputs},
-            )
+            ) for before, _, level, after in firsts]
+            arc.sequences[edge] = sequences[0]
+            if len(sequences) > 1:
+                arc.alternatives[edge] = sequences[1:]
         result.append(arc)
     return result
 
@@ -119,6 +125,8 @@ def constraint_arcs(behaviour: Behaviour) -> list[Arc]:
         reference = 1 - active                      # the closing edge
         edge_name = "falling" if active else "rising"
         setup_mode, hold_mode = "latch_setup", "latch_hold"
+        if behaviour.kind == "clock_gate":
+            setup_mode, hold_mode = "cg_setup", "cg_hold"
 
     for pin in names:
         if pin not in behaviour.data.support():
@@ -181,9 +189,15 @@ def _constraint_sequence(behaviour, pin, level, reference, kind, output, names) 
     measure_from = None
     if behaviour.kind == "latch" and kind == "setup":
         measure_from = constrained
+
+    # the enable latch of a clock gate must hold its node through the high phase, whatever the AND shows
+    watch = {}
+    if behaviour.kind == "clock_gate":
+        loop = behaviour.state_loop
+        watch = {loop.key: behaviour.loop_value(end, loop)}
     return Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps + order, timed=timed,
                     output=output, edge=out_edge, constrained=constrained, expect=expect,
-                    measure_from=measure_from)
+                    measure_from=measure_from, watch=watch)
 
 
 def pulse_arcs(behaviour: Behaviour) -> list[Arc]:
@@ -205,28 +219,35 @@ def _pulse_sequences(behaviour, clock, level, output) -> list[Sequence]:
     table takes the worst of these (a low pulse that loads a 0 into the
     master needs a different width from one that loads a 1).
     """
-    chosen: dict[int, tuple] = {}
+    chosen: dict[tuple, tuple] = {}
     for config in behaviour.configs.values():
         if not behaviour.known(config) or config.values[clock] != 1 - level:
             continue
         opened = _after(behaviour, config, clock)
         closed = _after(behaviour, opened, clock)
         start_out, open_out, end_out = (c.values.get(output, X) for c in (config, opened, closed))
-        if X in (start_out, open_out, end_out) or start_out == end_out:
+        if X in (start_out, open_out, end_out):
             continue
+
+        # a clock gate passes a pulse on without storing anything, and that pulse is timed too
+        passed = behaviour.kind == "clock_gate" and start_out == end_out != open_out
+        if start_out == end_out and not passed:
+            continue
+        group = (passed, end_out)
         rank = (len(config.path), str(config.key))
-        if end_out not in chosen or rank < chosen[end_out][0]:
-            chosen[end_out] = (rank, config, opened, closed)
+        if group not in chosen or rank < chosen[group][0]:
+            chosen[group] = (rank, config, opened, closed)
     sequences = []
-    for end_out in sorted(chosen):
-        _, config, opened, closed = chosen[end_out]
+    for passed, end_out in sorted(chosen):
+        _, config, opened, closed = chosen[(passed, end_out)]
         steps = _path(config) + [Step(clock, level), Step(clock, 1 - level)]
         timed = len(config.path)
         measure_from = timed if opened.values[output] != config.values[output] else timed + 1
         expect = {o: closed.values[o] for o in behaviour.circuit.outputs}
+        edge = EDGE[opened.values[output]] if passed else EDGE[expect[output]]
         sequences.append(Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps, timed=timed,
-                                  output=output, edge=EDGE[expect[output]], expect=expect,
-                                  measure_from=measure_from))
+                                  output=output, edge=edge, expect=expect,
+                                  measure_from=measure_from, pass_on=passed))
     return sequences
 
 
@@ -341,5 +362,9 @@ def format_arcs(arcs: list[Arc]) -> str:
                 marks += f" constrained {seq.constrained}"
             if seq.measure_from is not None:
                 marks += f" from {seq.measure_from}"
+            if seq.watch:
+                marks += " holds " + " ".join(f"{net}={value}" for net, value in sorted(seq.watch.items()))
+            if seq.pass_on:
+                marks += " passed on"
             lines.append(f"      {edge:<4} {steps}  ({marks}; {seq.output} {seq.edge})")
     return "\n".join(lines)

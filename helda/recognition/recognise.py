@@ -29,7 +29,7 @@ class Behaviour:
     configs: dict[tuple, Config]
     transitions: dict[tuple, tuple]   # (config key, pin) -> config key
     start: tuple
-    kind: str = ""                    # ff or latch
+    kind: str = ""                    # ff, latch or clock_gate
     clock: str = ""
     active: int = 1                   # ff: level after the capture edge; latch: transparent level
     state_loop: Loop | None = None
@@ -38,6 +38,8 @@ class Behaviour:
     data: Expr | None = None          # next_state or data_in over the inputs
     functions: dict[str, Expr] = field(default_factory=dict)
     state: StateGroup | None = None
+    gating: str = ""                  # clock_gating_integrated_cell of a clock gate
+    gate_pins: dict[str, str] = field(default_factory=dict)   # pin -> enable, test, clock or out
 
     def inputs(self, key: tuple) -> dict[str, int]:
         return dict(zip(self.model.inputs, key[0]))
@@ -278,9 +280,8 @@ def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
 
     gated = gating_input(behaviour, output)
     if gated is not None:
-        loop, pin = gated
-        raise Unsupported(circuit.name, "a clock gate",
-                          f"output {output} is input {pin} gated by loop {','.join(loop.nets)}")
+        _clock_gate(behaviour, output, *gated)
+        return behaviour
 
     roles = {}
     for loop in loops:
@@ -319,6 +320,97 @@ def recognise(circuit: Circuit, resistance: dict[str, float]) -> Behaviour:
     _derive_outputs(behaviour)
     _state_group(behaviour)
     return behaviour
+
+
+# names that the field gives the scan or test enable of a clock gate
+TEST_PIN_NAMES = ("SE", "TE", "SCE", "TEST")
+
+
+def _clock_gate(behaviour: Behaviour, output: str, loop: Loop, clock: str) -> None:
+    """A latch on the enable whose stored value is ANDed with the clock that closes it."""
+    name = behaviour.circuit.name
+    where = f"output {output} is input {clock} gated by loop {','.join(loop.nets)}"
+    others = [l for l in behaviour.loops if l is not loop]
+    if others:
+        raise Unsupported(name, "a clock gate with further storage", f"{where}; loops "
+                          f"{'; '.join(','.join(l.nets) for l in others)} besides it")
+    role = _captures(behaviour, loop)
+    if role is None or role[0] != clock or not role[2]:
+        raise Unsupported(name, "a clock gate whose latch is not opened by its clock", where)
+    behaviour.clock, behaviour.active = clock, role[1]
+    behaviour.state_loop = loop
+    behaviour.kind = "clock_gate"
+    _derive_data(behaviour)
+
+    # the output must be the clock ANDed with the stored value, with the latch closed while the clock is high
+    table = output_table(behaviour, output, lambda c: (c.values[clock], behaviour.iq(c)))
+    if behaviour.active != 0 or table != {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1}:
+        raise Unsupported(name, "a clock gate other than latch_posedge",
+                          f"{where}; the latch is transparent while {clock} is {behaviour.active} and "
+                          f"{output} over ({clock}, IQ) is {table}")
+
+    enables = [p for p in behaviour.model.inputs if p in behaviour.data.support()]
+    tests = [p for p in enables if p.upper() in TEST_PIN_NAMES]
+    if len(enables) > 2 or len(tests) > 1 or (len(enables) == 2 and not tests):
+        raise HeldaError(f"{name}: enable pins {enables} of the clock gate cannot be told apart as one enable "
+                         f"and at most one test pin (named {', '.join(TEST_PIN_NAMES)})")
+    behaviour.gating = "latch_posedge_precontrol" if tests else "latch_posedge"
+    behaviour.gate_pins = {clock: "clock", output: "out"}
+    behaviour.gate_pins.update({p: "test" if p in tests else "enable" for p in enables})
+    behaviour.functions[output] = Expr.var(clock) & Expr.var("IQ")
+
+    inputs = (clock, *enables)
+    behaviour.state = StateGroup("statetable", ("IQ",), table_inputs=inputs,
+                                 rows=statetable_rows(behaviour, inputs))
+
+
+def statetable_rows(behaviour: Behaviour, inputs: tuple[str, ...]) -> list[tuple[str, str, str]]:
+    """Rows of IQ over the inputs: L or H where the vector sets it, N where the vector holds it, merged
+    over one input at a time where two rows agree."""
+    name = behaviour.circuit.name
+    found: dict[tuple, set] = {}
+    for config in behaviour.configs.values():
+        if behaviour.known(config):
+            found.setdefault(tuple(config.values[p] for p in inputs), set()).add(behaviour.iq(config))
+    held = set()
+    for (key, pin), new in behaviour.transitions.items():
+        before, after = behaviour.configs[key], behaviour.configs[new]
+        if behaviour.known(before) and behaviour.known(after) and behaviour.iq(before) == behaviour.iq(after):
+            held.add(tuple(after.values[p] for p in inputs))
+
+    rows = {}
+    for vector in _vectors(len(inputs)):
+        values = found.get(vector)
+        if not values:
+            raise HeldaError(f"{name}: no known state has {dict(zip(inputs, vector))}")
+        if len(values) == 2:
+            if vector not in held:
+                raise HeldaError(f"{name}: IQ takes both values at {dict(zip(inputs, vector))} but no edge holds it")
+            rows[tuple("LH"[v] for v in vector)] = "N"
+        else:
+            rows[tuple("LH"[v] for v in vector)] = "LH"[next(iter(values))]
+
+    # merge rows that differ in one input and agree on the next state
+    merged = True
+    while merged:
+        merged = False
+        for first in sorted(rows):
+            for position in range(len(inputs)):
+                if first[position] != "L":
+                    continue
+                second = first[:position] + ("H",) + first[position + 1:]
+                if second in rows and rows[second] == rows[first]:
+                    rows[first[:position] + ("-",) + first[position + 1:]] = rows.pop(first)
+                    del rows[second]
+                    merged = True
+                    break
+            if merged:
+                break
+    return [(" ".join(vector), "-", rows[vector]) for vector in sorted(rows, key=_row_order)]
+
+
+def _row_order(vector):
+    return tuple({"L": 0, "H": 1, "-": 2}[v] for v in vector)
 
 
 def _output_loop(behaviour, loops, output):
@@ -404,8 +496,14 @@ def describe(behaviour: Behaviour) -> str:
              f"  reachable states {len(behaviour.configs)}"]
     if state.kind == "ff":
         lines.append(f"  ff (IQ, IQN) clocked_on \"{state.clocked_on}\" next_state \"{state.next_state}\"")
+    elif state.kind == "statetable":
+        lines.append(f"  clock_gating_integrated_cell {behaviour.gating}")
+        lines.append(f"  statetable (\"{' '.join(state.table_inputs)}\", \"IQ\")")
+        lines += [f"    {inputs} : {current} : {after}" for inputs, current, after in state.rows]
+        lines += [f"  pin {pin} clock_gate_{role}_pin" for pin, role in behaviour.gate_pins.items()]
     else:
         lines.append(f"  latch (IQ, IQN) enable \"{state.enable}\" data_in \"{state.data_in}\"")
     for output, function in behaviour.functions.items():
-        lines.append(f"  pin {output} function \"{function.to_liberty()}\"")
+        attribute = "state_function" if state.kind == "statetable" else "function"
+        lines.append(f"  pin {output} {attribute} \"{function.to_liberty()}\"")
     return "\n".join(lines)

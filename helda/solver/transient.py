@@ -487,14 +487,28 @@ def crossings(times: np.ndarray, volts: np.ndarray, level: float, direction: str
     return found
 
 
-def measure(waveform: Waveform, statement: str, vdd: float) -> tuple[str, float | None]:
+def cell_nodes(circuit: Circuit, pins: dict[str, str]) -> dict[str, str]:
+    """Solver node of every cell-level node of the deck's instance (x1.n_m5_g), keyed in lower case."""
+    return {f"x1.{node}".lower(): pins.get(net, net) for net, node in circuit.nodes.items()}
+
+
+def measure(waveform: Waveform, statement: str, vdd: float,
+            nodes: dict[str, str] | None = None) -> tuple[str, float | None]:
+    """One .meas statement on a solver waveform; nodes maps cell-level nodes to the solver's nets."""
     fields = statement.split(None, 3)
     if len(fields) < 4 or fields[1].lower() != "tran":
         raise HeldaError(f"the solver cannot read {statement!r}")
     name, body = fields[2].lower(), fields[3].strip()
 
+    def volts(node):
+        if "." in node and node not in waveform.names:
+            if nodes is None or node.lower() not in nodes:
+                raise HeldaError(f"the solver has no logical net for the cell node {node}")
+            node = nodes[node.lower()]
+        return waveform.node(node)
+
     def nth(node, value, direction, count, after):
-        found = crossings(waveform.times, waveform.node(node), _seconds(value), direction.lower(), _seconds(after))
+        found = crossings(waveform.times, volts(node), _seconds(value), direction.lower(), _seconds(after))
         if count == "last":
             return found[-1] if found else None
         count = int(count)
@@ -507,13 +521,13 @@ def measure(waveform: Waveform, statement: str, vdd: float) -> tuple[str, float 
     if (match := _WHEN.match(body)):
         return name, nth(match.group(1), match.group(2), match.group(3), match.group(4), match.group(5))
     if (match := _FIND.match(body)):
-        return name, waveform.at(match.group(1), _seconds(match.group(2)))
+        return name, float(np.interp(_seconds(match.group(2)), waveform.times, volts(match.group(1))))
     if (match := _EXTREME.match(body)):
         kind, node = match.group(1).lower(), match.group(2)
         start, stop = _seconds(match.group(3)), _seconds(match.group(4))
-        times, volts = waveform.times, waveform.node(node)
-        inside = volts[(times >= start) & (times <= stop)]
-        ends = [waveform.at(node, start), waveform.at(node, stop)]
+        times, trace = waveform.times, volts(node)
+        inside = trace[(times >= start) & (times <= stop)]
+        ends = [float(np.interp(start, times, trace)), float(np.interp(stop, times, trace))]
         pool = np.concatenate([inside, ends])
         return name, float(pool.max() if kind == "max" else pool.min())
     raise HeldaError(f"the solver does not measure {statement!r}")
@@ -578,8 +592,9 @@ class SolverRunner:
         else:
             waveform = Transient(network, inputs.sources).run(inputs.end)
             values = {}
+            nodes = cell_nodes(self.circuit, inputs.pins)
             for statement in inputs.measures:
-                name, value = measure(waveform, statement, inputs.vdd)
+                name, value = measure(waveform, statement, inputs.vdd, nodes)
                 if value is not None and math.isfinite(value):
                     values[name] = value
         self.runs += 1

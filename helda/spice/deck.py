@@ -17,7 +17,7 @@ DEFAULT_MEASURES = {
     "capacitance": ("capacitance",),
     "power": ("energy", "final", "glitch"),
 }
-MEASURES = ("delay", "slew", "final", "second", "glitch", "energy", "capacitance", "leakage")
+MEASURES = ("delay", "slew", "final", "second", "glitch", "energy", "capacitance", "leakage", "watch", "pulse")
 
 LEAD_PS = 100.0
 PRECONDITION_SLEW_PS = 20.0
@@ -27,6 +27,7 @@ QUIET_PS = 2000.0
 LEAKAGE_AVERAGE_PS = 200.0
 FINAL_MARGIN_PS = 1.0
 SUPPLY = "vvdd"
+INSTANCE = "x1"
 
 
 @dataclass
@@ -62,6 +63,8 @@ class Deck:
     pin: str                          # pin of the reference step
     pin_edge: str
     energy_window: tuple[float, float] | None = None   # ps
+    watched: tuple[str, ...] = ()                      # internal nets with a watch measure
+    optional: tuple[str, ...] = ()                     # measures that a run may lack
 
     @property
     def energy_window_ps(self) -> float:
@@ -400,11 +403,43 @@ def build(circuit: Circuit, model_file, temp: float, vdd: float, sequence: Seque
         lines += measure.leakage_statements(SUPPLY, end - LEAKAGE_AVERAGE_PS - FINAL_MARGIN_PS, end - FINAL_MARGIN_PS)
         needs.append("supply_current")
 
+    # internal nets, from the timed step to the end of the window
+    watched: tuple[str, ...] = ()
+    if "watch" in measures:
+        if not sequence.watch:
+            raise HeldaError(f"a watch measure needs a sequence that names internal nets of {circuit.name}")
+        if not 0 <= timed < len(edges):
+            raise HeldaError(f"timed step {timed} is not one of the {len(edges)} steps")
+        watched = tuple(sorted(sequence.watch))
+        labels = [measure.watch_label(net) for net in watched]
+        if len(set(labels)) != len(labels):
+            raise HeldaError(f"watched nets {list(watched)} of {circuit.name} share a measure name")
+        for net, label in zip(watched, labels):
+            if net not in circuit.nodes:
+                raise HeldaError(f"watched net {net} has no node in the ngspice view of {circuit.name}")
+            lines += measure.watch_statements(net, f"{INSTANCE}.{circuit.nodes[net]}", times.centres[timed], end)
+            needs += [f"watch_max_{label}", f"watch_min_{label}", f"watch_from_{label}"]
+
+    # a passed-on pulse ends where it started, so only its peak is owed by every run
+    passed_on = kind == "pulse" and sequence.pass_on
+    optional: tuple[str, ...] = ()
+    if passed_on and "delay" in needs:
+        needs.remove("delay")
+        optional = ("delay",)
+    if "pulse" in measures:
+        if not passed_on:
+            raise HeldaError("only a pulse deck of a pulse that the output passes on measures the output pulse")
+        closing = times.centres[timed + 1]
+        later = [times.start(i) for i in range(len(edges)) if times.centres[i] > closing]
+        lines += measure.pulse_statements(output, sequence.edge, times.start(timed), min([end, *later]), vdd, levels)
+        needs.append("pulse_peak")
+
     switch = None
     if kind in ("constraint", "pulse"):
         if "final" not in measures:
             raise HeldaError(f"a {kind} deck needs the final value of {output}")
-        switch = (f"final_{output.lower()}", 0.0 if sequence.edge == "rise" else vdd, vdd)
+        if not passed_on:
+            switch = (f"final_{output.lower()}", 0.0 if sequence.edge == "rise" else vdd, vdd)
 
     # sources, instance and load
     sources = []
@@ -431,4 +466,5 @@ def build(circuit: Circuit, model_file, temp: float, vdd: float, sequence: Seque
     )
     return Deck(kind=kind, text=text, times=times, end_ps=end, needs=needs, finals=finals, switch=switch,
                 measures=measures, vdd=vdd, load_ff=load_ff, outputs=list(circuit.outputs), output=output,
-                edge=sequence.edge, reference=reference, pin=pin, pin_edge=pin_edge, energy_window=energy_window)
+                edge=sequence.edge, reference=reference, pin=pin, pin_edge=pin_edge, energy_window=energy_window,
+                watched=watched, optional=optional)

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 
 from helda.model import HeldaError
@@ -127,6 +128,40 @@ def glitch_statements(node: str, from_ps: float, to_ps: float) -> list[str]:
     ]
 
 
+def watch_label(net: str) -> str:
+    return re.sub(r"[^a-z0-9_]", "_", net.lower())
+
+
+def watch_statements(net: str, node: str, from_ps: float, to_ps: float) -> list[str]:
+    """Least and greatest voltage of an internal net, node being its name in the deck (x1.N_M5_g).
+
+    The value where the window opens is found as well, because ngspice takes
+    max and min over the time points inside the window only and a stored
+    node can still be moving there.
+    """
+    label = watch_label(net)
+    return [
+        f".meas tran watch_max_{label} max v({node}) from={_ps(from_ps)} to={_ps(to_ps)}",
+        f".meas tran watch_min_{label} min v({node}) from={_ps(from_ps)} to={_ps(to_ps)}",
+        f".meas tran watch_from_{label} find v({node}) at={_ps(from_ps)}",
+    ]
+
+
+def pulse_statements(output_node: str, output_edge: str, after_ps: float, to_ps: float, vdd: float,
+                     levels: Thresholds) -> list[str]:
+    """Peak of an output pulse that opens in direction output_edge, and its two 50% crossings."""
+    _check_edge(output_edge)
+    back = "fall" if output_edge == "rise" else "rise"
+    extreme = "max" if output_edge == "rise" else "min"
+    opening = vdd * levels.output_pct[output_edge] / 100.0
+    closing = vdd * levels.output_pct[back] / 100.0
+    return [
+        f".meas tran pulse_peak {extreme} v({output_node}) from={_ps(after_ps)} to={_ps(to_ps)}",
+        f".meas tran pulse_open when v({output_node})={_volts(opening)} {output_edge}=1 td={_ps(after_ps)}",
+        f".meas tran pulse_close when v({output_node})={_volts(closing)} {back}=1 td={_ps(after_ps)}",
+    ]
+
+
 def energy_statements(supply: str, from_ps: float, to_ps: float) -> list[str]:
     """Energy delivered by the supply source over the window, in joules."""
     return [
@@ -156,6 +191,9 @@ class Measurement:
     supply_energy_fj: float | None = None
     capacitance_ff: float | None = None
     leakage_pw: float | None = None
+    watched: dict[str, tuple[float, float]] = field(default_factory=dict)  # (min, max) volts by internal net
+    pulse_peak: float | None = None           # volts, the extreme of an output pulse
+    pulse_width_ps: float | None = None       # 50% to 50%, None when the output makes no whole pulse
 
 
 def _value(values: dict[str, float], name: str, required: bool) -> float | None:
@@ -182,6 +220,7 @@ def read(deck, outcome: str, values: dict[str, float]) -> Measurement:
     values = {name.lower(): value for name, value in values.items()}
     done = outcome == "done"
     measures = deck.measures
+    optional = getattr(deck, "optional", ())
     result = Measurement(switched=done)
 
     if "final" in measures:
@@ -191,7 +230,8 @@ def read(deck, outcome: str, values: dict[str, float]) -> Measurement:
         return result
 
     if "delay" in measures:
-        result.delay_ps = _value(values, "delay", True) * 1e12
+        delay = _value(values, "delay", "delay" not in optional)
+        result.delay_ps = None if delay is None else delay * 1e12
 
     if "slew" in measures:
         slew = _value(values, "slew", True) * 1e12
@@ -214,6 +254,27 @@ def read(deck, outcome: str, values: dict[str, float]) -> Measurement:
             if low > high:
                 raise HeldaError(f"glitch minimum of {pin} lies above its maximum")
             result.glitch[pin] = (low, high)
+
+    if "watch" in measures:
+        if not deck.watched:
+            raise HeldaError(f"{deck.kind} deck measures no internal net")
+        for net in deck.watched:
+            label = watch_label(net)
+            low = _value(values, f"watch_min_{label}", True)
+            high = _value(values, f"watch_max_{label}", True)
+            opening = _value(values, f"watch_from_{label}", True)
+            if low > high:
+                raise HeldaError(f"minimum of internal net {net} lies above its maximum")
+            result.watched[net] = (min(low, opening), max(high, opening))
+
+    if "pulse" in measures:
+        result.pulse_peak = _value(values, "pulse_peak", True)
+        opened = _value(values, "pulse_open", False)
+        closed = _value(values, "pulse_close", False)
+        if opened is not None and closed is not None:
+            if closed <= opened:
+                raise HeldaError(f"output pulse of {deck.output} closes before it opens")
+            result.pulse_width_ps = (closed - opened) * 1e12
 
     if "energy" in measures:
         result.supply_energy_fj = _value(values, "supply_energy", True) * 1e15

@@ -1,3 +1,4 @@
+import itertools
 import math
 import numbers
 import re
@@ -42,9 +43,18 @@ CONSTRAINT_TYPES = {
     "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low",
 }
 SENSES = {"positive_unate", "negative_unate", "non_unate"}
-DIRECTIONS = {"input", "output", "inout"}
+DIRECTIONS = {"input", "output", "inout", "internal"}
 TEMPLATE_KINDS = {"lu_table_template", "power_lut_template"}
 CLEAR_PRESET_VALUES = {"L", "H", "N", "T", "X"}
+STATE_KINDS = ("ff", "latch", "statetable")
+
+# statetable letters: levels and don't care on the inputs and the current state, levels and hold on the next
+TABLE_INPUT_VALUES = {"L", "H", "-"}
+TABLE_NEXT_VALUES = {"L", "H", "N"}
+
+CLOCK_GATE_ROLES = ("enable", "test", "clock", "out")
+CLOCK_GATING_KINDS = {f"latch_{edge}{control}" for edge in ("posedge", "negedge")
+                      for control in ("", "_precontrol", "_postcontrol")}
 
 SLEW_VARIABLES = {
     "input_net_transition", "input_transition_time",
@@ -193,13 +203,17 @@ def _write_cell(out, cell: CellModel, header: Header):
         if pin.name in (POWER_PIN, GROUND_PIN):
             raise HeldaError(f"{where} pin {pin.name} clashes with its pg_pin")
         pin_names.append(pin.name)
-    state_names = _check_state(cell.state, pin_names, where)
+    state_names = _check_state(cell.state, cell.pins, where)
     known = set(pin_names) | set(state_names)
+    _check_internal_pins(cell, where)
+    _check_clock_gate(cell, where)
 
     slews, loads = _axis_values(header, cell)
 
     out.open(f"cell ({cell.name})")
     out.attr("area", area)
+    if cell.clock_gating is not None:
+        out.attr("clock_gating_integrated_cell", cell.clock_gating)
     out.open(f"pg_pin ({POWER_PIN})")
     out.attr("pg_type", "primary_power")
     out.attr("voltage_name", _quote(POWER_PIN))
@@ -211,8 +225,10 @@ def _write_cell(out, cell: CellModel, header: Header):
 
     _write_leakage(out, cell, set(pin_names), where)
 
+    statetable = cell.state is not None and cell.state.kind == "statetable"
+    internal = {pin.name for pin in cell.pins if pin.direction == "internal"}
     for pin in cell.pins:
-        _write_pin(out, pin, header, set(pin_names), known, slews, loads, where)
+        _write_pin(out, pin, header, set(pin_names), known, slews, loads, where, statetable, internal)
 
     if cell.state is not None:
         _write_state(out, cell.state, known)
@@ -249,26 +265,42 @@ def _write_leakage(out, cell: CellModel, pins: set, where: str):
     out.close()
 
 
-def _write_pin(out, pin: PinModel, header, pins, known, slews, loads, cell_where):
+def _write_pin(out, pin: PinModel, header, pins, known, slews, loads, cell_where, statetable, internal):
     where = f"{cell_where} pin {pin.name}"
     if not pin.direction:
         raise HeldaError(f"{where} has no direction")
     if pin.direction not in DIRECTIONS:
-        raise HeldaError(f"{where} direction {pin.direction!r} is not input, output or inout")
+        raise HeldaError(f"{where} direction {pin.direction!r} is not input, output, inout or internal")
     drives = pin.direction in ("output", "inout")
     receives = pin.direction in ("input", "inout")
     if pin.clock and not receives:
         raise HeldaError(f"{where} is a clock but not an input")
     if pin.function is not None and not drives:
         raise HeldaError(f"{where} is an input with a function")
+    if pin.state_function is not None:
+        if not drives:
+            raise HeldaError(f"{where} has a state_function but is not an output")
+        if not statetable:
+            raise HeldaError(f"{where} has a state_function but the cell has no statetable")
+        if pin.function is not None:
+            raise HeldaError(f"{where} has both a function and a state_function")
 
     out.open(f"pin ({pin.name})")
     out.attr("direction", pin.direction)
+    if pin.direction == "internal":
+        out.attr("internal_node", _quote(pin.internal_node))
+        out.close()
+        return
     if pin.clock:
         out.attr("clock", "true")
+    if pin.clock_gate is not None:
+        out.attr(f"clock_gate_{pin.clock_gate}_pin", "true")
     if pin.function is not None:
         _check_expression(pin.function, known, f"{where} function")
         out.attr("function", _quote(pin.function))
+    if pin.state_function is not None:
+        _check_expression(pin.state_function, known, f"{where} state_function")
+        out.attr("state_function", _quote(pin.state_function))
     out.attr("related_power_pin", POWER_PIN)
     out.attr("related_ground_pin", GROUND_PIN)
 
@@ -301,6 +333,8 @@ def _write_pin(out, pin: PinModel, header, pins, known, slews, loads, cell_where
         label = f"{where} timing {timing.related_pin} {timing.timing_type}"
         if timing.related_pin not in pins:
             raise HeldaError(f"{label}: related_pin is not a pin of the cell")
+        if timing.related_pin in internal:
+            raise HeldaError(f"{label}: related_pin is an internal pin")
         if timing.timing_type in DELAY_TYPES:
             allowed = DELAY_TABLES
         elif timing.timing_type in CONSTRAINT_TYPES:
@@ -327,6 +361,8 @@ def _write_pin(out, pin: PinModel, header, pins, known, slews, loads, cell_where
         if power.related_pin is not None:
             if power.related_pin not in pins:
                 raise HeldaError(f"{label}: related_pin is not a pin of the cell")
+            if power.related_pin in internal:
+                raise HeldaError(f"{label}: related_pin is an internal pin")
             out.attr("related_pin", _quote(power.related_pin))
         if power.when is not None:
             _check_expression(power.when, pins, f"{label} when")
@@ -369,6 +405,9 @@ def _write_tables(out, tables: dict, allowed: tuple, kind: str, header: Header, 
 
 
 def _write_state(out, state: StateGroup, known: set):
+    if state.kind == "statetable":
+        _write_statetable(out, state)
+        return
     out.open(f"{state.kind} ({state.names[0]},{state.names[1]})")
     if state.kind == "ff":
         fields = ("clocked_on", "next_state")
@@ -382,6 +421,17 @@ def _write_state(out, state: StateGroup, known: set):
         value = getattr(state, key)
         if value is not None:
             out.attr(key, value)
+    out.close()
+
+
+def _write_statetable(out, state: StateGroup):
+    out.open(f'statetable ("{" ".join(state.table_inputs)}", "{" ".join(state.names)}")')
+    rows = [" : ".join(" ".join(part.split()) for part in row) for row in state.rows]
+    lead = 'table : "'
+    for position, row in enumerate(rows):
+        head = lead if position == 0 else " " * len(lead)
+        tail = '";' if position == len(rows) - 1 else ", \\"
+        out.line(head + row + tail)
     out.close()
 
 
@@ -491,12 +541,20 @@ def _check_table(table: Table, header: Header, kind: str, where: str):
             f"and index_2 of {len(table.index_2)} points")
 
 
-def _check_state(state: StateGroup | None, pins: list, where: str) -> tuple:
+def _check_state(state: StateGroup | None, cell_pins: list, where: str) -> tuple:
     if state is None:
         return ()
     label = f"{where} {state.kind}"
-    if state.kind not in ("ff", "latch"):
-        raise HeldaError(f"{where} state kind {state.kind!r} is not ff or latch")
+    if state.kind not in STATE_KINDS:
+        raise HeldaError(f"{where} state kind {state.kind!r} is not ff, latch or statetable")
+    if state.kind == "statetable":
+        _check_statetable(state, cell_pins, label)
+
+        # expressions name the internal pins, not the nodes
+        return ()
+    if state.table_inputs or state.rows:
+        raise HeldaError(f"{label}: table inputs and rows belong to a statetable")
+    pins = [pin.name for pin in cell_pins]
     if len(state.names) != 2:
         raise HeldaError(f"{label}: state names {state.names!r} are not a pair")
     for name in state.names:
@@ -529,6 +587,131 @@ def _check_state(state: StateGroup | None, pins: list, where: str) -> tuple:
         if value not in CLEAR_PRESET_VALUES:
             raise HeldaError(f"{label}: {key} {value!r} is not one of L, H, N, T, X")
     return tuple(state.names)
+
+
+def _check_statetable(state: StateGroup, cell_pins: list, label: str):
+    for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+                "clear_preset_var1", "clear_preset_var2"):
+        if getattr(state, key) is not None:
+            raise HeldaError(f"{label}: {key} does not belong to a statetable")
+    nodes = _name_list(state.names, f"{label} node")
+    inputs = _name_list(state.table_inputs, f"{label} input")
+    directions = {pin.name: pin.direction for pin in cell_pins}
+    for node in nodes:
+        if directions.get(node, "internal") != "internal":
+            raise HeldaError(f"{label}: node {node} clashes with a pin")
+    for name in inputs:
+        if name not in nodes and directions.get(name) not in ("input", "inout"):
+            raise HeldaError(f"{label}: table input {name} is neither an input pin nor a node of the table")
+
+    if not isinstance(state.rows, (list, tuple)) or not state.rows:
+        raise HeldaError(f"{label}: no rows")
+    patterns = []
+    for row in state.rows:
+        if not isinstance(row, (list, tuple)) or len(row) != 3 or not all(isinstance(part, str) for part in row):
+            raise HeldaError(f"{label}: row {row!r} is not (inputs, current, next)")
+        fields = [part.split() for part in row]
+        for part, names, letters, what in ((fields[0], inputs, TABLE_INPUT_VALUES, "input"),
+                                           (fields[1], nodes, TABLE_INPUT_VALUES, "current state"),
+                                           (fields[2], nodes, TABLE_NEXT_VALUES, "next state")):
+            if len(part) != len(names):
+                raise HeldaError(f"{label}: row {row!r} has {len(part)} {what} values for {len(names)} names")
+            for letter in part:
+                if letter not in letters:
+                    raise HeldaError(f"{label}: row {row!r} has {letter!r} in its {what} values, "
+                                     f"where only {', '.join(sorted(letters))} are written")
+        patterns.append((list(zip(inputs, fields[0])) + list(zip(nodes, fields[1])), fields[2]))
+
+    # Every level of the inputs and nodes must meet rows that agree, because a gap or a clash
+    # leaves the state unknown to every reader. A table input may be a node, so names are shared.
+    names = list(dict.fromkeys(inputs + nodes))
+    for levels in itertools.product("LH", repeat=len(names)):
+        point = dict(zip(names, levels))
+        matched = [(pattern, next_state) for pattern, next_state in patterns
+                   if all(letter in ("-", point[name]) for name, letter in pattern)]
+        if not matched:
+            raise HeldaError(f"{label}: no row covers {' '.join(f'{n}={v}' for n, v in point.items())}")
+        if any(next_state != matched[0][1] for _, next_state in matched):
+            raise HeldaError(f"{label}: rows disagree at {' '.join(f'{n}={v}' for n, v in point.items())}")
+
+
+def _name_list(names, what) -> list:
+    if not isinstance(names, (list, tuple)) or not names:
+        raise HeldaError(f"{what}s {names!r} are not a list of names")
+    for name in names:
+        _check_name(name, what)
+    if len(set(names)) != len(names):
+        raise HeldaError(f"{what}s {' '.join(names)} repeat a name")
+    return list(names)
+
+
+def _check_internal_pins(cell: CellModel, where: str):
+    state = cell.state
+    nodes = list(state.names) if state is not None and state.kind == "statetable" else []
+    named = {}
+    for pin in cell.pins:
+        label = f"{where} pin {pin.name}"
+        if pin.direction != "internal":
+            if pin.internal_node is not None:
+                raise HeldaError(f"{label}: internal_node on a pin that is not internal")
+            continue
+        if pin.internal_node not in nodes:
+            raise HeldaError(f"{label}: internal_node {pin.internal_node!r} is not a node of a statetable")
+        if pin.internal_node in named:
+            raise HeldaError(f"{label}: node {pin.internal_node} is already pin {named[pin.internal_node]}")
+        named[pin.internal_node] = pin.name
+        if pin.name in nodes and pin.name != pin.internal_node:
+            raise HeldaError(f"{label}: pin name is another node of the statetable")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "rise_capacitance_range",
+                    "fall_capacitance_range", "function", "state_function", "clock_gate"):
+            if getattr(pin, key) is not None:
+                raise HeldaError(f"{label}: an internal pin has no {key}")
+        if pin.clock or pin.timings or pin.power:
+            raise HeldaError(f"{label}: an internal pin has no clock, timing or power")
+    for node in nodes:
+        if node not in named:
+            raise HeldaError(f"{where} statetable node {node} has no internal pin")
+
+
+def _check_clock_gate(cell: CellModel, where: str):
+    roles = {}
+    for pin in cell.pins:
+        role = pin.clock_gate
+        if role is None:
+            continue
+        label = f"{where} pin {pin.name}"
+        if role not in CLOCK_GATE_ROLES:
+            raise HeldaError(f"{label}: clock gate role {role!r} is not one of {', '.join(CLOCK_GATE_ROLES)}")
+        if role in roles:
+            raise HeldaError(f"{where}: pins {roles[role]} and {pin.name} are both clock_gate_{role}_pin")
+        roles[role] = pin.name
+        if role == "out":
+            if pin.direction != "output" or pin.state_function is None:
+                raise HeldaError(f"{label}: a clock gate output must be an output with a state_function")
+        elif pin.direction != "input":
+            raise HeldaError(f"{label}: a clock gate {role} pin must be an input")
+        elif pin.clock != (role == "clock"):
+            raise HeldaError(f"{label}: clock : true belongs to the clock gate clock pin alone")
+
+    if cell.clock_gating is None:
+        if roles:
+            raise HeldaError(f"{where}: clock gate pins without clock_gating_integrated_cell")
+        return
+    if cell.clock_gating not in CLOCK_GATING_KINDS:
+        raise HeldaError(f"{where}: clock_gating_integrated_cell {cell.clock_gating!r} is not written")
+    if cell.state is None or cell.state.kind != "statetable":
+        raise HeldaError(f"{where}: an integrated clock gate is written with a statetable")
+    for role in ("enable", "test", "clock"):
+        if role in roles and roles[role] not in cell.state.table_inputs:
+            raise HeldaError(f"{where}: clock_gate_{role}_pin {roles[role]} is not an input of the statetable")
+
+    # a precontrol or postcontrol gate has a test pin, a plain latch gate has none
+    needed = {"enable", "clock", "out"} | ({"test"} if "control" in cell.clock_gating else set())
+    for role in CLOCK_GATE_ROLES:
+        if role in needed and role not in roles:
+            raise HeldaError(f"{where}: {cell.clock_gating} has no clock_gate_{role}_pin")
+        if role in roles and role not in needed:
+            raise HeldaError(f"{where}: {cell.clock_gating} has no use for clock_gate_{role}_pin {roles[role]}")
 
 
 def _check_expression(text, names: set, where: str):

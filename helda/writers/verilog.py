@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -213,11 +214,16 @@ def _both_levels(group, clear_preset, where):
     return conditions, written
 
 
-def _state_block(cell, where) -> list[str]:
+def _state_block(cell, ports, internal, where) -> list[str]:
     flops = cell.get_groups("ff")
     latches = cell.get_groups("latch")
-    if cell.get_groups("statetable") or len(flops) + len(latches) > 1:
-        raise HeldaError(f"{where}: only one ff or latch group is written as Verilog")
+    tables = cell.get_groups("statetable")
+    if len(flops) + len(latches) + len(tables) > 1:
+        raise HeldaError(f"{where}: only one ff, latch or statetable group is written as Verilog")
+    if tables:
+        return _statetable_block(tables[0], ports, internal, where)
+    if internal:
+        raise HeldaError(f"{where}: internal pin {internal[0][0]} without a statetable")
     if not flops and not latches:
         return []
 
@@ -266,6 +272,94 @@ def _state_block(cell, where) -> list[str]:
         lines.append("    end")
     lines += ["  end", ""]
     return lines
+
+
+def _statetable_rows(group, where):
+    if len(group.args) != 2:
+        raise HeldaError(f"{where}: statetable must name its inputs and its nodes")
+    inputs, nodes = (_text(arg).split() for arg in group.args)
+    if not inputs or not nodes:
+        raise HeldaError(f"{where}: statetable without inputs or nodes")
+    if len(nodes) != 1:
+        raise HeldaError(f"{where}: statetable with nodes {' '.join(nodes)}, only one internal node is written")
+    if len(set(inputs)) != len(inputs):
+        raise HeldaError(f"{where}: statetable inputs {' '.join(inputs)} repeat a name")
+
+    rows = []
+    for row in _single(group, "table", where).replace("\\\n", " ").split(","):
+        fields = [part.split() for part in row.split(":")]
+        if len(fields) != 3:
+            raise HeldaError(f"{where}: statetable row {row.strip()!r} is not 'inputs : current : next'")
+        for part, count, letters in ((fields[0], len(inputs), "LH-"), (fields[1], 1, "LH-"), (fields[2], 1, "LHN")):
+            if len(part) != count or any(letter not in letters for letter in part):
+                raise HeldaError(f"{where}: statetable row {row.strip()!r} is not written, which takes one "
+                                 f"letter per name, L, H or - on the inputs and the node and L, H or N next")
+        rows.append((fields[0] + fields[1], fields[2][0]))
+    return inputs, nodes[0], rows
+
+
+def _statetable_block(group, ports, internal, where) -> list[str]:
+    inputs, node, rows = _statetable_rows(group, where)
+    if node in ports:
+        raise HeldaError(f"{where}: statetable node {node} is also a port")
+    for name in inputs:
+        if name != node and ports.get(name) != "input":
+            raise HeldaError(f"{where}: statetable input {name} is not an input pin")
+    if not internal:
+        raise HeldaError(f"{where}: statetable node {node} has no internal pin")
+    aliases = []
+    for name, target in internal:
+        if target != node:
+            raise HeldaError(f"{where} pin {name}: internal_node {target} is not the statetable node {node}")
+        if name != node:
+            aliases.append(f"  wire {name} = {node};")
+
+    # The next state at each level of the inputs and the node comes from the rows, which must agree.
+    # Inputs that give the node's own level back at both node levels hold, those that give one level
+    # at both load it, and anything else (a toggle) is no latch.
+    columns = inputs + [node]
+    others = [name for name in dict.fromkeys(inputs) if name != node]
+    loads, highs = [], []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        point = dict(zip(others, values))
+        following = []
+        for level in (0, 1):
+            levels = {**point, node: level}
+            letters = ["LH"[levels[name]] for name in columns]
+            found = {next_state for pattern, next_state in rows
+                     if all(want in ("-", have) for want, have in zip(pattern, letters))}
+            if len(found) != 1:
+                label = " ".join(f"{name}={value}" for name, value in levels.items())
+                problem = "no statetable row covers" if not found else "statetable rows disagree at"
+                raise HeldaError(f"{where}: {problem} {label}")
+            letter = found.pop()
+            following.append(level if letter == "N" else "LH".index(letter))
+        if following == [1, 0]:
+            label = " ".join(f"{name}={value}" for name, value in point.items())
+            raise HeldaError(f"{where}: statetable toggles {node} at {label}, which is not a latch")
+        if following == [0, 1]:
+            continue
+        loads.append(point)
+        if following[0]:
+            highs.append(point)
+
+    if not loads:
+        raise HeldaError(f"{where}: statetable never loads {node}")
+    enable = Expr.from_minterms(others, loads)
+    data = Expr.from_minterms(others, highs)
+
+    # drop the literals that the enable already fixes
+    for name in enable.support():
+        for value in (0, 1):
+            if enable.restrict({name: 1 - value}) == Expr.const(0):
+                data = data.restrict({name: value})
+
+    return [f"  reg {node};", *aliases, "",
+            "  always @* begin",
+            f"    if ({verilog_expression(enable.to_liberty())}) begin",
+            f"      {node} <= {verilog_expression(data.to_liberty())};",
+            "    end",
+            "  end", ""]
 
 
 # specify
@@ -393,9 +487,15 @@ def _model_text(library: _Library, cell_name: str) -> str:
     where = f"{library.path} cell {cell_name}"
 
     pins = []
+    internal = []
     for pin in cell.get_groups("pin"):
         name = _name(pin, where)
         direction = _single(pin, "direction", f"{where} pin {name}")
+        if direction == "internal":
+            if pin.get_groups("timing"):
+                raise HeldaError(f"{where} pin {name}: timing on an internal pin is not written")
+            internal.append((name, _single(pin, "internal_node", f"{where} pin {name}")))
+            continue
         if direction not in ("input", "output"):
             raise HeldaError(f"{where} pin {name}: direction {direction} is not written")
         if direction == "output" and pin.get_attributes("three_state"):
@@ -423,14 +523,15 @@ def _model_text(library: _Library, cell_name: str) -> str:
     ]
     lines += [f"  {direction} {name};" for name, direction, _ in pins]
     lines.append("")
-    lines += _state_block(cell, where)
+    lines += _state_block(cell, {name: direction for name, direction, _ in pins}, internal, where)
 
     for name, direction, pin in pins:
         if direction != "output":
             continue
-        function = pin.get_attributes("function")
-        if not function:
-            raise HeldaError(f"{where} pin {name}: output without function")
+        function = pin.get_attributes("function") + pin.get_attributes("state_function")
+        if len(function) != 1:
+            raise HeldaError(f"{where} pin {name}: output needs one function or state_function, "
+                             f"it has {len(function)}")
         lines.append(f"  assign {name} = {verilog_expression(_text(function[0]))};")
     lines.append("")
 

@@ -7,7 +7,7 @@ HELDA timed path $name
 $subckt
 
 VVDD vdd 0 'vdd'
-VHOLD hold 0 'vdd'
+$ties
 $instances
 
 $sources

@@ -5,7 +5,8 @@ module pipe (
     input  wire [1:0] b,
     output reg  [1:0] sum,
     output reg        carry,
-    output reg        held
+    output reg        held,
+    output reg        held_low
 );
     reg [1:0] a_reg;
     reg [1:0] b_reg;
@@ -19,4 +20,8 @@ module pipe (
     always @*
         if (en)
             held = carry ^ sum[1];
+
+    always @*
+        if (!en)
+            held_low = carry & sum[0];
 endmodule

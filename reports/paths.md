@@ -1,8 +1,12 @@
 # Timed paths against ngspice
 
-Made by `helda paths build/lib/tt/helda_asap7_seq_rvt_tt.lib --build build`.
+Made by `helda paths build/library/lib/tt/helda_asap7_seq_rvt_tt.lib --build build/library`.
 
-The path is DFFHQNx1 (launch, clock slew 20 ps) to QN, a transparent DHLx1 and the D pin of a capture DFFHQNx1. The arrival is timed from the launch clock at 50% to the capture D at 50%. The loaded path has an extra 5.76 fF on launch_qn. Every path must be within 10%.
+Every path is timed in OpenSTA on the written library and simulated in ngspice on the transistors of the kit netlist, with a clock slew of 20 ps. The loaded case of a path has an extra 5.76 fF on one net. Every arrival must be within 10% of ngspice.
+
+## Latch path
+
+The path is DFFHQNx1 (launch) to QN, a transparent DHLx1 and the D pin of a capture DFFHQNx1. The arrival is timed from the launch clock at 50% to the capture D at 50%. The extra load of the loaded case is on launch_qn.
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
@@ -12,3 +16,23 @@ The path is DFFHQNx1 (launch, clock slew 20 ps) to QN, a transparent DHLx1 and t
 | loaded | fall | 118.06 | 115.99 | +1.79 | yes |
 
 The SDF of the real path is written next to this report as paths.sdf. A fresh OpenSTA reads it back without a warning and annotates 11 of 11 delay arcs and 9 of 9 timing checks.
+
+## Gated clock path
+
+The clock drives CLK of an ICGx1 with ENA high and SE tied low. Its GCLK clocks a launch DFFHQNx1, whose QN drives the D pin of a capture DFFHQNx1 on the ungated clock. The clock is propagated in OpenSTA, so the arrival, timed from the clock at 50% to the capture D at 50%, includes the CLK to GCLK delay of the gate. The extra load of the loaded case is on gclk.
+
+| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
+|---|---|---|---|---|---|
+| real | rise | 65.19 | 63.82 | +2.14 | yes |
+| real | fall | 64.23 | 62.78 | +2.32 | yes |
+| loaded | rise | 102.08 | 100.80 | +1.27 | yes |
+| loaded | fall | 101.27 | 99.92 | +1.35 | yes |
+
+OpenSTA infers a clock-gating check on ENA of the ICGx1 from its `clock_gating_integrated_cell` attribute and the setup and hold tables of ENA, and times it against the rising CLK. ENA is driven from a port with a slew of 20 ps. The requirements are the library times that OpenSTA applies (a negative hold lets ENA change before CLK rises).
+
+| check | ENA edge | requirement (ps) |
+|---|---|---|
+| setup | rise | 48.11 |
+| setup | fall | 54.55 |
+| hold | rise | -33.04 |
+| hold | fall | -25.61 |

@@ -23,28 +23,7 @@ set_propagated_clock [get_clocks clk]
 set_input_delay 0 -clock clk [get_ports {ena d}]
 set_input_transition $::env(HELDA_DATA_SLEW) [get_ports {ena d}]
 
-proc report_arrivals {case} {
-  foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_to [get_pins capture/D] -path_delay max]
-    if {[llength $ends] != 1} {
-      puts "Error: $case $edge has [llength $ends] paths to capture/D"
-      exit 1
-    }
-    set points [get_property [lindex $ends 0] points]
-    set last [lindex $points end]
-    set pin [get_full_name [get_property $last pin]]
-    if {$pin ne "capture/D"} {
-      puts "Error: $case $edge path ends at $pin"
-      exit 1
-    }
-    foreach point $points {
-      puts "point $case $edge [get_full_name [get_property $point pin]] [get_property $point arrival]"
-    }
-    puts "arrival $case $edge [get_property $last arrival]"
-    report_checks -${edge}_to capture/D -path_delay max -fields {slew cap input_pins} \
-      -format full_clock_expanded -digits 3
-  }
-}
+source [file join [file dirname [info script]] arrivals.tcl]
 
 # Only OpenSTA's endpoint line says whether it took the ENA check as a clock-gating check,
 # so the report of each check is kept and searched.
@@ -75,9 +54,9 @@ proc report_gating {} {
 }
 
 # real pin loads
-report_arrivals real
+report_arrivals real full_clock_expanded
 report_gating
 
 # extra load on the gated clock
 set_load $::env(HELDA_EXTRA_LOAD) [get_nets gclk]
-report_arrivals loaded
+report_arrivals loaded full_clock_expanded

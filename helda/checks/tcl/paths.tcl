@@ -19,34 +19,14 @@ set_clock_transition $::env(HELDA_CLOCK_SLEW) [get_clocks clk]
 set_input_transition $::env(HELDA_CLOCK_SLEW) [get_ports clk]
 set_case_analysis 1 [get_ports hold]
 
-proc report_arrivals {case} {
-  foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_to [get_pins capture/D] -path_delay max]
-    if {[llength $ends] != 1} {
-      puts "Error: $case $edge has [llength $ends] paths to capture/D"
-      exit 1
-    }
-    set points [get_property [lindex $ends 0] points]
-    set last [lindex $points end]
-    set pin [get_full_name [get_property $last pin]]
-    if {$pin ne "capture/D"} {
-      puts "Error: $case $edge path ends at $pin"
-      exit 1
-    }
-    foreach point $points {
-      puts "point $case $edge [get_full_name [get_property $point pin]] [get_property $point arrival]"
-    }
-    puts "arrival $case $edge [get_property $last arrival]"
-    report_checks -${edge}_to capture/D -path_delay max -fields {slew cap input_pins} -format full -digits 3
-  }
-}
+source [file join [file dirname [info script]] arrivals.tcl]
 
 # real pin loads
-report_arrivals real
+report_arrivals real full
 
 # written before set_load to keep the extra load out of the SDF
 write_sdf -no_timestamp -no_version -digits 3 $::env(HELDA_SDF)
 
 # extra load on the middle net
 set_load $::env(HELDA_EXTRA_LOAD) [get_nets launch_qn]
-report_arrivals loaded
+report_arrivals loaded full

@@ -30,7 +30,6 @@ samples: $(SAMPLE_LIB)
 	echo >> reports/budget.md
 	if [ -f reports/ci_two_cores.md ]; then cat reports/ci_two_cores.md >> reports/budget.md; \
 	else printf '## CI on two cores\n\n`helda ci-budget` has not read a two-core CI log yet.\n' >> reports/budget.md; fi
-	$(HELDA) compare solver DFFHQNx1 DHLx1
 
 verilog: $(SAMPLE_LIB)
 	$(HELDA) verilog $(SAMPLE_LIB)
@@ -56,6 +55,7 @@ library-reports: $(LIBRARY_LIB)
 	$(HELDA) paths $(LIBRARY_LIB) --build $(LIBRARY_BUILD)
 	cp $(LIBRARY_BUILD)/reports/paths.md reports/paths.md
 	$(HELDA) compare config/asap7_seq_r.toml --build $(LIBRARY_BUILD)
+	$(HELDA) compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 --config config/asap7_seq_r.toml --build $(LIBRARY_BUILD)
 	$(HELDA) verilog $(LIBRARY_LIB) --cell DLLx1_ASAP7_75t_R --cell ICGx1_ASAP7_75t_R
 
 bench: venv

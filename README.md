@@ -38,10 +38,10 @@ HELDA also installs on its own with `pip install .` from the checkout, or from a
 | `helda compare [config]` | writes `reports/arcs_vs_kit.md` |
 | `helda compare solver CELL...` | the solver against ngspice on every arc of the cells, after `helda characterise`; writes `reports/solver_vs_ngspice.md` and fails on a miss |
 | `helda devices [config]` | measures the switch-level on-resistances and writes `build/devices/switch_resistance.json`, which commands with that build folder prefer over the packaged table; `make devices` copies it into `helda/solver/` |
-| `make samples` | copies the tt library of the sample to `samples/` and renews `reports/budget.md` and `reports/solver_vs_ngspice.md` |
+| `make samples` | copies the tt library of the sample to `samples/` and renews `reports/budget.md` |
 | `helda ci-budget LOG` | reads the part times and run count of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`) |
 | `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets in `build/bench/`. Its report names the commit and date of the run and is copied to `reports/bench.md`, which `make samples` appends to `reports/budget.md` |
 | `make library` | every built cell of `config/asap7_seq_r.toml` at tt into `build/library/lib/tt/` (`LIBRARY_CORNER=NAME` for another corner) |
 | `make library-signoff` | `signoff run signoff/helda_library.toml` on that library, then `helda library-report`, which records the run's date, commit, checks and median error against the kit in `reports/library.md` |
-| `make library-reports` | copies the library to `samples/library/`, renews `reports/accuracy.md`, `reports/paths.md` and `reports/arcs_vs_kit.md` from it and writes the Verilog models of DLLx1 and ICGx1 |
+| `make library-reports` | copies the library to `samples/library/`, renews `reports/accuracy.md`, `reports/paths.md`, `reports/arcs_vs_kit.md` and `reports/solver_vs_ngspice.md` from it and writes the Verilog models of DLLx1 and ICGx1 |
 | `helda power [LIBERTY]`, `make power` | synthesises the ORFS design gcd with every flip-flop on DFFHQNx1 and compares its `report_power` in OpenSTA with the kit's sequential library and with a HELDA library (default `samples/`); `make power` copies the report to `reports/power.md` |

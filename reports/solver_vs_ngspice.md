@@ -1,6 +1,6 @@
 # Solver against ngspice
 
-Made by `helda compare solver DFFHQNx1 DHLx1` on config/ci_sample.toml at tt, after `helda characterise config/ci_sample.toml`. Each delay and slew row is one deck run in ngspice and in the solver at the four corner entries and the middle entry of the table, and the bound is 5% or 2 ps, whichever is larger. Each setup, hold and pulse-width row is the solver's own search at the same entry against the entry that ngspice found in the flow (pulse widths at the first, middle and last entry of their one axis), and the bound is 3 ps. The ngspice runs of the delay rows are kept under `build/compare/tt/`.
+Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.toml at tt, after `helda characterise config/asap7_seq_r.toml`. Each delay and slew row is one deck run in ngspice and in the solver at the four corner entries and the middle entry of the table, and the bound is 5% or 2 ps, whichever is larger. Each setup, hold and pulse-width row is the solver's own search at the same entry against the entry that ngspice found in the flow (pulse widths at the first, middle and last entry of their one axis), and the bound is 3 ps. The ngspice runs of the delay rows are kept under `build/compare/tt/`.
 
 | cell | quantity | rows | within bound | worst error | at |
 |---|---|---|---|---|---|
@@ -14,35 +14,45 @@ Made by `helda compare solver DFFHQNx1 DHLx1` on config/ci_sample.toml at tt, af
 | DHLx1_ASAP7_75t_R | setup | 10 | 10 | 1.93 ps of 3.00 | D CLK setup_falling fall_constraint (5, 320) |
 | DHLx1_ASAP7_75t_R | hold | 10 | 10 | 0.73 ps of 3.00 | D CLK hold_falling fall_constraint (320, 5) |
 | DHLx1_ASAP7_75t_R | pulse | 3 | 3 | 0.26 ps of 3.00 | CLK CLK min_pulse_width rise_constraint (5) |
+| DLLx1_ASAP7_75t_R | delay | 20 | 20 | 0.51 ps of 2.00 | Q CLK falling_edge cell_rise (5, 0.72) |
+| DLLx1_ASAP7_75t_R | slew | 20 | 20 | 1.81 ps of 2.00 | Q CLK falling_edge fall_transition (5, 0.72) |
+| DLLx1_ASAP7_75t_R | setup | 10 | 10 | 1.18 ps of 3.00 | D CLK setup_rising rise_constraint (5, 320) |
+| DLLx1_ASAP7_75t_R | hold | 10 | 10 | 0.40 ps of 3.00 | D CLK hold_rising fall_constraint (320, 5) |
+| DLLx1_ASAP7_75t_R | pulse | 3 | 3 | 0.21 ps of 3.00 | CLK CLK min_pulse_width fall_constraint (320) |
+| ICGx1_ASAP7_75t_R | delay | 10 | 10 | 0.52 ps of 2.11 | GCLK CLK combinational cell_rise (40, 5.76) |
+| ICGx1_ASAP7_75t_R | slew | 10 | 10 | 1.31 ps of 2.00 | GCLK CLK combinational fall_transition (320, 0.72) |
+| ICGx1_ASAP7_75t_R | setup | 20 | 20 | 1.11 ps of 3.00 | SE CLK setup_rising fall_constraint (320, 320) |
+| ICGx1_ASAP7_75t_R | hold | 20 | 20 | 0.51 ps of 3.00 | ENA CLK hold_rising fall_constraint (40, 40) |
+| ICGx1_ASAP7_75t_R | pulse | 6 | 6 | 0.98 ps of 3.00 | CLK CLK min_pulse_width fall_constraint (40) |
 
 | cell | table | index_1 | index_2 | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | verdict | ngspice figure |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 25.87 | 25.89 | 0.02 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 36.55 | 36.32 | 0.23 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 87.78 | 87.72 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 36.36 | 36.02 | 0.33 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 41.69 | 41.51 | 0.19 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 102.82 | 102.73 | 0.08 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 5 | 11.67 | 11.48 | 0.18 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 320 | 55.93 | 55.50 | 0.43 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 40 | 40 | 15.99 | 15.68 | 0.31 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 5 | -9.64 | -8.60 | 1.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 320 | 42.91 | 43.14 | 0.22 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -3.97 | -3.97 | 0.01 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 15.59 | 15.47 | 0.12 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -5.16 | -4.69 | 0.47 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -28.09 | -27.84 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -5.22 | -5.21 | 0.01 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 2.68 | 2.72 | 0.04 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -47.50 | -47.25 | 0.26 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | -0.64 | -0.48 | 0.16 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 42.59 | 42.72 | 0.13 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | -14.14 | -14.20 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 9.80 | 10.21 | 0.41 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | -13.35 | -13.19 | 0.16 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 10.01 | 9.76 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 41.60 | 42.06 | 0.46 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 9.71 | 9.74 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 25.87 | 25.89 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 36.55 | 36.32 | 0.23 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 87.78 | 87.72 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 36.36 | 36.02 | 0.33 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 41.69 | 41.51 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 102.82 | 102.73 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 5 | 11.67 | 11.48 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 320 | 55.93 | 55.50 | 0.43 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 40 | 40 | 15.99 | 15.68 | 0.31 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 5 | -9.64 | -8.60 | 1.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 320 | 42.91 | 43.14 | 0.22 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -3.97 | -3.97 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 15.59 | 15.47 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -5.16 | -4.69 | 0.47 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -28.09 | -27.84 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -5.22 | -5.21 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 2.68 | 2.72 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -47.50 | -47.25 | 0.26 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | -0.64 | -0.48 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 42.59 | 42.72 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | -14.14 | -14.20 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 9.80 | 10.21 | 0.41 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | -13.35 | -13.19 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 10.01 | 9.76 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 41.60 | 42.06 | 0.46 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 9.71 | 9.74 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.31 | 47.87 | 0.44 | 2.42 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.99 | 215.09 | 0.90 | 10.80 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 85.66 | 85.21 | 0.45 | 4.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
@@ -63,29 +73,29 @@ Made by `helda compare solver DFFHQNx1 DHLx1` on config/ci_sample.toml at tt, af
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.42 | 61.97 | 0.45 | 3.12 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 19.11 | 18.47 | 0.64 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.03 | 411.41 | 1.62 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
-| DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 22.83 | 22.57 | 0.26 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 36.08 | 36.10 | 0.02 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 98.12 | 98.18 | 0.05 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 5 | -8.27 | -8.20 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 320 | 10.76 | 10.69 | 0.06 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 40 | 40 | -10.64 | -10.40 | 0.24 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 5 | -41.67 | -40.94 | 0.73 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 320 | -15.60 | -15.56 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 5 | 2.97 | 3.00 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 320 | 51.87 | 51.67 | 0.20 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.31 | 6.46 | 0.15 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 5 | -33.63 | -33.09 | 0.54 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.14 | 23.27 | 0.13 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 12.64 | 12.67 | 0.03 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.61 | 24.53 | 1.93 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 15.97 | 15.93 | 0.05 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 51.94 | 52.06 | 0.12 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.16 | 26.06 | 0.10 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | -0.07 | 0.78 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.45 | -47.11 | 0.34 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.44 | -2.96 | 0.52 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 40.95 | 40.70 | 0.25 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.42 | -16.73 | 0.31 | 3.00 | within | table entry, helda characterise config/ci_sample.toml |
+| DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 22.83 | 22.57 | 0.26 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 36.08 | 36.10 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 98.12 | 98.18 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 5 | -8.27 | -8.20 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 320 | 10.76 | 10.69 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 40 | 40 | -10.64 | -10.40 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 5 | -41.67 | -40.94 | 0.73 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 320 | -15.60 | -15.56 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 5 | 2.97 | 3.00 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 320 | 51.87 | 51.67 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.31 | 6.46 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 5 | -33.63 | -33.09 | 0.54 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.14 | 23.27 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 12.64 | 12.67 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.61 | 24.53 | 1.93 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 15.97 | 15.93 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 51.94 | 52.06 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.16 | 26.06 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | -0.07 | 0.78 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.45 | -47.11 | 0.34 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.44 | -2.96 | 0.52 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 40.95 | 40.70 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.42 | -16.73 | 0.31 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.65 | 34.14 | 0.51 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.80 | 192.23 | 0.56 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.52 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
@@ -126,3 +136,132 @@ Made by `helda compare solver DFFHQNx1 DHLx1` on config/ci_sample.toml at tt, af
 | DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.33 | 55.67 | 0.66 | 2.82 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
 | DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.69 | 18.91 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
 | DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.27 | 409.56 | 3.71 | 20.66 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
+| DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 23.44 | 23.52 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 35.46 | 35.56 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 95.01 | 95.22 | 0.21 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 5 | 0.62 | 0.42 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 5 | 320 | 41.42 | 41.24 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 40 | 40 | 2.22 | 2.40 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 5 | -36.78 | -36.38 | 0.40 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 320 | 10.20 | 10.47 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -6.79 | -6.61 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 7.73 | 7.67 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -9.57 | -9.25 | 0.33 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -37.03 | -36.66 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -16.21 | -16.17 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 3.53 | 2.95 | 0.59 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -37.57 | -37.35 | 0.22 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | 1.49 | 1.19 | 0.30 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 44.93 | 45.03 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | -2.39 | -2.44 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 10.19 | 10.03 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | 21.24 | 22.42 | 1.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 14.07 | 13.71 | 0.35 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 45.89 | 45.96 | 0.07 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 25.61 | 25.48 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 0.72 | 43.85 | 43.44 | 0.41 | 2.19 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 46.08 | 201.99 | 201.42 | 0.58 | 10.10 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 40 | 5.76 | 74.79 | 74.16 | 0.64 | 3.74 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 320 | 0.72 | 91.61 | 91.12 | 0.48 | 4.58 | within | run DLLx1_ASAP7_75t_R_solver_fall_00003 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 320 | 46.08 | 249.84 | 249.16 | 0.69 | 12.49 | within | run DLLx1_ASAP7_75t_R_solver_fall_00004 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 5 | 0.72 | 29.64 | 29.13 | 0.51 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00006 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 5 | 46.08 | 215.73 | 214.76 | 0.97 | 10.79 | within | run DLLx1_ASAP7_75t_R_solver_rise_00007 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 40 | 5.76 | 62.73 | 62.20 | 0.53 | 3.14 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 320 | 0.72 | 79.64 | 79.21 | 0.44 | 3.98 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 320 | 46.08 | 266.47 | 265.44 | 1.03 | 13.32 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 5 | 0.72 | 13.69 | 11.89 | 1.81 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 5 | 46.08 | 321.22 | 319.47 | 1.75 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 40 | 5.76 | 45.78 | 45.34 | 0.44 | 2.29 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 320 | 0.72 | 13.50 | 11.86 | 1.64 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00003 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 320 | 46.08 | 321.22 | 319.48 | 1.75 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00004 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 5 | 0.72 | 13.84 | 12.51 | 1.33 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00006 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 5 | 46.08 | 412.88 | 409.21 | 3.66 | 20.64 | within | run DLLx1_ASAP7_75t_R_solver_rise_00007 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 40 | 5.76 | 56.35 | 55.74 | 0.61 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 0.72 | 14.74 | 14.14 | 0.60 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 46.08 | 412.95 | 409.23 | 3.71 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.86 | 25.65 | 0.21 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 182.19 | 182.04 | 0.16 | 9.11 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.99 | 53.77 | 0.22 | 2.70 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.70 | 67.54 | 0.16 | 3.39 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.58 | 229.21 | 0.37 | 11.48 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.02 | 21.72 | 0.30 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 206.60 | 204.84 | 1.76 | 10.33 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.90 | 51.59 | 0.30 | 2.59 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.24 | 59.02 | 0.22 | 2.96 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 247.87 | 246.83 | 1.04 | 12.39 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.23 | 11.94 | 1.28 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.22 | 319.49 | 1.73 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.81 | 45.39 | 0.42 | 2.29 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.67 | 17.98 | 0.68 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.85 | 320.09 | 1.75 | 16.09 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.62 | 12.67 | 0.95 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.90 | 409.21 | 3.69 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.36 | 55.77 | 0.59 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.49 | 18.83 | 0.66 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.31 | 409.60 | 3.71 | 20.67 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
+| ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 27.45 | 27.72 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 43.46 | 44.44 | 0.98 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 320.05 | 320.02 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 14.22 | 15.19 | 0.97 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 40.10 | 40.05 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 320.02 | 320.02 | 0.00 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 5 | 5 | -21.89 | -21.78 | 0.11 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 5 | 320 | -18.64 | -18.64 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 40 | 40 | -30.09 | -29.58 | 0.51 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 320 | 5 | -68.82 | -68.57 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 320 | 320 | -64.15 | -64.00 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 5 | 5 | -24.74 | -24.35 | 0.39 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 5 | 320 | -75.72 | -75.82 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 40 | 40 | -43.34 | -43.36 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 320 | 5 | -61.64 | -61.60 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 320 | 320 | -111.00 | -110.82 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 5 | 5 | 49.05 | 48.71 | 0.34 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 5 | 320 | 52.84 | 51.84 | 1.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 40 | 40 | 61.07 | 59.97 | 1.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 320 | 5 | 97.45 | 96.99 | 0.46 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 320 | 320 | 100.23 | 99.24 | 0.99 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 5 | 5 | 45.91 | 45.14 | 0.77 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 5 | 320 | 95.08 | 95.31 | 0.23 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 40 | 40 | 55.26 | 54.36 | 0.90 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 5 | 83.21 | 82.76 | 0.44 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 320 | 130.86 | 130.87 | 0.00 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 0.72 | 12.83 | 12.51 | 0.32 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 46.08 | 165.88 | 165.54 | 0.34 | 8.29 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 40 | 5.76 | 39.55 | 39.14 | 0.41 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 0.72 | 48.47 | 48.09 | 0.39 | 2.42 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 46.08 | 205.99 | 205.34 | 0.65 | 10.30 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 0.72 | 13.40 | 13.08 | 0.32 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 46.08 | 197.34 | 196.78 | 0.56 | 9.87 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 40 | 5.76 | 42.18 | 41.65 | 0.52 | 2.11 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 0.72 | 39.09 | 38.67 | 0.42 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 46.08 | 225.12 | 224.33 | 0.79 | 11.26 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 0.72 | 8.86 | 7.94 | 0.92 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 46.08 | 321.27 | 318.53 | 2.74 | 16.06 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 40 | 5.76 | 42.78 | 42.46 | 0.32 | 2.14 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 0.72 | 15.74 | 14.43 | 1.31 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 46.08 | 322.04 | 319.21 | 2.84 | 16.10 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 0.72 | 10.27 | 10.06 | 0.21 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 46.08 | 411.08 | 408.71 | 2.37 | 20.55 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 40 | 5.76 | 54.72 | 54.25 | 0.46 | 2.74 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 0.72 | 16.61 | 15.65 | 0.96 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 46.08 | 411.91 | 409.52 | 2.39 | 20.60 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 5 | -22.32 | -22.20 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 320 | -19.13 | -19.10 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 40 | 40 | -28.88 | -28.43 | 0.45 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 320 | 5 | -62.32 | -62.07 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 320 | 320 | -57.80 | -57.61 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 5 | 5 | -25.21 | -24.79 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 5 | 320 | -76.27 | -76.21 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 40 | 40 | -44.31 | -44.29 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 320 | 5 | -65.41 | -65.33 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 320 | 320 | -114.85 | -114.66 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 5 | 5 | 49.46 | 49.04 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 5 | 320 | 53.26 | 52.33 | 0.93 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 40 | 40 | 59.96 | 58.87 | 1.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 320 | 5 | 90.88 | 90.23 | 0.65 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 320 | 320 | 93.65 | 92.54 | 1.11 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 5 | 5 | 46.51 | 45.63 | 0.88 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 5 | 320 | 95.49 | 95.73 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 40 | 40 | 56.18 | 55.30 | 0.88 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 320 | 5 | 87.01 | 86.50 | 0.51 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 320 | 320 | 134.72 | 134.69 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |

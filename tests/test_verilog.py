@@ -157,6 +157,16 @@ def test_committed_models_match_library(sample, cell):
         f"verilog/{cell}.v is stale: run `helda verilog {sample}`"
 
 
+@pytest.mark.parametrize("cell", ["DLLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"])
+def test_committed_library_models_match_the_library_sample(cell, monkeypatch):
+    # make library-reports writes these two from the committed library, named relative to the checkout
+    monkeypatch.chdir(ROOT)
+    library = Path("samples") / "library" / "helda_asap7_seq_rvt_tt.lib"
+    committed = ROOT / "verilog" / f"{cell}.v"
+    assert committed.read_text() == model_text(library, cell), \
+        f"verilog/{cell}.v is stale: run `make library-reports`"
+
+
 # hand-made library: ns and pF units, swapped axes, stated point off the middle
 
 def test_case_entries_follow_units_and_axes(tmp_path):

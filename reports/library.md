@@ -1,6 +1,6 @@
 # Library sign-off
 
-`signoff run signoff/helda_library.toml` (`make library-signoff`) ran on 2026-12-20 at commit 50a199c on the library that `helda characterise config/asap7_seq_r.toml --build build/library --corner tt` (`make library`) wrote. This file was rendered from `build/signoff/helda_library/report.json` and `build/library/reports/characterise_tt.json` by `helda library-report`.
+`signoff run signoff/helda_library.toml` (`make library-signoff`) ran on 2026-12-20 at commit c226a99 on the library that `helda characterise config/asap7_seq_r.toml --build build/library --corner tt` (`make library`) wrote. This file was rendered from `build/signoff/helda_library/report.json` and `build/library/reports/characterise_tt.json` by `helda library-report`.
 
 Verdict: SIGNOFF PASS.
 

@@ -3,6 +3,7 @@ import json
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -99,9 +100,16 @@ def test_failed_cell_stops_the_other_cell(monkeypatch, tmp_path, capsys):
     # ngspice refuses the first capacitance deck of DFFHQNx1, and every run that ends after it must be
     # one that the failure killed
     original = Runner.execute
+    refused = []
+    lock = threading.Lock()
 
+    # one deck only, because two refused decks in flight both end in error before either is killed
     def broken(self, request):
-        if request.name.startswith("DFFHQNx1") and request.kind == "capacitance":
+        with lock:
+            first = request.name.startswith("DFFHQNx1") and request.kind == "capacitance" and not refused
+            if first:
+                refused.append(request.name)
+        if first:
             request = dataclasses.replace(request, deck=request.deck.replace(".tran", ".tran garbage", 1))
         return original(self, request)
 
@@ -115,6 +123,7 @@ def test_failed_cell_stops_the_other_cell(monkeypatch, tmp_path, capsys):
 
     rows = read_ledger(build / "runs" / "tt")
     failed = next(number for number, row in enumerate(rows) if row["outcome"] == "error")
+    assert rows[failed]["name"] == refused[0]
     later = rows[failed + 1:]
     assert len(later) <= 2 * 2 and all(row["outcome"] == "stopped" for row in later)
 

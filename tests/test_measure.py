@@ -105,7 +105,8 @@ def test_internal_energy_garbled(arguments):
 
 
 def fake_deck(measures, **fields):
-    values = {"kind": "delay", "measures": measures, "outputs": ["QN"], "vdd": 0.7, "pin": "D", "pin_edge": "rise"}
+    values = {"kind": "delay", "measures": measures, "outputs": ["QN"], "vdd": 0.7, "pin": "D", "pin_edge": "rise",
+              "optional": ()}
     values.update(fields)
     return SimpleNamespace(**values)
 

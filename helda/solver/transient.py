@@ -13,6 +13,7 @@ from helda import interrupt
 from helda.model import Circuit, HeldaError
 from helda.netlist import spice_value
 from helda.solver.devices import DeviceTable, bilinear, circuit_tables
+from helda.spice.deck import INSTANCE
 from helda.spice.runner import RunRequest, RunResult, Stopped, outcome_of
 
 MIN_STEP = 0.1e-12
@@ -489,7 +490,7 @@ def crossings(times: np.ndarray, volts: np.ndarray, level: float, direction: str
 
 def cell_nodes(circuit: Circuit, pins: dict[str, str]) -> dict[str, str]:
     """Solver node of every cell-level node of the deck's instance (x1.n_m5_g), keyed in lower case."""
-    return {f"x1.{node}".lower(): pins.get(net, net) for net, node in circuit.nodes.items()}
+    return {f"{INSTANCE}.{node}".lower(): pins.get(net, net) for net, node in circuit.nodes.items()}
 
 
 def measure(waveform: Waveform, statement: str, vdd: float,

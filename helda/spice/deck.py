@@ -458,7 +458,7 @@ def build(circuit: Circuit, model_file, temp: float, vdd: float, sequence: Seque
         temp=f"{temp:g}",
         vdd=f"{vdd:g}",
         subckt=circuit.spice.strip(),
-        instance=f"X1 {' '.join(nodes)} {circuit.name}",
+        instance=f"{INSTANCE.upper()} {' '.join(nodes)} {circuit.name}",
         sources="\n".join(sources),
         load=load,
         end=f"{end:.4f}p",

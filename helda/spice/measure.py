@@ -220,7 +220,7 @@ def read(deck, outcome: str, values: dict[str, float]) -> Measurement:
     values = {name.lower(): value for name, value in values.items()}
     done = outcome == "done"
     measures = deck.measures
-    optional = getattr(deck, "optional", ())
+    optional = deck.optional
     result = Measurement(switched=done)
 
     if "final" in measures:

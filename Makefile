@@ -38,7 +38,7 @@ signoff: $(SAMPLE_LIB)
 	signoff run signoff/helda_ci.toml
 
 test: venv $(SAMPLE_LIB)
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=10 tests
 
 library: venv
 	$(HELDA) characterise config/asap7_seq_r.toml --build $(LIBRARY_BUILD) --corner $(LIBRARY_CORNER)

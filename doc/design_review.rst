@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 34), the three cases of the second review that the architecture took in, the faults found while the first cells were built (B rows) and those found by running the tool as a new user (U rows). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 39), the three cases of the second review that the architecture took in, the faults found while the first cells were built (B rows) and those found by running the tool as a new user (U rows). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Review of the architecture
 --------------------------
@@ -313,7 +313,7 @@ Found while measuring the landed solver and repairs
    * - 25
      - A disabling hold of the clock gate was judged at its metastable point.
      - high
-     - The enable latch's stored node must not move toward the other rail by more than 10% of the swing from the 50% point of the closing clock edge to the end of the window, in both the enabling and the disabling case. Coupling lifts the held node of ICGx1 past its own rail at the clock edge (0.77 V on a 0.70 V rail), which is no loss of state and made the disabling ENA hold jump by 5 ps between neighbouring CLK slews when it was counted, so only the move toward the other rail is judged. ngspice's ``max`` and ``min`` read only the time points inside their window, so a ``find`` at the window's start is folded in, without which the outcome was not monotonic in the offset.
+     - In an enable hold the enable latch's stored node must not move toward the other rail by more than 10% of the swing from the 50% point of the closing clock edge to the end of the window, in both the enabling and the disabling case (the enable setup is judged at the gated clock alone, row 37). Coupling lifts the held node of ICGx1 past its own rail at the clock edge (0.77 V on a 0.70 V rail), which is no loss of state and made the disabling ENA hold jump by 5 ps between neighbouring CLK slews when it was counted, so only the move toward the other rail is judged. ngspice's ``max`` and ``min`` read only the time points inside their window, so a ``find`` at the window's start is folded in, without which the outcome was not monotonic in the offset.
      - ``tests/test_clock_gate_rules.py::test_stored_node_mid_rail_fails_while_gclk_stays_low``, ``test_stored_node_limit``, ``test_enable_entry_agrees_with_independent_bisection`` (one ENA setup and one ENA hold entry at 20 ps slews, within 3 ps), ``test_stored_node_past_its_own_rail_is_no_loss``
    * - 26
      - Flip-flop internal power of a design was a quarter of the kit's, because the library has internal power only on the output arc.
@@ -386,6 +386,57 @@ Found while measuring the landed repairs
      - medium
      - Left to the corners work.
      - ``helda:corner:ss``
+
+Found while measuring DLLx1, ICGx1 and the layered package
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 35
+     - The constraint decks of DHLx1 and DLLx1 opened the latch once after power-up, so the keeper's internal nodes kept the charge that ``uic`` gave them, which favours capturing a 0. DHLx1's D-fall setup at (20, 20 ps) read 13.52 ps and DLLx1's 2.13 ps.
+     - high
+     - Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) begins with a clock cycle whose closing phase stores a chosen value (``_cycled`` in ``helda/recognition/arcs.py``), and ``check_start`` stops recognition where no closing phase precedes the tested edge. Flip-flop sequences are unchanged. The same entries now read 14.06 ps and 3.88 ps.
+     - ``tests/test_latch_start.py::test_latch_setup_agrees_with_a_deck_of_two_earlier_cycles`` (DHLx1 14.06 against 14.14 ps, DLLx1 3.88 against 3.98 ps, within 0.5 ps), ``tests/test_start_of_state.py::test_every_latch_and_gate_sequence_stores_first``, ``test_sequence_without_its_clock_cycle_fails``, ``test_flip_flop_sequences_keep_their_shortest_path``
+   * - 36
+     - A run that passed its wall guard was rerun at a smaller step, so on a loaded machine a DFFHQNx1 energy deck gave 1.03331 fJ at 1.5 ps where an idle core gives 1.03357 fJ at 2 ps.
+     - medium
+     - A rerun's step follows only a ``Timestep too small`` stop. Every run has one wall guard of 900 s, which only stops a hung run. That run is an error naming its folder, with one ``stall`` row in the ledger, no value, no store entry and no rerun. The bench medians are reported and set nothing.
+     - ``tests/test_runner.py::test_run_past_its_guard_is_an_error_without_a_rerun``, ``test_slow_run_inside_its_guard_is_waited_for``, ``test_default_guard_is_at_least_fifteen_minutes``, ``test_collapsed_time_step_is_rerun_at_a_smaller_step``, ``test_power_deck_with_a_collapsed_time_step_takes_2p_then_1_5p``
+   * - 37
+     - The enable setups of ICGx1 also required the enable latch's node at its rail at the clock's 50% point, which added 20 ps to the disabling setup (54.55 against 34.22 ps) and guarded no output. The ``[models] differs`` entry that this needed kept signoff from checking that any setup of the library is tight.
+     - medium
+     - The enable setup is judged at the gated clock alone (``cg_setup`` in ``helda/characterise/constraint.py``). The stored-node rule stays on the enable hold, and ``signoff/helda_library.toml`` has no ``differs`` entry.
+     - ``tests/test_clock_gate_rules.py::test_enable_entry_agrees_with_independent_bisection`` (disabling setup 34.44 against 34.47 ps within 1 ps, enabling 43.48 against 43.55 ps within 3 ps), ``test_enable_setup_is_judged_at_the_gated_clock_alone``, ``test_ngspice_edge``, ``make library-signoff`` (``reports/library.md``)
+
+Review of the change for start of state, run steps and the enable setup
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 38
+     - Storing the kept value in the earlier closing phase gives a hold its most favourable start (DLLx1 D-fall hold 0.55 against 1.64 ps, ICGx1 ENA-rise hold -34.53 against -33.12 ps at tt).
+     - high
+     - The earlier closing phase stores the opposite of the value that the tested closing edge must leave: the old value for a setup and the late data's value for a hold.
+     - ``tests/test_latch_start.py::test_latch_hold_takes_the_weaker_start`` (DLLx1 1.62 ps against 0.50 ps from the kept value), ``tests/test_clock_gate_rules.py::test_enable_hold_takes_the_weaker_start`` (ICGx1 -33.16 ps against -34.53 ps), ``tests/test_start_of_state.py::test_setups_store_the_old_value_and_holds_the_late_value``
+   * - 39
+     - The extra cycle makes the DHLx1 constraint decks of the CI sample longer and slower, and a run cap alone no longer bounds CI time once slow runs are waited for.
+     - medium
+     - The cap is renewed from a two-core run of ``.ci/run`` in the same commit (``reports/ci_two_cores.md``). ``helda ci-budget`` records the accepted ngspice time points per run in ``reports/ci_two_cores.json``, and a later sample whose time points per run exceed it by more than 10% fails.
+     - ``tests/test_flow.py::test_sample_runs_fit_the_cap``, ``test_sample_time_points_per_run_stay_within_the_recorded_figure``, ``tests/test_cibudget.py::test_points_within_ten_percent_pass``, ``test_points_past_ten_percent_fail``, ``test_points_per_run_of_a_bad_ledger_fails``
 
 Found by running the tool as a new user
 ---------------------------------------

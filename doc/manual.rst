@@ -140,11 +140,13 @@ A loop that changes in transitions that no clock level explains and that no pin 
 Arcs
 ----
 
-A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc of a flip-flop or latch whose side inputs fall into more than one switching-path group is refused (see Refusals).
+A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence of a flip-flop is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc of a flip-flop or latch whose side inputs fall into more than one switching-path group is refused (see Refusals).
+
+A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup read 13.52 ps from power-up and needs 14.10 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the data pins are set to the levels nearest the tested state that store the chosen value, the clock opens the latch where power-up left it closed, and the clock closes it. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
 
 A clock gate's output is ``combinational`` and ``positive_unate`` from the clock, with both edges. Its fall has two switching-path groups, the enabled fall and the fall with every enable low, where the opening latch loads 0 as the clock falls. Both groups are run in ngspice at the four corner entries of the delay table. They merge when each lies within 2% of the slowest at every corner, and the table is then filled with the sequence of the slowest group and written without ``when``. Groups that do not merge leave the cell out of the library with the spread as a miss, since tables split by ``when`` are not written in this release. The accuracy report lists the delays of each group at the corners.
 
-The enables get ``setup_rising`` and ``hold_rising`` against the clock, the edge that closes the latch, with the other enable held low, the only state in which each reaches the latch. The clock gets ``min_pulse_width`` for a high pulse, which the enabled gate passes on to its output, and for a low pulse, which either loads a new value into the latch or is passed on while the gate stays enabled. The table of each level holds the worst over those sequences.
+The enables get ``setup_rising`` and ``hold_rising`` against the clock, the edge that closes the latch, with the other enable held low, the only state in which each reaches the latch. For ENA falling before CLK rises ICGx1 takes the sequence ``ENA+ CLK+ CLK- ENA- CLK+``, whose first closing edge stores the enabled state that the setup must replace. The clock gets ``min_pulse_width`` for a high pulse, which the enabled gate passes on to its output, and for a low pulse, which either loads a new value into the latch or is passed on while the gate stays enabled. The table of each level holds the worst over those sequences.
 
 Fast transient solver
 ---------------------
@@ -157,7 +159,7 @@ The solver reads the same deck text that ngspice runs: the ``pwl`` sources, the 
 
 The solver has three uses. During ``helda characterise`` (and ``helda discover --screen``) every sensitising sequence of every arc is run once at 20 ps and 2.88 fF, and after each step the value of every storage loop and output, read just before the next step, must be the one the switch-level model reached, or recognition fails with the pin, the level and the input vector named. A delay arc whose output does not move at the timed edge is dropped and listed in the budget report. The first entry of every constraint and pulse-width table is then bracketed by the solver: a coarse bisection in the solver to 1.6 ps, widened by 3 ps on each side, whose two ends are run in ngspice and must give opposite outcomes before the search (the bracket is doubled at most four times otherwise). The other entries take their bracket from the entries already found in ngspice. Final values always come from ngspice. A configuration with ``solver = false`` under ``[characterise]`` skips the screening and brackets each first entry by a coarse bisection in ngspice instead. The third use, the first bracket of the inversion search, waits for the inversion study.
 
-``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there, and each pulse width at the first, middle and last entry of its one axis, in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup, hold and pulse width within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make bench`` copies to the committed ``reports/bench.md`` with the commit and date of the run and ``make samples`` appends to ``reports/budget.md``, and ``build/bench/bench.json``, whose median run time per deck kind sets the run guard of later ``helda characterise`` runs with the same build folder.
+``helda compare solver CELL...`` runs each delay arc of the cells at the four corner entries and the middle entry of its table in both ngspice and the solver, from one deck text, and searches each setup and hold entry there, and each pulse width at the first, middle and last entry of its one axis, in the solver alone against the value that ngspice found in the last ``helda characterise`` (``build/reports/characterise_CORNER.json``). Delays and slews must agree within 5% or 2 ps, whichever is larger, and setup, hold and pulse width within 3 ps. The command writes ``reports/solver_vs_ngspice.md`` and exits non-zero on any miss. ``helda bench`` (``make bench``) times one solver run against one ngspice run of the same deck for each cell and fills every constraint table twice, once with solver brackets and once with a coarse bisection in ngspice, to count ngspice runs per entry. It writes ``build/bench/bench.md``, which ``make bench`` copies to the committed ``reports/bench.md`` with the commit and date of the run and ``make samples`` appends to ``reports/budget.md``. The median run time per deck kind is reported there and sets neither the run guard nor a largest step.
 
 Configurations
 --------------
@@ -187,7 +189,7 @@ The ``arcs`` key serves debugging and the install test. Capacitance, leakage and
 Characterisation
 ----------------
 
-Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step (2 ps for an input pin's energy, whose supply charge moved by up to 3% between a 5 ps and a 2 ps step). A run that passes its guard or collapses its time step is rerun at 4 ps and then 3 ps (1.5 ps and 1 ps), each rerun counted in the ledger, and an error after that. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
+Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step (2 ps for an input pin's energy, whose supply charge moved by up to 3% between a 5 ps and a 2 ps step). A run that ngspice stops with ``Timestep too small`` is rerun at 4 ps and then 3 ps (1.5 ps and 1 ps), each rerun counted in the ledger, and is an error after that. A result never depends on wall time, so a run that is merely slow is waited for. Every run has a wall guard of 15 minutes, which only stops a hung run. Such a run is an error that names its folder, records no value and starts no rerun. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +202,10 @@ Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/
      - the kit header's ``delay_template_7x7``, ``constraint_template_7x7`` and ``mpw_constraint_template_7x7``; a delay or slew table whose interpolated geometric middle misses ngspice by more than 5% or 2 ps gains that middle, at most three points per axis
    * - setup, hold
      - the least offset at which the stored value and output end within 10% of the right rail, no standing output moves by more than 10% of the swing, the exercised edge is pushed out by at most 10% over a relaxed offset of 600 ps, and (flip-flops) the output crosses 50% only once; 0.1 ps resolution, output load 0.72 fF
-   * - clock-gate enable
-     - setup and hold of an enable against the clock edge that closes the latch: the gated clock ends within 10% of its rail, the clock-to-gated-clock edge is pushed out by at most 10% where the gate ends enabled, the gated clock stays within 10% of the swing from ground where it ends disabled, and in both the latch's stored node moves by at most 10% of the swing toward the other rail from the 50% point of the clock edge to the end of the window (coupling past its own rail at the clock edge is no loss of state and is not counted)
+   * - clock-gate enable setup
+     - the least offset before the clock edge that closes the latch at which the gated clock ends within 10% of its rail, the clock-to-gated-clock edge is pushed out by at most 10% where the gate ends enabled, and the gated clock stays within 10% of the swing from ground where it ends disabled. Only the gated clock is judged, because a latch that is still resolving at the clock edge but resolves correctly gives a correct gated clock, and one that resolves wrongly shows as a gated-clock pulse
+   * - clock-gate enable hold
+     - the rules of the enable setup, and the latch's stored node moves by at most 10% of the swing toward the other rail from the 50% point of the clock edge to the end of the window, because the AND hides a disturbed latch while the clock is high (coupling past its own rail at the clock edge is no loss of state and is not counted)
    * - pulse width
      - the least width at which the same end-value and push-out rules hold for the edge the pulse causes. A pulse that the output only passes on (the gated clock) must also take the output within 10% of the rail it moves to, with the output's width between its 50% crossings within 10% of the input pulse's
    * - pin capacitance
@@ -232,7 +236,7 @@ Progress
    * - anything else (a CI log)
      - one line when the total is known (``tt: 23 tables in 2 cells``) and one line for each finished table (``tt: DHLx1_ASAP7_75t_R Q CLK rising_edge cell_fall finished, 1/23 tables, 264/9900 runs``)
 
-Every stall and every time step too small prints a line of its own with the run folder and the largest step of the rerun, on a terminal as well (``tt: run build/runs/tt/NAME stalled past its guard of 120 s at 5p, rerun at 4p``).
+Every time step too small prints a line of its own with the run folder and the largest step of the rerun, on a terminal as well (``tt: run build/runs/tt/NAME hit a time step too small at 5p, rerun at 4p``).
 
 Failures
 ~~~~~~~~
@@ -279,14 +283,14 @@ Reuse of finished runs
 
 A change of one character in any of these gives another hash, and the deck is run again. Unseen points are drawn from a generator seeded for each table by the configuration's seed, the cell, the corner and the table name, so a second command builds the same decks as the first in whatever order its tables finish. A reused result is written to the ledger with ``"reused": true``, and its run folder holds ``deck.sp`` and a file ``reused`` that names the store entry. A store entry that cannot be read, lacks a field, holds a value that is not a finite number or whose values do not give its stated outcome stops the command with the entry named. Deleting that entry makes its deck run again, and deleting ``build/reuse/CORNER/`` makes the next command start from nothing. Only ``helda characterise`` uses the store. ``helda bench``, ``helda compare``, ``helda paths`` and ``helda devices`` always run ngspice.
 
-The run cap counts the ngspice runs that this command starts, reruns included. Reused results and the ledger of an earlier command never count. The summary line ``tt: N ngspice runs of a cap of M with W workers`` gives the runs started, and the line after it the results reused. ``build/reports/characterise_CORNER.json`` holds the two as ``ngspice_runs`` and ``reused_runs``, and the budget report has a row for each.
+The run cap counts the ngspice runs that this command starts, reruns included. Reused results and the ledger of an earlier command never count. The summary line ``tt: N ngspice runs of a cap of M with W workers, P accepted time points`` gives the runs started and the sum of ngspice's ``No. of Data Rows`` over them, and the line after it the results reused. ``build/reports/characterise_CORNER.json`` holds these as ``ngspice_runs``, ``time_points`` and ``reused_runs``, and the budget report has a row for each. A run cap alone does not bound CI time once slow runs are waited for, so ``helda ci-budget`` also records the accepted time points per run of the two-core CI run in ``reports/ci_two_cores.json``, a count that does not change with the machine, and ``tests/test_flow.py`` fails when the sample's time points per run exceed it by more than 10%.
 
 Verification
 ------------
 
 ``signoff run signoff/helda_ci.toml`` judges the written library of the CI sample, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.
 
-The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 4,001 ngspice runs in the library of ``make library`` and does not fit beside the sample's 4,870 under its cap of 6,000, so DLLx1 and ICGx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. That configuration declares the setup definition as differing (``[models] differs``), because the enable setups of ICGx1 also judge the enable latch's stored node, which the gated clock alone does not show. signoff then checks that every setup is long enough for the cell to work, but not that the cell fails 30% short of it. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md``, ``reports/arcs_vs_kit.md`` and ``reports/solver_vs_ngspice.md`` from it.
+The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 4,001 ngspice runs in the library of ``make library`` and does not fit beside the sample's 4,870 under its cap of 6,000, so DLLx1 and ICGx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. The enable setups of ICGx1 are judged at the gated clock alone, as signoff judges a setup, so that configuration declares no definition of its own and signoff checks every setup of the library both ways. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md``, ``reports/arcs_vs_kit.md`` and ``reports/solver_vs_ngspice.md`` from it.
 
 ``helda compare CONFIG`` also reads the written tt library of the configuration (``BUILD/lib/tt/``) and fails, naming each, on every edge that the kit times and the library does not, whatever the ``when`` of either group. An edge is the pin, the ``related_pin``, the ``timing_type`` and the edge of the output or constrained pin, taken from the tables that a group holds, and a ``combinational`` group and a ``combinational_rise`` and ``combinational_fall`` pair of the same pins time the same edges.
 

@@ -81,7 +81,7 @@ def _characterise(args) -> int:
             continue
         summary = json.loads((build / "reports" / f"characterise_{corner.name}.json").read_text())
         print(f"{corner.name}: {summary['ngspice_runs']} ngspice runs of a cap of {config.max_runs} "
-              f"with {summary['workers']} workers")
+              f"with {summary['workers']} workers, {summary['time_points']} accepted time points")
         print(f"{corner.name}: {summary['reused_runs']} results reused from earlier commands "
               f"({build / 'reuse' / corner.name})")
     return 0
@@ -90,8 +90,9 @@ def _characterise(args) -> int:
 def _ci_budget(args) -> int:
     from helda.checks.cibudget import write_ci_budget
 
-    path, cap = write_ci_budget(Path(args.log), Path(args.out), args.minutes)
+    path, record, cap = write_ci_budget(Path(args.log), Path(args.out), args.minutes)
     print(f"wrote {path}")
+    print(f"wrote {record}")
     if not cap.fits:
         raise HeldaError(f"the {cap.cap} runs that fit within {args.minutes:g} minutes are fewer than the runs "
                          f"of {args.log} (see {path})")
@@ -263,7 +264,8 @@ def main(argv=None) -> int:
     library.add_argument("--out", default="reports/library.md")
     library.set_defaults(run=_library_report)
 
-    budget = commands.add_parser("ci-budget", help="the run cap that keeps CI within a time limit, from a .ci/run log")
+    budget = commands.add_parser("ci-budget", help="the run cap that keeps CI within a time limit and the time "
+                                                   "points a run of its sample, from a .ci/run log")
     budget.add_argument("log")
     budget.add_argument("--minutes", type=float, default=45.0)
     budget.add_argument("--out", default="reports/ci_two_cores.md")

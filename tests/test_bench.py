@@ -63,6 +63,17 @@ def test_report_rows():
     assert latch["ngspice runs per entry, bisection bracket"] == "5.50"
 
 
+def test_report_keeps_the_medians_without_a_run_guard():
+    config = load(ROOT / "config" / "ci_sample.toml")
+    text = _report(config, config.corners[0], [CellBench("DHLx1", 0.5, 0.4, Brackets(8, 30, 2, 2),
+                                                         Brackets(8, 30, 14, 0))],
+                   {"delay": 0.125, "constraint": 0.25}, 4, "commit x")
+    assert "| constraint | 0.250 |" in text and "| delay | 0.125 |" in text
+    assert text.index("| constraint |") < text.index("| delay |")
+    assert "They set no run guard and no largest step." in text
+    assert "bench.json" not in text
+
+
 def test_report_rows_do_not_follow_the_order_of_the_cells():
     config = load(ROOT / "config" / "ci_sample.toml")
     results = [CellBench("DFFHQNx1", 0.8, 0.2, Brackets(10, 60, 5, 3), Brackets(10, 60, 25, 0)),

@@ -18,13 +18,13 @@ def steps_of(sequence):
 def test_latch_data_is_measured_open_and_closed(latch):
     sequences = capacitance_sequences(latch, "D")
     labels = {edge: [label for label, _ in listed] for edge, listed in sequences.items()}
-    assert labels["rise"] == ["CLK=1 IQ=0", "CLK=0 IQ=0", "CLK=0 IQ=1"]
-    assert labels["fall"] == ["CLK=1 IQ=1", "CLK=0 IQ=0", "CLK=0 IQ=1"]
+    assert labels["rise"] == ["CLK=0 IQ=0", "CLK=0 IQ=1", "CLK=1 IQ=0"]
+    assert labels["fall"] == ["CLK=0 IQ=0", "CLK=0 IQ=1", "CLK=1 IQ=1"]
 
-    # the transparent rise: open, D up and back down, then the measured rise
-    _, sequence = sequences["rise"][0]
-    assert steps_of(sequence) == [("CLK", 1), ("D", 1), ("D", 0), ("D", 1)]
-    assert sequence.timed == 3
+    # the transparent rise: a clock cycle storing 0, open, D up and back down, then the measured rise
+    _, sequence = sequences["rise"][2]
+    assert steps_of(sequence) == [("CLK", 1), ("CLK", 0), ("CLK", 1), ("D", 1), ("D", 0), ("D", 1)]
+    assert sequence.timed == 5
 
 
 @pytest.mark.parametrize("pin", ["CLK", "D"])

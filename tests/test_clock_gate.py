@@ -67,9 +67,15 @@ def test_arcs_of_the_clock_gate(clock_gate):
         assert arcs[(pin, "CLK", "hold_rising")].mode == "cg_hold"
         for kind in ("setup_rising", "hold_rising"):
             for edge, sequence in arcs[(pin, "CLK", kind)].sequences.items():
-                # the other enable stays low, and the latch node is watched at the level it must hold
+                # the other enable stays low, the first clock cycle included
                 other = "SE" if pin == "ENA" else "ENA"
                 assert other not in {step.pin for step in sequence.steps}
+                if kind == "setup_rising":
+                    # judged at the gated clock alone
+                    assert sequence.watch == {}
+                    continue
+
+                # a hold watches the latch node at the level it must keep
                 assert list(sequence.watch) == [clock_gate.state_loop.key]
                 gate_on = sequence.expect["GCLK"] == 1
                 iq = sequence.watch[clock_gate.state_loop.key] == clock_gate.polarity

@@ -9,9 +9,9 @@ from string import Template
 import pytest
 
 from helda.characterise.constraint import LIMIT, Prober, judge, pulse_floor, search
-from helda.model import HeldaError
+from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
-from helda.recognition.arcs import discover
+from helda.recognition.arcs import discover, stored_first
 from helda.spice.runner import Runner
 
 VDD = 0.7
@@ -77,17 +77,25 @@ def test_gate_end_value_limit(mode, level):
     assert "GCLK ends" in gate(mode, level=level, end=far).reason
 
 
-@pytest.mark.parametrize("mode", GATES)
 @pytest.mark.parametrize("rail", [0, 1])
-def test_stored_node_limit(mode, rail):
+def test_stored_node_limit(rail):
     # a move toward the other rail
     def held(departure):
         return {"8": (VDD - departure, VDD)} if rail else {"8": (0.0, departure)}
 
     level = 1 - rail
-    assert gate(mode, level=level, held=held(0.0699)).passed
-    past = gate(mode, level=level, held=held(0.0701))
+    assert gate("cg_hold", level=level, held=held(0.0699)).passed
+    past = gate("cg_hold", level=level, held=held(0.0701))
     assert not past.passed and past.reason == "node 8 leaves its rail by 0.070 V"
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_enable_setup_is_judged_at_the_gated_clock_alone(level):
+    # a latch still resolving at the clock edge gives a correct gated clock, or shows as a GCLK pulse
+    mid_rail = {"8": (0.2, 0.5)}
+    assert gate("cg_setup", level=level, held=mid_rail).passed
+    assert gate("cg_setup", level=level, watch={}, held={}).passed
+    assert not gate("cg_hold", level=level, held=mid_rail).passed
 
 
 @pytest.mark.parametrize("mode", GATES)
@@ -114,7 +122,6 @@ def test_every_stored_node_is_judged(held, failing):
     assert not probe.passed and probe.reason.startswith(f"node {failing} ")
 
 
-@pytest.mark.parametrize("mode", GATES)
 @pytest.mark.parametrize("change", [
     {"watch": {}},
     {"held": {}},
@@ -123,18 +130,22 @@ def test_every_stored_node_is_judged(held, failing):
     {"held": {"8": (0.7, math.inf)}},
     {"held": {"8": (0.7, 0.65)}},
     {"watch": {"8": 2}},
-    {"output": None},
-    {"output": "Q"},
 ])
-def test_gate_missing_or_garbled_stored_node_fails(mode, change):
+def test_hold_missing_or_garbled_stored_node_fails(change):
+    with pytest.raises(HeldaError):
+        gate("cg_hold", level=0, **change)
+
+
+@pytest.mark.parametrize("mode", GATES)
+@pytest.mark.parametrize("change", [{"output": None}, {"output": "Q"}])
+def test_gate_without_its_gated_output_fails(mode, change):
     with pytest.raises(HeldaError):
         gate(mode, level=0, **change)
 
 
-@pytest.mark.parametrize("mode", GATES)
-def test_gate_without_stored_node_measure_fails(mode):
+def test_hold_without_stored_node_measure_fails():
     with pytest.raises(HeldaError, match="no measure of stored node 8"):
-        judge(mode, 1.0, vdd=VDD, expect={"GCLK": 1}, end={"GCLK": VDD}, delay=50.0, relaxed=50.0,
+        judge("cg_hold", 1.0, vdd=VDD, expect={"GCLK": 1}, end={"GCLK": VDD}, delay=50.0, relaxed=50.0,
               output="GCLK", watch={"8": 0})
 
 
@@ -216,8 +227,8 @@ def test_plain_pulse_width_ignores_pulse_figures():
 # ngspice, ICGx1 at TT 0.7 V 25 C, 20 ps slews
 
 NGSPICE_CASES = {
-    "ENA setup_rising rise": ("ENA", "setup_rising", "rise", (42.0, 52.0), "stored"),
-    "ENA setup_rising fall": ("ENA", "setup_rising", "fall", (50.0, 60.0), "stored"),
+    "ENA setup_rising rise": ("ENA", "setup_rising", "rise", (40.0, 48.0), "pushout"),
+    "ENA setup_rising fall": ("ENA", "setup_rising", "fall", (30.0, 38.0), "end"),
     "ENA hold_rising rise": ("ENA", "hold_rising", "rise", (-38.0, -28.0), "stored"),
     "ENA hold_rising fall": ("ENA", "hold_rising", "fall", (-30.0, -20.0), "pushout"),
     "CLK min_pulse_width rise": ("CLK", "min_pulse_width", "rise", (10.0, 20.0), "width"),
@@ -283,10 +294,12 @@ def test_ngspice_edge(case, clock_gate, tmp_path):
     assert not outside.passed
     assert reason in broken(outside, sequence, arc.mode)
     for limit in broken(outside, sequence, arc.mode):
-        assert REASONS[limit] in outside.reason, f"{limit} broken without being named: {outside.reason}"
+        # a run that ends on the rail it started from is named as no switch
+        named = REASONS[limit] in outside.reason or (limit == "end" and outside.reason.startswith("no switch"))
+        assert named, f"{limit} broken without being named: {outside.reason}"
 
 
-# independent bisection of one ENA setup and one ENA hold entry
+# independent bisection of the ENA setup and hold entries
 
 CLOCK_PS = 500.0
 RAMP_PS = 25.0                        # 20 ps from 10% to 90%
@@ -294,19 +307,64 @@ END_PS = 1100.0
 BISECTIONS = 11
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
+# the deck with an earlier cycle, 50% points in ps
+CYCLED = BENCH.with_name("cycled.sp")
+EARLIER_RISE_PS = 300.0
+EARLIER_FALL_PS = 550.0
+ENABLE_FIRST_PS = 100.0
+TESTED_PS = 1000.0
+CYCLED_END_PS = 1600.0
+
+
+def ramps(edges):
+    """PWL points of 25 ps ramps through the given 50% points, from 0 V at time zero."""
+    points = ["0 0"]
+    level, previous = 0, 0.0
+    for centre, value in edges:
+        start, stop = centre - RAMP_PS / 2, centre + RAMP_PS / 2
+        assert value != level and start > previous, f"edge at {centre} ps overlaps or does not toggle"
+        points += [f"{start:.4f}p {level * VDD:g}", f"{stop:.4f}p {value * VDD:g}"]
+        level, previous = value, stop
+    return " ".join(points)
+
+
+def measured(text, names, deck="deck"):
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    for name in names:
+        assert name in values and math.isfinite(values[name]), f"{deck}: no {name}"
+    return values
+
 
 class Bench:
-    """ICGx1 in its own deck, with CLK rising at 500 ps and ENA rising at a chosen time."""
+    """ICGx1 in its own decks: enable.sp with one CLK rise at 500 ps, cycled.sp with a CLK cycle before it."""
 
     def __init__(self, folder: Path, circuit, kit):
         self.folder = folder
         self.circuit = circuit
         self.model = kit.model("TT")
         self.template = Template(BENCH.read_text())
+        self.cycled = Template(CYCLED.read_text())
         self.ngspice = shutil.which("ngspice")
+        assert self.ngspice, "ngspice is not on the path"
         folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
         self.runs = 0
+
+    def simulate(self, text: str, names) -> dict[str, float]:
+        self.runs += 1
+        deck = self.folder / f"probe_{self.runs:03d}.sp"
+        deck.write_text(text)
+        done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+                              env=dict(os.environ, HOME=str(self.folder), OMP_NUM_THREADS="1"))
+        assert done.returncode == 0, done.stderr[-2000:]
+        return measured(done.stdout, names, deck.name)
 
     def run(self, enable_ps: float) -> dict[str, float]:
         first = min(enable_ps, CLOCK_PS) - RAMP_PS / 2
@@ -315,19 +373,24 @@ class Bench:
             ena_start=f"{enable_ps - RAMP_PS / 2:.4f}p", ena_stop=f"{enable_ps + RAMP_PS / 2:.4f}p",
             clk_start=f"{CLOCK_PS - RAMP_PS / 2:.4f}p", clk_stop=f"{CLOCK_PS + RAMP_PS / 2:.4f}p",
             clk_half=f"{CLOCK_PS:.4f}p", first=f"{first:.4f}p", end=f"{END_PS:.4f}p", last=f"{END_PS - 1:.4f}p")
-        self.runs += 1
-        deck = self.folder / f"probe_{self.runs:03d}.sp"
-        deck.write_text(text)
-        done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                              env=dict(os.environ, HOME=str(self.folder), OMP_NUM_THREADS="1"))
-        assert done.returncode == 0, done.stderr[-2000:]
-        values = {}
-        for line in done.stdout.splitlines():
-            match = VALUE.match(line)
-            if match:
-                values[match.group(1).lower()] = float(match.group(2))
-        for name in ("clk_half", "gclk_end", "gclk_top", "stored_low", "stored_high", "stored_at_clock"):
-            assert name in values and math.isfinite(values[name]), f"{deck.name}: no {name}"
+        return self.simulate(text, ("clk_half", "gclk_end", "gclk_top", "stored_low", "stored_high",
+                                    "stored_at_clock"))
+
+    def cycle(self, level: int, setup_ps: float) -> dict[str, float]:
+        """ENA moves to level setup_ps before the second CLK rise, after a first cycle that stored 1 - level."""
+        moving = TESTED_PS - setup_ps
+        ena = [(moving, 1)] if level else [(ENABLE_FIRST_PS, 1), (moving, 0)]
+        clk = [(EARLIER_RISE_PS, 1), (EARLIER_FALL_PS, 0), (TESTED_PS, 1)]
+        text = self.cycled.substitute(
+            model=self.model, cell=self.circuit.spice.strip(), ena=ramps(ena), clk=ramps(clk),
+            earlier=f"{EARLIER_FALL_PS + 150.0:.4f}p", clk_start=f"{TESTED_PS - RAMP_PS / 2:.4f}p",
+            first=f"{min(moving, TESTED_PS) - RAMP_PS / 2:.4f}p", end=f"{CYCLED_END_PS:.4f}p",
+            last=f"{CYCLED_END_PS - 1:.4f}p")
+        values = self.simulate(text, ("gclk_earlier", "clk_half", "gclk_end", "gclk_top"))
+
+        # the earlier cycle passes its clock pulse on only when it stored 1
+        peak = values["gclk_earlier"]
+        assert abs(peak - (1 - level) * VDD) <= 0.1 * VDD, f"GCLK peaks at {peak:.3f} V in the earlier cycle"
         return values
 
 
@@ -349,22 +412,33 @@ def bisect(passes, low, high, steps=BISECTIONS):
     return high
 
 
-def independent_setup(bench):
-    """ENA rising setup ps before CLK: GCLK must rise on time and stay high, the stored node stay low."""
-    relaxed = bench.run(CLOCK_PS - 200.0)
-    relaxed_delay = relaxed["gclk_half"] - relaxed["clk_half"]
+def independent_setup(bench, level):
+    """ENA moving to level setup ps before CLK, judged at GCLK alone.
+
+    An enabled gate must end high with its CLK-to-GCLK delay pushed out by at most 10% over the delay at a
+    200 ps setup, a disabled one must end low and stay below 10% of the supply.
+    """
+    if level:
+        relaxed = bench.cycle(1, 200.0)
+        assert "gclk_half" in relaxed, "GCLK does not rise in the relaxed run"
+        relaxed_delay = relaxed["gclk_half"] - relaxed["clk_half"]
+        assert relaxed_delay > 0
 
     def passes(setup):
-        values = bench.run(CLOCK_PS - setup)
+        values = bench.cycle(level, setup)
+        if not level:
+            return values["gclk_top"] <= 0.1 * VDD and values["gclk_end"] <= 0.1 * VDD
         if values["gclk_end"] < 0.9 * VDD or "gclk_half" not in values:
             return False
-        return values["gclk_half"] - values["clk_half"] <= 1.1 * relaxed_delay and stored_within(values, 0.0)
+        return values["gclk_half"] - values["clk_half"] <= 1.1 * relaxed_delay
 
     return bisect(passes, -50.0, 150.0)
 
 
-def independent_hold(bench):
+def independent_hold(bench, level):
     """ENA rising hold ps after CLK: GCLK must stay low and the stored node high."""
+    assert level == 1
+
     def passes(hold):
         values = bench.run(CLOCK_PS + hold)
         return values["gclk_top"] <= 0.1 * VDD and values["gclk_end"] <= 0.1 * VDD and stored_within(values, VDD)
@@ -372,27 +446,31 @@ def independent_hold(bench):
     return bisect(passes, -150.0, 50.0)
 
 
-@pytest.mark.parametrize("timing_type, bracket, independent", [
-    ("setup_rising", (42.0, 52.0), independent_setup),
-    ("hold_rising", (-38.0, -28.0), independent_hold),
+@pytest.mark.parametrize("timing_type, edge, bracket, independent, tolerance", [
+    ("setup_rising", "rise", (42.0, 52.0), independent_setup, 3.0),
+    ("setup_rising", "fall", (30.0, 38.0), independent_setup, 1.0),
+    ("hold_rising", "rise", (-38.0, -28.0), independent_hold, 3.0),
 ])
-def test_enable_entry_agrees_with_independent_bisection(timing_type, bracket, independent, clock_gate, tmp_path):
-    arc, sequence = arc_sequence(clock_gate, "ENA", timing_type, "rise")
+def test_enable_entry_agrees_with_independent_bisection(timing_type, edge, bracket, independent, tolerance,
+                                                        clock_gate, tmp_path):
+    arc, sequence = arc_sequence(clock_gate, "ENA", timing_type, edge)
     kit = kit_paths()
 
-    # both decks judge the same stored node
-    assert sequence.watch == {"8": 0 if timing_type == "setup_rising" else 1}
+    # only the hold watches the stored node, and both decks judge the same one
+    assert sequence.watch == ({} if timing_type == "setup_rising" else {"8": 1})
     assert clock_gate.circuit.nodes["8"] == "N_M5_g"
 
     runner = Runner(tmp_path / "flow", kit.osdi, workers=1)
     prober = Prober(runner, clock_gate.circuit, kit.model("TT"), 25.0, VDD, sequence, arc.mode, load_ff=0.72,
-                    name=f"icg_{timing_type}")
-    flow = search(prober.probe(20.0, 20.0), *bracket, entry=f"ICGx1 ENA {timing_type}").offset
+                    name=f"icg_{timing_type}_{edge}")
+    found = search(prober.probe(20.0, 20.0), *bracket, entry=f"ICGx1 ENA {timing_type} {edge}")
 
     bench = Bench(tmp_path / "bench", clock_gate.circuit, kit)
-    own = independent(bench)
+    own = independent(bench, 1 if edge == "rise" else 0)
+    print(f"ICGx1 ENA {timing_type} {edge}: flow {found.offset:.2f} ps in {prober.runs} runs, "
+          f"independent {own:.2f} ps in {bench.runs} runs, difference {found.offset - own:+.2f} ps")
     assert bench.runs <= 2 + BISECTIONS + 1
-    assert abs(flow - own) <= 3.0, f"flow {flow:.2f} ps, independent bisection {own:.2f} ps"
+    assert abs(found.offset - own) <= tolerance, f"flow {found.offset:.2f} ps, independent bisection {own:.2f} ps"
 
 
 # input pulses that the gated clock's width is judged against
@@ -428,3 +506,45 @@ def test_pulse_below_its_floor_fails_without_a_run(clock_gate, tmp_path):
     below, above = probe(79.9), probe(80.0)
     assert not below.passed and "slew threshold" in below.reason
     assert above.passed and prober.runs == relaxed + 1
+
+
+# the enable hold from the weaker start
+
+def written(sequence):
+    return " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+
+
+def test_enable_hold_takes_the_weaker_start(clock_gate, tmp_path):
+    arc, flow = arc_sequence(clock_gate, "ENA", "hold_rising", "rise")
+    assert written(flow) == "ENA+ CLK+ ENA- CLK- CLK+ ENA+" and (flow.timed, flow.constrained) == (4, 5)
+
+    # the kept value 0 stored at the first CLK rise, with ENA low from the start
+    kept = Sequence(start=dict(flow.start), steps=[Step("CLK", 1), Step("CLK", 0), Step("CLK", 1), Step("ENA", 1)],
+                    timed=2, constrained=3, output=flow.output, edge=flow.edge, expect=dict(flow.expect),
+                    watch=dict(flow.watch))
+    assert (stored_first(clock_gate, flow), stored_first(clock_gate, kept)) == (1, 0)
+
+    kit = kit_paths()
+    found = {}
+    for name, sequence in (("flow", flow), ("kept", kept)):
+        prober = Prober(Runner(tmp_path / name, kit.osdi, workers=1), clock_gate.circuit, kit.model("TT"), 25.0,
+                        VDD, sequence, arc.mode, load_ff=0.72, name=f"icg_hold_{name}")
+        found[name] = search(prober.probe(20.0, 20.0), -40.0, -26.0, entry=f"ICGx1 ENA hold_rising rise {name}")
+        print(f"ICGx1 ENA hold_rising rise, {name} start: {found[name].offset:.2f} ps in {prober.runs} runs")
+    assert found["flow"].offset >= found["kept"].offset - 0.1
+
+
+def test_earlier_cycle_bench_without_a_measure_fails():
+    text = "gclk_end            =  6.9e-01\ngclk_top failed\ngclk_half = nan\n"
+    assert measured(text, ("gclk_end",))["gclk_end"] == pytest.approx(0.69)
+    for name in ("gclk_top", "gclk_half", "clk_half"):
+        with pytest.raises(AssertionError, match=f"no {name}"):
+            measured(text, (name,))
+
+
+def test_earlier_cycle_ramps_that_overlap_fail():
+    assert ramps([(300.0, 1), (550.0, 0)]) == "0 0 287.5000p 0 312.5000p 0.7 537.5000p 0.7 562.5000p 0"
+    with pytest.raises(AssertionError):
+        ramps([(300.0, 1), (310.0, 0)])
+    with pytest.raises(AssertionError):
+        ramps([(300.0, 0)])

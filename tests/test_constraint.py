@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from helda.characterise.constraint import LIMIT, Probe, Prober, fill, judge, search
+from helda.characterise.constraint import LIMIT, Probe, Prober, _predict, fill, judge, search
 from helda.characterise.flow import coarse_bracket
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -40,6 +40,24 @@ def test_end_value_limit(mode):
 def test_glitch_limit(mode):
     assert ff(mode, glitch=0.0699).passed
     assert not ff(mode, glitch=0.0701).passed
+
+
+@pytest.mark.parametrize("mode", ["ff_setup", "ff_hold", "latch_hold"])
+def test_glitch_exactly_at_the_limit_passes(mode):
+    assert ff(mode, glitch=LIMIT * VDD).passed
+
+
+@pytest.mark.parametrize("mode", ["ff_setup", "ff_hold", "latch_setup", "latch_hold", "mpw"])
+def test_end_value_exactly_at_the_limit_passes(mode):
+    assert ff(mode, end=LIMIT * VDD).passed
+
+    # 0.625 V is used because its high end value less the limit is exact in binary
+    vdd = 0.625
+    end = vdd - LIMIT * vdd
+    assert abs(end - vdd) == LIMIT * vdd
+    high = judge(mode, 0.0, vdd=vdd, expect={"Q": 1}, end={"Q": end}, glitch=0.0,
+                 delay=50.0, relaxed=50.0, second_crossing=False)
+    assert high.passed
 
 
 @pytest.mark.parametrize("mode", ["latch_setup", "mpw"])
@@ -205,6 +223,20 @@ def test_fill_seeds_from_neighbours(slope):
             assert 0.0 <= table.values[i][j] - surface(i, j) <= 0.1
             assert table.runs[i][j] == len(probes[i, j].offsets)
     assert table.mean_runs <= 6.0
+
+
+@pytest.mark.parametrize("values", [[[0.0, 1.0], [5.0, None]], [[0.0, 5.0], [1.0, None]]])
+def test_plane_spread_is_the_larger_neighbour_step(values):
+    guess, spread = _predict(values, INDEX[:2], INDEX[:2], 1, 1)
+    assert guess == 6.0
+    assert spread == 5.0
+
+
+@pytest.mark.parametrize("values", [[[5.0, 4.0], [0.0, None]], [[5.0, 0.0], [4.0, None]]])
+def test_plane_spread_counts_falling_steps(values):
+    guess, spread = _predict(values, INDEX[:2], INDEX[:2], 1, 1)
+    assert guess == -1.0
+    assert spread == 5.0
 
 
 # ngspice, TT 0.7 V 25 C, 20 ps slews on both pins

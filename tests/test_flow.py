@@ -136,6 +136,14 @@ def test_sample_runs_fit_the_cap():
     assert 0 < runs <= config.max_runs == 6000
 
 
+def test_sample_time_points_per_run_stay_within_the_recorded_figure():
+    # the two-core CI run records its accepted time points a run, which no machine changes
+    from helda.checks.cibudget import check_points, points_per_run, read_points_record
+
+    measured = points_per_run(read_ledger(BUILD / "runs" / "tt"))
+    check_points(measured, read_points_record(ROOT / "reports" / "ci_two_cores.json"))
+
+
 def test_no_table_equals_the_kit(tmp_path):
     from liberty.parser import parse_liberty
     from helda.netlist import kit_paths

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -6,7 +7,8 @@ import pytest
 from helda.model import Circuit, HeldaError, Sequence, Step
 from helda.netlist import kit_paths
 from helda.spice.deck import build, timing
-from helda.spice.measure import internal_energy, read, thresholds
+from helda.spice.measure import (crossing_statements, delay_statements, internal_energy, pulse_statements, read,
+                                 thresholds)
 from helda.spice.runner import Runner
 
 MODEL = Path(__file__).parent / "cases" / "decks" / "no_devices.pm"
@@ -170,6 +172,52 @@ def test_thresholds_from_header():
         thresholds({"slew_derate_from_library": 0.5})
     with pytest.raises(HeldaError):
         thresholds({"input_threshold_pct_rise": "half"})
+
+
+@pytest.mark.parametrize("name", ["input_threshold_pct_rise", "output_threshold_pct_fall"])
+def test_delay_threshold_inside_the_swing(name):
+    side, edge = ("input_pct", "rise") if name.startswith("input") else ("output_pct", "fall")
+    for pct in (0.1, 99.9):
+        assert getattr(thresholds({name: pct}), side)[edge] == pct
+    for pct in (0.0, 100.0, -0.1, 100.1):
+        with pytest.raises(HeldaError):
+            thresholds({name: pct})
+
+
+# crossing levels, with every threshold apart from the others
+
+LOW_IN = {"input_threshold_pct_rise": 30.0, "input_threshold_pct_fall": 40.0,
+          "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 60.0}
+LOW_OUT = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 60.0,
+           "output_threshold_pct_rise": 30.0, "output_threshold_pct_fall": 40.0}
+
+
+def crossing_levels(statement):
+    return [(node, float(volts)) for node, volts in re.findall(r"v\((\w+)\)(?: val)?=([0-9.e+-]+)", statement)]
+
+
+@pytest.mark.parametrize("header", [LOW_IN, LOW_OUT])
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_delay_crosses_input_and_output_at_their_own_thresholds(header, input_edge, output_edge):
+    [statement] = delay_statements("a", input_edge, "y", output_edge, 10.0, 0.7, thresholds(header))
+    [(input_node, trigger), (output_node, target)] = crossing_levels(statement)
+    assert (input_node, output_node) == ("a", "y")
+    assert trigger == pytest.approx(0.7 * header[f"input_threshold_pct_{input_edge}"] / 100.0)
+    assert target == pytest.approx(0.7 * header[f"output_threshold_pct_{output_edge}"] / 100.0)
+
+
+@pytest.mark.parametrize("header", [LOW_IN, LOW_OUT])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_output_crossings_use_the_output_threshold(header, edge):
+    level = 0.7 * header[f"output_threshold_pct_{edge}"] / 100.0
+    for statement in crossing_statements("y", edge, 10.0, 0.7, thresholds(header)):
+        assert crossing_levels(statement) == [("y", pytest.approx(level))]
+
+    back = "fall" if edge == "rise" else "rise"
+    _, opening, closing = pulse_statements("y", edge, 10.0, 200.0, 0.7, thresholds(header))
+    assert crossing_levels(opening) == [("y", pytest.approx(level))]
+    assert crossing_levels(closing) == [("y", pytest.approx(0.7 * header[f"output_threshold_pct_{back}"] / 100.0))]
 
 
 # stored nodes and passed-on pulses

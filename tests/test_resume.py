@@ -211,7 +211,7 @@ def test_errors_and_stalls_are_never_stored(tmp_path):
         runner.run(request("broken", kill=True))
     root = fresh_run_folder(tmp_path / "runs" / "tt")
     stalled = Runner(root, None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=0.2, store=tmp_path / "reuse" / "tt")
-    with pytest.raises(HeldaError, match="stalled"):
+    with pytest.raises(HeldaError, match="hung past its wall guard"):
         stalled.run(RunRequest("delay", "stalling deck\n.tran 1p 2n 0 {max_step}\n", "stall"))
     assert store_entries(tmp_path) == []
 
@@ -290,12 +290,12 @@ def test_progress_on_a_terminal_is_one_line():
     assert text.rstrip("\n").split("\r")[-1] == "tt: 1/40 tables, 100/9900 runs\x1b[K"
 
 
-def test_stall_and_rerun_are_printed_with_the_folder(tmp_path):
+def test_collapsed_time_step_and_rerun_are_printed_with_the_folder(tmp_path):
     stream = Terminal()
     progress = Progress("tt", 9900, 1, stream=stream)
-    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall_once.sh"), guard_seconds=0.5, progress=progress)
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"), progress=progress)
     runner.run(RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "once", needs=["tdel"]))
     progress.finish()
     lines = [line.split("\r")[-1].replace("\x1b[K", "") for line in stream.getvalue().split("\n")]
-    assert lines == [f"tt: run {tmp_path / 'once'} stalled past its guard of 0.5 s at 5p, rerun at 4p",
+    assert lines == [f"tt: run {tmp_path / 'once'} hit a time step too small at 5p, rerun at 4p",
                      "tt: 0/? tables, 2/9900 runs", ""]

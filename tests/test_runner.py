@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -8,8 +9,8 @@ import pytest
 
 from helda.model import HeldaError
 from helda.spice.runner import (
-    RunRequest, Runner, available_cores, classify, count_runs, cpu_time, fresh_run_folder, parse_output,
-    read_ledger)
+    GUARD_SECONDS, KINDS, RunRequest, Runner, available_cores, classify, count_runs, cpu_time, fresh_run_folder,
+    parse_output, read_ledger, time_points)
 
 CASES = Path(__file__).parent / "cases" / "runner"
 TRAN = ".tran 1p 1n 0 {max_step}\n"
@@ -62,6 +63,7 @@ def test_rc_step_matches_hand_value(tmp_path):
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
     assert (folder / "ngspice.out").exists()
     assert count_runs(tmp_path) == 1
+    assert result.points > 0 and read_ledger(tmp_path)[0]["points"] == result.points
 
 
 def test_quiet_output_did_not_switch(tmp_path):
@@ -198,38 +200,41 @@ def test_cpu_falls_back_to_wall(tmp_path):
 
 # guard and reruns
 
-def test_stall_is_rerun_twice_then_fails(tmp_path):
-    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=1)
-    request = RunRequest("delay", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall")
-    with pytest.raises(HeldaError, match="stalled"):
+def test_run_past_its_guard_is_an_error_without_a_rerun(tmp_path):
+    runner = Runner(tmp_path / "runs", None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=0.5,
+                    store=tmp_path / "reuse")
+    request = RunRequest("delay", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall", needs=["tdel"])
+    folder = tmp_path / "runs" / "stall"
+    with pytest.raises(HeldaError, match=rf"^ngspice run {folder}: hung past its wall guard of 0\.5 s "
+                                         r"at a largest step of 5p and no value was recorded$"):
         runner.run(request)
 
-    attempts = (tmp_path / "stall" / "attempts.log").read_text().splitlines()
-    assert attempts == [".tran 1p 2n 0 5p uic", ".tran 1p 2n 0 4p uic", ".tran 1p 2n 0 3p uic"]
-    rows = read_ledger(tmp_path)
-    assert [row["outcome"] for row in rows] == ["stall"] * 3
-    assert [row["max_step_ps"] for row in rows] == [5.0, 4.0, 3.0]
-    assert count_runs(tmp_path) == 3
+    assert runner.started == 1
+    assert (folder / "attempts.log").read_text().splitlines() == [".tran 1p 2n 0 5p uic"]
+    [row] = read_ledger(tmp_path / "runs")
+    assert (row["outcome"], row["reruns"], row["max_step_ps"], row["points"]) == ("stall", 0, 5.0, None)
+    assert list((tmp_path / "reuse").rglob("*.json")) == []
 
 
-def test_pin_energy_runs_take_the_finer_steps(tmp_path):
-    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=1)
-    request = RunRequest("power", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall")
-    with pytest.raises(HeldaError, match=r"stalled .*\(2p, 1\.5p, 1p\)"):
-        runner.run(request)
-    attempts = (tmp_path / "stall" / "attempts.log").read_text().splitlines()
-    assert attempts == [".tran 1p 2n 0 2p uic", ".tran 1p 2n 0 1.5p uic", ".tran 1p 2n 0 1p uic"]
-    assert [row["max_step_ps"] for row in read_ledger(tmp_path)] == [2.0, 1.5, 1.0]
+def test_slow_run_inside_its_guard_is_waited_for(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"), guard_seconds=2)
+    result = runner.run(RunRequest("delay", replay(measures(tdel=1e-11), sleep=0.5), "slow", needs=["tdel"]))
+    assert result.outcome == "done" and result.reruns == 0 and result.max_step_ps == 5.0
+    assert result.wall_seconds >= 0.5
+    assert [row["outcome"] for row in read_ledger(tmp_path)] == ["done"]
 
 
-def test_one_stall_then_done(tmp_path):
-    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "stall_once.sh"), guard_seconds=1)
-    request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "once", needs=["tdel"])
-    result = runner.run(request)
-    assert result.outcome == "done"
-    assert result.reruns == 1 and result.max_step_ps == 4.0
-    assert result.values["tdel"] == 1e-11
-    assert [row["outcome"] for row in read_ledger(tmp_path)] == ["stall", "done"]
+def test_default_guard_is_at_least_fifteen_minutes(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    assert GUARD_SECONDS >= 900
+    for kind in KINDS:
+        assert runner.guard(kind) >= 900, kind
+
+
+@pytest.mark.parametrize("seconds", [0, -1, float("nan"), float("inf"), True, "60"])
+def test_guard_that_is_not_a_positive_number_fails(tmp_path, seconds):
+    with pytest.raises(HeldaError, match="run guard must be a positive number"):
+        Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"), guard_seconds=seconds)
 
 
 def test_collapsed_time_step_is_rerun_at_a_smaller_step(tmp_path):
@@ -240,33 +245,110 @@ def test_collapsed_time_step_is_rerun_at_a_smaller_step(tmp_path):
     assert [row["outcome"] for row in read_ledger(tmp_path)] == ["timestep", "done"]
 
 
-def test_collapsed_time_step_at_every_step_fails(tmp_path):
+def test_power_deck_with_a_collapsed_time_step_takes_2p_then_1_5p(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"))
+    request = RunRequest("power", "deck\n.tran 1p 2n 0 {max_step}\n", "energy", needs=["tdel"])
+    result = runner.run(request)
+    assert result.outcome == "done" and result.reruns == 1 and result.max_step_ps == 1.5
+    attempts = (tmp_path / "energy" / "attempts.log").read_text().splitlines()
+    assert attempts == [".tran 1p 2n 0 2p", ".tran 1p 2n 0 1.5p"]
+    rows = read_ledger(tmp_path)
+    assert [(row["outcome"], row["max_step_ps"], row["points"]) for row in rows] == [
+        ("timestep", 2.0, None), ("done", 1.5, 5064)]
+
+
+@pytest.mark.parametrize("kind, steps", [("delay", ["5p", "4p", "3p"]), ("power", ["2p", "1.5p", "1p"])])
+def test_collapsed_time_step_at_every_step_fails(tmp_path, kind, steps):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"))
     (tmp_path / "always").mkdir()
     (tmp_path / "always" / "always").write_text("")
-    request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "always", needs=["tdel"])
+    request = RunRequest(kind, "deck\n.tran 1p 2n 0 {max_step}\n", "always", needs=["tdel"])
     with pytest.raises(HeldaError, match="[Tt]imestep|time step"):
         runner.run(request)
     assert count_runs(tmp_path) == 3
+    attempts = (tmp_path / "always" / "attempts.log").read_text().splitlines()
+    assert attempts == [f".tran 1p 2n 0 {step}" for step in steps]
 
 
-def test_guard_from_bench(tmp_path):
-    bench = tmp_path / "bench.json"
-    bench.write_text(json.dumps({"delay": 1.0, "constraint": 3.0}))
-    runner = Runner(tmp_path, None, bench=bench)
-    assert runner.guard("delay") == 120
-    assert runner.guard("constraint") == 180
-    assert runner.guard("leakage") == 120
-    assert Runner(tmp_path, None, guard_seconds=5, bench=bench).guard("constraint") == 5
-    assert Runner(tmp_path, None, bench=tmp_path / "absent.json").guard("delay") == 120
+# accepted time points
+
+@pytest.mark.parametrize("text, points", [
+    ("No. of Data Rows : 5064\n", 5064),
+    ("\nNo. of Data Rows : 0\n", 0),
+    ("no count here\n", None),
+    ("No. of Data Rows : 1\nNo. of Data Rows : 219\n", 219),
+    ("No. of Data Rows : 219\nNo. of Data Rows : 1\n", 1),
+    # a count that is not a whole number is no count, so a finished run without it fails the points check
+    ("No. of Data Rows : many\n", None),
+    ("No. of Data Rows : 12.5\n", None),
+    ("No. of Data Rows : -3\n", None),
+    ("No. of Data Rows : 219\nNo. of Data Rows : \n", None),
+    ("No. of Data Rows :\n5064\n", None),
+])
+def test_time_points_from_output(text, points):
+    assert time_points(text) == points
 
 
-@pytest.mark.parametrize("text", ["{not json", "[1, 2]", '{"delay": "fast"}', '{"delay": 0}'])
-def test_garbled_bench_fails(tmp_path, text):
-    bench = tmp_path / "bench.json"
-    bench.write_text(text)
-    with pytest.raises(HeldaError, match="bench"):
-        Runner(tmp_path, None, bench=bench)
+def test_time_points_reach_the_ledger_and_the_store(tmp_path):
+    lines = ["No. of Data Rows : 5064"] + measures(tdel=1e-11)
+    request = RunRequest("delay", replay(lines), "points", needs=["tdel"])
+    first = Runner(fresh_run_folder(tmp_path / "runs"), None, ngspice=stub(tmp_path, "replay.sh"),
+                   store=tmp_path / "reuse")
+    assert first.run(request).points == 5064
+    assert read_ledger(tmp_path / "runs")[0]["points"] == 5064
+    [entry] = (tmp_path / "reuse").rglob("*.json")
+    assert json.loads(entry.read_text())["points"] == 5064
+
+    second = Runner(fresh_run_folder(tmp_path / "runs"), None, ngspice=stub(tmp_path, "replay.sh"),
+                    store=tmp_path / "reuse")
+    assert second.run(request).points == 5064 and second.reused == 1
+    [row] = read_ledger(tmp_path / "runs")
+    assert row["reused"] and row["points"] == 5064
+
+
+def test_run_without_a_count_records_none(tmp_path):
+    runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
+    assert runner.run(RunRequest("delay", replay(measures(tdel=1e-11)), "none", needs=["tdel"])).points is None
+    assert read_ledger(tmp_path)[0]["points"] is None
+
+
+@pytest.mark.parametrize("points, problem", [
+    ("12", "has '12' accepted time points"),
+    (-1, "has -1 accepted time points"),
+    (1.5, "has 1.5 accepted time points"),
+    (True, "has True accepted time points"),
+    (..., "lacks points"),
+])
+def test_store_entry_with_garbled_points_is_refused(tmp_path, points, problem):
+    request = RunRequest("delay", replay(measures(tdel=1e-11)), "run", needs=["tdel"])
+    Runner(fresh_run_folder(tmp_path / "runs"), None, ngspice=stub(tmp_path, "replay.sh"),
+           store=tmp_path / "reuse").run(request)
+    [path] = (tmp_path / "reuse").rglob("*.json")
+    entry = json.loads(path.read_text())
+    if points is ...:
+        del entry["points"]
+    else:
+        entry["points"] = points
+    path.write_text(json.dumps(entry))
+
+    runner = Runner(fresh_run_folder(tmp_path / "runs"), None, ngspice=stub(tmp_path, "replay.sh"),
+                    store=tmp_path / "reuse")
+    with pytest.raises(HeldaError, match=re.escape(problem)):
+        runner.run(request)
+    assert runner.started == 0
+
+
+@pytest.mark.parametrize("points", [None, 0])
+def test_store_entry_with_no_or_zero_points_is_reused(tmp_path, points):
+    request = RunRequest("delay", replay(measures(tdel=1e-11)), "run", needs=["tdel"])
+    Runner(fresh_run_folder(tmp_path / "runs"), None, ngspice=stub(tmp_path, "replay.sh"),
+           store=tmp_path / "reuse").run(request)
+    [path] = (tmp_path / "reuse").rglob("*.json")
+    path.write_text(json.dumps({**json.loads(path.read_text()), "points": points}))
+
+    runner = Runner(fresh_run_folder(tmp_path / "runs"), None, ngspice=stub(tmp_path, "replay.sh"),
+                    store=tmp_path / "reuse")
+    assert runner.run(request).points == points and runner.reused == 1
 
 
 # parallel runs

@@ -119,6 +119,6 @@ def test_discover_screen_confirms_in_the_solver(tmp_path, capsys):
     status = cli.main(["discover", "DHLx1", "--screen", "--build", str(tmp_path)])
     printed = capsys.readouterr().out
     assert status == 0
-    assert "solver confirmed 39 transitions in 10 runs at TT, 0.7 V, 25 C" in printed
+    assert "solver confirmed 53 transitions in 10 runs at TT, 0.7 V, 25 C" in printed
     assert "dropped" not in printed
     assert len(list((tmp_path / "devices").glob("*.npz"))) == 6

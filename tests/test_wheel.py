@@ -13,7 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 ONE_TABLE = ROOT / "tests" / "cases" / "wheel" / "one_table.toml"
 SAMPLE = ROOT / "samples" / "helda_asap7_seq_rvt_tt.lib"
-RUN_LINE = re.compile(r"^tt: (\d+) ngspice runs of a cap of (\d+) with (\d+) workers$", re.MULTILINE)
+RUN_LINE = re.compile(r"^tt: (\d+) ngspice runs of a cap of (\d+) with (\d+) workers, \d+ accepted time points$",
+                      re.MULTILINE)
 
 # a hang guard only, far above the slowest step; running into it fails the test
 COMMAND_LIMIT_SECONDS = 900

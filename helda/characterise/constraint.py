@@ -14,7 +14,7 @@ _RULES = {
     "ff_hold": {"glitch", "pushout", "second"},
     "latch_setup": {"pushout"},
     "latch_hold": {"glitch"},
-    "cg_setup": {"watch"},
+    "cg_setup": set(),
     "cg_hold": {"watch"},
     "mpw": {"pushout"},
 }
@@ -352,7 +352,7 @@ _MEASURES = {
     "ff_hold": ("delay", "final", "second", "glitch"),
     "latch_setup": ("delay", "final"),
     "latch_hold": ("final", "glitch"),
-    "cg_setup": ("final", "watch"),
+    "cg_setup": ("final",),
     "cg_hold": ("final", "watch"),
     "mpw": ("delay", "final"),
 }

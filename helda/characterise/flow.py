@@ -824,8 +824,8 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
         model_file = kit.model(corner.process)
         runs_root = fresh_run_folder(build / "runs" / corner.name)
         progress = Progress(corner.name, config.max_runs, len(config.cells))
-        runner = Runner(runs_root, kit.osdi, workers=workers, bench=build / "bench" / "bench.json",
-                        store=build / "reuse" / corner.name, progress=progress)
+        runner = Runner(runs_root, kit.osdi, workers=workers, store=build / "reuse" / corner.name,
+                        progress=progress)
         budget = Budget(runner, config.max_runs)
         resistance = switch_resistance(corner, model_file, kit.osdi, build / "devices")
         circuits = read_cells(config.netlist_file(kit), config.cells)

@@ -26,6 +26,8 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
     attempts = len(ledger)
     reruns = sum(1 for row in ledger if row.get("reruns", 0) > 0)
     cpu = sum(float(row.get("cpu_seconds", 0.0)) for row in ledger)
+    counted = [row["points"] for row in ledger
+               if isinstance(row.get("points"), int) and not isinstance(row["points"], bool)]
     by_kind: dict[str, list[float]] = {}
     for row in ledger:
         by_kind.setdefault(row["kind"], []).append(float(row.get("cpu_seconds", 0.0)))
@@ -37,6 +39,8 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         "reused_runs": reused,
         "reruns": reruns,
         "cpu_seconds": round(cpu, 1),
+        "time_points": sum(counted),
+        "runs_with_time_points": len(counted),
         "wall_seconds": round(seconds, 1),
         "workers": workers,
         "arcs_key": None if config.arcs is None else [" ".join(entry) for entry in config.arcs],
@@ -80,6 +84,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
              f"| results reused from earlier commands | {reused} |",
              f"| cap of the configuration | {config.max_runs} |",
              f"| runs that needed a rerun | {reruns} |",
+             f"| accepted time points of the runs started by this command | {sum(counted)} |",
              f"| ngspice CPU seconds | {cpu:.0f} |",
              f"| wall seconds | {seconds:.0f} |", ""]
     lines += ["| deck kind | runs | median CPU s |", "|---|---|---|"]

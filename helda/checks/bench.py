@@ -1,5 +1,4 @@
 import datetime
-import json
 import statistics
 import subprocess
 import time
@@ -85,8 +84,7 @@ def commit_state() -> str:
 
 
 def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBench], Path]:
-    """Runs under BUILD/bench, and writes BUILD/bench/bench.json, whose medians set the run guard of
-    helda characterise with the same build folder."""
+    """Runs under BUILD/bench, with the report in BUILD/bench/bench.md."""
     devices = build / "devices"
     build = build / "bench"
     kit = kit_paths(config.kit)
@@ -123,7 +121,7 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
             # the same constraint tables filled with each kind of first bracket
             for mode, tally in (("solver", result.with_solver), ("bisection", result.without_solver)):
                 root = build / mode / corner.name
-                runner = Runner(root, kit.osdi, workers=workers, bench=build / "bench.json")
+                runner = Runner(root, kit.osdi, workers=workers)
                 solver_runner = None
                 kept = arcs
                 if mode == "solver":
@@ -142,8 +140,6 @@ def bench(config, build: Path, workers: int | None = None) -> tuple[list[CellBen
 
     interrupt.check()
     medians = _medians(build)
-    (build / "bench.json").write_text(json.dumps(medians, indent=1, sort_keys=True) + "\n")
-    interrupt.wrote(build / "bench.json")
     path = build / "bench.md"
     made = f"{commit_state()} on {datetime.date.today().isoformat()}"
     path.write_text(_report(config, corner, results, medians, workers, made))
@@ -180,8 +176,8 @@ def _report(config, corner, results: list[CellBench], medians: dict[str, float],
         lines.append(f"| {result.cell} | {result.ngspice_seconds:.3f} | {result.solver_seconds:.3f} | "
                      f"{result.ratio:.2f} | {result.with_solver.per_entry:.2f} | "
                      f"{result.without_solver.per_entry:.2f} | {result.with_solver.solver_runs} |")
-    lines += ["", "Median CPU seconds of one ngspice run by deck kind, kept in `build/bench/bench.json` for the "
-              "run guard:", "", "| deck kind | median CPU s |", "|---|---|"]
+    lines += ["", "The median CPU seconds of one finished ngspice run of each deck kind are given for reference. "
+              "They set no run guard and no largest step.", "", "| deck kind | median CPU s |", "|---|---|"]
     for kind, seconds in sorted(medians.items()):
         lines.append(f"| {kind} | {seconds:.3f} |")
     lines.append("")

@@ -1,3 +1,4 @@
+from collections import deque
 from dataclasses import dataclass
 
 from helda.model import Arc, HeldaError, Sequence, Step, Unsupported
@@ -83,14 +84,19 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
             # one sequence per group, shortest first; a clock gate's further groups go to ngspice for the merge
             firsts = sorted((sorted(members, key=lambda m: (len(m[0].path), str(m[0].key)))[0]
                              for members in groups.values()), key=lambda m: (len(m[0].path), str(m[0].key)))
-            sequences = [Sequence(
-                start={p: 0 for p in behaviour.model.inputs},
-                steps=_path(before) + [Step(pin, level)],
-                timed=len(before.path),
-                output=output,
-                edge=edge,
-                expect={o: after.values[o] for o in behaviour.circuit.outputs},
-            ) for before, _, level, after in firsts]
+            sequences = []
+            for before, _, level, after in firsts:
+                stored = 1 - behaviour.iq(after)
+                steps = _cycled(behaviour, before, stored)
+                sequences.append(Sequence(
+                    start={p: 0 for p in behaviour.model.inputs},
+                    steps=steps + [Step(pin, level)],
+                    timed=len(steps),
+                    output=output,
+                    edge=edge,
+                    expect={o: after.values[o] for o in behaviour.circuit.outputs},
+                ))
+                check_start(behaviour, sequences[-1], stored)
             arc.sequences[edge] = sequences[0]
             if len(sequences) > 1:
                 arc.alternatives[edge] = sequences[1:]
@@ -110,6 +116,91 @@ def _walk(behaviour: Behaviour, config: Config, pins: list[tuple[str, int]]) -> 
         if config.values[pin] != level:
             config = _after(behaviour, config, pin)
     return config
+
+
+def _shortest(behaviour: Behaviour, config: Config, target: tuple) -> list[Step]:
+    """Single-pin edges that lead from a state to the state with the target key."""
+    paths = {config.key: []}
+    queue = deque([config.key])
+    while queue:
+        key = queue.popleft()
+        if key == target:
+            return paths[key]
+        for pin in behaviour.model.inputs:
+            new = behaviour.transitions[(key, pin)]
+            if new not in paths:
+                paths[new] = paths[key] + [Step(pin, behaviour.configs[new].values[pin])]
+                queue.append(new)
+    raise HeldaError(f"{behaviour.circuit.name}: no path from a stored value to the state {target}")
+
+
+def _cycled(behaviour: Behaviour, target: Config, stored: int, moving: str = "") -> list[Step]:
+    """Steps from power-up to the target state of a latch or clock gate, led by a clock cycle whose closing
+    phase stores `stored`.
+
+    Power-up leaves the keeper's internal nodes with the charge that uic gave them, which favours one
+    value, so every state of these cells is reached through a closing phase first. A flip-flop captures
+    in a clock pulse before its tested edge already and keeps its shortest path.
+    """
+    if behaviour.kind not in ("latch", "clock_gate"):
+        return _path(target)
+    clock, active = behaviour.clock, behaviour.active
+    others = [p for p in behaviour.model.inputs if p != clock]
+    goal = {p: target.values[p] for p in others}
+
+    # the data levels nearest the target's that store the value, moving the pin under test rather than
+    # a side input where both would do
+    vectors = []
+    for bits in range(2 ** len(others)):
+        levels = {p: (bits >> i) & 1 for i, p in enumerate(others)}
+        if behaviour.data.evaluate(levels) == stored:
+            moved = [p for p in others if levels[p] != goal[p]]
+            vectors.append((len(moved), len([p for p in moved if p != moving]), bits, levels))
+    if not vectors:
+        raise HeldaError(f"{behaviour.circuit.name}: no data levels store {stored}")
+    levels = min(vectors, key=lambda item: item[:3])[3]
+
+    config = behaviour.configs[behaviour.start]
+    pins = [(p, levels[p]) for p in others]
+    if config.values[clock] != active:
+        pins.append((clock, active))
+    pins.append((clock, 1 - active))
+    steps = []
+    for pin, level in pins:
+        if config.values[pin] != level:
+            config = _after(behaviour, config, pin)
+            steps.append(Step(pin, level))
+    if not behaviour.known(config) or behaviour.iq(config) != stored:
+        raise HeldaError(f"{behaviour.circuit.name}: the clock cycle before a tested edge does not store {stored}")
+    return steps + _shortest(behaviour, config, target.key)
+
+
+def stored_first(behaviour: Behaviour, sequence: Sequence):
+    """The value that the first closing edge of a sequence stores before its tested edges, or None when
+    no closing edge comes first."""
+    tested = min(index for index in (sequence.timed, sequence.constrained, sequence.measure_from)
+                 if index is not None)
+    config = behaviour.configs[behaviour.start]
+    for index, step in enumerate(sequence.steps[:tested]):
+        if config.values[step.pin] != step.value:
+            closing = step.pin == behaviour.clock and step.value != behaviour.active
+            config = _after(behaviour, config, step.pin)
+            if closing and behaviour.known(config):
+                return behaviour.iq(config)
+    return None
+
+
+def check_start(behaviour: Behaviour, sequence: Sequence, stored: int) -> None:
+    """A latch or clock-gate sequence must store `stored` in a closing phase before its tested edge."""
+    if behaviour.kind not in ("latch", "clock_gate"):
+        return
+    first = stored_first(behaviour, sequence)
+    steps = " ".join(f"{s.pin}{'+' if s.value else '-'}" for s in sequence.steps)
+    if first is None:
+        raise HeldaError(f"{behaviour.circuit.name}: sequence {steps} has no closing phase before its tested edge")
+    if first != stored:
+        raise HeldaError(f"{behaviour.circuit.name}: sequence {steps} stores {first} before its tested edge, "
+                         f"not {stored}")
 
 
 def constraint_arcs(behaviour: Behaviour) -> list[Arc]:
@@ -173,7 +264,7 @@ def _constraint_sequence(behaviour, pin, level, reference, kind, output, names) 
                     and all(c.values[p] == v for p, v in sides.items()))
 
     config = _find(behaviour, wanted)
-    steps = _path(config)
+    steps = _cycled(behaviour, config, other, pin)
     data_step, clock_step = Step(pin, level), Step(clock, reference)
     if kind == "setup":
         order = [data_step, clock_step]
@@ -190,14 +281,17 @@ def _constraint_sequence(behaviour, pin, level, reference, kind, output, names) 
     if behaviour.kind == "latch" and kind == "setup":
         measure_from = constrained
 
-    # the enable latch of a clock gate must hold its node through the high phase, whatever the AND shows
+    # the enable latch of a clock gate must hold its node through the high phase after a late enable,
+    # whatever the AND shows
     watch = {}
-    if behaviour.kind == "clock_gate":
+    if behaviour.kind == "clock_gate" and kind == "hold":
         loop = behaviour.state_loop
         watch = {loop.key: behaviour.loop_value(end, loop)}
-    return Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps + order, timed=timed,
-                    output=output, edge=out_edge, constrained=constrained, expect=expect,
-                    measure_from=measure_from, watch=watch)
+    sequence = Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps + order, timed=timed,
+                        output=output, edge=out_edge, constrained=constrained, expect=expect,
+                        measure_from=measure_from, watch=watch)
+    check_start(behaviour, sequence, other)
+    return sequence
 
 
 def pulse_arcs(behaviour: Behaviour) -> list[Arc]:
@@ -240,14 +334,17 @@ def _pulse_sequences(behaviour, clock, level, output) -> list[Sequence]:
     sequences = []
     for passed, end_out in sorted(chosen):
         _, config, opened, closed = chosen[(passed, end_out)]
-        steps = _path(config) + [Step(clock, level), Step(clock, 1 - level)]
-        timed = len(config.path)
+        stored = 1 - behaviour.iq(closed)
+        steps = _cycled(behaviour, config, stored)
+        timed = len(steps)
+        steps = steps + [Step(clock, level), Step(clock, 1 - level)]
         measure_from = timed if opened.values[output] != config.values[output] else timed + 1
         expect = {o: closed.values[o] for o in behaviour.circuit.outputs}
         edge = EDGE[opened.values[output]] if passed else EDGE[expect[output]]
         sequences.append(Sequence(start={p: 0 for p in behaviour.model.inputs}, steps=steps, timed=timed,
                                   output=output, edge=edge, expect=expect,
                                   measure_from=measure_from, pass_on=passed))
+        check_start(behaviour, sequences[-1], stored)
     return sequences
 
 
@@ -282,17 +379,19 @@ def _pin_edges(behaviour: Behaviour, pin: str) -> dict[str, list[tuple[Config, l
         before = _after(behaviour, config, pin)
         if not behaviour.known(before):
             continue
+        # the earlier state nearest the stored value's clock cycle, so the deck stays short
         chosen = found[EDGE[level]]
-        rank = (0, len(config.path), str(config.key))
+        steps = _cycled(behaviour, config, behaviour.iq(before)) + [Step(pin, 1 - level)]
+        rank = (0, len(steps), str(config.key))
         if before.key not in chosen or rank < chosen[before.key][0]:
-            chosen[before.key] = (rank, before, _path(config) + [Step(pin, 1 - level)])
+            chosen[before.key] = (rank, before, steps)
     for config in behaviour.configs.values():
         if not behaviour.known(config):
             continue
         chosen = found[EDGE[1 - config.values[pin]]]
-        rank = (1, len(config.path), str(config.key))
         if config.key not in chosen:
-            chosen[config.key] = (rank, config, _path(config))
+            steps = _cycled(behaviour, config, behaviour.iq(config))
+            chosen[config.key] = ((1, len(steps), str(config.key)), config, steps)
 
     edges = {}
     for edge, chosen in found.items():

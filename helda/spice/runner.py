@@ -21,8 +21,8 @@ MAX_STEPS_PS = (5.0, 4.0, 3.0)
 # the supply charge of an input edge is a small integral of a spiky current, and it moved by 1 to 3%
 # between a 5 ps and a 2 ps largest step while a 2 ps and a 1 ps step agreed within 0.6%
 KIND_STEPS_PS = {"power": (2.0, 1.5, 1.0)}
-MIN_GUARD_SECONDS = 120.0
-GUARD_FACTOR = 60.0
+# a hang guard only, far above the slowest deck, because a slow run must never change a result
+GUARD_SECONDS = 900.0
 RAIL_FRACTION = 0.1
 TIMESTEP_TOO_SMALL = "Timestep too small"
 LEDGER = "ledger.jsonl"
@@ -36,6 +36,7 @@ FAILED_VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*failed", re.IGNORECA
 MEASURE_ERROR = re.compile(r"^Error:\s*measure\b")
 CPU_LINE = re.compile(rf"Total CPU time \(seconds\)\s*=\s*({NUMBER})")
 ANALYSIS_LINE = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({NUMBER})")
+POINTS_LINE = re.compile(r"^[ \t]*No\. of Data Rows[ \t]*:[ \t]*(.*?)[ \t\r]*$", re.MULTILINE)
 LEDGER_KEYS = ("name", "kind", "outcome", "cpu_seconds", "wall_seconds", "reruns", "max_step_ps")
 INCLUDE_LINE = re.compile(r'^\s*\.(include|inc|lib)\s+(?:"([^"]+)"|\'([^\']+)\'|(\S+))(\s+\S+)?', re.IGNORECASE)
 
@@ -65,6 +66,7 @@ class RunResult:
     max_step_ps: float                # of the last attempt
     folder: Path
     message: str = ""
+    points: int | None = None         # accepted time points of the last attempt
 
 
 def parse_output(text: str) -> tuple[dict[str, float], list[str]]:
@@ -115,6 +117,14 @@ def cpu_time(text: str) -> float | None:
         if match:
             return float(match.group(1))
     return None
+
+
+def time_points(text: str) -> int | None:
+    """Accepted time points of the last analysis, or None when ngspice printed no readable count."""
+    found = POINTS_LINE.findall(text)
+    if not found or not found[-1].isdigit():
+        return None
+    return int(found[-1])
 
 
 def max_steps(kind: str) -> tuple[float, ...]:
@@ -176,21 +186,6 @@ def fresh_run_folder(root: Path) -> Path:
             raise HeldaError(f"{root} holds files but no {LEDGER}, so it is not a run folder to empty")
         shutil.rmtree(root)
     return make_folder(root, "run")
-
-
-def read_bench(path: Path | None) -> dict[str, float]:
-    if path is None or not Path(path).exists():
-        return {}
-    try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise HeldaError(f"cannot read bench medians {path}: {error}") from error
-    if not isinstance(data, dict):
-        raise HeldaError(f"bench medians {path} must map deck kind to seconds")
-    for kind, seconds in data.items():
-        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds > 0:
-            raise HeldaError(f"bench medians {path}: {kind} has no positive time ({seconds!r})")
-    return {kind: float(seconds) for kind, seconds in data.items()}
 
 
 def read_ledger(root: Path) -> list[dict]:
@@ -297,7 +292,8 @@ class Store:
     def write(self, key: str, request: RunRequest, result: RunResult) -> None:
         entry = {"key": key, "name": request.name, "outcome": result.outcome, "values": result.values,
                  "cpu_seconds": round(result.cpu_seconds, 6), "wall_seconds": round(result.wall_seconds, 6),
-                 "reruns": result.reruns, "max_step_ps": result.max_step_ps, "message": result.message}
+                 "reruns": result.reruns, "max_step_ps": result.max_step_ps, "message": result.message,
+                 "points": result.points}
         path = self.path(key)
         path.parent.mkdir(exist_ok=True)
 
@@ -312,7 +308,7 @@ def entry_problem(entry, key: str, request: RunRequest) -> str:
     if not isinstance(entry, dict):
         return "is not a JSON object"
     missing = [name for name in ("key", "outcome", "values", "cpu_seconds", "wall_seconds", "reruns",
-                                 "max_step_ps", "message") if name not in entry]
+                                 "max_step_ps", "message", "points") if name not in entry]
     if missing:
         return "lacks " + ", ".join(missing)
     if entry["key"] != key:
@@ -335,6 +331,9 @@ def entry_problem(entry, key: str, request: RunRequest) -> str:
         return f"has a largest step of {entry['max_step_ps']!r} ps after {entry['reruns']!r} reruns"
     if not isinstance(entry["message"], str):
         return "has a message that is not text"
+    points = entry["points"]
+    if points is not None and (isinstance(points, bool) or not isinstance(points, int) or points < 0):
+        return f"has {points!r} accepted time points"
     outcome, _ = outcome_of(request, {name.lower(): float(value) for name, value in values.items()})
     if outcome != entry["outcome"]:
         return f"says {entry['outcome']} but its values give {outcome}"
@@ -345,22 +344,22 @@ class Runner:
     _ledger_lock = threading.Lock()
 
     def __init__(self, root: Path, osdi: Path | None, workers: int | None = None,
-                 ngspice: str = "ngspice", guard_seconds: float | None = None,
-                 bench: Path | None = None, store: Path | None = None, progress=None):
+                 ngspice: str = "ngspice", guard_seconds: float = GUARD_SECONDS,
+                 store: Path | None = None, progress=None):
         found = shutil.which(ngspice)
         if found is None:
             raise HeldaError(f"ngspice executable '{ngspice}' was not found on PATH")
         if osdi is not None and not Path(osdi).is_file():
             raise HeldaError(f"OSDI model library {osdi} does not exist")
-        if guard_seconds is not None and not guard_seconds > 0:
-            raise HeldaError(f"run guard must be positive, not {guard_seconds}")
+        if (isinstance(guard_seconds, bool) or not isinstance(guard_seconds, (int, float))
+                or not 0 < guard_seconds < math.inf):
+            raise HeldaError(f"run guard must be a positive number of seconds, not {guard_seconds!r}")
 
         self.root = Path(root)
         self.osdi = Path(osdi).resolve() if osdi is not None else None
         self.workers = workers or available_cores()
         self.ngspice = os.path.abspath(found)
-        self.guard_seconds = guard_seconds
-        self.medians = read_bench(bench)
+        self.guard_seconds = float(guard_seconds)
         make_folder(self.root, "run")
         self.store = Store(store, self.ngspice, self.osdi) if store is not None else None
         self.progress = progress
@@ -380,11 +379,8 @@ class Runner:
             self.interrupt(interrupt.name())
 
     def guard(self, kind: str) -> float:
-        if self.guard_seconds is not None:
-            return self.guard_seconds
-        if kind in self.medians:
-            return max(MIN_GUARD_SECONDS, GUARD_FACTOR * self.medians[kind])
-        return MIN_GUARD_SECONDS
+        """Wall seconds after which a run is taken as hung. Every deck kind has the same guard."""
+        return self.guard_seconds
 
     def run(self, request: RunRequest) -> RunResult:
         try:
@@ -471,7 +467,6 @@ class Runner:
 
         cpu_total = 0.0
         wall_total = 0.0
-        stalled_by = ""
         steps = max_steps(request.kind)
         for reruns, max_step in enumerate(steps):
             deck = request.deck.replace("{max_step}", f"{max_step:g}p")
@@ -481,40 +476,34 @@ class Runner:
             if self.stopping.is_set():
                 self.record_stopped(request, wall, reruns, max_step)
                 raise self.stopped(folder)
+            # a hung run is never rerun, because a result must not depend on how long a run took
             if returncode is None:
                 cpu_total += wall
                 wall_total += wall
                 self.record(request, "stall", wall, wall, reruns, max_step)
-                self.notice(folder, f"stalled past its guard of {guard:g} s", max_step, steps)
-                continue
+                message = (f"hung past its wall guard of {guard:g} s at a largest step of {max_step:g}p "
+                           "and no value was recorded")
+                return RunResult("error", {}, cpu_total, wall_total, reruns, max_step, folder, message)
 
             cpu = cpu_time(text)
             cpu = wall if cpu is None else cpu
             cpu_total += cpu
             wall_total += wall
+            points = time_points(text)
             outcome, values, message = classify(request, returncode, text)
-            # a time step collapse on a sharp edge is retried at the smaller steps like a stall,
-            # because the same deck converges there; the rerun is counted
+            # a time step collapse on a sharp edge is retried at the smaller steps, because the
+            # same deck converges there, and the rerun is counted
             if outcome == "error" and TIMESTEP_TOO_SMALL in text and max_step != steps[-1]:
-                self.record(request, "timestep", cpu, wall, reruns, max_step)
+                self.record(request, "timestep", cpu, wall, reruns, max_step, points)
                 self.notice(folder, "hit a time step too small", max_step, steps)
-                stalled_by = "time step"
                 continue
-            self.record(request, outcome, cpu, wall, reruns, max_step)
-            result = RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message)
+            self.record(request, outcome, cpu, wall, reruns, max_step, points)
+            result = RunResult(outcome, values, cpu_total, wall_total, reruns, max_step, folder, message, points)
             if key is not None and outcome in REUSABLE:
                 self.store.write(key, request, result)
                 with self.lock:
                     self.stored += 1
             return result
-
-        if stalled_by:
-            message = (f"ngspice stopped on a time step too small at every largest step "
-                       f"({', '.join(f'{step:g}p' for step in steps)})")
-            return RunResult("error", {}, cpu_total, wall_total, len(steps) - 1, steps[-1], folder, message)
-        message = (f"ngspice stalled past its guard of {guard:g} s "
-                   f"at every largest step ({', '.join(f'{step:g}p' for step in steps)})")
-        return RunResult("error", {}, cpu_total, wall_total, len(steps) - 1, steps[-1], folder, message)
 
     def reuse(self, request: RunRequest, folder: Path, entry: dict, source: Path) -> RunResult:
         folder.mkdir(parents=True, exist_ok=True)
@@ -523,11 +512,11 @@ class Runner:
         with self.lock:
             self.reused += 1
         self.record(request, entry["outcome"], entry["cpu_seconds"], entry["wall_seconds"], entry["reruns"],
-                    entry["max_step_ps"], reused=True)
+                    entry["max_step_ps"], entry["points"], reused=True)
         self.show_runs()
         values = {name.lower(): float(value) for name, value in entry["values"].items()}
         return RunResult(entry["outcome"], values, entry["cpu_seconds"], entry["wall_seconds"], entry["reruns"],
-                         entry["max_step_ps"], folder, entry["message"])
+                         entry["max_step_ps"], folder, entry["message"], entry["points"])
 
     def notice(self, folder: Path, what: str, max_step: float, steps: tuple[float, ...]) -> None:
         if self.progress is None:
@@ -564,7 +553,7 @@ class Runner:
         cpu = cpu_time(text)
         _, errors = parse_output(text)
         outcome = "error" if returncode != 0 or errors else "done"
-        self.record(request, outcome, wall if cpu is None else cpu, wall, 0, 0.0)
+        self.record(request, outcome, wall if cpu is None else cpu, wall, 0, 0.0, time_points(text))
         if outcome == "error":
             detail = errors[0] if errors else f"exit status {returncode}"
             raise HeldaError(f"ngspice run {folder}: {detail}")
@@ -630,10 +619,10 @@ class Runner:
         self.record(request, "stopped", wall, wall, reruns, max_step)
 
     def record(self, request: RunRequest, outcome: str, cpu: float, wall: float,
-               reruns: int, max_step: float, reused: bool = False) -> None:
+               reruns: int, max_step: float, points: int | None = None, reused: bool = False) -> None:
         row = {"name": request.name, "kind": request.kind, "outcome": outcome,
                "cpu_seconds": round(cpu, 6), "wall_seconds": round(wall, 6),
-               "reruns": reruns, "max_step_ps": max_step}
+               "reruns": reruns, "max_step_ps": max_step, "points": points}
         if reused:
             row["reused"] = True
         with self._ledger_lock, open(self.root / LEDGER, "a") as ledger:

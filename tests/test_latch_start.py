@@ -1,0 +1,215 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from helda.characterise.constraint import Prober, search
+from helda.model import HeldaError, Sequence, Step
+from helda.netlist import kit_paths
+from helda.recognition.arcs import discover, stored_first
+from helda.spice.runner import Runner
+
+VDD = 0.7
+LOAD_FF = 0.72
+SLEW_PS = 20.0
+RAMP_PS = 25.0                        # 20 ps from 10% to 90%
+DECK = Path(__file__).parent / "cases" / "latch_start" / "setup.sp"
+PORTS = ["VSS", "VDD", "CLK", "D", "Q"]
+
+# clock of the independent deck, 50% points in ps
+DATA_RISE_PS = 150.0
+EARLIER_EDGES_PS = (650.0, 900.0, 1150.0)
+OPENING_PS = 1400.0
+CLOSING_PS = 1800.0
+SETTLE_PS = 500.0
+RELAXED_PS = 200.0
+RESOLUTION_PS = 0.1
+NUMBER = re.compile(r"^(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", re.IGNORECASE)
+
+
+def written(sequence):
+    return " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+
+
+def arc_sequence(behaviour, timing_type, edge):
+    arc = next(a for a in discover(behaviour) if (a.pin, a.related_pin, a.timing_type) == ("D", "CLK", timing_type))
+    return arc, arc.sequences[edge]
+
+
+def flow_search(behaviour, sequence, mode, bracket, folder, name):
+    kit = kit_paths()
+    prober = Prober(Runner(folder, kit.osdi, workers=1), behaviour.circuit, kit.model("TT"), 25.0, VDD, sequence,
+                    mode, load_ff=LOAD_FF, name=name)
+    found = search(prober.probe(SLEW_PS, SLEW_PS), *bracket, entry=name)
+    return found, prober.runs
+
+
+def pwl(edges):
+    """Straight 25 ps ramps through the given 50% points, from 0 V at time zero."""
+    points = ["0 0"]
+    level, previous = 0, 0.0
+    for centre, value in edges:
+        start, stop = centre - RAMP_PS / 2, centre + RAMP_PS / 2
+        assert value != level and start > previous, f"edge at {centre} ps overlaps or does not toggle"
+        points += [f"{start:.4f}p {level * VDD:g}", f"{stop:.4f}p {value * VDD:g}"]
+        level, previous = value, stop
+    return " ".join(points)
+
+
+def measured(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = NUMBER.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    for name in names:
+        assert name in values and math.isfinite(values[name]), f"no {name} in the ngspice output"
+    return values
+
+
+class LatchBench:
+    """A latch in its own deck: D rises, two clock cycles store 1, then D falls before the closing edge."""
+
+    def __init__(self, folder: Path, behaviour, kit):
+        circuit = behaviour.circuit
+        assert circuit.ports == PORTS, f"{circuit.name} ports {circuit.ports}"
+        self.folder = folder
+        self.circuit = circuit
+        self.active = behaviour.active
+        self.model = kit.model("TT")
+        self.template = Template(DECK.read_text())
+        self.ngspice = shutil.which("ngspice")
+        assert self.ngspice, "ngspice is not on the path"
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
+        self.runs = 0
+
+    def clock(self):
+        # a latch open high needs an opening edge before its first closing one
+        edges = [(400.0, 1)] if self.active else []
+        levels = (1 - self.active, self.active, 1 - self.active)
+        edges += list(zip(EARLIER_EDGES_PS, levels))
+        return edges + [(OPENING_PS, self.active), (CLOSING_PS, 1 - self.active)]
+
+    def run(self, setup_ps: float) -> dict[str, float]:
+        falling = CLOSING_PS - setup_ps
+        end = CLOSING_PS + SETTLE_PS
+        text = self.template.substitute(
+            model=self.model, cell=self.circuit.spice.strip(), name=self.circuit.name,
+            clock=pwl(self.clock()), data=pwl([(DATA_RISE_PS, 1), (falling, 0)]),
+            data_start=f"{falling - RAMP_PS / 2:.4f}p", end=f"{end:.4f}p", last=f"{end - 1:.4f}p")
+        self.runs += 1
+        deck = self.folder / f"setup_{self.runs:03d}.sp"
+        deck.write_text(text)
+        done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+                              env=dict(os.environ, HOME=str(self.folder), OMP_NUM_THREADS="1"))
+        assert done.returncode == 0, done.stderr[-2000:]
+        return measured(done.stdout, ("d_half", "q_end"))
+
+
+def bisect(passes, low, high):
+    assert not passes(low), f"passes at {low} ps"
+    assert passes(high), f"fails at {high} ps"
+    while high - low > RESOLUTION_PS:
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def independent_setup(bench, low, high):
+    """Least setup at which Q ends low and the D-to-Q delay is pushed out by at most 10%."""
+    relaxed = bench.run(RELAXED_PS)
+    assert "q_half" in relaxed, "Q does not fall in the relaxed run"
+    relaxed_delay = relaxed["q_half"] - relaxed["d_half"]
+    assert relaxed_delay > 0
+
+    def passes(setup):
+        values = bench.run(setup)
+        if values["q_end"] > 0.1 * VDD or "q_half" not in values:
+            return False
+        return values["q_half"] - values["d_half"] <= 1.1 * relaxed_delay
+
+    return bisect(passes, low, high)
+
+
+# latch setup against two earlier cycles
+
+SETUP_CASES = {
+    "DHLx1": ("latch", "setup_falling", "D+ CLK+ CLK- CLK+ D- CLK-", (10.0, 18.0)),
+    "DLLx1": ("low_latch", "setup_rising", "D+ CLK+ CLK- D- CLK+", (0.0, 8.0)),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(SETUP_CASES))
+def test_latch_setup_agrees_with_a_deck_of_two_earlier_cycles(cell, request, tmp_path):
+    fixture, timing_type, steps, bracket = SETUP_CASES[cell]
+    behaviour = request.getfixturevalue(fixture)
+    arc, sequence = arc_sequence(behaviour, timing_type, "fall")
+    assert arc.mode == "latch_setup" and written(sequence) == steps
+    assert stored_first(behaviour, sequence) == 1
+
+    found, flow_runs = flow_search(behaviour, sequence, arc.mode, bracket, tmp_path / "flow",
+                                   f"{cell}_D_{timing_type}_fall")
+    bench = LatchBench(tmp_path / "bench", behaviour, kit_paths())
+    own = independent_setup(bench, -20.0, 60.0)
+    print(f"{cell} D {timing_type} fall: flow {found.offset:.2f} ps in {flow_runs} runs, "
+          f"independent {own:.2f} ps in {bench.runs} runs, difference {found.offset - own:+.2f} ps")
+    assert abs(found.offset - own) <= 0.5
+
+
+# latch hold from the weaker start
+
+def test_latch_hold_takes_the_weaker_start(low_latch, tmp_path):
+    arc, flow = arc_sequence(low_latch, "hold_rising", "fall")
+    assert arc.mode == "latch_hold" and written(flow) == "CLK+ CLK- D+ CLK+ D-"
+
+    # the kept value 1 stored in the earlier closing phase
+    kept = Sequence(start=dict(flow.start), steps=[Step("D", 1), Step("CLK", 1), Step("CLK", 0), Step("CLK", 1),
+                                                   Step("D", 0)],
+                    timed=3, constrained=4, output=flow.output, edge=flow.edge, expect=dict(flow.expect))
+    assert (stored_first(low_latch, flow), stored_first(low_latch, kept)) == (0, 1)
+
+    bracket = (-3.0, 5.0)
+    weak, weak_runs = flow_search(low_latch, flow, arc.mode, bracket, tmp_path / "flow", "DLLx1_hold_flow")
+    strong, strong_runs = flow_search(low_latch, kept, arc.mode, bracket, tmp_path / "kept", "DLLx1_hold_kept")
+    print(f"DLLx1 D hold_rising fall: flow start {weak.offset:.2f} ps in {weak_runs} runs, "
+          f"kept start {strong.offset:.2f} ps in {strong_runs} runs")
+    assert weak.offset >= strong.offset - 0.1
+
+
+# inputs that must fail
+
+def test_earlier_cycle_deck_without_a_measure_fails():
+    text = "d_half              =  1.787500e-09\nq_half failed\nq_end               =  6.9e-01\n"
+    assert measured(text, ("d_half", "q_end"))["q_end"] == pytest.approx(0.69)
+    with pytest.raises(AssertionError, match="no q_half"):
+        measured(text, ("d_half", "q_half"))
+    with pytest.raises(AssertionError, match="no d_half"):
+        measured("d_half = nan\n", ("d_half",))
+
+
+def test_earlier_cycle_edges_that_overlap_fail():
+    assert pwl([(100.0, 1), (200.0, 0)]).startswith("0 0 87.5000p 0 112.5000p 0.7")
+    with pytest.raises(AssertionError):
+        pwl([(100.0, 1), (120.0, 0)])
+    with pytest.raises(AssertionError):
+        pwl([(100.0, 1), (300.0, 1)])
+
+
+def test_weaker_start_sequence_with_apart_steps_fails(low_latch, tmp_path):
+    _, flow = arc_sequence(low_latch, "hold_rising", "fall")
+    apart = Sequence(start=dict(flow.start), steps=list(flow.steps), timed=2, constrained=4, output=flow.output,
+                     edge=flow.edge, expect=dict(flow.expect))
+    kit = kit_paths()
+    prober = Prober(Runner(tmp_path, kit.osdi, workers=1), low_latch.circuit, kit.model("TT"), 25.0, VDD, apart,
+                    "latch_hold", load_ff=LOAD_FF, name="apart")
+    with pytest.raises(HeldaError, match="not adjacent"):
+        prober.probe(SLEW_PS, SLEW_PS)(1.0)

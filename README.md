@@ -39,7 +39,7 @@ HELDA also installs on its own with `pip install .` from the checkout, or from a
 | `helda compare solver CELL...` | the solver against ngspice on every arc of the cells, after `helda characterise`; writes `reports/solver_vs_ngspice.md` and fails on a miss |
 | `helda devices [config]` | measures the switch-level on-resistances and writes `build/devices/switch_resistance.json`, which commands with that build folder prefer over the packaged table; `make devices` copies it into `helda/solver/` |
 | `make samples` | copies the tt library of the sample to `samples/` and renews `reports/budget.md` |
-| `helda ci-budget LOG` | reads the part times and run count of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`) |
+| `helda ci-budget LOG` | reads the part times, run count and accepted ngspice time points of a `.ci/run` log taken on two cores and writes the run cap that keeps CI within 45 minutes (`reports/ci_two_cores.md`, which `make samples` appends to `reports/budget.md`), with the time points per run in `reports/ci_two_cores.json`, which a test holds later samples to within 10% |
 | `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets in `build/bench/`. Its report names the commit and date of the run and is copied to `reports/bench.md`, which `make samples` appends to `reports/budget.md` |
 | `make library` | every built cell of `config/asap7_seq_r.toml` at tt into `build/library/lib/tt/` (`LIBRARY_CORNER=NAME` for another corner) |
 | `make library-signoff` | `signoff run signoff/helda_library.toml` on that library, then `helda library-report`, which records the run's date, commit, checks and median error against the kit in `reports/library.md` |

@@ -193,7 +193,7 @@ def test_watch_measure_names_the_cell_node(clock_gate):
 
     # the window opens at the 50% point of the CLK edge and runs to the end
     clock = f"{deck.times.centres[sequence.timed]:.4f}p"
-    assert clock == "130.0000p" and deck.end_ps > 130.0
+    assert clock == "1130.0000p" and deck.end_ps > 1130.0
     lines = deck.text.splitlines()
     end = f"{deck.end_ps:.4f}p"
     assert f".meas tran watch_max_8 max v(x1.N_M5_g) from={clock} to={end}" in lines

@@ -22,9 +22,9 @@ module DLLx1_ASAP7_75t_R (CLK, D, Q);
 
   specify
     (negedge CLK => (Q : D)) = (0.0446138, 0.0582454);
-    (D => Q) = (0.0359006, 0.039051);
-    $setuphold(posedge CLK, posedge D, 0.0116801, -0.00829102);
-    $setuphold(posedge CLK, negedge D, 0.00212633, 0.00161523);
+    (D => Q) = (0.0360561, 0.0390117);
+    $setuphold(posedge CLK, posedge D, 0.0118075, -0.00842227);
+    $setuphold(posedge CLK, negedge D, 0.00390093, 0.00161523);
     $width(negedge CLK, 0.0260635);
   endspecify
 

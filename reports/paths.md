@@ -10,10 +10,10 @@ The path is DFFHQNx1 (launch) to QN, a transparent DHLx1 and the D pin of a capt
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
-| real | rise | 76.46 | 74.43 | +2.73 | yes |
-| real | fall | 79.39 | 77.16 | +2.89 | yes |
-| loaded | rise | 115.64 | 113.85 | +1.57 | yes |
-| loaded | fall | 118.06 | 115.99 | +1.79 | yes |
+| real | rise | 76.61 | 74.43 | +2.93 | yes |
+| real | fall | 79.42 | 77.16 | +2.93 | yes |
+| loaded | rise | 115.76 | 113.85 | +1.67 | yes |
+| loaded | fall | 118.09 | 115.99 | +1.81 | yes |
 
 The SDF of the real path is written next to this report as paths.sdf. A fresh OpenSTA reads it back without a warning and annotates 11 of 11 delay arcs and 9 of 9 timing checks.
 
@@ -23,7 +23,7 @@ The clock drives CLK of an ICGx1 with ENA high and SE tied low. Its GCLK clocks 
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
-| real | rise | 65.19 | 63.82 | +2.14 | yes |
+| real | rise | 65.18 | 63.82 | +2.14 | yes |
 | real | fall | 64.23 | 62.78 | +2.32 | yes |
 | loaded | rise | 102.08 | 100.80 | +1.27 | yes |
 | loaded | fall | 101.27 | 99.92 | +1.35 | yes |
@@ -32,7 +32,7 @@ OpenSTA infers a clock-gating check on ENA of the ICGx1 from its `clock_gating_i
 
 | check | ENA edge | requirement (ps) |
 |---|---|---|
-| setup | rise | 48.11 |
-| setup | fall | 54.55 |
-| hold | rise | -33.04 |
-| hold | fall | -25.61 |
+| setup | rise | 43.50 |
+| setup | fall | 34.47 |
+| hold | rise | -33.14 |
+| hold | fall | -25.65 |

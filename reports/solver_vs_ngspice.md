@@ -11,18 +11,18 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DFFHQNx1_ASAP7_75t_R | pulse | 6 | 6 | 0.33 ps of 3.00 | CLK CLK min_pulse_width rise_constraint (5) |
 | DHLx1_ASAP7_75t_R | delay | 20 | 20 | 0.64 ps of 2.00 | Q CLK rising_edge cell_rise (5, 0.72) |
 | DHLx1_ASAP7_75t_R | slew | 20 | 20 | 1.72 ps of 2.00 | Q CLK rising_edge fall_transition (5, 0.72) |
-| DHLx1_ASAP7_75t_R | setup | 10 | 10 | 1.93 ps of 3.00 | D CLK setup_falling fall_constraint (5, 320) |
+| DHLx1_ASAP7_75t_R | setup | 10 | 10 | 2.03 ps of 3.00 | D CLK setup_falling fall_constraint (5, 320) |
 | DHLx1_ASAP7_75t_R | hold | 10 | 10 | 0.73 ps of 3.00 | D CLK hold_falling fall_constraint (320, 5) |
 | DHLx1_ASAP7_75t_R | pulse | 3 | 3 | 0.26 ps of 3.00 | CLK CLK min_pulse_width rise_constraint (5) |
 | DLLx1_ASAP7_75t_R | delay | 20 | 20 | 0.51 ps of 2.00 | Q CLK falling_edge cell_rise (5, 0.72) |
 | DLLx1_ASAP7_75t_R | slew | 20 | 20 | 1.81 ps of 2.00 | Q CLK falling_edge fall_transition (5, 0.72) |
-| DLLx1_ASAP7_75t_R | setup | 10 | 10 | 1.18 ps of 3.00 | D CLK setup_rising rise_constraint (5, 320) |
-| DLLx1_ASAP7_75t_R | hold | 10 | 10 | 0.40 ps of 3.00 | D CLK hold_rising fall_constraint (320, 5) |
+| DLLx1_ASAP7_75t_R | setup | 10 | 10 | 0.71 ps of 3.00 | D CLK setup_rising rise_constraint (5, 320) |
+| DLLx1_ASAP7_75t_R | hold | 10 | 10 | 0.42 ps of 3.00 | D CLK hold_rising rise_constraint (320, 5) |
 | DLLx1_ASAP7_75t_R | pulse | 3 | 3 | 0.21 ps of 3.00 | CLK CLK min_pulse_width fall_constraint (320) |
-| ICGx1_ASAP7_75t_R | delay | 10 | 10 | 0.52 ps of 2.11 | GCLK CLK combinational cell_rise (40, 5.76) |
+| ICGx1_ASAP7_75t_R | delay | 10 | 10 | 0.53 ps of 2.11 | GCLK CLK combinational cell_rise (40, 5.76) |
 | ICGx1_ASAP7_75t_R | slew | 10 | 10 | 1.31 ps of 2.00 | GCLK CLK combinational fall_transition (320, 0.72) |
-| ICGx1_ASAP7_75t_R | setup | 20 | 20 | 1.11 ps of 3.00 | SE CLK setup_rising fall_constraint (320, 320) |
-| ICGx1_ASAP7_75t_R | hold | 20 | 20 | 0.51 ps of 3.00 | ENA CLK hold_rising fall_constraint (40, 40) |
+| ICGx1_ASAP7_75t_R | setup | 20 | 20 | 0.53 ps of 3.00 | SE CLK setup_rising rise_constraint (5, 5) |
+| ICGx1_ASAP7_75t_R | hold | 20 | 20 | 0.54 ps of 3.00 | ENA CLK hold_rising fall_constraint (40, 40) |
 | ICGx1_ASAP7_75t_R | pulse | 6 | 6 | 0.98 ps of 3.00 | CLK CLK min_pulse_width fall_constraint (40) |
 
 | cell | table | index_1 | index_2 | ngspice (ps) | solver (ps) | error (ps) | bound (ps) | verdict | ngspice figure |
@@ -80,25 +80,25 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 5 | 320 | 10.76 | 10.69 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 40 | 40 | -10.64 | -10.40 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 5 | -41.67 | -40.94 | 0.73 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 320 | -15.60 | -15.56 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling fall_constraint | 320 | 320 | -15.56 | -15.56 | 0.00 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 5 | 2.97 | 3.00 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 5 | 320 | 51.87 | 51.67 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.31 | 6.46 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.27 | 6.46 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 5 | -33.63 | -33.09 | 0.54 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.14 | 23.27 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 12.64 | 12.67 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.61 | 24.53 | 1.93 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 15.97 | 15.93 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 51.94 | 52.06 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.16 | 26.06 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | -0.07 | 0.78 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.45 | -47.11 | 0.34 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.44 | -2.96 | 0.52 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 40.95 | 40.70 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.42 | -16.73 | 0.31 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.06 | 23.27 | 0.21 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 13.24 | 13.33 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.55 | 24.59 | 2.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 16.06 | 15.86 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 53.24 | 53.32 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.21 | 26.13 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | 0.15 | 0.56 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.40 | -47.13 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.33 | -2.69 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 41.21 | 40.97 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.32 | -16.62 | 0.30 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.65 | 34.14 | 0.51 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.80 | 192.23 | 0.56 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.52 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.53 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 0.72 | 83.62 | 83.35 | 0.27 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 46.08 | 242.34 | 241.86 | 0.48 | 12.12 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 0.72 | 37.24 | 36.59 | 0.64 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
@@ -108,7 +108,7 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 46.08 | 269.60 | 268.34 | 1.26 | 13.48 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 0.72 | 13.65 | 11.93 | 1.72 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 46.08 | 321.24 | 319.45 | 1.79 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.78 | 45.33 | 0.45 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.77 | 45.33 | 0.44 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 0.72 | 14.86 | 13.19 | 1.67 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 46.08 | 321.32 | 319.47 | 1.84 | 16.07 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 0.72 | 13.79 | 12.51 | 1.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
@@ -116,25 +116,25 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 40 | 5.76 | 56.24 | 55.68 | 0.55 | 2.81 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 0.72 | 13.62 | 12.49 | 1.13 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 46.08 | 412.88 | 409.17 | 3.72 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.77 | 25.53 | 0.24 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 182.09 | 181.90 | 0.19 | 9.10 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.92 | 53.69 | 0.23 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.59 | 67.42 | 0.17 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.47 | 229.08 | 0.39 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.04 | 21.74 | 0.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.16 | 207.38 | 0.78 | 10.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.92 | 51.60 | 0.32 | 2.60 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.24 | 59.04 | 0.19 | 2.96 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.15 | 247.26 | 0.89 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.20 | 11.93 | 1.28 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.24 | 319.46 | 1.77 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.79 | 45.36 | 0.43 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.62 | 17.92 | 0.70 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.79 | 25.55 | 0.25 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 183.97 | 183.63 | 0.34 | 9.20 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.91 | 53.67 | 0.24 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.58 | 67.42 | 0.16 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.41 | 229.01 | 0.40 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.09 | 21.79 | 0.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.23 | 207.45 | 0.78 | 10.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.99 | 51.69 | 0.30 | 2.60 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.28 | 59.09 | 0.19 | 2.96 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.20 | 247.31 | 0.89 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.18 | 11.81 | 1.37 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.23 | 319.42 | 1.81 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.76 | 45.34 | 0.42 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.55 | 17.77 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
 | DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.86 | 320.06 | 1.80 | 16.09 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.59 | 12.58 | 1.01 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.84 | 409.16 | 3.68 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.33 | 55.67 | 0.66 | 2.82 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.69 | 18.91 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.61 | 12.55 | 1.06 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.84 | 409.17 | 3.67 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.32 | 55.60 | 0.73 | 2.82 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.66 | 18.82 | 0.84 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
 | DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.27 | 409.56 | 3.71 | 20.66 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
 | DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 23.44 | 23.52 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 35.46 | 35.56 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
@@ -144,21 +144,21 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 40 | 40 | 2.22 | 2.40 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 5 | -36.78 | -36.38 | 0.40 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | D CLK hold_rising fall_constraint | 320 | 320 | 10.20 | 10.47 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -6.79 | -6.61 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 7.73 | 7.67 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -9.57 | -9.25 | 0.33 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -37.03 | -36.66 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -16.21 | -16.17 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 3.53 | 2.95 | 0.59 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -37.57 | -37.35 | 0.22 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | 1.49 | 1.19 | 0.30 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 44.93 | 45.03 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | -2.39 | -2.44 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 10.19 | 10.03 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | 21.24 | 22.42 | 1.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 14.07 | 13.71 | 0.35 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 45.89 | 45.96 | 0.07 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 25.61 | 25.48 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 5 | -6.88 | -6.72 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 5 | 320 | 7.37 | 7.29 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 40 | 40 | -9.76 | -9.41 | 0.35 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 5 | -37.24 | -36.82 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK hold_rising rise_constraint | 320 | 320 | -16.47 | -16.39 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 5 | 5.38 | 4.76 | 0.62 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 5 | 320 | -36.76 | -36.65 | 0.11 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 40 | 40 | 3.02 | 2.84 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 5 | 48.91 | 49.04 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising fall_constraint | 320 | 320 | 0.42 | 0.48 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 5 | 10.38 | 10.25 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 5 | 320 | 22.29 | 23.00 | 0.71 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 14.29 | 13.95 | 0.33 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 46.38 | 46.45 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 25.84 | 25.68 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 0.72 | 43.85 | 43.44 | 0.41 | 2.19 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
 | DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 46.08 | 201.99 | 201.42 | 0.58 | 10.10 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
 | DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 40 | 5.76 | 74.79 | 74.16 | 0.64 | 3.74 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
@@ -179,52 +179,52 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 40 | 5.76 | 56.35 | 55.74 | 0.61 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
 | DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 0.72 | 14.74 | 14.14 | 0.60 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
 | DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 46.08 | 412.95 | 409.23 | 3.71 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.86 | 25.65 | 0.21 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 182.19 | 182.04 | 0.16 | 9.11 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.99 | 53.77 | 0.22 | 2.70 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.70 | 67.54 | 0.16 | 3.39 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.58 | 229.21 | 0.37 | 11.48 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.02 | 21.72 | 0.30 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 206.60 | 204.84 | 1.76 | 10.33 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.90 | 51.59 | 0.30 | 2.59 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.24 | 59.02 | 0.22 | 2.96 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 247.87 | 246.83 | 1.04 | 12.39 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.23 | 11.94 | 1.28 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.22 | 319.49 | 1.73 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.81 | 45.39 | 0.42 | 2.29 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.67 | 17.98 | 0.68 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.85 | 320.09 | 1.75 | 16.09 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.62 | 12.67 | 0.95 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.90 | 409.21 | 3.69 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.36 | 55.77 | 0.59 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.49 | 18.83 | 0.66 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.31 | 409.60 | 3.71 | 20.67 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.88 | 25.68 | 0.21 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 184.05 | 183.73 | 0.32 | 9.20 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.98 | 53.76 | 0.22 | 2.70 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.70 | 67.55 | 0.15 | 3.38 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.52 | 229.14 | 0.38 | 11.48 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.12 | 21.83 | 0.29 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.27 | 207.48 | 0.79 | 10.41 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 52.05 | 51.75 | 0.30 | 2.60 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.36 | 59.18 | 0.19 | 2.97 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.27 | 247.37 | 0.90 | 12.41 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.20 | 11.88 | 1.32 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.23 | 319.47 | 1.76 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.79 | 45.36 | 0.43 | 2.29 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.60 | 17.82 | 0.77 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.85 | 320.10 | 1.75 | 16.09 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.69 | 12.64 | 1.05 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.87 | 409.21 | 3.67 | 20.64 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.35 | 55.72 | 0.63 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.74 | 18.87 | 0.87 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.30 | 409.60 | 3.70 | 20.66 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 27.45 | 27.72 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 43.46 | 44.44 | 0.98 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 320.05 | 320.02 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 14.22 | 15.19 | 0.97 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 40.10 | 40.05 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 320.02 | 320.02 | 0.00 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 5 | 5 | -21.89 | -21.78 | 0.11 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 5 | 320 | -18.64 | -18.64 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 40 | 40 | -30.09 | -29.58 | 0.51 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 320 | 5 | -68.82 | -68.57 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 320 | 320 | -64.15 | -64.00 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 5 | 5 | -21.89 | -21.79 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 5 | 320 | -18.68 | -18.64 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 40 | 40 | -30.12 | -29.58 | 0.54 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 320 | 5 | -68.81 | -68.58 | 0.23 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising fall_constraint | 320 | 320 | -64.16 | -64.01 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 5 | 5 | -24.74 | -24.35 | 0.39 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 5 | 320 | -75.72 | -75.82 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 40 | 40 | -43.34 | -43.36 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 320 | 5 | -61.64 | -61.60 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 320 | 320 | -111.00 | -110.82 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 5 | 5 | 49.05 | 48.71 | 0.34 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 5 | 320 | 52.84 | 51.84 | 1.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 40 | 40 | 61.07 | 59.97 | 1.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 320 | 5 | 97.45 | 96.99 | 0.46 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 320 | 320 | 100.23 | 99.24 | 0.99 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 5 | 5 | 45.91 | 45.14 | 0.77 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 5 | 320 | 95.08 | 95.31 | 0.23 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 40 | 40 | 55.26 | 54.36 | 0.90 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 5 | 83.21 | 82.76 | 0.44 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 320 | 130.86 | 130.87 | 0.00 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 5 | 320 | -75.77 | -75.93 | 0.16 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 40 | 40 | -43.44 | -43.36 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 320 | 5 | -61.74 | -61.76 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK hold_rising rise_constraint | 320 | 320 | -111.23 | -111.04 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 5 | 5 | 32.95 | 32.61 | 0.34 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 5 | 320 | 28.04 | 28.05 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 40 | 40 | 38.67 | 38.38 | 0.29 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 320 | 5 | 81.35 | 81.01 | 0.34 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising fall_constraint | 320 | 320 | 73.63 | 73.54 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 5 | 5 | 37.45 | 37.00 | 0.45 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 5 | 320 | 96.51 | 96.91 | 0.40 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 40 | 40 | 53.24 | 53.59 | 0.35 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 5 | 74.94 | 74.76 | 0.17 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 320 | 132.58 | 132.61 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 0.72 | 12.83 | 12.51 | 0.32 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 46.08 | 165.88 | 165.54 | 0.34 | 8.29 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 40 | 5.76 | 39.55 | 39.14 | 0.41 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
@@ -232,36 +232,36 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 46.08 | 205.99 | 205.34 | 0.65 | 10.30 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 0.72 | 13.40 | 13.08 | 0.32 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 46.08 | 197.34 | 196.78 | 0.56 | 9.87 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 40 | 5.76 | 42.18 | 41.65 | 0.52 | 2.11 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 40 | 5.76 | 42.17 | 41.65 | 0.53 | 2.11 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 0.72 | 39.09 | 38.67 | 0.42 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 46.08 | 225.12 | 224.33 | 0.79 | 11.26 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 0.72 | 8.86 | 7.94 | 0.92 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 46.08 | 321.27 | 318.53 | 2.74 | 16.06 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 46.08 | 321.27 | 318.53 | 2.75 | 16.06 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 40 | 5.76 | 42.78 | 42.46 | 0.32 | 2.14 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 0.72 | 15.74 | 14.43 | 1.31 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 46.08 | 322.04 | 319.21 | 2.84 | 16.10 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 0.72 | 10.27 | 10.06 | 0.21 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 46.08 | 411.08 | 408.71 | 2.37 | 20.55 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 40 | 5.76 | 54.72 | 54.25 | 0.46 | 2.74 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 0.72 | 16.61 | 15.65 | 0.96 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 40 | 5.76 | 54.72 | 54.28 | 0.44 | 2.74 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 0.72 | 16.61 | 15.85 | 0.76 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 46.08 | 411.91 | 409.52 | 2.39 | 20.60 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 5 | -22.32 | -22.20 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 320 | -19.13 | -19.10 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 40 | 40 | -28.88 | -28.43 | 0.45 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 320 | 5 | -62.32 | -62.07 | 0.25 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 320 | 320 | -57.80 | -57.61 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 5 | -22.47 | -22.25 | 0.23 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 320 | -19.26 | -19.11 | 0.14 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 40 | 40 | -28.91 | -28.49 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 320 | 5 | -62.34 | -62.07 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 320 | 320 | -57.81 | -57.61 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 5 | 5 | -25.21 | -24.79 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 5 | 320 | -76.27 | -76.21 | 0.06 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 40 | 40 | -44.31 | -44.29 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 320 | 5 | -65.41 | -65.33 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 320 | 320 | -114.85 | -114.66 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 5 | 5 | 49.46 | 49.04 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 5 | 320 | 53.26 | 52.33 | 0.93 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 40 | 40 | 59.96 | 58.87 | 1.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 320 | 5 | 90.88 | 90.23 | 0.65 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 320 | 320 | 93.65 | 92.54 | 1.11 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 5 | 5 | 46.51 | 45.63 | 0.88 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 5 | 320 | 95.49 | 95.73 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 40 | 40 | 56.18 | 55.30 | 0.88 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 320 | 5 | 87.01 | 86.50 | 0.51 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 320 | 320 | 134.72 | 134.69 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 5 | 320 | -76.18 | -76.32 | 0.14 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 40 | 40 | -44.36 | -44.35 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 320 | 5 | -65.61 | -65.50 | 0.12 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK hold_rising rise_constraint | 320 | 320 | -115.06 | -114.88 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 5 | 5 | 33.42 | 33.05 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 5 | 320 | 28.51 | 28.55 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 40 | 40 | 37.57 | 37.28 | 0.29 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 320 | 5 | 74.62 | 74.19 | 0.42 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising fall_constraint | 320 | 320 | 67.19 | 67.11 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 5 | 5 | 37.99 | 37.46 | 0.53 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 5 | 320 | 97.01 | 97.34 | 0.33 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 40 | 40 | 54.08 | 54.52 | 0.44 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 320 | 5 | 78.67 | 78.45 | 0.22 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| ICGx1_ASAP7_75t_R | SE CLK setup_rising rise_constraint | 320 | 320 | 136.40 | 136.43 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |

@@ -1,6 +1,6 @@
 # Library sign-off
 
-`signoff run signoff/helda_library.toml` (`make library-signoff`) ran on 2026-12-20 at commit c226a99 on the library that `helda characterise config/asap7_seq_r.toml --build build/library --corner tt` (`make library`) wrote. This file was rendered from `build/signoff/helda_library/report.json` and `build/library/reports/characterise_tt.json` by `helda library-report`.
+`signoff run signoff/helda_library.toml` (`make library-signoff`) ran on 2026-12-21 at commit d5f618a on the library that `helda characterise config/asap7_seq_r.toml --build build/library --corner tt` (`make library`) wrote. This file was rendered from `build/signoff/helda_library/report.json` and `build/library/reports/characterise_tt.json` by `helda library-report`.
 
 Verdict: SIGNOFF PASS.
 
@@ -9,8 +9,8 @@ Verdict: SIGNOFF PASS.
 | lock | pass | 2 of 2 |  |
 | logic | pass | 8 of 8 |  |
 | liberty | pass | 20 of 20 |  |
-| arcs | pass | 109 of 109 | setup was only checked for being long enough: ICGx1's enable setup is the least offset at which GCLK is right and the enable latch's stored node is within 10% of the swing of its final rail from the CLK 50% point to the end (design review 25). At SE falling with CLK 5 ps and SE 10 ps, GCLK stays quiet at 35.67 ps, but the stored node is then still at 0.03 V at the CLK 50% point and reaches its 0.70 V rail after it; the table holds 50.96 ps, where the node is within 0.07 V of its rail at that point; not simulated, since no allowed input sequence shows them: ICGx1_ASAP7_75t_R pulse/CLK-CLK/rise; compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance, leakage, energy |
-| reference | pass | 1 of 1 | corner tt: constraints, whose definitions vary, are 22% from the kit's at the median and are not judged here |
+| arcs | pass | 109 of 109 | not simulated, since no allowed input sequence shows them: ICGx1_ASAP7_75t_R pulse/CLK-CLK/rise; compared only roughly, so a tighter bound is the project's to prove: setup, hold, pulse, capacitance, leakage, energy |
+| reference | pass | 1 of 1 | corner tt: constraints, whose definitions vary, are 14% from the kit's at the median and are not judged here |
 | spec | n/a | 0 of 0 | the configuration has no [[spec]] row or [[bench]] |
 | rebuilt | pass | 1 of 1 |  |
 | goals | n/a | 0 of 0 | no [[goal]] has a bound |
@@ -18,7 +18,7 @@ Verdict: SIGNOFF PASS.
 
 | figure | value |
 |---|---|
-| kit_median_error_tt_constraints_pct | 21.67% |
-| kit_median_error_tt_plain_pct | 4.04% |
+| kit_median_error_tt_constraints_pct | 13.77% |
+| kit_median_error_tt_plain_pct | 4.05% |
 
-Cells written at tt: DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R. Left out: none. The characterisation started 0 ngspice runs and reused 11168 finished ones from its store. The worst of its 150 unseen points is 1.30 ps off the table, in DLLx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint.
+Cells written at tt: DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R. Left out: none. The characterisation started 11378 ngspice runs and reused 0 finished ones from its store. The worst of its 150 unseen points is 1.30 ps off the table, in DLLx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint.

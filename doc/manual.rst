@@ -142,7 +142,7 @@ Arcs
 
 A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence of a flip-flop is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc of a flip-flop or latch whose side inputs fall into more than one switching-path group is refused (see Refusals).
 
-A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup read 13.52 ps from power-up and needs 14.10 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the data pins are set to the levels nearest the tested state that store the chosen value, the clock opens the latch where power-up left it closed, and the clock closes it. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
+A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup read 13.52 ps from power-up and needs 14.10 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the clock opens the latch where power-up left it closed, the data pins move to the levels nearest the tested state that store the chosen value, and the clock closes it. The latch opens before the data moves, because data that moved into a DHLx1 still closed from power-up made ngspice take up to 15 times longer over the rest of the deck for the same delay. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
 
 A clock gate's output is ``combinational`` and ``positive_unate`` from the clock, with both edges. Its fall has two switching-path groups, the enabled fall and the fall with every enable low, where the opening latch loads 0 as the clock falls. Both groups are run in ngspice at the four corner entries of the delay table. They merge when each lies within 2% of the slowest at every corner, and the table is then filled with the sequence of the slowest group and written without ``when``. Groups that do not merge leave the cell out of the library with the spread as a miss, since tables split by ``when`` are not written in this release. The accuracy report lists the delays of each group at the corners.
 

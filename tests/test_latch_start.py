@@ -143,7 +143,7 @@ def independent_setup(bench, low, high):
 # latch setup against two earlier cycles
 
 SETUP_CASES = {
-    "DHLx1": ("latch", "setup_falling", "D+ CLK+ CLK- CLK+ D- CLK-", (10.0, 18.0)),
+    "DHLx1": ("latch", "setup_falling", "CLK+ D+ CLK- CLK+ D- CLK-", (10.0, 18.0)),
     "DLLx1": ("low_latch", "setup_rising", "D+ CLK+ CLK- D- CLK+", (0.0, 8.0)),
 }
 

@@ -161,10 +161,9 @@ def _cycled(behaviour: Behaviour, target: Config, stored: int, moving: str = "")
     levels = min(vectors, key=lambda item: item[:3])[3]
 
     config = behaviour.configs[behaviour.start]
-    pins = [(p, levels[p]) for p in others]
-    if config.values[clock] != active:
-        pins.append((clock, active))
-    pins.append((clock, 1 - active))
+    # the latch opens before the data moves: data that moves into a latch still closed from power-up
+    # left ngspice taking 15 times longer over the rest of a DHLx1 deck, for the same delay
+    pins = [(clock, active)] + [(p, levels[p]) for p in others] + [(clock, 1 - active)]
     steps = []
     for pin, level in pins:
         if config.values[pin] != level:

@@ -1,27 +1,27 @@
 # Budget of config/ci_sample.toml at tt
 
-Made by `helda characterise config/ci_sample.toml` with 4 workers.
+Made by `helda characterise config/ci_sample.toml` with 5 workers.
 
 | figure | value |
 |---|---|
-| ngspice runs started by this command, reruns included | 4852 |
+| ngspice runs started by this command, reruns included | 4858 |
 | results reused from earlier commands | 0 |
 | cap of the configuration | 6000 |
-| runs that needed a rerun | 89 |
-| accepted time points of the runs started by this command | 1909011 |
-| ngspice CPU seconds | 7987 |
-| wall seconds | 1427 |
+| runs that needed a rerun | 90 |
+| accepted time points of the runs started by this command | 1901261 |
+| ngspice CPU seconds | 3887 |
+| wall seconds | 574 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 28 | 0.95 |
-| constraint | 3518 | 1.15 |
-| delay | 551 | 1.25 |
-| leakage | 28 | 0.12 |
-| power | 154 | 6.22 |
-| pulse | 573 | 0.64 |
+| capacitance | 28 | 0.46 |
+| constraint | 3522 | 0.55 |
+| delay | 553 | 0.67 |
+| leakage | 28 | 0.10 |
+| power | 154 | 2.09 |
+| pulse | 573 | 0.53 |
 
-Constraint and pulse-width entries took 6.64 ngspice runs each on average in their first fill (2743 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
+Constraint and pulse-width entries took 6.65 ngspice runs each on average in their first fill (2748 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 
 | table | ngspice runs | first fill | first bracket | solver runs |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Constraint and pulse-width entries took 6.64 ngspice runs each on average in the
 | DHLx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 202 | 63 | 0 | 24 |
 | DHLx1_ASAP7_75t_R D CLK hold_falling fall_constraint | 409 | 313 | 0 | 12 |
 | DHLx1_ASAP7_75t_R D CLK hold_falling rise_constraint | 428 | 332 | 0 | 12 |
-| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 444 | 332 | 0 | 13 |
+| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 449 | 337 | 0 | 13 |
 | DHLx1_ASAP7_75t_R D CLK setup_falling rise_constraint | 438 | 326 | 0 | 13 |
 
 | cell | solver runs that screened its arcs | arcs dropped by the solver |

@@ -86,11 +86,11 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 40 | 40 | 6.27 | 6.46 | 0.19 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 5 | -33.63 | -33.09 | 0.54 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK hold_falling rise_constraint | 320 | 320 | 23.06 | 23.27 | 0.21 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 13.24 | 13.33 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 5 | 13.24 | 13.28 | 0.04 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 5 | 320 | 22.55 | 24.59 | 2.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 16.06 | 15.86 | 0.20 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 53.24 | 53.32 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.21 | 26.13 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 40 | 40 | 16.01 | 15.86 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 5 | 53.14 | 53.27 | 0.13 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
+| DHLx1_ASAP7_75t_R | D CLK setup_falling fall_constraint | 320 | 320 | 26.16 | 26.13 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 5 | 0.71 | 0.15 | 0.56 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 5 | 320 | -47.40 | -47.13 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.33 | -2.69 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
@@ -98,7 +98,7 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.32 | -16.62 | 0.30 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.65 | 34.14 | 0.51 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.80 | 192.23 | 0.56 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.53 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.52 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 0.72 | 83.62 | 83.35 | 0.27 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 46.08 | 242.34 | 241.86 | 0.48 | 12.12 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 0.72 | 37.24 | 36.59 | 0.64 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
@@ -108,7 +108,7 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 46.08 | 269.60 | 268.34 | 1.26 | 13.48 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 0.72 | 13.65 | 11.93 | 1.72 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 46.08 | 321.24 | 319.45 | 1.79 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.77 | 45.33 | 0.44 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.78 | 45.33 | 0.45 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 0.72 | 14.86 | 13.19 | 1.67 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 46.08 | 321.32 | 319.47 | 1.84 | 16.07 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 0.72 | 13.79 | 12.51 | 1.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
@@ -118,7 +118,7 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 46.08 | 412.88 | 409.17 | 3.72 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.79 | 25.55 | 0.25 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 183.97 | 183.63 | 0.34 | 9.20 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.91 | 53.67 | 0.24 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.91 | 53.66 | 0.25 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.58 | 67.42 | 0.16 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.41 | 229.01 | 0.40 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.09 | 21.79 | 0.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
@@ -127,8 +127,8 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1` on config/asap7_seq_r.
 | DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.28 | 59.09 | 0.19 | 2.96 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.20 | 247.31 | 0.89 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
 | DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.18 | 11.81 | 1.37 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.23 | 319.42 | 1.81 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.76 | 45.34 | 0.42 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.24 | 319.43 | 1.80 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.77 | 45.33 | 0.44 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
 | DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.55 | 17.77 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
 | DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.86 | 320.06 | 1.80 | 16.09 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
 | DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.61 | 12.55 | 1.06 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |

@@ -142,7 +142,7 @@ Arcs
 
 A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence of a flip-flop is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc of a flip-flop or latch whose side inputs fall into more than one switching-path group is refused (see Refusals).
 
-A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup read 13.52 ps from power-up and needs 14.10 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the clock opens the latch where power-up left it closed, the data pins move to the levels nearest the tested state that store the chosen value, and the clock closes it. The latch opens before the data moves, because data that moved into a DHLx1 still closed from power-up made ngspice take up to 15 times longer over the rest of the deck for the same delay. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
+A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup at 20 ps slews read 13.52 ps from power-up, and the library of ``make library`` at 7f00e75 holds 14.08 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the clock opens the latch where power-up left it closed, the data pins move to the levels nearest the tested state that store the chosen value, and the clock closes it. The latch opens before the data moves, because data that moved into a DHLx1 still closed from power-up made ngspice take up to 15 times longer over the rest of the deck for the same delay. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
 
 A clock gate's output is ``combinational`` and ``positive_unate`` from the clock, with both edges. Its fall has two switching-path groups, the enabled fall and the fall with every enable low, where the opening latch loads 0 as the clock falls. Both groups are run in ngspice at the four corner entries of the delay table. They merge when each lies within 2% of the slowest at every corner, and the table is then filled with the sequence of the slowest group and written without ``when``. Groups that do not merge leave the cell out of the library with the spread as a miss, since tables split by ``when`` are not written in this release. The accuracy report lists the delays of each group at the corners.
 
@@ -290,7 +290,7 @@ Verification
 
 ``signoff run signoff/helda_ci.toml`` judges the written library of the CI sample, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.
 
-The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 4,008 ngspice runs in the library of ``make library`` at 263f42b and does not fit beside the sample's 4,852 under its cap (``reports/ci_two_cores.md``), so DLLx1 and ICGx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. The enable setups of ICGx1 are judged at the gated clock alone, as signoff judges a setup, so that configuration declares no definition of its own and signoff checks every setup of the library both ways. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md``, ``reports/arcs_vs_kit.md`` and ``reports/solver_vs_ngspice.md`` from it.
+The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 4,008 ngspice runs in the library of ``make library`` at 7f00e75 and does not fit beside the sample's 4,858 under its cap (``reports/ci_two_cores.md``), so DLLx1 and ICGx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. The enable setups of ICGx1 are judged at the gated clock alone, as signoff judges a setup, so that configuration declares no definition of its own and signoff checks every setup of the library both ways. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md``, ``reports/arcs_vs_kit.md`` and ``reports/solver_vs_ngspice.md`` from it.
 
 ``helda compare CONFIG`` also reads the written tt library of the configuration (``BUILD/lib/tt/``) and fails, naming each, on every edge that the kit times and the library does not, whatever the ``when`` of either group. An edge is the pin, the ``related_pin``, the ``timing_type`` and the edge of the output or constrained pin, taken from the tables that a group holds, and a ``combinational`` group and a ``combinational_rise`` and ``combinational_fall`` pair of the same pins time the same edges.
 

@@ -1,3 +1,5 @@
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -11,6 +13,36 @@ FIXTURES = Path(__file__).parent / "fixtures"
 NETLIST = FIXTURES / "asap7_DFFHQNx1_DHLx1.sp"
 MORE_NETLIST = FIXTURES / "asap7_DLLx1_ICGx1.sp"
 LIBERTY = FIXTURES / "seq_rvt_tt_arcs.lib"
+RAMP_PS = 25.0                        # 20 ps from 10% to 90%
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def ramps(edges, vdd=0.7):
+    """PWL points of straight 25 ps ramps through the given 50% points, from 0 V at time zero, for the
+    decks that tests write apart from the project's deck builder."""
+    points = ["0 0"]
+    level, previous = 0, 0.0
+    for centre, value in edges:
+        start, stop = centre - RAMP_PS / 2, centre + RAMP_PS / 2
+        assert value != level and start > previous, f"edge at {centre} ps overlaps or does not toggle"
+        points += [f"{start:.4f}p {level * vdd:g}", f"{stop:.4f}p {value * vdd:g}"]
+        level, previous = value, stop
+    return " ".join(points)
+
+
+def measured(text, names, deck="deck"):
+    """The named measures that ngspice printed, each one present and finite."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    for name in names:
+        assert name in values and math.isfinite(values[name]), f"{deck}: no {name}"
+    return values
 
 
 @pytest.fixture(scope="session")

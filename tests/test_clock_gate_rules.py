@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +7,7 @@ from string import Template
 
 import pytest
 
+from conftest import RAMP_PS, measured, ramps
 from helda.characterise.constraint import LIMIT, Prober, judge, pulse_floor, search
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -302,10 +302,8 @@ def test_ngspice_edge(case, clock_gate, tmp_path):
 # independent bisection of the ENA setup and hold entries
 
 CLOCK_PS = 500.0
-RAMP_PS = 25.0                        # 20 ps from 10% to 90%
 END_PS = 1100.0
 BISECTIONS = 11
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 # the deck with an earlier cycle, 50% points in ps
 CYCLED = BENCH.with_name("cycled.sp")
@@ -314,32 +312,6 @@ EARLIER_FALL_PS = 550.0
 ENABLE_FIRST_PS = 100.0
 TESTED_PS = 1000.0
 CYCLED_END_PS = 1600.0
-
-
-def ramps(edges):
-    """PWL points of 25 ps ramps through the given 50% points, from 0 V at time zero."""
-    points = ["0 0"]
-    level, previous = 0, 0.0
-    for centre, value in edges:
-        start, stop = centre - RAMP_PS / 2, centre + RAMP_PS / 2
-        assert value != level and start > previous, f"edge at {centre} ps overlaps or does not toggle"
-        points += [f"{start:.4f}p {level * VDD:g}", f"{stop:.4f}p {value * VDD:g}"]
-        level, previous = value, stop
-    return " ".join(points)
-
-
-def measured(text, names, deck="deck"):
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    for name in names:
-        assert name in values and math.isfinite(values[name]), f"{deck}: no {name}"
-    return values
 
 
 class Bench:

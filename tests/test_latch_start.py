@@ -1,6 +1,4 @@
-import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,6 +6,7 @@ from string import Template
 
 import pytest
 
+from conftest import RAMP_PS, measured, ramps
 from helda.characterise.constraint import Prober, search
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -17,7 +16,6 @@ from helda.spice.runner import Runner
 VDD = 0.7
 LOAD_FF = 0.72
 SLEW_PS = 20.0
-RAMP_PS = 25.0                        # 20 ps from 10% to 90%
 DECK = Path(__file__).parent / "cases" / "latch_start" / "setup.sp"
 PORTS = ["VSS", "VDD", "CLK", "D", "Q"]
 
@@ -29,7 +27,6 @@ CLOSING_PS = 1800.0
 SETTLE_PS = 500.0
 RELAXED_PS = 200.0
 RESOLUTION_PS = 0.1
-NUMBER = re.compile(r"^(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", re.IGNORECASE)
 
 
 def written(sequence):
@@ -47,29 +44,6 @@ def flow_search(behaviour, sequence, mode, bracket, folder, name):
                     mode, load_ff=LOAD_FF, name=name)
     found = search(prober.probe(SLEW_PS, SLEW_PS), *bracket, entry=name)
     return found, prober.runs
-
-
-def pwl(edges):
-    """Straight 25 ps ramps through the given 50% points, from 0 V at time zero."""
-    points = ["0 0"]
-    level, previous = 0, 0.0
-    for centre, value in edges:
-        start, stop = centre - RAMP_PS / 2, centre + RAMP_PS / 2
-        assert value != level and start > previous, f"edge at {centre} ps overlaps or does not toggle"
-        points += [f"{start:.4f}p {level * VDD:g}", f"{stop:.4f}p {value * VDD:g}"]
-        level, previous = value, stop
-    return " ".join(points)
-
-
-def measured(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = NUMBER.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    for name in names:
-        assert name in values and math.isfinite(values[name]), f"no {name} in the ngspice output"
-    return values
 
 
 class LatchBench:
@@ -101,7 +75,7 @@ class LatchBench:
         end = CLOSING_PS + SETTLE_PS
         text = self.template.substitute(
             model=self.model, cell=self.circuit.spice.strip(), name=self.circuit.name,
-            clock=pwl(self.clock()), data=pwl([(DATA_RISE_PS, 1), (falling, 0)]),
+            clock=ramps(self.clock()), data=ramps([(DATA_RISE_PS, 1), (falling, 0)]),
             data_start=f"{falling - RAMP_PS / 2:.4f}p", end=f"{end:.4f}p", last=f"{end - 1:.4f}p")
         self.runs += 1
         deck = self.folder / f"setup_{self.runs:03d}.sp"
@@ -186,23 +160,6 @@ def test_latch_hold_takes_the_weaker_start(low_latch, tmp_path):
 
 
 # inputs that must fail
-
-def test_earlier_cycle_deck_without_a_measure_fails():
-    text = "d_half              =  1.787500e-09\nq_half failed\nq_end               =  6.9e-01\n"
-    assert measured(text, ("d_half", "q_end"))["q_end"] == pytest.approx(0.69)
-    with pytest.raises(AssertionError, match="no q_half"):
-        measured(text, ("d_half", "q_half"))
-    with pytest.raises(AssertionError, match="no d_half"):
-        measured("d_half = nan\n", ("d_half",))
-
-
-def test_earlier_cycle_edges_that_overlap_fail():
-    assert pwl([(100.0, 1), (200.0, 0)]).startswith("0 0 87.5000p 0 112.5000p 0.7")
-    with pytest.raises(AssertionError):
-        pwl([(100.0, 1), (120.0, 0)])
-    with pytest.raises(AssertionError):
-        pwl([(100.0, 1), (300.0, 1)])
-
 
 def test_weaker_start_sequence_with_apart_steps_fails(low_latch, tmp_path):
     _, flow = arc_sequence(low_latch, "hold_rising", "fall")

@@ -44,32 +44,34 @@ Constraint and pulse-width entries took 6.65 ngspice runs each on average in the
 
 ## Bench
 
-Made by `helda bench config/ci_sample.toml` (`make bench`) at commit 2a81be0 on 2026-12-20, at corner tt with 8 workers. The solver and ngspice ran the same delay deck (20 ps slew, 2.88 fF) of each cell 3 times one after the other, and the median wall time of each is given. Every constraint and pulse-width table of each cell was then filled twice without middles or unseen points, once with the first entry bracketed by the solver and once by a coarse bisection in ngspice, and the ngspice runs of each fill, the first bracket included, are divided by the entries.
+Made by `helda bench config/ci_sample.toml` (`make bench`) at commit c1cd4e3 with uncommitted changes on 2026-12-21, at corner tt with 6 workers. The solver and ngspice ran the same delay deck (20 ps slew, 2.88 fF) of each cell 3 times one after the other, and the median wall time of each is given. Every constraint and pulse-width table of each cell was then filled twice without middles or unseen points, once with the first entry bracketed by the solver and once by a coarse bisection in ngspice, and the ngspice runs of each fill, the first bracket included, are divided by the entries.
 
 | cell | ngspice run (s) | solver run (s) | solver over ngspice | ngspice runs per entry, solver bracket | ngspice runs per entry, bisection bracket | solver runs for the brackets |
 |---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | 0.271 | 0.409 | 1.51 | 6.56 | 6.93 | 100 |
-| DHLx1_ASAP7_75t_R | 0.219 | 0.558 | 2.54 | 6.81 | 7.02 | 74 |
+| DFFHQNx1_ASAP7_75t_R | 0.424 | 0.493 | 1.16 | 6.56 | 6.93 | 100 |
+| DHLx1_ASAP7_75t_R | 0.233 | 0.347 | 1.49 | 6.75 | 7.16 | 74 |
 
-Median CPU seconds of one ngspice run by deck kind, kept in `build/bench/bench.json` for the run guard:
+The median CPU seconds of one finished ngspice run of each deck kind are given for reference. They set no run guard and no largest step.
 
 | deck kind | median CPU s |
 |---|---|
-| constraint | 0.332 |
-| delay | 0.266 |
-| pulse | 0.366 |
+| constraint | 0.358 |
+| delay | 0.365 |
+| pulse | 0.376 |
 
 ## CI on two cores
 
-`.ci/run` on a clean clone of 56bca57 with an empty HOME, pinned with `taskset -c 0,1` (2 cores seen, 2 workers). Written by `helda ci-budget` from that run's log (ci_two_cores_56bca57.log, which is not committed).
+`.ci/run` on a clean clone of 546243d with an empty HOME, pinned with `taskset -c 0,1` (2 cores seen, 2 workers). Written by `helda ci-budget` from that run's log (ci_two_cores_546243d.log, which is not committed).
 
 | part | wall seconds |
 |---|---|
-| install | 44 |
-| characterisation | 1444 |
-| own checks | 294 |
-| signoff | 78 |
-| tests | 477 |
-| whole run | 2337 |
+| install | 39 |
+| characterisation | 1407 |
+| own checks | 367 |
+| signoff | 102 |
+| tests | 651 |
+| whole run | 2566 |
 
-The characterisation of corner tt took 4871 ngspice runs under a cap of 9900, so 0.296 s a run. The other parts took 893 s and do not grow with the runs. Within 2700 s the characterisation may take 2700 - 893 = 1807 s, which is 6095 runs, rounded down to 6000. The run cap of `config/ci_sample.toml` is set to 6000.
+The characterisation of corner tt took 4858 ngspice runs under a cap of 6000, so 0.290 s a run. The other parts took 1159 s and do not grow with the runs. Within 2700 s the characterisation may take 2700 - 1159 = 1541 s, which is 5321 runs, rounded down to 5300. The run cap of `config/ci_sample.toml` is set to 5300.
+
+The runs accepted 1901261 time points, 391.4 a run. This count does not change with the machine, so it bounds the time of a later sample where the run cap alone does not, and a sample that accepts more than 1.10 times as many points a run fails `tests/test_flow.py`.

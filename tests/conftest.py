@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -28,6 +31,28 @@ def ramps(edges, vdd=0.7):
         points += [f"{start:.4f}p {level * vdd:g}", f"{stop:.4f}p {value * vdd:g}"]
         level, previous = value, stop
     return " ".join(points)
+
+
+class DeckBench:
+    """A folder of ngspice decks that a test writes apart from the project's deck builder, run one by one."""
+
+    def __init__(self, folder: Path, kit):
+        self.folder = folder
+        self.model = kit.model("TT")
+        self.ngspice = shutil.which("ngspice")
+        assert self.ngspice, "ngspice is not on the path"
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
+        self.runs = 0
+
+    def simulate(self, text: str, names, stem: str = "probe") -> dict[str, float]:
+        self.runs += 1
+        deck = self.folder / f"{stem}_{self.runs:03d}.sp"
+        deck.write_text(text)
+        done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+                              env=dict(os.environ, HOME=str(self.folder), OMP_NUM_THREADS="1"))
+        assert done.returncode == 0, done.stderr[-2000:]
+        return measured(done.stdout, names, deck.name)
 
 
 def measured(text, names, deck="deck"):

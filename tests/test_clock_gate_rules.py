@@ -1,13 +1,10 @@
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
 import pytest
 
-from conftest import RAMP_PS, measured, ramps
+from conftest import RAMP_PS, DeckBench, measured, ramps
 from helda.characterise.constraint import LIMIT, Prober, judge, pulse_floor, search
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -314,29 +311,14 @@ TESTED_PS = 1000.0
 CYCLED_END_PS = 1600.0
 
 
-class Bench:
+class Bench(DeckBench):
     """ICGx1 in its own decks: enable.sp with one CLK rise at 500 ps, cycled.sp with a CLK cycle before it."""
 
     def __init__(self, folder: Path, circuit, kit):
-        self.folder = folder
+        super().__init__(folder, kit)
         self.circuit = circuit
-        self.model = kit.model("TT")
         self.template = Template(BENCH.read_text())
         self.cycled = Template(CYCLED.read_text())
-        self.ngspice = shutil.which("ngspice")
-        assert self.ngspice, "ngspice is not on the path"
-        folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
-        self.runs = 0
-
-    def simulate(self, text: str, names) -> dict[str, float]:
-        self.runs += 1
-        deck = self.folder / f"probe_{self.runs:03d}.sp"
-        deck.write_text(text)
-        done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                              env=dict(os.environ, HOME=str(self.folder), OMP_NUM_THREADS="1"))
-        assert done.returncode == 0, done.stderr[-2000:]
-        return measured(done.stdout, names, deck.name)
 
     def run(self, enable_ps: float) -> dict[str, float]:
         first = min(enable_ps, CLOCK_PS) - RAMP_PS / 2

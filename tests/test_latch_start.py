@@ -1,12 +1,9 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
 import pytest
 
-from conftest import RAMP_PS, measured, ramps
+from conftest import RAMP_PS, DeckBench, ramps
 from helda.characterise.constraint import Prober, search
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -46,22 +43,16 @@ def flow_search(behaviour, sequence, mode, bracket, folder, name):
     return found, prober.runs
 
 
-class LatchBench:
+class LatchBench(DeckBench):
     """A latch in its own deck: D rises, two clock cycles store 1, then D falls before the closing edge."""
 
     def __init__(self, folder: Path, behaviour, kit):
         circuit = behaviour.circuit
         assert circuit.ports == PORTS, f"{circuit.name} ports {circuit.ports}"
-        self.folder = folder
+        super().__init__(folder, kit)
         self.circuit = circuit
         self.active = behaviour.active
-        self.model = kit.model("TT")
         self.template = Template(DECK.read_text())
-        self.ngspice = shutil.which("ngspice")
-        assert self.ngspice, "ngspice is not on the path"
-        folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text(f"osdi {kit.osdi}\nset num_threads=1\n")
-        self.runs = 0
 
     def clock(self):
         # a latch open high needs an opening edge before its first closing one
@@ -77,13 +68,7 @@ class LatchBench:
             model=self.model, cell=self.circuit.spice.strip(), name=self.circuit.name,
             clock=ramps(self.clock()), data=ramps([(DATA_RISE_PS, 1), (falling, 0)]),
             data_start=f"{falling - RAMP_PS / 2:.4f}p", end=f"{end:.4f}p", last=f"{end - 1:.4f}p")
-        self.runs += 1
-        deck = self.folder / f"setup_{self.runs:03d}.sp"
-        deck.write_text(text)
-        done = subprocess.run([self.ngspice, "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
-                              env=dict(os.environ, HOME=str(self.folder), OMP_NUM_THREADS="1"))
-        assert done.returncode == 0, done.stderr[-2000:]
-        return measured(done.stdout, ("d_half", "q_end"))
+        return self.simulate(text, ("d_half", "q_end"), "setup")
 
 
 def bisect(passes, low, high):

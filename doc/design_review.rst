@@ -83,8 +83,8 @@ Review of the architecture
    * - 14
      - One exact deck can stall ngspice for minutes.
      - high
-     - A guard of 60 times the deck kind's median run time (at least 120 s), two counted reruns at 4 ps and 3 ps, then an error.
-     - ``tests/test_runner.py::test_stall_is_rerun_twice_then_fails``, ``test_one_stall_then_done``
+     - A run that ngspice stops with ``Timestep too small`` is rerun at the next two steps of its ladder (4 ps and 3 ps, or 1.5 ps and 1 ps for energy decks), each rerun counted, and is then an error. The first fix also reran a run that passed a guard of 60 times its kind's median time, which made a result depend on the machine's load, so a run past the 900 s guard is now an error without a rerun (row 36).
+     - ``tests/test_runner.py::test_collapsed_time_step_is_rerun_at_a_smaller_step``, ``test_collapsed_time_step_at_every_step_fails``, ``test_power_deck_with_a_collapsed_time_step_takes_2p_then_1_5p``, ``test_run_past_its_guard_is_an_error_without_a_rerun``
 
 Review of the change for the remaining four cells
 -------------------------------------------------
@@ -228,7 +228,7 @@ Found while building the first cells
      - ``helda discover`` refused ICGx1 as "not a function of one storage loop" and DFFASRHQNx1 as "never written from the inputs", named no net or device for a floating gate, stopped at the first refused cell, and named no netlist for a missing cell or a cut file.
      - medium
      - Clock gates, asynchronous pins, conditional arcs and undriven gate nets are refused by name, every cell is tried, a refused cell prints nothing on standard output, and file errors name the file.
-     - ``tests/test_discover.py::test_clock_gate_and_asynchronous_pins_are_named``, ``test_floating_gate_names_net_and_device``, ``test_truncated_netlist_names_its_file``, ``test_unknown_cell_names_the_netlist_and_the_rest_are_tried``, ``test_unknown_process_is_refused_without_advice``
+     - ``tests/test_discover.py::test_asynchronous_pins_are_named``, ``test_floating_gate_names_net_and_device``, ``test_truncated_netlist_names_its_file``, ``test_unknown_cell_names_the_netlist_and_the_rest_are_tried``, ``test_unknown_process_is_refused_without_advice``
    * - B13
      - The netlist was fixed to the kit's ``.sp``, and an unknown key inside ``[[corner]]`` was ignored.
      - low
@@ -243,7 +243,7 @@ Found while building the first cells
      - ``helda characterise`` printed nothing for minutes, and stalls and reruns were in the ledger alone.
      - low
      - Tables finished and runs started are shown on standard error, on one line on a terminal and a line per table in a log, and every stall and rerun is printed with its run folder.
-     - ``tests/test_resume.py::test_progress_in_a_log_is_a_line_per_table``, ``test_progress_on_a_terminal_is_one_line``, ``test_stall_and_rerun_are_printed_with_the_folder``
+     - ``tests/test_resume.py::test_progress_in_a_log_is_a_line_per_table``, ``test_progress_on_a_terminal_is_one_line``, ``test_collapsed_time_step_and_rerun_are_printed_with_the_folder``
    * - B16
      - A mutation drawing the load axis of unseen points from ``index_2[j - 1]`` instead of ``index_2[j + 1]`` passed every test, although it almost never draws the top interval of the load axis.
      - medium

@@ -55,6 +55,19 @@ class DeckBench:
         return measured(done.stdout, names, deck.name)
 
 
+def bisect(passes, low, high, resolution=0.1):
+    """The passing end of a bracket halved until it is no wider than the resolution."""
+    assert not passes(low), f"passes at {low} ps"
+    assert passes(high), f"fails at {high} ps"
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def measured(text, names, deck="deck"):
     """The named measures that ngspice printed, each one present and finite."""
     values = {}

@@ -4,7 +4,7 @@ from string import Template
 
 import pytest
 
-from conftest import RAMP_PS, DeckBench, measured, ramps
+from conftest import RAMP_PS, DeckBench, bisect, measured, ramps
 from helda.characterise.constraint import LIMIT, Prober, judge, pulse_floor, search
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -300,6 +300,7 @@ def test_ngspice_edge(case, clock_gate, tmp_path):
 
 CLOCK_PS = 500.0
 END_PS = 1100.0
+# bisections from a 200 ps bracket to 0.1 ps
 BISECTIONS = 11
 
 # the deck with an earlier cycle, 50% points in ps
@@ -353,17 +354,6 @@ def stored_within(values, rail):
     lowest = min(values["stored_low"], values["stored_at_clock"])
     highest = max(values["stored_high"], values["stored_at_clock"])
     return (VDD - lowest if rail else highest) <= 0.1 * VDD
-
-
-def bisect(passes, low, high, steps=BISECTIONS):
-    assert not passes(low) and passes(high)
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
 
 
 def independent_setup(bench, level):

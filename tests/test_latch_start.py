@@ -3,7 +3,7 @@ from string import Template
 
 import pytest
 
-from conftest import RAMP_PS, DeckBench, ramps
+from conftest import RAMP_PS, DeckBench, bisect, ramps
 from helda.characterise.constraint import Prober, search
 from helda.model import HeldaError, Sequence, Step
 from helda.netlist import kit_paths
@@ -71,18 +71,6 @@ class LatchBench(DeckBench):
         return self.simulate(text, ("d_half", "q_end"), "setup")
 
 
-def bisect(passes, low, high):
-    assert not passes(low), f"passes at {low} ps"
-    assert passes(high), f"fails at {high} ps"
-    while high - low > RESOLUTION_PS:
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
 def independent_setup(bench, low, high):
     """Least setup at which Q ends low and the D-to-Q delay is pushed out by at most 10%."""
     relaxed = bench.run(RELAXED_PS)
@@ -96,7 +84,7 @@ def independent_setup(bench, low, high):
             return False
         return values["q_half"] - values["d_half"] <= 1.1 * relaxed_delay
 
-    return bisect(passes, low, high)
+    return bisect(passes, low, high, RESOLUTION_PS)
 
 
 # latch setup against two earlier cycles

@@ -81,6 +81,9 @@ class Sequence:
     measure_from: int | None = None   # step whose edge starts the exercised delay when it is not `timed`
     watch: dict[str, int] = field(default_factory=dict)    # internal nets that must stay at a level after the pair
     pass_on: bool = False             # a pulse that the output only passes on (a gated clock)
+    # side-input vectors of the switching-path group that the sequence stands for, each as sorted
+    # (pin, level) pairs; empty where the arc has one group
+    vectors: tuple = ()
 
 
 # arcs
@@ -96,9 +99,16 @@ class Arc:
     # min_pulse_width: "rise" for the high pulse, "fall" for the low pulse
     sequences: dict[str, Sequence] = field(default_factory=dict)
     mode: str = ""                    # pass-rule mode: ff_setup, ff_hold, latch_setup, latch_hold, cg_setup, cg_hold, mpw
-    # further sensitising sequences of a constraint whose table holds the worst over all of them
+    # further sequences of an edge: side-input groups (their sequences carry vectors), merged or split by
+    # when in ngspice, or else states whose worst the table holds (a pulse width)
     alternatives: dict[str, list[Sequence]] = field(default_factory=dict)
     note: str = ""
+
+    def groups(self, edge: str) -> list[Sequence]:
+        return [self.sequences[edge]] + list(self.alternatives.get(edge, []))
+
+    def grouped(self, edge: str) -> bool:
+        return any(sequence.vectors for sequence in self.groups(edge))
 
     @property
     def key(self) -> tuple:

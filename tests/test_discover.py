@@ -104,11 +104,11 @@ def test_refusal_names_the_cell_once_by_its_full_name(typed):
     assert result.stdout == ""
 
 
-def test_scan_cell_prints_nothing_before_its_refusal():
+def test_scan_cell_is_discovered_with_its_groups():
     result = run_discover("SDFHx1")
-    assert result.returncode == 1
-    assert "unsupported structure: conditional arcs" in result.stderr
-    assert result.stdout == ""
+    assert result.returncode == 0, result.stderr
+    assert 'next_state "(D & !SE) | (SE & SI)"' in result.stdout
+    assert "group D1SE0SI0" in result.stdout and "group D1SI0" in result.stdout
 
 
 def test_plain_cells_have_no_forcing_pin_and_no_gated_output(fixture_cells):

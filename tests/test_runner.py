@@ -475,3 +475,12 @@ def test_fresh_run_folder_keeps_a_folder_that_is_not_a_run_folder(tmp_path):
     with pytest.raises(HeldaError, match="not a run folder"):
         fresh_run_folder(tmp_path)
     assert (tmp_path / "notes.txt").read_text() == "kept"
+
+
+def test_operating_point_decks_take_klu_first_and_the_sparse_solver_on_reruns():
+    from helda.spice.runner import attempt_deck
+
+    deck = ".option gmin=1e-15 {matrix}\n.tran 1p 20p 0 {max_step}\n"
+    assert attempt_deck(deck, 5.0, 0) == ".option gmin=1e-15 klu\n.tran 1p 20p 0 5p\n"
+    assert attempt_deck(deck, 4.0, 1) == ".option gmin=1e-15 \n.tran 1p 20p 0 4p\n"
+    assert attempt_deck(".tran 1p 20p 0 {max_step}\n", 3.0, 2) == ".tran 1p 20p 0 3p\n"

@@ -37,7 +37,9 @@ UNSEEN_TOLERANCE_PCT = 5.0
 UNSEEN_TOLERANCE_PS = 2.0
 PIN_POWER_TEMPLATE = "passive_power_template_7x1"
 POWER_MERGE_PCT = 2.0
+CONSTRAINT_MERGE_PS = 1.0
 MERGE_PCT = 2.0
+CONSTRAINT_MERGE_PS = 1.0
 INTERNAL_STATE = "IQ"
 STEADY_FRACTION = 0.1
 
@@ -259,6 +261,48 @@ def merge_verdict(delays: list[list[float]], percent: float | None = None) -> di
     return {"slowest": slowest, "spread_pct": spread, "merged": spread < percent}
 
 
+def constraint_merge_verdict(values: list[list[float]], percent: float | None = None,
+                             least_ps: float = CONSTRAINT_MERGE_PS) -> dict:
+    """The largest of several side-input groups of a constraint, each a list of values at the same
+    entries, and whether every group lies within percent of it, or least_ps where that is more, at
+    every entry; constraints can be near zero or negative, where a share alone never merges."""
+    percent = MERGE_PCT if percent is None else percent
+    if len(values) < 2 or len({len(row) for row in values}) != 1 or not values[0]:
+        raise HeldaError(f"a merge needs two or more groups with values at the same entries, not {values!r}")
+    for row in values:
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise HeldaError(f"merge: constraint {value!r} ps is not a number")
+    largest = max(range(len(values)), key=lambda group: (sum(values[group]), -group))
+    spread_ps, over = 0.0, 0.0
+    for row in values:
+        for point, value in enumerate(row):
+            gap = abs(values[largest][point] - value)
+            spread_ps = max(spread_ps, gap)
+            top = max(abs(values[largest][point]), abs(value))
+            over = max(over, gap / max(percent / 100.0 * top, least_ps))
+    return {"slowest": largest, "spread_ps": spread_ps, "merged": over <= 1.0}
+
+
+def group_when(arc: Arc, edge: str, group: int) -> str:
+    """The when of one side-input group, the minimal sum of products of its vectors."""
+    sequence = arc.groups(edge)[group]
+    if not sequence.vectors:
+        raise HeldaError(f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}: group {group + 1} has no vectors")
+    names = [pin for pin, _ in sequence.vectors[0]]
+    return Expr.from_minterms(names, [dict(vector) for vector in sequence.vectors]).to_liberty()
+
+
+def _group_labels(arc: Arc, edge: str) -> list[str]:
+    labels = []
+    for sequence in arc.groups(edge):
+        steps = " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+        if sequence.vectors:
+            steps += " (" + " + ".join(" ".join(f"{p}={v}" for p, v in vector) for vector in sequence.vectors) + ")"
+        labels.append(steps)
+    return labels
+
+
 def arc_edges(arc: Arc) -> list[str]:
     return [f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}" for edge in sorted(arc.sequences)]
 
@@ -357,6 +401,7 @@ class CellJob:
         self.capacitance_states: dict[str, dict[str, list]] = {}
         self.pin_energy_states: dict[str, list[dict]] = {}
         self.chosen: dict[tuple, object] = {}         # (arc key, edge) -> the sequence of the slowest group
+        self.split: set[tuple] = set()                 # (arc key, edge) whose groups each take a when
         self.merges: list[dict] = []
 
     def name(self, stem: str) -> str:
@@ -372,11 +417,8 @@ class CellJob:
 
     def delay_point(self, arc: Arc, edge: str, slew: float, load: float, group: int | None = None) -> dict:
         """One delay run; group numbers the side-input groups of the edge (0 the first, None the chosen)."""
-        sequences = [arc.sequences[edge]] + list(arc.alternatives.get(edge, []))
-        if group is None:
-            sequence = self.chosen.get((arc.key, edge), sequences[0])
-            group = sequences.index(sequence)
-        sequence = sequences[group]
+        group = self.group_index(arc, edge, group)
+        sequence = arc.groups(edge)[group]
         key = (arc.pin, arc.related_pin, arc.timing_type, edge, group, round(slew, 6), round(load, 6))
         with self.lock:
             if key in self.cache:
@@ -399,49 +441,120 @@ class CellJob:
 
     def merge_groups(self, arc: Arc, edge: str) -> None:
         """Run every side-input group of an edge at the table's four corner entries; the groups merge
-        when each lies within 2% of the slowest at every corner, and the slowest is characterised."""
-        count = 1 + len(arc.alternatives.get(edge, []))
+        when each lies within 2% of the slowest at every corner, and the slowest is characterised.
+        Groups that stay apart each take a when where their vectors tell them apart."""
+        count = len(arc.groups(edge))
         if count == 1:
             return
         index_1, index_2 = self.delay_template.indices
         corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
         jobs = [(group, s, l) for group in range(count) for s, l in corners]
+
+        # the solver proposes; ngspice decides
+        proposed = None
+        if self.solver is not None:
+            solved = self._parallel(lambda job: self.solver_delay(arc, edge, *job), jobs)
+            table = dict(zip(jobs, solved))
+            proposed = merge_verdict([[table[(group, s, l)] for s, l in corners] for group in range(count)])
+
         delays = self._parallel(lambda job: self.delay_point(arc, edge, job[1], job[2], job[0])["delay"], jobs)
-        table = {(group, s, l): delay for (group, s, l), delay in zip(jobs, delays)}
+        table = dict(zip(jobs, delays))
         verdict = merge_verdict([[table[(group, s, l)] for s, l in corners] for group in range(count)])
-        sequences = [arc.sequences[edge]] + list(arc.alternatives[edge])
+        sequences = arc.groups(edge)
         self.chosen[(arc.key, edge)] = sequences[verdict["slowest"]]
         label = f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}"
-        steps = [" ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
-                 for sequence in sequences]
-        self.merges.append({"arc": label, "groups": steps, "corners": corners,
-                            "delays": [[table[(group, s, l)] for s, l in corners] for group in range(count)],
-                            "slowest": verdict["slowest"], "spread_pct": verdict["spread_pct"],
-                            "merged": verdict["merged"]})
-        if not verdict["merged"]:
-            self.misses.append(f"{label}: side-input groups differ by {verdict['spread_pct']:.2f}% at a corner "
-                               f"entry, above the {MERGE_PCT:g}% merge margin, and tables split by when are not "
-                               "written in this release")
+        self.merges.append({"arc": label, "quantity": "delay", "groups": _group_labels(arc, edge),
+                            "corners": corners,
+                            "values": [[table[(group, s, l)] for s, l in corners] for group in range(count)],
+                            "slowest": verdict["slowest"], "spread": f"{verdict['spread_pct']:.2f}%",
+                            "merged": verdict["merged"],
+                            "proposed": None if proposed is None else proposed["merged"]})
+        if verdict["merged"]:
+            return
+        if arc.grouped(edge):
+            self.split.add((arc.key, edge))
+        else:
+            self.misses.append(f"{label}: groups that no when tells apart differ by {verdict['spread_pct']:.2f}% "
+                               f"at a corner entry, above the {MERGE_PCT:g}% merge margin")
 
-    def delay_tables(self, arc: Arc) -> dict[str, Table]:
+    def solver_delay(self, arc: Arc, edge: str, group: int, slew: float, load: float) -> float:
+        built = self.build(arc.groups(edge)[group], slew_ps=slew, load_ff=load, kind="delay",
+                           measures=("delay", "final"), expected_delay_ps=expected_delay(slew, load, self.corner.vdd))
+        result = self.solver.run(built.request(self.name("solver_delay")))
+        measured = built.read(result)
+        if result.outcome != "done" or measured.delay_ps is None:
+            raise HeldaError(f"{self.circuit.name} {arc.related_pin}->{arc.pin} {edge} group {group + 1} at slew "
+                             f"{slew:g} ps, load {load:g} fF: the output did not switch in the solver")
+        return measured.delay_ps
+
+    def merge_constraint(self, arc: Arc) -> None:
+        """Search every side-input group of a constraint at the four corner entries of each edge; the
+        groups merge when every value lies within 2% or 1 ps of the largest, and the largest is
+        characterised. Where an edge stays apart, every edge of the arc is split by when."""
+        edges = [edge for edge in sorted(arc.sequences) if arc.grouped(edge)]
+        if not edges:
+            return
+        index_1, index_2 = self.constraint_template.indices
+        corners = [(a, b) for a in (index_1[0], index_1[-1]) for b in (index_2[0], index_2[-1])]
+        jobs = [(edge, group, a, b) for edge in edges for group in range(len(arc.groups(edge)))
+                for a, b in corners]
+        values = dict(zip(jobs, self._parallel(lambda job: self.entry_value(arc, *job), jobs)))
+        apart = False
+        for edge in edges:
+            count = len(arc.groups(edge))
+            rows = [[values[(edge, group, a, b)] for a, b in corners] for group in range(count)]
+            verdict = constraint_merge_verdict(rows)
+            self.chosen[(arc.key, edge)] = arc.groups(edge)[verdict["slowest"]]
+            self.merges.append({"arc": f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}",
+                                "quantity": "constraint", "groups": _group_labels(arc, edge), "corners": corners,
+                                "values": rows, "slowest": verdict["slowest"],
+                                "spread": f"{verdict['spread_ps']:.2f} ps", "merged": verdict["merged"],
+                                "proposed": None})
+            apart = apart or not verdict["merged"]
+        if apart:
+            self.split |= {(arc.key, edge) for edge in edges}
+
+    def entry_value(self, arc: Arc, edge: str, group: int, x1: float, x2: float) -> float:
+        """One constraint entry of one group searched in ngspice from its own bracket."""
+        probers = self.probers(arc, edge, self.runner, group)
+        probe = self.entry_probe(probers, False, x1, x2)
+        entry = f"{self.circuit.name} {arc.pin} {arc.related_pin} {arc.timing_type} {edge} group {group + 1} at ({x1:g}, {x2:g})"
+        if self.solver is not None:
+            solver_probe = self.entry_probe(self.probers(arc, edge, self.solver, group), False, x1, x2, counted=False)
+            below, above, _ = coarse_bracket(solver_probe, -RELAXED_PS / 2, RELAXED_PS, entry + " in the solver")
+            low, high = solver_bracket(below, above, False)
+        else:
+            low, high, _ = coarse_bracket(probe, -RELAXED_PS / 2, RELAXED_PS, entry)
+        return search(probe, low, high, entry=entry).offset
+
+    def group_index(self, arc: Arc, edge: str, group: int | None) -> int:
+        sequences = arc.groups(edge)
+        if group is None:
+            return sequences.index(self.chosen.get((arc.key, edge), sequences[0]))
+        return group
+
+    def delay_tables(self, arc: Arc, edges: list[str] | None = None, group: int | None = None,
+                     when: str | None = None) -> dict[str, Table]:
+        """Delay and slew tables of the chosen group of each edge, or of one group under its when."""
         index_1, index_2 = self.delay_template.indices
-        for edge in sorted(arc.sequences):
-            self.merge_groups(arc, edge)
-        points = [(edge, s, l) for edge in sorted(arc.sequences) for s in index_1 for l in index_2]
-        self._parallel(lambda p: self.delay_point(arc, *p), points)
+        edges = sorted(arc.sequences) if edges is None else edges
+        points = [(edge, s, l) for edge in edges for s in index_1 for l in index_2]
+        self._parallel(lambda p: self.delay_point(arc, *p, group), points)
         tables = {}
-        label = f"{arc.pin} {arc.related_pin} {arc.timing_type}"
-        for edge in sorted(arc.sequences):
+        label = f"{arc.pin} {arc.related_pin} {arc.timing_type}" + (f" when {when}" if when else "")
+        for edge in edges:
+            def point(x1, x2, e=edge):
+                return self.delay_point(arc, e, x1, x2, group)
+
             for quantity, table_name in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
-                values = [[self.delay_point(arc, edge, s, l)[quantity] for l in index_2] for s in index_1]
+                values = [[point(s, l)[quantity] for l in index_2] for s in index_1]
                 record = TableRecord(self.circuit.name, f"{label} {table_name}", quantity,
                                      list(index_1), list(index_2), values)
                 if self.refine_tables:
-                    middles = [(edge, math.sqrt(a * b), math.sqrt(c * d))
+                    middles = [(math.sqrt(a * b), math.sqrt(c * d))
                                for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
-                    self._parallel(lambda p: self.delay_point(arc, *p), middles)
-                    refined = refine(index_1, index_2, values,
-                                     lambda x1, x2, e=edge, q=quantity: self.delay_point(arc, e, x1, x2)[q],
+                    self._parallel(lambda p: point(*p), middles)
+                    refined = refine(index_1, index_2, values, lambda x1, x2, q=quantity: point(x1, x2)[q],
                                      name=f"{self.circuit.name} {record.name}")
                     record.index_1, record.index_2, record.values = refined.index_1, refined.index_2, refined.values
                     record.added_1, record.added_2 = refined.added_1, refined.added_2
@@ -449,7 +562,7 @@ class CellJob:
                     if not refined.passed:
                         self.misses.append(f"{record.name}: middle misses by {refined.worst:.2f} ps after "
                                            f"{len(refined.added_1)}+{len(refined.added_2)} added points")
-                self._unseen_delay(arc, edge, quantity, record)
+                self._unseen_delay(point, quantity, record)
                 tables[table_name] = Table(self.delay_template.name, record.index_1, record.index_2, record.values)
                 self.tables.append(record)
                 self.finished(record)
@@ -479,11 +592,11 @@ class CellJob:
     def _middles(self, index):
         return [math.sqrt(a * b) for a, b in zip(index, index[1:])]
 
-    def _unseen_delay(self, arc, edge, quantity, record: TableRecord):
+    def _unseen_delay(self, point, quantity, record: TableRecord):
         used_1 = record.index_1 + self._middles(record.index_1)
         used_2 = record.index_2 + self._middles(record.index_2)
         for x1, x2 in self._unseen_points(record.index_1, record.index_2, used_1, used_2, record.name):
-            direct = self.delay_point(arc, edge, x1, x2)[quantity]
+            direct = point(x1, x2)[quantity]
             table = lookup(record.index_1, record.index_2, record.values, x1, x2)
             error, limit, ok = unseen_verdict(table, direct)
             record.unseen.append((x1, x2, table, direct, error, limit, ok))
@@ -493,8 +606,12 @@ class CellJob:
 
     # constraints and pulse widths
 
-    def probers(self, arc: Arc, edge: str, runner) -> list[Prober]:
-        sequences = [arc.sequences[edge]] + list(arc.alternatives.get(edge, []))
+    def probers(self, arc: Arc, edge: str, runner, group: int | None = None) -> list[Prober]:
+        """One prober for the chosen or named side-input group, or one for every state whose worst the
+        entry holds."""
+        sequences = arc.groups(edge)
+        if arc.grouped(edge):
+            sequences = [sequences[self.group_index(arc, edge, group)]]
         return [Prober(runner, self.circuit, self.model_file, self.corner.temp, self.corner.vdd, each,
                        arc.mode, load_ff=CONSTRAINT_LOAD_FF, name=self.name(f"{arc.timing_type}_{edge}_{number}"),
                        relaxed_ps=RELAXED_PS,
@@ -524,14 +641,15 @@ class CellJob:
         found = search(probe, low, high, entry=entry)
         return found.offset, sum(p.runs for p in probers)
 
-    def constraint_table(self, arc: Arc, edge: str) -> TableRecord:
+    def constraint_table(self, arc: Arc, edge: str, group: int | None = None, when: str | None = None) -> TableRecord:
         pulse = arc.mode == "mpw"
         template = self.pulse_template if pulse else self.constraint_template
         index_1 = list(template.indices[0])
         index_2 = None if pulse else list(template.indices[1])
-        label = f"{arc.pin} {arc.related_pin} {arc.timing_type} {edge}_constraint"
-        probers = self.probers(arc, edge, self.runner)
-        solver_probers = self.probers(arc, edge, self.solver) if self.solver is not None else []
+        label = f"{arc.pin} {arc.related_pin} {arc.timing_type}" + (f" when {when}" if when else "") + \
+            f" {edge}_constraint"
+        probers = self.probers(arc, edge, self.runner, group)
+        solver_probers = self.probers(arc, edge, self.solver, group) if self.solver is not None else []
 
         def probe_at(x1, x2, using=None):
             return self.entry_probe(using or probers, pulse, x1, x2, counted=using is None)
@@ -598,8 +716,14 @@ class CellJob:
             self.progress.table(self.circuit.name, record.name)
 
     def table_count(self) -> int:
-        """Tables of the cell: delay and slew for each edge of a delay arc, one for each edge of a constraint."""
-        return sum(len(arc.sequences) * (2 if arc.timing_sense is not None else 1) for arc in self.arcs)
+        """Tables of the cell: delay and slew for each edge of a delay arc, one for each edge of a
+        constraint, and as many again for each side-input group split by when."""
+        count = 0
+        for arc in self.arcs:
+            for edge in arc.sequences:
+                groups = len(arc.groups(edge)) if (arc.key, edge) in self.split else 1
+                count += groups * (2 if arc.timing_sense is not None else 1)
+        return count
 
     # capacitance and leakage
 
@@ -761,6 +885,73 @@ class CellJob:
 
     # the whole cell
 
+    def constraint_timings(self, constraint_arcs: list[Arc]) -> list[tuple[Arc, list[TimingGroup]]]:
+        """The timing groups of each constraint arc: the largest group of each edge without a when, then
+        each group under its own when where the groups of an edge stay apart."""
+        self._parallel(self.merge_constraint, constraint_arcs)
+        jobs = []
+        for arc in constraint_arcs:
+            for edge in sorted(arc.sequences):
+                if (arc.key, edge) in self.split:
+                    jobs += [(arc, edge, group, group_when(arc, edge, group)) for group in range(len(arc.groups(edge)))]
+                else:
+                    jobs.append((arc, edge, None, None))
+        if self.progress is not None and self.split:
+            self.progress.expect(self.circuit.name, self.table_count())
+        records = dict(zip([(id(job[0]), job[1], job[2]) for job in jobs],
+                           self._parallel(lambda job: self.constraint_table(*job), jobs)))
+
+        def written(arc, record):
+            template = self.pulse_template.name if arc.mode == "mpw" else self.constraint_template.name
+            values = [[row[0] for row in record.values]] if arc.mode == "mpw" else record.values
+            return Table(template, record.index_1, record.index_2, values)
+
+        result = []
+        for arc in constraint_arcs:
+            tables, split = {}, {}
+            for edge in sorted(arc.sequences):
+                if (arc.key, edge) in self.split:
+                    chosen = self.group_index(arc, edge, None)
+                    tables[f"{edge}_constraint"] = written(arc, records[(id(arc), edge, chosen)])
+                    for group in range(len(arc.groups(edge))):
+                        split.setdefault(group_when(arc, edge, group), {})[f"{edge}_constraint"] = \
+                            written(arc, records[(id(arc), edge, group)])
+                else:
+                    tables[f"{edge}_constraint"] = written(arc, records[(id(arc), edge, None)])
+            when = arc.when.to_liberty() if arc.when is not None else None
+            timings = [TimingGroup(arc.related_pin, arc.timing_type, None, when, tables)]
+            timings += [TimingGroup(arc.related_pin, arc.timing_type, None, text, group_tables)
+                        for text, group_tables in sorted(split.items())]
+            result.append((arc, timings))
+        return result
+
+    def delay_timings(self, arc: Arc, leakage_pw: float) -> tuple[list[TimingGroup], PowerGroup]:
+        """The timing groups of a delay arc: the slowest group of each edge without a when, then each
+        group that stays apart under its own when, and the internal power of the first."""
+        for edge in sorted(arc.sequences):
+            self.merge_groups(arc, edge)
+        tables = self.delay_tables(arc)
+        when = arc.when.to_liberty() if arc.when is not None else None
+        timings = [TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, when, tables)]
+        power = PowerGroup(arc.related_pin, when, self.power_tables(arc, leakage_pw))
+
+        split: dict[str, dict[str, Table]] = {}
+        for edge in sorted(arc.sequences):
+            if (arc.key, edge) not in self.split:
+                continue
+            chosen = self.group_index(arc, edge, None)
+            for group in range(len(arc.groups(edge))):
+                text = group_when(arc, edge, group)
+                if group == chosen:
+                    found = {name: table for name, table in tables.items()
+                             if name in (f"cell_{edge}", f"{edge}_transition")}
+                else:
+                    found = self.delay_tables(arc, [edge], group, text)
+                split.setdefault(text, {}).update(found)
+        for text, group_tables in sorted(split.items()):
+            timings.append(TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, text, group_tables))
+        return timings, power
+
     def run(self) -> CellModel:
         circuit, behaviour = self.circuit, self.behaviour
         delay_arcs = [a for a in self.arcs if a.timing_sense is not None]
@@ -786,23 +977,12 @@ class CellJob:
             pins[pin].power.extend(groups)
 
         for arc in delay_arcs:
-            tables = self.delay_tables(arc)
-            when = arc.when.to_liberty() if arc.when is not None else None
-            pins[arc.pin].timings.append(TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, when, tables))
-            pins[arc.pin].power.append(PowerGroup(arc.related_pin, when, self.power_tables(arc, average_leakage)))
+            timings, power = self.delay_timings(arc, average_leakage)
+            pins[arc.pin].timings.extend(timings)
+            pins[arc.pin].power.append(power)
 
-        jobs = [(arc, edge) for arc in constraint_arcs for edge in sorted(arc.sequences)]
-        records = self._parallel(lambda job: self.constraint_table(*job), jobs)
-        for arc in constraint_arcs:
-            tables = {}
-            for (job_arc, edge), record in zip(jobs, records):
-                if job_arc is not arc:
-                    continue
-                template = self.pulse_template.name if arc.mode == "mpw" else self.constraint_template.name
-                values = [[row[0] for row in record.values]] if arc.mode == "mpw" else record.values
-                tables[f"{edge}_constraint"] = Table(template, record.index_1, record.index_2, values)
-            when = arc.when.to_liberty() if arc.when is not None else None
-            pins[arc.pin].timings.append(TimingGroup(arc.related_pin, arc.timing_type, None, when, tables))
+        for arc, timings in self.constraint_timings(constraint_arcs):
+            pins[arc.pin].timings.extend(timings)
 
         area = kitlib.cell_area(kit_paths().lef, circuit.name)
         written = [pins[p] for p in circuit.inputs + circuit.outputs]

@@ -141,13 +141,16 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
         lines.append("")
         for merge in result.merges:
             corners = ", ".join(f"({s:g}, {l:g})" for s, l in merge["corners"])
-            verdict = (f"merged, slowest group {merge['slowest'] + 1} characterised" if merge["merged"]
-                       else "not merged")
-            lines += [f"Side-input groups of {merge['arc']}, delay (ps) at the corner entries {corners}: "
-                      f"largest difference from the slowest {merge['spread_pct']:.2f}%, {verdict}.", "",
-                      "| group | sequence | delays (ps) |", "|---|---|---|"]
-            for number, (steps, delays) in enumerate(zip(merge["groups"], merge["delays"]), 1):
-                lines.append(f"| {number} | {steps} | {', '.join(f'{d:.2f}' for d in delays)} |")
+            largest = "slowest" if merge["quantity"] == "delay" else "largest"
+            verdict = (f"merged, {largest} group {merge['slowest'] + 1} characterised" if merge["merged"]
+                       else f"not merged, each group written with its when and the {largest} without one")
+            if merge["proposed"] is not None:
+                verdict += f" (the solver {'proposed' if merge['proposed'] else 'did not propose'} a merge)"
+            lines += [f"Side-input groups of {merge['arc']}, {merge['quantity']} (ps) at the corner entries "
+                      f"{corners}: largest difference from the {largest} {merge['spread']}, {verdict}.", "",
+                      f"| group | sequence | {merge['quantity']} (ps) |", "|---|---|---|"]
+            for number, (steps, values) in enumerate(zip(merge["groups"], merge["values"]), 1):
+                lines.append(f"| {number} | {steps} | {', '.join(f'{v:.2f}' for v in values)} |")
             lines.append("")
         for miss in result.misses:
             lines.append(f"- miss: {miss}")

@@ -1,5 +1,5 @@
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from helda.model import Arc, HeldaError, Sequence, Step, Unsupported
 from helda.recognition.recognise import Behaviour, Config
@@ -73,19 +73,16 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
     for (output, pin, timing_type), entry in sorted(arcs.items()):
         arc = Arc(output, pin, timing_type, _sense(entry["directions"]))
         for edge, groups in sorted(entry["edges"].items()):
-            vectors = {}
-            for path, members in groups.items():
-                vectors[path] = [_side_vector(behaviour, b, pin) for b, _, _, _ in members]
-            distinct = {frozenset(tuple(sorted(v.items())) for v in vs) for vs in vectors.values()}
-            if len(groups) > 1 and len(distinct) > 1 and behaviour.kind != "clock_gate":
-                raise Unsupported(behaviour.circuit.name, "conditional arcs",
-                                  f"{pin} -> {output} {edge} has {len(groups)} switching-path groups")
+            vectors = {path: _vector_set(behaviour, [b for b, _, _, _ in members], pin)
+                       for path, members in groups.items()}
+            split = _splittable(behaviour, f"{pin} -> {output} {edge}", list(vectors.values()))
 
-            # one sequence per group, shortest first; a clock gate's further groups go to ngspice for the merge
-            firsts = sorted((sorted(members, key=lambda m: (len(m[0].path), str(m[0].key)))[0]
-                             for members in groups.values()), key=lambda m: (len(m[0].path), str(m[0].key)))
+            # one sequence per group, shortest first
+            firsts = sorted(((sorted(members, key=lambda m: (len(m[0].path), str(m[0].key)))[0], path)
+                             for path, members in groups.items()),
+                            key=lambda item: (len(item[0][0].path), str(item[0][0].key)))
             sequences = []
-            for before, _, level, after in firsts:
+            for (before, _, level, after), path in firsts:
                 stored = 1 - behaviour.iq(after)
                 steps = _cycled(behaviour, before, stored)
                 sequences.append(Sequence(
@@ -95,6 +92,7 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
                     output=output,
                     edge=edge,
                     expect={o: after.values[o] for o in behaviour.circuit.outputs},
+                    vectors=vectors[path] if split else (),
                 ))
                 check_start(behaviour, sequences[-1], stored)
             arc.sequences[edge] = sequences[0]
@@ -102,6 +100,25 @@ def delay_arcs(behaviour: Behaviour) -> list[Arc]:
                 arc.alternatives[edge] = sequences[1:]
         result.append(arc)
     return result
+
+
+def _vector_set(behaviour: Behaviour, configs: list[Config], pin: str) -> tuple:
+    return tuple(sorted({tuple(sorted(_side_vector(behaviour, c, pin).items())) for c in configs}))
+
+
+def _splittable(behaviour: Behaviour, label: str, vector_sets: list[tuple]) -> bool:
+    """Whether the groups of an edge can each take a when: one group needs none, groups with the same
+    vectors can only merge, and groups that share some vectors but not all cannot be told apart."""
+    if len(vector_sets) < 2 or len(set(vector_sets)) == 1:
+        return False
+    seen = set()
+    for vectors in vector_sets:
+        if seen & set(vectors):
+            raise Unsupported(behaviour.circuit.name, "overlapping switching-path groups",
+                              f"{label} has {len(vector_sets)} groups that share side-input vectors, "
+                              "so no when tells them apart")
+        seen |= set(vectors)
+    return True
 
 
 def _find(behaviour: Behaviour, predicate) -> Config:
@@ -223,46 +240,76 @@ def constraint_arcs(behaviour: Behaviour) -> list[Arc]:
             continue
         setup = Arc(pin, clock, f"setup_{edge_name}", None, mode=setup_mode)
         hold = Arc(pin, clock, f"hold_{edge_name}", None, mode=hold_mode)
+
+        # side vectors in which the pin reaches the state, grouped by the devices that its edges turn on
+        groups: dict[tuple, list[dict]] = {}
+        for sides in _sensitising_sides(behaviour, pin, names):
+            starts = [_constraint_start(behaviour, pin, level, sides) for level in (1, 0)]
+            path = tuple(_switching_path(behaviour, start, _after(behaviour, start, pin)) for start in starts)
+            groups.setdefault(path, []).append(sides)
+        listed = list(groups.values())
         for level in (1, 0):
             edge = EDGE[level]
-            setup.sequences[edge] = _constraint_sequence(behaviour, pin, level, reference, "setup", output, names)
-            hold.sequences[edge] = _constraint_sequence(behaviour, pin, level, reference, "hold", output, names)
+            for arc, kind in ((setup, "setup"), (hold, "hold")):
+                sequences = []
+                for members in listed:
+                    vectors = tuple(sorted(tuple(sorted(sides.items())) for sides in members))
+                    sequence = _constraint_sequence(behaviour, pin, level, reference, kind, output, members[0])
+                    sequences.append(replace(sequence, vectors=vectors if len(listed) > 1 else ()))
+                arc.sequences[edge] = sequences[0]
+                if len(sequences) > 1:
+                    arc.alternatives[edge] = sequences[1:]
         arcs += [setup, hold]
     return arcs
 
 
-def _sensitising_sides(behaviour: Behaviour, pin: str, names: list[str]) -> dict:
+def _sensitising_sides(behaviour: Behaviour, pin: str, names: list[str]) -> list[dict]:
+    """Every vector of the other data pins in which the pin decides the stored value."""
     others = [p for p in names if p != pin]
+    found = []
     for bits in range(2 ** len(others)):
         sides = {p: (bits >> i) & 1 for i, p in enumerate(others)}
-        one = behaviour.data.evaluate({**sides, pin: 1})
-        zero = behaviour.data.evaluate({**sides, pin: 0})
-        if one != zero:
-            return sides
-    raise HeldaError(f"{behaviour.circuit.name}: {pin} never reaches the state")
+        if behaviour.data.evaluate({**sides, pin: 1}) != behaviour.data.evaluate({**sides, pin: 0}):
+            found.append(sides)
+    if not found:
+        raise HeldaError(f"{behaviour.circuit.name}: {pin} never reaches the state")
+    return found
 
 
-def _constraint_sequence(behaviour, pin, level, reference, kind, output, names) -> Sequence:
+def _constraint_start(behaviour, pin, level, sides) -> Config:
+    """The state that a data edge to `level` starts from before a setup: a flip-flop before its capture
+    edge holding the value that the edge replaces, a latch open and following the data."""
     clock = behaviour.clock
-    sides = _sensitising_sides(behaviour, pin, names)
-    captured = behaviour.data.evaluate({**sides, pin: level if kind == "setup" else 1 - level})
-    other = 1 - captured
-    pre_clock = 1 - reference
-
     if behaviour.kind == "ff":
-        # the data edge meets the capture edge; the state starts opposite to what is captured
+        captured = behaviour.data.evaluate({**sides, pin: level})
+
         def wanted(c):
-            return (c.values[clock] == pre_clock and behaviour.iq(c) == other
+            return (c.values[clock] == 1 - behaviour.active and behaviour.iq(c) == 1 - captured
                     and c.values[pin] == (1 - level) and all(c.values[p] == v for p, v in sides.items()))
     else:
-        # the latch is open, holding the value it must lose, when the data moves before the closing edge
         def wanted(c):
             start_data = 1 - level
             return (c.values[clock] == behaviour.active and c.values[pin] == start_data
                     and behaviour.iq(c) == behaviour.data.evaluate({**sides, pin: start_data})
                     and all(c.values[p] == v for p, v in sides.items()))
+    return _find(behaviour, wanted)
 
-    config = _find(behaviour, wanted)
+
+def _constraint_sequence(behaviour, pin, level, reference, kind, output, sides) -> Sequence:
+    clock = behaviour.clock
+    captured = behaviour.data.evaluate({**sides, pin: level if kind == "setup" else 1 - level})
+    other = 1 - captured
+
+    if behaviour.kind == "ff":
+        # the data edge meets the capture edge; the state starts opposite to what is captured
+        def wanted(c):
+            return (c.values[clock] == 1 - reference and behaviour.iq(c) == other
+                    and c.values[pin] == (1 - level) and all(c.values[p] == v for p, v in sides.items()))
+
+        config = _find(behaviour, wanted)
+    else:
+        # the latch is open, holding the value it must lose, when the data moves before the closing edge
+        config = _constraint_start(behaviour, pin, level, sides)
     steps = _cycled(behaviour, config, other, pin)
     data_step, clock_step = Step(pin, level), Step(clock, reference)
     if kind == "setup":
@@ -464,5 +511,7 @@ def format_arcs(arcs: list[Arc]) -> str:
                 marks += " holds " + " ".join(f"{net}={value}" for net, value in sorted(seq.watch.items()))
             if seq.pass_on:
                 marks += " passed on"
+            if seq.vectors:
+                marks += " group " + " + ".join("".join(f"{p}{v}" for p, v in vector) for vector in seq.vectors)
             lines.append(f"      {edge:<4} {steps}  ({marks}; {seq.output} {seq.edge})")
     return "\n".join(lines)

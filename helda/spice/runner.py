@@ -127,6 +127,13 @@ def time_points(text: str) -> int | None:
     return int(found[-1])
 
 
+def attempt_deck(deck: str, max_step: float, reruns: int) -> str:
+    """The deck text of one attempt. An operating-point deck names its matrix solver as {matrix}: KLU
+    first, then the sparse solver on the reruns, because a smaller step changes nothing in an operating
+    point and KLU stops some of SDFHx1's with a time step too small where the sparse solver does not."""
+    return deck.replace("{max_step}", f"{max_step:g}p").replace("{matrix}", "klu" if reruns == 0 else "")
+
+
 def max_steps(kind: str) -> tuple[float, ...]:
     """The largest steps of a run and of its reruns."""
     return KIND_STEPS_PS.get(kind, MAX_STEPS_PS)
@@ -469,7 +476,7 @@ class Runner:
         wall_total = 0.0
         steps = max_steps(request.kind)
         for reruns, max_step in enumerate(steps):
-            deck = request.deck.replace("{max_step}", f"{max_step:g}p")
+            deck = attempt_deck(request.deck, max_step, reruns)
             (folder / "deck.sp").write_text(deck)
 
             returncode, text, wall = self.launch(folder, guard)
@@ -507,7 +514,7 @@ class Runner:
 
     def reuse(self, request: RunRequest, folder: Path, entry: dict, source: Path) -> RunResult:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(request.deck.replace("{max_step}", f"{entry['max_step_ps']:g}p"))
+        (folder / "deck.sp").write_text(attempt_deck(request.deck, entry["max_step_ps"], entry["reruns"]))
         (folder / "reused").write_text(f"{source}\n")
         with self.lock:
             self.reused += 1

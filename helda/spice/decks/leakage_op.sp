@@ -1,7 +1,8 @@
 HELDA leakage of $cell in one state
 .include "$model"
-* KLU because the sparse solver fails the operating point of held states with the clock at 0 V
-.option num_threads=1 seed=1 gmin=1e-15 klu
+* KLU because the sparse solver fails the operating point of held states with the clock at 0 V;
+* a run that stops with a time step too small is rerun with the sparse solver
+.option num_threads=1 seed=1 gmin=1e-15 {matrix}
 .temp $temp
 .param vdd=$vdd
 

@@ -126,8 +126,8 @@ Review of the change for the remaining four cells
    * - 20
      - A relative merge margin never merges constraint groups near zero.
      - low
-     - Not built. The rule for SDFHx1: the margin for constraints is 2% or 1 ps, whichever is larger, and a merged group takes its largest value.
-     - ``helda:cell:SDFHx1``
+     - Constraint groups merge when every value at the four corner entries lies within 2% of the largest group's, or 1 ps where that is more, and the merged table is filled with the largest group (``helda.characterise.flow.constraint_merge_verdict``, ``CellJob.merge_constraint``).
+     - ``tests/test_scan.py::test_constraint_groups_half_a_picosecond_apart_near_zero_merge_on_the_larger``, ``test_constraint_margin_is_one_picosecond_near_zero``, ``test_constraint_margin_is_two_percent_of_large_values``, ``test_merged_constraint_groups_write_the_larger``; the SDFHx1 merges in ``reports/accuracy.md``
 
 Second review
 -------------
@@ -154,8 +154,8 @@ Second review
    * - 5.3
      - Side-input groups merged at 2% by a solver that may be 5% or 2 ps wrong.
      - medium
-     - An arc with more than one switching-path group stops discovery with an error; neither DFFHQNx1 nor DHLx1 has one. The rule for SDFHx1: the solver only proposes merges, and every merge and the slowest group are confirmed by ngspice at the table's corner points.
-     - ``helda:cell:SDFHx1``
+     - Every group is run in ngspice at the four corner entries of its table. The solver's proposal for delay groups is recorded beside the ngspice verdict, which alone merges groups and picks the slowest. Groups that stay apart are written each with its ``when`` and the group without ``when`` holds the slowest.
+     - ``tests/test_scan.py::test_merge_that_the_solver_proposes_and_ngspice_refuses_stays_apart``, ``test_merge_that_ngspice_confirms_writes_one_group_of_the_slowest``, ``test_when_of_a_group_that_is_not_a_cube_matches_its_vectors``; the SDFHx1 merges in ``reports/accuracy.md``
 
 Found while building the first cells
 ------------------------------------
@@ -374,8 +374,8 @@ Found while measuring the landed repairs
    * - 32
      - Conditional arcs would reach SDF without their conditions, and the library lacked ``power_down_function`` and ``default_max_transition``.
      - medium
-     - The Liberty writer adds ``sdf_cond`` beside every ``when``. The Verilog ``specify`` condition, ``power_down_function`` and ``default_max_transition`` are not written yet, and no sample arc has a ``when``.
-     - ``helda:format:sdf_cond``, ``helda:format:power_down``
+     - The Liberty writer adds ``sdf_cond`` beside every ``when``, and the Verilog model carries each ``when`` as an ``if`` condition on its path and an ``&&&`` condition on its check. OpenSTA writes the COND of every conditional arc of a SDFHx1 case and reads it back against its library. Icarus Verilog 13.0 annotates no COND, so the gate-level simulation is not covered. ``power_down_function`` and ``default_max_transition`` are not written yet.
+     - ``tests/test_sdf_cond.py::test_sdf_holds_cond_of_the_conditional_checks``, ``test_sdf_holds_cond_of_the_conditional_delay``, ``test_opensta_reads_the_conditions_back``, ``test_cond_that_matches_no_arc_fails_in_opensta``, ``test_cond_and_specify_condition_are_one_function``, ``test_icarus_flags_a_cond_that_matches_no_path`` (``test_icarus_annotates_the_conditions_without_warning`` is an expected failure under Icarus Verilog 13.0); ``helda:format:sdf_cond``, ``helda:format:power_down``
    * - 33
      - The leakage operating point fails below about -25 °C, so ss_cold stops at its first leakage run.
      - high

@@ -125,9 +125,9 @@ A cell that this release cannot build is refused with its cause, and nothing of 
    * - asynchronous pins
      - a loop that no single clock level explains, held at one value by a pin at one level while another pin toggles, and taking both values at the other level of that pin
      - ``unsupported structure: asynchronous pins``, with each pin, its level and the value it sets
-   * - conditional arcs
-     - an arc of a flip-flop or latch whose side inputs fall into more than one switching-path group
-     - ``unsupported structure: conditional arcs``, with the arc and the number of groups
+   * - overlapping switching-path groups
+     - an arc edge whose switching-path groups share some side-input vectors but not all, so that no ``when`` tells them apart
+     - ``unsupported structure: overlapping switching-path groups``, with the arc and the number of groups
    * - more than one output
      - two or more output pins
      - ``unsupported structure: more than one output``
@@ -140,11 +140,18 @@ A loop that changes in transitions that no clock level explains and that no pin 
 Arcs
 ----
 
-A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence of a flip-flop is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change. An arc of a flip-flop or latch whose side inputs fall into more than one switching-path group is refused (see Refusals).
+A delay arc exists where one input edge from a known state moves an output. The clock of a flip-flop or latch gives ``rising_edge`` or ``falling_edge``, any other pin ``combinational``. The sense follows from the directions seen. The sensitising sequence of a flip-flop is the shortest path of single-pin edges from power-up to the source state, then the timed edge. Data pins in the support of ``next_state`` get setup and hold against the capture edge of a flip-flop or the closing edge of a latch, for the data rising (``rise_constraint``) and falling (``fall_constraint``). The clock gets ``min_pulse_width`` for every level whose pulse can change the output; each pulse is judged on the output edge it causes, and the table holds the worst over every state the pulse can change.
+
+Side-input groups
+~~~~~~~~~~~~~~~~~
+
+The side-input vectors of a delay arc edge are grouped by the devices that conduct after the edge in every channel-connected component whose nets moved. A constraint arc takes every vector of the other data pins in which the constrained pin decides the stored value, grouped by the devices that the pin's own rise and fall turn on. SDFHx1 (``next_state`` ``(D & !SE) | (SE & SI)``) has four groups on each edge of CLK to QN, one per vector of D, SE and SI, and two on each of its setups and holds: SE low with SI low or high for D, SE high with D low or high for SI, and D and SI apart for SE, which is therefore judged storing either level. Each group gets the shortest sequence to one of its states.
+
+Every group is run in ngspice at the four corner entries of its table (the first and last index of each axis). A delay arc's groups merge when each lies within 2% of the slowest at every corner. Constraint groups merge when each lies within 2% of the largest, or 1 ps where that is more, because constraints lie near zero. Where the solver is used it runs the delay groups at the same corners first and its proposal is recorded beside the ngspice verdict, which alone decides. Merged groups are written as one timing group without ``when``, filled with the sequence of the slowest (largest) group. Where an edge's groups stay apart, each group is characterised in full and written as its own timing group whose ``when`` is the minimal sum of products of its vectors, with the same ``sdf_cond``, and the group without ``when`` holds the slowest (largest) group's tables, as Liberty readers expect. A constraint arc with one edge apart is split on both edges, so each ``when`` group holds a rise and a fall constraint. Groups whose vectors are all the same can only merge, and a spread above the margin is then a miss. The accuracy report lists every group's values at the corners with the verdict.
 
 A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup at 20 ps slews read 13.52 ps from power-up, and the library of ``make library`` at 7f00e75 holds 14.08 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the clock opens the latch where power-up left it closed, the data pins move to the levels nearest the tested state that store the chosen value, and the clock closes it. The latch opens before the data moves, because data that moved into a DHLx1 still closed from power-up made ngspice take up to 15 times longer over the rest of the deck for the same delay. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
 
-A clock gate's output is ``combinational`` and ``positive_unate`` from the clock, with both edges. Its fall has two switching-path groups, the enabled fall and the fall with every enable low, where the opening latch loads 0 as the clock falls. Both groups are run in ngspice at the four corner entries of the delay table. They merge when each lies within 2% of the slowest at every corner, and the table is then filled with the sequence of the slowest group and written without ``when``. Groups that do not merge leave the cell out of the library with the spread as a miss, since tables split by ``when`` are not written in this release. The accuracy report lists the delays of each group at the corners.
+A clock gate's output is ``combinational`` and ``positive_unate`` from the clock, with both edges. Its fall has two switching-path groups, the enabled fall and the fall with every enable low, where the opening latch loads 0 as the clock falls. Both groups are merged or split as every side-input group is (see Side-input groups).
 
 The enables get ``setup_rising`` and ``hold_rising`` against the clock, the edge that closes the latch, with the other enable held low, the only state in which each reaches the latch. For ENA falling before CLK rises ICGx1 takes the sequence ``ENA+ CLK+ CLK- ENA- CLK+``, whose first closing edge stores the enabled state that the setup must replace. The clock gets ``min_pulse_width`` for a high pulse, which the enabled gate passes on to its output, and for a low pulse, which either loads a new value into the latch or is passed on while the gate stays enabled. The table of each level holds the worst over those sequences.
 
@@ -211,7 +218,7 @@ Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/
    * - pin capacitance
      - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values. Where an edge of the same pin reaches the state, the pin makes that opposite edge just before, because a node that a closed path cuts off from the pin keeps the charge of its last connection. A state that only another pin reaches (D moved while the clock is high, or while a latch is closed) is measured after its own shortest path. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
    * - leakage
-     - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU; the group without ``when`` holds the mean
+     - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU, and the sparse solver on a rerun after ``Timestep too small`` (KLU stops five of SDFHx1's operating points there at tt, and the sparse solver converges; a smaller step changes nothing in an operating point); the group without ``when`` holds the mean
    * - internal power of an arc
      - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises; on the output pin with ``related_pin``, over the input transition and the load
    * - internal power of an input pin

@@ -15,6 +15,7 @@ CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 NETLIST = FIXTURES / "asap7_DFFHQNx1_DHLx1.sp"
 MORE_NETLIST = FIXTURES / "asap7_DLLx1_ICGx1.sp"
+SCAN_NETLIST = FIXTURES / "asap7_SDFHx1.sp"
 LIBERTY = FIXTURES / "seq_rvt_tt_arcs.lib"
 RAMP_PS = 25.0                        # 20 ps from 10% to 90%
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -112,3 +113,13 @@ def clock_gate(more_cells):
 @pytest.fixture(scope="session")
 def low_latch(more_cells):
     return recognise(more_cells["DLLx1"], stored_resistance("TT"))
+
+
+@pytest.fixture(scope="session")
+def scan_cells():
+    return read_cells(SCAN_NETLIST, ["SDFHx1"])
+
+
+@pytest.fixture(scope="session")
+def scan_flop(scan_cells):
+    return recognise(scan_cells["SDFHx1"], stored_resistance("TT"))

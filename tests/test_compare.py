@@ -1,15 +1,21 @@
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import CASES, LIBERTY
 from helda import cli
 from helda.checks import compare
+from helda.characterise.constraint import Probe
+from helda.characterise.flow import group_when
 from helda.checks.compare import (
-    SolverRow, arcs_report, arcs_text, compare_cell, missing_edges, solver_text, solver_verdict)
+    SolverRow, arc_fields, arcs_report, arcs_text, compare_cell, missing_edges, solver_plan, solver_text,
+    solver_verdict, summary_merges)
 from helda.config import load
 from helda.kit import KitArc, read_arcs
 from helda.model import HeldaError
+from helda.recognition.arcs import discover
 from helda.recognition.logic import Expr
 from helda.recognition.recognise import recognise
 from helda.solver.devices import stored_resistance
@@ -213,3 +219,374 @@ def test_solver_rows_are_sorted():
                      ["QN CLK rising_edge cell_rise", "5", "0.72"],
                      ["QN CLK rising_edge cell_rise", "5", "2.88"],
                      ["QN CLK rising_edge rise_transition", "5", "0.72"]]
+
+
+# the scan flop against its kit groups
+
+SCAN = "SDFHx1_ASAP7_75t_R"
+MERGED_CONSTRAINT = ("agree within 2% or 1 ps (whichever is larger) and are merged, so the largest is written "
+                     "without when")
+
+
+def scan_rows(scan_cells, scan_flop, written=None):
+    return compare_cell(scan_cells["SDFHx1"], scan_flop, read_arcs(LIBERTY, "SDFHx1"), written)
+
+
+def scan_written(tmp_path, source: str, old: str = "", new: str = "") -> list:
+    text = (WRITTEN / source).read_text()
+    if old:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / source
+    path.write_text(text)
+    return read_arcs(path, "SDFHx1")
+
+
+def test_scan_rows_each_have_a_reason(scan_cells, scan_flop):
+    rows = scan_rows(scan_cells, scan_flop, read_arcs(WRITTEN / "sdfh_merged.lib", "SDFHx1"))
+    assert len(rows) == 20
+    assert all(result for _, _, result in rows)
+    same = sorted((ours.pin, ours.timing_type) for ours, theirs, result in rows if result == "same")
+    assert same == [("D", "hold_rising"), ("D", "setup_rising"), ("QN", "rising_edge"), ("SE", "hold_rising"),
+                    ("SE", "setup_rising"), ("SI", "hold_rising"), ("SI", "setup_rising")]
+
+    # every kit when-group of the data, select and scan pins stands against the merged group
+    merged = [(theirs, result) for ours, theirs, result in rows if ours is None]
+    assert sorted((theirs.pin, theirs.timing_type) for theirs, _ in merged) == sorted(
+        (pin, kind) for pin in ("D", "SE", "SI") for kind in ("setup_rising", "hold_rising") for _ in range(2))
+    for theirs, result in merged:
+        assert result.startswith("the flow runs every side-input group in ngspice at the four corner entries")
+        assert f"The fall and rise groups {MERGED_CONSTRAINT}" in result
+        assert arc_fields(None, theirs, result)[4:6] == ("(absent)", theirs.when)
+
+    pulse = [result for ours, _, result in rows if ours is not None and ours.timing_type == "min_pulse_width"]
+    assert len(pulse) == 1
+    assert pulse[0].startswith("kit splits by when (") and "splits the pulse width by the next state" in pulse[0]
+
+
+def test_scan_rows_from_discovery_name_both_outcomes(scan_cells, scan_flop):
+    rows = scan_rows(scan_cells, scan_flop)
+    assert len(rows) == 20
+    left = [result for ours, _, result in rows if ours is None]
+    assert len(left) == 12
+    assert all("merges the groups of an edge when they agree within 2% or 1 ps" in result
+               and "or else keeps them apart and writes each with its own when" in result for result in left)
+
+
+def test_scan_rows_of_groups_kept_apart(scan_cells, scan_flop):
+    rows = scan_rows(scan_cells, scan_flop, read_arcs(WRITTEN / "sdfh_split.lib", "SDFHx1"))
+    assert len(rows) == 24
+    assert all(result for _, _, result in rows)
+    data = [(ours.when or "-", theirs.when or "-", result) for ours, theirs, result in rows if ours and ours.pin == "D"]
+    assert sorted(data) == sorted([("-", "-", "same"), ("SI & !SE", "(!SE * SI)", "same"),
+                                   ("!SI & !SE", "(!SE * !SI)", "same")] * 2)
+
+    # the rise of QN kept apart under whens that the kit does not write, the fall merged
+    apart = [(ours, theirs, result) for ours, theirs, result in rows if ours and ours.pin == "QN" and ours.when]
+    assert len(apart) == 4
+    for ours, theirs, result in apart:
+        assert theirs is None and arc_fields(ours, theirs, result)[4:6] == (ours.when, "(absent)")
+        assert result.startswith("the kit writes no group under this when. The flow runs every side-input group")
+        assert "The fall groups agree within 2% and are merged, so the slowest is written without when" in result
+        assert "The rise groups differ by more than 2% and are kept apart, each written with its own when (" in result
+
+
+@pytest.mark.parametrize("when, same", [
+    ("SI & !SE", True), ("!SE & SI", True), ("(SI) * (!SE)", True), ("!(!SI | SE)", True),
+    ("SI & SE", False), ("SI | !SE", False),
+])
+def test_scan_when_compared_by_truth_table(tmp_path, scan_cells, scan_flop, when, same):
+    text = (WRITTEN / "sdfh_split.lib").read_text()
+    assert text.count('when : "SI & !SE";') == 2
+    path = tmp_path / "written.lib"
+    path.write_text(text.replace('when : "SI & !SE";', f'when : "{when}";'))
+    rows = scan_rows(scan_cells, scan_flop, read_arcs(path, "SDFHx1"))
+    setup = [(ours.when if ours else "(absent)", theirs.when if theirs else "(absent)", result)
+             for ours, theirs, result in rows
+             if (ours or theirs).pin == "D" and (ours or theirs).timing_type == "setup_rising"]
+    if same:
+        assert (when, "(!SE * SI)", "same") in setup
+        assert len(setup) == 3
+    else:
+        kit_left = [result for ours, theirs, result in setup if ours == "(absent)"]
+        assert len(kit_left) == 1 and "are kept apart, each written with its own when" in kit_left[0]
+        assert [result for ours, _, result in setup if ours == when][0].startswith(
+            "the kit writes no group under this when.")
+        assert len(setup) == 4
+
+
+def test_garbled_when_of_a_written_group_fails(tmp_path, scan_cells, scan_flop):
+    written = scan_written(tmp_path, "sdfh_split.lib", 'when : "D & SE & !SI";', 'when : "D & (SE";')
+    with pytest.raises(HeldaError, match=re.escape(f"{SCAN} pin QN timing group of CLK rising_edge: when 'D & (SE' "
+                                                   "does not parse")):
+        scan_rows(scan_cells, scan_flop, written)
+
+
+def test_scan_group_that_times_one_edge_of_a_kit_group(tmp_path, scan_cells, scan_flop):
+    old = ('        when : "SI & !SE";\n        rise_constraint (scalar) { values ("12"); }\n'
+           '        fall_constraint (scalar) { values ("9"); }\n')
+    written = scan_written(tmp_path, "sdfh_split.lib", old, old.split("        fall_constraint")[0])
+    rows = scan_rows(scan_cells, scan_flop, written)
+    result = [result for ours, theirs, result in rows if ours and ours.when == "SI & !SE"
+              and ours.timing_type == "setup_rising"]
+    assert result[0].startswith("same when, but HELDA times only the rise under it. The flow runs")
+
+
+def scan_config(tmp_path) -> Path:
+    config = tmp_path / "scan.toml"
+    config.write_text('kit = "asap7"\nlibrary = "helda_scan"\ncells = ["SDFHx1"]\n\n'
+                      '[[corner]]\nname = "tt"\nprocess = "TT"\nvdd = 0.70\ntemp = 25\n')
+    return config
+
+
+D_HOLD = '''        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("-3"); }
+        fall_constraint (scalar) { values ("-5"); }
+'''
+QN_FALL = '''        cell_fall (scalar) { values ("29"); }
+        fall_transition (scalar) { values ("12"); }
+'''
+
+
+@pytest.mark.parametrize("source, old, new, missing", [
+    ("sdfh_merged.lib", None, None, None),
+    ("sdfh_split.lib", None, None, None),
+    ("sdfh_merged.lib", D_HOLD, D_HOLD.replace('        fall_constraint (scalar) { values ("-5"); }\n', ""),
+     "D CLK hold_rising fall"),
+    # the groups under when still time the fall of D
+    ("sdfh_split.lib", D_HOLD, D_HOLD.replace('        fall_constraint (scalar) { values ("-5"); }\n', ""), None),
+    ("sdfh_merged.lib", QN_FALL, "", "QN CLK rising_edge fall"),
+    # the groups under when time only the rise of QN
+    ("sdfh_split.lib", QN_FALL, "", "QN CLK rising_edge fall"),
+], ids=["merged", "split", "merged-no-data-hold-fall", "split-data-hold-fall-under-when", "merged-no-output-fall",
+        "split-output-fall-under-when-of-rise-only"])
+def test_scan_written_library_against_the_kit_edges(tmp_path, capsys, source, old, new, missing):
+    text = (WRITTEN / source).read_text()
+    if old:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    build = written_build(tmp_path, WRITTEN / source, "helda_scan", text)
+    out = tmp_path / "arcs.md"
+    code = cli.main(["compare", str(scan_config(tmp_path)), "--build", str(build), "--out", str(out)])
+    err = capsys.readouterr().err.splitlines()
+    report = out.read_text()
+    if missing is None:
+        assert (code, err) == (0, [])
+        assert f"| {SCAN} | 16 | 16 | none |" in report
+    else:
+        assert code == 1
+        assert err == [f"helda: {SCAN}: the written library does not time the kit's edge {missing}"]
+        assert f"| {SCAN} | 16 | 15 | `{missing}` |" in report
+    if source == "sdfh_merged.lib":
+        assert f"| D | CLK | setup_rising | - | (absent) | (!SE * SI) | the flow runs every side-input group" in report
+
+
+# the solver against the summary of a cell with side-input groups
+
+SUMMARY = Path("build/reports/characterise_tt.json")
+
+
+def scan_summary(arcs, split=(), held=None) -> tuple[dict, list]:
+    """Table names and merge records as the flow writes them, for the edges given as split by when and
+    the held (slowest or largest) group of each, 0 unless given."""
+    held = held or {}
+    tables, merges = {}, []
+    for arc in arcs:
+        label = f"{arc.pin} {arc.related_pin} {arc.timing_type}"
+        delay = arc.timing_sense is not None
+        for edge in sorted(arc.sequences):
+            suffixes = (f"cell_{edge}", f"{edge}_transition") if delay else (f"{edge}_constraint",)
+            count = len(arc.groups(edge))
+            slowest = held.get((label, edge), 0)
+            if arc.grouped(edge) or (delay and count > 1):
+                merges.append({"arc": f"{label} {edge}", "quantity": "delay" if delay else "constraint",
+                               "groups": [f"group {n}" for n in range(count)], "slowest": slowest,
+                               "merged": (label, edge) not in split})
+            names = []
+            if (label, edge) not in split or delay:
+                names += [f"{label} {suffix}" for suffix in suffixes]
+            if (label, edge) in split:
+                names += [f"{label} when {group_when(arc, edge, group)} {suffix}" for group in range(count)
+                          if not (delay and group == slowest) for suffix in suffixes]
+            tables.update({name: {"name": name} for name in names})
+    return tables, merges
+
+
+SPLIT = {("QN CLK rising_edge", "rise"), ("D CLK setup_rising", "rise"), ("D CLK setup_rising", "fall")}
+
+
+def arc_named(arcs, pin, timing_type):
+    return next(arc for arc in arcs if (arc.pin, arc.timing_type) == (pin, timing_type))
+
+
+@pytest.mark.parametrize("held_qn, held_d", [(0, 1), (3, 0)])
+def test_solver_plan_compares_each_group_for_its_own(scan_flop, held_qn, held_d):
+    arcs = discover(scan_flop)
+    held = {("QN CLK rising_edge", "rise"): held_qn, ("D CLK setup_rising", "rise"): held_d,
+            ("D CLK setup_rising", "fall"): 1 - held_d}
+    tables, merges = scan_summary(arcs, SPLIT, held)
+    plan = solver_plan(arcs, tables, merges, SCAN, SUMMARY)
+    groups = {(item.label, item.edge): item.group for item in plan}
+
+    # the rise of QN: the held group without when, every other under its own
+    flop = arc_named(arcs, "QN", "rising_edge")
+    assert groups[("QN CLK rising_edge", "rise")] == held_qn
+    for group in range(4):
+        label = f"QN CLK rising_edge when {group_when(flop, 'rise', group)}"
+        assert groups.get((label, "rise")) == (None if group == held_qn else group)
+    assert groups[("QN CLK rising_edge", "fall")] == 0
+
+    # the data setup: every group under its own when, none without
+    setup = arc_named(arcs, "D", "setup_rising")
+    for edge in ("rise", "fall"):
+        assert ("D CLK setup_rising", edge) not in groups
+        for group in range(2):
+            assert groups[(f"D CLK setup_rising when {group_when(setup, edge, group)}", edge)] == group
+    assert groups[("SE CLK hold_rising", "fall")] == 0
+    assert groups[("CLK CLK min_pulse_width", "rise")] is None
+
+    compared = {item.table for item in plan if item.table} | {
+        f"{item.label} {suffix}" for item in plan if item.table is None
+        for suffix in (f"cell_{item.edge}", f"{item.edge}_transition")}
+    assert compared == set(tables)
+
+
+def test_solver_plan_reads_a_when_in_another_literal_order(scan_flop):
+    arcs = discover(scan_flop)
+    tables, merges = scan_summary(arcs, SPLIT)
+    assert tables.pop("D CLK setup_rising when !SE & SI rise_constraint")
+    tables["D CLK setup_rising when SI & !SE rise_constraint"] = {}
+    plan = solver_plan(arcs, tables, merges, SCAN, SUMMARY)
+    setup = arc_named(arcs, "D", "setup_rising")
+    item = next(item for item in plan if item.table == "D CLK setup_rising when SI & !SE rise_constraint")
+    assert group_when(setup, "rise", item.group) == "!SE & SI"
+
+
+def renamed(old, new):
+    def change(tables, merges):
+        assert tables.pop(old)
+        tables[new] = {}
+    return change
+
+
+def removed(name):
+    def change(tables, merges):
+        assert tables.pop(name)
+    return change
+
+
+def added(name):
+    def change(tables, merges):
+        assert name not in tables
+        tables[name] = {}
+    return change
+
+
+def merge_record(label, **fields):
+    def change(tables, merges):
+        record = next(merge for merge in merges if merge["arc"] == label)
+        if fields:
+            record.update(fields)
+        else:
+            merges.remove(record)
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (renamed("D CLK setup_rising when !SE & SI rise_constraint", "D CLK setup_rising when SE & SI rise_constraint"),
+     "table D CLK setup_rising when SE & SI rise_constraint names no side-input group of D CLK setup_rising rise"),
+    (renamed("D CLK setup_rising when !SE & SI rise_constraint", "D CLK setup_rising when !SE & (SI rise_constraint"),
+     "table D CLK setup_rising when !SE & (SI rise_constraint: logic"),
+    (added("D CLK setup_rising when SI & !SE rise_constraint"), "are both group 2 of D CLK setup_rising rise"),
+    (added("CLK CLK min_pulse_width when D rise_constraint"),
+     "has a when, but CLK CLK min_pulse_width rise has no side-input groups"),
+    (added("QN CLK falling_edge cell_rise"), "table QN CLK falling_edge cell_rise matches no discovered arc"),
+    (removed("D CLK setup_rising when !SE & SI rise_constraint"), "D CLK setup_rising rise is split by when, but "
+                                                                  "group 2 has no table"),
+    (removed("D CLK setup_rising when !SE & !SI fall_constraint"), "D CLK setup_rising fall is split by when, but "
+                                                                   "group 1 has no table"),
+    (removed("QN CLK rising_edge when D & SE & !SI rise_transition"),
+     "has QN CLK rising_edge when D & SE & !SI cell_rise but no QN CLK rising_edge when D & SE & !SI rise_transition"),
+    (removed("SE CLK hold_rising fall_constraint"), f"has no table {SCAN} SE CLK hold_rising fall_constraint"),
+    (merge_record("QN CLK rising_edge rise"), "has no merge records of QN CLK rising_edge rise"),
+    (merge_record("SE CLK setup_rising fall"), "has no merge records of SE CLK setup_rising fall"),
+    (merge_record("QN CLK rising_edge rise", groups=["a", "b", "c"]), "does not name one of its 4 groups"),
+    (merge_record("QN CLK rising_edge rise", slowest=4), "does not name one of its 4 groups"),
+    (merge_record("QN CLK rising_edge rise", slowest=True), "does not name one of its 4 groups"),
+])
+def test_solver_plan_fails_on_a_table_it_cannot_place(scan_flop, change, message):
+    arcs = discover(scan_flop)
+    tables, merges = scan_summary(arcs, SPLIT)
+    solver_plan(arcs, dict(tables), [dict(merge) for merge in merges], SCAN, SUMMARY)
+    change(tables, merges)
+    with pytest.raises(HeldaError, match=re.escape(message)):
+        solver_plan(arcs, tables, merges, SCAN, SUMMARY)
+
+
+def test_garbled_merges_fail():
+    summary = {"cells": {SCAN: {"tables": [], "merges": {"arc": "QN CLK rising_edge rise"}}}}
+    with pytest.raises(HeldaError, match=f"the merges of {SCAN} are not a list of records"):
+        summary_merges(summary, SCAN, SUMMARY)
+    assert summary_merges({"cells": {SCAN: {"tables": []}}}, SCAN, SUMMARY) == []
+
+
+class GroupJob:
+    """Just enough of a cell job for the solver figure of one constraint entry: each group passes
+    from its own offset on."""
+
+    def __init__(self, passing_from):
+        self.circuit = SimpleNamespace(name=SCAN)
+        self.solver = object()
+        self.passing_from = passing_from
+        self.asked = []
+
+    def probers(self, arc, edge, runner, group=None):
+        assert runner is self.solver
+        self.asked.append(group)
+        return [group]
+
+    def entry_probe(self, probers, pulse, x1, x2, counted=True):
+        assert not counted and not pulse
+        start = self.passing_from[probers[0]] + x1 / 100
+        return lambda offset: Probe(offset, offset >= start)
+
+    def solver_entry(self, arc, edge, x1, x2):
+        return -99.0, 0
+
+
+@pytest.mark.parametrize("passing_from", [(12.0, 7.0), (7.0, 12.0)])
+def test_solver_constraint_figure_is_of_its_own_group(scan_flop, passing_from):
+    setup = arc_named(discover(scan_flop), "D", "setup_rising")
+    for group in (0, 1):
+        job = GroupJob(passing_from)
+        row, = compare._constraint_row(job, setup, "rise", group, "D CLK setup_rising when X rise_constraint",
+                                       "setup", 40, 5, passing_from[group], "table entry")
+        assert job.asked == [group]
+        assert row.solver == pytest.approx(passing_from[group] + 0.4, abs=0.1)
+        assert row.table == "D CLK setup_rising when X rise_constraint"
+    assert compare.solver_entry(GroupJob(passing_from), setup, "rise", None, 40, 5) == -99.0
+
+
+def test_solver_delay_rows_run_their_own_group(scan_flop):
+    flop = arc_named(discover(scan_flop), "QN", "rising_edge")
+    built_for = []
+
+    class Built:
+        def request(self, name):
+            return name
+
+        def read(self, result):
+            return SimpleNamespace(delay_ps=result, slew_ps=result / 2)
+
+    def build(sequence, **kw):
+        built_for.append(sequence)
+        return Built()
+
+    job = SimpleNamespace(build=build, corner=SimpleNamespace(vdd=0.7), circuit=SimpleNamespace(name=SCAN),
+                          runner=SimpleNamespace(run=lambda request: 30.0),
+                          solver=SimpleNamespace(run=lambda request: 30.5))
+    label = f"QN CLK rising_edge when {group_when(flop, 'rise', 2)}"
+    rows = compare._delay_rows(job, flop, "rise", 2, label, 5, 0.72, "run_1")
+    assert built_for == [flop.groups("rise")[2]]
+    assert [(row.table, row.ngspice, row.solver) for row in rows] == [
+        (f"{label} cell_rise", 30.0, 30.5), (f"{label} rise_transition", 15.0, 15.25)]

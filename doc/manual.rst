@@ -1,7 +1,7 @@
 HELDA reference manual
 ======================
 
-HELDA reads the SPICE netlist of a sequential standard cell, recognises what it stores and how its pins act on it, finds the timing arcs and the input sequences that sensitise them, measures every arc in ngspice, and writes a Liberty library per corner. This release covers DFFHQNx1, DHLx1, DLLx1 and ICGx1 of the ASAP7 R flavour at the tt corner, of which the CI sample holds the first two. Everything the architecture names and this release lacks is listed in ``signoff/pending``.
+HELDA reads the SPICE netlist of a sequential standard cell, recognises what it stores and how its pins act on it, finds the timing arcs and the input sequences that sensitise them, measures every arc in ngspice, and writes a Liberty library per corner. This release covers DFFHQNx1, DHLx1, DLLx1, ICGx1 and SDFHx1 of the ASAP7 R flavour at the tt corner, of which the CI sample holds the first two. Everything the architecture names and this release lacks is listed in ``signoff/pending``.
 
 Flow
 ----

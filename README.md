@@ -1,6 +1,6 @@
 # HELDA
 
-HELDA reads the transistor netlist of a flip-flop, latch or clock gate, finds what the cell stores and which timing arcs its pins have, characterises those arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The library holds DFFHQNx1, DHLx1, DLLx1 and ICGx1 of the ASAP7 R flavour at the tt corner (TT models, 0.70 V, 25 °C), and the CI sample holds the first two. The design is in `doc/` and the open items are in `signoff/pending`.
+HELDA reads the transistor netlist of a flip-flop, latch or clock gate, finds what the cell stores and which timing arcs its pins have, characterises those arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The library holds DFFHQNx1, DHLx1, DLLx1, ICGx1 and SDFHx1 of the ASAP7 R flavour at the tt corner (TT models, 0.70 V, 25 °C), and the CI sample holds the first two. The design is in `doc/` and the open items are in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -43,5 +43,5 @@ HELDA also installs on its own with `pip install .` from the checkout, or from a
 | `make bench` | times the solver against ngspice and counts ngspice runs per constraint entry with and without solver brackets in `build/bench/`. Its report names the commit and date of the run and is copied to `reports/bench.md`, which `make samples` appends to `reports/budget.md` |
 | `make library` | every built cell of `config/asap7_seq_r.toml` at tt into `build/library/lib/tt/` (`LIBRARY_CORNER=NAME` for another corner) |
 | `make library-signoff` | `signoff run signoff/helda_library.toml` on that library, then `helda library-report`, which records the run's date, commit, checks and median error against the kit in `reports/library.md` |
-| `make library-reports` | copies the library to `samples/library/`, renews `reports/accuracy.md`, `reports/paths.md`, `reports/arcs_vs_kit.md` and `reports/solver_vs_ngspice.md` from it and writes the Verilog models of DLLx1 and ICGx1 |
+| `make library-reports` | copies the library to `samples/library/`, renews `reports/accuracy.md`, `reports/paths.md`, `reports/arcs_vs_kit.md` and `reports/solver_vs_ngspice.md` from it and writes the Verilog models of DLLx1, ICGx1 and SDFHx1 |
 | `helda power [LIBERTY]`, `make power` | synthesises the ORFS design gcd with every flip-flop on DFFHQNx1 and compares its `report_power` in OpenSTA with the kit's sequential library and with a HELDA library (default `samples/`); `make power` copies the report to `reports/power.md` |

@@ -20,8 +20,8 @@ module DFFHQNx1_ASAP7_75t_R (CLK, D, QN);
 
   specify
     (posedge CLK => (QN : D)) = (0.0667194, 0.0668136);
-    $setuphold(posedge CLK, posedge D, 0.00999442, -0.00499791);
-    $setuphold(posedge CLK, negedge D, 0.00118363, 0.0123124);
+    $setuphold(posedge CLK, posedge D, 0.00999286, -0.0049979);
+    $setuphold(posedge CLK, negedge D, 0.00117761, 0.0123124);
     $width(posedge CLK, 0.0374564);
     $width(negedge CLK, 0.0285045);
   endspecify

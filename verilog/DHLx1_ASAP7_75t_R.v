@@ -23,8 +23,8 @@ module DHLx1_ASAP7_75t_R (CLK, D, Q);
   specify
     (posedge CLK => (Q : D)) = (0.0521612, 0.0487579);
     (D => Q) = (0.0359952, 0.0389566);
-    $setuphold(negedge CLK, posedge D, -0.00085913, 0.00445195);
-    $setuphold(negedge CLK, negedge D, 0.0140775, -0.00936133);
+    $setuphold(negedge CLK, posedge D, -0.000859135, 0.00445195);
+    $setuphold(negedge CLK, negedge D, 0.0140944, -0.00936133);
     $width(posedge CLK, 0.0270498);
   endspecify
 

@@ -1,27 +1,27 @@
 # Budget of config/ci_sample.toml at tt
 
-Made by `helda characterise config/ci_sample.toml` with 5 workers.
+Made by `helda characterise config/ci_sample.toml` with 3 workers.
 
 | figure | value |
 |---|---|
-| ngspice runs started by this command, reruns included | 4858 |
+| ngspice runs started by this command, reruns included | 4876 |
 | results reused from earlier commands | 0 |
-| cap of the configuration | 6000 |
-| runs that needed a rerun | 90 |
-| accepted time points of the runs started by this command | 1901261 |
-| ngspice CPU seconds | 3887 |
-| wall seconds | 574 |
+| cap of the configuration | 5300 |
+| runs that needed a rerun | 96 |
+| accepted time points of the runs started by this command | 1863243 |
+| ngspice CPU seconds | 7108 |
+| wall seconds | 1846 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 28 | 0.46 |
-| constraint | 3522 | 0.55 |
-| delay | 553 | 0.67 |
+| capacitance | 28 | 0.34 |
+| constraint | 3538 | 1.47 |
+| delay | 553 | 1.22 |
 | leakage | 28 | 0.10 |
-| power | 154 | 2.09 |
-| pulse | 573 | 0.53 |
+| power | 154 | 0.73 |
+| pulse | 575 | 1.03 |
 
-Constraint and pulse-width entries took 6.65 ngspice runs each on average in their first fill (2748 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
+Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2760 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 
 | table | ngspice runs | first fill | first bracket | solver runs |
 |---|---|---|---|---|
@@ -29,12 +29,12 @@ Constraint and pulse-width entries took 6.65 ngspice runs each on average in the
 | DFFHQNx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 184 | 58 | 0 | 24 |
 | DFFHQNx1_ASAP7_75t_R D CLK hold_rising fall_constraint | 414 | 298 | 0 | 13 |
 | DFFHQNx1_ASAP7_75t_R D CLK hold_rising rise_constraint | 433 | 321 | 0 | 13 |
-| DFFHQNx1_ASAP7_75t_R D CLK setup_rising fall_constraint | 446 | 328 | 0 | 13 |
-| DFFHQNx1_ASAP7_75t_R D CLK setup_rising rise_constraint | 427 | 315 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK setup_rising fall_constraint | 454 | 336 | 0 | 13 |
+| DFFHQNx1_ASAP7_75t_R D CLK setup_rising rise_constraint | 428 | 316 | 0 | 13 |
 | DHLx1_ASAP7_75t_R CLK CLK min_pulse_width rise_constraint | 202 | 63 | 0 | 24 |
 | DHLx1_ASAP7_75t_R D CLK hold_falling fall_constraint | 409 | 313 | 0 | 12 |
 | DHLx1_ASAP7_75t_R D CLK hold_falling rise_constraint | 428 | 332 | 0 | 12 |
-| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 449 | 337 | 0 | 13 |
+| DHLx1_ASAP7_75t_R D CLK setup_falling fall_constraint | 452 | 340 | 0 | 13 |
 | DHLx1_ASAP7_75t_R D CLK setup_falling rise_constraint | 438 | 326 | 0 | 13 |
 
 | cell | solver runs that screened its arcs | arcs dropped by the solver |

@@ -55,8 +55,9 @@ library-reports: $(LIBRARY_LIB)
 	$(HELDA) paths $(LIBRARY_LIB) --build $(LIBRARY_BUILD)
 	cp $(LIBRARY_BUILD)/reports/paths.md reports/paths.md
 	$(HELDA) compare config/asap7_seq_r.toml --build $(LIBRARY_BUILD)
-	$(HELDA) compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 --config config/asap7_seq_r.toml --build $(LIBRARY_BUILD)
-	$(HELDA) verilog samples/library/helda_asap7_seq_rvt_tt.lib --cell DLLx1_ASAP7_75t_R --cell ICGx1_ASAP7_75t_R
+	$(HELDA) compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1 --config config/asap7_seq_r.toml --build $(LIBRARY_BUILD)
+	$(HELDA) verilog samples/library/helda_asap7_seq_rvt_tt.lib --cell DLLx1_ASAP7_75t_R --cell ICGx1_ASAP7_75t_R \
+		--cell SDFHx1_ASAP7_75t_R
 
 bench: venv
 	$(HELDA) bench config/ci_sample.toml

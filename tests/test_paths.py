@@ -6,12 +6,13 @@ from liberty.parser import parse_liberty
 
 from helda.checks import paths
 from helda.checks.paths import (
-    CLOCK_SLEW_PS, DATA_SLEW_PS, EXTRA_LOAD_FF, GATED_PATH, LATCH_PATH, PathFigure, check_corner,
-    check_swing, compare, held_designs, judge, parse_gating, parse_sta, path_deck, render, run_gated_sta,
-    run_paths, run_sta, worst)
+    CLOCK_SLEW_PS, DATA_SLEW_PS, EXTRA_LOAD_FF, GATED_PATH, LATCH_PATH, SCAN_PATH, PathFigure, check_corner,
+    check_swing, compare, held_designs, judge, missing_cells, parse_gating, parse_sta, path_deck, render,
+    run_gated_sta, run_paths, run_scan_sta, run_sta, worst)
 from helda.interp import lookup
 from helda.model import HeldaError
 from helda.netlist import kit_paths, read_cells
+from helda.recognition.logic import Expr
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -20,6 +21,7 @@ GATED_LIBRARY = ROOT / "samples" / "library" / "helda_asap7_seq_rvt_tt.lib"
 HAND_TOLERANCE_PS = 0.05
 WORKERS = 3
 GATE = "ICGx1_ASAP7_75t_R"
+SCAN = "SDFHx1_ASAP7_75t_R"
 
 STA_TEXT = """\
 arrival real rise 74.02
@@ -52,6 +54,24 @@ def gated_library():
     if not GATED_LIBRARY.is_file():
         pytest.fail(f"{GATED_LIBRARY.relative_to(ROOT)} is missing: the library with ICGx1 is not committed")
     return GATED_LIBRARY
+
+
+def scan_library():
+    lib = gated_library()
+    if missing_cells(SCAN_PATH, lib):
+        pytest.fail(f"{lib.relative_to(ROOT)} holds no {SCAN}: the scan shift path needs the library sample "
+                    f"with SDFHx1")
+    return lib
+
+
+def without_scan(tmp_path):
+    """The library sample as it was before SDFHx1, whether or not the sample holds it."""
+    text = gated_library().read_text()
+    if f"cell ({SCAN})" in text:
+        text = without_cell(text, SCAN)
+    lib = tmp_path / "noscan.lib"
+    lib.write_text(text)
+    return lib
 
 
 def group_end(text, start):
@@ -153,20 +173,35 @@ def test_missing_figures_fail():
 def test_report_sections_follow_the_designs():
     latch = compare(arrivals([74.0, 76.5, 111.7, 113.7]), arrivals([75.0, 77.0, 110.0, 112.0]))
     gated = compare(arrivals([64.3, 63.4, 100.9, 100.1]), arrivals([63.8, 62.8, 100.8, 99.9]), GATED_PATH.name)
+    scan = compare(arrivals([60.0, 58.0, 90.0, 86.4]), arrivals([59.0, 59.0, 88.0, 90.0]), SCAN_PATH.name)
     gating = parse_gating(GATING_TEXT)
     texts = [render(figures, "helda paths x.lib", gating=checks)
-             for figures, checks in ((latch + gated, gating), (gated[::-1] + latch, gating[::-1]))]
+             for figures, checks in ((latch + gated + scan, gating), (scan[::-1] + gated[::-1] + latch, gating[::-1]))]
     assert texts[0] == texts[1]
 
     text = texts[0]
     assert text.index("## Latch path") < text.index("| real | rise | 74.00") < text.index("## Gated clock path") \
-        < text.index("| real | rise | 64.30") < text.index("| setup | rise | 44.95 |")
+        < text.index("| real | rise | 64.30") < text.index("| setup | rise | 44.95 |") \
+        < text.index("## Scan shift path") < text.index("| real | rise | 60.00") \
+        < text.index("| loaded | fall | 86.40 | 90.00 | -4.00 | yes |")
+    assert "The extra load of the loaded case is on launch_qn." in text[text.index("## Scan shift path"):]
     rows = [line for line in text.splitlines() if line.startswith(("| setup", "| hold"))]
     assert rows == ["| setup | rise | 44.95 |", "| setup | fall | 35.65 |",
                     "| hold | rise | -21.59 |", "| hold | fall | -23.27 |"]
 
     alone = render(latch, "helda paths x.lib")
-    assert "## Latch path" in alone and "Gated" not in alone and "| setup" not in alone
+    assert "## Latch path" in alone and "Gated" not in alone and "| setup" not in alone and "Scan" not in alone
+    assert "not timed" not in alone
+
+
+def test_report_names_the_designs_left_out():
+    latch = compare(arrivals([74.0, 76.5, 111.7, 113.7]), arrivals([75.0, 77.0, 110.0, 112.0]))
+    left_out = [(GATED_PATH, [GATE]), (SCAN_PATH, [SCAN])]
+    text = render(latch, "helda paths x.lib", left_out=left_out)
+    assert "The library holds no ICGx1, so the gated clock path is not timed. The library holds no SDFHx1, " \
+           "so the scan shift path is not timed." in text
+    assert text.index("not timed") < text.index("## Latch path")
+    assert "## Scan shift path" not in text
 
 
 def test_report_rows_follow_path_and_edge():
@@ -228,6 +263,8 @@ def test_missing_library_fails(tmp_path):
     with pytest.raises(HeldaError, match="not found"):
         run_sta(tmp_path / "none.lib", tmp_path / "sta")
     with pytest.raises(HeldaError, match="not found"):
+        run_scan_sta(tmp_path / "none.lib", tmp_path / "sta")
+    with pytest.raises(HeldaError, match="not found"):
         run_paths(tmp_path / "none.lib", tmp_path)
 
 
@@ -236,11 +273,23 @@ def test_garbled_library_fails(tmp_path):
         run_sta(CASES / "garbled.lib", tmp_path / "sta")
     with pytest.raises(HeldaError, match="OpenSTA"):
         run_gated_sta(CASES / "garbled.lib", tmp_path / "gated")
+    with pytest.raises(HeldaError, match="OpenSTA"):
+        run_scan_sta(CASES / "garbled_scan.lib", tmp_path / "scan")
+
+
+def test_library_without_scan_cell_fails(tmp_path):
+    with pytest.raises(HeldaError, match=f"holds no {SCAN}, so the scan shift path cannot be timed"):
+        run_scan_sta(library(), tmp_path / "sta")
+    with pytest.raises(HeldaError, match=f"holds no {SCAN}"):
+        run_scan_sta(CASES / "garbled.lib", tmp_path / "sta")
+    assert not (tmp_path / "sta" / "sta.log").exists()
 
 
 def test_missing_sta_fails(tmp_path):
     with pytest.raises(HeldaError, match="was not found on PATH"):
         run_sta(CASES / "garbled.lib", tmp_path / "sta", sta="helda-no-such-sta")
+    with pytest.raises(HeldaError, match="was not found on PATH"):
+        run_scan_sta(CASES / "garbled_scan.lib", tmp_path / "scan", sta="helda-no-such-sta")
 
 
 def test_wrong_corner_fails():
@@ -295,6 +344,28 @@ def test_gated_deck():
     assert "targ v(launch_qn) val=0.35 fall=1" in loaded
 
 
+def test_scan_deck():
+    kit = kit_paths()
+    circuits = read_cells(kit.netlist, ["SDFHx1"])
+    rise = path_deck(circuits, kit.model("TT"), "real", "rise", design=SCAN_PATH)
+    loaded = path_deck(circuits, kit.model("TT"), "loaded", "fall", design=SCAN_PATH)
+
+    assert rise.splitlines()[0] == "HELDA timed path scan real rise"
+    assert "Xlaunch 0 vdd clk se 0 si launch_qn SDFHx1_ASAP7_75t_R" in rise
+    assert "Xcapture 0 vdd clk se 0 launch_qn out SDFHx1_ASAP7_75t_R" in rise
+    assert "VSE se 0 'vdd'" in rise and "VHOLD" not in rise and "VENA" not in rise
+    assert rise.count(".subckt SDFHx1_ASAP7_75t_R ") == 1 and ".subckt DFFHQNx1_ASAP7_75t_R" not in rise
+    assert "CEXTRA" not in rise
+    assert f"CEXTRA launch_qn 0 {EXTRA_LOAD_FF:g}f" in loaded
+
+    # the launch flop shifts SI, so the data source drives si and no d
+    assert "Vsi si 0 pwl(0.0000p 0.7" in rise
+    assert "Vsi si 0 pwl(0.0000p 0 " in loaded
+    assert "Vd d" not in rise
+    assert "targ v(launch_qn) val=0.35 rise=1" in rise
+    assert "targ v(launch_qn) val=0.35 fall=1" in loaded
+
+
 @pytest.mark.parametrize("edge, before, final, passes", [
     ("rise", 0.069, 0.631, True),
     ("rise", 0.071, 0.631, False),
@@ -323,6 +394,7 @@ def test_paths_within_limit(tmp_path):
     assert len(report.figures) == 4
     assert all(figure.within for figure in report.figures)
     assert text.count("| yes |") == 4
+    assert "so the gated clock path is not timed" in text and "so the scan shift path is not timed" in text
 
 
 def _cell(parsed, name):
@@ -399,20 +471,33 @@ def test_sample_runs_the_latch_path_only():
     assert held_designs(library()) == [LATCH_PATH]
 
 
-def test_gated_library_runs_both_paths():
-    assert held_designs(gated_library()) == [LATCH_PATH, GATED_PATH]
+def test_gated_library_runs_both_paths(tmp_path):
+    assert held_designs(without_scan(tmp_path)) == [LATCH_PATH, GATED_PATH]
 
 
 def test_library_without_latch_runs_the_gated_path_only(tmp_path):
     partial = tmp_path / "nolatch.lib"
-    partial.write_text(without_cell(gated_library().read_text(), "DHLx1_ASAP7_75t_R"))
+    partial.write_text(without_cell(without_scan(tmp_path).read_text(), "DHLx1_ASAP7_75t_R"))
     assert held_designs(partial) == [GATED_PATH]
+
+
+def test_scan_library_runs_every_path():
+    assert held_designs(scan_library()) == [LATCH_PATH, GATED_PATH, SCAN_PATH]
+
+
+def test_scan_cell_alone_runs_the_scan_path_only(tmp_path):
+    text = scan_library().read_text()
+    for cell in ("DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", GATE):
+        text = without_cell(text, cell)
+    partial = tmp_path / "scan.lib"
+    partial.write_text(text)
+    assert held_designs(partial) == [SCAN_PATH]
 
 
 def test_library_with_neither_set_fails(tmp_path):
     partial = tmp_path / "flop.lib"
     partial.write_text(without_cell(library().read_text(), "DHLx1_ASAP7_75t_R"))
-    with pytest.raises(HeldaError, match="holds neither DFFHQNx1 with DHLx1 nor ICGx1 with DFFHQNx1"):
+    with pytest.raises(HeldaError, match="holds neither DFFHQNx1 with DHLx1 nor ICGx1 with DFFHQNx1 nor SDFHx1,"):
         held_designs(partial)
     with pytest.raises(HeldaError, match="holds neither"):
         run_paths(partial, tmp_path / "build")
@@ -426,10 +511,11 @@ def test_library_with_neither_set_fails(tmp_path):
 # gated clock path on the library with ICGx1
 
 def test_gated_paths_within_limit(tmp_path):
-    report = run_paths(gated_library(), tmp_path, workers=WORKERS)
+    report = run_paths(without_scan(tmp_path), tmp_path, workers=WORKERS)
     text = report.path.read_text()
 
     assert len(report.figures) == 8
+    assert "The library holds no SDFHx1, so the scan shift path is not timed." in text
     assert all(figure.within for figure in report.figures)
     assert {figure.design for figure in report.figures} == {LATCH_PATH.name, GATED_PATH.name}
     assert text.count("| yes |") == 8
@@ -514,3 +600,47 @@ def test_gating_check_needs_the_clock_gate_attribute(tmp_path):
     library_path.write_text(text[:first] + cell + text[last:])
     with pytest.raises(HeldaError, match="ordinary check"):
         run_gated_sta(library_path, tmp_path / "sta")
+
+
+# scan shift path on the library with SDFHx1
+
+def test_scan_paths_within_limit(tmp_path):
+    report = run_paths(scan_library(), tmp_path, workers=WORKERS)
+    text = report.path.read_text()
+
+    assert len(report.figures) == 12
+    assert all(figure.within for figure in report.figures)
+    assert [figure.design for figure in report.figures].count(SCAN_PATH.name) == 4
+    assert text.count("| yes |") == 12
+    assert "## Scan shift path" in text and "not timed" not in text
+
+
+def _enabled(timing, levels):
+    """Whether a timing group can apply while the tied pins hold the given levels."""
+    when = timing.get("when")
+    return when is None or Expr.parse(str(when).strip('"')).restrict(levels) != Expr.const(0)
+
+
+def scan_hand_arrival(parsed, edge, extra_ff):
+    flop = _cell(parsed, SCAN)
+    qn, scan_in = _pin(flop, "QN"), _pin(flop, "SI")
+    load = _load(scan_in, edge) + extra_ff
+    tied = {"SE": 1, "D": 0}
+    found = [_lookup(parsed, timing, f"cell_{edge}", CLOCK_SLEW_PS, load) for timing in qn.get_groups("timing")
+             if str(timing.get("related_pin")).strip('"') == "CLK"
+             and str(timing.get("timing_type")) == "rising_edge" and _enabled(timing, tied)]
+    assert found, "no rising_edge arc from CLK to QN with SE high and D low"
+    return max(found)
+
+
+def test_scan_arrival_against_hand_calculation(tmp_path):
+    lib = scan_library()
+    sta = run_scan_sta(lib, tmp_path / "sta")
+    parsed = parse_liberty(lib.read_text())
+
+    hand = {(case, edge): scan_hand_arrival(parsed, edge, EXTRA_LOAD_FF if case == "loaded" else 0.0)
+            for case in paths.CASES for edge in paths.EDGES}
+    for key, value in hand.items():
+        assert sta[key] == pytest.approx(value, abs=HAND_TOLERANCE_PS), key
+    assert abs(hand[("loaded", "rise")] - hand[("real", "rise")]) > 4 * HAND_TOLERANCE_PS
+    assert abs(hand[("loaded", "fall")] - hand[("real", "fall")]) > 4 * HAND_TOLERANCE_PS

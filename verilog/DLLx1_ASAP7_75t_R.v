@@ -21,10 +21,10 @@ module DLLx1_ASAP7_75t_R (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (negedge CLK => (Q : D)) = (0.0446138, 0.0582454);
-    (D => Q) = (0.0360561, 0.0390117);
-    $setuphold(posedge CLK, posedge D, 0.0118075, -0.00842227);
-    $setuphold(posedge CLK, negedge D, 0.00390093, 0.00161523);
+    (negedge CLK => (Q : D)) = (0.0446136, 0.0582454);
+    (D => Q) = (0.0360564, 0.0390117);
+    $setuphold(posedge CLK, posedge D, 0.0118059, -0.00842227);
+    $setuphold(posedge CLK, negedge D, 0.00391076, 0.00161523);
     $width(negedge CLK, 0.0260635);
   endspecify
 

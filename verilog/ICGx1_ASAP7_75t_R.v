@@ -22,7 +22,7 @@ module ICGx1_ASAP7_75t_R (ENA, SE, CLK, GCLK);
   specify
     (CLK => GCLK) = (0.0263059, 0.0250199);
     $setuphold(posedge CLK, posedge ENA, 0.0434958, -0.0331441);
-    $setuphold(posedge CLK, negedge ENA, 0.0344723, -0.0256509);
+    $setuphold(posedge CLK, negedge ENA, 0.0344723, -0.0256562);
     $setuphold(posedge CLK, posedge SE, 0.0441358, -0.0337566);
     $setuphold(posedge CLK, negedge SE, 0.0345385, -0.0258886);
     $width(posedge CLK, 0.0200115);

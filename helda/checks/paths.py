@@ -33,6 +33,7 @@ ROLES = ("setup", "hold")
 LAUNCH_CELL = "DFFHQNx1"
 LATCH_CELL = "DHLx1"
 GATE_CELL = "ICGx1"
+SCAN_CELL = "SDFHx1"
 
 
 @dataclass(frozen=True)
@@ -47,6 +48,7 @@ class PathDesign:
     endpoint_net: str
     script: str
     description: str
+    data_net: str = "d"               # driven by the data source of the ngspice view
 
     @property
     def netlist(self) -> Path:
@@ -77,7 +79,19 @@ GATED_PATH = PathDesign(
                 "is propagated in OpenSTA, so the arrival, timed from the clock at 50% to the capture D at "
                 "50%, includes the CLK to GCLK delay of the gate.")
 
-DESIGNS = (LATCH_PATH, GATED_PATH)
+# with SE high the level of D moves the ngspice arrivals by under 0.05 ps, so D is simply tied low
+SCAN_PATH = PathDesign(
+    name="scan_path", label="scan ", title="Scan shift path", cells=(SCAN_CELL,),
+    instances=(
+        ("launch", SCAN_CELL, {"CLK": "clk", "SE": "se", "D": "0", "SI": "si", "QN": "launch_qn"}),
+        ("capture", SCAN_CELL, {"CLK": "clk", "SE": "se", "D": "0", "SI": "launch_qn", "QN": "out"}),
+    ),
+    ties=("se",), middle_net="launch_qn", endpoint_net="launch_qn", script="scan_path.tcl", data_net="si",
+    description="Two SDFHx1 shift on the same clock with SE tied high and D tied low. QN of the launch flop "
+                "drives the SI pin of the capture flop. The arrival is timed from the launch clock at 50% to "
+                "the capture SI at 50%.")
+
+DESIGNS = (LATCH_PATH, GATED_PATH, SCAN_PATH)
 
 # clock and data edges of the ngspice view, 50% points in ps
 PRECONDITION_RISE_PS = 100.0
@@ -293,6 +307,14 @@ def run_gated_sta(lib_path, folder, sta: str = "sta") -> tuple[dict, list[Gating
     return parse_sta(text), parse_gating(text)
 
 
+def run_scan_sta(lib_path, folder, sta: str = "sta") -> dict:
+    """Arrivals of every case of the scan shift path."""
+    missing = missing_cells(SCAN_PATH, lib_path)
+    if missing:
+        raise HeldaError(f"{lib_path} holds no {' or '.join(missing)}, so the scan shift path cannot be timed")
+    return parse_sta(launch_design(SCAN_PATH, lib_path, folder, sta))
+
+
 # SDF read back
 
 def parse_annotation(text: str) -> SdfReport:
@@ -400,7 +422,7 @@ def path_deck(circuits: dict[str, Circuit], model_file, case: str, edge: str,
     clock = pwl("clk", 0, [(PRECONDITION_RISE_PS, clock_ramp, 1),
                            (PRECONDITION_FALL_PS, clock_ramp, 0),
                            (LAUNCH_PS, clock_ramp, 1)], vdd)
-    data = pwl("d", data_start, [(DATA_EDGE_PS, data_ramp, 1 - data_start)], vdd)
+    data = pwl(design.data_net, data_start, [(DATA_EDGE_PS, data_ramp, 1 - data_start)], vdd)
 
     launch_start = LAUNCH_PS - clock_ramp / 2.0
     end = LAUNCH_PS + WINDOW_PS
@@ -476,10 +498,20 @@ def check_corner(lib_path, corner: Corner = CORNER) -> None:
                          f"simulated at {corner.vdd:g} V and {corner.temp:g} C")
 
 
+def library_cells(lib_path) -> set[str]:
+    return liberty_cells(read_text(lib_path, "Liberty file", errors="replace"), str(lib_path))
+
+
+def missing_cells(design: PathDesign, lib_path, names: set[str] | None = None) -> list[str]:
+    """Liberty names of the design's cells that the library lacks."""
+    names = library_cells(lib_path) if names is None else names
+    return [cell + CELL_SUFFIX for cell in design.cells if cell + CELL_SUFFIX not in names]
+
+
 def held_designs(lib_path) -> list[PathDesign]:
     """The path designs whose cells are all in the library."""
-    names = liberty_cells(read_text(lib_path, "Liberty file", errors="replace"), str(lib_path))
-    held = [design for design in DESIGNS if all(cell + CELL_SUFFIX in names for cell in design.cells)]
+    names = library_cells(lib_path)
+    held = [design for design in DESIGNS if not missing_cells(design, lib_path, names)]
     if not held:
         sets = " nor ".join(" with ".join(design.cells) for design in DESIGNS)
         raise HeldaError(f"{lib_path} holds neither {sets}, so no path can be timed")
@@ -487,7 +519,8 @@ def held_designs(lib_path) -> list[PathDesign]:
 
 
 def render(figures: list[PathFigure], command: str, annotation: SdfReport | None = None,
-           gating: list[GatingCheck] | None = None) -> str:
+           gating: list[GatingCheck] | None = None, left_out: list | None = None) -> str:
+    """The report; left_out pairs each design that was not run with the Liberty names it lacks."""
     lines = [
         "# Timed paths against ngspice",
         "",
@@ -497,6 +530,12 @@ def render(figures: list[PathFigure], command: str, annotation: SdfReport | None
         f"of the kit netlist, with a clock slew of {CLOCK_SLEW_PS:g} ps. The loaded case of a path has an "
         f"extra {EXTRA_LOAD_FF:g} fF on one net. Every arrival must be within {LIMIT_PCT:g}% of ngspice.",
     ]
+    if left_out:
+        sentences = []
+        for design, cells in left_out:
+            short = " or ".join(cell.removesuffix(CELL_SUFFIX) for cell in cells)
+            sentences.append(f"The library holds no {short}, so the {design.title.lower()} is not timed.")
+        lines += ["", " ".join(sentences)]
     names = [design.name for design in DESIGNS]
     for name in sorted({figure.design for figure in figures}, key=names.index):
         design = DESIGNS[names.index(name)]
@@ -543,6 +582,8 @@ def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
     lib_path, build_dir = existing_file(lib_path, "Liberty file"), Path(build_dir)
     check_corner(lib_path)
     designs = held_designs(lib_path)
+    names = library_cells(lib_path)
+    left_out = [(design, missing_cells(design, lib_path, names)) for design in DESIGNS if design not in designs]
 
     path = build_dir / "reports" / "paths.md"
     sdf = path.with_name(SDF_NAME)
@@ -555,13 +596,15 @@ def run_paths(lib_path, build_dir, workers: int | None = None) -> PathReport:
         sdf.unlink(missing_ok=True)
     if GATED_PATH in designs:
         sta[GATED_PATH.name], gating = run_gated_sta(lib_path, runs / "gated_sta")
+    if SCAN_PATH in designs:
+        sta[SCAN_PATH.name] = run_scan_sta(lib_path, runs / "scan_sta")
     spice = run_spice(build_dir, designs, workers)
     figures = [figure for design in designs for figure in compare(sta[design.name], spice[design.name], design.name)]
 
     command = f"helda paths {lib_path} --build {build_dir}"
     interrupt.check()
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(figures, command, annotation, gating))
+    path.write_text(render(figures, command, annotation, gating, left_out))
     interrupt.wrote(path)
 
     judge(figures)

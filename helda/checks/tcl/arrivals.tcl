@@ -1,16 +1,16 @@
-# arrivals at capture/D for both edges, printed as lines that helda paths reads
+# arrivals at the capture pin for both edges, printed as lines that helda paths reads
 
-proc report_arrivals {case format} {
+proc report_arrivals {case format {endpoint capture/D}} {
   foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_to [get_pins capture/D] -path_delay max]
+    set ends [find_timing_paths -${edge}_to [get_pins $endpoint] -path_delay max]
     if {[llength $ends] != 1} {
-      puts "Error: $case $edge has [llength $ends] paths to capture/D"
+      puts "Error: $case $edge has [llength $ends] paths to $endpoint"
       exit 1
     }
     set points [get_property [lindex $ends 0] points]
     set last [lindex $points end]
     set pin [get_full_name [get_property $last pin]]
-    if {$pin ne "capture/D"} {
+    if {$pin ne $endpoint} {
       puts "Error: $case $edge path ends at $pin"
       exit 1
     }
@@ -18,6 +18,6 @@ proc report_arrivals {case format} {
       puts "point $case $edge [get_full_name [get_property $point pin]] [get_property $point arrival]"
     }
     puts "arrival $case $edge [get_property $last arrival]"
-    report_checks -${edge}_to capture/D -path_delay max -fields {slew cap input_pins} -format $format -digits 3
+    report_checks -${edge}_to $endpoint -path_delay max -fields {slew cap input_pins} -format $format -digits 3
   }
 }

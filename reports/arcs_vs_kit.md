@@ -10,6 +10,7 @@ Every edge that the kit times (pin, related_pin, timing_type and the edge of the
 | DHLx1_ASAP7_75t_R | 9 | 9 | none |
 | DLLx1_ASAP7_75t_R | 9 | 9 | none |
 | ICGx1_ASAP7_75t_R | 12 | 12 | none |
+| SDFHx1_ASAP7_75t_R | 16 | 16 | none |
 
 ## DFFHQNx1_ASAP7_75t_R
 
@@ -56,3 +57,28 @@ Every edge that the kit times (pin, related_pin, timing_type and the edge of the
 | SE | CLK | hold_rising | - | - | - | same |
 | SE | CLK | setup_rising | - | (absent) | !ENA | HELDA times ENA and SE each with the other enable low, the only state in which it reaches the latch, and writes no when, as on a latch's data arc |
 | SE | CLK | setup_rising | - | - | - | same |
+
+## SDFHx1_ASAP7_75t_R
+
+| pin | related_pin | timing_type | timing_sense | when (HELDA) | when (kit) | result |
+|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | - | - | see result | kit splits by when ((D * SE * !SI) + (!D * SE * !SI) + (!D * !SE), (D * SE * SI) + (D * !SE) + (!D * SE * SI)); the kit splits the pulse width by the next state; HELDA times each pulse level in every state that the pulse can change and writes the worst as one group without when, because pulse widths are not yet grouped by side inputs |
+| D | CLK | hold_rising | - | !SE & !SI | (!SE * !SI) | same |
+| D | CLK | hold_rising | - | !SE & SI | (!SE * SI) | same |
+| D | CLK | hold_rising | - | - | - | same |
+| D | CLK | setup_rising | - | !SE & !SI | (!SE * !SI) | same |
+| D | CLK | setup_rising | - | !SE & SI | (!SE * SI) | same |
+| D | CLK | setup_rising | - | - | - | same |
+| QN | CLK | rising_edge | non_unate | - | - | same |
+| SE | CLK | hold_rising | - | !D & SI | (!D * SI) | same |
+| SE | CLK | hold_rising | - | - | - | same |
+| SE | CLK | hold_rising | - | D & !SI | (D * !SI) | same |
+| SE | CLK | setup_rising | - | !D & SI | (!D * SI) | same |
+| SE | CLK | setup_rising | - | - | - | same |
+| SE | CLK | setup_rising | - | D & !SI | (D * !SI) | same |
+| SI | CLK | hold_rising | - | !D & SE | (!D * SE) | same |
+| SI | CLK | hold_rising | - | - | - | same |
+| SI | CLK | hold_rising | - | D & SE | (D * SE) | same |
+| SI | CLK | setup_rising | - | !D & SE | (!D * SE) | same |
+| SI | CLK | setup_rising | - | - | - | same |
+| SI | CLK | setup_rising | - | D & SE | (D * SE) | same |

@@ -35,4 +35,15 @@ OpenSTA infers a clock-gating check on ENA of the ICGx1 from its `clock_gating_i
 | setup | rise | 43.50 |
 | setup | fall | 34.47 |
 | hold | rise | -33.14 |
-| hold | fall | -25.65 |
+| hold | fall | -25.66 |
+
+## Scan shift path
+
+Two SDFHx1 shift on the same clock with SE tied high and D tied low. QN of the launch flop drives the SI pin of the capture flop. The arrival is timed from the launch clock at 50% to the capture SI at 50%. The extra load of the loaded case is on launch_qn.
+
+| path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
+|---|---|---|---|---|---|
+| real | rise | 54.00 | 52.90 | +2.08 | yes |
+| real | fall | 53.33 | 52.14 | +2.30 | yes |
+| loaded | rise | 84.52 | 84.23 | +0.34 | yes |
+| loaded | fall | 84.02 | 83.88 | +0.17 | yes |

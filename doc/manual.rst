@@ -147,7 +147,7 @@ Side-input groups
 
 The side-input vectors of a delay arc edge are grouped by the devices that conduct after the edge in every channel-connected component whose nets moved. A constraint arc takes every vector of the other data pins in which the constrained pin decides the stored value, grouped by the devices that the pin's own rise and fall turn on. SDFHx1 (``next_state`` ``(D & !SE) | (SE & SI)``) has four groups on each edge of CLK to QN, one per vector of D, SE and SI, and two on each of its setups and holds: SE low with SI low or high for D, SE high with D low or high for SI, and D and SI apart for SE, which is therefore judged storing either level. Each group gets the shortest sequence to one of its states.
 
-Every group is run in ngspice at the four corner entries of its table (the first and last index of each axis). A delay arc's groups merge when each lies within 2% of the slowest at every corner. Constraint groups merge when each lies within 2% of the largest, or 1 ps where that is more, because constraints lie near zero. Where the solver is used it runs the delay groups at the same corners first and its proposal is recorded beside the ngspice verdict, which alone decides. Merged groups are written as one timing group without ``when``, filled with the sequence of the slowest (largest) group. Where an edge's groups stay apart, each group is characterised in full and written as its own timing group whose ``when`` is the minimal sum of products of its vectors, with the same ``sdf_cond``, and the group without ``when`` holds the slowest (largest) group's tables, as Liberty readers expect. A constraint arc with one edge apart is split on both edges, so each ``when`` group holds a rise and a fall constraint. Groups whose vectors are all the same can only merge, and a spread above the margin is then a miss. The accuracy report lists every group's values at the corners with the verdict.
+Every group is run in ngspice at the four corner entries of its table (the first and last index of each axis). A delay arc's groups merge when each lies within 2% of the slowest at every corner. Constraint groups merge when each lies within 2% of the largest, or 1 ps where that is more, because constraints lie near zero. Where the solver is used it runs the delay groups at the same corners first and its proposal is recorded beside the ngspice verdict, which alone decides. Merged groups are written as one timing group without ``when``, filled with the sequence of the slowest (largest) group. Where an edge's groups stay apart, each group is characterised in full and written as its own timing group whose ``when`` is the minimal sum of products of its vectors, with the same ``sdf_cond``, and the group without ``when`` holds the largest value of the groups at every entry, as Liberty readers expect. The group that is largest at the corner entries need not be largest everywhere: SE's hold rise of SDFHx1 with D low and SI high lies 2 ps above the other group at a CLK slew of 5 ps and an SE slew of 80 ps, and signoff found the cell failing there when the table held the group chosen at the corners. A constraint arc with one edge apart is split on both edges, so each ``when`` group holds a rise and a fall constraint. Groups whose vectors are all the same can only merge, and a spread above the margin is then a miss. The accuracy report lists every group's values at the corners with the verdict.
 
 A flip-flop sequence captures in a clock pulse before its tested edge, so its keeper is written before it is tested. A latch or clock gate has no such pulse, and after power-up the internal nodes of its keeper still hold the charge that ``uic`` gave them, which favours capturing a 0 (DHLx1's D-fall setup at 20 ps slews read 13.52 ps from power-up, and the library of ``make library`` at 7f00e75 holds 14.08 ps after a closing phase that stores 1). Every sequence of a latch or clock gate (setup, hold, pulse width, delay, internal power and pin capacitance) therefore begins with a full clock cycle: the clock opens the latch where power-up left it closed, the data pins move to the levels nearest the tested state that store the chosen value, and the clock closes it. The latch opens before the data moves, because data that moved into a DHLx1 still closed from power-up made ngspice take up to 15 times longer over the rest of the deck for the same delay. The shortest path from there to the source state follows. The closing phase stores the opposite of the value that the tested closing edge must leave, which is the old value for a setup and the late data's value for a hold, so every check starts from its weak state. For a delay arc or a pulse width it stores the value that the tested edge replaces, and for an input pin's capacitance and energy the value that the state holds. ``check_start`` in ``helda/recognition/arcs.py`` replays each sequence on the state machine and stops recognition when no closing phase precedes the tested edge or the first one stores another value.
 
@@ -222,7 +222,7 @@ Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/
    * - internal power of an arc
      - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises; on the output pin with ``related_pin``, over the input transition and the load
    * - internal power of an input pin
-     - supply energy over an edge of the pin that moves no output, from the start of its ramp to the end of its window, less leakage over the window, with the output unloaded and watched to stay within 10% of its rail. Each edge is measured at every slew of ``passive_power_template_7x1`` in every reachable state, placed as for pin capacitance. The ``when`` of a group names the other inputs and the outputs before the edge. An edge that moves an output in a group's states is written as a scalar 0 there, and levels where neither edge counts get no group. Levels whose rise and fall tables both lie within 2% of each other share one ``when`` and the mean of their tables; levels that a ``when`` cannot tell apart must agree within 2% or the cell fails
+     - supply energy over an edge of the pin that moves no output, from the start of its ramp to the end of its window, less the leakage of the state after the edge over the window (SDFHx1's states lie up to a few hundred pA from the cell's mean, which over a 500 ps window is as large as the energy of an SI edge), with the output unloaded and watched to stay within 10% of its rail. Each edge is measured at every slew of ``passive_power_template_7x1`` in every reachable state, placed as for pin capacitance. The ``when`` of a group names the other inputs and the outputs before the edge. An edge that moves an output in a group's states is written as a scalar 0 there, and levels where neither edge counts get no group. Levels whose rise and fall tables both lie within 2% of each other share one ``when`` and the mean of their tables; levels that a ``when`` cannot tell apart must agree within 2% or the cell fails
 
 The two kinds of group divide the events between them. An input edge that moves an output is counted once, on the output pin's group of that arc, and every other input edge on the input pin's own groups. For DFFHQNx1 the CLK rise that captures a new value is counted on QN, while the CLK rise that captures the stored value, every CLK fall and every D edge are counted on CLK and D. For DHLx1 a D edge while CLK is high and a CLK rise that opens onto a new value are counted on Q.
 

@@ -3,8 +3,8 @@ import threading
 
 import pytest
 
-from helda.characterise.flow import CellJob, constraint_merge_verdict, group_when
-from helda.model import Arc, Corner, HeldaError, Sequence, Step, Template, Unsupported
+from helda.characterise.flow import CellJob, constraint_merge_verdict, group_when, worst_table
+from helda.model import Arc, Corner, HeldaError, Sequence, Step, Table, Template, Unsupported
 from helda.netlist import Netlist, kit_paths
 from helda.recognition.arcs import _splittable, discover
 from helda.recognition.logic import Expr
@@ -175,7 +175,8 @@ class FakeJob(CellJob):
 
     def constraint_table(self, arc, edge, group=None, when=None):
         group = self.group_index(arc, edge, group)
-        values = [[self.constraints[group] + a / 100 for _ in CONSTRAINT_INDEX[1]] for a in CONSTRAINT_INDEX[0]]
+        slope = self.slopes[group] if getattr(self, "slopes", None) else 1 / 100
+        values = [[self.constraints[group] + a * slope for _ in CONSTRAINT_INDEX[1]] for a in CONSTRAINT_INDEX[0]]
         return type("R", (), {"index_1": CONSTRAINT_INDEX[0], "index_2": CONSTRAINT_INDEX[1], "values": values})()
 
 
@@ -225,3 +226,35 @@ def test_constraint_groups_that_stay_apart_take_their_whens():
     for edge in ("rise", "fall"):
         plain, first, second = (t.tables[f"{edge}_constraint"].values[0][0] for t in timings)
         assert (plain, first, second) == (pytest.approx(12.05), pytest.approx(12.05), pytest.approx(9.05))
+
+
+def test_table_without_when_holds_the_larger_group_at_every_entry():
+    # the first group is larger at the corners' sum, the second at the slow end of the related slew
+    arc = two_groups("SE", "hold_rising", None, ["rise"], {"D": 1, "SI": 0}, {"D": 0, "SI": 1})
+    job = FakeJob([arc], constraints=[10.0, 4.0])
+    job.slopes = [-0.05, 0.0]
+    (found, timings), = job.constraint_timings([arc])
+    plain = timings[0].tables["rise_constraint"].values
+    assert plain[0][0] == pytest.approx(10.0 - 0.25) and plain[-1][0] == pytest.approx(4.0)
+    assert [t.when for t in timings] == [None, "!D & SI", "D & !SI"]
+
+
+def test_worst_table_off_both_grids_in_both_orders():
+    first = Table("t", [1.0, 2.0, 4.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 9.0], [5.0, 6.0]])
+    second = Table("t", [1.0, 3.0, 4.0], [10.0, 30.0], [[0.5, 7.0], [8.0, 1.0], [2.0, 4.0]])
+    for tables in ([first, second], [second, first]):
+        worst = worst_table(tables)
+        assert worst.index_1 == [1.0, 2.0, 3.0, 4.0] and worst.index_2 == [10.0, 20.0, 30.0]
+        # (2, 20) is a grid point of the first only (9.0), where the second is the mean of its corners (4.125)
+        assert worst.values[1][1] == pytest.approx(9.0)
+        # (2, 10) the first 3.0, the second halfway between 0.5 and 8.0
+        assert worst.values[1][0] == pytest.approx(4.25)
+        # (3, 30) is a grid point of the second (1.0) and past the first's last interval in index_2, where
+        # the first runs on to 15.0 at index_1 2 and 7.0 at 4, so 11.0
+        assert worst.values[2][2] == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("tables", [[], [Table("a", [1.0], [1.0], [[1.0]]), Table("b", [1.0], [1.0], [[1.0]])]])
+def test_garbled_worst_table_fails(tables):
+    with pytest.raises(HeldaError):
+        worst_table(tables)

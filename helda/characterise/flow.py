@@ -292,6 +292,22 @@ def group_when(arc: Arc, edge: str, group: int) -> str:
     return Expr.from_minterms(names, [dict(vector) for vector in sequence.vectors]).to_liberty()
 
 
+def worst_table(tables: list[Table]) -> Table:
+    """The largest value of several groups' tables at every point of the union of their indices, since
+    the table without when must hold the slowest or largest group at each entry, not only where the
+    corner entries chose it."""
+    if not tables:
+        raise HeldaError("a worst table needs one or more tables")
+    first = tables[0]
+    if any(t.template != first.template or (t.index_2 is None) != (first.index_2 is None) for t in tables):
+        raise HeldaError("tables of one edge have different templates")
+    index_1 = sorted({x for t in tables for x in t.index_1})
+    index_2 = None if first.index_2 is None else sorted({x for t in tables for x in t.index_2})
+    values = [[max(lookup(t.index_1, t.index_2, t.values, x1, x2) for t in tables) for x2 in (index_2 or [None])]
+              for x1 in index_1]
+    return Table(first.template, index_1, index_2, values)
+
+
 def _group_labels(arc: Arc, edge: str) -> list[str]:
     labels = []
     for sequence in arc.groups(edge):
@@ -401,6 +417,7 @@ class CellJob:
         self.pin_energy_states: dict[str, list[dict]] = {}
         self.chosen: dict[tuple, object] = {}         # (arc key, edge) -> the sequence of the slowest group
         self.split: set[tuple] = set()                 # (arc key, edge) whose groups each take a when
+        self.state_leakage: dict[tuple, float] = {}    # sorted (pin, level) of inputs and outputs -> pW
         self.merges: list[dict] = []
 
     def name(self, stem: str) -> str:
@@ -747,7 +764,7 @@ class CellJob:
         return {pin: capacitance_figures(states, f"{self.circuit.name} pin {pin}")
                 for pin, states in measured.items()}
 
-    def pin_power(self, leakage_pw: float) -> dict[str, list[PowerGroup]]:
+    def pin_power(self) -> dict[str, list[PowerGroup]]:
         """Internal power of every input pin over its transition, in each state where its edge moves
         no output; the edges that move an output are counted on their arcs."""
         template = self.header.templates.get(PIN_POWER_TEMPLATE)
@@ -778,7 +795,13 @@ class CellJob:
                 if max(abs(low - rail), abs(high - rail)) > STEADY_FRACTION * vdd:
                     raise HeldaError(f"{where}: {output} leaves {rail:g} V (between {low:.3f} and {high:.3f} V), "
                                      "so the edge is not one that moves no output")
-            return internal_energy(measured.supply_energy_fj, leakage_pw, built.energy_window_ps, 0.0, vdd, None)
+            # the edge comes at the start of the window, so the quiet current is that of the state after it,
+            # which in SDFHx1 lies up to a few hundred pA from the cell's mean
+            after = tuple(sorted({**state.levels, pin: 1 if state.edge == "rise" else 0}.items()))
+            if after not in self.state_leakage:
+                raise HeldaError(f"{where}: no leakage was measured in the state after the edge ({dict(after)})")
+            return internal_energy(measured.supply_energy_fj, self.state_leakage[after], built.energy_window_ps,
+                                   0.0, vdd, None)
 
         energies = self._parallel(one, jobs)
         by_state: dict[tuple, list[float]] = {}
@@ -873,6 +896,8 @@ class CellJob:
                 raise HeldaError(f"{self.circuit.name}: leakage in state {levels} is negative ({result.folder})")
             names = [name for name, _ in key]
             when = Expr.from_minterms(names, [levels]).to_liberty()
+            with self.lock:
+                self.state_leakage[key] = power
             return when, power
 
         results = self._parallel(one, sorted(states.items()))
@@ -910,9 +935,10 @@ class CellJob:
             tables, split = {}, {}
             for edge in sorted(arc.sequences):
                 if (arc.key, edge) in self.split:
-                    chosen = self.group_index(arc, edge, None)
-                    tables[f"{edge}_constraint"] = written(arc, records[(id(arc), edge, chosen)])
-                    for group in range(len(arc.groups(edge))):
+                    groups = range(len(arc.groups(edge)))
+                    tables[f"{edge}_constraint"] = worst_table([written(arc, records[(id(arc), edge, group)])
+                                                                for group in groups])
+                    for group in groups:
                         split.setdefault(group_when(arc, edge, group), {})[f"{edge}_constraint"] = \
                             written(arc, records[(id(arc), edge, group)])
                 else:
@@ -939,14 +965,17 @@ class CellJob:
             if (arc.key, edge) not in self.split:
                 continue
             chosen = self.group_index(arc, edge, None)
+            names = (f"cell_{edge}", f"{edge}_transition")
             for group in range(len(arc.groups(edge))):
                 text = group_when(arc, edge, group)
                 if group == chosen:
-                    found = {name: table for name, table in tables.items()
-                             if name in (f"cell_{edge}", f"{edge}_transition")}
+                    found = {name: tables[name] for name in names}
                 else:
                     found = self.delay_tables(arc, [edge], group, text)
                 split.setdefault(text, {}).update(found)
+            for name in names:
+                tables[name] = worst_table([group_tables[name] for group_tables in split.values()
+                                            if name in group_tables])
         for text, group_tables in sorted(split.items()):
             timings.append(TimingGroup(arc.related_pin, arc.timing_type, arc.timing_sense, text, group_tables))
         return timings, power
@@ -972,7 +1001,7 @@ class CellJob:
             pins[pin].rise_capacitance, pins[pin].rise_capacitance_range = figures["rise"]
             pins[pin].fall_capacitance, pins[pin].fall_capacitance_range = figures["fall"]
             pins[pin].capacitance = max(figures["rise"][0], figures["fall"][0])
-        for pin, groups in self.pin_power(average_leakage).items():
+        for pin, groups in self.pin_power().items():
             pins[pin].power.extend(groups)
 
         for arc in delay_arcs:

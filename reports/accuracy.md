@@ -132,6 +132,48 @@ Side-input groups of QN CLK rising_edge rise, delay (ps) at the corner entries (
 | 3 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SE=0 SI=1) | 50.69, 242.30, 100.03, 291.70 |
 | 4 | SE+ SI+ CLK+ CLK- SI- CLK+ (D=0 SE=1 SI=0) | 50.66, 242.28, 99.92, 291.61 |
 
+Side-input groups of SE CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 69.58 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- SE+ D+ SE- CLK+ (D=1 SI=0) | 37.98, 13.42, 93.06, 67.69 |
+| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SI=1) | 11.12, -42.42, 56.11, -1.88 |
+
+Side-input groups of SE CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 29.99 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- SE+ CLK+ (D=1 SI=0) | 27.79, -25.66, 79.57, 25.51 |
+| 2 | CLK+ CLK- SI+ SE+ CLK+ (D=0 SI=1) | 18.28, -6.10, 49.58, 17.22 |
+
+Side-input groups of D CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 1.48 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- D+ CLK+ D- (SE=0 SI=0) | 3.47, 48.30, -19.14, 23.69 |
+| 2 | CLK+ CLK- D+ SI+ CLK+ D- (SE=0 SI=1) | 2.61, 46.82, -19.40, 23.67 |
+
+Side-input groups of D CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.69 ps, merged, largest group 1 characterised.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- D- CLK+ D+ (SE=0 SI=0) | -12.44, 5.23, -51.80, -26.82 |
+| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ D+ (SE=0 SI=1) | -12.44, 5.51, -51.71, -27.51 |
+
+Side-input groups of D CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.55 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- D- CLK+ (SE=0 SI=0) | 10.04, -40.00, 51.89, -2.06 |
+| 2 | D+ CLK+ CLK- SI+ D- CLK+ (SE=0 SI=1) | 15.60, -37.27, 55.73, -0.90 |
+
+Side-input groups of D CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.79 ps, merged, largest group 2 characterised.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- D+ CLK+ (SE=0 SI=0) | 22.37, -2.30, 66.32, 32.48 |
+| 2 | CLK+ CLK- SI+ D+ CLK+ (SE=0 SI=1) | 22.36, -2.17, 66.92, 33.26 |
+
 Side-input groups of SI CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.31 ps, not merged, each group written with its when and the largest without one.
 
 | group | sequence | constraint (ps) |
@@ -173,45 +215,3 @@ Side-input groups of SE CLK hold_rising rise, constraint (ps) at the corner entr
 |---|---|---|
 | 1 | CLK+ CLK- D+ CLK+ SE+ (D=1 SI=0) | -8.91, 36.09, -59.31, -14.76 |
 | 2 | SE+ SI+ CLK+ CLK- SE- CLK+ SE+ (D=0 SI=1) | -9.43, 9.50, -35.79, -12.06 |
-
-Side-input groups of D CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.55 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- D- CLK+ (SE=0 SI=0) | 10.04, -40.00, 51.89, -2.06 |
-| 2 | D+ CLK+ CLK- SI+ D- CLK+ (SE=0 SI=1) | 15.60, -37.27, 55.73, -0.90 |
-
-Side-input groups of D CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.79 ps, merged, largest group 2 characterised.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ (SE=0 SI=0) | 22.37, -2.30, 66.32, 32.48 |
-| 2 | CLK+ CLK- SI+ D+ CLK+ (SE=0 SI=1) | 22.36, -2.17, 66.92, 33.26 |
-
-Side-input groups of D CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 1.48 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ D- (SE=0 SI=0) | 3.47, 48.30, -19.14, 23.69 |
-| 2 | CLK+ CLK- D+ SI+ CLK+ D- (SE=0 SI=1) | 2.61, 46.82, -19.40, 23.67 |
-
-Side-input groups of D CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.69 ps, merged, largest group 1 characterised.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- D- CLK+ D+ (SE=0 SI=0) | -12.44, 5.23, -51.80, -26.82 |
-| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ D+ (SE=0 SI=1) | -12.44, 5.51, -51.71, -27.51 |
-
-Side-input groups of SE CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 69.58 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- SE+ D+ SE- CLK+ (D=1 SI=0) | 37.98, 13.42, 93.06, 67.69 |
-| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SI=1) | 11.12, -42.42, 56.11, -1.88 |
-
-Side-input groups of SE CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 29.99 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- SE+ CLK+ (D=1 SI=0) | 27.79, -25.66, 79.57, 25.51 |
-| 2 | CLK+ CLK- SI+ SE+ CLK+ (D=0 SI=1) | 18.28, -6.10, 49.58, 17.22 |

@@ -123,3 +123,10 @@ def scan_cells():
 @pytest.fixture(scope="session")
 def scan_flop(scan_cells):
     return recognise(scan_cells["SDFHx1"], stored_resistance("TT"))
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path

@@ -3,7 +3,7 @@ import threading
 
 import pytest
 
-from helda.characterise.flow import CellJob, constraint_merge_verdict, group_when, worst_table
+from helda.characterise.flow import CellJob, constraint_merge_verdict, group_when, leakage_after, worst_table
 from helda.model import Arc, Corner, HeldaError, Sequence, Step, Table, Template, Unsupported
 from helda.netlist import Netlist, kit_paths
 from helda.recognition.arcs import _splittable, discover
@@ -258,3 +258,12 @@ def test_worst_table_off_both_grids_in_both_orders():
 def test_garbled_worst_table_fails(tables):
     with pytest.raises(HeldaError):
         worst_table(tables)
+
+
+def test_pin_energy_takes_the_leakage_of_the_state_after_the_edge():
+    measured = {(("CLK", 1), ("QN", 0), ("SI", 1)): 300.0, (("CLK", 1), ("QN", 0), ("SI", 0)): 500.0}
+    levels = {"CLK": 1, "QN": 0}
+    assert leakage_after(measured, levels, "SI", "rise", "SI") == 300.0
+    assert leakage_after(measured, levels, "SI", "fall", "SI") == 500.0
+    with pytest.raises(HeldaError, match="no leakage was measured"):
+        leakage_after(measured, {"CLK": 0, "QN": 0}, "SI", "rise", "SI")

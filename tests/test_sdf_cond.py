@@ -1,11 +1,12 @@
 import json
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+from conftest import tool
 from liberty.parser import parse_liberty
 
 from helda.checks.paths import SdfCount, launch_sta, read_sdf_clean, sta_executable
@@ -30,13 +31,6 @@ ALARM = re.compile(r"warning|error", re.IGNORECASE)
 # The clock and data slews are 20 ps and launch/QN drives only capture/D (0.72 fF), the first index
 # of every table in the case, so the SDF of launch carries the first table entries unchanged.
 SLEW_PS = 20.0
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 # the case library, written by the project's own writer

@@ -1,9 +1,10 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import tool
 from liberty.parser import parse_liberty
 
 from helda.model import HeldaError
@@ -25,13 +26,6 @@ def sample(monkeypatch):
     if not LIBRARY.is_file():
         pytest.fail(f"{LIBRARY} is missing: run `make sample` first")
     return LIBRARY
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 # independent reading of the stated entries

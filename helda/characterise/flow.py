@@ -292,6 +292,14 @@ def group_when(arc: Arc, edge: str, group: int) -> str:
     return Expr.from_minterms(names, [dict(vector) for vector in sequence.vectors]).to_liberty()
 
 
+def leakage_after(state_leakage: dict[tuple, float], levels: dict, pin: str, edge: str, where: str) -> float:
+    """Leakage (pW) of the state that an input edge leaves, the one over most of its energy window."""
+    after = tuple(sorted({**levels, pin: 1 if edge == "rise" else 0}.items()))
+    if after not in state_leakage:
+        raise HeldaError(f"{where}: no leakage was measured in the state after the edge ({dict(after)})")
+    return state_leakage[after]
+
+
 def worst_table(tables: list[Table]) -> Table:
     """The largest value of several groups' tables at every point of the union of their indices, since
     the table without when must hold the slowest or largest group at each entry, not only where the
@@ -795,13 +803,8 @@ class CellJob:
                 if max(abs(low - rail), abs(high - rail)) > STEADY_FRACTION * vdd:
                     raise HeldaError(f"{where}: {output} leaves {rail:g} V (between {low:.3f} and {high:.3f} V), "
                                      "so the edge is not one that moves no output")
-            # the edge comes at the start of the window, so the quiet current is that of the state after it,
-            # which in SDFHx1 lies up to a few hundred pA from the cell's mean
-            after = tuple(sorted({**state.levels, pin: 1 if state.edge == "rise" else 0}.items()))
-            if after not in self.state_leakage:
-                raise HeldaError(f"{where}: no leakage was measured in the state after the edge ({dict(after)})")
-            return internal_energy(measured.supply_energy_fj, self.state_leakage[after], built.energy_window_ps,
-                                   0.0, vdd, None)
+            quiet = leakage_after(self.state_leakage, state.levels, pin, state.edge, where)
+            return internal_energy(measured.supply_energy_fj, quiet, built.energy_window_ps, 0.0, vdd, None)
 
         energies = self._parallel(one, jobs)
         by_state: dict[tuple, list[float]] = {}

@@ -85,6 +85,10 @@ class Sequence:
     # (pin, level) pairs; empty where the arc has one group
     vectors: tuple = ()
 
+    def written(self) -> str:
+        """The steps as CLK+ D- ..."""
+        return " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in self.steps)
+
 
 # arcs
 

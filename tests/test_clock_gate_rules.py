@@ -455,7 +455,7 @@ def test_pulse_below_its_floor_fails_without_a_run(clock_gate, tmp_path):
 # the enable hold from the weaker start
 
 def written(sequence):
-    return " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+    return sequence.written()
 
 
 def test_enable_hold_takes_the_weaker_start(clock_gate, tmp_path):

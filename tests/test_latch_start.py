@@ -27,7 +27,7 @@ RESOLUTION_PS = 0.1
 
 
 def written(sequence):
-    return " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+    return sequence.written()
 
 
 def arc_sequence(behaviour, timing_type, edge):

@@ -44,7 +44,7 @@ def scan_flop():
 
 
 def written(sequence):
-    return " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+    return sequence.written()
 
 
 def scan_enable_sequence(behaviour, edge):

@@ -319,7 +319,7 @@ def worst_table(tables: list[Table]) -> Table:
 def _group_labels(arc: Arc, edge: str) -> list[str]:
     labels = []
     for sequence in arc.groups(edge):
-        steps = " ".join(f"{step.pin}{'+' if step.value else '-'}" for step in sequence.steps)
+        steps = sequence.written()
         if sequence.vectors:
             steps += " (" + " + ".join(" ".join(f"{p}={v}" for p, v in vector) for vector in sequence.vectors) + ")"
         labels.append(steps)

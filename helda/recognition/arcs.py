@@ -211,7 +211,7 @@ def check_start(behaviour: Behaviour, sequence: Sequence, stored: int) -> None:
     if behaviour.kind not in ("latch", "clock_gate"):
         return
     first = stored_first(behaviour, sequence)
-    steps = " ".join(f"{s.pin}{'+' if s.value else '-'}" for s in sequence.steps)
+    steps = sequence.written()
     if first is None:
         raise HeldaError(f"{behaviour.circuit.name}: sequence {steps} has no closing phase before its tested edge")
     if first != stored:
@@ -501,7 +501,7 @@ def format_arcs(arcs: list[Arc]) -> str:
         listed = [(edge, seq) for edge, seq in sorted(arc.sequences.items())]
         listed += [(edge, seq) for edge, more in sorted(arc.alternatives.items()) for seq in more]
         for edge, seq in listed:
-            steps = " ".join(f"{s.pin}{'+' if s.value else '-'}" for s in seq.steps)
+            steps = seq.written()
             marks = f"timed {seq.timed}"
             if seq.constrained is not None:
                 marks += f" constrained {seq.constrained}"

@@ -128,6 +128,47 @@ def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):
     assert error <= LEAKAGE_TOLERANCE, f"written {written:.3f} pW, second simulation {second:.3f} pW"
 
 
+# The leakage of a state is its DC operating point (the manual's characterisation table, row leakage),
+# here found by a deck of its own that holds the state by its inputs and its loop nets' nodesets. The
+# bound is the 5% of the statement of work; the transient average that stood in for the operating point
+# lay 9% to 18% under it in these clock-low states.
+OPERATING_POINT_TOLERANCE = 0.05
+COMMITTED = ROOT / "samples" / "library" / "helda_asap7_seq_rvt_tt.lib"
+CLOCK_LOW_STATES = [
+    (LATCH, "!CLK & !D & !Q", "dhl_leakage_clk_low.sp", "q", 0.0),
+    (CELL, "!CLK & !D & QN", "dffhqn_leakage_clk_low.sp", "qn", VDD),
+]
+
+
+def operating_point_leakage(power, vdd=VDD) -> float:
+    """Leakage (pW) from the printed branch currents of an operating point with both inputs low: the supply
+    delivers -i vdd, and a driver at 0 V delivers nothing."""
+    return -power["vvdd"] * vdd * 1e12
+
+
+def test_operating_point_leakage_by_hand():
+    # 200 pA drawn from a 0.7 V supply is 140 pW; a driver at 0 V adds nothing
+    assert operating_point_leakage({"vvdd": -2e-10, "vd": 3e-12, "vclk": -1e-12}) == pytest.approx(140.0)
+
+
+@pytest.mark.parametrize("library", [LIBRARY, COMMITTED], ids=["sample", "committed"])
+@pytest.mark.parametrize("cell, when, case, output, level", CLOCK_LOW_STATES, ids=["DHLx1", "DFFHQNx1"])
+def test_clock_low_leakage_is_the_operating_point(tmp_path, library, cell, when, case, output, level):
+    if not library.is_file():
+        pytest.fail(f"{library.relative_to(ROOT)} is missing")
+    group, _ = read_cell(library, cell)
+    matching = [float(single(g, "value")) for g in group.get_groups("leakage_power")
+                if g.get_attributes("when") and single(g, "when") == when]
+    assert len(matching) == 1, f"{len(matching)} leakage groups of {cell} with when \"{when}\""
+    found = values(simulate(tmp_path, case), ("vvdd", "vd", "vclk", output),
+                   rf"^[iv]\((vvdd|vd|vclk|{output})\) = ([0-9.eE+-]+)")
+    assert abs(found[output] - level) < 0.1 * VDD, f"the operating point did not hold {output} at {level} V"
+    second = operating_point_leakage(found)
+    error = abs(matching[0] - second) / second
+    assert error <= OPERATING_POINT_TOLERANCE, (
+        f"{cell} {when}: written {matching[0]:.2f} pW, DC operating point {second:.2f} pW ({100 * error:.1f}%)")
+
+
 def written_energy(cell: str, pin: str, levels: dict[str, int], edge: str) -> float:
     """Energy per edge in fJ at ENERGY_SLEW from the one group of the pin whose when holds at the levels."""
     if not LIBRARY.is_file():

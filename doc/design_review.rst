@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 39), the three cases of the second review that the architecture took in, the faults found while the first cells were built (B rows) and those found by running the tool as a new user (U rows). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+The table lists every finding of the design review of the architecture (shared/design-review.md, findings 1 to 39), the three cases of the second review that the architecture took in, the faults found while the first cells were built (B rows) those found by running the tool as a new user (U rows) and those found by measuring the committed library (L rows). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
 
 Review of the architecture
 --------------------------
@@ -470,3 +470,21 @@ Found by running the tool as a new user
      - medium
      - No change was needed, and the test now guards the property. Unseen points come from a generator seeded for each table, a constraint table is filled row by row in one thread, and parallel delay points are keyed by their slew and load, not by the order in which they finish.
      - ``tests/test_workers.py::test_one_table_is_the_same_with_one_worker_and_with_three`` (DHLx1 D to Q rise, delay and slew with middles and unseen points, 91 runs with each worker count)
+
+Found by measuring the committed library
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 34 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Written leakage was a transient's average, 9% to 18% under the DC operating point in clock-low states.
+     - high
+     - Leakage is the operating point at abstol 1e-15 A; energies subtract the transient's quiescent power.
+     - ``tests/test_second_simulation.py::test_clock_low_leakage_is_the_operating_point``, ``tests/test_leakage.py``

@@ -218,11 +218,11 @@ Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/
    * - pin capacitance
      - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values. Where an edge of the same pin reaches the state, the pin makes that opposite edge just before, because a node that a closed path cuts off from the pin keeps the charge of its last connection. A state that only another pin reaches (D moved while the clock is high, or while a latch is closed) is measured after its own shortest path. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
    * - leakage
-     - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU, and the sparse solver on a rerun after ``Timestep too small`` (KLU stops five of SDFHx1's operating points there at tt, and the sparse solver converges; a smaller step changes nothing in an operating point); the group without ``when`` holds the mean
+     - power from every source at the free DC operating point of each held state, seeded on every net by a first run that holds the loop nets with ``.ic``; ``gmin`` 1e-15 S, KLU, and the sparse solver on a rerun after ``Timestep too small`` (a smaller step changes nothing in an operating point). The operating point is solved at ``abstol`` 1e-15 A, because a state draws a few hundred pA and at the default of 1e-12 A some SDFHx1 operating points stop up to 14% from it. Where ngspice finds no operating point of the state there (none in either solver, or one whose output lies more than 10% of the supply from the state's level), it is asked again at 1e-14, 1e-13 and 1e-12 A, and the cell fails after the last. The characterisation report lists each state's abstol beside its operating point at 1e-12 A. The group without ``when`` holds the mean. A second run of each state, a 20 ps transient seeded the same way at the default tolerances, gives the state's quiescent power, the supply current averaged from 5 to 15 ps: this is what the energy runs draw, and it lies up to 18% under the operating point in clock-low states
    * - internal power of an arc
-     - supply energy over the edge, less leakage over the window, less the load's C V squared where the output rises; on the output pin with ``related_pin``, over the input transition and the load
+     - supply energy over the edge, less leakage over the window (the mean quiescent power of the cell's states, see leakage), less the load's C V squared where the output rises; on the output pin with ``related_pin``, over the input transition and the load
    * - internal power of an input pin
-     - supply energy over an edge of the pin that moves no output, from the start of its ramp to the end of its window, less the leakage of the state after the edge over the window (SDFHx1's states lie up to a few hundred pA from the cell's mean, which over a 500 ps window is as large as the energy of an SI edge), with the output unloaded and watched to stay within 10% of its rail. Each edge is measured at every slew of ``passive_power_template_7x1`` in every reachable state, placed as for pin capacitance. The ``when`` of a group names the other inputs and the outputs before the edge. An edge that moves an output in a group's states is written as a scalar 0 there, and levels where neither edge counts get no group. Levels whose rise and fall tables both lie within 2% of each other share one ``when`` and the mean of their tables; levels that a ``when`` cannot tell apart must agree within 2% or the cell fails
+     - supply energy over an edge of the pin that moves no output, from the start of its ramp to the end of its window, less the leakage of the state after the edge over the window (its quiescent power, see leakage; SDFHx1's states lie up to a few hundred pA from the cell's mean, which over a 500 ps window is as large as the energy of an SI edge), with the output unloaded and watched to stay within 10% of its rail. Each edge is measured at every slew of ``passive_power_template_7x1`` in every reachable state, placed as for pin capacitance. The ``when`` of a group names the other inputs and the outputs before the edge. An edge that moves an output in a group's states is written as a scalar 0 there, and levels where neither edge counts get no group. Levels whose rise and fall tables both lie within 2% of each other share one ``when`` and the mean of their tables; levels that a ``when`` cannot tell apart must agree within 2% or the cell fails
 
 The two kinds of group divide the events between them. An input edge that moves an output is counted once, on the output pin's group of that arc, and every other input edge on the input pin's own groups. For DFFHQNx1 the CLK rise that captures a new value is counted on QN, while the CLK rise that captures the stored value, every CLK fall and every D edge are counted on CLK and D. For DHLx1 a D edge while CLK is high and a CLK rise that opens onto a new value are counted on Q.
 

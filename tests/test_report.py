@@ -54,3 +54,21 @@ def test_reports_do_not_follow_the_order_of_cells_and_tables(tmp_path):
     budget = (tmp_path / "first" / "budget_tt.md").read_text()
     assert budget.index("DFFHQNx1_ASAP7_75t_R CLK CLK") < budget.index("DFFHQNx1_ASAP7_75t_R D CLK") \
         < budget.index("DHLx1_ASAP7_75t_R D CLK")
+
+
+def test_accuracy_report_lists_each_leakage_state_with_its_abstol(tmp_path):
+    config = load(ROOT / "config" / "ci_sample.toml")
+    given = results()
+    given[1].leakage = [
+        {"when": "CLK & D & Q", "leakage_pw": 140.1, "abstol": 1e-12, "default_abstol_pw": 140.1, "quiescent_pw": 139.0},
+        {"when": "!CLK & !D & !Q", "leakage_pw": 148.28, "abstol": 1e-15, "default_abstol_pw": 148.3,
+         "quiescent_pw": 121.39},
+    ]
+    write_reports(tmp_path, config, config.corners[0], given, tmp_path / "no_runs", 12.0, 4)
+    text = (tmp_path / "accuracy_tt.md").read_text()
+    first = "| !CLK & !D & !Q | 148.28 | 1e-15 | 148.30 | 121.39 |"
+    second = "| CLK & D & Q | 140.10 | 1e-12 | 140.10 | 139.00 |"
+    assert first in text and second in text and text.index(first) < text.index(second)
+    assert text.index("## DHLx1_ASAP7_75t_R") < text.index(first)
+    summary = json.loads((tmp_path / "characterise_tt.json").read_text())
+    assert [s["abstol"] for s in summary["cells"]["DHLx1_ASAP7_75t_R"]["leakage_states"]] == [1e-15, 1e-12]

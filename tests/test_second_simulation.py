@@ -17,9 +17,9 @@ LATCH = "DHLx1_ASAP7_75t_R"
 VDD = 0.7
 
 CAPACITANCE_TOLERANCE = 0.03
-# The flow averages 10 ps of a transient after its operating point and this deck takes the
-# operating point alone, which differed by 0.25% in leakage. The input-current term is 1.3%
-# of this state, so a bound of 0.8% fails if that term is lost or doubled.
+# The flow takes the operating point at abstol 1e-15 A and this deck at the default of 1e-12 A, which
+# differed by 0.19% in this state (146.19 against 146.47 pW, helda characterise config/ci_sample.toml).
+# The input-current term is 1.3% of this state, so a bound of 0.8% fails if that term is lost or doubled.
 LEAKAGE_TOLERANCE = 0.008
 # a when shared by several states may sit 2% from this state's own table, and leakage is under 1% of each edge
 ENERGY_TOLERANCE = 0.03
@@ -129,9 +129,9 @@ def test_leakage_with_input_currents_matches_a_second_simulation(tmp_path):
 
 
 # The leakage of a state is its DC operating point (the manual's characterisation table, row leakage),
-# here found by a deck of its own that holds the state by its inputs and its loop nets' nodesets. The
-# bound is the 5% of the statement of work; the transient average that stood in for the operating point
-# lay 9% to 18% under it in these clock-low states.
+# here found by a deck of its own that holds the state by its inputs and nodesets on its nets, at the
+# default abstol. The bound is the 5% of the statement of work. In these clock-low states a transient's
+# average current lies 13% to 18% under the operating point, so the test fails if it is written instead.
 OPERATING_POINT_TOLERANCE = 0.05
 COMMITTED = ROOT / "samples" / "library" / "helda_asap7_seq_rvt_tt.lib"
 CLOCK_LOW_STATES = [

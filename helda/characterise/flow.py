@@ -23,7 +23,7 @@ from helda.solver.screen import screen
 from helda.solver.transient import SolverRunner, solver_pool
 from helda.spice import deck as decks
 from helda.spice.measure import internal_energy
-from helda.spice.runner import Runner, RunRequest, available_cores, fresh_run_folder
+from helda.spice.runner import TIMESTEP_TOO_SMALL, Runner, RunRequest, available_cores, fresh_run_folder
 from helda.writers.liberty import write_library
 
 CONSTRAINT_LOAD_FF = 0.72
@@ -75,6 +75,7 @@ class CellResult:
     pin_energy: dict[str, list[dict]] = field(default_factory=dict)         # pin -> measured states
     selected: list[str] | None = None                                       # arcs kept by the arcs key
     merges: list[dict] = field(default_factory=list)                        # side-input groups run at the corners
+    leakage: list[dict] = field(default_factory=list)                       # each state's leakage figures
 
 
 class Budget:
@@ -292,6 +293,47 @@ def group_when(arc: Arc, edge: str, group: int) -> str:
     return Expr.from_minterms(names, [dict(vector) for vector in sequence.vectors]).to_liberty()
 
 
+def source_power(values: dict[str, float], supply: str, inputs: str, levels: dict, vdd: float, where: str) -> float:
+    """Power (pW) from every source of a held state: the supply's measure `supply` and, for each input pin
+    in `levels`, its driver's measure `inputs`_pin times its level, because gate leakage into a high input
+    is drawn from its driver. `levels` holds the input pins alone."""
+    names = [supply] + [f"{inputs}_{pin.lower()}" for pin in sorted(levels)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise HeldaError(f"{where}: {', '.join(missing)} was not measured")
+    power = -values[supply] * vdd * 1e12
+    for pin in sorted(levels):
+        power -= values[f"{inputs}_{pin.lower()}"] * levels[pin] * vdd * 1e12
+    if not math.isfinite(power) or power < 0:
+        raise HeldaError(f"{where} is negative or not a number ({power:.4g} pW)")
+    return power
+
+
+# the abstol of the operating point, loosened in turn where ngspice finds none of the state (a time step
+# too small in both solvers, or a point in the other stored state); the default of 1e-12 A is the last
+OPERATING_ABSTOLS = (1e-15, 1e-14, 1e-13, 1e-12)
+
+
+def operating_point(runner, request_at, off_state, where: str) -> tuple[object, float]:
+    """The first operating point of the state that ngspice finds along OPERATING_ABSTOLS, and its abstol.
+    `request_at` makes the run of one abstol, and `off_state` names what a found point has of another
+    state, or is empty. Only a point not found or off the state steps on; any other error stops."""
+    failures = []
+    for abstol in OPERATING_ABSTOLS:
+        result = runner.execute(request_at(abstol))
+        if result.outcome == "done":
+            off = off_state(result)
+            if not off:
+                return result, abstol
+            failures.append(f"{abstol:g} A ({off}, {result.folder})")
+            continue
+        if result.outcome != "error" or TIMESTEP_TOO_SMALL.lower() not in result.message.lower():
+            raise HeldaError(f"{where}: the operating point at abstol {abstol:g} A ended {result.outcome}: "
+                             f"{result.message} ({result.folder})")
+        failures.append(f"{abstol:g} A (not found, {result.folder})")
+    raise HeldaError(f"{where}: ngspice found no operating point of the state at abstol {'; '.join(failures)}")
+
+
 def leakage_after(state_leakage: dict[tuple, float], levels: dict, pin: str, edge: str, where: str) -> float:
     """Leakage (pW) of the state that an input edge leaves, the one over most of its energy window."""
     after = tuple(sorted({**levels, pin: 1 if edge == "rise" else 0}.items()))
@@ -426,6 +468,8 @@ class CellJob:
         self.chosen: dict[tuple, object] = {}         # (arc key, edge) -> the sequence of the slowest group
         self.split: set[tuple] = set()                 # (arc key, edge) whose groups each take a when
         self.state_leakage: dict[tuple, float] = {}    # sorted (pin, level) of inputs and outputs -> pW
+        self.state_quiescent: dict[tuple, float] = {}  # the same states' transient quiescent power, pW
+        self.leakage_states: list[dict] = []            # each state's figures, for the report
         self.merges: list[dict] = []
 
     def name(self, stem: str) -> str:
@@ -803,7 +847,7 @@ class CellJob:
                 if max(abs(low - rail), abs(high - rail)) > STEADY_FRACTION * vdd:
                     raise HeldaError(f"{where}: {output} leaves {rail:g} V (between {low:.3f} and {high:.3f} V), "
                                      "so the edge is not one that moves no output")
-            quiet = leakage_after(self.state_leakage, state.levels, pin, state.edge, where)
+            quiet = leakage_after(self.state_quiescent, state.levels, pin, state.edge, where)
             return internal_energy(measured.supply_energy_fj, quiet, built.energy_window_ps, 0.0, vdd, None)
 
         energies = self._parallel(one, jobs)
@@ -827,6 +871,10 @@ class CellJob:
         return groups
 
     def leakage(self) -> list[tuple[str | None, float]]:
+        """The leakage (pW) of every reachable state under its when, and their mean without one. Each state
+        takes three kinds of run: one that holds its loop nets while its operating point is found, which
+        selects the state; a quiescent transient seeded on every net by the first, whose power the energy
+        runs subtract; and the DC operating point seeded the same way, which is written."""
         behaviour = self.behaviour
         states = {}
         for config in behaviour.configs.values():
@@ -838,34 +886,54 @@ class CellJob:
             key = tuple(sorted(levels.items()))
             if key not in states or len(config.path) < len(states[key].path):
                 states[key] = config
-        template = Template(decks.template_path("leakage_op").read_text())
+        transient = Template(decks.template_path("leakage_tran").read_text())
+        operating = Template(decks.template_path("leakage_op").read_text())
         vdd = self.corner.vdd
 
         ports = ["vdd" if p == self.circuit.power else "0" if p == self.circuit.ground else p
                  for p in self.circuit.ports]
         nets = sorted(n for n in self.circuit.nodes if n not in (self.circuit.power, self.circuit.ground)
                       and n not in self.circuit.inputs)
+        inputs = [p.lower() for p in self.circuit.inputs]
+        outputs = [o.lower() for o in self.circuit.outputs]
 
-        def deck(levels, hold, extra):
+        def deck(template, levels, hold, measures, **extra):
             sources = [f"V{p} {p} 0 {levels[p] * vdd:g}" for p in self.circuit.inputs]
-            measures = [f".meas tran final_{o.lower()} find v({o}) at=15p" for o in self.circuit.outputs]
-            measures += [f".meas tran input_current_{p.lower()} avg i(V{p}) from=5p to=15p"
-                         for p in self.circuit.inputs]
             return template.substitute(cell=self.circuit.name, model=self.model_file, temp=f"{self.corner.temp:g}",
                                        vdd=f"{vdd:g}", subckt=self.circuit.spice.strip(),
                                        instance=f"X1 {' '.join(ports)} {self.circuit.name}",
                                        sources="\n".join(sources), hold="\n".join(hold),
-                                       measures="\n".join(measures + extra))
+                                       measures="\n".join(measures), **extra)
 
-        def request(text, levels, extra_needs=()):
-            return RunRequest("leakage", text, self.name("leakage"),
-                              needs=["supply_current"] + [f"final_{o.lower()}" for o in self.circuit.outputs]
-                              + [f"input_current_{p.lower()}" for p in self.circuit.inputs] + list(extra_needs),
-                              finals={f"final_{o.lower()}": vdd for o in self.circuit.outputs})
+        def transient_run(levels, hold, probes=()):
+            measures = [f".meas tran final_{o} find v({o}) at=15p" for o in outputs]
+            measures += [f".meas tran input_quiescent_{p} avg i(V{p}) from=5p to=15p" for p in inputs]
+            measures += [f".meas tran input_default_{p} find i(V{p}) at=0" for p in inputs]
+            measures += [f".meas tran net_{i} find v(X1.{self.circuit.nodes[n]}) at=15p" for i, n in enumerate(probes)]
+            return RunRequest("leakage", deck(transient, levels, hold, measures), self.name("leakage"),
+                              needs=["quiescent_current", "default_current"] + [f"final_{o}" for o in outputs]
+                              + [f"input_{kind}_{p}" for p in inputs for kind in ("quiescent", "default")]
+                              + [f"net_{i}" for i in range(len(probes))],
+                              finals={f"final_{o}": vdd for o in outputs})
+
+        def operating_run(levels, hold, abstol):
+            measures = [f".meas tran final_{o} find v({o}) at=0" for o in outputs]
+            measures += [f".meas tran input_current_{p} find i(V{p}) at=0" for p in inputs]
+            return RunRequest("leakage", deck(operating, levels, hold, measures, abstol=f"{abstol:g}"),
+                              self.name("leakage"),
+                              needs=["supply_current"] + [f"final_{o}" for o in outputs]
+                              + [f"input_current_{p}" for p in inputs])
+
+        def off_state(result, levels) -> str:
+            """The outputs of a run that lie more than 10% of the supply from the state's level, or ''."""
+            return ", ".join(f"{output} at {result.values[f'final_{output.lower()}']:.3f} V"
+                             for output in self.circuit.outputs
+                             if abs(result.values[f"final_{output.lower()}"] - levels[output] * vdd) > 0.1 * vdd)
 
         def one(item):
             key, config = item
             levels = dict(key)
+            held_levels = {pin: levels[pin] for pin in self.circuit.inputs}
 
             # first the loop nets are held while the operating point is found, which selects the state
             loop_nets = {net for loop in self.behaviour.loops for net in loop.nets}
@@ -876,36 +944,44 @@ class CellJob:
                 if node is None or value not in (0, 1):
                     raise HeldaError(f"{self.circuit.name}: loop net {net} has no node or no value in state {levels}")
                 hold.append(f".ic v(X1.{node})={value * vdd:g}")
-            probes = [f".meas tran net_{i} find v(X1.{self.circuit.nodes[n]}) at=15p" for i, n in enumerate(nets)]
-            held = self.runner.run(request(deck(levels, hold, probes), levels,
-                                           [f"net_{i}" for i in range(len(nets))]))
+            held = self.runner.run(transient_run(levels, hold, nets))
 
-            # then every net starts from there and the operating point is found free, as the held
-            # one keeps the loop nets exactly at the rails and the stack nodes away from their balance
+            # then every net starts from there and the state is solved free, as the held point keeps the
+            # loop nets exactly at the rails and the stack nodes away from their balance
             nodesets = [f".nodeset v(X1.{self.circuit.nodes[n]})={held.values[f'net_{i}']:.9g}"
                         for i, n in enumerate(nets)]
-            result = self.runner.run(request(deck(levels, nodesets, []), levels))
-            for output in self.circuit.outputs:
-                final = result.values[f"final_{output.lower()}"]
-                if abs(final - levels[output] * vdd) > 0.1 * vdd:
-                    raise HeldaError(f"{self.circuit.name}: leakage state {levels} settles with {output} at "
-                                     f"{final:.3f} V ({result.folder})")
+            quiet = self.runner.run(transient_run(levels, nodesets))
+            if off_state(quiet, levels):
+                raise HeldaError(f"{self.circuit.name}: the quiescent transient of state {levels} settles with "
+                                 f"{off_state(quiet, levels)} ({quiet.folder})")
+            where = f"{self.circuit.name}: state {levels}"
+            quiescent = source_power(quiet.values, "quiescent_current", "input_quiescent", held_levels, vdd,
+                                     f"{where}, quiescent power ({quiet.folder})")
+            default = source_power(quiet.values, "default_current", "input_default", held_levels, vdd,
+                                   f"{where}, operating point at the default abstol ({quiet.folder})")
 
-            # every source counts, because gate leakage into a high input is drawn from its driver
-            power = -result.values["supply_current"] * vdd * 1e12
-            for pin in self.circuit.inputs:
-                power -= result.values[f"input_current_{pin.lower()}"] * levels[pin] * vdd * 1e12
-            if power < 0:
-                raise HeldaError(f"{self.circuit.name}: leakage in state {levels} is negative ({result.folder})")
+            point, abstol = operating_point(self.runner, lambda tolerance: operating_run(levels, nodesets, tolerance),
+                                            lambda result: off_state(result, levels), where)
+            power = source_power(point.values, "supply_current", "input_current", held_levels, vdd,
+                                 f"{where}, leakage ({point.folder})")
             names = [name for name, _ in key]
             when = Expr.from_minterms(names, [levels]).to_liberty()
             with self.lock:
                 self.state_leakage[key] = power
+                self.state_quiescent[key] = quiescent
+                self.leakage_states.append({"when": when, "leakage_pw": power, "abstol": abstol,
+                                            "default_abstol_pw": default, "quiescent_pw": quiescent})
             return when, power
 
         results = self._parallel(one, sorted(states.items()))
         average = sum(v for _, v in results) / len(results)
         return results + [(None, average)]
+
+    def quiescent_mean(self) -> float:
+        """The mean quiescent power (pW) of the leakage states, the leakage that an arc's energy run draws."""
+        if not self.state_quiescent:
+            raise HeldaError(f"{self.circuit.name}: no quiescent power was measured")
+        return sum(self.state_quiescent.values()) / len(self.state_quiescent)
 
     def _parallel(self, function, items):
         return self.runner.map(function, items, self.workers)
@@ -989,7 +1065,7 @@ class CellJob:
         constraint_arcs = [a for a in self.arcs if a.timing_sense is None]
 
         leakage = self.leakage()
-        average_leakage = leakage[-1][1]
+        quiescent = self.quiescent_mean()
 
         pins = {p: PinModel(p, "input") for p in circuit.inputs}
         gate = behaviour.kind == "clock_gate"
@@ -1008,7 +1084,7 @@ class CellJob:
             pins[pin].power.extend(groups)
 
         for arc in delay_arcs:
-            timings, power = self.delay_timings(arc, average_leakage)
+            timings, power = self.delay_timings(arc, quiescent)
             pins[arc.pin].timings.extend(timings)
             pins[arc.pin].power.append(power)
 
@@ -1063,7 +1139,7 @@ def characterise(config, build: Path, workers: int | None = None, only: str | No
             selected = None if config.arcs is None else [label for arc in arcs for label in arc_edges(arc)]
             return CellResult(circuit.name, model if not job.misses else None, job.tables, job.misses,
                               dropped, screen_runs, job.capacitance_states, job.pin_energy_states, selected,
-                              job.merges)
+                              job.merges, sorted(job.leakage_states, key=lambda state: state["when"]))
 
         # cells run side by side, because each keeps only a few searches busy at a time
         with solver_pool(workers) as processes:

@@ -54,6 +54,7 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
             "screen_runs": result.screen_runs,
             "arcs_kept": result.selected,
             "merges": result.merges,
+            "leakage_states": sorted(result.leakage, key=lambda state: state["when"]),
             "capacitance_ff": {pin: {edge: [{"state": state, "value": value} for state, value in listed]
                                      for edge, listed in sorted(edges.items())}
                                for pin, edges in sorted(result.capacitance.items())},
@@ -151,6 +152,15 @@ def write_reports(folder: Path, config, corner, results, runs_root: Path, second
                       f"| group | sequence | {merge['quantity']} (ps) |", "|---|---|---|"]
             for number, (steps, values) in enumerate(zip(merge["groups"], merge["values"]), 1):
                 lines.append(f"| {number} | {steps} | {', '.join(f'{v:.2f}' for v in values)} |")
+            lines.append("")
+        if result.leakage:
+            lines += [f"Leakage of each state (pW): the written DC operating point and the abstol at which ngspice "
+                      "found it, the operating point at the default abstol of 1e-12 A, and the quiescent power "
+                      "of a 20 ps transient at the default tolerances, which the energy runs subtract.", "",
+                      "| when | written (pW) | abstol (A) | at 1e-12 A (pW) | quiescent (pW) |", "|---|---|---|---|---|"]
+            for state in sorted(result.leakage, key=lambda state: state["when"]):
+                lines.append(f"| {state['when']} | {state['leakage_pw']:.2f} | {state['abstol']:g} | "
+                             f"{state['default_abstol_pw']:.2f} | {state['quiescent_pw']:.2f} |")
             lines.append("")
         for miss in result.misses:
             lines.append(f"- miss: {miss}")

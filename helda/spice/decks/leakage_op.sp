@@ -1,8 +1,9 @@
-HELDA leakage of $cell in one state
+HELDA leakage of $cell in one state: its DC operating point
 .include "$model"
-* KLU because the sparse solver fails the operating point of held states with the clock at 0 V;
-* a run that stops with a time step too small is rerun with the sparse solver
-.option num_threads=1 seed=1 gmin=1e-15 {matrix}
+* KLU first and the sparse solver on a rerun after a time step too small. The supply current of a state
+* is a few hundred pA: at the default abstol of 1e-12 A the operating point of some SDFHx1 states stops
+* up to 14% from the one at 1e-15 A, so the flow asks for $abstol A and loosens it only where none is found
+.option num_threads=1 seed=1 gmin=1e-15 abstol=$abstol {matrix}
 .temp $temp
 .param vdd=$vdd
 
@@ -13,12 +14,12 @@ $instance
 
 $sources
 
-* .ic on the loop nets picks the stored state, or .nodeset on every net from such a held run;
-* the end value of each output is checked against the state
+* .nodeset on every net from the run that held the state
 $hold
 
-.tran 1p 20p 0 {max_step}
+* a transient of 1 fs, whose first point is the operating point, so that .meas reads it
+.tran 1f 1f 0 {max_step}
 
-.meas tran supply_current avg i(vvdd) from=5p to=15p
+.meas tran supply_current find i(vvdd) at=0
 $measures
 .end

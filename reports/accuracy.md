@@ -17,6 +17,19 @@ Made by `helda characterise config/asap7_seq_r.toml`. Each table was checked at 
 | QN CLK rising_edge fall_transition | 0+0 | 0.40 | 3 of 3 | 0.10 |
 | QN CLK rising_edge rise_transition | 0+0 | 0.30 | 3 of 3 | 0.16 |
 
+Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
+
+| when | written (pW) | abstol (A) | at 1e-12 A (pW) | quiescent (pW) |
+|---|---|---|---|---|
+| !CLK & !D & !QN | 210.76 | 1e-15 | 212.32 | 189.79 |
+| !CLK & !D & QN | 184.96 | 1e-15 | 182.40 | 161.22 |
+| !CLK & D & !QN | 195.16 | 1e-15 | 195.16 | 175.28 |
+| !CLK & D & QN | 207.20 | 1e-15 | 207.44 | 188.95 |
+| CLK & !D & !QN | 172.07 | 1e-15 | 171.45 | 171.85 |
+| CLK & !D & QN | 147.90 | 1e-15 | 147.90 | 146.68 |
+| CLK & D & !QN | 146.19 | 1e-15 | 146.19 | 146.84 |
+| CLK & D & QN | 162.19 | 1e-15 | 161.34 | 161.86 |
+
 ## DHLx1_ASAP7_75t_R (written)
 
 | table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |
@@ -35,6 +48,17 @@ Made by `helda characterise config/asap7_seq_r.toml`. Each table was checked at 
 | Q D combinational fall_transition | 0+0 | 0.69 | 3 of 3 | 0.12 |
 | Q D combinational rise_transition | 0+0 | 0.54 | 3 of 3 | 0.22 |
 
+Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
+
+| when | written (pW) | abstol (A) | at 1e-12 A (pW) | quiescent (pW) |
+|---|---|---|---|---|
+| !CLK & !D & !Q | 148.28 | 1e-15 | 148.28 | 121.39 |
+| !CLK & !D & Q | 160.81 | 1e-15 | 160.41 | 138.13 |
+| !CLK & D & !Q | 162.96 | 1e-15 | 162.96 | 139.48 |
+| !CLK & D & Q | 135.69 | 1e-15 | 135.69 | 116.73 |
+| CLK & !D & !Q | 145.40 | 1e-15 | 145.34 | 143.34 |
+| CLK & D & Q | 140.10 | 1e-15 | 139.87 | 140.11 |
+
 ## DLLx1_ASAP7_75t_R (written)
 
 | table | added points | middles: largest error (ps) or two-run check | unseen points within bound | worst unseen error (ps) |
@@ -52,6 +76,17 @@ Made by `helda characterise config/asap7_seq_r.toml`. Each table was checked at 
 | Q D combinational cell_rise | 0+0 | 0.82 | 3 of 3 | 0.42 |
 | Q D combinational fall_transition | 0+0 | 0.71 | 3 of 3 | 0.43 |
 | Q D combinational rise_transition | 0+0 | 0.51 | 3 of 3 | 0.22 |
+
+Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
+
+| when | written (pW) | abstol (A) | at 1e-12 A (pW) | quiescent (pW) |
+|---|---|---|---|---|
+| !CLK & !D & !Q | 162.15 | 1e-15 | 162.62 | 142.28 |
+| !CLK & D & Q | 156.98 | 1e-15 | 156.92 | 159.00 |
+| CLK & !D & !Q | 135.08 | 1e-15 | 134.26 | 133.44 |
+| CLK & !D & Q | 147.32 | 1e-15 | 147.84 | 148.29 |
+| CLK & D & !Q | 148.94 | 1e-15 | 149.18 | 149.02 |
+| CLK & D & Q | 122.31 | 1e-15 | 122.31 | 123.22 |
 
 ## ICGx1_ASAP7_75t_R (written)
 
@@ -78,6 +113,23 @@ Side-input groups of GCLK CLK combinational fall, delay (ps) at the corner entri
 |---|---|---|
 | 1 | CLK+ SE+ CLK- CLK+ CLK- (ENA=0 SE=1 + ENA=1 SE=0 + ENA=1 SE=1) | 12.83, 165.88, 48.47, 205.99 |
 | 2 | ENA+ CLK+ ENA- CLK- (ENA=0 SE=0) | 12.94, 168.01, 49.34, 206.69 |
+
+Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
+
+| when | written (pW) | abstol (A) | at 1e-12 A (pW) | quiescent (pW) |
+|---|---|---|---|---|
+| !CLK & !ENA & !GCLK & !SE | 234.02 | 1e-15 | 233.44 | 231.14 |
+| !CLK & !ENA & !GCLK & SE | 236.17 | 1e-15 | 236.36 | 239.21 |
+| !CLK & ENA & !GCLK & !SE | 235.97 | 1e-15 | 235.97 | 240.71 |
+| !CLK & ENA & !GCLK & SE | 217.42 | 1e-15 | 219.94 | 223.47 |
+| CLK & !ENA & !GCLK & !SE | 234.75 | 1e-15 | 235.04 | 228.05 |
+| CLK & !ENA & !GCLK & SE | 230.38 | 1e-15 | 230.67 | 232.02 |
+| CLK & !ENA & GCLK & !SE | 295.06 | 1e-15 | 293.79 | 287.41 |
+| CLK & !ENA & GCLK & SE | 249.70 | 1e-15 | 249.70 | 251.37 |
+| CLK & ENA & !GCLK & !SE | 231.55 | 1e-15 | 232.13 | 233.27 |
+| CLK & ENA & !GCLK & SE | 214.84 | 1e-15 | 215.13 | 216.51 |
+| CLK & ENA & GCLK & !SE | 251.45 | 1e-15 | 251.45 | 253.09 |
+| CLK & ENA & GCLK & SE | 234.35 | 1e-15 | 234.74 | 235.96 |
 
 ## SDFHx1_ASAP7_75t_R (written)
 
@@ -132,48 +184,6 @@ Side-input groups of QN CLK rising_edge rise, delay (ps) at the corner entries (
 | 3 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SE=0 SI=1) | 50.69, 242.30, 100.03, 291.70 |
 | 4 | SE+ SI+ CLK+ CLK- SI- CLK+ (D=0 SE=1 SI=0) | 50.66, 242.28, 99.92, 291.61 |
 
-Side-input groups of SE CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 69.58 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- SE+ D+ SE- CLK+ (D=1 SI=0) | 37.98, 13.42, 93.06, 67.69 |
-| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SI=1) | 11.12, -42.42, 56.11, -1.88 |
-
-Side-input groups of SE CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 29.99 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- SE+ CLK+ (D=1 SI=0) | 27.79, -25.66, 79.57, 25.51 |
-| 2 | CLK+ CLK- SI+ SE+ CLK+ (D=0 SI=1) | 18.28, -6.10, 49.58, 17.22 |
-
-Side-input groups of D CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 1.48 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ D- (SE=0 SI=0) | 3.47, 48.30, -19.14, 23.69 |
-| 2 | CLK+ CLK- D+ SI+ CLK+ D- (SE=0 SI=1) | 2.61, 46.82, -19.40, 23.67 |
-
-Side-input groups of D CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.69 ps, merged, largest group 1 characterised.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- D- CLK+ D+ (SE=0 SI=0) | -12.44, 5.23, -51.80, -26.82 |
-| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ D+ (SE=0 SI=1) | -12.44, 5.51, -51.71, -27.51 |
-
-Side-input groups of D CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.55 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- D- CLK+ (SE=0 SI=0) | 10.04, -40.00, 51.89, -2.06 |
-| 2 | D+ CLK+ CLK- SI+ D- CLK+ (SE=0 SI=1) | 15.60, -37.27, 55.73, -0.90 |
-
-Side-input groups of D CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.79 ps, merged, largest group 2 characterised.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ (SE=0 SI=0) | 22.37, -2.30, 66.32, 32.48 |
-| 2 | CLK+ CLK- SI+ D+ CLK+ (SE=0 SI=1) | 22.36, -2.17, 66.92, 33.26 |
-
 Side-input groups of SI CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.31 ps, not merged, each group written with its when and the largest without one.
 
 | group | sequence | constraint (ps) |
@@ -215,3 +225,82 @@ Side-input groups of SE CLK hold_rising rise, constraint (ps) at the corner entr
 |---|---|---|
 | 1 | CLK+ CLK- D+ CLK+ SE+ (D=1 SI=0) | -8.91, 36.09, -59.31, -14.76 |
 | 2 | SE+ SI+ CLK+ CLK- SE- CLK+ SE+ (D=0 SI=1) | -9.43, 9.50, -35.79, -12.06 |
+
+Side-input groups of SE CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 69.58 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- SE+ D+ SE- CLK+ (D=1 SI=0) | 37.98, 13.42, 93.06, 67.69 |
+| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SI=1) | 11.12, -42.42, 56.11, -1.88 |
+
+Side-input groups of SE CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 29.99 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- SE+ CLK+ (D=1 SI=0) | 27.79, -25.66, 79.57, 25.51 |
+| 2 | CLK+ CLK- SI+ SE+ CLK+ (D=0 SI=1) | 18.28, -6.10, 49.58, 17.22 |
+
+Side-input groups of D CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.55 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- D- CLK+ (SE=0 SI=0) | 10.04, -40.00, 51.89, -2.06 |
+| 2 | D+ CLK+ CLK- SI+ D- CLK+ (SE=0 SI=1) | 15.60, -37.27, 55.73, -0.90 |
+
+Side-input groups of D CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.79 ps, merged, largest group 2 characterised.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- D+ CLK+ (SE=0 SI=0) | 22.37, -2.30, 66.32, 32.48 |
+| 2 | CLK+ CLK- SI+ D+ CLK+ (SE=0 SI=1) | 22.36, -2.17, 66.92, 33.26 |
+
+Side-input groups of D CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 1.48 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- D+ CLK+ D- (SE=0 SI=0) | 3.47, 48.30, -19.14, 23.69 |
+| 2 | CLK+ CLK- D+ SI+ CLK+ D- (SE=0 SI=1) | 2.61, 46.82, -19.40, 23.67 |
+
+Side-input groups of D CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.69 ps, merged, largest group 1 characterised.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- D- CLK+ D+ (SE=0 SI=0) | -12.44, 5.23, -51.80, -26.82 |
+| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ D+ (SE=0 SI=1) | -12.44, 5.51, -51.71, -27.51 |
+
+Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
+
+| when | written (pW) | abstol (A) | at 1e-12 A (pW) | quiescent (pW) |
+|---|---|---|---|---|
+| !CLK & !D & !QN & !SE & !SI | 269.77 | 1e-15 | 269.48 | 242.93 |
+| !CLK & !D & !QN & !SE & SI | 274.44 | 1e-15 | 273.96 | 257.80 |
+| !CLK & !D & !QN & SE & !SI | 256.65 | 1e-15 | 256.65 | 242.22 |
+| !CLK & !D & !QN & SE & SI | 253.87 | 1e-15 | 253.87 | 227.39 |
+| !CLK & !D & QN & !SE & !SI | 233.54 | 1e-15 | 242.08 | 214.42 |
+| !CLK & !D & QN & !SE & SI | 247.92 | 1e-15 | 247.54 | 246.22 |
+| !CLK & !D & QN & SE & !SI | 231.20 | 1e-15 | 235.09 | 219.21 |
+| !CLK & !D & QN & SE & SI | 265.33 | 1e-15 | 264.84 | 263.19 |
+| !CLK & D & !QN & !SE & !SI | 258.61 | 1e-15 | 258.71 | 241.59 |
+| !CLK & D & !QN & !SE & SI | 259.81 | 1e-15 | 259.81 | 243.65 |
+| !CLK & D & !QN & SE & !SI | 246.03 | 1e-15 | 246.03 | 253.39 |
+| !CLK & D & !QN & SE & SI | 254.44 | 1e-15 | 254.05 | 233.39 |
+| !CLK & D & QN & !SE & !SI | 269.68 | 1e-15 | 269.49 | 254.85 |
+| !CLK & D & QN & !SE & SI | 270.69 | 1e-15 | 270.69 | 252.68 |
+| !CLK & D & QN & SE & !SI | 216.75 | 1e-15 | 216.75 | 229.93 |
+| !CLK & D & QN & SE & SI | 265.13 | 1e-15 | 265.22 | 248.77 |
+| CLK & !D & !QN & !SE & !SI | 208.38 | 1e-15 | 208.09 | 197.51 |
+| CLK & !D & !QN & !SE & SI | 182.11 | 1e-15 | 206.72 | 198.16 |
+| CLK & !D & !QN & SE & !SI | 198.38 | 1e-12 | 198.38 | 197.35 |
+| CLK & !D & !QN & SE & SI | 169.52 | 1e-15 | 169.52 | 170.44 |
+| CLK & !D & QN & !SE & !SI | 182.25 | 1e-15 | 177.30 | 182.62 |
+| CLK & !D & QN & !SE & SI | 179.01 | 1e-15 | 182.12 | 181.06 |
+| CLK & !D & QN & SE & !SI | 176.23 | 1e-15 | 176.23 | 171.60 |
+| CLK & !D & QN & SE & SI | 181.17 | 1e-15 | 183.41 | 179.39 |
+| CLK & D & !QN & !SE & !SI | 172.34 | 1e-15 | 177.29 | 177.00 |
+| CLK & D & !QN & !SE & SI | 177.87 | 1e-15 | 178.46 | 178.38 |
+| CLK & D & !QN & SE & !SI | 179.20 | 1e-15 | 179.20 | 187.90 |
+| CLK & D & !QN & SE & SI | 172.52 | 1e-15 | 173.88 | 172.92 |
+| CLK & D & QN & !SE & !SI | 187.10 | 1e-15 | 188.85 | 189.93 |
+| CLK & D & QN & !SE & SI | 191.86 | 1e-12 | 191.86 | 190.35 |
+| CLK & D & QN & SE & !SI | 159.98 | 1e-15 | 168.22 | 167.89 |
+| CLK & D & QN & SE & SI | 183.40 | 1e-15 | 188.94 | 186.58 |

@@ -488,3 +488,8 @@ Found by measuring the committed library
      - high
      - Leakage is the operating point at abstol 1e-15 A; energies subtract the transient's quiescent power.
      - ``tests/test_second_simulation.py::test_clock_low_leakage_is_the_operating_point``, ``tests/test_leakage.py``
+   * - L2
+     - Arc energies came from delay runs at a 5 ps step: ICGx1's GCLK rise at 40 ps and 5.76 fF was 34% high.
+     - high
+     - Delay runs take a 1 ps largest step.
+     - ``tests/test_arc_energy_step.py::test_arc_energy_is_written_at_a_converged_step``

@@ -196,7 +196,7 @@ The ``arcs`` key serves debugging and the install test. Capacitance, leakage and
 Characterisation
 ----------------
 
-Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step (2 ps for an input pin's energy, whose supply charge moved by up to 3% between a 5 ps and a 2 ps step). A run that ngspice stops with ``Timestep too small`` is rerun at 4 ps and then 3 ps (1.5 ps and 1 ps), each rerun counted in the ledger, and is an error after that. A result never depends on wall time, so a run that is merely slow is waited for. Every run has a wall guard of 15 minutes, which only stops a hung run. Such a run is an error that names its folder, records no value and starts no rerun. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
+Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/runs/CORNER/``, with ``num_threads=1`` and a 5 ps largest step. A delay run takes 1 ps, because the internal energy of an arc, integrated from the same run, is a small remainder after the load's C V squared: ICGx1's GCLK rise at 40 ps and 5.76 fF took 0.1093 fJ at 5 ps against 0.0818 fJ at 0.25 ps, and at the five cells' points tried a 1 ps step lay within 0.8% of 0.5 ps (``tests/test_arc_energy_step.py``). An input pin's energy takes 2 ps, because its supply charge moved by up to 3% between a 5 ps and a 2 ps step. A run that ngspice stops with ``Timestep too small`` is rerun at 4 ps and then 3 ps (0.75 ps and 0.5 ps for a delay run, 1.5 ps and 1 ps for an input pin's energy), each rerun counted in the ledger, and is an error after that. A result never depends on wall time, so a run that is merely slow is waited for. Every run has a wall guard of 15 minutes, which only stops a hung run. Such a run is an error that names its folder, records no value and starts no rerun. A run is done when every value asked for was measured, did not switch when its output ended within 10% of the rail it started from, and is an error otherwise. An error stops ``helda characterise`` with the run folder named.
 
 .. list-table::
    :header-rows: 1

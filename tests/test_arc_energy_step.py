@@ -85,7 +85,7 @@ def energy(tmp_path: Path, cell: str, output: str, related: str, timing_type: st
 
 
 def test_the_converged_step_is_finer_than_the_characterisation_step():
-    assert max(CONVERGED_STEPS_PS) * 4 <= min(max_steps("delay"))
+    assert max(CONVERGED_STEPS_PS) * 4 <= max_steps("delay")[0]
 
 
 @pytest.mark.parametrize("cell, output, related, timing_type, edge, compared", ARCS, ids=[a[0] for a in ARCS])

@@ -49,7 +49,7 @@ def measures(**values):
 
 def test_rc_step_matches_hand_value(tmp_path):
     runner = Runner(tmp_path, osdi_path())
-    request = RunRequest("delay", (CASES / "rc_step.sp").read_text(), "rc_step",
+    request = RunRequest("constraint", (CASES / "rc_step.sp").read_text(), "rc_step",
                          needs=["tdel"], finals={"vend": 1.0})
     result = runner.run(request)
 
@@ -203,7 +203,7 @@ def test_cpu_falls_back_to_wall(tmp_path):
 def test_run_past_its_guard_is_an_error_without_a_rerun(tmp_path):
     runner = Runner(tmp_path / "runs", None, ngspice=stub(tmp_path, "stall.sh"), guard_seconds=0.5,
                     store=tmp_path / "reuse")
-    request = RunRequest("delay", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall", needs=["tdel"])
+    request = RunRequest("constraint", "stalling deck\n.tran 1p 2n 0 {max_step} uic\n", "stall", needs=["tdel"])
     folder = tmp_path / "runs" / "stall"
     with pytest.raises(HeldaError, match=rf"^ngspice run {folder}: hung past its wall guard of 0\.5 s "
                                          r"at a largest step of 5p and no value was recorded$"):
@@ -218,7 +218,7 @@ def test_run_past_its_guard_is_an_error_without_a_rerun(tmp_path):
 
 def test_slow_run_inside_its_guard_is_waited_for(tmp_path):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"), guard_seconds=2)
-    result = runner.run(RunRequest("delay", replay(measures(tdel=1e-11), sleep=0.5), "slow", needs=["tdel"]))
+    result = runner.run(RunRequest("constraint", replay(measures(tdel=1e-11), sleep=0.5), "slow", needs=["tdel"]))
     assert result.outcome == "done" and result.reruns == 0 and result.max_step_ps == 5.0
     assert result.wall_seconds >= 0.5
     assert [row["outcome"] for row in read_ledger(tmp_path)] == ["done"]
@@ -239,7 +239,7 @@ def test_guard_that_is_not_a_positive_number_fails(tmp_path, seconds):
 
 def test_collapsed_time_step_is_rerun_at_a_smaller_step(tmp_path):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"))
-    request = RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "step", needs=["tdel"])
+    request = RunRequest("constraint", "deck\n.tran 1p 2n 0 {max_step}\n", "step", needs=["tdel"])
     result = runner.run(request)
     assert result.outcome == "done" and result.reruns == 1 and result.max_step_ps == 4.0
     assert [row["outcome"] for row in read_ledger(tmp_path)] == ["timestep", "done"]
@@ -257,7 +257,8 @@ def test_power_deck_with_a_collapsed_time_step_takes_2p_then_1_5p(tmp_path):
         ("timestep", 2.0, None), ("done", 1.5, 5064)]
 
 
-@pytest.mark.parametrize("kind, steps", [("delay", ["5p", "4p", "3p"]), ("power", ["2p", "1.5p", "1p"])])
+@pytest.mark.parametrize("kind, steps", [("constraint", ["5p", "4p", "3p"]), ("delay", ["1p", "0.75p", "0.5p"]),
+                                         ("power", ["2p", "1.5p", "1p"])])
 def test_collapsed_time_step_at_every_step_fails(tmp_path, kind, steps):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"))
     (tmp_path / "always").mkdir()
@@ -416,7 +417,7 @@ def test_spiceinit_names_osdi(tmp_path):
 def test_braces_survive_substitution(tmp_path):
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "replay.sh"))
     deck = "braces\n.param vdd=0.7\nv1 a 0 {vdd}\n" + replay(measures(tdel=1e-11))
-    runner.run(RunRequest("delay", deck, "braces", needs=["tdel"]))
+    runner.run(RunRequest("constraint", deck, "braces", needs=["tdel"]))
     written = (tmp_path / "braces" / "deck.sp").read_text()
     assert "v1 a 0 {vdd}" in written and ".tran 1p 1n 0 5p" in written
 

@@ -19,8 +19,11 @@ from helda.model import HeldaError
 KINDS = ("delay", "constraint", "pulse", "power", "leakage", "capacitance", "probe", "table")
 MAX_STEPS_PS = (5.0, 4.0, 3.0)
 # the supply charge of an input edge is a small integral of a spiky current, and it moved by 1 to 3%
-# between a 5 ps and a 2 ps largest step while a 2 ps and a 1 ps step agreed within 0.6%
-KIND_STEPS_PS = {"power": (2.0, 1.5, 1.0)}
+# between a 5 ps and a 2 ps largest step while a 2 ps and a 1 ps step agreed within 0.6%. An arc's
+# internal energy is a small remainder after the load's C V squared: ICGx1's GCLK rise at 5 ps and
+# 0.72 fF took 0.1123 fJ at 2 ps, 0.1061 fJ at 1 ps and 0.1069 fJ from 0.5 ps down to 0.2 ps, and at
+# 40 ps and 5.76 fF 0.1093 fJ at 5 ps against 0.0818 fJ at 0.25 ps, so delay runs take 1 ps
+KIND_STEPS_PS = {"power": (2.0, 1.5, 1.0), "delay": (1.0, 0.75, 0.5)}
 # a hang guard only, far above the slowest deck, because a slow run must never change a result
 GUARD_SECONDS = 900.0
 RAIL_FRACTION = 0.1

@@ -212,9 +212,9 @@ Every run is a deck from ``helda/spice/decks/`` in its own folder under ``build/
    * - clock-gate enable setup
      - the least offset before the clock edge that closes the latch at which the gated clock ends within 10% of its rail, the clock-to-gated-clock edge is pushed out by at most 10% where the gate ends enabled, and the gated clock stays within 10% of the swing from ground where it ends disabled. Only the gated clock is judged, because a latch that is still resolving at the clock edge but resolves correctly gives a correct gated clock, and one that resolves wrongly shows as a gated-clock pulse
    * - clock-gate enable hold
-     - the rules of the enable setup, and the latch's stored node moves by at most 10% of the swing toward the other rail from the 50% point of the clock edge to the end of the window, because the AND hides a disturbed latch while the clock is high (coupling past its own rail at the clock edge is no loss of state and is not counted)
+     - the rules of the enable setup, and the latch's stored node (the output of the latch's inverter, net 8 of the kit's ICGx1 netlist, on the gates of M5 and M18) moves by at most 10% of the swing toward the other rail from the 50% point of the clock edge to the end of the window, because the AND hides a disturbed latch while the clock is high (coupling past its own rail at the clock edge is no loss of state and is not counted)
    * - pulse width
-     - the least width at which the same end-value and push-out rules hold for the edge the pulse causes. A pulse that the output only passes on (the gated clock) must also take the output within 10% of the rail it moves to, with the output's width between its 50% crossings within 10% of the input pulse's
+     - the least width at which the same end-value and push-out rules hold for the edge the pulse causes. A pulse that the output only passes on (the gated clock) must also take the output within 10% of the rail it moves to, with the output's width between its 50% crossings within 10% of the input pulse's. Such a pulse is never narrower than its own slew, because a narrower one does not reach the slew thresholds, so its table holds the slew wherever a narrower pulse would pass.
    * - pin capacitance
      - charge into the pin from the start of a 20 ps edge to the end of its window (at least 450 ps after the edge, when the gates behind the pin have settled), over the swing, rise and fall separately; the standing current of the pin over that window is included (about 0.3% of DFFHQNx1's D). Each edge is measured in every reachable state of the other pins and the stored values. Where an edge of the same pin reaches the state, the pin makes that opposite edge just before, because a node that a closed path cuts off from the pin keeps the charge of its last connection. A state that only another pin reaches (D moved while the clock is high, or while a latch is closed) is measured after its own shortest path. The largest value is written as ``rise_capacitance`` and ``fall_capacitance``, the larger of these as ``capacitance``, and the least and largest as ``rise_capacitance_range`` and ``fall_capacitance_range``
    * - leakage

@@ -21,8 +21,8 @@ module DLLx1_ASAP7_75t_R (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (negedge CLK => (Q : D)) = (0.0446136, 0.0582454);
-    (D => Q) = (0.0360564, 0.0390117);
+    (negedge CLK => (Q : D)) = (0.0445577, 0.0580681);
+    (D => Q) = (0.0358131, 0.0389385);
     $setuphold(posedge CLK, posedge D, 0.0118059, -0.00842227);
     $setuphold(posedge CLK, negedge D, 0.00391076, 0.00161523);
     $width(negedge CLK, 0.0260635);

@@ -20,7 +20,7 @@ module ICGx1_ASAP7_75t_R (ENA, SE, CLK, GCLK);
   assign GCLK = CLK & IQ;
 
   specify
-    (CLK => GCLK) = (0.0263059, 0.0250199);
+    (CLK => GCLK) = (0.0263998, 0.0251014);
     $setuphold(posedge CLK, posedge ENA, 0.0434958, -0.0331441);
     $setuphold(posedge CLK, negedge ENA, 0.0344723, -0.0256562);
     $setuphold(posedge CLK, posedge SE, 0.0441358, -0.0337566);

@@ -28,7 +28,7 @@ module SDFHx1_ASAP7_75t_R (CLK, SE, D, SI, QN);
   wire check_condition_6 = D & SE;
 
   specify
-    (posedge CLK => (QN : (D & !SE) | (SE & SI))) = (0.0684174, 0.0688011);
+    (posedge CLK => (QN : (D & !SE) | (SE & SI))) = (0.068367, 0.0688815);
     $setuphold(posedge CLK, posedge SE, 0.027443, -0.00816767);
     $setuphold(posedge CLK, negedge SE, 0.0383196, 0.00729492);
     $setuphold(posedge CLK &&& check_condition_1, posedge SE, 0.0162881, -0.00927954);

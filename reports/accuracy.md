@@ -12,10 +12,10 @@ Made by `helda characterise config/asap7_seq_r.toml`. Each table was checked at 
 | D CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.47 |
 | D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.32 |
 | D CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
-| QN CLK rising_edge cell_fall | 0+0 | 1.20 | 3 of 3 | 0.84 |
-| QN CLK rising_edge cell_rise | 0+0 | 1.12 | 3 of 3 | 0.32 |
-| QN CLK rising_edge fall_transition | 0+0 | 0.40 | 3 of 3 | 0.10 |
-| QN CLK rising_edge rise_transition | 0+0 | 0.30 | 3 of 3 | 0.16 |
+| QN CLK rising_edge cell_fall | 0+0 | 1.20 | 3 of 3 | 0.83 |
+| QN CLK rising_edge cell_rise | 0+0 | 1.11 | 3 of 3 | 0.31 |
+| QN CLK rising_edge fall_transition | 0+0 | 0.38 | 3 of 3 | 0.11 |
+| QN CLK rising_edge rise_transition | 0+0 | 0.26 | 3 of 3 | 0.14 |
 
 Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
 
@@ -39,14 +39,14 @@ Leakage of each state (pW): the written DC operating point and the abstol at whi
 | D CLK hold_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.19 |
 | D CLK setup_falling fall_constraint | 0+0 | passed | 3 of 3 | 0.75 |
 | D CLK setup_falling rise_constraint | 0+0 | passed | 3 of 3 | 0.38 |
-| Q CLK rising_edge cell_fall | 0+0 | 0.96 | 3 of 3 | 0.68 |
-| Q CLK rising_edge cell_rise | 0+0 | 0.89 | 3 of 3 | 0.14 |
-| Q CLK rising_edge fall_transition | 0+0 | 0.63 | 3 of 3 | 0.17 |
-| Q CLK rising_edge rise_transition | 0+0 | 0.35 | 3 of 3 | 0.04 |
-| Q D combinational cell_fall | 0+0 | 0.92 | 3 of 3 | 0.57 |
-| Q D combinational cell_rise | 0+0 | 0.83 | 3 of 3 | 0.16 |
-| Q D combinational fall_transition | 0+0 | 0.69 | 3 of 3 | 0.12 |
-| Q D combinational rise_transition | 0+0 | 0.54 | 3 of 3 | 0.22 |
+| Q CLK rising_edge cell_fall | 0+0 | 0.96 | 3 of 3 | 0.59 |
+| Q CLK rising_edge cell_rise | 0+0 | 0.91 | 3 of 3 | 0.19 |
+| Q CLK rising_edge fall_transition | 0+0 | 0.14 | 3 of 3 | 0.12 |
+| Q CLK rising_edge rise_transition | 0+0 | 0.11 | 3 of 3 | 0.08 |
+| Q D combinational cell_fall | 0+0 | 0.93 | 3 of 3 | 0.53 |
+| Q D combinational cell_rise | 0+0 | 0.82 | 3 of 3 | 0.15 |
+| Q D combinational fall_transition | 0+0 | 0.20 | 3 of 3 | 0.11 |
+| Q D combinational rise_transition | 0+0 | 0.19 | 3 of 3 | 0.07 |
 
 Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
 
@@ -68,14 +68,14 @@ Leakage of each state (pW): the written DC operating point and the abstol at whi
 | D CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.47 |
 | D CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.19 |
 | D CLK setup_rising rise_constraint | 1+0 | passed | 3 of 3 | 0.58 |
-| Q CLK falling_edge cell_fall | 0+0 | 0.97 | 3 of 3 | 0.44 |
-| Q CLK falling_edge cell_rise | 0+0 | 0.97 | 3 of 3 | 0.50 |
-| Q CLK falling_edge fall_transition | 0+0 | 0.55 | 3 of 3 | 0.15 |
-| Q CLK falling_edge rise_transition | 0+0 | 0.38 | 3 of 3 | 0.11 |
+| Q CLK falling_edge cell_fall | 0+0 | 0.97 | 3 of 3 | 0.48 |
+| Q CLK falling_edge cell_rise | 0+0 | 0.98 | 3 of 3 | 0.41 |
+| Q CLK falling_edge fall_transition | 0+0 | 0.12 | 3 of 3 | 0.05 |
+| Q CLK falling_edge rise_transition | 0+0 | 0.13 | 3 of 3 | 0.10 |
 | Q D combinational cell_fall | 0+0 | 0.93 | 3 of 3 | 0.32 |
 | Q D combinational cell_rise | 0+0 | 0.82 | 3 of 3 | 0.42 |
-| Q D combinational fall_transition | 0+0 | 0.71 | 3 of 3 | 0.43 |
-| Q D combinational rise_transition | 0+0 | 0.51 | 3 of 3 | 0.22 |
+| Q D combinational fall_transition | 0+0 | 0.20 | 3 of 3 | 0.04 |
+| Q D combinational rise_transition | 0+0 | 0.19 | 3 of 3 | 0.02 |
 
 Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
 
@@ -98,21 +98,21 @@ Leakage of each state (pW): the written DC operating point and the abstol at whi
 | ENA CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
 | ENA CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.19 |
 | ENA CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.75 |
-| GCLK CLK combinational cell_fall | 0+0 | 0.63 | 3 of 3 | 0.57 |
-| GCLK CLK combinational cell_rise | 0+0 | 0.60 | 3 of 3 | 0.35 |
-| GCLK CLK combinational fall_transition | 0+0 | 0.42 | 3 of 3 | 0.07 |
-| GCLK CLK combinational rise_transition | 0+0 | 0.48 | 3 of 3 | 0.13 |
+| GCLK CLK combinational cell_fall | 0+0 | 0.66 | 3 of 3 | 0.59 |
+| GCLK CLK combinational cell_rise | 0+0 | 0.57 | 3 of 3 | 0.36 |
+| GCLK CLK combinational fall_transition | 0+0 | 0.15 | 3 of 3 | 0.06 |
+| GCLK CLK combinational rise_transition | 0+0 | 0.19 | 3 of 3 | 0.02 |
 | SE CLK hold_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.21 |
 | SE CLK hold_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.84 |
 | SE CLK setup_rising fall_constraint | 0+0 | passed | 3 of 3 | 0.47 |
 | SE CLK setup_rising rise_constraint | 0+0 | passed | 3 of 3 | 0.97 |
 
-Side-input groups of GCLK CLK combinational fall, delay (ps) at the corner entries (5, 0.72), (5, 46.08), (320, 0.72), (320, 46.08): largest difference from the slowest 1.75%, merged, slowest group 2 characterised (the solver did not propose a merge).
+Side-input groups of GCLK CLK combinational fall, delay (ps) at the corner entries (5, 0.72), (5, 46.08), (320, 0.72), (320, 46.08): largest difference from the slowest 1.91%, merged, slowest group 2 characterised (the solver did not propose a merge).
 
 | group | sequence | delay (ps) |
 |---|---|---|
-| 1 | CLK+ SE+ CLK- CLK+ CLK- (ENA=0 SE=1 + ENA=1 SE=0 + ENA=1 SE=1) | 12.83, 165.88, 48.47, 205.99 |
-| 2 | ENA+ CLK+ ENA- CLK- (ENA=0 SE=0) | 12.94, 168.01, 49.34, 206.69 |
+| 1 | CLK+ SE+ CLK- CLK+ CLK- (ENA=0 SE=1 + ENA=1 SE=0 + ENA=1 SE=1) | 12.69, 165.93, 48.47, 205.94 |
+| 2 | ENA+ CLK+ ENA- CLK- (ENA=0 SE=0) | 12.83, 168.08, 49.41, 206.65 |
 
 Leakage of each state (pW): the written DC operating point and the abstol at which ngspice found it, the operating point at the default abstol of 1e-12 A, and the quiescent power of a 20 ps transient at the default tolerances, which the energy runs subtract.
 
@@ -145,10 +145,10 @@ Leakage of each state (pW): the written DC operating point and the abstol at whi
 | D CLK setup_rising when !SE & !SI rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
 | D CLK setup_rising when !SE & SI fall_constraint | 0+0 | passed | 3 of 3 | 0.80 |
 | D CLK setup_rising when !SE & SI rise_constraint | 0+0 | passed | 3 of 3 | 0.42 |
-| QN CLK rising_edge cell_fall | 0+0 | 1.23 | 3 of 3 | 0.72 |
-| QN CLK rising_edge cell_rise | 0+0 | 1.13 | 3 of 3 | 0.15 |
-| QN CLK rising_edge fall_transition | 0+0 | 0.43 | 3 of 3 | 0.34 |
-| QN CLK rising_edge rise_transition | 0+0 | 0.29 | 3 of 3 | 0.17 |
+| QN CLK rising_edge cell_fall | 0+0 | 1.21 | 3 of 3 | 0.58 |
+| QN CLK rising_edge cell_rise | 0+0 | 1.12 | 3 of 3 | 0.16 |
+| QN CLK rising_edge fall_transition | 0+0 | 0.37 | 3 of 3 | 0.18 |
+| QN CLK rising_edge rise_transition | 0+0 | 0.25 | 3 of 3 | 0.15 |
 | SE CLK hold_rising when !D & SI fall_constraint | 0+0 | passed | 3 of 3 | 0.51 |
 | SE CLK hold_rising when !D & SI rise_constraint | 0+0 | passed | 3 of 3 | 0.28 |
 | SE CLK hold_rising when D & !SI fall_constraint | 0+0 | passed | 3 of 3 | 0.28 |
@@ -166,37 +166,37 @@ Leakage of each state (pW): the written DC operating point and the abstol at whi
 | SI CLK setup_rising when D & SE fall_constraint | 0+0 | passed | 3 of 3 | 0.57 |
 | SI CLK setup_rising when D & SE rise_constraint | 0+0 | passed | 3 of 3 | 0.33 |
 
-Side-input groups of QN CLK rising_edge fall, delay (ps) at the corner entries (5, 0.72), (5, 46.08), (320, 0.72), (320, 46.08): largest difference from the slowest 0.07%, merged, slowest group 2 characterised (the solver proposed a merge).
+Side-input groups of QN CLK rising_edge fall, delay (ps) at the corner entries (5, 0.72), (5, 46.08), (320, 0.72), (320, 46.08): largest difference from the slowest 0.07%, merged, slowest group 4 characterised (the solver proposed a merge).
 
 | group | sequence | delay (ps) |
 |---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ (D=1 SE=0 SI=0) | 50.16, 218.12, 100.70, 268.78 |
-| 2 | CLK+ CLK- D+ SI+ CLK+ (D=1 SE=0 SI=1) | 50.18, 218.13, 100.70, 268.77 |
-| 3 | CLK+ CLK- SE+ SI+ CLK+ (D=0 SE=1 SI=1) | 50.14, 218.11, 100.69, 268.78 |
-| 4 | CLK+ CLK- SE+ D+ SI+ CLK+ (D=1 SE=1 SI=1) | 50.17, 218.14, 100.69, 268.77 |
+| 1 | CLK+ CLK- D+ CLK+ (D=1 SE=0 SI=0) | 50.06, 218.00, 100.67, 268.72 |
+| 2 | CLK+ CLK- D+ SI+ CLK+ (D=1 SE=0 SI=1) | 50.08, 218.02, 100.67, 268.71 |
+| 3 | CLK+ CLK- SE+ SI+ CLK+ (D=0 SE=1 SI=1) | 50.03, 218.00, 100.67, 268.72 |
+| 4 | CLK+ CLK- SE+ D+ SI+ CLK+ (D=1 SE=1 SI=1) | 50.07, 218.04, 100.66, 268.71 |
 
-Side-input groups of QN CLK rising_edge rise, delay (ps) at the corner entries (5, 0.72), (5, 46.08), (320, 0.72), (320, 46.08): largest difference from the slowest 0.10%, merged, slowest group 3 characterised (the solver proposed a merge).
+Side-input groups of QN CLK rising_edge rise, delay (ps) at the corner entries (5, 0.72), (5, 46.08), (320, 0.72), (320, 46.08): largest difference from the slowest 0.11%, merged, slowest group 2 characterised (the solver proposed a merge).
 
 | group | sequence | delay (ps) |
 |---|---|---|
-| 1 | D+ CLK+ CLK- D- CLK+ (D=0 SE=0 SI=0) | 50.68, 242.30, 99.94, 291.61 |
-| 2 | D+ CLK+ CLK- SE+ CLK+ (D=1 SE=1 SI=0) | 50.69, 242.30, 100.03, 291.70 |
-| 3 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SE=0 SI=1) | 50.69, 242.30, 100.03, 291.70 |
-| 4 | SE+ SI+ CLK+ CLK- SI- CLK+ (D=0 SE=1 SI=0) | 50.66, 242.28, 99.92, 291.61 |
+| 1 | D+ CLK+ CLK- D- CLK+ (D=0 SE=0 SI=0) | 50.50, 242.22, 99.71, 291.46 |
+| 2 | D+ CLK+ CLK- SE+ CLK+ (D=1 SE=1 SI=0) | 50.51, 242.23, 99.82, 291.56 |
+| 3 | SE+ SI+ CLK+ CLK- SE- CLK+ (D=0 SE=0 SI=1) | 50.51, 242.23, 99.82, 291.56 |
+| 4 | SE+ SI+ CLK+ CLK- SI- CLK+ (D=0 SE=1 SI=0) | 50.48, 242.21, 99.71, 291.47 |
 
-Side-input groups of SI CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.31 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- SE+ SI+ CLK+ SI- (D=0 SE=1) | 6.31, 51.03, -17.44, 28.72 |
-| 2 | CLK+ CLK- SE+ D+ SI+ CLK+ SI- (D=1 SE=1) | 4.09, 48.58, -21.11, 23.41 |
-
-Side-input groups of SI CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 3.42 ps, not merged, each group written with its when and the largest without one.
+Side-input groups of D CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.55 ps, not merged, each group written with its when and the largest without one.
 
 | group | sequence | constraint (ps) |
 |---|---|---|
-| 1 | SE+ SI+ CLK+ CLK- SI- CLK+ SI+ (D=0 SE=1) | -8.92, 10.79, -41.44, -15.67 |
-| 2 | D+ CLK+ CLK- SE+ CLK+ SI+ (D=1 SE=1) | -10.12, 9.31, -43.71, -19.10 |
+| 1 | D+ CLK+ CLK- D- CLK+ (SE=0 SI=0) | 10.04, -40.00, 51.89, -2.06 |
+| 2 | D+ CLK+ CLK- SI+ D- CLK+ (SE=0 SI=1) | 15.60, -37.27, 55.73, -0.90 |
+
+Side-input groups of D CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.79 ps, merged, largest group 2 characterised.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- D+ CLK+ (SE=0 SI=0) | 22.37, -2.30, 66.32, 32.48 |
+| 2 | CLK+ CLK- SI+ D+ CLK+ (SE=0 SI=1) | 22.36, -2.17, 66.92, 33.26 |
 
 Side-input groups of SI CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 10.54 ps, not merged, each group written with its when and the largest without one.
 
@@ -212,20 +212,6 @@ Side-input groups of SI CLK setup_rising rise, constraint (ps) at the corner ent
 | 1 | CLK+ CLK- SE+ SI+ CLK+ (D=0 SE=1) | 17.36, -7.76, 56.32, 21.62 |
 | 2 | CLK+ CLK- SE+ D+ SI+ CLK+ (D=1 SE=1) | 18.91, -6.19, 59.17, 24.85 |
 
-Side-input groups of SE CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 92.64 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | D+ CLK+ CLK- SE+ CLK+ SE- (D=1 SI=0) | -27.88, -10.31, -82.85, -64.39 |
-| 2 | CLK+ CLK- SE+ SI+ CLK+ SE- (D=0 SI=1) | 7.68, 52.19, -17.76, 28.26 |
-
-Side-input groups of SE CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 26.59 ps, not merged, each group written with its when and the largest without one.
-
-| group | sequence | constraint (ps) |
-|---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ SE+ (D=1 SI=0) | -8.91, 36.09, -59.31, -14.76 |
-| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ SE+ (D=0 SI=1) | -9.43, 9.50, -35.79, -12.06 |
-
 Side-input groups of SE CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 69.58 ps, not merged, each group written with its when and the largest without one.
 
 | group | sequence | constraint (ps) |
@@ -240,19 +226,33 @@ Side-input groups of SE CLK setup_rising rise, constraint (ps) at the corner ent
 | 1 | D+ CLK+ CLK- SE+ CLK+ (D=1 SI=0) | 27.79, -25.66, 79.57, 25.51 |
 | 2 | CLK+ CLK- SI+ SE+ CLK+ (D=0 SI=1) | 18.28, -6.10, 49.58, 17.22 |
 
-Side-input groups of D CLK setup_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.55 ps, not merged, each group written with its when and the largest without one.
+Side-input groups of SI CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 5.31 ps, not merged, each group written with its when and the largest without one.
 
 | group | sequence | constraint (ps) |
 |---|---|---|
-| 1 | D+ CLK+ CLK- D- CLK+ (SE=0 SI=0) | 10.04, -40.00, 51.89, -2.06 |
-| 2 | D+ CLK+ CLK- SI+ D- CLK+ (SE=0 SI=1) | 15.60, -37.27, 55.73, -0.90 |
+| 1 | CLK+ CLK- SE+ SI+ CLK+ SI- (D=0 SE=1) | 6.31, 51.03, -17.44, 28.72 |
+| 2 | CLK+ CLK- SE+ D+ SI+ CLK+ SI- (D=1 SE=1) | 4.09, 48.58, -21.11, 23.41 |
 
-Side-input groups of D CLK setup_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 0.79 ps, merged, largest group 2 characterised.
+Side-input groups of SI CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 3.42 ps, not merged, each group written with its when and the largest without one.
 
 | group | sequence | constraint (ps) |
 |---|---|---|
-| 1 | CLK+ CLK- D+ CLK+ (SE=0 SI=0) | 22.37, -2.30, 66.32, 32.48 |
-| 2 | CLK+ CLK- SI+ D+ CLK+ (SE=0 SI=1) | 22.36, -2.17, 66.92, 33.26 |
+| 1 | SE+ SI+ CLK+ CLK- SI- CLK+ SI+ (D=0 SE=1) | -8.92, 10.79, -41.44, -15.67 |
+| 2 | D+ CLK+ CLK- SE+ CLK+ SI+ (D=1 SE=1) | -10.12, 9.31, -43.71, -19.10 |
+
+Side-input groups of SE CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 92.64 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | D+ CLK+ CLK- SE+ CLK+ SE- (D=1 SI=0) | -27.88, -10.31, -82.85, -64.39 |
+| 2 | CLK+ CLK- SE+ SI+ CLK+ SE- (D=0 SI=1) | 7.68, 52.19, -17.76, 28.26 |
+
+Side-input groups of SE CLK hold_rising rise, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 26.59 ps, not merged, each group written with its when and the largest without one.
+
+| group | sequence | constraint (ps) |
+|---|---|---|
+| 1 | CLK+ CLK- D+ CLK+ SE+ (D=1 SI=0) | -8.91, 36.09, -59.31, -14.76 |
+| 2 | SE+ SI+ CLK+ CLK- SE- CLK+ SE+ (D=0 SI=1) | -9.43, 9.50, -35.79, -12.06 |
 
 Side-input groups of D CLK hold_rising fall, constraint (ps) at the corner entries (5, 5), (5, 320), (320, 5), (320, 320): largest difference from the largest 1.48 ps, not merged, each group written with its when and the largest without one.
 

@@ -10,10 +10,10 @@ The path is DFFHQNx1 (launch) to QN, a transparent DHLx1 and the D pin of a capt
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
-| real | rise | 76.61 | 74.43 | +2.93 | yes |
-| real | fall | 79.42 | 77.16 | +2.93 | yes |
-| loaded | rise | 115.76 | 113.85 | +1.67 | yes |
-| loaded | fall | 118.09 | 115.99 | +1.81 | yes |
+| real | rise | 75.91 | 73.80 | +2.86 | yes |
+| real | fall | 79.18 | 76.90 | +2.97 | yes |
+| loaded | rise | 115.59 | 113.53 | +1.81 | yes |
+| loaded | fall | 118.01 | 115.80 | +1.91 | yes |
 
 The SDF of the real path is written next to this report as paths.sdf. A fresh OpenSTA reads it back without a warning and annotates 11 of 11 delay arcs and 9 of 9 timing checks.
 
@@ -23,10 +23,10 @@ The clock drives CLK of an ICGx1 with ENA high and SE tied low. Its GCLK clocks 
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
-| real | rise | 65.18 | 63.82 | +2.14 | yes |
-| real | fall | 64.23 | 62.78 | +2.32 | yes |
-| loaded | rise | 102.08 | 100.80 | +1.27 | yes |
-| loaded | fall | 101.27 | 99.92 | +1.35 | yes |
+| real | rise | 64.70 | 63.25 | +2.30 | yes |
+| real | fall | 63.87 | 62.35 | +2.45 | yes |
+| loaded | rise | 101.95 | 100.56 | +1.38 | yes |
+| loaded | fall | 101.33 | 99.93 | +1.41 | yes |
 
 OpenSTA infers a clock-gating check on ENA of the ICGx1 from its `clock_gating_integrated_cell` attribute and the setup and hold tables of ENA, and times it against the rising CLK. ENA is driven from a port with a slew of 20 ps. The requirements are the library times that OpenSTA applies (a negative hold lets ENA change before CLK rises).
 
@@ -43,7 +43,7 @@ Two SDFHx1 shift on the same clock with SE tied high and D tied low. QN of the l
 
 | path | edge | STA (ps) | ngspice (ps) | error (%) | within 10% |
 |---|---|---|---|---|---|
-| real | rise | 54.00 | 52.90 | +2.08 | yes |
-| real | fall | 53.33 | 52.14 | +2.30 | yes |
-| loaded | rise | 84.52 | 84.23 | +0.34 | yes |
-| loaded | fall | 84.02 | 83.88 | +0.17 | yes |
+| real | rise | 53.90 | 52.73 | +2.22 | yes |
+| real | fall | 53.39 | 52.19 | +2.29 | yes |
+| loaded | rise | 84.45 | 84.16 | +0.34 | yes |
+| loaded | fall | 84.04 | 83.90 | +0.16 | yes |

@@ -4,28 +4,28 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1` on config/asap7
 
 | cell | quantity | rows | within bound | worst error | at |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | delay | 10 | 10 | 0.52 ps of 2.45 | QN CLK rising_edge cell_rise (5, 0.72) |
-| DFFHQNx1_ASAP7_75t_R | slew | 10 | 10 | 1.00 ps of 2.00 | QN CLK rising_edge fall_transition (5, 0.72) |
+| DFFHQNx1_ASAP7_75t_R | delay | 10 | 10 | 0.36 ps of 2.44 | QN CLK rising_edge cell_rise (5, 0.72) |
+| DFFHQNx1_ASAP7_75t_R | slew | 10 | 10 | 3.55 ps of 16.32 | QN CLK rising_edge fall_transition (5, 46.08) |
 | DFFHQNx1_ASAP7_75t_R | setup | 10 | 10 | 0.46 ps of 3.00 | D CLK setup_rising rise_constraint (320, 5) |
 | DFFHQNx1_ASAP7_75t_R | hold | 10 | 10 | 1.03 ps of 3.00 | D CLK hold_rising fall_constraint (320, 5) |
 | DFFHQNx1_ASAP7_75t_R | pulse | 6 | 6 | 0.33 ps of 3.00 | CLK CLK min_pulse_width rise_constraint (5) |
-| DHLx1_ASAP7_75t_R | delay | 20 | 20 | 0.64 ps of 2.00 | Q CLK rising_edge cell_rise (5, 0.72) |
-| DHLx1_ASAP7_75t_R | slew | 20 | 20 | 1.72 ps of 2.00 | Q CLK rising_edge fall_transition (5, 0.72) |
+| DHLx1_ASAP7_75t_R | delay | 20 | 20 | 0.35 ps of 2.00 | Q CLK rising_edge cell_rise (5, 0.72) |
+| DHLx1_ASAP7_75t_R | slew | 20 | 20 | 0.41 ps of 2.00 | Q D combinational rise_transition (320, 0.72) |
 | DHLx1_ASAP7_75t_R | setup | 10 | 10 | 2.03 ps of 3.00 | D CLK setup_falling fall_constraint (5, 320) |
 | DHLx1_ASAP7_75t_R | hold | 10 | 10 | 0.73 ps of 3.00 | D CLK hold_falling fall_constraint (320, 5) |
 | DHLx1_ASAP7_75t_R | pulse | 3 | 3 | 0.26 ps of 3.00 | CLK CLK min_pulse_width rise_constraint (5) |
-| DLLx1_ASAP7_75t_R | delay | 20 | 20 | 0.51 ps of 2.00 | Q CLK falling_edge cell_rise (5, 0.72) |
-| DLLx1_ASAP7_75t_R | slew | 20 | 20 | 1.81 ps of 2.00 | Q CLK falling_edge fall_transition (5, 0.72) |
+| DLLx1_ASAP7_75t_R | delay | 20 | 20 | 0.32 ps of 2.19 | Q CLK falling_edge cell_fall (5, 0.72) |
+| DLLx1_ASAP7_75t_R | slew | 20 | 20 | 0.41 ps of 2.00 | Q D combinational rise_transition (320, 0.72) |
 | DLLx1_ASAP7_75t_R | setup | 10 | 10 | 0.71 ps of 3.00 | D CLK setup_rising rise_constraint (5, 320) |
 | DLLx1_ASAP7_75t_R | hold | 10 | 10 | 0.42 ps of 3.00 | D CLK hold_rising rise_constraint (320, 5) |
 | DLLx1_ASAP7_75t_R | pulse | 3 | 3 | 0.21 ps of 3.00 | CLK CLK min_pulse_width fall_constraint (320) |
-| ICGx1_ASAP7_75t_R | delay | 10 | 10 | 0.53 ps of 2.11 | GCLK CLK combinational cell_rise (40, 5.76) |
-| ICGx1_ASAP7_75t_R | slew | 10 | 10 | 0.92 ps of 2.00 | GCLK CLK combinational fall_transition (5, 0.72) |
+| ICGx1_ASAP7_75t_R | delay | 10 | 10 | 0.37 ps of 2.00 | GCLK CLK combinational cell_rise (320, 0.72) |
+| ICGx1_ASAP7_75t_R | slew | 10 | 10 | 0.51 ps of 2.00 | GCLK CLK combinational rise_transition (320, 0.72) |
 | ICGx1_ASAP7_75t_R | setup | 20 | 20 | 0.53 ps of 3.00 | SE CLK setup_rising rise_constraint (5, 5) |
 | ICGx1_ASAP7_75t_R | hold | 20 | 20 | 0.53 ps of 3.00 | ENA CLK hold_rising fall_constraint (40, 40) |
 | ICGx1_ASAP7_75t_R | pulse | 6 | 6 | 0.98 ps of 3.00 | CLK CLK min_pulse_width fall_constraint (40) |
-| SDFHx1_ASAP7_75t_R | delay | 10 | 10 | 0.58 ps of 2.53 | QN CLK rising_edge cell_rise (5, 0.72) |
-| SDFHx1_ASAP7_75t_R | slew | 10 | 10 | 1.26 ps of 2.00 | QN CLK rising_edge fall_transition (320, 0.72) |
+| SDFHx1_ASAP7_75t_R | delay | 10 | 10 | 0.41 ps of 2.53 | QN CLK rising_edge cell_rise (5, 0.72) |
+| SDFHx1_ASAP7_75t_R | slew | 10 | 10 | 3.54 ps of 16.33 | QN CLK rising_edge fall_transition (5, 46.08) |
 | SDFHx1_ASAP7_75t_R | setup | 60 | 60 | 0.76 ps of 3.00 | D CLK setup_rising when !SE & SI rise_constraint (5, 5) |
 | SDFHx1_ASAP7_75t_R | hold | 60 | 60 | 0.87 ps of 3.00 | D CLK hold_rising when !SE & SI fall_constraint (320, 5) |
 | SDFHx1_ASAP7_75t_R | pulse | 6 | 6 | 0.55 ps of 3.00 | CLK CLK min_pulse_width rise_constraint (5) |
@@ -58,26 +58,26 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1` on config/asap7
 | DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 10.00 | 9.76 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 41.60 | 42.06 | 0.46 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DFFHQNx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 9.75 | 9.74 | 0.01 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.31 | 47.87 | 0.44 | 2.42 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.99 | 215.09 | 0.90 | 10.80 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 48.17 | 47.87 | 0.30 | 2.41 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 215.83 | 215.09 | 0.73 | 10.79 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
 | DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 85.66 | 85.21 | 0.45 | 4.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 98.03 | 97.66 | 0.37 | 4.90 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 265.73 | 264.95 | 0.77 | 13.29 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 49.06 | 48.54 | 0.52 | 2.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 240.49 | 239.73 | 0.76 | 12.02 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 40 | 5.76 | 86.12 | 85.55 | 0.57 | 4.31 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 97.50 | 97.10 | 0.40 | 4.88 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 288.98 | 288.29 | 0.69 | 14.45 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 20.72 | 19.72 | 1.00 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.33 | 322.79 | 3.54 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.58 | 54.87 | 0.70 | 2.78 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 20.36 | 19.95 | 0.41 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.38 | 322.81 | 3.57 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 19.07 | 18.46 | 0.61 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 412.95 | 411.41 | 1.54 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.42 | 61.97 | 0.45 | 3.12 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 19.11 | 18.47 | 0.64 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
-| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.03 | 411.41 | 1.62 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 97.95 | 97.66 | 0.29 | 4.90 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 265.66 | 264.95 | 0.71 | 13.28 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 48.90 | 48.54 | 0.36 | 2.44 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 240.42 | 239.73 | 0.69 | 12.02 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 40 | 5.76 | 85.99 | 85.55 | 0.44 | 4.30 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 97.28 | 97.10 | 0.18 | 4.86 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 288.84 | 288.29 | 0.55 | 14.44 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 19.66 | 19.72 | 0.06 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00001 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.35 | 322.79 | 3.55 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00002 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.22 | 54.87 | 0.35 | 2.76 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00005 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 19.81 | 19.95 | 0.14 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00003 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.36 | 322.81 | 3.55 | 16.32 | within | run DFFHQNx1_ASAP7_75t_R_solver_fall_00004 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 18.48 | 18.46 | 0.02 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00006 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 413.04 | 411.41 | 1.63 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00007 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.21 | 61.97 | 0.24 | 3.11 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00010 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 18.52 | 18.47 | 0.04 | 2.00 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00008 |
+| DFFHQNx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.04 | 411.41 | 1.63 | 20.65 | within | run DFFHQNx1_ASAP7_75t_R_solver_rise_00009 |
 | DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 5 | - | 22.83 | 22.57 | 0.26 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 40 | - | 36.08 | 36.10 | 0.02 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | CLK CLK min_pulse_width rise_constraint | 320 | - | 98.12 | 98.18 | 0.05 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
@@ -101,45 +101,45 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1` on config/asap7
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 40 | 40 | -2.33 | -2.69 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 5 | 41.21 | 40.97 | 0.24 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DHLx1_ASAP7_75t_R | D CLK setup_falling rise_constraint | 320 | 320 | -16.32 | -16.62 | 0.30 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.65 | 34.14 | 0.51 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.80 | 192.23 | 0.56 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 65.07 | 64.52 | 0.55 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 0.72 | 83.62 | 83.35 | 0.27 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 0.72 | 34.48 | 34.14 | 0.34 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 5 | 46.08 | 192.77 | 192.23 | 0.54 | 9.64 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 40 | 5.76 | 64.95 | 64.52 | 0.42 | 3.25 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 0.72 | 83.58 | 83.35 | 0.23 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
 | DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_fall | 320 | 46.08 | 242.34 | 241.86 | 0.48 | 12.12 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 0.72 | 37.24 | 36.59 | 0.64 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 46.08 | 223.27 | 222.14 | 1.13 | 11.16 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 40 | 5.76 | 69.95 | 69.19 | 0.76 | 3.50 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 0.72 | 83.59 | 82.74 | 0.85 | 4.18 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 46.08 | 269.60 | 268.34 | 1.26 | 13.48 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 0.72 | 13.65 | 11.93 | 1.72 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 46.08 | 321.24 | 319.45 | 1.79 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.78 | 45.33 | 0.45 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 0.72 | 14.86 | 13.19 | 1.67 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 46.08 | 321.32 | 319.47 | 1.84 | 16.07 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 0.72 | 13.79 | 12.51 | 1.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 46.08 | 412.88 | 409.17 | 3.71 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 40 | 5.76 | 56.24 | 55.68 | 0.55 | 2.81 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 0.72 | 13.62 | 12.49 | 1.13 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
-| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 46.08 | 412.88 | 409.17 | 3.72 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.79 | 25.55 | 0.25 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 183.97 | 183.63 | 0.34 | 9.20 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.91 | 53.66 | 0.25 | 2.70 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.58 | 67.42 | 0.16 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.41 | 229.01 | 0.40 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.09 | 21.79 | 0.29 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.23 | 207.45 | 0.78 | 10.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.99 | 51.69 | 0.30 | 2.60 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 0.72 | 36.94 | 36.59 | 0.35 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 5 | 46.08 | 223.17 | 222.14 | 1.04 | 11.16 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 40 | 5.76 | 69.61 | 69.19 | 0.42 | 3.48 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 0.72 | 83.21 | 82.74 | 0.46 | 4.16 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge cell_rise | 320 | 46.08 | 269.48 | 268.34 | 1.15 | 13.47 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 0.72 | 11.89 | 11.93 | 0.04 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00001 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 5 | 46.08 | 321.26 | 319.45 | 1.81 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00002 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 40 | 5.76 | 45.40 | 45.33 | 0.07 | 2.27 | within | run DHLx1_ASAP7_75t_R_solver_fall_00005 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 0.72 | 13.07 | 13.19 | 0.12 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00003 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge fall_transition | 320 | 46.08 | 321.30 | 319.47 | 1.83 | 16.07 | within | run DHLx1_ASAP7_75t_R_solver_fall_00004 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 0.72 | 12.63 | 12.51 | 0.12 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00006 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 5 | 46.08 | 412.88 | 409.17 | 3.70 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00007 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 40 | 5.76 | 56.09 | 55.68 | 0.41 | 2.80 | within | run DHLx1_ASAP7_75t_R_solver_rise_00010 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 0.72 | 12.60 | 12.49 | 0.11 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00008 |
+| DHLx1_ASAP7_75t_R | Q CLK rising_edge rise_transition | 320 | 46.08 | 412.88 | 409.17 | 3.71 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00009 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.73 | 25.55 | 0.19 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 184.04 | 183.63 | 0.41 | 9.20 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.85 | 53.66 | 0.19 | 2.69 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.58 | 67.42 | 0.15 | 3.38 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.38 | 229.01 | 0.37 | 11.47 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 21.98 | 21.79 | 0.18 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.32 | 207.45 | 0.87 | 10.42 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 51.96 | 51.69 | 0.27 | 2.60 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
 | DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.28 | 59.09 | 0.19 | 2.96 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
-| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.20 | 247.31 | 0.89 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.18 | 11.81 | 1.37 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.24 | 319.43 | 1.81 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.77 | 45.33 | 0.44 | 2.29 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
-| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.55 | 17.77 | 0.78 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
+| DHLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.17 | 247.31 | 0.86 | 12.41 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 11.81 | 11.81 | 0.00 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00011 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.26 | 319.43 | 1.82 | 16.06 | within | run DHLx1_ASAP7_75t_R_solver_fall_00012 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.37 | 45.33 | 0.05 | 2.27 | within | run DHLx1_ASAP7_75t_R_solver_fall_00015 |
+| DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 17.50 | 17.77 | 0.27 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_fall_00013 |
 | DHLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.86 | 320.06 | 1.80 | 16.09 | within | run DHLx1_ASAP7_75t_R_solver_fall_00014 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.61 | 12.55 | 1.06 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.84 | 409.17 | 3.67 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.32 | 55.60 | 0.73 | 2.82 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
-| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.66 | 18.82 | 0.84 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 12.61 | 12.55 | 0.07 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00016 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.88 | 409.17 | 3.71 | 20.64 | within | run DHLx1_ASAP7_75t_R_solver_rise_00017 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.11 | 55.60 | 0.51 | 2.81 | within | run DHLx1_ASAP7_75t_R_solver_rise_00020 |
+| DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 18.41 | 18.82 | 0.41 | 2.00 | within | run DHLx1_ASAP7_75t_R_solver_rise_00018 |
 | DHLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.27 | 409.56 | 3.71 | 20.66 | within | run DHLx1_ASAP7_75t_R_solver_rise_00019 |
 | DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 23.44 | 23.52 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 35.46 | 35.56 | 0.10 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
@@ -164,46 +164,46 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1` on config/asap7
 | DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 40 | 40 | 14.32 | 13.95 | 0.37 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 5 | 46.38 | 46.45 | 0.08 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | DLLx1_ASAP7_75t_R | D CLK setup_rising rise_constraint | 320 | 320 | 25.89 | 25.68 | 0.21 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 0.72 | 43.85 | 43.44 | 0.41 | 2.19 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 46.08 | 201.99 | 201.42 | 0.58 | 10.10 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 40 | 5.76 | 74.79 | 74.16 | 0.64 | 3.74 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 320 | 0.72 | 91.61 | 91.12 | 0.48 | 4.58 | within | run DLLx1_ASAP7_75t_R_solver_fall_00003 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 320 | 46.08 | 249.85 | 249.16 | 0.69 | 12.49 | within | run DLLx1_ASAP7_75t_R_solver_fall_00004 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 5 | 0.72 | 29.64 | 29.13 | 0.51 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00006 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 5 | 46.08 | 215.73 | 214.76 | 0.97 | 10.79 | within | run DLLx1_ASAP7_75t_R_solver_rise_00007 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 40 | 5.76 | 62.73 | 62.20 | 0.53 | 3.14 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 320 | 0.72 | 79.64 | 79.21 | 0.44 | 3.98 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 320 | 46.08 | 266.47 | 265.44 | 1.03 | 13.32 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 5 | 0.72 | 13.69 | 11.89 | 1.81 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 5 | 46.08 | 321.22 | 319.47 | 1.75 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 40 | 5.76 | 45.78 | 45.34 | 0.44 | 2.29 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 320 | 0.72 | 13.50 | 11.86 | 1.64 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00003 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 320 | 46.08 | 321.23 | 319.48 | 1.75 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00004 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 5 | 0.72 | 13.84 | 12.51 | 1.33 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00006 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 5 | 46.08 | 412.87 | 409.21 | 3.66 | 20.64 | within | run DLLx1_ASAP7_75t_R_solver_rise_00007 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 40 | 5.76 | 56.35 | 55.74 | 0.61 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 0.72 | 14.74 | 14.14 | 0.60 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
-| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 46.08 | 412.95 | 409.23 | 3.71 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.88 | 25.68 | 0.21 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 184.05 | 183.73 | 0.32 | 9.20 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.98 | 53.76 | 0.22 | 2.70 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.68 | 67.55 | 0.12 | 3.38 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.52 | 229.14 | 0.38 | 11.48 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.12 | 21.83 | 0.29 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.27 | 207.48 | 0.79 | 10.41 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 52.05 | 51.75 | 0.30 | 2.60 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.36 | 59.18 | 0.19 | 2.97 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
-| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.27 | 247.37 | 0.90 | 12.41 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 13.20 | 11.88 | 1.32 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.23 | 319.47 | 1.77 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.79 | 45.36 | 0.43 | 2.29 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
-| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 18.60 | 17.82 | 0.77 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 0.72 | 43.76 | 43.44 | 0.32 | 2.19 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 5 | 46.08 | 201.99 | 201.42 | 0.57 | 10.10 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 40 | 5.76 | 74.53 | 74.16 | 0.38 | 3.73 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 320 | 0.72 | 91.50 | 91.12 | 0.37 | 4.57 | within | run DLLx1_ASAP7_75t_R_solver_fall_00003 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_fall | 320 | 46.08 | 249.77 | 249.16 | 0.61 | 12.49 | within | run DLLx1_ASAP7_75t_R_solver_fall_00004 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 5 | 0.72 | 29.41 | 29.13 | 0.28 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00006 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 5 | 46.08 | 215.72 | 214.76 | 0.97 | 10.79 | within | run DLLx1_ASAP7_75t_R_solver_rise_00007 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 40 | 5.76 | 62.61 | 62.20 | 0.41 | 3.13 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 320 | 0.72 | 79.50 | 79.21 | 0.29 | 3.97 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge cell_rise | 320 | 46.08 | 266.43 | 265.44 | 0.99 | 13.32 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 5 | 0.72 | 11.85 | 11.89 | 0.04 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00001 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 5 | 46.08 | 321.24 | 319.47 | 1.77 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00002 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 40 | 5.76 | 45.38 | 45.34 | 0.05 | 2.27 | within | run DLLx1_ASAP7_75t_R_solver_fall_00005 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 320 | 0.72 | 11.82 | 11.86 | 0.04 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00003 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge fall_transition | 320 | 46.08 | 321.24 | 319.48 | 1.76 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00004 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 5 | 0.72 | 12.63 | 12.51 | 0.12 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00006 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 5 | 46.08 | 412.91 | 409.21 | 3.69 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00007 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 40 | 5.76 | 56.20 | 55.74 | 0.46 | 2.81 | within | run DLLx1_ASAP7_75t_R_solver_rise_00010 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 0.72 | 14.17 | 14.14 | 0.03 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00008 |
+| DLLx1_ASAP7_75t_R | Q CLK falling_edge rise_transition | 320 | 46.08 | 412.93 | 409.23 | 3.70 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00009 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 0.72 | 25.82 | 25.68 | 0.14 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 5 | 46.08 | 184.12 | 183.73 | 0.38 | 9.21 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 40 | 5.76 | 53.92 | 53.76 | 0.16 | 2.70 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 0.72 | 67.70 | 67.55 | 0.14 | 3.38 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_fall | 320 | 46.08 | 229.50 | 229.14 | 0.35 | 11.47 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 0.72 | 22.02 | 21.83 | 0.19 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 5 | 46.08 | 208.36 | 207.48 | 0.88 | 10.42 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 40 | 5.76 | 52.02 | 51.75 | 0.27 | 2.60 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 0.72 | 59.37 | 59.18 | 0.19 | 2.97 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
+| DLLx1_ASAP7_75t_R | Q D combinational cell_rise | 320 | 46.08 | 248.24 | 247.37 | 0.87 | 12.41 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 0.72 | 11.85 | 11.88 | 0.03 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00011 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 5 | 46.08 | 321.24 | 319.47 | 1.78 | 16.06 | within | run DLLx1_ASAP7_75t_R_solver_fall_00012 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 40 | 5.76 | 45.40 | 45.36 | 0.04 | 2.27 | within | run DLLx1_ASAP7_75t_R_solver_fall_00015 |
+| DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 0.72 | 17.54 | 17.82 | 0.28 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_fall_00013 |
 | DLLx1_ASAP7_75t_R | Q D combinational fall_transition | 320 | 46.08 | 321.85 | 320.10 | 1.75 | 16.09 | within | run DLLx1_ASAP7_75t_R_solver_fall_00014 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 13.69 | 12.64 | 1.05 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.89 | 409.21 | 3.68 | 20.64 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.35 | 55.72 | 0.63 | 2.82 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 19.74 | 18.87 | 0.87 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
-| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.30 | 409.60 | 3.70 | 20.66 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 0.72 | 12.66 | 12.64 | 0.02 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00016 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 5 | 46.08 | 412.90 | 409.21 | 3.70 | 20.65 | within | run DLLx1_ASAP7_75t_R_solver_rise_00017 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 40 | 5.76 | 56.14 | 55.72 | 0.42 | 2.81 | within | run DLLx1_ASAP7_75t_R_solver_rise_00020 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 0.72 | 18.45 | 18.87 | 0.41 | 2.00 | within | run DLLx1_ASAP7_75t_R_solver_rise_00018 |
+| DLLx1_ASAP7_75t_R | Q D combinational rise_transition | 320 | 46.08 | 413.30 | 409.60 | 3.70 | 20.67 | within | run DLLx1_ASAP7_75t_R_solver_rise_00019 |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 5 | - | 27.45 | 27.72 | 0.27 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 40 | - | 43.46 | 44.44 | 0.98 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | CLK CLK min_pulse_width fall_constraint | 320 | - | 320.05 | 320.02 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
@@ -230,25 +230,25 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1` on config/asap7
 | ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 40 | 40 | 53.24 | 53.59 | 0.35 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 5 | 74.94 | 74.76 | 0.17 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | ENA CLK setup_rising rise_constraint | 320 | 320 | 132.58 | 132.61 | 0.03 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 0.72 | 12.94 | 12.64 | 0.30 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 46.08 | 168.01 | 167.59 | 0.43 | 8.40 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 40 | 5.76 | 40.04 | 39.56 | 0.48 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 0.72 | 49.34 | 49.07 | 0.26 | 2.47 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 46.08 | 206.69 | 206.01 | 0.67 | 10.33 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 0.72 | 13.40 | 13.08 | 0.32 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 46.08 | 197.34 | 196.78 | 0.56 | 9.87 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 40 | 5.76 | 42.17 | 41.65 | 0.53 | 2.11 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 0.72 | 39.09 | 38.67 | 0.42 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 46.08 | 225.12 | 224.33 | 0.79 | 11.26 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 0.72 | 8.93 | 8.01 | 0.92 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 46.08 | 321.12 | 318.31 | 2.81 | 16.06 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 40 | 5.76 | 43.01 | 42.63 | 0.38 | 2.15 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 0.72 | 16.35 | 15.49 | 0.86 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 46.08 | 321.45 | 318.59 | 2.86 | 16.07 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 0.72 | 10.27 | 10.06 | 0.21 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 46.08 | 411.08 | 408.71 | 2.37 | 20.55 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 40 | 5.76 | 54.72 | 54.28 | 0.44 | 2.74 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
-| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 0.72 | 16.61 | 15.85 | 0.76 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 0.72 | 12.83 | 12.64 | 0.19 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 5 | 46.08 | 168.08 | 167.59 | 0.49 | 8.40 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 40 | 5.76 | 39.87 | 39.56 | 0.30 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 0.72 | 49.41 | 49.07 | 0.34 | 2.47 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_fall | 320 | 46.08 | 206.65 | 206.01 | 0.64 | 10.33 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 0.72 | 13.24 | 13.08 | 0.16 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 5 | 46.08 | 197.38 | 196.78 | 0.60 | 9.87 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 40 | 5.76 | 41.95 | 41.65 | 0.31 | 2.10 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 0.72 | 39.05 | 38.67 | 0.37 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational cell_rise | 320 | 46.08 | 225.08 | 224.33 | 0.75 | 11.25 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 0.72 | 8.10 | 8.01 | 0.09 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00001 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 5 | 46.08 | 321.16 | 318.31 | 2.85 | 16.06 | within | run ICGx1_ASAP7_75t_R_solver_fall_00002 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 40 | 5.76 | 42.82 | 42.63 | 0.19 | 2.14 | within | run ICGx1_ASAP7_75t_R_solver_fall_00005 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 0.72 | 15.14 | 15.49 | 0.35 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_fall_00003 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational fall_transition | 320 | 46.08 | 321.43 | 318.59 | 2.83 | 16.07 | within | run ICGx1_ASAP7_75t_R_solver_fall_00004 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 0.72 | 10.05 | 10.06 | 0.02 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00006 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 5 | 46.08 | 411.12 | 408.71 | 2.41 | 20.56 | within | run ICGx1_ASAP7_75t_R_solver_rise_00007 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 40 | 5.76 | 54.56 | 54.28 | 0.29 | 2.73 | within | run ICGx1_ASAP7_75t_R_solver_rise_00010 |
+| ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 0.72 | 15.34 | 15.85 | 0.51 | 2.00 | within | run ICGx1_ASAP7_75t_R_solver_rise_00008 |
 | ICGx1_ASAP7_75t_R | GCLK CLK combinational rise_transition | 320 | 46.08 | 411.91 | 409.52 | 2.39 | 20.60 | within | run ICGx1_ASAP7_75t_R_solver_rise_00009 |
 | ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 5 | -22.47 | -22.25 | 0.23 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | ICGx1_ASAP7_75t_R | SE CLK hold_rising fall_constraint | 5 | 320 | -19.26 | -19.11 | 0.14 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
@@ -316,26 +316,26 @@ Made by `helda compare solver DFFHQNx1 DHLx1 DLLx1 ICGx1 SDFHx1` on config/asap7
 | SDFHx1_ASAP7_75t_R | D CLK setup_rising when !SE & SI rise_constraint | 40 | 40 | 21.61 | 21.76 | 0.14 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | SDFHx1_ASAP7_75t_R | D CLK setup_rising when !SE & SI rise_constraint | 320 | 5 | 66.87 | 67.41 | 0.54 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | SDFHx1_ASAP7_75t_R | D CLK setup_rising when !SE & SI rise_constraint | 320 | 320 | 33.23 | 33.32 | 0.09 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 50.18 | 49.65 | 0.53 | 2.51 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00001 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 218.13 | 217.20 | 0.93 | 10.91 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00002 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 87.65 | 87.17 | 0.48 | 4.38 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00005 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 100.70 | 100.31 | 0.39 | 5.03 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00003 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 268.77 | 267.94 | 0.84 | 13.44 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00004 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 50.69 | 50.11 | 0.58 | 2.53 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00006 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 242.30 | 241.47 | 0.84 | 12.12 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00007 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 40 | 5.76 | 87.86 | 87.31 | 0.55 | 4.39 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00010 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 100.03 | 99.58 | 0.45 | 5.00 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00008 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 291.70 | 290.96 | 0.74 | 14.59 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00009 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 20.82 | 19.98 | 0.84 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00001 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.55 | 323.00 | 3.55 | 16.33 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00002 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.77 | 55.09 | 0.68 | 2.79 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00005 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 21.30 | 20.04 | 1.26 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00003 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.58 | 323.02 | 3.56 | 16.33 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00004 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 19.96 | 18.76 | 1.21 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00006 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 413.11 | 411.51 | 1.60 | 20.66 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00007 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.64 | 62.24 | 0.40 | 3.13 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00010 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 20.08 | 18.88 | 1.20 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00008 |
-| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.15 | 411.49 | 1.66 | 20.66 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00009 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 0.72 | 50.07 | 49.68 | 0.40 | 2.50 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00001 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 5 | 46.08 | 218.04 | 217.22 | 0.82 | 10.90 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00002 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 40 | 5.76 | 87.70 | 87.17 | 0.53 | 4.39 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00005 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 0.72 | 100.66 | 100.30 | 0.36 | 5.03 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00003 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_fall | 320 | 46.08 | 268.71 | 267.94 | 0.77 | 13.44 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00004 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 0.72 | 50.51 | 50.10 | 0.41 | 2.53 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00006 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 5 | 46.08 | 242.23 | 241.47 | 0.76 | 12.11 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00007 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 40 | 5.76 | 87.77 | 87.30 | 0.47 | 4.39 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00010 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 0.72 | 99.82 | 99.58 | 0.24 | 4.99 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00008 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge cell_rise | 320 | 46.08 | 291.56 | 290.96 | 0.59 | 14.58 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00009 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 0.72 | 19.93 | 19.98 | 0.06 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00001 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 5 | 46.08 | 326.55 | 323.00 | 3.54 | 16.33 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00002 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 40 | 5.76 | 55.42 | 55.11 | 0.31 | 2.77 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00005 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 0.72 | 20.08 | 20.05 | 0.02 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00003 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge fall_transition | 320 | 46.08 | 326.56 | 323.02 | 3.54 | 16.33 | within | run SDFHx1_ASAP7_75t_R_solver_fall_00004 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 0.72 | 18.75 | 18.75 | 0.00 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00006 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 5 | 46.08 | 413.14 | 411.51 | 1.63 | 20.66 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00007 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 40 | 5.76 | 62.38 | 62.24 | 0.15 | 3.12 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00010 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 0.72 | 18.78 | 18.88 | 0.10 | 2.00 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00008 |
+| SDFHx1_ASAP7_75t_R | QN CLK rising_edge rise_transition | 320 | 46.08 | 413.14 | 411.49 | 1.65 | 20.66 | within | run SDFHx1_ASAP7_75t_R_solver_rise_00009 |
 | SDFHx1_ASAP7_75t_R | SE CLK hold_rising when !D & SI fall_constraint | 5 | 5 | 7.68 | 7.50 | 0.18 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | SDFHx1_ASAP7_75t_R | SE CLK hold_rising when !D & SI fall_constraint | 5 | 320 | 52.19 | 52.04 | 0.15 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |
 | SDFHx1_ASAP7_75t_R | SE CLK hold_rising when !D & SI fall_constraint | 40 | 40 | 9.04 | 9.26 | 0.22 | 3.00 | within | table entry, helda characterise config/asap7_seq_r.toml |

@@ -1,6 +1,6 @@
 # Library sign-off
 
-`signoff run signoff/helda_library.toml` (`make library-signoff`) ran on 2026-12-21 at commit 42ca359 on the library that `helda characterise config/asap7_seq_r.toml --build build/library --corner tt` (`make library`) wrote. This file was rendered from `build/signoff/helda_library/report.json` and `build/library/reports/characterise_tt.json` by `helda library-report`.
+`signoff run signoff/helda_library.toml` (`make library-signoff`) ran on 2026-12-21 at commit 11fd02a on the library that `helda characterise config/asap7_seq_r.toml --build build/library --corner tt` (`make library`) wrote. This file was rendered from `build/signoff/helda_library/report.json` and `build/library/reports/characterise_tt.json` by `helda library-report`.
 
 Verdict: SIGNOFF FAIL.
 
@@ -19,6 +19,6 @@ Verdict: SIGNOFF FAIL.
 | figure | value |
 |---|---|
 | kit_median_error_tt_constraints_pct | 14.41% |
-| kit_median_error_tt_plain_pct | 4.06% |
+| kit_median_error_tt_plain_pct | 3.47% |
 
-Cells written at tt: DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Left out: none. The characterisation started 24210 ngspice runs and reused 273 finished ones from its store. The worst of its 240 unseen points is 1.30 ps off the table, in DLLx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint.
+Cells written at tt: DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Left out: none. The characterisation started 1311 ngspice runs and reused 22390 finished ones from its store. The worst of its 240 unseen points is 1.30 ps off the table, in DLLx1_ASAP7_75t_R CLK CLK min_pulse_width fall_constraint.

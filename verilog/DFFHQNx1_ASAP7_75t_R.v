@@ -19,7 +19,7 @@ module DFFHQNx1_ASAP7_75t_R (CLK, D, QN);
   assign QN = IQN;
 
   specify
-    (posedge CLK => (QN : D)) = (0.0667194, 0.0668136);
+    (posedge CLK => (QN : D)) = (0.0666786, 0.0669399);
     $setuphold(posedge CLK, posedge D, 0.00999286, -0.0049979);
     $setuphold(posedge CLK, negedge D, 0.00117761, 0.0123124);
     $width(posedge CLK, 0.0374564);

@@ -21,8 +21,8 @@ module DHLx1_ASAP7_75t_R (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.0521612, 0.0487579);
-    (D => Q) = (0.0359952, 0.0389566);
+    (posedge CLK => (Q : D)) = (0.0518357, 0.0487731);
+    (D => Q) = (0.0357416, 0.0388796);
     $setuphold(negedge CLK, posedge D, -0.000859135, 0.00445195);
     $setuphold(negedge CLK, negedge D, 0.0140944, -0.00936133);
     $width(posedge CLK, 0.0270498);

@@ -1,25 +1,25 @@
 # Budget of config/ci_sample.toml at tt
 
-Made by `helda characterise config/ci_sample.toml` with 3 workers.
+Made by `helda characterise config/ci_sample.toml` with 2 workers.
 
 | figure | value |
 |---|---|
-| ngspice runs started by this command, reruns included | 4890 |
+| ngspice runs started by this command, reruns included | 4883 |
 | results reused from earlier commands | 0 |
 | cap of the configuration | 5300 |
-| runs that needed a rerun | 96 |
-| accepted time points of the runs started by this command | 1863476 |
-| ngspice CPU seconds | 2799 |
-| wall seconds | 791 |
+| runs that needed a rerun | 89 |
+| accepted time points of the runs started by this command | 2792732 |
+| ngspice CPU seconds | 3063 |
+| wall seconds | 988 |
 
 | deck kind | runs | median CPU s |
 |---|---|---|
-| capacitance | 28 | 0.21 |
-| constraint | 3538 | 0.49 |
-| delay | 553 | 0.70 |
-| leakage | 42 | 0.04 |
-| power | 154 | 0.54 |
-| pulse | 575 | 0.40 |
+| capacitance | 28 | 0.49 |
+| constraint | 3538 | 0.40 |
+| delay | 546 | 1.91 |
+| leakage | 42 | 0.06 |
+| power | 154 | 1.14 |
+| pulse | 575 | 0.22 |
 
 Constraint and pulse-width entries took 6.68 ngspice runs each on average in their first fill (2760 runs for 413 entries). The bracket of each table's first entry came from the solver's estimate (174 solver runs). Relaxed runs, middles and unseen points are not counted here.
 

@@ -334,12 +334,13 @@ def operating_point(runner, request_at, off_state, where: str) -> tuple[object, 
     raise HeldaError(f"{where}: ngspice found no operating point of the state at abstol {'; '.join(failures)}")
 
 
-def leakage_after(state_leakage: dict[tuple, float], levels: dict, pin: str, edge: str, where: str) -> float:
-    """Leakage (pW) of the state that an input edge leaves, the one over most of its energy window."""
+def leakage_after(state_power: dict[tuple, float], levels: dict, pin: str, edge: str, where: str) -> float:
+    """The quiescent power (pW) of the state that an input edge leaves, the one over most of its energy
+    window, from the states' quiescent powers."""
     after = tuple(sorted({**levels, pin: 1 if edge == "rise" else 0}.items()))
-    if after not in state_leakage:
+    if after not in state_power:
         raise HeldaError(f"{where}: no leakage was measured in the state after the edge ({dict(after)})")
-    return state_leakage[after]
+    return state_power[after]
 
 
 def worst_table(tables: list[Table]) -> Table:
@@ -467,8 +468,7 @@ class CellJob:
         self.pin_energy_states: dict[str, list[dict]] = {}
         self.chosen: dict[tuple, object] = {}         # (arc key, edge) -> the sequence of the slowest group
         self.split: set[tuple] = set()                 # (arc key, edge) whose groups each take a when
-        self.state_leakage: dict[tuple, float] = {}    # sorted (pin, level) of inputs and outputs -> pW
-        self.state_quiescent: dict[tuple, float] = {}  # the same states' transient quiescent power, pW
+        self.state_quiescent: dict[tuple, float] = {}  # sorted (pin, level) of inputs and outputs -> quiescent pW
         self.leakage_states: list[dict] = []            # each state's figures, for the report
         self.merges: list[dict] = []
 
@@ -967,7 +967,6 @@ class CellJob:
             names = [name for name, _ in key]
             when = Expr.from_minterms(names, [levels]).to_liberty()
             with self.lock:
-                self.state_leakage[key] = power
                 self.state_quiescent[key] = quiescent
                 self.leakage_states.append({"when": when, "leakage_pw": power, "abstol": abstol,
                                             "default_abstol_pw": default, "quiescent_pw": quiescent})

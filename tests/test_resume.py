@@ -33,7 +33,7 @@ def deck(tdel=1e-11, sleep=None, kill=False, extra=""):
 
 
 def request(name, **kw):
-    return RunRequest("delay", deck(**kw), name, needs=["tdel"])
+    return RunRequest("constraint", deck(**kw), name, needs=["tdel"])
 
 
 def command(tmp_path, **kw):
@@ -294,7 +294,7 @@ def test_collapsed_time_step_and_rerun_are_printed_with_the_folder(tmp_path):
     stream = Terminal()
     progress = Progress("tt", 9900, 1, stream=stream)
     runner = Runner(tmp_path, None, ngspice=stub(tmp_path, "timestep.sh"), progress=progress)
-    runner.run(RunRequest("delay", "deck\n.tran 1p 2n 0 {max_step}\n", "once", needs=["tdel"]))
+    runner.run(RunRequest("constraint", "deck\n.tran 1p 2n 0 {max_step}\n", "once", needs=["tdel"]))
     progress.finish()
     lines = [line.split("\r")[-1].replace("\x1b[K", "") for line in stream.getvalue().split("\n")]
     assert lines == [f"tt: run {tmp_path / 'once'} hit a time step too small at 5p, rerun at 4p",

@@ -121,7 +121,7 @@ Review of the change for the remaining four cells
    * - 19
      - The CI sample could hold no more than its first two cells.
      - medium
-     - First brackets of every constraint table now come from the solver, and the run cap of the CI sample is set from ``.ci/run`` timed on two cores. ICGx1 took 3,891 stored results and SDFHx1 12,488 in the library at 9707822, beyond the 424 that the cap of 5,300 leaves beside the sample's 4,876 runs, so the library configuration judges them with every other built cell.
+     - First brackets of every constraint table now come from the solver, and the run cap of the CI sample is set from ``.ci/run`` timed on two cores. SDFHx1 took 12,488 stored results in the library at 9707822, beyond the 6,817 that the cap of 11,700 leaves beside the sample's 4,883 runs, so the library configuration judges it, DLLx1 and ICGx1 (3,891, which the sample has not been widened to take) with every other built cell.
      - ``reports/budget.md`` (runs per entry with and without solver brackets, and the two-core CI run with the cap taken from it); ``tests/test_cibudget.py``; ``reports/library.md`` (``signoff run signoff/helda_library.toml`` on DFFHQNx1, DHLx1, DLLx1, ICGx1 and SDFHx1)
    * - 20
      - A relative merge margin never merges constraint groups near zero.

@@ -297,7 +297,7 @@ Verification
 
 ``signoff run signoff/helda_ci.toml`` judges the written library of the CI sample, and only its last line ``SIGNOFF PASS`` signs it off. The project's own checks are the arc list against the kit (``reports/arcs_vs_kit.md``), the unseen points above, the solver against ngspice (``reports/solver_vs_ngspice.md``), and whole timed paths: OpenSTA on the written library against ngspice of the same transistors (``helda paths``), within 10%. CI runs the sample, its paths, the solver comparison and ``signoff run`` in that order.
 
-The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 3,891 stored ngspice results and SDFHx1 12,488 in the library of ``make library`` at 9707822, and neither fits beside the sample's 4,876 runs under its cap of 5,300 (``reports/ci_two_cores.md``), so DLLx1, ICGx1 and SDFHx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. The enable setups of ICGx1 are judged at the gated clock alone, as signoff judges a setup, so that configuration declares no definition of its own and signoff checks every setup of the library both ways. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md``, ``reports/arcs_vs_kit.md`` and ``reports/solver_vs_ngspice.md`` from it.
+The CI sample holds DFFHQNx1 and DHLx1. ICGx1 took 3,891 stored ngspice results and SDFHx1 12,488 in the library of ``make library`` at 9707822, so SDFHx1 does not fit beside the sample's 4,883 runs under its cap of 11,700 (``reports/ci_two_cores.md``). ICGx1 would fit under that cap, which the two-core run at 4b7da11 raised from 5,300, but the sample has not been widened to it. DLLx1, ICGx1 and SDFHx1 are judged with the other built cells in the library (``make library`` into ``build/library/``, ``make library-signoff``). ``signoff/helda_library.toml`` holds every built cell at tt, and ``helda library-report`` records its last run, with the date, the commit, every check and the median error against the kit, in ``reports/library.md``. The enable setups of ICGx1 are judged at the gated clock alone, as signoff judges a setup, so that configuration declares no definition of its own and signoff checks every setup of the library both ways. signoff does not simulate the high pulse width of ICGx1 (no input sequence that it allows shows it), so ``tests/test_clock_gate_rules.py::test_ngspice_edge`` and the three unseen points of that table stand for it. ``make library-reports`` copies the library to ``samples/library/`` and renews ``reports/accuracy.md``, ``reports/paths.md``, ``reports/arcs_vs_kit.md`` and ``reports/solver_vs_ngspice.md`` from it.
 
 ``helda compare CONFIG`` also reads the written tt library of the configuration (``BUILD/lib/tt/``) and fails, naming each, on every edge that the kit times and the library does not, whatever the ``when`` of either group. An edge is the pin, the ``related_pin``, the ``timing_type`` and the edge of the output or constrained pin, taken from the tables that a group holds, and a ``combinational`` group and a ``combinational_rise`` and ``combinational_fall`` pair of the same pins time the same edges.
 

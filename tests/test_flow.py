@@ -133,7 +133,7 @@ def test_sample_runs_fit_the_cap():
     # two-core CI run of reports/budget.md set so that CI ends within 45 minutes
     config = load(SAMPLE)
     runs = len(read_ledger(BUILD / "runs" / "tt"))
-    assert 0 < runs <= config.max_runs == 5300
+    assert 0 < runs <= config.max_runs == 11700
 
 
 def test_sample_time_points_per_run_stay_within_the_recorded_figure():
